@@ -1,0 +1,37 @@
+# RELIQ
+
+KIT ?= sky130hd
+TCLSH ?= tclsh
+export OMP_NUM_THREADS = 1
+
+.PHONY: all nets macro yparam macromodel qa test unit signoff bench clean
+
+all: macro
+
+nets:
+	$(TCLSH) tools/gen_nets.tcl $(KIT)
+
+macro:
+	$(TCLSH) bin/reliq macro $(KIT)
+
+yparam: macro
+	$(TCLSH) bin/reliq bench yparam $(KIT)
+
+macromodel: macro
+	$(TCLSH) bin/reliq bench macromodel $(KIT)
+
+qa: macro
+	$(TCLSH) bin/reliq bench yparam $(KIT)
+	$(TCLSH) bin/reliq bench macromodel $(KIT)
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+test:
+	$(TCLSH) tests/run_ci.tcl
+
+bench:
+	$(TCLSH) bin/reliq benchmark 20000 2000
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+# RELIQ package
+
+namespace eval ::reliq {
+    variable home [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# load the parts
+foreach part {util paths kit liberty spef rctree moments pade macromodel netlist measure bench} {
+    set file [file join [file dirname [info script]] $part.tcl]
+    if {[file exists $file]} {
+        source $file
+    }
+}
+
+package provide reliq 0.1

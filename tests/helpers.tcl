@@ -1,0 +1,112 @@
+# Shared test helpers
+
+package require tcltest
+namespace import ::tcltest::*
+set ::home [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $::home lib]
+package require reliq
+
+# exit non-zero when any test failed
+proc finish {} {
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    exit [expr {$failed > 0}]
+}
+
+# write text to a temporary file and return its name
+proc scratch {name text} {
+    set directory [file join [temporaryDirectory] reliq-tests]
+    file mkdir $directory
+    set path [file join $directory $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# net description of a uniform line from port a to port b
+proc line_net {name sections ohm farad {portCap 0.0}} {
+    set res {}
+    set cap {}
+    set previous u0:Y
+    for {set i 1} {$i <= $sections} {incr i} {
+        set node [expr {$i == $sections ? "u1:A" : "n$i"}]
+        lappend res [list $previous $node [expr {$ohm / $sections}]]
+        if {$i < $sections} {
+            lappend cap [list $node [expr {$farad / $sections}]]
+        }
+        set previous $node
+    }
+    if {$portCap > 0} {
+        lappend cap [list u0:Y $portCap] [list u1:A $portCap]
+    }
+    dict create name $name ports {u0:Y u1:A} pins {u0:Y u1:A} res $res cap $cap
+}
+
+# exact y_pj of a net at angular frequency omega by a dense complex nodal solve
+proc exact_y {net p j omega} {
+    set ports [dict get $net ports]
+    set index [dict create]
+    set nodes $ports
+    foreach port $ports {
+        dict set index $port [dict size $index]
+    }
+    foreach entry [dict get $net res] {
+        foreach node [lrange $entry 0 1] {
+            if {![dict exists $index $node]} {
+                dict set index $node [llength $nodes]
+                lappend nodes $node
+            }
+        }
+    }
+    set n [llength $nodes]
+    set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
+    foreach entry [dict get $net res] {
+        lassign $entry a b ohm
+        set g [expr {1.0 / $ohm}]
+        set ia [dict get $index $a]
+        set ib [dict get $index $b]
+        foreach {r c sign} [list $ia $ia 1 $ib $ib 1 $ia $ib -1 $ib $ia -1] {
+            lset matrix $r $c [::reliq::cx::add [lindex $matrix $r $c] [list [expr {$sign * $g}] 0.0]]
+        }
+    }
+    foreach entry [dict get $net cap] {
+        lassign $entry node farad
+        set i [dict get $index $node]
+        lset matrix $i $i [::reliq::cx::add [lindex $matrix $i $i] [list 0.0 [expr {$omega * $farad}]]]
+    }
+
+    # ports fixed: V_j = 1, others 0; solve the internal nodes
+    set portCount [llength $ports]
+    set inner [expr {$n - $portCount}]
+    set voltages [lrepeat $n {0.0 0.0}]
+    lset voltages $j {1.0 0.0}
+    if {$inner > 0} {
+        set a {}
+        set rhs {}
+        for {set r $portCount} {$r < $n} {incr r} {
+            set row {}
+            for {set c $portCount} {$c < $n} {incr c} {
+                lappend row [lindex $matrix $r $c]
+            }
+            lappend a $row
+            lappend rhs [::reliq::cx::scale [lindex $matrix $r $j] -1.0]
+        }
+        set solution [::reliq::cx::solve $a $rhs]
+        for {set r 0} {$r < $inner} {incr r} {
+            lset voltages [expr {$r + $portCount}] [lindex $solution $r]
+        }
+    }
+
+    # current into the net at port p
+    set current {0.0 0.0}
+    for {set c 0} {$c < $n} {incr c} {
+        set current [::reliq::cx::add $current [::reliq::cx::mul [lindex $matrix $p $c] [lindex $voltages $c]]]
+    }
+    return $current
+}
+
+# relative error of two complex numbers on a given scale
+proc cx_error {a b scale} {
+    expr {[::reliq::cx::abs [::reliq::cx::sub $a $b]] / $scale}
+}
