@@ -6,10 +6,15 @@ set ::home [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $::home lib]
 package require reliq
 
+# scratch files go to a folder of this process under /tmp
+configure -tmpdir [file join /tmp reliq-tests-[pid]]
+file mkdir [temporaryDirectory]
+
 # exit non-zero when any test failed
 proc finish {} {
     set failed $::tcltest::numTests(Failed)
     cleanupTests
+    file delete -force [temporaryDirectory]
     exit [expr {$failed > 0}]
 }
 

@@ -151,5 +151,4 @@ test driver-fit-only "fitting the in-line net at the driver alone would lose the
     lrange [dict get $moments 0,0] 1 end
 } -result {0.0 0.0 0.0 0.0}
 
-file delete -force [file join [temporaryDirectory] reliq-tests]
 finish

@@ -134,4 +134,32 @@ test scaling-near-far "scaling by |m2q/m1|^(1/(2q-1)) keeps a near-far tree well
     list [expr {$plain > 100 * $balanced}] [expr {$balanced < 1e10}]
 } -result {1 1}
 
+puts "pade: passivity of the fitted piece"
+
+# a two-port fit with direct terms only, so Re Y is the same at every frequency
+proc direct_fit {g11 g12 g21 g22} {
+    dict create ports {0 1} poles {{-1.0 0.0}} t0 1.0 \
+        direct [dict create 0,0 $g11 0,1 $g12 1,0 $g21 1,1 $g22] \
+        residues [dict create 0,0 {{0.0 0.0}} 0,1 {{0.0 0.0}} 1,0 {{0.0 0.0}} 1,1 {{0.0 0.0}}]
+}
+
+test passive-inside "a conductance matrix just positive semidefinite passes" -body {
+    # determinant 1 - 0.999^2 > 0
+    ::reliq::pade::passivity_check [direct_fit 1.0 -0.999 -0.999 1.0]
+} -result {}
+
+test passive-past "a conductance matrix just past semidefinite fails" -body {
+    ::reliq::pade::passivity_check [direct_fit 1.0 -1.001 -1.001 1.0]
+} -match glob -result {real part of Y not positive semidefinite at *}
+
+test passive-negative-diagonal "a negative conductance on either port fails, in both orders" -body {
+    list [::reliq::pade::passivity_check [direct_fit -0.01 0.0 0.0 1.0]] \
+        [::reliq::pade::passivity_check [direct_fit 1.0 0.0 0.0 -0.01]]
+} -match glob -result {{real part of Y not positive semidefinite at *} {real part of Y not positive semidefinite at *}}
+
+test passive-symmetric-part "an unsymmetric pair is judged by its symmetric part" -body {
+    # symmetric part has -1.0005 off the diagonal, past semidefinite
+    ::reliq::pade::passivity_check [direct_fit 1.0 -0.001 -2.0 1.0]
+} -match glob -result {real part of Y not positive semidefinite at *}
+
 finish

@@ -118,5 +118,4 @@ test error-nokit "a kit that does not exist fails with its name" -body {
     string match *nokit* $message
 } -result 1
 
-file delete -force [file join [temporaryDirectory] reliq-tests]
 finish

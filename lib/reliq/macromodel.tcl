@@ -126,8 +126,8 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]"
     foreach fit [dict get $model fits] {
         foreach p [dict get $fit ports] {
             foreach j [dict get $fit ports] {
-                dict incr direct $p,$j 0
-                dict set direct $p,$j [expr {[dict get $direct $p,$j] + [dict get $fit direct $p,$j]}]
+                set sum [expr {[dict exists $direct $p,$j] ? [dict get $direct $p,$j] : 0.0}]
+                dict set direct $p,$j [expr {$sum + [dict get $fit direct $p,$j]}]
             }
         }
     }

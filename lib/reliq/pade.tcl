@@ -271,16 +271,22 @@ proc ::reliq::pade::passivity_check {fit} {
     lappend omegas Inf
 
     foreach omega $omegas {
-        # real part of the port matrix
+        # symmetric part of Re Y
+        set real [dict create]
+        foreach p $ports {
+            foreach j $ports {
+                if {$omega == Inf} {
+                    dict set real $p,$j [dict get $fit direct $p,$j]
+                } else {
+                    dict set real $p,$j [lindex [value $fit $p $j [list 0.0 $omega]] 0]
+                }
+            }
+        }
         set matrix {}
         foreach p $ports {
             set row {}
             foreach j $ports {
-                if {$omega == Inf} {
-                    lappend row [dict get $fit direct $p,$j]
-                } else {
-                    lappend row [lindex [value $fit $p $j [list 0.0 $omega]] 0]
-                }
+                lappend row [expr {([dict get $real $p,$j] + [dict get $real $j,$p]) / 2.0}]
             }
             lappend matrix $row
         }
@@ -354,7 +360,7 @@ proc ::reliq::pade::fit {piece moments driving qMax} {
         }
         if {$reason eq ""} {
             dict set fit steps $steps
-            dict set fit reason [expr {[llength $steps] ? "stepped down from q = [expr {min($qMax, $capacitive)}]" : "q_max or capacitive nodes"}]
+            dict set fit reason [expr {[llength $steps] ? "stepped down from q = [expr {min($qMax, $capacitive)}]" : "q = min(q_max, capacitive internal nodes)"}]
             return $fit
         }
         lappend steps "q = $q: $reason"

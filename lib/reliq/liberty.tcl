@@ -1,0 +1,524 @@
+# Liberty reader
+
+namespace eval ::reliq::liberty {
+    variable cache {}
+
+    variable time_units    {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6 ms 1e-3 s 1.0}
+    variable cap_units     {ff 1e-15 pf 1e-12}
+    variable res_units     {ohm 1.0 kohm 1e3}
+    variable voltage_units {mv 1e-3 v 1.0}
+
+    variable percent_attributes {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    }
+    variable number_attributes {
+        slew_derate_from_library nom_voltage nom_temperature nom_process
+    }
+    variable table_names {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# header of a library
+proc ::reliq::liberty::header {file} {
+    variable percent_attributes
+    variable number_attributes
+    variable time_units
+    variable cap_units
+    variable res_units
+    variable voltage_units
+
+    set library [library_group $file]
+    set body [lindex $library 4]
+    set line [lindex $library 3]
+    set result [dict create file $file library [lindex $library 2 0] line $line]
+
+    # read header units
+    dict set result time_unit [unit $file $line $body time_unit $time_units]
+    dict set result res_unit [unit $file $line $body pulling_resistance_unit $res_units]
+    dict set result voltage_unit [unit $file $line $body voltage_unit $voltage_units]
+
+    set load [statement $file $line $body capacitive_load_unit complex]
+    lassign $load kind name arguments load_line
+    if {[llength $arguments] != 2} {
+        error "$file:$load_line: capacitive_load_unit needs a number and a unit, found ($arguments)"
+    }
+    lassign $arguments scale suffix
+    set scale [number $file $load_line capacitive_load_unit $scale]
+    set key [string tolower $suffix]
+    if {![dict exists $cap_units $key]} {
+        error "$file:$load_line: capacitive_load_unit unit '$suffix' is not one this reader knows ([dict keys $cap_units])"
+    }
+    if {$scale <= 0} {
+        error "$file:$load_line: capacitive_load_unit scale $scale is not positive"
+    }
+    dict set result cap_unit [expr {$scale * [dict get $cap_units $key]}]
+
+    # read thresholds and nominal conditions
+    foreach attribute $percent_attributes {
+        lassign [statement $file $line $body $attribute simple] kind name value at
+        set value [number $file $at $attribute $value]
+        if {$value < 0 || $value > 100} {
+            error "$file:$at: $attribute $value is not a percentage"
+        }
+        dict set result $attribute $value
+    }
+    foreach edge {rise fall} {
+        set lower [dict get $result slew_lower_threshold_pct_$edge]
+        set upper [dict get $result slew_upper_threshold_pct_$edge]
+        if {$lower >= $upper} {
+            error "$file:$line: slew_lower_threshold_pct_$edge $lower is not below slew_upper_threshold_pct_$edge $upper"
+        }
+    }
+    foreach attribute $number_attributes {
+        lassign [statement $file $line $body $attribute simple] kind name value at
+        dict set result $attribute [number $file $at $attribute $value]
+    }
+    if {[dict get $result slew_derate_from_library] <= 0} {
+        error "$file:$line: slew_derate_from_library [dict get $result slew_derate_from_library] is not positive"
+    }
+
+    # read the default operating conditions
+    lassign [statement $file $line $body default_operating_conditions simple] kind name conditions at
+    set group {}
+    foreach candidate $body {
+        if {[lindex $candidate 0] eq "group" && [lindex $candidate 1] eq "operating_conditions"
+                && [lindex $candidate 2 0] eq $conditions} {
+            set group $candidate
+            break
+        }
+    }
+    if {$group eq {}} {
+        error "$file:$at: default_operating_conditions names '$conditions', which has no operating_conditions group"
+    }
+    dict set result default_operating_conditions $conditions
+    foreach attribute {voltage temperature} {
+        lassign [statement $file [lindex $group 3] [lindex $group 4] $attribute simple] kind name value vline
+        dict set result $attribute [number $file $vline "operating_conditions $conditions $attribute" $value]
+    }
+    return $result
+}
+
+# pins and timing tables of one cell
+proc ::reliq::liberty::cell {file name} {
+    variable table_names
+
+    set data [contents $file]
+    set start [find_cell $data $name]
+    if {$start < 0} {
+        error "$file: no cell $name"
+    }
+
+    # cut the cell text at the next cell
+    if {[regexp -start [expr {$start + 4}] -indices {\n[ \t]*cell[ \t]*\(} $data next]} {
+        set stop [lindex $next 0]
+    } else {
+        set stop [string length $data]
+    }
+    set prefix [string range $data 0 [expr {$start - 1}]]
+    set first_line [expr {1 + [string length $prefix] - [string length [string map {\n {}} $prefix]]}]
+    set text [string range $data $start [expr {$stop - 1}]]
+
+    set tokens [tokenize $file $text $first_line]
+    lassign [parse_group $file $tokens 0 0] group
+    lassign $group kind type arguments line body
+    if {$type ne "cell" || [lindex $arguments 0] ne $name} {
+        error "$file:$line: expected cell $name, found $type ($arguments)"
+    }
+
+    set templates [templates $file]
+    set result [dict create file $file name $name line $line pins {} timing {}]
+    foreach statement $body {
+        lassign $statement kind type arguments at inner
+        if {$kind ne "group" || $type ne "pin"} {
+            continue
+        }
+
+        # read pin attributes
+        set pin [dict create line $at]
+        set direction [statement $file $at $inner direction simple]
+        dict set pin direction [lindex $direction 2]
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            set found [find $inner $attribute simple]
+            if {$found ne {}} {
+                dict set pin $attribute [number $file [lindex $found 3] $attribute [lindex $found 2]]
+            } elseif {$attribute eq "capacitance" && [dict get $pin direction] eq "input"} {
+                error "$file:$at: input pin ($arguments) of $name has no capacitance"
+            }
+        }
+        set found [find $inner function simple]
+        if {$found ne {}} {
+            dict set pin function [lindex $found 2]
+        }
+        foreach pin_name $arguments {
+            dict set result pins $pin_name $pin
+        }
+
+        # read timing groups of the pin
+        foreach timing $inner {
+            lassign $timing tkind ttype targuments tline tbody
+            if {$tkind ne "group" || $ttype ne "timing"} {
+                continue
+            }
+            set arc [dict create pin [lindex $arguments 0] line $tline]
+            dict set arc related_pin [lindex [statement $file $tline $tbody related_pin simple] 2]
+            foreach attribute {timing_sense timing_type when} {
+                set found [find $tbody $attribute simple]
+                if {$found ne {}} {
+                    dict set arc $attribute [lindex $found 2]
+                }
+            }
+            foreach table $tbody {
+                if {[lindex $table 0] eq "group" && [lindex $table 1] in $table_names} {
+                    dict set arc [lindex $table 1] [table $file $table $templates]
+                }
+            }
+            dict lappend result timing $arc
+        }
+    }
+    return $result
+}
+
+# one lookup table in library units
+proc ::reliq::liberty::table {file group templates} {
+    lassign $group kind type arguments line body
+    set template [lindex $arguments 0]
+    set result [dict create line $line]
+    foreach index {index_1 index_2} {
+        set found [find $body $index complex]
+        if {$found ne {}} {
+            dict set result $index [numbers $file [lindex $found 3] $index [join [lindex $found 2] ,]]
+        } elseif {[dict exists $templates $template $index]} {
+            dict set result $index [dict get $templates $template $index]
+        }
+    }
+    set found [statement $file $line $body values complex]
+    set rows {}
+    foreach row [lindex $found 2] row_line [lindex $found 5] {
+        lappend rows [numbers $file $row_line "$type values" $row]
+    }
+
+    # check the table shape
+    if {[dict exists $result index_2]} {
+        set width [llength [dict get $result index_2]]
+        set height [expr {[dict exists $result index_1] ? [llength [dict get $result index_1]] : 1}]
+    } elseif {[dict exists $result index_1]} {
+        set width [llength [dict get $result index_1]]
+        set height 1
+    } else {
+        set width 1
+        set height 1
+    }
+    if {[llength $rows] != $height} {
+        error "$file:[lindex $found 3]: $type has [llength $rows] rows of values, its index needs $height"
+    }
+    foreach row $rows row_line [lindex $found 5] {
+        if {[llength $row] != $width} {
+            error "$file:$row_line: $type has a row of [llength $row] values, its index needs $width"
+        }
+    }
+    dict set result values $rows
+    return $result
+}
+
+# lookup templates of the header
+proc ::reliq::liberty::templates {file} {
+    set result {}
+    foreach statement [lindex [library_group $file] 4] {
+        lassign $statement kind type arguments line body
+        if {$kind ne "group" || $type ni {lu_table_template power_lut_template}} {
+            continue
+        }
+        foreach index {index_1 index_2} {
+            set found [find $body $index complex]
+            if {$found ne {}} {
+                dict set result [lindex $arguments 0] $index \
+                    [numbers $file [lindex $found 3] $index [join [lindex $found 2] ,]]
+            }
+        }
+    }
+    return $result
+}
+
+# the library group, up to the first cell
+proc ::reliq::liberty::library_group {file} {
+    variable cache
+    set data [contents $file]
+    if {[dict exists $cache $file library]} {
+        return [dict get $cache $file library]
+    }
+    if {[regexp -indices {\n[ \t]*cell[ \t]*\(} $data first]} {
+        set text [string range $data 0 [lindex $first 0]]
+    } else {
+        set text $data
+    }
+    set tokens [tokenize $file $text 1]
+    if {[llength $tokens] == 0} {
+        error "$file:1: no library group"
+    }
+    lassign [parse_group $file $tokens 0 1] group
+    if {[lindex $group 1] ne "library"} {
+        error "$file:[lindex $group 3]: expected a library group, found [lindex $group 1]"
+    }
+    dict set cache $file library $group
+    return $group
+}
+
+# file text, one file kept
+proc ::reliq::liberty::contents {file} {
+    variable cache
+    if {![::file readable $file]} {
+        error "$file: cannot read the Liberty file"
+    }
+    set stamp [list [::file mtime $file] [::file size $file]]
+    if {[dict exists $cache $file stamp] && [dict get $cache $file stamp] eq $stamp} {
+        return [dict get $cache $file data]
+    }
+    set channel [open $file r]
+    fconfigure $channel -translation auto -encoding iso8859-1
+    set data [read $channel]
+    close $channel
+    set cache [dict create $file [dict create stamp $stamp data $data]]
+    return $data
+}
+
+# offset of a cell group, or -1
+proc ::reliq::liberty::find_cell {data name} {
+    foreach form [list "cell (\"$name\")" "cell(\"$name\")" "cell ($name)" "cell($name)"] {
+        set at [string first $form $data]
+        while {$at >= 0} {
+            set before [string range $data [expr {$at - 200}] [expr {$at - 1}]]
+            if {[regexp {(^|\n)[ \t]*$} $before]} {
+                return $at
+            }
+            set at [string first $form $data [expr {$at + 1}]]
+        }
+    }
+    set pattern [regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]
+    if {[regexp -indices "\n\[ \t\]*(cell\[ \t\]*\\(\[ \t\]*\"?$pattern\"?\[ \t\]*\\))" $data whole match]} {
+        return [lindex $match 0]
+    }
+    return -1
+}
+
+# split text into tokens of {kind value line}
+proc ::reliq::liberty::tokenize {file text first_line} {
+    set newlines {}
+    foreach pair [regexp -all -inline -indices {\n} $text] {
+        lappend newlines [lindex $pair 0]
+    }
+    set tokens {}
+    set i 0
+    while {[regexp -start $i -indices {\S} $text found]} {
+        set i [lindex $found 0]
+        set line [expr {$first_line + [lsearch -sorted -integer -bisect $newlines $i] + 1}]
+        set c [string index $text $i]
+        set pair [string range $text $i [expr {$i + 1}]]
+
+        # skip comments and line continuations
+        if {$pair eq "/*"} {
+            set end [string first "*/" $text [expr {$i + 2}]]
+            if {$end < 0} {
+                error "$file:$line: comment is not closed"
+            }
+            set i [expr {$end + 2}]
+            continue
+        }
+        if {$pair eq "//"} {
+            set end [string first \n $text $i]
+            set i [expr {$end < 0 ? [string length $text] : $end}]
+            continue
+        }
+        if {$c eq "\\"} {
+            if {[regexp -start [expr {$i + 1}] -indices {[^ \t\r]} $text after]
+                    && [string index $text [lindex $after 0]] ne "\n"} {
+                error "$file:$line: stray backslash"
+            }
+            incr i
+            continue
+        }
+
+        # read one token
+        if {$c eq "\""} {
+            set end [string first "\"" $text [expr {$i + 1}]]
+            if {$end < 0} {
+                error "$file:$line: string is not closed"
+            }
+            lappend tokens [list string [string range $text [expr {$i + 1}] [expr {$end - 1}]] $line]
+            set i [expr {$end + 1}]
+        } elseif {[string first $c "(){}:;,"] >= 0} {
+            lappend tokens [list punct $c $line]
+            incr i
+        } else {
+            regexp -start $i -indices {[^\s(){}:;,"\\]+} $text found
+            lappend tokens [list word [string range $text {*}$found] $line]
+            set i [expr {[lindex $found 1] + 1}]
+        }
+    }
+    return $tokens
+}
+
+# parse one group at token index; returns {group next}
+proc ::reliq::liberty::parse_group {file tokens index open_ok} {
+    lassign [parse_statement $file $tokens $index] statement index open
+    if {[lindex $statement 0] ne "group"} {
+        error "$file:[lindex $statement 3]: expected a group, found [lindex $statement 1]"
+    }
+    if {$open && !$open_ok} {
+        error "$file:[lindex $statement 3]: group [lindex $statement 1] is not closed"
+    }
+    return [list $statement $index]
+}
+
+# parse one statement; returns {{kind name arguments line body lines} next open}
+proc ::reliq::liberty::parse_statement {file tokens index} {
+    set count [llength $tokens]
+    lassign [lindex $tokens $index] kind name line
+    if {$kind ne "word"} {
+        error "$file:$line: expected an attribute or group name, found '$name'"
+    }
+    incr index
+    if {$index >= $count} {
+        error "$file:$line: $name ends the file"
+    }
+    lassign [lindex $tokens $index] kind value at
+
+    # simple attribute
+    if {$kind eq "punct" && $value eq ":"} {
+        incr index
+        set words {}
+        while {$index < $count} {
+            lassign [lindex $tokens $index] kind value at
+            if {$kind eq "punct" && $value eq ";"} {
+                incr index
+                break
+            }
+            if {$kind eq "punct" || $at != $line} {
+                break
+            }
+            lappend words $value
+            incr index
+        }
+        if {[llength $words] == 0} {
+            error "$file:$line: $name has no value"
+        }
+        return [list [list simple $name [join $words " "] $line {} [list $line]] $index 0]
+    }
+
+    if {!($kind eq "punct" && $value eq "(")} {
+        error "$file:$line: expected ':' or '(' after $name, found '$value'"
+    }
+
+    # read arguments and their lines
+    incr index
+    set arguments {}
+    set lines {}
+    set closed 0
+    while {$index < $count} {
+        lassign [lindex $tokens $index] kind value at
+        incr index
+        if {$kind eq "punct" && $value eq ")"} {
+            set closed 1
+            break
+        }
+        if {$kind eq "punct" && $value eq ","} {
+            continue
+        }
+        if {$kind eq "punct"} {
+            error "$file:$at: unexpected '$value' in the arguments of $name"
+        }
+        lappend arguments $value
+        lappend lines $at
+    }
+    if {!$closed} {
+        error "$file:$line: arguments of $name are not closed"
+    }
+
+    # complex attribute
+    lassign [lindex $tokens $index] kind value at
+    if {!($kind eq "punct" && $value eq "\{")} {
+        if {$kind eq "punct" && $value eq ";"} {
+            incr index
+        }
+        return [list [list complex $name $arguments $line {} $lines] $index 0]
+    }
+
+    # group, open when the text ends inside it
+    incr index
+    set body {}
+    while {1} {
+        if {$index >= $count} {
+            return [list [list group $name $arguments $line $body $lines] $index 1]
+        }
+        lassign [lindex $tokens $index] kind value at
+        if {$kind eq "punct" && $value eq "\}"} {
+            incr index
+            break
+        }
+        if {$kind eq "punct" && $value eq ";"} {
+            incr index
+            continue
+        }
+        lassign [parse_statement $file $tokens $index] statement index open
+        lappend body $statement
+        if {$open} {
+            return [list [list group $name $arguments $line $body $lines] $index 1]
+        }
+    }
+    return [list [list group $name $arguments $line $body $lines] $index 0]
+}
+
+# first statement of a kind and name, or empty
+proc ::reliq::liberty::find {body name kind} {
+    foreach statement $body {
+        if {[lindex $statement 0] eq $kind && [lindex $statement 1] eq $name} {
+            return $statement
+        }
+    }
+    return {}
+}
+
+# a statement that must be there
+proc ::reliq::liberty::statement {file line body name kind} {
+    set found [find $body $name $kind]
+    if {$found eq {}} {
+        error "$file:$line: $name is missing from the group that starts on this line"
+    }
+    return $found
+}
+
+# a number, or an error naming the line
+proc ::reliq::liberty::number {file line what text} {
+    set text [string trim $text]
+    if {![string is double -strict $text]} {
+        error "$file:$line: $what '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# a list of numbers separated by commas
+proc ::reliq::liberty::numbers {file line what text} {
+    set result {}
+    foreach item [split [string map {\\ { } \n { }} $text] ,] {
+        lappend result [number $file $line $what $item]
+    }
+    return $result
+}
+
+# a unit attribute such as "1ns", in SI
+proc ::reliq::liberty::unit {file line body attribute units} {
+    lassign [statement $file $line $body $attribute simple] kind name value at
+    if {![regexp {^\s*([^a-zA-Z\s]*)\s*([a-zA-Z]+)\s*$} $value whole scale suffix]} {
+        error "$file:$at: $attribute '$value' is not a number and a unit"
+    }
+    set scale [number $file $at $attribute $scale]
+    set key [string tolower $suffix]
+    if {![dict exists $units $key]} {
+        error "$file:$at: $attribute unit '$suffix' is not one this reader knows ([dict keys $units])"
+    }
+    if {$scale <= 0} {
+        error "$file:$at: $attribute scale $scale is not positive"
+    }
+    return [expr {$scale * [dict get $units $key]}]
+}

@@ -1,0 +1,595 @@
+# Net netlists: SPICE, SPEF, Verilog
+
+namespace eval ::reliq::netlist {
+    variable spice_scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    variable spef_c_units {FF 1e-15 PF 1e-12}
+    variable spef_r_units {OHM 1.0 KOHM 1e3}
+
+    # Verilog-2005 reserved words
+    variable verilog_keywords {
+        always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config
+        deassign default defparam design disable edge else end endcase endconfig endfunction
+        endgenerate endmodule endprimitive endspecify endtable endtask event for force forever
+        fork function generate genvar highz0 highz1 if ifnone incdir include initial inout input
+        instance integer join large liblist library localparam macromodule medium module nand
+        negedge nmos nor noshowcancelled not notif0 notif1 or output parameter pmos posedge
+        primitive pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos real
+        realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled
+        signed small specify specparam strong0 strong1 supply0 supply1 table task time tran
+        tranif0 tranif1 tri tri0 tri1 triand trior trireg unsigned use uwire vectored wait wand
+        weak0 weak1 while wire wor xnor xor
+    }
+}
+
+# a Verilog identifier, escaped when it is a reserved word or not simple
+proc ::reliq::netlist::verilog_name {name} {
+    variable verilog_keywords
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $name] && $name ni $verilog_keywords} {
+        return $name
+    }
+    return "\\$name "
+}
+
+# SPICE node name of a port pin
+proc ::reliq::netlist::port_node {pin} {
+    return [string map {: _} $pin]
+}
+
+# total resistance and capacitance
+proc ::reliq::netlist::totals {net} {
+    set res 0.0
+    foreach element [dict get $net res] {
+        set res [expr {$res + [lindex $element 2]}]
+    }
+    set cap 0.0
+    foreach element [dict get $net cap] {
+        set cap [expr {$cap + [lindex $element 1]}]
+    }
+    return [dict create res $res cap $cap]
+}
+
+# check a description before writing it
+proc ::reliq::netlist::check {net} {
+    foreach key {name ports pins res cap} {
+        if {![dict exists $net $key]} {
+            error "net description has no $key"
+        }
+    }
+    set name [dict get $net name]
+    if {[llength [dict get $net ports]] != [llength [dict get $net pins]]} {
+        error "net $name: [llength [dict get $net ports]] ports but [llength [dict get $net pins]] pins"
+    }
+    if {[llength [dict get $net ports]] < 2} {
+        error "net $name: needs a driver port and at least one sink port"
+    }
+    foreach pin [dict get $net pins] {
+        if {![regexp {^[^:]+:[^:]+$} $pin]} {
+            error "net $name: pin '$pin' is not INSTANCE:PIN"
+        }
+    }
+    foreach element [dict get $net res] {
+        lassign $element a b value
+        if {![string is double -strict $value] || $value <= 0} {
+            error "net $name: resistor $a $b has value '$value'"
+        }
+        if {$a eq $b} {
+            error "net $name: resistor $a $b shorts a node to itself"
+        }
+    }
+    foreach element [dict get $net cap] {
+        lassign $element node value
+        if {![string is double -strict $value] || $value < 0} {
+            error "net $name: capacitor on $node has value '$value'"
+        }
+    }
+}
+
+# names of the internal nodes for SPICE and SPEF
+proc ::reliq::netlist::node_names {net} {
+    set ports [dict get $net ports]
+    set nodes {}
+    foreach element [dict get $net res] {
+        lappend nodes [lindex $element 0] [lindex $element 1]
+    }
+    foreach element [dict get $net cap] {
+        lappend nodes [lindex $element 0]
+    }
+    set internal {}
+    set seen {}
+    foreach port $ports {
+        dict set seen $port 1
+    }
+    foreach node $nodes {
+        if {![dict exists $seen $node]} {
+            dict set seen $node 1
+            lappend internal $node
+        }
+    }
+
+    # keep nK numbers when every internal node has one
+    set numbered 1
+    set numbers {}
+    foreach node $internal {
+        if {![regexp {^n([1-9][0-9]*)$} $node whole number] || [dict exists $numbers $number]} {
+            set numbered 0
+            break
+        }
+        dict set numbers $number 1
+    }
+    set result {}
+    set k 0
+    foreach node $internal {
+        incr k
+        if {$numbered} {
+            dict set result $node [string range $node 1 end]
+        } else {
+            dict set result $node $k
+        }
+    }
+    return $result
+}
+
+# write NET.sp
+proc ::reliq::netlist::write_sp {net file {header {}}} {
+    check $net
+    set name [dict get $net name]
+    set numbers [node_names $net]
+    set spice {}
+    foreach port [dict get $net ports] pin [dict get $net pins] {
+        dict set spice $port [port_node $pin]
+    }
+    dict for {node number} $numbers {
+        dict set spice $node n$number
+    }
+
+    set lines {}
+    if {$header ne {}} {
+        lappend lines "* $name: $header"
+    } else {
+        lappend lines "* $name"
+    }
+    set ports {}
+    foreach port [dict get $net ports] {
+        lappend ports [dict get $spice $port]
+    }
+    lappend lines "* ports: [join $ports { }]"
+    lappend lines ".subckt $name [join $ports { }]"
+    set k 0
+    foreach element [dict get $net res] {
+        lassign $element a b value
+        lappend lines [format "R%d %s %s %.10g" [incr k] [dict get $spice $a] [dict get $spice $b] $value]
+    }
+    set k 0
+    foreach element [dict get $net cap] {
+        lassign $element node value
+        if {$value > 0} {
+            lappend lines [format "C%d %s 0 %.10g" [incr k] [dict get $spice $node] $value]
+        }
+    }
+    lappend lines ".ends $name"
+    write_lines $file $lines
+}
+
+# write NET.spef
+proc ::reliq::netlist::write_spef {net file {options {}}} {
+    variable spef_c_units
+    variable spef_r_units
+    check $net
+    set options [merge_options write_spef {c_unit FF r_unit OHM name_map 0 header {} driver_cell {} receiver_cell {}} $options]
+    dict with options {}
+    if {![dict exists $spef_c_units $c_unit]} {
+        error "write_spef: c_unit '$c_unit' is not one of [dict keys $spef_c_units]"
+    }
+    if {![dict exists $spef_r_units $r_unit]} {
+        error "write_spef: r_unit '$r_unit' is not one of [dict keys $spef_r_units]"
+    }
+    if {$driver_cell eq {} || $receiver_cell eq {}} {
+        error "write_spef: driver_cell and receiver_cell are needed for *CONN"
+    }
+    set c_scale [dict get $spef_c_units $c_unit]
+    set r_scale [dict get $spef_r_units $r_unit]
+    set name [dict get $net name]
+
+    # map instances and the net to index names
+    set map {}
+    set instances {}
+    foreach pin [dict get $net pins] {
+        lassign [split $pin :] instance
+        if {$instance ni $instances} {
+            lappend instances $instance
+        }
+    }
+    if {$name_map} {
+        set k 0
+        dict set map $name *[incr k]
+        foreach instance $instances {
+            dict set map $instance *[incr k]
+        }
+    } else {
+        dict set map $name $name
+        foreach instance $instances {
+            dict set map $instance $instance
+        }
+    }
+
+    # name every node
+    set spef {}
+    foreach port [dict get $net ports] pin [dict get $net pins] {
+        lassign [split $pin :] instance pin_name
+        dict set spef $port [dict get $map $instance]:$pin_name
+    }
+    dict for {node number} [node_names $net] {
+        dict set spef $node [dict get $map $name]:$number
+    }
+
+    # write header
+    set lines {}
+    if {$header ne {}} {
+        lappend lines "// $name: $header"
+    }
+    lappend lines {*SPEF "IEEE 1481-1998"} "*DESIGN \"$name\"" {*DATE ""} {*VENDOR "RELIQ"} \
+        {*PROGRAM "tools/gen_nets.tcl"} {*VERSION "0.1"} {*DESIGN_FLOW "PIN_CAP NONE"} \
+        {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]} \
+        {*T_UNIT 1 NS} "*C_UNIT 1 $c_unit" "*R_UNIT 1 $r_unit" {*L_UNIT 1 HENRY} {}
+    if {$name_map} {
+        lappend lines *NAME_MAP {}
+        foreach key [concat [list $name] $instances] {
+            lappend lines "[dict get $map $key] $key"
+        }
+        lappend lines {}
+    }
+
+    # write the net
+    set total [expr {[dict get [totals $net] cap] / $c_scale}]
+    lappend lines [format "*D_NET %s %.10g" [dict get $map $name] $total] {} *CONN
+    set first 1
+    foreach port [dict get $net ports] {
+        if {$first} {
+            lappend lines "*I [dict get $spef $port] O *D $driver_cell"
+            set first 0
+        } else {
+            lappend lines "*I [dict get $spef $port] I *D $receiver_cell"
+        }
+    }
+    lappend lines {} *CAP
+    set k 0
+    foreach element [dict get $net cap] {
+        lassign $element node value
+        if {$value > 0} {
+            lappend lines [format "%d %s %.10g" [incr k] [dict get $spef $node] [expr {$value / $c_scale}]]
+        }
+    }
+    lappend lines {} *RES
+    set k 0
+    foreach element [dict get $net res] {
+        lassign $element a b value
+        lappend lines [format "%d %s %s %.10g" [incr k] [dict get $spef $a] [dict get $spef $b] [expr {$value / $r_scale}]]
+    }
+    lappend lines *END
+    write_lines $file $lines
+}
+
+# write NET.v
+proc ::reliq::netlist::write_v {net file {options {}}} {
+    check $net
+    set options [merge_options write_v {header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {}} $options]
+    dict with options {}
+    foreach key {driver_cell driver_inputs receiver_cell receiver_output} {
+        if {[set $key] eq {}} {
+            error "write_v: option $key is needed"
+        }
+    }
+    set name [dict get $net name]
+    set wire [verilog_name $name]
+    set pins [dict get $net pins]
+    lassign [split [lindex $pins 0] :] driver driver_output
+
+    set outputs {}
+    foreach pin [lrange $pins 1 end] {
+        lassign [split $pin :] instance
+        lappend outputs ${instance}_$receiver_output
+    }
+    set lines {}
+    if {$header ne {}} {
+        lappend lines "// $name: $header"
+    }
+    lappend lines "module $wire ([join [concat $driver_inputs $outputs] {, }]);"
+    foreach input $driver_inputs {
+        lappend lines "  input $input;"
+    }
+    foreach output $outputs {
+        lappend lines "  output $output;"
+    }
+    lappend lines "  wire $wire;" {}
+
+    set connections {}
+    foreach input $driver_inputs {
+        lappend connections ".$input\($input\)"
+    }
+    lappend connections ".$driver_output\($wire\)"
+    lappend lines "  $driver_cell $driver ([join $connections {, }]);"
+    foreach pin [lrange $pins 1 end] output $outputs {
+        lassign [split $pin :] instance input
+        lappend lines "  $receiver_cell $instance (.$input\($wire\), .$receiver_output\($output\));"
+    }
+    lappend lines endmodule
+    write_lines $file $lines
+}
+
+# options over their defaults, refusing unknown keys
+proc ::reliq::netlist::merge_options {what defaults options} {
+    dict for {key value} $options {
+        if {![dict exists $defaults $key]} {
+            error "$what: unknown option $key (known: [dict keys $defaults])"
+        }
+    }
+    return [dict merge $defaults $options]
+}
+
+# write lines to a file
+proc ::reliq::netlist::write_lines {file lines} {
+    set channel [open $file w]
+    fconfigure $channel -translation lf
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# a SPICE number with an optional scale suffix
+proc ::reliq::netlist::spice_number {text} {
+    variable spice_scales
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text whole mantissa suffix]} {
+        return {}
+    }
+    set suffix [string tolower $suffix]
+    foreach {key scale} $spice_scales {
+        if {[string match $key* $suffix]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    return {}
+}
+
+# read NET.sp back into a description
+proc ::reliq::netlist::read_sp {file} {
+    if {![::file readable $file]} {
+        error "$file: cannot read the netlist"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set name {}
+    set ports {}
+    set subckt_line 0
+    set ended 0
+    set res {}
+    set cap {}
+    set names {}
+    set line 0
+    foreach text $lines {
+        incr line
+        set text [string trim $text]
+        if {$text eq {} || [string index $text 0] eq "*"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $text]
+        set keyword [string tolower [lindex $fields 0]]
+
+        # read the subcircuit frame
+        if {$keyword eq ".subckt"} {
+            if {$name ne {}} {
+                error "$file:$line: a second .subckt; the file holds one net"
+            }
+            if {[llength $fields] < 4} {
+                error "$file:$line: .subckt needs a name, a driver port and a sink port"
+            }
+            set name [lindex $fields 1]
+            set ports [lrange $fields 2 end]
+            if {[llength [lsort -unique $ports]] != [llength $ports]} {
+                error "$file:$line: .subckt $name lists a port twice"
+            }
+            set subckt_line $line
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            if {$name eq {} || $ended} {
+                error "$file:$line: .ends without an open .subckt"
+            }
+            if {[llength $fields] > 2 || ([llength $fields] == 2 && [lindex $fields 1] ne $name)} {
+                error "$file:$line: .ends does not close .subckt $name"
+            }
+            set ended 1
+            continue
+        }
+        if {$name eq {} || $ended} {
+            error "$file:$line: '$text' is outside the .subckt"
+        }
+
+        # read R and C elements
+        set kind [string toupper [string index $keyword 0]]
+        if {$kind ni {R C} || [llength $fields] != 4} {
+            error "$file:$line: '$text' is not an R or C line of four fields"
+        }
+        set element [lindex $fields 0]
+        if {[dict exists $names [string tolower $element]]} {
+            error "$file:$line: element $element is named again (first on line [dict get $names [string tolower $element]])"
+        }
+        dict set names [string tolower $element] $line
+        lassign $fields element a b text_value
+        set value [spice_number $text_value]
+        if {$value eq {}} {
+            error "$file:$line: value '$text_value' of $element is not a number"
+        }
+        if {$kind eq "R"} {
+            if {$value <= 0} {
+                error "$file:$line: resistor $element has value $value, not above zero"
+            }
+            if {$a eq $b} {
+                error "$file:$line: resistor $element shorts $a to itself"
+            }
+            if {$a eq "0" || $b eq "0"} {
+                error "$file:$line: resistor $element goes to ground; the net has grounded capacitors only"
+            }
+            lappend res [list $a $b $value $line]
+        } else {
+            if {$value < 0} {
+                error "$file:$line: capacitor $element has value $value, below zero"
+            }
+            if {$b ne "0" && $a eq "0"} {
+                set a $b
+                set b 0
+            }
+            if {$b ne "0"} {
+                error "$file:$line: capacitor $element is not grounded; the net has grounded capacitors only"
+            }
+            lappend cap [list $a $value $line]
+        }
+    }
+    if {$name eq {}} {
+        error "$file:$line: no .subckt"
+    }
+    if {!$ended} {
+        error "$file:$line: .subckt $name has no .ends"
+    }
+
+    # check every port is used and named as a pin
+    set pins {}
+    set used {}
+    foreach element $res {
+        dict set used [lindex $element 0] 1
+        dict set used [lindex $element 1] 1
+    }
+    foreach element $cap {
+        dict set used [lindex $element 0] 1
+    }
+    foreach port $ports {
+        if {![dict exists $used $port]} {
+            error "$file:$subckt_line: port $port of $name connects to nothing"
+        }
+        set cut [string last _ $port]
+        if {$cut <= 0 || $cut == [string length $port] - 1} {
+            error "$file:$subckt_line: port $port is not INSTANCE_PIN"
+        }
+        lappend pins [string range $port 0 [expr {$cut - 1}]]:[string range $port [expr {$cut + 1}] end]
+    }
+    return [dict create name $name ports $ports pins $pins res $res cap $cap file $file]
+}
+
+# walk the net as a tree from the driver port
+proc ::reliq::netlist::tree {net} {
+    set name [dict get $net name]
+    set where [expr {[dict exists $net file] ? " in [dict get $net file]" : ""}]
+    set root [lindex [dict get $net ports] 0]
+    set neighbours {}
+    foreach element [dict get $net res] {
+        lassign $element a b value line
+        dict lappend neighbours $a [list $b $value $line]
+        dict lappend neighbours $b [list $a $value $line]
+    }
+
+    # visit nodes breadth first
+    set order [list $root]
+    set parent [dict create $root {}]
+    set edge [dict create $root 0.0]
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        set node [lindex $order $k]
+        if {![dict exists $neighbours $node]} {
+            continue
+        }
+        set from [dict get $parent $node]
+        set skipped 0
+        foreach link [dict get $neighbours $node] {
+            lassign $link next value line
+            if {$next eq $from && !$skipped} {
+                set skipped 1
+                continue
+            }
+            if {[dict exists $parent $next]} {
+                set at [expr {$line ne {} ? " (line $line)" : ""}]
+                error "net $name$where: resistors form a loop through $node and $next$at; only trees are handled"
+            }
+            dict set parent $next $node
+            dict set edge $next $value
+            lappend order $next
+        }
+    }
+
+    # every node must hang from the driver
+    foreach element [dict get $net cap] {
+        if {![dict exists $parent [lindex $element 0]]} {
+            error "net $name$where: node [lindex $element 0] has no resistor path to the driver $root"
+        }
+    }
+    foreach port [dict get $net ports] {
+        if {![dict exists $parent $port]} {
+            error "net $name$where: port $port has no resistor path to the driver $root"
+        }
+    }
+    return [dict create order $order parent $parent edge $edge]
+}
+
+# Elmore delay from the driver to each sink, in seconds
+proc ::reliq::netlist::elmore {net {loads {}}} {
+    set tree [tree $net]
+    set order [dict get $tree order]
+    set parent [dict get $tree parent]
+    set edge [dict get $tree edge]
+
+    # sum capacitance below each node
+    set below {}
+    foreach node $order {
+        dict set below $node 0.0
+    }
+    foreach element [dict get $net cap] {
+        lassign $element node value
+        dict set below $node [expr {[dict get $below $node] + $value}]
+    }
+    dict for {node value} $loads {
+        if {![dict exists $below $node]} {
+            error "elmore: load node $node is not in net [dict get $net name]"
+        }
+        dict set below $node [expr {[dict get $below $node] + $value}]
+    }
+    foreach node [lreverse $order] {
+        set up [dict get $parent $node]
+        if {$up ne {}} {
+            dict set below $up [expr {[dict get $below $up] + [dict get $below $node]}]
+        }
+    }
+
+    # add delay down from the driver
+    set delay {}
+    foreach node $order {
+        set up [dict get $parent $node]
+        if {$up eq {}} {
+            dict set delay $node 0.0
+        } else {
+            dict set delay $node [expr {[dict get $delay $up] + [dict get $edge $node] * [dict get $below $node]}]
+        }
+    }
+    set result {}
+    foreach sink [lrange [dict get $net ports] 1 end] {
+        dict set result $sink [dict get $delay $sink]
+    }
+    return $result
+}
+
+# resistance from the driver to each sink, in ohms
+proc ::reliq::netlist::path_resistance {net} {
+    set tree [tree $net]
+    set parent [dict get $tree parent]
+    set edge [dict get $tree edge]
+    set total {}
+    foreach node [dict get $tree order] {
+        set up [dict get $parent $node]
+        dict set total $node [expr {$up eq {} ? 0.0 : [dict get $total $up] + [dict get $edge $node]}]
+    }
+    set result {}
+    foreach sink [lrange [dict get $net ports] 1 end] {
+        dict set result $sink [dict get $total $sink]
+    }
+    return $result
+}

@@ -1,0 +1,13 @@
+// inline: written by tools/gen_nets.tcl from its own description (seed 1)
+module inline (A0, A1, S, u1_Y, u2_Y);
+  input A0;
+  input A1;
+  input S;
+  output u1_Y;
+  output u2_Y;
+  wire inline;
+
+  sky130_fd_sc_hd__mux2i_1 u0 (.A0(A0), .A1(A1), .S(S), .Y(inline));
+  sky130_fd_sc_hd__inv_1 u1 (.A(inline), .Y(u1_Y));
+  sky130_fd_sc_hd__inv_1 u2 (.A(inline), .Y(u2_Y));
+endmodule

@@ -1,0 +1,13 @@
+// near_far: written by tools/gen_nets.tcl from its own description (seed 1)
+module near_far (A0, A1, S, u1_Y, u2_Y);
+  input A0;
+  input A1;
+  input S;
+  output u1_Y;
+  output u2_Y;
+  wire near_far;
+
+  sky130_fd_sc_hd__mux2i_1 u0 (.A0(A0), .A1(A1), .S(S), .Y(near_far));
+  sky130_fd_sc_hd__inv_1 u1 (.A(near_far), .Y(u1_Y));
+  sky130_fd_sc_hd__inv_1 u2 (.A(near_far), .Y(u2_Y));
+endmodule

@@ -1,0 +1,199 @@
+#!/usr/bin/env tclsh
+# RELIQ continuous integration
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set env(OMP_NUM_THREADS) 1
+set start [clock milliseconds]
+set kit sky130hd
+set passed 0
+set failed 0
+
+proc say {text} {
+    puts "run_ci: $text"
+    flush stdout
+}
+
+proc step_result {name ok} {
+    if {$ok} {
+        incr ::passed
+        say "$name passed"
+    } else {
+        incr ::failed
+        say "$name FAILED"
+    }
+}
+
+proc finish {} {
+    say [format "total time %.1f s" [expr {([clock milliseconds] - $::start) / 1000.0}]]
+    puts "$::passed passed, $::failed failed"
+    exit [expr {$::failed > 0}]
+}
+
+# run a command, stream its output, return its exit status and last line
+proc run_streamed {command} {
+    say "running [join $command { }]"
+    set last ""
+    if {[catch {open |[list {*}$command 2>@1] r} channel]} {
+        say "cannot start [lindex $command 0]: $channel"
+        return [list "not started" ""]
+    }
+    while {[gets $channel line] >= 0} {
+        puts $line
+        flush stdout
+        if {[string trim $line] ne ""} {
+            set last $line
+        }
+    }
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    return [list $status $last]
+}
+
+# check the tools
+set missing {}
+foreach tool {ngspice sta yosys signoff} {
+    if {[auto_execok $tool] eq ""} {
+        lappend missing $tool
+    }
+}
+if {[llength $missing] > 0} {
+    say "not on PATH: [join $missing {, }]"
+    step_result tools 0
+    finish
+}
+say "tools on PATH: ngspice sta yosys signoff"
+
+# run the unit suite
+lassign [run_streamed [list [info nameofexecutable] tests/all.tcl]] status last
+set unitPassed 0
+set unitFailed 0
+set totals [regexp {^(\d+) passed, (\d+) failed$} $last -> unitPassed unitFailed]
+if {!$totals} {
+    say "the unit suite ended without its totals"
+}
+if {($status ne "0" || !$totals) && $unitFailed == 0} {
+    set unitFailed 1
+}
+incr passed $unitPassed
+incr failed $unitFailed
+say "unit tests: $unitPassed passed, $unitFailed failed"
+
+# write every macromodel afresh
+file delete -force [file join $root build $kit macro]
+lassign [run_streamed {make macro}] status last
+step_result "make macro" [expr {$status eq "0"}]
+
+# run signoff whole
+lassign [run_streamed [list signoff run signoff/$kit.toml]] status last
+set verdictOk [regexp {^SIGNOFF (PASS|OPEN)\M} $last]
+if {!$verdictOk} {
+    say "signoff ended with: $last"
+}
+if {$status ne "0"} {
+    say "signoff exited with $status"
+}
+step_result signoff [expr {$status eq "0" && $verdictOk}]
+
+# list the open items and refuse accuracy rows
+set pendingOk 0
+if {[catch {
+    source [file join $root lib reliq pending.tcl]
+    set rows [::reliq::pending::read [file join $root signoff pending]]
+    say "signoff/pending, [llength $rows] rows:"
+    foreach row $rows {
+        puts [format "  %-44s %s" [dict get $row key] [dict get $row reason]]
+    }
+    set accuracy [::reliq::pending::accuracy_rows $rows]
+    foreach row $accuracy {
+        say "accuracy row on line [dict get $row line]: [dict get $row key]"
+    }
+    set pendingOk [expr {[llength $accuracy] == 0}]
+} message]} {
+    say "pending: $message"
+}
+step_result pending $pendingOk
+
+# look a figure up in report.json, then in the bench logs
+proc report_figure {figures name} {
+    set found {}
+    dict for {key value} $figures {
+        if {$key eq $name || [string match *.$name $key]} {
+            lappend found "report.json $key" $value
+        }
+    }
+    if {[llength $found] > 0} {
+        return $found
+    }
+    foreach log [lsort [glob -nocomplain [file join $::root build signoff $::kit spec * * command.log]]] {
+        set channel [open $log r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+                set where [file split [file dirname $log]]
+                lappend found "bench [join [lrange $where end-1 end] /]" $value
+            }
+        }
+        close $channel
+    }
+    return $found
+}
+
+# print the bench figures
+set figuresOk 0
+if {[catch {
+    package require json
+    set shown build/signoff/$kit/report.json
+    set report [file join $root $shown]
+    if {![file isfile $report]} {
+        error "$shown: no such file"
+    }
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+
+    # json2dict takes some garbled text without an error, so the text is validated and its keys checked
+    if {[string trim $text] eq "" || ![::json::validate $text]} {
+        error "$shown: not valid JSON"
+    }
+    if {[catch {::json::json2dict $text} data]} {
+        error "$shown: $data"
+    }
+    if {![dict exists $data verdict] || ![dict exists $data figures]} {
+        error "$shown: no verdict or figures"
+    }
+    set figures [dict get $data figures]
+
+    set benchRan [file isdirectory [file join $root build signoff $kit spec macromodel]]
+    foreach row {macro_delay_ratio macro_wire_ratio macro_slew_ratio} {
+        if {[dict exists $figures spec.$row]} {
+            set benchRan 1
+        }
+    }
+
+    set figuresOk 1
+    foreach name {ngspice_points ngspice_seconds_per_point} {
+        set found [report_figure $figures $name]
+        if {[llength $found] == 0} {
+            say "$name: missing"
+            if {$benchRan} {
+                set figuresOk 0
+            }
+            continue
+        }
+        foreach {where value} $found {
+            say "$name = $value ($where)"
+        }
+    }
+    if {!$benchRan} {
+        say "the macromodel bench did not run"
+    }
+} message]} {
+    say "figures: $message"
+    set figuresOk 0
+}
+step_result figures $figuresOk
+
+finish

@@ -1,0 +1,630 @@
+#!/usr/bin/env tclsh
+# Case nets of a kit
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require reliq
+
+namespace eval ::gen_nets {
+    variable seed 1
+    variable state 1
+
+    # Wires are cut into pi sections (R in series, half the section C at each end) of at most
+    # this length, so every wire has at least 20 sections per 100 um.
+    variable section_um 5.0
+
+    variable ratio_limit 0.20
+    variable header "written by tools/gen_nets.tcl from its own description (seed 1)"
+
+    # SPEF units and name map of each net, chosen per net
+    variable spef_options {
+        line_short {c_unit FF r_unit OHM  name_map 0}
+        line_long  {c_unit PF r_unit KOHM name_map 1}
+        fork       {c_unit FF r_unit KOHM name_map 0}
+        near_far   {c_unit PF r_unit OHM  name_map 0}
+        comb       {c_unit FF r_unit OHM  name_map 1}
+        tree_r1    {c_unit PF r_unit KOHM name_map 0}
+        tree_r2    {c_unit FF r_unit OHM  name_map 0}
+        two_pin    {c_unit PF r_unit OHM  name_map 0}
+        inline     {c_unit FF r_unit KOHM name_map 1}
+        big        {c_unit FF r_unit OHM  name_map 0}
+    }
+}
+
+# uniform number in [0,1) from a Park-Miller generator
+proc ::gen_nets::random {} {
+    variable state
+    set state [expr {($state * 16807) % 2147483647}]
+    return [expr {double($state - 1) / 2147483646.0}]
+}
+
+proc ::gen_nets::uniform {low high} {
+    return [expr {$low + ($high - $low) * [random]}]
+}
+
+# wire R and C per um of every layer from setRC.tcl, in ohm/um and F/um
+proc ::gen_nets::layers {file} {
+    if {![file readable $file]} {
+        error "$file: cannot read the wire RC file"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set line 0
+    foreach text $lines {
+        incr line
+        if {![regexp {^\s*set_layer_rc\s+-layer\s} $text]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $text]
+        set options [lrange $fields 1 end]
+        if {[llength $options] % 2} {
+            error "$file:$line: set_layer_rc options do not pair up"
+        }
+        if {![dict exists $options -layer] || ![dict exists $options -capacitance]
+                || ![dict exists $options -resistance]} {
+            error "$file:$line: set_layer_rc needs -layer, -capacitance and -resistance"
+        }
+        set capacitance [dict get $options -capacitance]
+        set resistance [dict get $options -resistance]
+        foreach value [list $capacitance $resistance] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$file:$line: set_layer_rc value '$value' is not a positive number"
+            }
+        }
+
+        # convert pF/um and kOhm/um
+        dict set result [dict get $options -layer] [dict create \
+            cap [expr {$capacitance * 1e-12}] res [expr {$resistance * 1e3}] line $line]
+    }
+    return $result
+}
+
+# net description from a list of wires {from to layer um ?sections?}
+proc ::gen_nets::build {name sinks wires layers} {
+    variable section_um
+    set ports [list u0_Y]
+    set pins [list u0:Y]
+    set node [dict create drv u0_Y]
+    for {set k 1} {$k <= $sinks} {incr k} {
+        lappend ports u${k}_A
+        lappend pins u$k:A
+        dict set node s$k u${k}_A
+    }
+
+    set count 0
+    set res {}
+    set caps {}
+    foreach port $ports {
+        dict set caps $port 0.0
+    }
+    foreach wire $wires {
+        lassign $wire from to layer um sections
+        if {![dict exists $layers $layer]} {
+            error "net $name: layer $layer is not in the wire RC file"
+        }
+        if {$sections eq {}} {
+            set sections [expr {max(1, int(ceil($um / $section_um - 1e-9)))}]
+        }
+
+        # name the end nodes
+        foreach end [list $from $to] {
+            if {![dict exists $node $end]} {
+                dict set node $end n[incr count]
+                dict set caps [dict get $node $end] 0.0
+            }
+        }
+
+        # cut the wire into pi sections
+        set r [expr {[dict get $layers $layer res] * $um / $sections}]
+        set c [expr {[dict get $layers $layer cap] * $um / $sections}]
+        set a [dict get $node $from]
+        for {set k 1} {$k <= $sections} {incr k} {
+            if {$k == $sections} {
+                set b [dict get $node $to]
+            } else {
+                set b n[incr count]
+                dict set caps $b 0.0
+            }
+            lappend res [list $a $b $r]
+            dict set caps $a [expr {[dict get $caps $a] + $c / 2.0}]
+            dict set caps $b [expr {[dict get $caps $b] + $c / 2.0}]
+            set a $b
+        }
+    }
+
+    # renumber internal nodes in order of first use
+    set cap {}
+    dict for {n value} $caps {
+        lappend cap [list $n $value]
+    }
+    set net [dict create name $name ports $ports pins $pins res $res cap $cap]
+    return [renumber $net]
+}
+
+# internal nodes n1, n2 ... in the order the elements use them
+proc ::gen_nets::renumber {net} {
+    set ports [dict get $net ports]
+    set map {}
+    foreach port $ports {
+        dict set map $port $port
+    }
+    set k 0
+    set res {}
+    foreach element [dict get $net res] {
+        lassign $element a b value
+        foreach n [list $a $b] {
+            if {![dict exists $map $n]} {
+                dict set map $n n[incr k]
+            }
+        }
+        lappend res [list [dict get $map $a] [dict get $map $b] $value]
+    }
+    set values {}
+    foreach element [dict get $net cap] {
+        lassign $element n value
+        dict set values [dict get $map $n] $value
+    }
+    set cap {}
+    dict for {old n} $map {
+        lappend cap [list $n [dict get $values $n]]
+    }
+    dict set net res $res
+    dict set net cap $cap
+    return $net
+}
+
+# wires of a random tree with sinks as leaves
+proc ::gen_nets::random_tree {sinks layer low high} {
+    set wires {}
+    set attach [list drv]
+    set junction 0
+    for {set k 1} {$k <= $sinks} {incr k} {
+        set parent [lindex $attach [expr {int([random] * [llength $attach])}]]
+        set j j[incr junction]
+        lappend wires [list $parent $j $layer [format %.2f [uniform $low $high]]]
+        lappend wires [list $j s$k $layer [format %.2f [uniform $low $high]]]
+        lappend attach $j
+    }
+    return $wires
+}
+
+# wires of every case net
+proc ::gen_nets::cases {kit} {
+    set signal [dict get $kit signal_layer]
+    set resistive [dict get $kit resistive_layer]
+    set nets {}
+
+    dict set nets line_short [list 1 [list [list drv s1 $signal 20]]]
+    dict set nets line_long [list 1 [list [list drv s1 $resistive 80]]]
+    dict set nets fork [list 2 [list \
+        [list drv j1 $signal 30] [list j1 s1 $signal 25] [list j1 s2 $signal 25]]]
+    dict set nets near_far [list 2 [list \
+        [list drv j1 $signal 10] [list j1 s1 $signal 5] [list j1 s2 $signal 60]]]
+    dict set nets comb [list 4 [list \
+        [list drv j1 $signal 10] [list j1 j2 $signal 10] [list j2 j3 $signal 10] [list j3 j4 $signal 10] \
+        [list j1 s1 $signal 5] [list j2 s2 $signal 5] [list j3 s3 $signal 5] [list j4 s4 $signal 5]]]
+
+    # random trees draw the sink count and wire lengths from the seeded stream
+    set sinks [expr {2 + int([random] * 5)}]
+    dict set nets tree_r1 [list $sinks [random_tree $sinks $signal 2.0 6.0]]
+    set sinks [expr {2 + int([random] * 5)}]
+    dict set nets tree_r2 [list $sinks [random_tree $sinks $resistive 2.0 6.0]]
+
+    dict set nets two_pin [list 1 [list [list drv s1 $resistive 8 1]]]
+
+    # a distributed line has RC growing with the square of its length, so the far
+    # line is sqrt(10) times the near one for ten times its RC
+    set near 20.0
+    set far [expr {round($near * sqrt(10.0))}]
+    dict set nets inline [list 2 [list [list drv s1 $resistive $near] [list s1 s2 $resistive $far]]]
+    return $nets
+}
+
+# large random tree: a four-sink skeleton cut fine, with dead-end stubs of equal total length
+proc ::gen_nets::big_net {nodes layer layers} {
+    set skeleton [random_tree 4 $layer 2.0 7.0]
+    set length 0.0
+    foreach wire $skeleton {
+        set length [expr {$length + [lindex $wire 3]}]
+    }
+    set step [expr {2.0 * $length / $nodes}]
+    set wires {}
+    foreach wire $skeleton {
+        lassign $wire from to layer um
+        lappend wires [list $from $to $layer $um [expr {max(1, round($um / $step))}]]
+    }
+    set net [build big 4 $wires $layers]
+
+    # hang stubs from random internal nodes until the count is reached
+    set r [expr {[dict get $layers $layer res] * $step}]
+    set c [expr {[dict get $layers $layer cap] * $step}]
+    set caps {}
+    set internal {}
+    foreach element [dict get $net cap] {
+        dict set caps [lindex $element 0] [lindex $element 1]
+        if {[lindex $element 0] ni [dict get $net ports]} {
+            lappend internal [lindex $element 0]
+        }
+    }
+    set res [dict get $net res]
+    set count [llength $internal]
+    set total [expr {[llength [dict get $net ports]] + $count}]
+    while {$total < $nodes} {
+        set a [lindex $internal [expr {int([random] * [llength $internal])}]]
+        set sections [expr {min(1 + int([random] * 40), $nodes - $total)}]
+        for {set k 0} {$k < $sections} {incr k} {
+            set b s[incr count]
+            lappend res [list $a $b $r]
+            dict set caps $a [expr {[dict get $caps $a] + $c / 2.0}]
+            dict set caps $b [expr {$c / 2.0}]
+            lappend internal $b
+            set a $b
+            incr total
+        }
+    }
+    set cap {}
+    dict for {n value} $caps {
+        lappend cap [list $n $value]
+    }
+    dict set net res $res
+    dict set net cap $cap
+    return [renumber $net]
+}
+
+# linear interpolation in a sorted index
+proc ::gen_nets::interpolate {index values x} {
+    set last [expr {[llength $index] - 1}]
+    if {$x < [lindex $index 0] || $x > [lindex $index $last]} {
+        error "interpolate: $x is outside the index [lindex $index 0] .. [lindex $index $last]"
+    }
+    for {set k 0} {$k < $last} {incr k} {
+        set x1 [lindex $index [expr {$k + 1}]]
+        if {$x <= $x1} {
+            break
+        }
+    }
+    set x0 [lindex $index $k]
+    set x1 [lindex $index [expr {$k + 1}]]
+    set y0 [lindex $values $k]
+    set y1 [lindex $values [expr {$k + 1}]]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# driver resistance: slope of delay against load at one slew row, in ohms
+proc ::gen_nets::driver_resistance {table row time_unit cap_unit} {
+    set loads [dict get $table index_2]
+    set delays [lindex [dict get $table values] $row]
+    set first [lindex $loads 0]
+    set last [lindex $loads end]
+    set slope [expr {([lindex $delays end] - [lindex $delays 0]) / ($last - $first)}]
+    return [expr {$slope * $time_unit / $cap_unit}]
+}
+
+# rule (a): total load inside the driver's load index
+proc ::gen_nets::rule_load {total first last} {
+    if {$total < $first} {
+        return [format "rule (a): total C %.4g F is below the first load index %.4g F" $total $first]
+    }
+    if {$total > $last} {
+        return [format "rule (a): total C %.4g F is above the last load index %.4g F" $total $last]
+    }
+    return {}
+}
+
+# rule (b): estimated sink slews inside the receiver's slew index
+proc ::gen_nets::rule_slew {low high first last} {
+    if {$low < $first} {
+        return [format "rule (b): estimated sink slew %.4g s is below the first slew index %.4g s" $low $first]
+    }
+    if {$high > $last} {
+        return [format "rule (b): estimated sink slew %.4g s is above the last slew index %.4g s" $high $last]
+    }
+    return {}
+}
+
+# rule (c): wire resistance against the driver's stronger edge
+proc ::gen_nets::rule_ratio {wire driver limit} {
+    set ratio [expr {$wire / $driver}]
+    if {$ratio < $limit} {
+        return [format "rule (c): wire R %.4g ohm is %.2f %% of the driver's %.4g ohm, under %.0f %%" \
+            $wire [expr {100.0 * $ratio}] $driver [expr {100.0 * $limit}]]
+    }
+    return {}
+}
+
+# the timing group of an arc
+proc ::gen_nets::arc {cell from to sense} {
+    foreach timing [dict get $cell timing] {
+        if {[dict get $timing pin] eq $to && [dict get $timing related_pin] eq $from
+                && [dict exists $timing timing_sense] && [dict get $timing timing_sense] eq $sense} {
+            foreach table {cell_rise cell_fall rise_transition fall_transition} {
+                if {![dict exists $timing $table]} {
+                    error "[dict get $cell file]:[dict get $timing line]: arc $from -> $to of [dict get $cell name] has no $table"
+                }
+            }
+            return $timing
+        }
+    }
+    error "[dict get $cell file]: [dict get $cell name] has no $sense arc $from -> $to"
+}
+
+# common span of an index over the four tables of an arc
+proc ::gen_nets::index_span {timing index} {
+    set first -Inf
+    set last Inf
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        set values [dict get $timing $table $index]
+        set first [expr {max($first, [lindex $values 0])}]
+        set last [expr {min($last, [lindex $values end])}]
+    }
+    return [list $first $last]
+}
+
+# limits read from the Liberty
+proc ::gen_nets::limits {kit} {
+    set file [dict get $kit liberty]
+    set header [::reliq::liberty::header $file]
+    set time_unit [dict get $header time_unit]
+    set cap_unit [dict get $header cap_unit]
+
+    # read the driver arc
+    set driver [::reliq::liberty::cell $file [dict get $kit driver]]
+    set arc_spec [dict get $kit driver_arc]
+    set timing [arc $driver [dict get $arc_spec from] [dict get $arc_spec to] [dict get $arc_spec sense]]
+    lassign [index_span $timing index_2] load_first load_last
+    set slews [dict get $timing cell_rise index_1]
+    set row [expr {([llength $slews] - 1) / 2}]
+    set r_rise [driver_resistance [dict get $timing cell_rise] $row $time_unit $cap_unit]
+    set r_fall [driver_resistance [dict get $timing cell_fall] $row $time_unit $cap_unit]
+
+    # read the receiver input pin and arc
+    set receiver [::reliq::liberty::cell $file [dict get $kit receiver]]
+    set in [dict get $kit receiver_pins in]
+    set out [dict get $kit receiver_pins out]
+    set pin [dict get $receiver pins $in]
+    set pin_cap 0.0
+    foreach attribute {capacitance rise_capacitance fall_capacitance} {
+        if {[dict exists $pin $attribute]} {
+            set pin_cap [expr {max($pin_cap, [dict get $pin $attribute])}]
+        }
+    }
+    set receiver_timing [arc $receiver $in $out negative_unate]
+    lassign [index_span $receiver_timing index_1] slew_first slew_last
+
+    # slew thresholds give the factor from Elmore delay to a single-pole slew
+    set lower [dict get $header slew_lower_threshold_pct_rise]
+    set upper [dict get $header slew_upper_threshold_pct_rise]
+    set factor [expr {log((100.0 - $lower) / (100.0 - $upper))}]
+
+    set inputs {}
+    dict for {name value} [dict get $driver pins] {
+        if {[dict get $value direction] eq "input"} {
+            lappend inputs $name
+        }
+    }
+    return [dict create header $header timing $timing \
+        load_first [expr {$load_first * $cap_unit}] load_last [expr {$load_last * $cap_unit}] \
+        row $row row_slew [expr {[lindex $slews $row] * $time_unit}] \
+        r_rise $r_rise r_fall $r_fall pin_cap [expr {$pin_cap * $cap_unit}] \
+        slew_first [expr {$slew_first * $time_unit}] slew_last [expr {$slew_last * $time_unit}] \
+        factor $factor lower $lower upper $upper driver_inputs [lsort $inputs] \
+        receiver_output $out]
+}
+
+# figures of one net and the rules they break
+proc ::gen_nets::figures {net limits resistive} {
+    variable ratio_limit
+    set header [dict get $limits header]
+    set time_unit [dict get $header time_unit]
+    set cap_unit [dict get $header cap_unit]
+    set timing [dict get $limits timing]
+    set pin_cap [dict get $limits pin_cap]
+
+    set sinks [lrange [dict get $net ports] 1 end]
+    set wire_cap [dict get [::reliq::netlist::totals $net] cap]
+    set total [expr {$wire_cap + [llength $sinks] * $pin_cap}]
+    set loads {}
+    foreach sink $sinks {
+        dict set loads $sink $pin_cap
+    }
+    set elmore [::reliq::netlist::elmore $net $loads]
+    set delays [lsort -real [dict values $elmore]]
+    set wire_r [tcl::mathfunc::max {*}[dict values [::reliq::netlist::path_resistance $net]]]
+    set r_drive [expr {min([dict get $limits r_rise], [dict get $limits r_fall])}]
+
+    # estimate sink slews over every driver input slew and both edges
+    set load [expr {$total / $cap_unit}]
+    set slews {}
+    foreach table {rise_transition fall_transition} {
+        set loads_index [dict get $timing $table index_2]
+        foreach row [dict get $timing $table values] {
+            set inside [expr {$load >= [lindex $loads_index 0] && $load <= [lindex $loads_index end]}]
+            if {$inside} {
+                lappend slews [expr {[interpolate $loads_index $row $load] * $time_unit}]
+            }
+        }
+    }
+    set factor [dict get $limits factor]
+    if {$slews eq {}} {
+        set low NaN
+        set high NaN
+    } else {
+        set slews [lsort -real $slews]
+        set low [expr {hypot([lindex $slews 0], $factor * [lindex $delays 0])}]
+        set high [expr {hypot([lindex $slews end], $factor * [lindex $delays end])}]
+    }
+
+    # apply the rules
+    set broken {}
+    set message [rule_load $total [dict get $limits load_first] [dict get $limits load_last]]
+    if {$message ne {}} {
+        lappend broken $message
+    } else {
+        set message [rule_slew $low $high [dict get $limits slew_first] [dict get $limits slew_last]]
+        if {$message ne {}} {
+            lappend broken $message
+        }
+    }
+    if {$resistive} {
+        set message [rule_ratio $wire_r $r_drive $ratio_limit]
+        if {$message ne {}} {
+            lappend broken $message
+        }
+    }
+    return [dict create total $total wire_cap $wire_cap wire_r $wire_r ratio [expr {$wire_r / $r_drive}] \
+        elmore_max [lindex $delays end] slew_low $low slew_high $high broken $broken]
+}
+
+# write the three files of a net
+proc ::gen_nets::write {net dir kit limits} {
+    variable spef_options
+    variable header
+    set name [dict get $net name]
+    set options [dict get $spef_options $name]
+    ::reliq::netlist::write_sp $net [file join $dir $name.sp] "$header; not read through the SPEF reader"
+    ::reliq::netlist::write_spef $net [file join $dir $name.spef] [dict merge $options [dict create \
+        header $header driver_cell [dict get $kit driver] receiver_cell [dict get $kit receiver]]]
+    ::reliq::netlist::write_v $net [file join $dir $name.v] [dict create header $header \
+        driver_cell [dict get $kit driver] driver_inputs [dict get $limits driver_inputs] \
+        receiver_cell [dict get $kit receiver] receiver_output [dict get $limits receiver_output]]
+}
+
+# print the limits and how they are found
+proc ::gen_nets::print_limits {limits} {
+    set header [dict get $limits header]
+    puts [format "driver load index %.4g .. %.4g fF; receiver input slew index %.4g .. %.4g ns" \
+        [expr {[dict get $limits load_first] * 1e15}] [expr {[dict get $limits load_last] * 1e15}] \
+        [expr {[dict get $limits slew_first] * 1e9}] [expr {[dict get $limits slew_last] * 1e9}]]
+    puts [format "driver R = (delay at last load - delay at first load) / (last load - first load), A0->Y table row %d (input slew %.4g ns)" \
+        [dict get $limits row] [expr {[dict get $limits row_slew] * 1e9}]]
+    puts [format "driver R rise %.1f ohm, fall %.1f ohm; rule (c) uses the stronger edge, %.1f ohm" \
+        [dict get $limits r_rise] [dict get $limits r_fall] \
+        [expr {min([dict get $limits r_rise], [dict get $limits r_fall])}]]
+    puts [format "sink slew estimate = hypot(driver table slew at total C, %.4f x Elmore delay), over every driver input slew and both edges; %.4f = ln((100-%g)/(100-%g)) from the Liberty slew thresholds; slew_derate_from_library %g" \
+        [dict get $limits factor] [dict get $limits factor] [dict get $limits lower] [dict get $limits upper] \
+        [dict get $header slew_derate_from_library]]
+    puts "total C counts the receivers' largest input pin capacitance; wire R is the largest driver-to-sink path resistance"
+    puts [format "%-10s %5s %8s %8s %9s %9s %9s %7s %9s %9s %9s %5s  %s" net sinks sections "C fF" "R ohm" \
+        "Rrise" "Rfall" ratio "Elmore" "slew min" "slew max" rules result]
+}
+
+proc ::gen_nets::print_row {net figures limits rules} {
+    set result [expr {[dict get $figures broken] eq {} ? "written" : "NOT WRITTEN"}]
+    puts [format "%-10s %5d %8d %8.3f %9.1f %9.1f %9.1f %6.1f%% %7.2fps %7.4fns %7.4fns %5s  %s" \
+        [dict get $net name] [expr {[llength [dict get $net ports]] - 1}] [llength [dict get $net res]] \
+        [expr {[dict get $figures total] * 1e15}] [dict get $figures wire_r] \
+        [dict get $limits r_rise] [dict get $limits r_fall] [expr {100.0 * [dict get $figures ratio]}] \
+        [expr {[dict get $figures elmore_max] * 1e12}] \
+        [expr {[dict get $figures slew_low] * 1e9}] [expr {[dict get $figures slew_high] * 1e9}] $rules $result]
+}
+
+# write the case nets of a kit
+proc ::gen_nets::main_cases {kit_name dir} {
+    variable state
+    variable seed
+    set state $seed
+    set kit [::reliq::kit::load $kit_name]
+    set layers [layers [dict get $kit setrc]]
+    set limits [limits $kit]
+    if {$dir eq {}} {
+        set dir [::reliq::paths::file cases $kit_name]
+    }
+    file mkdir $dir
+
+    puts "gen_nets: kit $kit_name, seed $seed, pi sections of at most $::gen_nets::section_um um, into $dir"
+    dict for {layer values} $layers {
+        puts [format "layer %-5s %.4g ohm/um %.4g fF/um" $layer [dict get $values res] [expr {[dict get $values cap] * 1e15}]]
+    }
+    print_limits $limits
+
+    set failed {}
+    dict for {name shape} [cases $kit] {
+        lassign $shape sinks wires
+        set net [build $name $sinks $wires $layers]
+        set resistive [expr {$name in {line_long inline}}]
+        set figures [figures $net $limits $resistive]
+        print_row $net $figures $limits [expr {$resistive ? "abc" : "ab"}]
+        if {[dict get $figures broken] ne {}} {
+            foreach message [dict get $figures broken] {
+                puts "  $name: $message"
+            }
+            lappend failed $name
+            continue
+        }
+        write $net $dir $kit $limits
+    }
+    if {$failed ne {}} {
+        puts "gen_nets: nets not written: [join $failed {, }]"
+        return 1
+    }
+    return 0
+}
+
+# write one large random tree
+proc ::gen_nets::main_big {nodes dir kit_name} {
+    variable state
+    variable seed
+    set state $seed
+    if {![string is integer -strict $nodes] || $nodes < 10} {
+        error "gen_nets: --big needs a node count of at least 10, got '$nodes'"
+    }
+    set kit [::reliq::kit::load $kit_name]
+    set layers [layers [dict get $kit setrc]]
+    set limits [limits $kit]
+    file mkdir $dir
+
+    puts "gen_nets: big tree of about $nodes nodes, 4 sinks, seed $seed, on [dict get $kit resistive_layer] into $dir"
+    print_limits $limits
+    set net [big_net $nodes [dict get $kit resistive_layer] $layers]
+    set figures [figures $net $limits 0]
+    print_row $net $figures $limits ab
+    if {[dict get $figures broken] ne {}} {
+        foreach message [dict get $figures broken] {
+            puts "  big: $message"
+        }
+        return 1
+    }
+    write $net $dir $kit $limits
+    return 0
+}
+
+proc ::gen_nets::usage {} {
+    puts stderr "usage: tclsh tools/gen_nets.tcl ?--out DIR? KIT"
+    puts stderr "       tclsh tools/gen_nets.tcl --big NODES DIR ?KIT?"
+    exit 2
+}
+
+# parse arguments
+proc ::gen_nets::main {arguments} {
+    if {[lindex $arguments 0] eq "--big"} {
+        if {[llength $arguments] < 3 || [llength $arguments] > 4} {
+            usage
+        }
+        lassign $arguments flag nodes dir kit_name
+        if {$kit_name eq {}} {
+            set kit_name sky130hd
+        }
+        return [main_big $nodes $dir $kit_name]
+    }
+    set dir {}
+    if {[lindex $arguments 0] eq "--out"} {
+        if {[llength $arguments] != 3} {
+            usage
+        }
+        set dir [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] != 1} {
+        usage
+    }
+    return [main_cases [lindex $arguments 0] $dir]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::gen_nets::main $::argv} code]} {
+        puts stderr "gen_nets: $code"
+        exit 1
+    }
+    exit $code
+}

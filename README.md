@@ -1,0 +1,95 @@
+# RELIQ
+
+RELIQ tells you whether a shipped Liberty predicts a cell's delay and slew when the cell drives an RC net. A Liberty delay table is characterised with a lumped load capacitance, while a real output drives a distributed wire with several receivers. RELIQ replaces each net by an AWE macromodel, a reduced-order model that ngspice can simulate in place of the full RC tree. The driver cell's transistors then see the real load, and every figure comes from ngspice runs of the project.
+
+The net is read from SPEF and cut into pieces at its ports. For every piece, the admittance moments at its ports are computed and fitted by a stable Padé approximation of order up to `q_max` (4 for sky130hd). The result is written as a SPICE subcircuit with the same name and the same port order as the full net (`NET.sp`). A testbench can include either one and instantiate it unchanged.
+
+Two proof benches compare each macromodel with its full net in ngspice:
+
+| Bench | What is compared |
+|---|---|
+| yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency |
+| macromodel | transient runs with the driver cell, for the delay from the cell input to the driver pin and to every sink, the wire delay from the driver pin to every sink, and the slew at the driver pin and every sink |
+
+This release covers the kit sky130hd (`sky130_fd_sc_hd` at `ss_n40C_1v28`, 1.28 V and -40 C). The driver is `sky130_fd_sc_hd__mux2i_1` on the arc A0 to Y with S=0 and A1=0, and the receivers are `sky130_fd_sc_hd__inv_1`. Wire resistance and capacitance come from the flow's `platforms/sky130hd/setRC.tcl`. The kit's settings are in `kits/sky130hd.tcl`.
+
+## Limits
+
+The limits are locked in `signoff/sky130hd.limits.toml` and are judged by `signoff`. Each ratio is the worst error divided by the larger of 5 % of the full-net value and 2 ps. A ratio of 1 is therefore the bound.
+
+| Spec row | Figure | Max |
+|---|---|---|
+| macro_delay_ratio | macromodel.macro_delay_ratio | 1 |
+| macro_wire_ratio | macromodel.macro_wire_ratio | 1 |
+| macro_slew_ratio | macromodel.macro_slew_ratio | 1 |
+| macro_yparam_pct | yparam.macro_yparam_pct | 5 % |
+
+## Getting started
+
+On a fresh machine you need two commands, run from the project's root:
+
+    make qa
+    make test
+
+`make qa` runs the main job on the built-in sample. It writes the macromodel of every committed sky130hd net and runs the two proof benches. `make test` runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
+
+## Sign-off
+
+`signoff` (version 1.6c, on the machine's PATH) is the tool that judges what the project builds, and the project cannot be signed off without it. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed on `signoff/pending`, and such a run is not signed off. `make test` accepts both, and fails on any other verdict or on a non-zero exit.
+
+The figures of a run are in `build/signoff/sky130hd/report.json`, with each tool's script and log beside it.
+
+## Tools
+
+The tools are used as they are installed on the machine. None is built or copied by the project.
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode with `OMP_NUM_THREADS=1` |
+| OpenSTA (`sta`) 3.1.0 | the read check of the written SPEF and SDF (an open item) |
+| Yosys 0.69 | the Yosys mapping (an open item) |
+| signoff 1.6c | sign-off of each kit's configuration |
+| tclsh 8.6 with tcllib 2.0 | the package `reliq` in `lib/reliq`, the tools and the tests |
+
+`make test` and CI check that `ngspice`, `sta`, `yosys` and `signoff` are on PATH before anything else runs.
+
+The CharLib package named for the peer characterisation (`charlib` 1.0.0) is served from PyPI here. It is not used by this release.
+
+CI runs `.ci/run`, which installs the Debian packages `tcl`, `tcllib`, `make` and `gnuplot-nox`, checks that `ngspice`, `sta`, `yosys` and `signoff` are on PATH, and then runs `make test`.
+
+## Make targets
+
+The kit defaults to sky130hd and can be set with `KIT=NAME`.
+
+| Target | Action |
+|---|---|
+| nets | writes the case nets of the kit with `tools/gen_nets.tcl` |
+| macro | writes the macromodel of every committed net |
+| yparam | `macro`, then the y-parameter bench |
+| macromodel | `macro`, then the transient bench |
+| qa | `macro`, then both benches |
+| unit | runs every `tests/*.test` file with `tests/all.tcl` |
+| test | the whole CI job, `tests/run_ci.tcl` |
+| bench | speed benchmark of moments and fit on a 20,000-node tree, and ngspice on a 2,000-node net against its macromodel |
+| clean | removes `build/` |
+
+`tclsh tests/all.tcl 'spef*'` runs only the test files that match the pattern.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `tests/cases/sky130hd/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each |
+| `build/sky130hd/macro/NET.sub` | the macromodel of each net |
+| `build/sky130hd/` | run folders of the benches |
+| `build/signoff/sky130hd/` | the last sign-off run and its `report.json` |
+| `build/benchmark/` | the speed benchmark's nets and decks |
+| `signoff/pending` | the open items |
+
+Everything under `build/` is written by the make targets and by `signoff`, and is not committed.
+
+## Open items
+
+What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the other kits (sg13g2 and asap7), the measured Liberty, the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
+
+A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed as `NAME:liberty:CELL/CORNER/present` together with its measured error, and that row is allowed.
