@@ -82,6 +82,24 @@ proc ::reliq::macromodel::Canonical {fit} {
     return [list $denominator $numerators]
 }
 
+# scale of the state voltages of one piece
+#
+# A state on a 1 F capacitor carries the charge of its voltage. States at port-voltage level would
+# carry charges some 1e14 times those of the net's own capacitors, and ngspice's truncation-error
+# control would then follow the net's fastest poles (femtoseconds on a short net). Scaling the
+# states by t0 times the piece's largest high-frequency conductance gives them charges of the order
+# of the net's, so the step control treats them as it treats the full net.
+proc ::reliq::macromodel::StateScale {fit} {
+    set conductance 0.0
+    foreach p [dict get $fit ports] {
+        set conductance [expr {max($conductance, abs([dict get $fit direct $p,$p]))}]
+    }
+    if {$conductance == 0.0} {
+        error "piece with ports [list [dict get $fit ports]] has no high-frequency conductance"
+    }
+    expr {[dict get $fit t0] * $conductance}
+}
+
 # the .subckt text: unit capacitors and controlled sources only
 proc ::reliq::macromodel::text {model source} {
     set tree [dict get $model tree]
@@ -104,8 +122,9 @@ proc ::reliq::macromodel::text {model source} {
         foreach p [dict get $fit ports] {
             lappend portNames [lindex $nodes $p]
         }
+        set stateScale [expr {[dict get $fit q] > 0 ? ", state scale [$num [StateScale $fit]]" : ""}]
         lappend lines "* piece $index: ports [join $portNames { }], fitted at [lindex $nodes [dict get $fit driving]],\
-q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]"
+q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$stateScale"
         foreach step [dict get $fit steps] {
             lappend lines "*   stepped down at $step"
         }
@@ -148,6 +167,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]"
             continue
         }
         set rate [expr {1.0 / [dict get $fit t0]}]
+        set scale [StateScale $fit]
         lassign [Canonical $fit] denominator numerators
         foreach j [dict get $fit ports] {
             set state {}
@@ -162,7 +182,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]"
                 }
             }
             set last [lindex $state end]
-            lappend lines "G${index}_${j}_in 0 $last [lindex $nodes $j] 0 [$num $rate]"
+            lappend lines "G${index}_${j}_in 0 $last [lindex $nodes $j] 0 [$num [expr {$scale * $rate}]]"
             for {set l 0} {$l < $q} {incr l} {
                 set a [lindex $denominator $l]
                 if {$a != 0.0} {
@@ -176,22 +196,26 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]"
                 for {set m 0} {$m < $q} {incr m} {
                     set n [lindex $coefficients $m]
                     if {$n != 0.0} {
-                        lappend lines "G${index}_${p}_${j}_$m [lindex $nodes $p] 0 [lindex $state $m] 0 [$num $n]"
+                        lappend lines "G${index}_${p}_${j}_$m [lindex $nodes $p] 0 [lindex $state $m] 0 [$num [expr {$n / $scale}]]"
                     }
                 }
             }
         }
     }
 
-    # exact port capacitance: a copy of the port voltage on a unit capacitor, mirrored by C_p
+    # exact port capacitance: C_p times the port voltage on a unit capacitor, mirrored into the port
+    #
+    # The copy is scaled by C_p rather than the mirror, so the sense current is the real port
+    # current. A copy at full voltage would carry about 1e10 A, and ngspice's absolute current
+    # tolerance on that branch then stops the first time step ("timestep too small").
     set p 0
     foreach c [dict get $tree port_capacitance] {
         if {$c > 0} {
             set node [lindex $nodes $p]
-            lappend lines "Ec_$p c${p}_a 0 $node 0 1"
+            lappend lines "Ec_$p c${p}_a 0 $node 0 [$num $c]"
             lappend lines "Vc_$p c${p}_a c${p}_b 0"
             lappend lines "Cc_$p c${p}_b 0 1"
-            lappend lines "Fc_$p $node 0 Vc_$p [$num $c]"
+            lappend lines "Fc_$p $node 0 Vc_$p 1"
         }
         incr p
     }
