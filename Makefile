@@ -4,7 +4,7 @@ KIT ?= sky130hd
 TCLSH ?= tclsh
 export OMP_NUM_THREADS = 1
 
-.PHONY: all nets macro yparam macromodel qa test unit signoff bench clean
+.PHONY: all nets macro extract yparam macromodel qa test unit bench clean
 
 all: macro
 
@@ -14,13 +14,17 @@ nets:
 macro:
 	$(TCLSH) bin/reliq macro $(KIT)
 
+# the cell netlists that signoff simulates, for benches run outside signoff
+extract:
+	signoff extract signoff/$(KIT).toml
+
 yparam: macro
 	$(TCLSH) bin/reliq bench yparam $(KIT)
 
-macromodel: macro
+macromodel: macro extract
 	$(TCLSH) bin/reliq bench macromodel $(KIT)
 
-qa: macro
+qa: macro extract
 	$(TCLSH) bin/reliq bench yparam $(KIT)
 	$(TCLSH) bin/reliq bench macromodel $(KIT)
 

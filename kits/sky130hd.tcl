@@ -12,6 +12,9 @@ dict set kit setrc {$FLOW_HOME/platforms/sky130hd/setRC.tcl}
 dict set kit models {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 dict set kit models_section ss
 
+# ngspice start-up lines of the kit (compatibility mode hsa, no model check)
+dict set kit spiceinit {$PDK_ROOT/sky130A/libs.tech/ngspice/spinit}
+
 # supply pins and their nets
 dict set kit supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
 

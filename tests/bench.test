@@ -354,5 +354,25 @@ test template-unfilled {a placeholder left in a deck is an error} -body {
 
 set failed $::tcltest::numTests(Failed)
 removeDirectory bench.scratch
+
+# Finding R11: a net whose macromodel fails the y-parameter gate gets no transient, and the
+# bench reports it as failed
+puts "running the gate of the macromodel bench on a wrong two_pin model"
+test gate-no-transient {a model that fails the y-parameter gate starts no transient and fails the bench} -body {
+    cd $::reliq::home
+    exec signoff extract signoff/sky130hd.toml
+    set macroDir [file join $::scratch wrong_macro]
+    set runDir [file join $::scratch gate_run]
+    file mkdir $macroDir
+    # twice the resistance of the full two_pin net
+    set full [::reliq::netlist::read_sp [::reliq::paths::file spice sky130hd two_pin]]
+    set ohm [lindex [dict get $full res] 0 2]
+    set channel [open [file join $macroDir two_pin.sub] w]
+    puts $channel "* deliberately wrong two_pin for the gate test\n.subckt two_pin u0_Y u1_A\nR1 u0_Y u1_A [expr {2 * $ohm}]\n.ends two_pin"
+    close $channel
+    set code [::reliq::bench::macromodel sky130hd -nets two_pin -dir $runDir -macro_dir $macroDir]
+    list $code [llength [glob -nocomplain -directory $runDir *.tran]]
+} -match glob -result {1 0} -output {*two_pin: no transient: y-parameter error*}
+
 cleanupTests
 exit [expr {$failed > 0}]

@@ -99,10 +99,10 @@ proc ::reliq::bench::spec_limit {file row} {
 # Settings shared by both benches. Under signoff the bench works in $SIGNOFF_DIR with its
 # header and cells; elsewhere it writes its own header from the kit and the Liberty.
 proc ::reliq::bench::context {kitname bench options} {
-    set options [dict merge {-nets {} -dir {}} $options]
+    set options [dict merge {-nets {} -dir {} -macro_dir {}} $options]
     foreach key [dict keys $options] {
-        if {$key ni {-nets -dir}} {
-            error "$bench: unknown option $key (known: -nets -dir)"
+        if {$key ni {-nets -dir -macro_dir}} {
+            error "$bench: unknown option $key (known: -nets -dir -macro_dir)"
         }
     }
     set kit [::reliq::kit::load $kitname]
@@ -129,6 +129,12 @@ proc ::reliq::bench::context {kitname bench options} {
         error "$bench: kit $kitname has no committed nets in [::reliq::paths::file cases $kitname]"
     }
     dict set ctx nets $nets
+
+    # the macromodels, from make macro unless a folder is given
+    dict set ctx macro_dir [dict get $options -macro_dir]
+    if {[dict get $ctx macro_dir] eq ""} {
+        dict set ctx macro_dir [::reliq::paths::file macro_dir $kitname]
+    }
 
     # GNU nproc follows OMP_NUM_THREADS, which is 1 for every ngspice run, so it is asked
     # without it.
@@ -183,8 +189,9 @@ proc ::reliq::bench::transient_context {ctx} {
             }
         }
         dict set ctx vdd [dict get $liberty nom_voltage]
+        dict set ctx spiceinit [::reliq::kit::spiceinit $kit]
         dict set ctx header [join [list \
-            ".lib [dict get $kit models] [dict get $kit models_section]" \
+            [::reliq::kit::model_header $kit] \
             ".temp [dict get $liberty nom_temperature]" \
             ".param vdd=[dict get $liberty nom_voltage]" \
             ".option seed=1"] \n]
@@ -248,7 +255,8 @@ proc ::reliq::bench::net_info {ctx net} {
     set bench [dict get $ctx bench]
     set files [dict create \
         full [::reliq::paths::file spice $kitname $net] \
-        macro [::reliq::paths::file macro $kitname $net]]
+        macro [expr {[dict exists $ctx macro_dir] ? [file join [dict get $ctx macro_dir] $net.sub]
+                                                   : [::reliq::paths::file macro $kitname $net]}]]
     dict for {model file} $files {
         if {![file exists $file]} {
             error "$bench: net $net has no $model model $file"
@@ -299,6 +307,13 @@ proc ::reliq::bench::run_jobs {ctx listname folders} {
     }
     set list [file join [dict get $ctx root] $listname]
     put $list [join $folders \n]\n
+
+    # outside signoff each run folder gets the kit's start-up file; signoff gives its own
+    if {[dict exists $ctx spiceinit]} {
+        foreach folder $folders {
+            put [file join $folder .spiceinit] [dict get $ctx spiceinit]
+        }
+    }
     set parallel [expr {min([dict get $ctx jobs], [llength $folders])}]
     set script {cd "$1" || exit 0
 start=$(date +%s.%N)

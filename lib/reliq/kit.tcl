@@ -48,3 +48,77 @@ proc ::reliq::kit::expand {name file key value} {
     }
     return $expanded
 }
+
+# the kit's model section with every path made absolute
+#
+# ngspice reads `.lib FILE SECTION` by scanning the whole combined library (about 8 s a process
+# on sky130), so the deck gets the section's own lines instead, which load the same files.
+proc ::reliq::kit::model_header {kit} {
+    set file [dict get $kit models]
+    set section [dict get $kit models_section]
+    set directory [::file dirname $file]
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set inside 0
+    set found 0
+    set header {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $fields] == 2 && [lindex $fields 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            return [join $header \n]
+        }
+        switch -- $keyword {
+            .include - .inc {
+                set path [string trim [lindex $fields 1] {"'}]
+                if {[::file pathtype $path] ne "absolute"} {
+                    set path [::file normalize [::file join $directory $path]]
+                }
+                if {![::file exists $path]} {
+                    error "$file:$number: section $section includes $path, which does not exist"
+                }
+                lappend header ".include $path"
+            }
+            .lib {
+                error "$file:$number: a nested .lib in section $section is not supported"
+            }
+            default {
+                lappend header $line
+            }
+        }
+    }
+    if {!$found} {
+        error "$file: no section .lib $section"
+    }
+    error "$file: section $section has no .endl"
+}
+
+# model files that a deck header includes, in order
+proc ::reliq::kit::included_files {text} {
+    set files {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> path]} {
+            lappend files [::file normalize $path]
+        }
+    }
+    return $files
+}
+
+# the .spiceinit of a run folder: the kit's start-up file and one thread
+proc ::reliq::kit::spiceinit {kit} {
+    set channel [open [dict get $kit spiceinit] r]
+    set text [string trimright [read $channel]]
+    close $channel
+    return "$text\nset num_threads=1\n"
+}
