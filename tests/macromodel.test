@@ -53,7 +53,7 @@ test line-accuracy "a 10-section line at q = 4 matches the exact y-parameters wi
 puts "macromodel: ngspice AC of the subcircuit"
 
 test ngspice-ac "ngspice's AC response of the subcircuit equals the fitted rational function at three frequencies" -body {
-    set directory [file join [temporaryDirectory] reliq-tests macro-ac]
+    set directory [file join [temporaryDirectory] macro-ac]
     file mkdir $directory
     set channel [open [file join $directory line.sub] w]
     puts -nonewline $channel $lineText
@@ -85,6 +85,7 @@ test ngspice-ac "ngspice's AC response of the subcircuit equals the fitted ratio
             incr rows
         }
     }
+    file delete -force $directory
     list $rows [expr {$worst < 1e-5}]
 } -result {6 1}
 
@@ -150,5 +151,28 @@ test driver-fit-only "fitting the in-line net at the driver alone would lose the
     set moments [::reliq::moments::piece [lindex $driverPiece 1] 4]
     lrange [dict get $moments 0,0] 1 end
 } -result {0.0 0.0 0.0 0.0}
+
+test plan-method-inline-lead "poles fitted at the driver alone give stable poles but a negative conductance at the far sink" -body {
+    # the fit of the first plan: one piece over both lines, poles from y11 of the driver
+    set net [inline_net 10]
+    set tree [::reliq::rctree::build $net]
+    set internal {}
+    foreach piece [dict get $tree pieces] {
+        lappend internal {*}[dict get $piece internal]
+    }
+    set merged [dict create ports {0 1 2} internal $internal links {}]
+    set moments [::reliq::moments::piece $merged 4]
+    lassign [::reliq::pade::poles_at [dict get $moments 0,0] 2] poles t0 reason
+    set fit [dict create ports {0 1 2} poles $poles t0 $t0]
+    foreach p {0 1 2} {
+        foreach j {0 1 2} {
+            lassign [::reliq::pade::residues [dict get $moments $p,$j] $poles $t0] k d
+            dict set fit residues $p,$j $k
+            dict set fit direct $p,$j $d
+        }
+    }
+    set stable [expr {[lindex $poles 0 0] < 0 && [lindex $poles 1 0] < 0}]
+    list $reason $stable [expr {[dict get $fit direct 2,2] < 0}] [string match "real part of Y*" [::reliq::pade::passivity_check $fit]]
+} -result {{} 1 1 1}
 
 finish

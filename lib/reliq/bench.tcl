@@ -39,16 +39,21 @@ proc ::reliq::bench::fill {template mapping} {
     return $text
 }
 
-# ports of a .subckt in a SPICE file, and the line that gives them
-proc ::reliq::bench::subckt_ports {file name} {
+# lines of a file that must exist
+proc ::reliq::bench::lines {file} {
     if {![file exists $file]} {
         error "bench: no such file $file"
     }
     set channel [open $file r]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# ports of a .subckt in a SPICE file, and the line that gives them
+proc ::reliq::bench::subckt_ports {file name} {
     set number 0
-    foreach line $lines {
+    foreach line [lines $file] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
@@ -61,12 +66,7 @@ proc ::reliq::bench::subckt_ports {file name} {
 # Read the max of a [[spec]] row from a signoff limits file, so the bench gates on the
 # number that signoff judges.
 proc ::reliq::bench::spec_limit {file row} {
-    if {![file exists $file]} {
-        error "bench: no such file $file"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $file]
     lappend lines {[[end]]}
     set block {}
     set number 0

@@ -1,0 +1,46 @@
+Changes to the plan and rules for later parts
+=============================================
+
+The project follows the RELIQ architecture. This page records where the built design departs
+from it, and the rules that the parts not built yet must follow. ``doc/design_review.rst`` gives
+the case behind each one.
+
+Changes in the macromodel step
+------------------------------
+
+================================ ====================================================================
+plan                             as built
+================================ ====================================================================
+one common denominator for the   the net is split at every port node, and each piece gets its own
+whole net, fitted at the driver  poles, fitted at its port nearest the driver (case C1)
+q = 0 reached by the order test  q = 0 only for a piece without internal capacitance; a piece with
+or by stepping down              capacitance stops at q = 1
+step-down on poles, pivots and   also on a real part of Y that is not positive semidefinite at 41
+condition                        frequencies and at infinity
+port capacitance copied at full  the copy is C_p times the port voltage and the mirror has gain 1
+voltage, mirrored by C_p         (finding R12)
+states at port-voltage level     states scaled by t0 times the piece's largest high-frequency
+                                 conductance (finding R13)
+states start at zero             states start at their DC values with the ports, which is the
+                                 operating point ngspice finds
+own header by ``.lib FILE ss``   the ``ss`` section's lines with absolute includes, and the kit's
+                                 ngspice start-up file in every run folder (finding R14)
+================================ ====================================================================
+
+Rules for the QA step
+---------------------
+
+QA must not count an error of the shipped slew table as load-model error. For every net, QA runs
+OpenSTA twice, once with the shipped Liberty and once with RELIQ's measured Liberty, on the same
+Verilog and SPEF. For delay and slew at every pin, the table error is shipped STA minus measured
+STA, and the load-model error is measured STA minus the full-net ngspice value. The verdict of a
+point is the larger part. Until QA is built, this rule stands on ``signoff/pending`` as
+``reliq:qa:attribution``.
+
+Rules for the timed paths
+-------------------------
+
+The locked limits files carry no row for the path delay. When the path bench lands, each kit's
+configuration (``signoff/KIT.toml``) gets a ``[[spec]]`` row ``path_delay_pct`` with ``max = 10``
+on the figure of that bench, in the same change. The row is an accuracy gate and never stands on
+``signoff/pending``. Until then the rule stands there as ``reliq:paths:path_delay_pct``.

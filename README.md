@@ -46,7 +46,7 @@ The tools are used as they are installed on the machine. None is built or copied
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode with `OMP_NUM_THREADS=1` |
-| OpenSTA (`sta`) 3.1.0 | the read check of the written SPEF and SDF (an open item) |
+| OpenSTA (`sta`) 3.1.0 | `tests/nets.test` reads every committed `NET.v` and `NET.spef` with the shipped Liberty and fails on any warning; the SDF check is an open item |
 | Yosys 0.69 | the Yosys mapping (an open item) |
 | signoff 1.6c | sign-off of each kit's configuration |
 | tclsh 8.6 with tcllib 2.0 | the package `reliq` in `lib/reliq`, the tools and the tests |
@@ -65,9 +65,10 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 |---|---|
 | nets | writes the case nets of the kit with `tools/gen_nets.tcl` |
 | macro | writes the macromodel of every committed net |
+| extract | writes the cell netlists that `signoff` simulates (`signoff extract`), for benches run outside `signoff` |
 | yparam | `macro`, then the y-parameter bench |
-| macromodel | `macro`, then the transient bench |
-| qa | `macro`, then both benches |
+| macromodel | `macro` and `extract`, then the transient bench |
+| qa | `macro` and `extract`, then both benches |
 | unit | runs every `tests/*.test` file with `tests/all.tcl` |
 | test | the whole CI job, `tests/run_ci.tcl` |
 | bench | speed benchmark of moments and fit on a 20,000-node tree, and ngspice on a 2,000-node net against its macromodel |
@@ -93,3 +94,11 @@ Everything under `build/` is written by the make targets and by `signoff`, and i
 What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the other kits (sg13g2 and asap7), the measured Liberty, the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
 
 A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed as `NAME:liberty:CELL/CORNER/present` together with its measured error, and that row is allowed.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/macromodel.rst` | the macromodel step: model form, order rule, realization, proof benches and results |
+| `doc/design_review.rst` | every review finding and trial-run finding, with its fix and the test or run that covers it |
+| `doc/plan.rst` | where the built design departs from the plan, and rules for the parts not built yet |
