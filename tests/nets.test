@@ -207,6 +207,27 @@ set last [dict get $limits load_last]
 set slew_first [dict get $limits slew_first]
 set slew_last [dict get $limits slew_last]
 
+# The generator interpolates the driver's slew table along the load axis only; every input
+# slew row is taken as it is, so the slew axis needs no interpolation.
+puts "nets: slew table interpolation"
+test interpolate-off-grid {between the first two points} -body {
+    ::gen_nets::interpolate {1.0 2.0 4.0} {10.0 30.0 20.0} 1.5
+} -result 20.0
+test interpolate-last-interval {inside the last interval, on a falling segment} -body {
+    ::gen_nets::interpolate {1.0 2.0 4.0} {10.0 30.0 20.0} 3.0
+} -result 25.0
+test interpolate-on-grid {on an inner point and on both ends} -body {
+    lmap x {1.0 2.0 4.0} {::gen_nets::interpolate {1.0 2.0 4.0} {10.0 30.0 20.0} $x}
+} -result {10.0 30.0 20.0}
+test interpolate-rows-differ {each row of a table whose corners all differ gives its own value} -body {
+    set table {{0.10 0.30 0.70} {0.20 0.50 1.10} {0.40 0.90 1.90}}
+    lmap row $table {format %.4f [::gen_nets::interpolate {0.001 0.004 0.016} $row 0.010]}
+} -result {0.5000 0.8000 1.4000}
+test interpolate-outside {outside the index on either side is an error} -body {
+    list [catch {::gen_nets::interpolate {1.0 2.0 4.0} {10.0 30.0 20.0} 0.999}] \
+        [catch {::gen_nets::interpolate {1.0 2.0 4.0} {10.0 30.0 20.0} 4.001}]
+} -result {1 1}
+
 test rule-load-above {total C just above the last load index} -body {
     ::gen_nets::rule_load [expr {$last * 1.000001}] $first $last
 } -match glob -result {rule (a): * above the last load index *}
