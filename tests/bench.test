@@ -309,7 +309,7 @@ test ngspice-failure {an ngspice error is an error naming the net and the log li
 } -returnCodes error -match glob -result {test: ngspice failed for net bad, full model, AC: *ngspice.log:*}
 
 test missing-net {a net with no full-net file is an error naming the file} -body {
-    ::reliq::bench::net_info [dict create bench test kitname nokit] nonet
+    ::reliq::bench::net_info [dict create bench test kitname nokit macro_dir [file join $::scratch nokit_macro]] nonet
 } -returnCodes error -match glob -result {test: net nonet has no full model */tests/cases/nokit/nonet.sp}
 
 test no-elmore {a net with no Elmore delay has no frequency range} -body {

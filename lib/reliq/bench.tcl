@@ -255,8 +255,7 @@ proc ::reliq::bench::net_info {ctx net} {
     set bench [dict get $ctx bench]
     set files [dict create \
         full [::reliq::paths::file spice $kitname $net] \
-        macro [expr {[dict exists $ctx macro_dir] ? [file join [dict get $ctx macro_dir] $net.sub]
-                                                   : [::reliq::paths::file macro $kitname $net]}]]
+        macro [file join [dict get $ctx macro_dir] $net.sub]]
     dict for {model file} $files {
         if {![file exists $file]} {
             error "$bench: net $net has no $model model $file"
