@@ -40,10 +40,10 @@ Findings of the first review
      - Faults without a build ran the clean macromodels, and transient faults stalled.
      - high
      - Both faults rebuild with ``make macro`` and name ``spec:macro_yparam_pct``. The y12 flip sits
-       in the fitter and the unit fault reads a PF net as fF. A sink that never crosses gives the
-       lower bound of its error.
-     - The sign-off run caught y12_residue_sign at 87.66 % and spef_cap_unit at 98.66 % (limit
-       5 %). ``tests/bench.test`` (never-bound, never-full).
+       in the fitter and the unit fault reads a PF net as fF. The lower bound for a sink that
+       never crosses is withdrawn by R22.
+     - The sign-off run caught both faults on ``spec:macro_yparam_pct`` (figures under R22 to
+       R26 below).
    * - R4
      - sky130_fd_sc_hd__ebufn_4: OpenSTA adds C_Z to every Z arc's load.
      - high
@@ -175,3 +175,155 @@ Cases of the second review
      - Each kit's configuration gets a ``path_delay_pct`` row (max 10) with the path bench, as
        ``doc/plan.rst`` says.
      - ``reliq:paths:path_delay_pct``
+
+Review of the first landing
+---------------------------
+
+The review read real routed SPEF and probed the reader, the benches and the fitter. The project's
+own routed design (``tests/fixtures/flow/README.md``) reproduces findings R15, R16 and R24 on all
+three kits. The runs that cover these rows are ``signoff run signoff/sky130hd.toml -v`` and
+``make bench`` on 2026-12-20 with these changes, whose figures ``doc/macromodel.rst`` gives, and
+``tclsh tests/all.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - Real flow files were refused at their first ``*PORTS`` entry, then at their first zero
+       capacitor. Read net by net, about 5 % of real nets passed.
+     - high
+     - The reader takes the format as IEEE 1481 defines it: ``*PORTS`` and ``*PHYSICAL_PORTS``
+       with their attributes, ``*N`` coordinates, ``*DESIGN_FLOW``, the declared ``*DIVIDER`` and
+       ``*DELIMITER``, zero capacitors (dropped and counted), zero-ohm resistors (nodes merged) and
+       parallel resistors (combined). An unknown keyword, a reduced net, an inductor and a
+       triplet value are refused with file and line.
+     - ``tests/spef.test`` (flow-file-whole, zero-cap-dropped, parallel-combined, zero-r-merges,
+       other-delimiter, error-unknown-keyword, error-induc, error-reduced, error-port-direction,
+       error-attribute, error-attribute-short, error-pin-twice, error-net-twice,
+       error-missing-delimiter, error-missing-spef); ``tests/fixtures.test`` (read-sky130hd,
+       read-sg13g2, read-asap7: every net of the three flow files read and modelled).
+   * - R16
+     - Coupling capacitors were refused, and a mis-scaled one would go unseen.
+     - high
+     - A coupling capacitor is grounded at the listing net's own node (a pin of the net, a node
+       of its resistors, or a name with the net's prefix), with factor 1, whichever field it is
+       in. The model header counts them. The generated case ``coupled`` holds two nets with
+       coupling listed in both, own node first in one and second in the other, and its NET.sp
+       files come from the generator's own description.
+     - ``tests/spef.test`` (coupling-own-first, coupling-own-second, coupling-total-si,
+       coupling-no-own-node, coupling-both-own); ``tests/nets.test`` (sta-wire, sta-reader,
+       sta-pins and sta-elmore of every case net, sta-coupling-doubled); ``tests/fixtures.test``
+       (sta-wire-sky130hd, sta-wire-sg13g2, sta-wire-asap7); the nets coupled_a and coupled_b in
+       both benches of the sign-off run.
+   * - R17
+     - Nets named ``_119_/_048_`` could not be written and ``../../escaped_out`` was written
+       outside build/.
+     - high
+     - A net's file name keeps letters, digits, '_' and '-' and writes every other byte as %XX,
+       a reversible rule that never leaves the folder. Two nets of one name, in one file or in
+       two, are refused naming both.
+     - ``tests/macromodel.test`` (file-name-roundtrip, file-name-distinct, file-name-garbled,
+       file-inside-folder, run-duplicate-net); ``tests/spef.test`` (error-net-twice).
+   * - R18
+     - Sinks ``u1:A`` and ``u1_A`` became one node, and sink ``c0:A`` became the model's own node
+       ``c0_a`` in ngspice.
+     - high
+     - Every node of the model's own holds a '#', which no port name can, and the pins' node
+       names are checked for collisions after ngspice folds them to lower case, and against
+       ``0`` and ``gnd``. NET.sp written from SPEF names its internal nodes ``n#K`` for the same
+       reason.
+     - ``tests/macromodel.test`` (pins-collide, pins-collide-case, pin-ground,
+       internal-namespace, sink-c0-dc: the sink sits at 1.000000 V in ngspice);
+       ``tests/nets.test`` (roundtrip-names).
+   * - R19
+     - ``010`` was read as 8, ``0x1A`` as 26, ``Inf`` as an open circuit, and ``NaN`` stopped with a
+       bare Tcl message.
+     - medium
+     - Every SPEF number must match the format's decimal syntax and be finite, and it is
+       converted with ``scan %g``. Each refusal names the file and line.
+     - ``tests/spef.test`` (octal-resistance, octal-unit, number-res-* and number-cap-* for hex,
+       Inf, 1e400, NaN and a triplet, number-unit-hex).
+   * - R20
+     - An undefined name-map index stayed raw, a late ``*NAME_MAP`` applied to nothing, and any
+       ``*D_NET`` total passed.
+     - medium
+     - An undefined index and a name map after the first net are refused. The total must equal
+       the sum of the net's ground and coupling entries within half a unit in the last printed
+       place of each entry and of the total.
+     - ``tests/spef.test`` (error-undefined-index, error-late-map, total-wrong, total-garbage,
+       total-missing, total-rounded with the 9.87652 case, total-rounded-past, total-rounded-below).
+   * - R21
+     - Abutting pins joined by a zero-ohm resistor put two ports on one node, so y11 and y12 were
+       infinite.
+     - medium
+     - Pins merged by zero-ohm resistors become one electrical port. The others are its aliases,
+       kept in the subcircuit's port list and tied to it by zero-volt sources, in the macromodel
+       and in NET.sp alike. A resistor left between a node and itself is dropped and counted. The
+       benches drive only electrical ports.
+     - ``tests/spef.test`` (abutting-alias, abutting-driver); ``tests/macromodel.test``
+       (abut-model, abut-finite).
+   * - R22
+     - A crossing that did not happen was scored by a lower bound or a zero (a 20 kOhm shunt at a
+       sink of fork printed wire and slew ratios of 0).
+     - high
+     - A threshold crossing or either slew threshold that either model misses, at any port, fails
+       its point and its net with net, point, node and threshold named. No figure is printed from
+       it, no overall ratio is printed, and the bench fails.
+     - ``tests/bench.test`` (never-macro-sink, never-macro-driver, never-macro-slew-second,
+       never-full-slew-second, never-macro-slew-first, never-fall-thresholds, never-near-end,
+       never-full, never-record, crossings-compared, shunt-transient, failed-net-no-figure).
+   * - R23
+     - The y-parameter error is scaled by the net's own wire conductances, so the same shunt scored
+       0.17 % and passed.
+     - high
+     - The gate also compares the terminated net: the driver resistance of each edge that the net
+       generator derives from the shipped table, the receiver's pin capacitance at every sink,
+       the transfer to every sink and the driving-point admittance, each as |macro - full| /
+       |full|. It runs at the net's own five frequencies and at lower ones, two a decade, down to
+       0.01 over the terminated time constant, because the shunt hides above the driver's corner
+       (1.57 % there). ``macro_yparam_pct`` is the larger of the plain and the terminated figure,
+       which is stricter than before.
+     - ``tests/bench.test`` (shunt-plain 0.17 %, shunt-terminated 15,620 %, shunt-own-band,
+       shunt-gate, shunt-yparam-bench, terminated-gate, terminated-cap-limit and the other
+       terminated-* cases).
+   * - R24
+     - The root finder stopped 8 of 1,365 real nets and about 1 in 100 random trees, naming no
+       net. The project's own routed design reproduced it on 14 of 772 nets.
+     - high
+     - The denominator's roots come from closed forms (degree 1 to 4, the quartic by Ferrari's
+       resolvent cubic), the largest first and divided out, each polished by at most 8 Newton
+       steps with Aberth's correction. Each root must have a backward error of at most 1e-10, and
+       the roots must rebuild the coefficients. Any failure of the root step, and poles that
+       coincide, are a step-down reason. A piece that fails at every order is refused with the
+       file, line and net.
+     - ``tests/pade.test`` (roots-real, roots-complex, roots-ten-percent, roots-six-decades,
+       roots-reported-quadratic, roots-degree-five, roots-garbled, roots-zero-lead, backward-*,
+       rebuild-*, root-failure-steps-down, reported-net-fits, sweep-random-trees: 1,000 random
+       trees, 11,626 pieces, none refused); ``tests/fixtures.test`` (all 772 nets of the three
+       flow files modelled).
+   * - R25
+     - A killed run left empty or cut models, and after a failed net the bench used stale models
+       of an earlier run without a word.
+     - medium
+     - Every model is written under a temporary name and renamed. Its header records its SPEF
+       with the SPEF's md5, the md5 of the code that wrote it and the run. A run first removes the
+       last run's models and marker, and writes ``run.done`` only when every net was modelled.
+       The bench refuses a model whose SPEF or code changed, whose run is not the last finished
+       one, or that has no ``.ends``.
+     - ``tests/macromodel.test`` (atomic-no-temporary, atomic-failure-keeps-old, current-passes,
+       stale-spef, stale-failed-run, stale-other-run, stale-code, stale-truncated, stale-missing,
+       run-duplicate-net); ``tests/moments.test`` (benchmark argument check).
+   * - R26
+     - A 20,000-node tree with 8 sinks took 8.7 s to fit.
+     - medium
+     - The tree is factored once and the sweeps run over flat lists. The fit asks only for what it
+       uses: the driving port's column to order 2q and every other column to order q.
+       ``make bench`` reports both trees.
+     - ``make bench`` (runs below); ``tests/moments.test`` (one-pass-committed, one-pass-random,
+       for-fit-orders, benchmark-random-net, benchmark-bad-argument-keeps-folder).

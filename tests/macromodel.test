@@ -175,4 +175,244 @@ test plan-method-inline-lead "poles fitted at the driver alone give stable poles
     list $reason $stable [expr {[dict get $fit direct 2,2] < 0}] [string match "real part of Y*" [::reliq::pade::passivity_check $fit]]
 } -result {{} 1 1 1}
 
+puts "macromodel: names (findings R17 and R18)"
+
+# a SPEF net of a driver and the given sinks on one internal node
+proc named_spef {name sinks {extra {}}} {
+    set conn "*I u0:Y O *D drv\n"
+    set res "1 u0:Y $name:1 10\n"
+    set k 1
+    foreach sink $sinks {
+        append conn "*I $sink I *D rcv\n"
+        append res "[incr k] $name:1 $sink 20\n"
+    }
+    return "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"t\"\n*DIVIDER /\n*DELIMITER :\n*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*D_NET $name 2\n*CONN\n$conn*CAP\n1 $name:1 2\n*RES\n$res$extra*END\n"
+}
+
+test file-name-roundtrip "file names are reversible and hold only letters, digits, '_', '-' and %XX" -body {
+    set bad {}
+    foreach name {fork _119_/_048_ top/blk/n1 ../../escaped_out . .. {lfsr\[0\]} {a b} net%41 Net n} {
+        set file [::reliq::util::file_name $name]
+        if {![regexp {^([A-Za-z0-9_-]|%[0-9A-F]{2})+$} $file] || [::reliq::util::net_name $file] ne $name} {
+            lappend bad $name $file
+        }
+    }
+    set bad
+} -result {}
+
+test file-name-distinct "names that differ only in a character that is not kept give distinct files" -body {
+    lmap name {a/b a_b a:b a%2Fb} {::reliq::util::file_name $name}
+} -result {a%2Fb a_b a%3Ab a%252Fb}
+
+test file-name-garbled "a file name that file_name does not write is refused" -body {
+    ::reliq::util::net_name a/b
+} -returnCodes error -result {'a/b' is not a file name that file_name writes}
+
+test file-inside-folder "hierarchical and escaping net names are written inside the macro folder" -body {
+    set directory [file join [temporaryDirectory] macro-names]
+    file delete -force $directory
+    set text "[named_spef _119_/_048_ {u1:A}]"
+    append text [string range [named_spef ../../escaped_out {u2:A}] [string first *D_NET [named_spef x {}]] end]
+    set spef [scratch names.spef $text]
+    ::reliq::macromodel::write_spef $directory $spef 4 test
+    set found [lsort [lmap file [glob -directory $directory *] {file tail $file}]]
+    set outside [glob -nocomplain -directory [file dirname [file dirname $directory]] escaped_out*]
+    list $found $outside
+} -result {{%2E%2E%2F%2E%2E%2Fescaped_out.sub _119_%2F_048_.sub} {}}
+
+test pins-collide "sinks u1:A and u1_A would be one node, so the net is refused naming both" -body {
+    set spef [scratch collide.spef [named_spef n {u1:A u1_A}]]
+    catch {::reliq::macromodel::write_spef [file join [temporaryDirectory] collide] $spef 4 test} message
+    set message
+} -match glob -result {*collide.spef:12: pins u1:A and u1_A of net n both become node u1_a in ngspice}
+
+test pins-collide-case "pins that differ only in case collide after ngspice folds them" -body {
+    set spef [scratch case.spef [named_spef n {u1:A u1:a}]]
+    catch {::reliq::macromodel::write_spef [file join [temporaryDirectory] case] $spef 4 test} message
+    set message
+} -match glob -result {*case.spef:12: pins u1:A and u1:a of net n both become node u1_a in ngspice}
+
+test pin-ground "a pin that ngspice takes as ground is refused" -body {
+    set spef [scratch gnd.spef [named_spef n {GND}]]
+    catch {::reliq::macromodel::write_spef [file join [temporaryDirectory] gnd] $spef 4 test} message
+    set message
+} -match glob -result {*gnd.spef:11: pin GND of net n becomes node GND, which ngspice takes as ground}
+
+test internal-namespace "every node of the model's own holds a '#', which no port name can" -body {
+    set model [::reliq::macromodel::build [lindex [::reliq::spef::read [scratch c0.spef [named_spef n {c0:A c1:A}]]] 0] 4]
+    set text [::reliq::macromodel::text $model test]
+    set ports {u0_Y c0_A c1_A}
+    set bad {}
+    foreach row [split $text \n] {
+        if {$row eq "" || [string index $row 0] in {* .}} {
+            continue
+        }
+        foreach node [lrange [regexp -all -inline {\S+} $row] 1 end-1] {
+            if {$node ne "0" && $node ni $ports && [string first # $node] < 0 && ![string match V* $node]} {
+                lappend bad $node
+            }
+        }
+    }
+    lsort -unique $bad
+} -result {}
+
+# DC voltage of every port with 1 V at the driver pin, from ngspice
+proc dc_ports {text name nodes} {
+    set directory [file join [temporaryDirectory] dc-$name]
+    file delete -force $directory
+    file mkdir $directory
+    set channel [open [file join $directory net.sub] w]
+    puts -nonewline $channel $text
+    close $channel
+    set deck [list "* dc of $name" ".include net.sub" "Vdrv [lindex $nodes 0] 0 dc 1" "X1 [join $nodes] $name" \
+        ".control" "op" "print [join [lmap node $nodes {string cat v( $node )}]]" ".endc" ".end"]
+    set channel [open [file join $directory dc.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+    set output [exec sh -c "cd $directory && OMP_NUM_THREADS=1 ngspice -b dc.sp 2>&1"]
+    set values {}
+    foreach node $nodes {
+        if {![regexp -nocase "v\\([string tolower $node]\\) = (\\S+)" $output -> value]} {
+            error "no DC value of $node in: $output"
+        }
+        lappend values [format %.6f $value]
+    }
+    return $values
+}
+
+test sink-c0-dc "a sink named c0:A sits at the driver's DC level in ngspice, not on a node of the model's own" -body {
+    set model [::reliq::macromodel::build [lindex [::reliq::spef::read [scratch c0dc.spef [named_spef n {c0:A u1:A}]]] 0] 4]
+    dc_ports [::reliq::macromodel::text $model test] n {u0_Y c0_A u1_A}
+} -result {1.000000 1.000000 1.000000}
+
+puts "macromodel: pins joined by a zero-ohm resistor (finding R21)"
+
+set abut_spef [named_spef n {u1:A u2:A} "4 u1:A u2:A 0\n5 u2:A u1:A 3.5\n"]
+
+test abut-model "abutting pins give one electrical port, tied to its alias by a zero-volt source" -body {
+    set net [lindex [::reliq::spef::read [scratch abut.spef $abut_spef]] 0]
+    set model [::reliq::macromodel::build $net 4]
+    set text [::reliq::macromodel::text $model test]
+    list [llength [dict get $model tree ports]] [regexp -line {^\.subckt n u0_Y u1_A u2_A$} $text] \
+        [regexp -line {^Vtie_1 u2_A u1_A 0$} $text] [dc_ports $text n {u0_Y u1_A u2_A}]
+} -result {2 1 1 {1.000000 1.000000 1.000000}}
+
+test abut-finite "the y-parameters of the merged net are finite and match the exact net" -body {
+    set net [lindex [::reliq::spef::read [scratch abut.spef $abut_spef]] 0]
+    set model [::reliq::macromodel::build $net 4]
+    set exact [dict create name n ports [dict get $net ports] pins [dict get $net ports] \
+        res [dict get $net res] cap [dict get $net cap]]
+    expr {[worst_error $exact $model {1e9 1e11 1e13}] < 1e-6}
+} -result 1
+
+puts "macromodel: whole files and stale models (finding R25)"
+
+test atomic-no-temporary "a written file leaves no temporary file beside it" -body {
+    set directory [file join [temporaryDirectory] atomic]
+    file delete -force $directory
+    file mkdir $directory
+    ::reliq::util::write_atomic [file join $directory a.sub] "text\n"
+    lmap file [glob -directory $directory *] {file tail $file}
+} -result a.sub
+
+test atomic-failure-keeps-old "a write that fails leaves the old file whole" -body {
+    set directory [file join [temporaryDirectory] atomic-fail]
+    file delete -force $directory
+    file mkdir $directory
+    set file [file join $directory a.sub]
+    ::reliq::util::write_atomic $file "old\n"
+    file mkdir $file.[pid].tmp
+    catch {::reliq::util::write_atomic $file "new\n"}
+    file delete -force $file.[pid].tmp
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set text
+} -result "old\n"
+
+# a finished run of two SPEF files in a scratch folder
+proc scratch_run {name files} {
+    set directory [file join [temporaryDirectory] run-$name]
+    file delete -force $directory
+    set marker [file join $directory run.done]
+    set run [::reliq::macromodel::write_all $directory $marker $files 4]
+    return [list $directory $marker $run]
+}
+
+set good_one [scratch good1.spef [named_spef one {u1:A}]]
+set good_two [scratch good2.spef [named_spef two {u1:A u2:A}]]
+
+test current-passes "a model of the last finished run, its SPEF and the current code is taken" -body {
+    lassign [scratch_run current [list $good_one $good_two]] directory marker
+    ::reliq::macromodel::check_current [file join $directory two.sub] $marker
+} -result {}
+
+test stale-spef "a model whose SPEF changed since is refused" -body {
+    set spef [scratch changing.spef [named_spef one {u1:A}]]
+    lassign [scratch_run changed [list $spef]] directory marker
+    scratch changing.spef [string map {"1 one:1 2" "1 one:1 2.5" "*D_NET one 2" "*D_NET one 2.5"} [named_spef one {u1:A}]]
+    catch {::reliq::macromodel::check_current [file join $directory one.sub] $marker} message
+    set message
+} -match glob -result {*one.sub: its SPEF * has changed since the model was written*}
+
+test stale-failed-run "after a run in which one net failed, no model is taken" -body {
+    set bad [scratch bad.spef [named_spef one {u1:A u1_A}]]
+    lassign [scratch_run failed [list $good_two]] directory marker
+    set before [file exists [file join $directory two.sub]]
+    set failed [catch {::reliq::macromodel::write_all $directory $marker [list $bad $good_two] 4} message]
+    catch {::reliq::macromodel::check_current [file join $directory two.sub] $marker} refusal
+    list $before $failed [file exists $marker] $refusal
+} -match glob -result {1 1 0 {*two.sub: the run that wrote it did not finish*}}
+
+test stale-other-run "a model left from an earlier run is refused" -body {
+    lassign [scratch_run older [list $good_two]] directory marker
+    set keep [file join [temporaryDirectory] older.sub]
+    file copy -force [file join $directory two.sub] $keep
+    after 1100
+    scratch_run older [list $good_two]
+    file copy -force $keep [file join $directory two.sub]
+    catch {::reliq::macromodel::check_current [file join $directory two.sub] $marker} message
+    set message
+} -match glob -result {*two.sub: written by run *, not by the last finished run *}
+
+test stale-code "a model written by other code is refused" -body {
+    lassign [scratch_run code [list $good_two]] directory marker
+    set file [file join $directory two.sub]
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    regsub -line {^\* code: md5 [0-9a-f]+$} $text {* code: md5 00000000000000000000000000000000} text
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    catch {::reliq::macromodel::check_current $file $marker} message
+    set message
+} -match glob -result {*two.sub: the model was written by other code than lib/reliq holds now*}
+
+test stale-truncated "a model cut before .ends is refused" -body {
+    lassign [scratch_run cut [list $good_two]] directory marker
+    set file [file join $directory two.sub]
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts -nonewline $channel [string range $text 0 [string first .ends $text]-1]
+    close $channel
+    catch {::reliq::macromodel::check_current $file $marker} message
+    set message
+} -match glob -result {*two.sub: the model has no .ends*}
+
+test stale-missing "a model that is not there is refused" -body {
+    catch {::reliq::macromodel::check_current [file join [temporaryDirectory] none.sub] x} message
+    set message
+} -match glob -result {*none.sub: no such macromodel}
+
+test run-duplicate-net "two files that define one net are refused before anything is written" -body {
+    set directory [file join [temporaryDirectory] run-duplicate]
+    file delete -force $directory
+    set copy [scratch copy.spef [named_spef one {u1:A}]]
+    catch {::reliq::macromodel::write_all $directory [file join $directory run.done] [list $good_one $copy] 4} message
+    list [file exists $directory] $message
+} -match glob -result {0 {*copy.spef:8: net one is also defined at *good1.spef:8}}
+
 finish

@@ -88,4 +88,199 @@ test symmetric-committed "y12 equals y21 on every committed net" -body {
     list [expr {[llength $nets] >= 8}] [lsort -unique $bad]
 } -result {1 {}}
 
+puts "moments: one pass against the per-port solve (finding R26)"
+
+# reference: every port driven in turn, the internal nodes solved by name through arrays
+proc per_port_moments {piece order} {
+    set ports [dict get $piece ports]
+    set internal [dict get $piece internal]
+    set nodes [lmap entry $internal {dict get $entry node}]
+    foreach entry $internal {
+        set node [dict get $entry node]
+        set cap($node) [dict get $entry capacitance]
+        set toPorts($node) [dict get $entry ports]
+        set up($node) [dict get $entry up]
+        set total($node) 0.0
+    }
+    foreach node $nodes {
+        foreach {port g} $toPorts($node) {
+            set total($node) [expr {$total($node) + $g}]
+        }
+        if {[llength $up($node)]} {
+            lassign $up($node) parent g
+            set total($node) [expr {$total($node) + $g}]
+            set total($parent) [expr {$total($parent) + $g}]
+        }
+    }
+    foreach node $nodes {
+        set diag($node) $total($node)
+    }
+    foreach node $nodes {
+        if {[llength $up($node)]} {
+            lassign $up($node) parent g
+            set diag($parent) [expr {$diag($parent) - $g * $g / $diag($node)}]
+        }
+    }
+    set result [dict create]
+    foreach j $ports {
+        foreach node $nodes {
+            set rhs($node) 0.0
+            foreach {port g} $toPorts($node) {
+                if {$port == $j} {
+                    set rhs($node) [expr {$rhs($node) + $g}]
+                }
+            }
+        }
+        foreach p $ports {
+            set series($p) {}
+        }
+        for {set k 0} {$k <= $order} {incr k} {
+            if {$k > 0} {
+                foreach node $nodes {
+                    set rhs($node) [expr {-$cap($node) * $v($node)}]
+                }
+            }
+            foreach node $nodes {
+                if {[llength $up($node)]} {
+                    lassign $up($node) parent g
+                    set rhs($parent) [expr {$rhs($parent) + $g * $rhs($node) / $diag($node)}]
+                }
+            }
+            foreach node [lreverse $nodes] {
+                if {[llength $up($node)]} {
+                    lassign $up($node) parent g
+                    set v($node) [expr {($rhs($node) + $g * $v($parent)) / $diag($node)}]
+                } else {
+                    set v($node) [expr {$rhs($node) / $diag($node)}]
+                }
+            }
+            foreach p $ports {
+                set drive [expr {($k == 0 && $p == $j) ? 1.0 : 0.0}]
+                set current 0.0
+                foreach node $nodes {
+                    foreach {port g} $toPorts($node) {
+                        if {$port == $p} {
+                            set current [expr {$current + $g * ($drive - $v($node))}]
+                        }
+                    }
+                }
+                lappend series($p) $current
+            }
+        }
+        foreach p $ports {
+            dict set result $p,$j $series($p)
+        }
+    }
+    return $result
+}
+
+# worst relative difference of the moments both results hold, or a missing pair
+proc compare_moments {reference moments} {
+    set worst 0.0
+    dict for {key list} $moments {
+        if {![dict exists $reference $key]} {
+            return "pair $key missing from the reference"
+        }
+        foreach a $list b [lrange [dict get $reference $key] 0 [expr {[llength $list] - 1}]] {
+            if {$a != $b} {
+                set worst [expr {max($worst, abs($a - $b) / max(abs($a), abs($b)))}]
+            }
+        }
+    }
+    if {[dict size $moments] != [dict size $reference]} {
+        return "[dict size $moments] pairs against [dict size $reference]"
+    }
+    return $worst
+}
+
+test one-pass-committed "one pass equals the per-port solve on every committed net, all pairs and the fit's set" -body {
+    set worst 0.0
+    set pieces 0
+    foreach name [::reliq::paths::nets sky130hd] {
+        foreach net [::reliq::spef::read [::reliq::paths::file spef sky130hd $name]] {
+            foreach piece [dict get [::reliq::rctree::build $net] pieces] {
+                if {[llength [dict get $piece internal]] == 0} {
+                    continue
+                }
+                incr pieces
+                set reference [per_port_moments $piece 8]
+                foreach moments [list [::reliq::moments::piece $piece 8] [::reliq::moments::for_fit $piece 4]] {
+                    set worst [expr {max($worst, [compare_moments $reference $moments])}]
+                }
+            }
+        }
+    }
+    puts "  $pieces pieces, worst relative difference $worst"
+    list [expr {$pieces >= 8}] [expr {$worst < 1e-12}]
+} -result {1 1}
+
+test one-pass-random "one pass equals the per-port solve on a random 5-port tree of 600 nodes" -body {
+    set net [::reliq::benchmark::random_net 600 4]
+    set piece [lindex [dict get [::reliq::rctree::build $net] pieces] 0]
+    set reference [per_port_moments $piece 8]
+    set worst [compare_moments $reference [::reliq::moments::piece $piece 8]]
+    set worstFit [compare_moments $reference [::reliq::moments::for_fit $piece 4]]
+    puts "  worst relative difference $worst, fit set $worstFit"
+    list [llength [dict get $piece ports]] [expr {$worst < 1e-12}] [expr {$worstFit < 1e-12}]
+} -result {5 1 1}
+
+test for-fit-orders "the fit's set holds the driving column to 2 q_max and every other column to q_max" -body {
+    set net [line_net fork 6 600.0 30e-15]
+    dict set net ports {u0:Y u1:A u2:A}
+    dict set net pins {u0:Y u1:A u2:A}
+    dict lappend net res {n3 u2:A 100.0}
+    set piece [lindex [dict get [::reliq::rctree::build $net] pieces] 0]
+    set moments [::reliq::moments::for_fit $piece 3]
+    lmap key [lsort [dict keys $moments]] {list $key [llength [dict get $moments $key]]}
+} -result {{0,0 7} {0,1 4} {0,2 4} {1,0 7} {1,1 4} {1,2 4} {2,0 7} {2,1 4} {2,2 4}}
+
+test for-fit-resistors-only "a piece of port-to-port resistors gets the fit's lengths too" -body {
+    set piece [dict create ports {0 1} internal {} links {{0 1 0.5}} capacitance 0.0 capacitive 0 driving 0]
+    ::reliq::moments::for_fit $piece 2
+} -result {0,0 {0.5 0.0 0.0 0.0 0.0} 0,1 {-0.5 0.0 0.0} 1,0 {-0.5 0.0 0.0 0.0 0.0} 1,1 {0.5 0.0 0.0}}
+
+test columns-bad-order "a missing or garbled column order is refused" -body {
+    set piece [lindex [dict get [::reliq::rctree::build [line_net two 4 100.0 1e-15]] pieces] 0]
+    list [catch {::reliq::moments::columns $piece {0 2}} first] $first \
+        [catch {::reliq::moments::columns $piece {0 2 1 -1}} second] $second \
+        [catch {::reliq::moments::columns $piece {0 2 1 x}} third] $third
+} -result {1 {moments: no order given for port 1 of the piece with ports {0 1}} 1 {moments: order -1 for port 1 is not a non-negative integer} 1 {moments: order x for port 1 is not a non-negative integer}}
+
+puts "moments: benchmark nets and arguments"
+
+test benchmark-random-net "the benchmark's random tree has the asked node count and sinks" -body {
+    set net [::reliq::benchmark::random_net 300 8]
+    set tree [::reliq::rctree::build $net]
+    list [llength [dict get $tree nodes]] [dict get $tree ports] [llength [dict get $tree pieces]]
+} -result {300 {drv s1 s2 s3 s4 s5 s6 s7 s8} 1}
+
+test benchmark-random-net-small "a random tree too small for its sinks is refused" -body {
+    ::reliq::benchmark::random_net 16 8
+} -returnCodes error -result {benchmark: a random tree of 16 nodes cannot hold 8 sinks}
+
+test benchmark-arguments-limit "node counts of 10 pass and 9 fail, in either argument" -body {
+    list [catch {::reliq::benchmark::check_arguments 10 10}] \
+        [catch {::reliq::benchmark::check_arguments 9 10} first] $first \
+        [catch {::reliq::benchmark::check_arguments 10 9} second] $second
+} -result {0 1 {benchmark: NODES must be an integer of at least 10, got 9} 1 {benchmark: SPICE_NODES must be an integer of at least 10, got 9}}
+
+test benchmark-bad-argument-keeps-folder "a refused argument leaves build/benchmark as it was" -setup {
+    set folder [file join $::reliq::home build benchmark]
+    set made [expr {![file isdirectory $folder]}]
+    file mkdir $folder
+    set marker [file join $folder marker-[pid]]
+    close [open $marker w]
+} -body {
+    set results {}
+    foreach arguments {abc {20000 abc} {9 2000} {2000 9} {-20 2000} {1e4 2000}} {
+        lappend results [catch {::reliq::benchmark::run {*}$arguments}] [file exists $marker]
+    }
+    set results
+} -cleanup {
+    file delete $marker
+    if {$made && [llength [glob -nocomplain -directory $folder *]] == 0} {
+        file delete $folder
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
 finish

@@ -162,4 +162,238 @@ test passive-symmetric-part "an unsymmetric pair is judged by its symmetric part
     ::reliq::pade::passivity_check [direct_fit 1.0 -0.001 -2.0 1.0]
 } -match glob -result {real part of Y not positive semidefinite at *}
 
+puts "pade: root finder (finding R24)"
+
+# coefficients, lowest order first, of the real polynomial prod (x - root)
+proc expand_roots {roots} {
+    set poly {{1.0 0.0}}
+    foreach root $roots {
+        set next [lrepeat [expr {[llength $poly] + 1}] {0.0 0.0}]
+        for {set i 0} {$i < [llength $poly]} {incr i} {
+            set c [lindex $poly $i]
+            lset next [expr {$i + 1}] [::reliq::cx::add [lindex $next [expr {$i + 1}]] $c]
+            lset next $i [::reliq::cx::sub [lindex $next $i] [::reliq::cx::mul $c $root]]
+        }
+        set poly $next
+    }
+    lmap c $poly {lindex $c 0}
+}
+
+# |p(z)| over the sum of |a_i| |z|^i, by Horner in complex arithmetic
+proc residual_ratio {poly z} {
+    set value {0.0 0.0}
+    foreach c [lreverse $poly] {
+        set value [::reliq::cx::add [::reliq::cx::mul $value $z] [list $c 0.0]]
+    }
+    set scale 0.0
+    set i 0
+    foreach c $poly {
+        set scale [expr {$scale + abs($c) * pow([::reliq::cx::abs $z], $i)}]
+        incr i
+    }
+    expr {[::reliq::cx::abs $value] / $scale}
+}
+
+# roots of the polynomial of the given roots, checked against them and by their residual
+proc check_roots {roots {tolerance 1e-9}} {
+    set poly [expand_roots $roots]
+    set found [::reliq::pade::roots $poly]
+    if {[llength $found] != [llength $roots]} {
+        return "[llength $found] roots found for [llength $roots]: $found"
+    }
+    foreach z $found want [::reliq::pade::SortPoles $roots] {
+        set ratio [residual_ratio $poly $z]
+        if {$ratio > 1e-12} {
+            return "root $z leaves |p| at $ratio of the coefficient scale"
+        }
+        set error [expr {[::reliq::cx::abs [::reliq::cx::sub $z $want]] / [::reliq::cx::abs $want]}]
+        if {$error > $tolerance} {
+            return "root $z against $want, relative error $error"
+        }
+    }
+    return ok
+}
+
+test roots-real "each degree 1 to 4 with distinct real roots" -body {
+    lmap roots {
+        {{-1.0 0.0}}
+        {{-1.0 0.0} {-3.0 0.0}}
+        {{-0.5 0.0} {-2.0 0.0} {-7.0 0.0}}
+        {{-1.0 0.0} {-2.0 0.0} {-4.0 0.0} {-9.0 0.0}}
+    } {check_roots $roots}
+} -result {ok ok ok ok}
+
+test roots-complex "complex pairs in degrees 2 to 4, alone and with real roots" -body {
+    lmap roots {
+        {{-1.0 2.0} {-1.0 -2.0}}
+        {{-2.0 0.0} {-1.0 1.0} {-1.0 -1.0}}
+        {{-1.0 2.0} {-1.0 -2.0} {-3.0 0.5} {-3.0 -0.5}}
+        {{-0.3 0.0} {-4.0 0.0} {-1.5 0.8} {-1.5 -0.8}}
+    } {check_roots $roots}
+} -result {ok ok ok ok}
+
+test roots-ten-percent "two real roots 10 % apart, as -0.95 and -1.08, in degrees 2 to 4" -body {
+    lmap roots {
+        {{-0.95 0.0} {-1.08 0.0}}
+        {{-0.95 0.0} {-1.08 0.0} {-3.0 0.0}}
+        {{-0.95 0.0} {-1.08 0.0} {-0.4 0.0} {-2.5 0.0}}
+    } {check_roots $roots}
+} -result {ok ok ok}
+
+test roots-six-decades "roots spread over 6 decades in degrees 2 to 4" -body {
+    lmap roots {
+        {{-1e-6 0.0} {-1.0 0.0}}
+        {{-1e-6 0.0} {-1e-3 0.0} {-1.0 0.0}}
+        {{-1e-6 0.0} {-1e-4 0.0} {-1e-2 0.0} {-1.0 0.0}}
+        {{-1e-6 0.0} {-3e-3 0.0} {-1.0 0.5} {-1.0 -0.5}}
+    } {check_roots $roots}
+} -result {ok ok ok ok}
+
+test roots-reported-quadratic "the quadratic that the iterative finder did not converge on has its two real roots" -body {
+    # roots of the reported case, near -0.94 and -1.13
+    set poly {1.063006540850849 2.0706694699865933 1.0}
+    set found [::reliq::pade::roots $poly]
+    list [lmap z $found {format {%.3f %.1f} {*}$z}] [expr {max([residual_ratio $poly [lindex $found 0]], [residual_ratio $poly [lindex $found 1]]) < 1e-12}]
+} -result {{{-0.941 0.0} {-1.130 0.0}} 1}
+
+test roots-degree-five "a degree-5 polynomial is refused with a message" -body {
+    ::reliq::pade::roots [expand_roots {{-1.0 0.0} {-2.0 0.0} {-3.0 0.0} {-4.0 0.0} {-5.0 0.0}}]
+} -returnCodes error -match glob -result {root finder: degree 5 is above 4 in *}
+
+test roots-garbled "a non-numeric or infinite coefficient is refused with a message" -body {
+    list [catch {::reliq::pade::roots {2.0 abc 1.0}} first] $first \
+        [catch {::reliq::pade::roots {2.0 Inf 1.0}} second] $second
+} -result {1 {root finder: coefficient abc is not a finite number in {2.0 abc 1.0}} 1 {root finder: coefficient Inf is not a finite number in {2.0 Inf 1.0}}}
+
+test roots-zero-lead "a zero leading coefficient is refused" -body {
+    ::reliq::pade::roots {2.0 3.0 0.0}
+} -returnCodes error -result {root finder: leading coefficient is zero in {2.0 3.0 0.0}}
+
+test backward-inside "a root with a backward error just below 1e-10 is kept" -setup {
+    set steps $::reliq::pade::polish_steps
+    set ::reliq::pade::polish_steps 0
+} -body {
+    # p = x + 1 at -1 + d: |p| = d over a scale of 2 - d
+    lindex [::reliq::pade::Settle {1.0 1.0} [list [list [expr {-1.0 + 1.98e-10}] 0.0]]] 0
+} -cleanup {
+    set ::reliq::pade::polish_steps $steps
+} -result ok
+
+test backward-past "a root with a backward error just above 1e-10 fails" -setup {
+    set steps $::reliq::pade::polish_steps
+    set ::reliq::pade::polish_steps 0
+} -body {
+    ::reliq::pade::Settle {1.0 1.0} [list [list [expr {-1.0 + 2.02e-10}] 0.0]]
+} -cleanup {
+    set ::reliq::pade::polish_steps $steps
+} -match glob -result {failed {root -1+0j leaves a backward error of 1.01e-10 (limit 1e-10)}}
+
+test rebuild-inside "roots that rebuild (x+1)(x+2) to just inside 1e-9 of each coefficient's scale pass" -body {
+    # the constant term's scale is 2, so 1.9e-9 is inside and 2.1e-9 past
+    ::reliq::pade::RebuildError {2.0 3.0 1.0} [list {-1.0 0.0} [list [expr {-2.0 - 1.9e-9}] 0.0]]
+} -result {}
+
+test rebuild-past "roots that rebuild (x+1)(x+2) just past 1e-9 of a coefficient's scale fail" -body {
+    ::reliq::pade::RebuildError {2.0 3.0 1.0} [list {-1.0 0.0} [list [expr {-2.0 - 2.1e-9}] 0.0]]
+} -result {coefficient 2.0000000021 against 2}
+
+test rebuild-lost-root "a root found twice and another lost fails in either order" -body {
+    set poly [expand_roots {{-1.0 0.0} {-2.0 0.0} {-4.0 0.0}}]
+    list [::reliq::pade::RebuildError $poly {{-1.0 0.0} {-1.0 0.0} {-4.0 0.0}}] \
+        [::reliq::pade::RebuildError $poly {{-4.0 0.0} {-1.0 0.0} {-1.0 0.0}}]
+} -match glob -result {{coefficient * against *} {coefficient * against *}}
+
+test root-failure-steps-down "a root failure is a step-down reason, and the last error names the ports and every step" -setup {
+    set limit $::reliq::pade::backward_max
+    set ::reliq::pade::backward_max -1.0
+} -body {
+    set moments [synth 2e-4 {-3e5 -7e4} {-2e9 -3e10} 4]
+    set reason [lindex [::reliq::pade::poles_at $moments 2] 2]
+    list [string match "denominator roots not found: root finder: root * leaves a backward error of *" $reason] \
+        [catch {::reliq::pade::fit {ports {3 5} capacitive 2} [dict create 3,3 $moments] 3 2} message] $message
+} -cleanup {
+    set ::reliq::pade::backward_max $limit
+} -match glob -result {1 1 {no stable order for the piece with ports {3 5}: q = 2: denominator roots not found: root finder: *; q = 1: denominator roots not found: root finder: *}}
+
+test reported-net-fits "a net like the reported one (four resistors, five capacitors) fits at q = 2" -body {
+    # the values with which the iterative finder did not converge on the quadratic above
+    set net [dict create name reported ports {u0:Y u1:A u2:A} pins {u0:Y u1:A u2:A} \
+        res {{u0:Y a 0.50} {a b 6.62} {b u1:A 1.49} {b u2:A 0.90}} \
+        cap {{u0:Y 0.11e-15} {a 0.24e-15} {b 0.24e-15} {u1:A 0.11e-15} {u2:A 0.03e-15}}]
+    set piece [lindex [dict get [::reliq::rctree::build $net] pieces] 0]
+    set moments [::reliq::moments::piece $piece 8]
+    set fit [::reliq::pade::fit $piece $moments [dict get $piece driving] 4]
+    set roots [lmap pole [dict get $fit poles] {format %.3f [lindex [::reliq::cx::div {1.0 0.0} $pole] 0]}]
+    list [dict get $fit q] [dict get $fit steps] [lsort -real $roots] [::reliq::pade::passivity_check $fit]
+} -result {2 {} {-1.130 -0.941} {}}
+
+puts "pade: sweep of 1000 random trees at q_max = 4 (finding R24)"
+
+# seeded uniform numbers for the sweep
+set sweepState 20240601
+proc sweep_random {} {
+    set ::sweepState [expr {($::sweepState * 16807) % 2147483647}]
+    expr {double($::sweepState - 1) / 2147483646.0}
+}
+proc sweep_uniform {low high} {
+    expr {$low + ($high - $low) * [sweep_random]}
+}
+
+# one random tree: 2 to 17 sinks on distinct nodes, up to 30 more nodes
+proc sweep_net {index} {
+    set sinks [expr {2 + int([sweep_random] * 16)}]
+    set count [expr {$sinks + 1 + int([sweep_random] * 30)}]
+    set nodes {u0:Y}
+    set res {}
+    for {set i 1} {$i < $count} {incr i} {
+        set parent [lindex $nodes [expr {int([sweep_random] * $i)}]]
+        lappend nodes n$i
+        lappend res [list $parent n$i [sweep_uniform 0.5 50.0]]
+    }
+    set cap [lmap node $nodes {list $node [expr {[sweep_uniform 0.05 5.0] * 1e-15}]}]
+    set pool [lrange $nodes 1 end]
+    set ports {u0:Y}
+    for {set k 0} {$k < $sinks} {incr k} {
+        set i [expr {int([sweep_random] * [llength $pool])}]
+        lappend ports [lindex $pool $i]
+        set pool [lreplace $pool $i $i]
+    }
+    dict create name sweep$index ports $ports pins $ports res $res cap $cap
+}
+
+test sweep-random-trees "1000 random trees (R 0.5 to 50 ohm, C 0.05 to 5 fF, 2 to 17 sinks) all fit" -body {
+    set failed {}
+    set stepped 0
+    set pieces 0
+    set reasons [dict create]
+    for {set index 0} {$index < 1000} {incr index} {
+        set net [sweep_net $index]
+        foreach piece [dict get [::reliq::rctree::build $net] pieces] {
+            incr pieces
+            set moments [::reliq::moments::for_fit $piece 4]
+            if {[catch {::reliq::pade::fit $piece $moments [dict get $piece driving] 4} fit]} {
+                lappend failed "[dict get $net name]: $fit"
+                continue
+            }
+            if {[llength [dict get $fit steps]]} {
+                incr stepped
+            }
+            foreach step [dict get $fit steps] {
+                # group the reasons with their numbers taken out
+                regsub {^q = \d+: } $step {} reason
+                regsub -all {[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?j?} $reason # reason
+                dict incr reasons $reason
+            }
+        }
+    }
+    puts "  $pieces pieces of 1000 trees, [llength $failed] failed, $stepped stepped down"
+    dict for {reason count} $reasons {
+        puts [format "  %5d steps: %s" $count $reason]
+    }
+    foreach line $failed {
+        puts "  failed: $line"
+    }
+    set failed
+} -result {}
+
 finish

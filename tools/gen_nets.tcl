@@ -27,7 +27,12 @@ namespace eval ::gen_nets {
         two_pin    {c_unit PF r_unit OHM  name_map 0}
         inline     {c_unit FF r_unit KOHM name_map 1}
         big        {c_unit FF r_unit OHM  name_map 0}
+        coupled    {c_unit PF r_unit KOHM name_map coupled_a}
     }
+
+    # The coupled case has no coupling value in setRC.tcl, so the coupling per um of the
+    # facing run is this fraction of the layer's ground capacitance per um.
+    variable coupling_ratio 1.0
 }
 
 # uniform number in [0,1) from a Park-Miller generator
@@ -81,15 +86,18 @@ proc ::gen_nets::layers {file} {
 }
 
 # net description from a list of wires {from to layer um ?sections?}
-proc ::gen_nets::build {name sinks wires layers} {
+#
+# The instances are PREFIX0 (driver) and PREFIX1 .. PREFIXn (sinks). The description keeps
+# under labels the node that each wire end (drv, sK or a junction name) became.
+proc ::gen_nets::build {name sinks wires layers {prefix u}} {
     variable section_um
-    set ports [list u0_Y]
-    set pins [list u0:Y]
-    set node [dict create drv u0_Y]
+    set ports [list ${prefix}0_Y]
+    set pins [list ${prefix}0:Y]
+    set node [dict create drv ${prefix}0_Y]
     for {set k 1} {$k <= $sinks} {incr k} {
-        lappend ports u${k}_A
-        lappend pins u$k:A
-        dict set node s$k u${k}_A
+        lappend ports $prefix${k}_A
+        lappend pins $prefix$k:A
+        dict set node s$k $prefix${k}_A
     }
 
     set count 0
@@ -138,7 +146,7 @@ proc ::gen_nets::build {name sinks wires layers} {
     dict for {n value} $caps {
         lappend cap [list $n $value]
     }
-    set net [dict create name $name ports $ports pins $pins res $res cap $cap]
+    set net [dict create name $name ports $ports pins $pins res $res cap $cap labels $node]
     return [renumber $net]
 }
 
@@ -171,6 +179,9 @@ proc ::gen_nets::renumber {net} {
     }
     dict set net res $res
     dict set net cap $cap
+    if {[dict exists $net labels]} {
+        dict set net labels [dict map {label n} [dict get $net labels] {dict get $map $n}]
+    }
     return $net
 }
 
@@ -219,6 +230,85 @@ proc ::gen_nets::cases {kit} {
     set far [expr {round($near * sqrt(10.0))}]
     dict set nets inline [list 2 [list [list drv s1 $resistive $near] [list s1 s2 $resistive $far]]]
     return $nets
+}
+
+# the coupled case: two nets on the signal layer whose runs lie side by side
+#
+# Each run is cut into sections of its own wire, so the nodes r0 .. rN of the two nets face
+# each other. A coupling capacitor joins every facing pair, carrying half a section at each end
+# of the run and a whole section inside it, like the pi sections of the ground capacitance.
+proc ::gen_nets::coupled_case {kit layers} {
+    variable section_um
+    variable coupling_ratio
+    set layer [dict get $kit signal_layer]
+    set run 50.0
+    set sections [expr {max(1, int(ceil($run / $section_um - 1e-9)))}]
+    set length [expr {$run / $sections}]
+
+    # lay out the runs
+    set wires {}
+    for {set k 1} {$k <= $sections} {incr k} {
+        lappend wires [list r[expr {$k - 1}] r$k $layer $length 1]
+    }
+    set end r$sections
+    set a [build coupled_a 2 [concat [list [list drv r0 $layer 2]] $wires \
+        [list [list $end s1 $layer 3] [list $end s2 $layer 5]]] $layers a]
+    set b [build coupled_b 1 [concat [list [list drv r0 $layer 2]] $wires \
+        [list [list $end s1 $layer 3]]] $layers b]
+
+    # couple the facing nodes
+    set section [expr {$coupling_ratio * [dict get $layers $layer cap] * $length}]
+    set couplings {}
+    for {set k 0} {$k <= $sections} {incr k} {
+        set share [expr {$k == 0 || $k == $sections ? 0.5 : 1.0}]
+        lappend couplings [list [dict get $a labels r$k] [dict get $b labels r$k] [expr {$share * $section}]]
+    }
+    return [dict create a $a b $b couplings $couplings]
+}
+
+# the coupling entries of each net: coupled_a lists its own node first, coupled_b second
+proc ::gen_nets::coupled_nets {case} {
+    set a [dict get $case a]
+    set b [dict get $case b]
+    set name_a [dict get $a name]
+    set name_b [dict get $b name]
+    set entries_a {}
+    set entries_b {}
+    foreach coupling [dict get $case couplings] {
+        lassign $coupling node_a node_b value
+        lappend entries_a [list $node_a $name_b $node_b $value 1]
+        lappend entries_b [list $node_b $name_a $node_a $value 2]
+    }
+    dict set a coupling $entries_a
+    dict set b coupling $entries_b
+    return [list $a $b]
+}
+
+# a net with every coupling capacitor grounded at its own node, factor 1, as extra elements
+proc ::gen_nets::grounded {net} {
+    set cap [dict get $net cap]
+    foreach entry [dict get $net coupling] {
+        lassign $entry node other_net other_node value
+        lappend cap [list $node $value]
+    }
+    return [dict replace [dict remove $net coupling] cap $cap]
+}
+
+# write the files of the coupled case: one SPEF and one Verilog, a NET.sp per net
+proc ::gen_nets::write_coupled {nets dir kit limits} {
+    variable spef_options
+    variable header
+    foreach net $nets {
+        set name [dict get $net name]
+        ::reliq::netlist::write_sp [grounded $net] [file join $dir $name.sp] \
+            "$header; coupling capacitors grounded at this net's nodes, factor 1; not read through the SPEF reader"
+    }
+    ::reliq::netlist::write_spef_nets $nets [file join $dir coupled.spef] [dict merge \
+        [dict get $spef_options coupled] [dict create design coupled \
+        header $header driver_cell [dict get $kit driver] receiver_cell [dict get $kit receiver]]]
+    ::reliq::netlist::write_v_nets $nets [file join $dir coupled.v] [dict create module coupled \
+        header $header driver_cell [dict get $kit driver] driver_inputs [dict get $limits driver_inputs] \
+        receiver_cell [dict get $kit receiver] receiver_output [dict get $limits receiver_output]]
 }
 
 # large random tree: a four-sink skeleton cut fine, with dead-end stubs of equal total length
@@ -554,6 +644,31 @@ proc ::gen_nets::main_cases {kit_name dir} {
         }
         write $net $dir $kit $limits
     }
+
+    # size the coupled pair with its coupling grounded as load
+    set case [coupled_case $kit $layers]
+    set nets [coupled_nets $case]
+    set broken 0
+    foreach net $nets {
+        set figures [figures [grounded $net] $limits 0]
+        print_row $net $figures $limits ab
+        foreach message [dict get $figures broken] {
+            puts "  [dict get $net name]: $message"
+            set broken 1
+        }
+    }
+    set coupling 0.0
+    foreach entry [dict get $case couplings] {
+        set coupling [expr {$coupling + [lindex $entry 2]}]
+    }
+    puts [format "coupled_a, coupled_b: %d coupling capacitors, %.3f fF in all, counted in C fF as grounded at each net's own node" \
+        [llength [dict get $case couplings]] [expr {$coupling * 1e15}]]
+    if {$broken} {
+        lappend failed coupled_a coupled_b
+    } else {
+        write_coupled $nets $dir $kit $limits
+    }
+
     if {$failed ne {}} {
         puts "gen_nets: nets not written: [join $failed {, }]"
         return 1

@@ -5,6 +5,7 @@ namespace eval ::reliq::bench {
     variable error_floor 2e-12
     variable drive_frequency 1e8
     variable stop_factor 5
+    variable frequency_limit 40
 }
 
 # write a whole file
@@ -99,10 +100,10 @@ proc ::reliq::bench::spec_limit {file row} {
 # Settings shared by both benches. Under signoff the bench works in $SIGNOFF_DIR with its
 # header and cells; elsewhere it writes its own header from the kit and the Liberty.
 proc ::reliq::bench::context {kitname bench options} {
-    set options [dict merge {-nets {} -dir {} -macro_dir {}} $options]
+    set options [dict merge {-nets {} -dir {} -macro_dir {} -spice_dir {}} $options]
     foreach key [dict keys $options] {
-        if {$key ni {-nets -dir -macro_dir}} {
-            error "$bench: unknown option $key (known: -nets -dir -macro_dir)"
+        if {$key ni {-nets -dir -macro_dir -spice_dir}} {
+            error "$bench: unknown option $key (known: -nets -dir -macro_dir -spice_dir)"
         }
     }
     set kit [::reliq::kit::load $kitname]
@@ -134,6 +135,12 @@ proc ::reliq::bench::context {kitname bench options} {
     dict set ctx macro_dir [dict get $options -macro_dir]
     if {[dict get $ctx macro_dir] eq ""} {
         dict set ctx macro_dir [::reliq::paths::file macro_dir $kitname]
+    }
+
+    # the full nets, the committed cases unless a folder is given
+    dict set ctx spice_dir [dict get $options -spice_dir]
+    if {[dict get $ctx spice_dir] eq ""} {
+        dict set ctx spice_dir [::reliq::paths::file cases $kitname]
     }
 
     # GNU nproc follows OMP_NUM_THREADS, which is 1 for every ngspice run, so it is asked
@@ -253,13 +260,20 @@ proc ::reliq::bench::instance {ctx name cell nodes} {
 proc ::reliq::bench::net_info {ctx net} {
     set kitname [dict get $ctx kitname]
     set bench [dict get $ctx bench]
+    set base [::reliq::util::file_name $net]
     set files [dict create \
-        full [::reliq::paths::file spice $kitname $net] \
-        macro [file join [dict get $ctx macro_dir] $net.sub]]
+        full [file join [dict get $ctx spice_dir] $base.sp] \
+        macro [file join [dict get $ctx macro_dir] $base.sub]]
     dict for {model file} $files {
         if {![file exists $file]} {
             error "$bench: net $net has no $model model $file"
         }
+    }
+
+    # refuse a model of an older SPEF, other code or an unfinished run
+    if {[catch {::reliq::macromodel::check_current [dict get $files macro] \
+            [file join [dict get $ctx macro_dir] run.done]} message]} {
+        error "$bench: net $net: $message"
     }
     set desc [::reliq::netlist::read_sp [dict get $files full]]
     set ports [dict get $desc ports]
@@ -290,6 +304,7 @@ proc ::reliq::bench::net_info {ctx net} {
     foreach cap [dict get $desc cap] {
         set total [expr {$total + [lindex $cap 1]}]
     }
+
     return [dict create name $net desc $desc files $files tau $tau cap $total]
 }
 
@@ -385,6 +400,21 @@ proc ::reliq::bench::frequencies {tau} {
     return $list
 }
 
+# positions (from 1) of the ports of a net that are not tied to another port
+proc ::reliq::bench::electrical {info} {
+    set desc [dict get $info desc]
+    set aliases [expr {[dict exists $desc aliases] ? [dict get $desc aliases] : {}}]
+    set positions {}
+    set k 0
+    foreach port [dict get $desc ports] {
+        incr k
+        if {![dict exists $aliases $port]} {
+            lappend positions $k
+        }
+    }
+    return $positions
+}
+
 # Write the AC deck of one net and model. Port j's copy of the net is Xdj, its sources Vdjpk.
 proc ::reliq::bench::yparam_job {ctx info model} {
     set net [dict get $info name]
@@ -395,16 +425,19 @@ proc ::reliq::bench::yparam_job {ctx info model} {
     }
     set frequencies [frequencies [dict get $info tau]]
 
-    # build one copy per driven port
+    # build one copy per driven port; a pin tied to a port inside the net is left to its tie
+    set electrical [electrical $info]
     set copies {}
     set writes {}
-    for {set j 1} {$j <= $count} {incr j} {
+    foreach j $electrical {
         set nodes {}
         set vectors {}
         for {set k 1} {$k <= $count} {incr k} {
             lappend nodes d${j}p$k
-            lappend copies "Vd${j}p$k d${j}p$k 0 dc 0 ac [expr {$j == $k ? 1 : 0}]"
-            lappend vectors i(vd${j}p$k)
+            if {$k in $electrical} {
+                lappend copies "Vd${j}p$k d${j}p$k 0 dc 0 ac [expr {$j == $k ? 1 : 0}]"
+                lappend vectors i(vd${j}p$k)
+            }
         }
         lappend copies "Xd$j [join $nodes] $net"
         lappend writes "wrdata y$j.txt [join $vectors]"
@@ -430,15 +463,16 @@ proc ::reliq::bench::yparam_job {ctx info model} {
 # Read Y of one AC job: a dict j -> p -> list over frequencies of {re im}, y_pj = -i(Vd<j>p<p>).
 proc ::reliq::bench::yparam_read {ctx info model folder} {
     set net [dict get $info name]
-    set count [llength [dict get $info desc ports]]
+    set electrical [electrical $info]
+    set count [llength $electrical]
     set files {}
-    for {set j 1} {$j <= $count} {incr j} {
+    foreach j $electrical {
         lappend files y$j.txt
     }
     check_job $ctx $folder "net $net, $model model, AC" $files
     set expected [frequencies [dict get $info tau]]
     set y [dict create]
-    for {set j 1} {$j <= $count} {incr j} {
+    foreach j $electrical {
         set file [file join $folder y$j.txt]
         set data [::reliq::measure::read_wrdata $file -count $count -complex 1]
 
@@ -454,9 +488,7 @@ proc ::reliq::bench::yparam_read {ctx info model folder} {
         }
 
         # keep the currents into the net
-        set p 0
-        foreach column [dict get $data vectors] {
-            incr p
+        foreach column [dict get $data vectors] p $electrical {
             set values {}
             foreach value $column {
                 lassign $value re im
@@ -517,9 +549,256 @@ proc ::reliq::bench::yparam_where {info worst} {
     return "y([lindex $ports $p-1],[lindex $ports $j-1]) at [format %.4g $frequency] Hz"
 }
 
-# The AC bench: every y_pj of the macromodel against the full net, for every committed net.
+# Terminations of the gate, as the net generator derives them from the shipped Liberty: the
+# driver resistance of each output edge (r_rise, r_fall) and the receiver's largest input pin
+# capacitance (pin_cap). No simulation is needed, so the AC bench still runs without models.
+proc ::reliq::bench::terminations {ctx} {
+    set bench [dict get $ctx bench]
+
+    # The generator is sourced at global level because it extends auto_path there; its main
+    # runs only when it is the script that tclsh was started with.
+    if {[info commands ::gen_nets::limits] eq ""} {
+        set script [file join $::reliq::home tools gen_nets.tcl]
+        if {![file exists $script]} {
+            error "$bench: no net generator $script"
+        }
+        uplevel #0 [list source $script]
+    }
+    if {[catch {::gen_nets::limits [dict get $ctx kit]} limits]} {
+        error "$bench: driver and receiver limits of kit [dict get $ctx kitname]: $limits"
+    }
+
+    # check the values
+    set result [dict create]
+    foreach key {r_rise r_fall pin_cap} {
+        if {![dict exists $limits $key]} {
+            error "$bench: the net generator gives no $key for kit [dict get $ctx kitname]"
+        }
+        set value [dict get $limits $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$bench: the net generator gives $key = '$value' for kit [dict get $ctx kitname], not a positive number"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# one line naming the terminations
+proc ::reliq::bench::terminations_text {terminations} {
+    return "driver [format %.4g [dict get $terminations r_rise]] ohm on the output rise and\
+        [format %.4g [dict get $terminations r_fall]] ohm on the output fall,\
+        receiver pin [format %.4g [expr {[dict get $terminations pin_cap] * 1e15}]] fF"
+}
+
+# Frequencies of the terminated comparison: the net's own five, and below them on the same
+# grid, two a decade, down to 0.01 over the terminated net's time constant with the larger
+# driver resistance, R_drive (C_net + sinks C_pin) + tau.
+#
+# The net's own band lies above the driver's corner, where the terminated net looks like one
+# capacitance, so the comparison goes on down to near DC. In that band alone a 20 kOhm shunt
+# at a sink of fork, which stops the sink switching, scores 1.6 %.
+proc ::reliq::bench::terminated_frequencies {info terminations} {
+    variable frequency_limit
+    set tau [dict get $info tau]
+    if {$tau <= 0} {
+        error "bench: net [dict get $info name] has no Elmore delay to a sink, so no frequency range"
+    }
+    set sinks [expr {[llength [dict get $info desc ports]] - 1}]
+    set resistance [expr {max([dict get $terminations r_rise], [dict get $terminations r_fall])}]
+    set slow [expr {$resistance * ([dict get $info cap] + $sinks * [dict get $terminations pin_cap]) + $tau}]
+    set lowest [expr {0.01 / $slow}]
+    set list [frequencies $tau]
+    for {set k -1} {[lindex $list 0] > $lowest * (1 + 1e-9)} {incr k -1} {
+        if {[llength $list] >= $frequency_limit} {
+            error "bench: net [dict get $info name]: the terminated comparison needs more than $frequency_limit frequencies to reach [format %.4g $lowest] Hz"
+        }
+        set list [linsert $list 0 [expr {0.01 / $tau * pow(10.0, $k / 2.0)}]]
+    }
+    return $list
+}
+
+# Write the terminated AC deck of one net and model. The copy of each output edge is X<edge>,
+# with ports <edge>_p1 (the driver pin) to <edge>_pN.
+proc ::reliq::bench::terminated_job {ctx info model} {
+    set net [dict get $info name]
+    set count [llength [dict get $info desc ports]]
+    set terminations [dict get $ctx terminations]
+
+    # build one copy per edge
+    set copies {}
+    set writes {}
+    foreach edge {rise fall} {
+        set nodes {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend nodes ${edge}_p$k
+        }
+        lappend copies \
+            "Vsource_$edge ${edge}_source 0 dc 0 ac 1" \
+            "Rdrive_$edge ${edge}_source ${edge}_drive [format %.9e [dict get $terminations r_$edge]]" \
+            "Vsense_$edge ${edge}_drive ${edge}_p1 dc 0" \
+            "X$edge [join $nodes] $net"
+        set vectors {}
+        for {set k 2} {$k <= $count} {incr k} {
+            lappend copies "Cpin_${edge}_$k ${edge}_p$k 0 [format %.9e [dict get $terminations pin_cap]]"
+            lappend vectors v(${edge}_p$k)
+        }
+        lappend vectors i(vsense_$edge) v(${edge}_p1)
+        lappend writes "wrdata $edge.txt [join $vectors]"
+    }
+
+    # one analysis per frequency, as in the y-parameter deck
+    set analyses {}
+    foreach frequency [terminated_frequencies $info $terminations] {
+        set f [format %.9e $frequency]
+        lappend analyses "ac lin 1 $f $f" {*}$writes
+    }
+    set deck [fill terminated.sp [list \
+        @NET@ $net @MODEL@ $model \
+        @NET_FILE@ [dict get $info files $model] \
+        @COPIES@ [join $copies \n] \
+        @ANALYSES@ [join $analyses \n]]]
+    set folder [job_folder $ctx $net.$model.terminated]
+    put [file join $folder deck.sp] $deck
+    return $folder
+}
+
+# Read one terminated AC job: a dict edge -> quantity -> list over frequencies of {re im}.
+# A quantity is {transfer SINK}, V(SINK) over the 1 V source, or {admittance DRIVER}, the
+# current into the driver pin over its voltage.
+proc ::reliq::bench::terminated_read {ctx info model folder} {
+    set bench [dict get $ctx bench]
+    set net [dict get $info name]
+    set ports [dict get $info desc ports]
+    set count [llength $ports]
+    check_job $ctx $folder "net $net, $model model, terminated AC" {rise.txt fall.txt}
+    set expected [terminated_frequencies $info [dict get $ctx terminations]]
+    set result [dict create]
+    foreach edge {rise fall} {
+        set file [file join $folder $edge.txt]
+        set data [::reliq::measure::read_wrdata $file -count [expr {$count + 1}] -complex 1]
+
+        # check the frequencies
+        set scale [dict get $data scale]
+        if {[llength $scale] != [llength $expected]} {
+            error "$bench: $file: [llength $scale] frequencies, expected [llength $expected]"
+        }
+        foreach f $scale e $expected {
+            if {abs($f - $e) > 1e-6 * $e} {
+                error "$bench: $file: frequency $f, expected $e"
+            }
+        }
+
+        # keep the transfers to the sinks
+        set vectors [dict get $data vectors]
+        foreach sink [lrange $ports 1 end] column [lrange $vectors 0 end-2] {
+            dict set result $edge [list transfer $sink] $column
+        }
+
+        # divide the driver pin's current by its voltage
+        set admittance {}
+        set i 0
+        foreach current [lindex $vectors end-1] voltage [lindex $vectors end] {
+            incr i
+            if {[::reliq::cx::abs $voltage] == 0} {
+                error "$bench: $file: the driver pin [lindex $ports 0] has no voltage at frequency $i"
+            }
+            lappend admittance [::reliq::cx::div $current $voltage]
+        }
+        dict set result $edge [list admittance [lindex $ports 0]] $admittance
+    }
+    return $result
+}
+
+# Error of every quantity, edge and frequency, |macro - full| / |full|. Returns the worst as
+# {percent edge quantity frequency_index}; the first one wins a tie.
+proc ::reliq::bench::terminated_error {full macro} {
+    set worst {-1 {} {} {}}
+    dict for {edge quantities} $full {
+        dict for {quantity values} $quantities {
+            if {![dict exists $macro $edge $quantity]} {
+                error "bench: terminated: the macromodel has no [join $quantity] on the $edge edge"
+            }
+            set others [dict get $macro $edge $quantity]
+            if {[llength $others] != [llength $values]} {
+                error "bench: terminated: [join $quantity] on the $edge edge has [llength $others] frequencies in the macromodel and [llength $values] in the full net"
+            }
+            set i 0
+            foreach value $values other $others {
+                set size [::reliq::cx::abs $value]
+                if {$size == 0} {
+                    error "bench: terminated: [join $quantity] of the full net is zero on the $edge edge at frequency [expr {$i + 1}]"
+                }
+                set pct [expr {100.0 * [::reliq::cx::abs [::reliq::cx::sub $other $value]] / $size}]
+                if {$pct > [lindex $worst 0]} {
+                    set worst [list $pct $edge $quantity $i]
+                }
+                incr i
+            }
+        }
+    }
+    return $worst
+}
+
+# compare both models of one net after their terminated AC jobs ran
+proc ::reliq::bench::terminated_compare {ctx info folders} {
+    set data [dict create]
+    foreach model {full macro} {
+        dict set data $model [terminated_read $ctx $info $model [dict get $folders $model]]
+    }
+    return [terminated_error [dict get $data full] [dict get $data macro]]
+}
+
+# text that names the worst quantity
+proc ::reliq::bench::terminated_where {info terminations worst} {
+    lassign $worst pct edge quantity i
+    lassign $quantity kind node
+    set frequency [lindex [terminated_frequencies $info $terminations] $i]
+    set text [expr {$kind eq "transfer" ? "transfer to $node" : "driving-point admittance at $node"}]
+    return "$text, output $edge ([format %.4g [dict get $terminations r_$edge]] ohm), at [format %.4g $frequency] Hz"
+}
+
+# Run the plain and the terminated AC jobs of both models of every net. Returns a dict
+# net -> {plain {full FOLDER macro FOLDER} terminated {full FOLDER macro FOLDER}}.
+proc ::reliq::bench::ac_jobs {ctx infos} {
+    set folders {}
+    foreach info $infos {
+        set net [dict get $info name]
+        foreach model {full macro} {
+            dict set folders $net plain $model [yparam_job $ctx $info $model]
+            dict set folders $net terminated $model [terminated_job $ctx $info $model]
+        }
+    }
+    return $folders
+}
+
+# the job folders of ac_jobs as one list
+proc ::reliq::bench::ac_folders {folders} {
+    set list {}
+    dict for {net kinds} $folders {
+        dict for {kind models} $kinds {
+            lappend list {*}[dict values $models]
+        }
+    }
+    return $list
+}
+
+# Both comparisons of one net: {plain WORST terminated WORST}, each worst with the text of
+# where it is.
+proc ::reliq::bench::ac_compare {ctx info folders} {
+    set plain [yparam_compare $ctx $info [dict get $folders plain]]
+    set terminated [terminated_compare $ctx $info [dict get $folders terminated]]
+    return [dict create \
+        plain [dict create pct [lindex $plain 0] where [yparam_where $info $plain]] \
+        terminated [dict create pct [lindex $terminated 0] \
+            where [terminated_where $info [dict get $ctx terminations] $terminated]]]
+}
+
+# The AC bench: every y_pj of the macromodel against the full net, and the net under its
+# driver and receivers, for every committed net.
 proc ::reliq::bench::yparam {kitname args} {
     set ctx [context $kitname yparam $args]
+    dict set ctx terminations [terminations $ctx]
+    puts "terminations: [terminations_text [dict get $ctx terminations]]"
 
     # read the nets
     set infos {}
@@ -528,27 +807,28 @@ proc ::reliq::bench::yparam {kitname args} {
     }
 
     # run both models of every net
-    set folders {}
-    set jobs {}
+    set folders [ac_jobs $ctx $infos]
+    run_jobs $ctx jobs.txt [ac_folders $folders]
+
+    # The overall figure is the larger of the plain and the terminated worst over all nets,
+    # so it is never looser than the plain y-parameter worst alone.
+    set overall -1.0
+    set overall_where ""
     foreach info $infos {
         set net [dict get $info name]
-        foreach model {full macro} {
-            set folder [yparam_job $ctx $info $model]
-            dict set folders $net $model $folder
-            lappend jobs $folder
+        set found [ac_compare $ctx $info [dict get $folders $net]]
+        foreach kind {plain terminated} figure [list yparam_${net}_pct terminated_${net}_pct] {
+            set pct [dict get $found $kind pct]
+            set where [dict get $found $kind where]
+            puts "$net: worst [expr {$kind eq "plain" ? "y-parameter" : "terminated"}] error [format %.4g $pct] % at $where"
+            figure $figure $pct
+            if {$pct > $overall} {
+                set overall $pct
+                set overall_where "$kind comparison of $net, $where"
+            }
         }
     }
-    run_jobs $ctx jobs.txt $jobs
-
-    # compare and print
-    set overall 0.0
-    foreach info $infos {
-        set net [dict get $info name]
-        set worst [yparam_compare $ctx $info [dict get $folders $net]]
-        puts "$net: worst y-parameter error [format %.4g [lindex $worst 0]] % at [yparam_where $info $worst]"
-        figure yparam_${net}_pct [lindex $worst 0]
-        set overall [expr {max($overall, [lindex $worst 0])}]
-    }
+    puts "worst over all nets: [format %.4g $overall] % in the $overall_where"
     figure macro_yparam_pct $overall
     return 0
 }
@@ -763,61 +1043,64 @@ proc ::reliq::bench::worst {records} {
 }
 
 # Compare the full net and the macromodel at one point. Returns records of kind delay, wire
-# and slew, each with its node, values, error, bound and ratio. A macromodel value that never
-# crosses is replaced by its lower bound, the time left to the end of the run.
+# and slew, each with its node, values, error, bound and ratio. A threshold that either model
+# does not cross at any port fails the point.
 proc ::reliq::bench::transient_compare {ctx info point full macro} {
-    set net [dict get $info name]
     set ports [dict get $info desc ports]
     set driver [lindex $ports 0]
-    set where "net $net, [point_name $point]"
-    set end [dict get $macro end]
+    set where "net [dict get $info name], [point_name $point]"
 
-    # check the full net
-    foreach port $ports {
-        foreach kind {cross slew} {
-            if {[::reliq::measure::never [dict get $full $kind $port]]} {
-                error "[dict get $ctx bench]: $where: the full net never completes its [expr {$kind eq "cross" ? "threshold crossing" : "slew"}] at $port before [ps [dict get $full end]]"
-            }
+    # check every crossing of both models
+    foreach model {full macro} result [list $full $macro] {
+        foreach port $ports {
+            check_crossings $ctx $where $model $point $result $port
         }
     }
 
-    # read the macromodel values, or their lower bounds
+    # compare delay, wire and slew
     set records {}
     foreach port $ports {
-        set t [dict get $macro cross $port]
-        set bounded [::reliq::measure::never $t]
         set full_delay [expr {[dict get $full cross $port] - [dict get $full input]}]
-        set macro_delay [expr {($bounded ? $end : $t) - [dict get $macro input]}]
-        lappend records [record delay $port $full_delay $macro_delay $bounded]
-
+        set macro_delay [expr {[dict get $macro cross $port] - [dict get $macro input]}]
+        lappend records [record delay $port $full_delay $macro_delay]
         if {$port ne $driver} {
-            set t_driver [dict get $macro cross $driver]
             set full_wire [expr {[dict get $full cross $port] - [dict get $full cross $driver]}]
-            if {[::reliq::measure::never $t_driver]} {
-                set macro_wire 0.0
-                set bounded 1
-            } else {
-                set macro_wire [expr {($bounded ? $end : $t) - $t_driver}]
-            }
-            lappend records [record wire $port $full_wire $macro_wire $bounded]
+            set macro_wire [expr {[dict get $macro cross $port] - [dict get $macro cross $driver]}]
+            lappend records [record wire $port $full_wire $macro_wire]
         }
-
-        set s [dict get $macro slew $port]
-        set bounded [::reliq::measure::never $s]
-        if {$bounded} {
-            set first [lindex $s 2]
-            set s [expr {$first eq "" ? 0.0 : $end - $first}]
-        }
-        lappend records [record slew $port [dict get $full slew $port] $s $bounded]
-    }
-
-    # report lower bounds
-    foreach record $records {
-        if {[dict get $record bounded]} {
-            puts "$where: the macromodel never brings [dict get $record node] across its thresholds before [ps $end], so its [dict get $record kind] is at least [ps [dict get $record macro]] (full net [ps [dict get $record full]]) and the error at least [ps [dict get $record error]]"
-        }
+        lappend records [record slew $port [dict get $full slew $port] [dict get $macro slew $port]]
     }
     return $records
+}
+
+# Fail a point on the first crossing that a model does not make at a port: its threshold
+# crossing, or either threshold of its slew.
+proc ::reliq::bench::check_crossings {ctx where model point result port} {
+    set bench [dict get $ctx bench]
+    set name [expr {$model eq "full" ? "the full net" : "the macromodel"}]
+    set edge [dict get $point edge]
+
+    # check the threshold crossing
+    set t [dict get $result cross $port]
+    if {[::reliq::measure::never $t]} {
+        error "$bench: $where: $name never completes its threshold crossing at $port before [ps [lindex $t 1]]"
+    }
+
+    # check both slew thresholds
+    set slew [dict get $result slew $port]
+    if {![::reliq::measure::never $slew]} {
+        return
+    }
+    lassign $slew - end first
+    set lower "[dict get $ctx slew_lower_threshold_pct_$edge] %"
+    set upper "[dict get $ctx slew_upper_threshold_pct_$edge] %"
+    if {$edge eq "fall"} {
+        lassign [list $upper $lower] lower upper
+    }
+    if {$first eq ""} {
+        error "$bench: $where: $name never completes its slew at $port: it does not cross the first slew threshold ($lower) before [ps $end]"
+    }
+    error "$bench: $where: $name never completes its slew at $port: it crosses the first slew threshold ($lower) at [ps $first] but not the second ($upper) before [ps $end]"
 }
 
 # the records of one kind
@@ -831,14 +1114,15 @@ proc ::reliq::bench::of_kind {records kind} {
     return $list
 }
 
-# one comparison; a lower bound that lies below the full value counts as no error
-proc ::reliq::bench::record {kind node full macro bounded} {
-    if {$bounded} {
-        set error [expr {max(0.0, $macro - $full)}]
-    } else {
-        set error [expr {abs($macro - $full)}]
+# one comparison of two measured values
+proc ::reliq::bench::record {kind node full macro} {
+    foreach value [list $full $macro] {
+        if {![string is double -strict $value]} {
+            error "bench: $kind at $node: '$value' is not a measured time"
+        }
     }
-    return [dict create kind $kind node $node full $full macro $macro bounded $bounded \
+    set error [expr {abs($macro - $full)}]
+    return [dict create kind $kind node $node full $full macro $macro \
         error $error bound [bound $full] ratio [expr {$error / [bound $full]}]]
 }
 
@@ -852,13 +1136,25 @@ proc ::reliq::bench::net_records {ctx info folders} {
         }
         check_job $ctx [dict get $folders $model] "net $net, $model model, transient" $files
     }
+
+    # compare every point; a point that fails is listed and the net fails
     set records {}
+    set failures {}
     foreach point [dict get $info points] {
-        set full [transient_measure $ctx $info full $point [dict get $folders full]]
-        set macro [transient_measure $ctx $info macro $point [dict get $folders macro]]
-        foreach record [transient_compare $ctx $info $point $full $macro] {
+        if {[catch {
+            set full [transient_measure $ctx $info full $point [dict get $folders full]]
+            set macro [transient_measure $ctx $info macro $point [dict get $folders macro]]
+            transient_compare $ctx $info $point $full $macro
+        } found]} {
+            lappend failures $found
+            continue
+        }
+        foreach record $found {
             lappend records [dict set record point $point]
         }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
     }
     return $records
 }
@@ -875,35 +1171,37 @@ proc ::reliq::bench::macromodel {kitname args} {
         lappend infos [net_info $ctx $net]
     }
 
-    # run the drive resistance and the AC comparison of every net
-    set folders {}
+    # run the drive resistance and both AC comparisons of every net
+    dict set ctx terminations [terminations $ctx]
     set drive [drive_job $ctx]
-    set jobs [list $drive]
-    foreach info $infos {
-        foreach model {full macro} {
-            set folder [yparam_job $ctx $info $model]
-            dict set folders [dict get $info name] $model $folder
-            lappend jobs $folder
-        }
-    }
-    run_jobs $ctx jobs.ac.txt $jobs
+    set folders [ac_jobs $ctx $infos]
+    run_jobs $ctx jobs.ac.txt [list $drive {*}[ac_folders $folders]]
     set ctx [dict merge $ctx [drive_read $ctx $drive]]
     puts "drive run: [dict get $ctx driver cell] [format %.4g [dict get $ctx r_low]] ohm\
         with its input low and [format %.4g [dict get $ctx r_high]] ohm with it high,\
         [format %.3g [expr {[dict get $ctx c_driver] * 1e15}]] fF at its output,\
         [dict get $ctx receiver cell] [format %.3g [expr {[dict get $ctx c_receiver] * 1e15}]] fF at its input"
+    puts "gate terminations: [terminations_text [dict get $ctx terminations]]"
 
-    # gate every net on its y-parameters
+    # gate every net on its plain and terminated AC errors
     set passed {}
     set failed {}
     foreach info $infos {
         set net [dict get $info name]
-        set worst [yparam_compare $ctx $info [dict get $folders $net]]
-        if {![yparam_passes [lindex $worst 0] $limit]} {
-            puts "$net: no transient: y-parameter error [format %.4g [lindex $worst 0]] % at [yparam_where $info $worst] exceeds the $limit % limit; its delay, wire and slew ratios fail"
-            lappend failed $net
+        set found [ac_compare $ctx $info [dict get $folders $net]]
+        set misses {}
+        foreach kind {plain terminated} name {y-parameter terminated} {
+            set pct [dict get $found $kind pct]
+            if {![yparam_passes $pct $limit]} {
+                lappend misses "$name error [format %.4g $pct] % at [dict get $found $kind where] exceeds the $limit % limit"
+            }
+        }
+        if {[llength $misses] > 0} {
+            puts "$net: no transient: [join $misses {; }]; its delay, wire and slew ratios fail"
+            dict set failed $net "no transient, AC error above $limit %"
         } else {
-            puts "$net: y-parameter error [format %.4g [lindex $worst 0]] % (limit $limit %)"
+            puts "$net: y-parameter error [format %.4g [dict get $found plain pct]] % at [dict get $found plain where];\
+                terminated error [format %.4g [dict get $found terminated pct]] % at [dict get $found terminated where] (limit $limit %)"
             lappend passed $info
         }
     }
@@ -912,13 +1210,14 @@ proc ::reliq::bench::macromodel {kitname args} {
     set jobs {}
     set count 0
     set runs {}
+    set transients {}
     foreach info $passed {
         set net [dict get $info name]
         dict set info points [points $ctx $info]
         lappend runs $info
         foreach model {full macro} {
             set folder [transient_job $ctx $info $model [dict get $info points]]
-            dict set folders $net $model $folder
+            dict set transients $net $model $folder
             lappend jobs $folder
             incr count [llength [dict get $info points]]
         }
@@ -927,14 +1226,13 @@ proc ::reliq::bench::macromodel {kitname args} {
     run_jobs $ctx jobs.tran.txt $jobs
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    # compare every point; a net whose runs failed is reported and the others go on
+    # compare every point; a net that fails prints its reason and the others go on
     set everything {}
-    set broken {}
     foreach info $runs {
         set net [dict get $info name]
-        if {[catch {net_records $ctx $info [dict get $folders $net]} records]} {
+        if {[catch {net_records $ctx $info [dict get $transients $net]} records]} {
             puts $records
-            lappend broken $net
+            dict set failed $net "its transient comparison failed"
             continue
         }
         foreach kind {delay wire slew} {
@@ -956,15 +1254,13 @@ proc ::reliq::bench::macromodel {kitname args} {
         figure ngspice_seconds_per_point [expr {$seconds / $count}]
     }
 
-    # A net that failed the gate or whose runs failed has no transient figures, so the
-    # overall ratios are not printed and the bench fails.
-    if {[llength $failed] > 0} {
-        puts "$bench: FAILED: no transient for [join $failed {, }] (y-parameter error above $limit %), so macro_delay_ratio, macro_wire_ratio and macro_slew_ratio fail"
-    }
-    if {[llength $broken] > 0} {
-        error "$bench: simulation failed for [join $broken {, }]"
-    }
-    if {[llength $failed] > 0} {
+    # A net that failed the gate or a measurement has no transient figures, so the overall
+    # ratios are not printed and the bench fails.
+    if {[dict size $failed] > 0} {
+        dict for {net reason} $failed {
+            puts "$bench: FAILED: $net: $reason"
+        }
+        puts "$bench: FAILED: no macro_delay_ratio, macro_wire_ratio or macro_slew_ratio, because [dict size $failed] of [llength $infos] nets failed"
         return 1
     }
     foreach kind {delay wire slew} {

@@ -1,16 +1,27 @@
 # AWE macromodel of an RC net
 
-namespace eval ::reliq::macromodel {}
+namespace eval ::reliq::macromodel {
+    # the code whose md5 a model records
+    variable code_files {util.tcl spef.tcl rctree.tcl moments.tcl pade.tcl macromodel.tcl}
+}
 
 # fit every piece of a net
 proc ::reliq::macromodel::build {net qMax} {
     set tree [::reliq::rctree::build $net]
+    set where [expr {[dict exists $net file] ? "[dict get $net file]:[dict get $net line]: " : ""}]
     set fits {}
     foreach piece [dict get $tree pieces] {
-        set moments [::reliq::moments::piece $piece [expr {2 * $qMax}]]
-        lappend fits [::reliq::pade::fit $piece $moments [dict get $piece driving] $qMax]
+        set moments [::reliq::moments::for_fit $piece $qMax]
+        if {[catch {::reliq::pade::fit $piece $moments [dict get $piece driving] $qMax} fit]} {
+            error "${where}net [dict get $net name]: $fit"
+        }
+        lappend fits $fit
     }
-    return [dict create tree $tree fits $fits q_max $qMax]
+    set counts {}
+    foreach key {coupling zero_caps merged self_loops parallel} {
+        dict set counts $key [expr {[dict exists $net $key] ? [dict get $net $key] : 0}]
+    }
+    return [dict create tree $tree fits $fits q_max $qMax counts $counts]
 }
 
 # y_pj of the model at angular frequency omega, port capacitance included (SI)
@@ -101,19 +112,34 @@ proc ::reliq::macromodel::StateScale {fit} {
 }
 
 # the .subckt text: unit capacitors and controlled sources only
-proc ::reliq::macromodel::text {model source} {
+#
+# Port nodes are the pins' own names, which hold only letters, digits and '_'. Every node of
+# the model's own carries a '#', so no port name can reach it.
+proc ::reliq::macromodel::text {model source {provenance {}}} {
     set tree [dict get $model tree]
     set name [dict get $tree name]
+    set terminals [dict get $tree terminals]
+    set terminalNodes [::reliq::util::pin_nodes $tree $terminals]
     set nodes {}
     foreach port [dict get $tree ports] {
-        lappend nodes [::reliq::util::node_name $port]
+        lappend nodes [lindex $terminalNodes [lsearch -exact $terminals $port]]
     }
     set num ::reliq::util::num
 
     # header comment
     set lines {}
     lappend lines "* $name: AWE macromodel written by lib/reliq/macromodel.tcl from $source"
-    lappend lines "* ports: [join $nodes { }]"
+    foreach {key value} $provenance {
+        lappend lines "* $key: $value"
+    }
+    lappend lines "* ports: [join $terminalNodes { }]"
+    set counts [dict get $model counts]
+    lappend lines "* SPEF entries: [dict get $counts coupling] coupling capacitors grounded at this net's node (factor 1),\
+[dict get $counts zero_caps] zero capacitors dropped, [dict get $counts merged] zero-ohm resistors merged,\
+[dict get $counts self_loops] resistors left from a node to itself dropped, [dict get $counts parallel] parallel resistors combined"
+    dict for {alias port} [dict get $tree aliases] {
+        lappend lines "* pin $alias is merged into $port by a zero-ohm resistor and tied to it by a zero-volt source"
+    }
     lappend lines "* q_max = [dict get $model q_max]; poles in 1/s; t0 in s"
     set index 0
     foreach fit [dict get $model fits] {
@@ -138,7 +164,13 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
             lappend lines "*   poles: [join $text {, }]; Hankel condition [format %.3g [dict get $fit condition]]"
         }
     }
-    lappend lines ".subckt $name [join $nodes { }]"
+    lappend lines ".subckt $name [join $terminalNodes { }]"
+
+    # tie merged pins to their port
+    set k 0
+    dict for {alias port} [dict get $tree aliases] {
+        lappend lines "Vtie_[incr k] [lindex $terminalNodes [lsearch -exact $terminals $alias]] [lindex $nodes [lsearch -exact [dict get $tree ports] $port]] 0"
+    }
 
     # direct conductances, summed over pieces
     set direct [dict create]
@@ -172,7 +204,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
         foreach j [dict get $fit ports] {
             set state {}
             for {set m 1} {$m <= $q} {incr m} {
-                lappend state x${index}_${j}_$m
+                lappend state s#${index}_${j}_$m
             }
             for {set m 1} {$m <= $q} {incr m} {
                 set node [lindex $state [expr {$m - 1}]]
@@ -212,9 +244,9 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
     foreach c [dict get $tree port_capacitance] {
         if {$c > 0} {
             set node [lindex $nodes $p]
-            lappend lines "Ec_$p c${p}_a 0 $node 0 [$num $c]"
-            lappend lines "Vc_$p c${p}_a c${p}_b 0"
-            lappend lines "Cc_$p c${p}_b 0 1"
+            lappend lines "Ec_$p c#${p}_a 0 $node 0 [$num $c]"
+            lappend lines "Vc_$p c#${p}_a c#${p}_b 0"
+            lappend lines "Cc_$p c#${p}_b 0 1"
             lappend lines "Fc_$p $node 0 Vc_$p 1"
         }
         incr p
@@ -223,19 +255,136 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
     return [join $lines \n]\n
 }
 
-# write build/KIT/macro/NET.sub for every net of a SPEF file
-proc ::reliq::macromodel::write_spef {kit spefFile qMax} {
-    set directory [::reliq::paths::file macro_dir $kit]
+# md5 of a file
+proc ::reliq::macromodel::file_digest {file} {
+    package require md5
+    string tolower [::md5::md5 -hex -file $file]
+}
+
+# md5 of the code that writes a model
+proc ::reliq::macromodel::code_digest {} {
+    package require md5
+    variable code_files
+    set text ""
+    foreach part $code_files {
+        set channel [open [::file join $::reliq::home lib reliq $part] r]
+        append text [::read $channel]
+        close $channel
+    }
+    string tolower [::md5::md5 -hex $text]
+}
+
+# a file's path from the project's root where it lies inside it
+proc ::reliq::macromodel::relative {file} {
+    set file [::file normalize $file]
+    if {[string first $::reliq::home/ $file] == 0} {
+        return [string range $file [string length $::reliq::home/] end]
+    }
+    return $file
+}
+
+# write the model of every net of a SPEF file into a folder
+#
+# Each model is written under a temporary name and renamed, and its header records the SPEF
+# with its md5, the md5 of the code and the run, so a bench can refuse a stale model.
+proc ::reliq::macromodel::write_spef {directory spefFile qMax run} {
     file mkdir $directory
+    set source [relative $spefFile]
+    set provenance [list source "$source md5 [file_digest $spefFile]" code "md5 [code_digest]" run $run]
     set written {}
     foreach net [::reliq::spef::read $spefFile] {
         set model [build $net $qMax]
-        set out [::reliq::paths::file macro $kit [dict get $net name]]
-        set relative [string range $spefFile [string length $::reliq::home/] end]
-        set channel [open $out w]
-        puts -nonewline $channel [text $model $relative]
-        close $channel
+        set out [::file join $directory [::reliq::util::file_name [dict get $net name]].sub]
+        ::reliq::util::write_atomic $out [text $model $source $provenance]
         lappend written $out $model
     }
     return $written
+}
+
+# write the models of every net of a list of SPEF files
+#
+# The last run's marker and models are removed first, and the marker is written only when every
+# net was modelled, so a bench never takes a model of a failed or stopped run.
+proc ::reliq::macromodel::write_all {directory marker files qMax} {
+    ::reliq::paths::net_index $files
+    file mkdir $directory
+    file delete -force $marker
+    foreach old [glob -nocomplain -directory $directory *.sub *.tmp] {
+        file delete -force $old
+    }
+
+    set run [clock format [clock seconds] -format %Y%m%dT%H%M%S -gmt 1]-[pid]
+    set failed {}
+    foreach spef $files {
+        if {[catch {write_spef $directory $spef $qMax $run} written]} {
+            puts stderr "reliq: $written"
+            lappend failed [relative $spef]
+            continue
+        }
+        foreach {out model} $written {
+            set orders {}
+            foreach fit [dict get $model fits] {
+                lappend orders [dict get $fit q]
+            }
+            puts [format "%-12s q per piece: %-12s -> %s" [dict get $model tree name] [join $orders ,] [relative $out]]
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "no model written for the nets of [join $failed {, }], so the run is not marked finished"
+    }
+    ::reliq::util::write_atomic $marker $run\n
+    puts "run $run finished: [relative $marker]"
+    return $run
+}
+
+# the header lines of a model that record where it came from
+proc ::reliq::macromodel::provenance {file} {
+    if {![::file exists $file]} {
+        error "$file: no such macromodel"
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\* (source|code|run): (.*)$} $line -> key value]} {
+            dict set result $key $value
+        }
+    }
+    if {![regexp -line {^\.ends\M} $text]} {
+        error "$file: the model has no .ends (written by a run that was stopped?)"
+    }
+    return $result
+}
+
+# refuse a model that is not the current one of its SPEF, code and last finished run
+proc ::reliq::macromodel::check_current {file runFile} {
+    set found [provenance $file]
+    foreach key {source code run} {
+        if {![dict exists $found $key]} {
+            error "$file: the model does not record its $key; write it again with make macro"
+        }
+    }
+    if {![regexp {^(\S+) md5 ([0-9a-f]{32})$} [dict get $found source] -> spef digest]} {
+        error "$file: source line not understood: [dict get $found source]"
+    }
+    set path [expr {[::file pathtype $spef] eq "absolute" ? $spef : [::file join $::reliq::home $spef]}]
+    if {![::file exists $path]} {
+        error "$file: its SPEF $spef no longer exists"
+    }
+    if {[file_digest $path] ne $digest} {
+        error "$file: its SPEF $spef has changed since the model was written; write it again with make macro"
+    }
+    if {[dict get $found code] ne "md5 [code_digest]"} {
+        error "$file: the model was written by other code than lib/reliq holds now; write it again with make macro"
+    }
+    if {![::file exists $runFile]} {
+        error "$file: the run that wrote it did not finish (no $runFile); write the models again with make macro"
+    }
+    set channel [open $runFile r]
+    set last [string trim [::read $channel]]
+    close $channel
+    if {[dict get $found run] ne $last} {
+        error "$file: written by run [dict get $found run], not by the last finished run $last; write the models again with make macro"
+    }
 }

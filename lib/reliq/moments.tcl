@@ -9,14 +9,51 @@ namespace eval ::reliq::moments {}
 # The port capacitors are not part of the piece; they are added back exactly in the realization.
 # The result maps "p,j" (global port indices) to the list of moments in SI units.
 proc ::reliq::moments::piece {piece order} {
+    set orders [dict create]
+    foreach j [dict get $piece ports] {
+        dict set orders $j $order
+    }
+    columns $piece $orders
+}
+
+# the moments that pade::fit uses for orders up to qMax
+#
+# The poles come from y_dd of the driving port d to order 2 qMax and the residues of every pair
+# from its own moments to order qMax. Column d (y_pd for every p) is therefore taken to 2 qMax and
+# every other column to qMax, which on a piece of many ports takes a little over half the sweeps.
+proc ::reliq::moments::for_fit {piece qMax} {
+    set driving [dict get $piece driving]
+    set orders [dict create]
+    foreach j [dict get $piece ports] {
+        dict set orders $j [expr {$j == $driving ? 2 * $qMax : $qMax}]
+    }
+    columns $piece $orders
+}
+
+# moments of the columns y_pj, each excitation j to its own order
+#
+# orders maps every port j of the piece to its highest moment. The tree is factored once, and
+# each excitation then costs one sweep leaf first and one root first per order, over flat lists
+# in elimination order.
+proc ::reliq::moments::columns {piece orders} {
     set ports [dict get $piece ports]
+    foreach j $ports {
+        if {![dict exists $orders $j]} {
+            error "moments: no order given for port $j of the piece with ports [list $ports]"
+        }
+        set order [dict get $orders $j]
+        if {![string is integer -strict $order] || $order < 0} {
+            error "moments: order [list $order] for port $j is not a non-negative integer"
+        }
+    }
     set result [dict create]
 
     # a piece of port-to-port resistors only
-    if {[llength [dict get $piece internal]] == 0} {
+    set internal [dict get $piece internal]
+    if {[llength $internal] == 0} {
         foreach p $ports {
             foreach j $ports {
-                dict set result $p,$j [concat 0.0 [lrepeat $order 0.0]]
+                dict set result $p,$j [concat 0.0 [lrepeat [dict get $orders $j] 0.0]]
             }
         }
         foreach link [dict get $piece links] {
@@ -30,96 +67,115 @@ proc ::reliq::moments::piece {piece order} {
         return $result
     }
 
-    # sum the conductance at every node
-    set internal [dict get $piece internal]
+    # number the internal nodes in elimination order; the root's parent is a spare slot
+    set count [llength $internal]
+    set i 0
     foreach entry $internal {
-        set node [dict get $entry node]
-        set total($node) 0.0
+        set local([dict get $entry node]) $i
+        incr i
     }
+    set ids {}
+    set parents {}
+    set links {}
+    set caps {}
+    set portLinks {}
+    set total [lrepeat [expr {$count + 1}] 0.0]
+    set i 0
     foreach entry $internal {
-        set node [dict get $entry node]
-        set cap($node) [dict get $entry capacitance]
-        set toPorts($node) [dict get $entry ports]
-        foreach {port g} $toPorts($node) {
-            set total($node) [expr {$total($node) + $g}]
+        lappend ids $i
+        lappend caps [dict get $entry capacitance]
+        lappend portLinks [dict get $entry ports]
+        foreach {port g} [dict get $entry ports] {
+            lset total $i [expr {[lindex $total $i] + $g}]
         }
-        set up($node) [dict get $entry up]
-        if {[llength $up($node)]} {
-            lassign $up($node) parent g
-            set total($node) [expr {$total($node) + $g}]
-            set total($parent) [expr {$total($parent) + $g}]
+        set up [dict get $entry up]
+        if {[llength $up]} {
+            lassign $up parent g
+            set p $local($parent)
+            lset total $i [expr {[lindex $total $i] + $g}]
+            lset total $p [expr {[lindex $total $p] + $g}]
+        } else {
+            set p $count
+            set g 0.0
         }
+        lappend parents $p
+        lappend links $g
+        incr i
     }
 
     # factor leaf first
-    set order_nodes {}
-    foreach entry $internal {
-        lappend order_nodes [dict get $entry node]
-    }
-    foreach node $order_nodes {
-        set diag($node) $total($node)
-    }
-    foreach node $order_nodes {
-        if {[llength $up($node)]} {
-            lassign $up($node) parent g
-            set diag($parent) [expr {$diag($parent) - $g * $g / $diag($node)}]
+    set diags $total
+    foreach i $ids p $parents g $links {
+        if {$p < $count} {
+            lset diags $p [expr {[lindex $diags $p] - $g * $g / [lindex $diags $i]}]
         }
     }
-    set down_nodes [lreverse $order_nodes]
+    set ratios {}
+    set inverses {}
+    foreach g $links d [lrange $diags 0 end-1] {
+        lappend ratios [expr {$g / $d}]
+        lappend inverses [expr {1.0 / $d}]
+    }
+    set downParents [lreverse $parents]
+    set downRatios [lreverse $ratios]
+    set downInverses [lreverse $inverses]
+    set downCaps [lreverse $caps]
 
-    # ports that each internal node touches, for the port currents
+    # nodes that touch each port, for the port currents
     foreach p $ports {
         set touching($p) {}
     }
-    foreach node $order_nodes {
-        foreach {port g} $toPorts($node) {
-            lappend touching($port) $node $g
+    foreach i $ids entryLinks $portLinks {
+        foreach {port g} $entryLinks {
+            lappend touching($port) $i $g
         }
     }
 
     foreach j $ports {
+        set order [dict get $orders $j]
         foreach p $ports {
             set series($p) {}
         }
 
         # order 0: port j at 1 V
-        foreach node $order_nodes {
-            set rhs($node) 0.0
-            foreach {port g} $toPorts($node) {
+        set w {}
+        foreach entryLinks $portLinks {
+            set value 0.0
+            foreach {port g} $entryLinks {
                 if {$port == $j} {
-                    set rhs($node) [expr {$rhs($node) + $g}]
+                    set value [expr {$value + $g}]
                 }
             }
+            lappend w $value
         }
+        lappend w 0.0
+        set v [lrepeat [expr {$count + 1}] 0.0]
+
         for {set k 0} {$k <= $order} {incr k} {
-            if {$k > 0} {
-                foreach node $order_nodes {
-                    set rhs($node) [expr {-$cap($node) * $v($node)}]
-                }
+            # eliminate leaf first
+            #
+            # Both sweeps count the node index instead of reading it from a list, which saves a
+            # list element per node in the innermost loops.
+            set i -1
+            foreach p $parents f $ratios {
+                lset w $p [expr {[lindex $w $p] + $f * [lindex $w [incr i]]}]
             }
 
-            # eliminate and back-substitute
-            foreach node $order_nodes {
-                if {[llength $up($node)]} {
-                    lassign $up($node) parent g
-                    set rhs($parent) [expr {$rhs($parent) + $g * $rhs($node) / $diag($node)}]
-                }
+            # back-substitute root first, leaving -C v as the next order's right side
+            set i $count
+            foreach p $downParents f $downRatios e $downInverses c $downCaps {
+                set x [expr {[lindex $w [incr i -1]] * $e + $f * [lindex $v $p]}]
+                lset v $i $x
+                lset w $i [expr {-$c * $x}]
             }
-            foreach node $down_nodes {
-                if {[llength $up($node)]} {
-                    lassign $up($node) parent g
-                    set v($node) [expr {($rhs($node) + $g * $v($parent)) / $diag($node)}]
-                } else {
-                    set v($node) [expr {$rhs($node) / $diag($node)}]
-                }
-            }
+            lset w $count 0.0
 
             # current from each port into the piece
             foreach p $ports {
                 set drive [expr {($k == 0 && $p == $j) ? 1.0 : 0.0}]
                 set current 0.0
-                foreach {node g} $touching($p) {
-                    set current [expr {$current + $g * ($drive - $v($node))}]
+                foreach {i g} $touching($p) {
+                    set current [expr {$current + $g * ($drive - [lindex $v $i])}]
                 }
                 lappend series($p) $current
             }

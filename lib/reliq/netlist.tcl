@@ -32,7 +32,7 @@ proc ::reliq::netlist::verilog_name {name} {
 
 # SPICE node name of a port pin
 proc ::reliq::netlist::port_node {pin} {
-    return [string map {: _} $pin]
+    return [::reliq::util::node_name $pin]
 }
 
 # total resistance and capacitance
@@ -63,8 +63,8 @@ proc ::reliq::netlist::check {net} {
         error "net $name: needs a driver port and at least one sink port"
     }
     foreach pin [dict get $net pins] {
-        if {![regexp {^[^:]+:[^:]+$} $pin]} {
-            error "net $name: pin '$pin' is not INSTANCE:PIN"
+        if {$pin eq "" || [regexp {\s} $pin]} {
+            error "net $name: pin '$pin' is empty or holds white space"
         }
     }
     foreach element [dict get $net res] {
@@ -130,16 +130,36 @@ proc ::reliq::netlist::node_names {net} {
 }
 
 # write NET.sp
+#
+# Internal nodes keep their nK names when the description numbers them so (the generator's
+# nets); any other internal node is named n#K, which no port name can reach. A pin merged into
+# another by a zero-ohm resistor is tied to it by a zero-volt source, as in the macromodel.
 proc ::reliq::netlist::write_sp {net file {header {}}} {
     check $net
     set name [dict get $net name]
     set numbers [node_names $net]
-    set spice {}
-    foreach port [dict get $net ports] pin [dict get $net pins] {
-        dict set spice $port [port_node $pin]
+    # name the subcircuit's ports after the pins
+    if {[dict exists $net terminals]} {
+        set terminals [dict get $net terminals]
+        set terminalPins $terminals
+    } else {
+        set terminals [dict get $net ports]
+        set terminalPins [dict get $net pins]
     }
+    set aliases [expr {[dict exists $net aliases] ? [dict get $net aliases] : {}}]
+    set terminalNodes [::reliq::util::pin_nodes $net $terminalPins]
+    set spice {}
+    foreach terminal $terminals node $terminalNodes {
+        dict set spice $terminal $node
+    }
+    set numbered [expr {[dict size $numbers] == 0 || [lsearch -not -regexp [dict keys $numbers] {^n[1-9][0-9]*$}] < 0}]
+    set folded [lmap node $terminalNodes {string tolower $node}]
     dict for {node number} $numbers {
-        dict set spice $node n$number
+        set spiceName [expr {$numbered ? "n$number" : "n#$number"}]
+        if {[string tolower $spiceName] in $folded} {
+            error "net $name: internal node $node and a pin both become node $spiceName in ngspice"
+        }
+        dict set spice $node $spiceName
     }
 
     set lines {}
@@ -148,12 +168,15 @@ proc ::reliq::netlist::write_sp {net file {header {}}} {
     } else {
         lappend lines "* $name"
     }
-    set ports {}
-    foreach port [dict get $net ports] {
-        lappend ports [dict get $spice $port]
+    lappend lines "* ports: [join $terminalNodes { }]"
+    if {[pins_of_ports $terminalNodes] ne $terminalPins} {
+        lappend lines "* pins: [join $terminalPins { }]"
     }
-    lappend lines "* ports: [join $ports { }]"
-    lappend lines ".subckt $name [join $ports { }]"
+    lappend lines ".subckt $name [join $terminalNodes { }]"
+    set k 0
+    dict for {alias port} $aliases {
+        lappend lines "Vtie_[incr k] [dict get $spice $alias] [dict get $spice $port] 0"
+    }
     set k 0
     foreach element [dict get $net res] {
         lassign $element a b value
@@ -170,150 +193,38 @@ proc ::reliq::netlist::write_sp {net file {header {}}} {
     write_lines $file $lines
 }
 
+# pins read back from port nodes INSTANCE_PIN, split at the last '_'
+proc ::reliq::netlist::pins_of_ports {ports} {
+    set pins {}
+    foreach port $ports {
+        set cut [string last _ $port]
+        if {$cut <= 0 || $cut == [string length $port] - 1} {
+            return {}
+        }
+        lappend pins [string range $port 0 [expr {$cut - 1}]]:[string range $port [expr {$cut + 1}] end]
+    }
+    return $pins
+}
+
 # write NET.spef
 proc ::reliq::netlist::write_spef {net file {options {}}} {
-    variable spef_c_units
-    variable spef_r_units
     check $net
     set options [merge_options write_spef {c_unit FF r_unit OHM name_map 0 header {} driver_cell {} receiver_cell {}} $options]
-    dict with options {}
-    if {![dict exists $spef_c_units $c_unit]} {
-        error "write_spef: c_unit '$c_unit' is not one of [dict keys $spef_c_units]"
-    }
-    if {![dict exists $spef_r_units $r_unit]} {
-        error "write_spef: r_unit '$r_unit' is not one of [dict keys $spef_r_units]"
-    }
-    if {$driver_cell eq {} || $receiver_cell eq {}} {
-        error "write_spef: driver_cell and receiver_cell are needed for *CONN"
-    }
-    set c_scale [dict get $spef_c_units $c_unit]
-    set r_scale [dict get $spef_r_units $r_unit]
     set name [dict get $net name]
-
-    # map instances and the net to index names
-    set map {}
-    set instances {}
-    foreach pin [dict get $net pins] {
-        lassign [split $pin :] instance
-        if {$instance ni $instances} {
-            lappend instances $instance
-        }
+    if {![string is boolean -strict [dict get $options name_map]]} {
+        error "write_spef: name_map '[dict get $options name_map]' is not a boolean"
     }
-    if {$name_map} {
-        set k 0
-        dict set map $name *[incr k]
-        foreach instance $instances {
-            dict set map $instance *[incr k]
-        }
-    } else {
-        dict set map $name $name
-        foreach instance $instances {
-            dict set map $instance $instance
-        }
-    }
-
-    # name every node
-    set spef {}
-    foreach port [dict get $net ports] pin [dict get $net pins] {
-        lassign [split $pin :] instance pin_name
-        dict set spef $port [dict get $map $instance]:$pin_name
-    }
-    dict for {node number} [node_names $net] {
-        dict set spef $node [dict get $map $name]:$number
-    }
-
-    # write header
-    set lines {}
-    if {$header ne {}} {
-        lappend lines "// $name: $header"
-    }
-    lappend lines {*SPEF "IEEE 1481-1998"} "*DESIGN \"$name\"" {*DATE ""} {*VENDOR "RELIQ"} \
-        {*PROGRAM "tools/gen_nets.tcl"} {*VERSION "0.1"} {*DESIGN_FLOW "PIN_CAP NONE"} \
-        {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]} \
-        {*T_UNIT 1 NS} "*C_UNIT 1 $c_unit" "*R_UNIT 1 $r_unit" {*L_UNIT 1 HENRY} {}
-    if {$name_map} {
-        lappend lines *NAME_MAP {}
-        foreach key [concat [list $name] $instances] {
-            lappend lines "[dict get $map $key] $key"
-        }
-        lappend lines {}
-    }
-
-    # write the net
-    set total [expr {[dict get [totals $net] cap] / $c_scale}]
-    lappend lines [format "*D_NET %s %.10g" [dict get $map $name] $total] {} *CONN
-    set first 1
-    foreach port [dict get $net ports] {
-        if {$first} {
-            lappend lines "*I [dict get $spef $port] O *D $driver_cell"
-            set first 0
-        } else {
-            lappend lines "*I [dict get $spef $port] I *D $receiver_cell"
-        }
-    }
-    lappend lines {} *CAP
-    set k 0
-    foreach element [dict get $net cap] {
-        lassign $element node value
-        if {$value > 0} {
-            lappend lines [format "%d %s %.10g" [incr k] [dict get $spef $node] [expr {$value / $c_scale}]]
-        }
-    }
-    lappend lines {} *RES
-    set k 0
-    foreach element [dict get $net res] {
-        lassign $element a b value
-        lappend lines [format "%d %s %s %.10g" [incr k] [dict get $spef $a] [dict get $spef $b] [expr {$value / $r_scale}]]
-    }
-    lappend lines *END
-    write_lines $file $lines
+    dict set options name_map [expr {[dict get $options name_map] ? [list $name] : {}}]
+    dict set options design $name
+    write_spef_nets [list $net] $file $options
 }
 
 # write NET.v
 proc ::reliq::netlist::write_v {net file {options {}}} {
     check $net
     set options [merge_options write_v {header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {}} $options]
-    dict with options {}
-    foreach key {driver_cell driver_inputs receiver_cell receiver_output} {
-        if {[set $key] eq {}} {
-            error "write_v: option $key is needed"
-        }
-    }
-    set name [dict get $net name]
-    set wire [verilog_name $name]
-    set pins [dict get $net pins]
-    lassign [split [lindex $pins 0] :] driver driver_output
-
-    set outputs {}
-    foreach pin [lrange $pins 1 end] {
-        lassign [split $pin :] instance
-        lappend outputs ${instance}_$receiver_output
-    }
-    set lines {}
-    if {$header ne {}} {
-        lappend lines "// $name: $header"
-    }
-    lappend lines "module $wire ([join [concat $driver_inputs $outputs] {, }]);"
-    foreach input $driver_inputs {
-        lappend lines "  input $input;"
-    }
-    foreach output $outputs {
-        lappend lines "  output $output;"
-    }
-    lappend lines "  wire $wire;" {}
-
-    set connections {}
-    foreach input $driver_inputs {
-        lappend connections ".$input\($input\)"
-    }
-    lappend connections ".$driver_output\($wire\)"
-    lappend lines "  $driver_cell $driver ([join $connections {, }]);"
-    foreach pin [lrange $pins 1 end] output $outputs {
-        lassign [split $pin :] instance input
-        lappend lines "  $receiver_cell $instance (.$input\($wire\), .$receiver_output\($output\));"
-    }
-    lappend lines endmodule
-    write_lines $file $lines
+    dict set options module [dict get $net name]
+    write_v_nets [list $net] $file $options
 }
 
 # options over their defaults, refusing unknown keys
@@ -368,10 +279,16 @@ proc ::reliq::netlist::read_sp {file} {
     set res {}
     set cap {}
     set names {}
+    set ties {}
+    set pinLine {}
     set line 0
     foreach text $lines {
         incr line
         set text [string trim $text]
+        if {[regexp {^\*\s*pins:\s*(.*)$} $text -> listed]} {
+            set pinLine [list $line [regexp -all -inline {\S+} $listed]]
+            continue
+        }
         if {$text eq {} || [string index $text 0] eq "*"} {
             continue
         }
@@ -408,10 +325,10 @@ proc ::reliq::netlist::read_sp {file} {
             error "$file:$line: '$text' is outside the .subckt"
         }
 
-        # read R and C elements
+        # read R and C elements, and zero-volt ties of merged pins
         set kind [string toupper [string index $keyword 0]]
-        if {$kind ni {R C} || [llength $fields] != 4} {
-            error "$file:$line: '$text' is not an R or C line of four fields"
+        if {$kind ni {R C V} || [llength $fields] != 4} {
+            error "$file:$line: '$text' is not an R, C or tie line of four fields"
         }
         set element [lindex $fields 0]
         if {[dict exists $names [string tolower $element]]} {
@@ -423,7 +340,15 @@ proc ::reliq::netlist::read_sp {file} {
         if {$value eq {}} {
             error "$file:$line: value '$text_value' of $element is not a number"
         }
-        if {$kind eq "R"} {
+        if {$kind eq "V"} {
+            if {$value != 0} {
+                error "$file:$line: source $element is not a zero-volt tie"
+            }
+            if {$a ni $ports || $b ni $ports || $a eq $b} {
+                error "$file:$line: tie $element must join two ports"
+            }
+            lappend ties [list $a $b $line]
+        } elseif {$kind eq "R"} {
             if {$value <= 0} {
                 error "$file:$line: resistor $element has value $value, not above zero"
             }
@@ -465,17 +390,41 @@ proc ::reliq::netlist::read_sp {file} {
     foreach element $cap {
         dict set used [lindex $element 0] 1
     }
+
+    # a tied port is an alias of the port it is tied to
+    set aliases {}
+    foreach tie $ties {
+        lassign $tie alias port at
+        if {[dict exists $aliases $alias] || [dict exists $aliases $port]} {
+            error "$file:$at: port $alias or $port is tied twice"
+        }
+        dict set aliases $alias $port
+        dict set used $alias 1
+    }
     foreach port $ports {
         if {![dict exists $used $port]} {
             error "$file:$subckt_line: port $port of $name connects to nothing"
         }
-        set cut [string last _ $port]
-        if {$cut <= 0 || $cut == [string length $port] - 1} {
-            error "$file:$subckt_line: port $port is not INSTANCE_PIN"
-        }
-        lappend pins [string range $port 0 [expr {$cut - 1}]]:[string range $port [expr {$cut + 1}] end]
     }
-    return [dict create name $name ports $ports pins $pins res $res cap $cap file $file]
+
+    # pins from the pins line, or from INSTANCE_PIN port names
+    if {$pinLine ne {}} {
+        lassign $pinLine at pins
+        if {[llength $pins] != [llength $ports]} {
+            error "$file:$at: [llength $pins] pins for [llength $ports] ports"
+        }
+    } else {
+        set pins [pins_of_ports $ports]
+        if {$pins eq {}} {
+            error "$file:$subckt_line: a port of $name is not INSTANCE_PIN and the file has no pins line"
+        }
+    }
+    set result [dict create name $name ports $ports pins $pins res $res cap $cap file $file]
+    if {[dict size $aliases] > 0} {
+        dict set result aliases $aliases
+        dict set result ties $ties
+    }
+    return $result
 }
 
 # walk the net as a tree from the driver port
@@ -484,7 +433,14 @@ proc ::reliq::netlist::tree {net} {
     set where [expr {[dict exists $net file] ? " in [dict get $net file]" : ""}]
     set root [lindex [dict get $net ports] 0]
     set neighbours {}
-    foreach element [dict get $net res] {
+    set edges [dict get $net res]
+    if {[dict exists $net ties]} {
+        foreach tie [dict get $net ties] {
+            lassign $tie a b line
+            lappend edges [list $a $b 0.0 $line]
+        }
+    }
+    foreach element $edges {
         lassign $element a b value line
         dict lappend neighbours $a [list $b $value $line]
         dict lappend neighbours $b [list $a $value $line]
@@ -592,4 +548,296 @@ proc ::reliq::netlist::path_resistance {net} {
         dict set result $sink [dict get $total $sink]
     }
     return $result
+}
+
+# coupling entries of a net, checked against the nets of the file
+#
+# An entry is {node other_net other_node value field}: field 1 or 2 is where the net's own
+# node goes in the SPEF line. The other net must list the same capacitor back.
+proc ::reliq::netlist::couplings {net nets} {
+    if {![dict exists $net coupling]} {
+        return {}
+    }
+    set name [dict get $net name]
+    set found {}
+    foreach other $nets {
+        dict set found [dict get $other name] $other
+    }
+    foreach entry [dict get $net coupling] {
+        if {[llength $entry] != 5} {
+            error "net $name: coupling entry '$entry' is not {node other_net other_node value field}"
+        }
+        lassign $entry node other_net other_node value field
+        if {![string is double -strict $value] || $value <= 0} {
+            error "net $name: coupling capacitor on $node has value '$value'"
+        }
+        if {$field ni {1 2}} {
+            error "net $name: coupling entry on $node has field '$field', not 1 or 2"
+        }
+        if {$other_net eq $name} {
+            error "net $name: coupling capacitor on $node joins two nodes of the net"
+        }
+        if {![dict exists $found $other_net]} {
+            error "net $name: coupling capacitor on $node goes to net $other_net, which is not in the file"
+        }
+        set back 0
+        if {[dict exists [dict get $found $other_net] coupling]} {
+            foreach reverse [dict get $found $other_net coupling] {
+                lassign $reverse rnode rnet rother rvalue
+                if {$rnode eq $other_node && $rnet eq $name && $rother eq $node && $rvalue == $value} {
+                    set back 1
+                    break
+                }
+            }
+        }
+        if {!$back} {
+            error "net $name: coupling capacitor $node to $other_net $other_node is not listed back by $other_net"
+        }
+    }
+    return [dict get $net coupling]
+}
+
+# write a SPEF file of one or more nets
+#
+# The option name_map lists the nets whose own name and instance names go through *NAME_MAP.
+proc ::reliq::netlist::write_spef_nets {nets file {options {}}} {
+    variable spef_c_units
+    variable spef_r_units
+    foreach net $nets {
+        check $net
+    }
+    set options [merge_options write_spef {c_unit FF r_unit OHM name_map {} design {} header {} driver_cell {} receiver_cell {}} $options]
+    dict with options {}
+    if {![dict exists $spef_c_units $c_unit]} {
+        error "write_spef: c_unit '$c_unit' is not one of [dict keys $spef_c_units]"
+    }
+    if {![dict exists $spef_r_units $r_unit]} {
+        error "write_spef: r_unit '$r_unit' is not one of [dict keys $spef_r_units]"
+    }
+    if {$driver_cell eq {} || $receiver_cell eq {}} {
+        error "write_spef: driver_cell and receiver_cell are needed for *CONN"
+    }
+    if {[llength $nets] == 0} {
+        error "write_spef: no net to write"
+    }
+    if {$design eq {}} {
+        error "write_spef: option design is needed"
+    }
+    set c_scale [dict get $spef_c_units $c_unit]
+    set r_scale [dict get $spef_r_units $r_unit]
+
+    # list each net's instances, every instance on one net only
+    set names {}
+    set owner {}
+    set instances {}
+    foreach net $nets {
+        set name [dict get $net name]
+        if {$name in $names} {
+            error "write_spef: net $name is given twice"
+        }
+        lappend names $name
+        set list {}
+        foreach pin [dict get $net pins] {
+            lassign [split $pin :] instance
+            if {[dict exists $owner $instance] && [dict get $owner $instance] ne $name} {
+                error "write_spef: instance $instance is on nets [dict get $owner $instance] and $name"
+            }
+            dict set owner $instance $name
+            if {$instance ni $list} {
+                lappend list $instance
+            }
+        }
+        dict set instances $name $list
+    }
+    foreach name $name_map {
+        if {$name ni $names} {
+            error "write_spef: name_map names net $name, which is not written"
+        }
+    }
+
+    # map names to index names
+    set map {}
+    set k 0
+    foreach name $names {
+        set mapped [expr {$name in $name_map}]
+        foreach key [concat [list $name] [dict get $instances $name]] {
+            dict set map $key [expr {$mapped ? "*[incr k]" : $key}]
+        }
+    }
+
+    # name every node
+    set spef {}
+    foreach net $nets {
+        set name [dict get $net name]
+        set nodes {}
+        foreach port [dict get $net ports] pin [dict get $net pins] {
+            lassign [split $pin :] instance pin_name
+            dict set nodes $port [dict get $map $instance]:$pin_name
+        }
+        dict for {node number} [node_names $net] {
+            dict set nodes $node [dict get $map $name]:$number
+        }
+        dict set spef $name $nodes
+    }
+
+    # write header
+    set lines {}
+    if {$header ne {}} {
+        lappend lines "// $design: $header"
+    }
+    lappend lines {*SPEF "IEEE 1481-1998"} "*DESIGN \"$design\"" {*DATE ""} {*VENDOR "RELIQ"} \
+        {*PROGRAM "tools/gen_nets.tcl"} {*VERSION "0.1"} {*DESIGN_FLOW "PIN_CAP NONE"} \
+        {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]} \
+        {*T_UNIT 1 NS} "*C_UNIT 1 $c_unit" "*R_UNIT 1 $r_unit" {*L_UNIT 1 HENRY} {}
+    if {$name_map ne {}} {
+        lappend lines *NAME_MAP {}
+        foreach name $names {
+            foreach key [concat [list $name] [dict get $instances $name]] {
+                if {[dict get $map $key] ne $key} {
+                    lappend lines "[dict get $map $key] $key"
+                }
+            }
+        }
+        lappend lines {}
+    }
+
+    # write each net
+    set first_net 1
+    foreach net $nets {
+        set name [dict get $net name]
+        set nodes [dict get $spef $name]
+        set couplings [couplings $net $nets]
+        foreach entry $couplings {
+            if {![dict exists $nodes [lindex $entry 0]]} {
+                error "net $name: coupling capacitor on [lindex $entry 0], which is no node of the net"
+            }
+            if {![dict exists $spef [lindex $entry 1] [lindex $entry 2]]} {
+                error "net $name: coupling capacitor to [lindex $entry 1] [lindex $entry 2], which is no node of that net"
+            }
+        }
+        if {!$first_net} {
+            lappend lines {}
+        }
+        set first_net 0
+
+        # the total counts the coupling capacitors once
+        set farads [dict get [totals $net] cap]
+        foreach entry $couplings {
+            set farads [expr {$farads + [lindex $entry 3]}]
+        }
+        lappend lines [format "*D_NET %s %.10g" [dict get $map $name] [expr {$farads / $c_scale}]] {} *CONN
+        set first 1
+        foreach port [dict get $net ports] {
+            if {$first} {
+                lappend lines "*I [dict get $nodes $port] O *D $driver_cell"
+                set first 0
+            } else {
+                lappend lines "*I [dict get $nodes $port] I *D $receiver_cell"
+            }
+        }
+        lappend lines {} *CAP
+        set k 0
+        foreach element [dict get $net cap] {
+            lassign $element node value
+            if {$value > 0} {
+                lappend lines [format "%d %s %.10g" [incr k] [dict get $nodes $node] [expr {$value / $c_scale}]]
+            }
+        }
+        foreach entry $couplings {
+            lassign $entry node other_net other_node value field
+            set own [dict get $nodes $node]
+            set other [dict get $spef $other_net $other_node]
+            set pair [expr {$field == 1 ? [list $own $other] : [list $other $own]}]
+            lappend lines [format "%d %s %s %.10g" [incr k] {*}$pair [expr {$value / $c_scale}]]
+        }
+        lappend lines {} *RES
+        set k 0
+        foreach element [dict get $net res] {
+            lassign $element a b value
+            lappend lines [format "%d %s %s %.10g" [incr k] [dict get $nodes $a] [dict get $nodes $b] [expr {$value / $r_scale}]]
+        }
+        lappend lines *END
+    }
+    write_lines $file $lines
+}
+
+# write a Verilog module of one or more nets, each with its driver and receivers
+#
+# With one net the driver's inputs are the module's input ports by their own names; with more,
+# each is prefixed with its driver instance so that the ports stay distinct.
+proc ::reliq::netlist::write_v_nets {nets file {options {}}} {
+    foreach net $nets {
+        check $net
+    }
+    set options [merge_options write_v {module {} header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {}} $options]
+    dict with options {}
+    foreach key {module driver_cell driver_inputs receiver_cell receiver_output} {
+        if {[set $key] eq {}} {
+            error "write_v: option $key is needed"
+        }
+    }
+    if {[llength $nets] == 0} {
+        error "write_v: no net to write"
+    }
+
+    # name the ports and check the instances
+    set inputs {}
+    set outputs {}
+    set seen {}
+    foreach net $nets {
+        set name [dict get $net name]
+        foreach pin [dict get $net pins] {
+            lassign [split $pin :] instance
+            if {[dict exists $seen $instance] && [dict get $seen $instance] ne $name} {
+                error "write_v: instance $instance is on nets [dict get $seen $instance] and $name"
+            }
+            dict set seen $instance $name
+        }
+        lassign [split [lindex [dict get $net pins] 0] :] driver
+        foreach input $driver_inputs {
+            lappend inputs [expr {[llength $nets] == 1 ? $input : "${driver}_$input"}]
+        }
+        foreach pin [lrange [dict get $net pins] 1 end] {
+            lassign [split $pin :] instance
+            lappend outputs ${instance}_$receiver_output
+        }
+    }
+
+    # write the module head
+    set lines {}
+    if {$header ne {}} {
+        lappend lines "// $module: $header"
+    }
+    lappend lines "module [verilog_name $module] ([join [concat $inputs $outputs] {, }]);"
+    foreach input $inputs {
+        lappend lines "  input $input;"
+    }
+    foreach output $outputs {
+        lappend lines "  output $output;"
+    }
+    foreach net $nets {
+        lappend lines "  wire [verilog_name [dict get $net name]];"
+    }
+    lappend lines {}
+
+    # place each net's driver and receivers
+    set next 0
+    foreach net $nets {
+        set wire [verilog_name [dict get $net name]]
+        set pins [dict get $net pins]
+        lassign [split [lindex $pins 0] :] driver driver_output
+        set connections {}
+        foreach input $driver_inputs {
+            lappend connections ".$input\([lindex $inputs $next]\)"
+            incr next
+        }
+        lappend connections ".$driver_output\($wire\)"
+        lappend lines "  $driver_cell $driver ([join $connections {, }]);"
+        foreach pin [lrange $pins 1 end] {
+            lassign [split $pin :] instance input
+            lappend lines "  $receiver_cell $instance (.$input\($wire\), .$receiver_output\(${instance}_$receiver_output\));"
+        }
+    }
+    lappend lines endmodule
+    write_lines $file $lines
 }

@@ -5,77 +5,442 @@ package require math::linearalgebra
 namespace eval ::reliq::pade {
     variable pivot_ratio 1e-12
     variable condition_max 1e10
-    variable root_steps 400
+    variable polish_steps 8
+    variable polish_tolerance 1e-13
+    variable backward_max 1e-10
+    variable rebuild_max 1e-9
 }
 
-# roots of a monic real polynomial, coefficients lowest order first (Aberth iteration)
+# roots of a real polynomial of degree 4 or less, coefficients lowest order first
+#
+# The closed forms lose the small roots when the roots spread over decades, so the largest root
+# is taken first, polished and divided out from the constant term, and the rest is solved again.
+# All roots are then polished together by a bounded number of Newton steps on the original
+# polynomial. Each root must satisfy it to a backward error of backward_max and the roots must
+# rebuild its coefficients, otherwise the finder fails with the coefficients in its message.
 proc ::reliq::pade::roots {coefficients} {
-    variable root_steps
+    # check the coefficients
+    foreach c $coefficients {
+        if {![string is double -strict $c] || [catch {expr {$c * 0.0}}]} {
+            error "root finder: coefficient [list $c] is not a finite number in [list $coefficients]"
+        }
+    }
     set degree [expr {[llength $coefficients] - 1}]
+    if {$degree > 4} {
+        error "root finder: degree $degree is above 4 in [list $coefficients]"
+    }
     if {$degree < 1} {
         return {}
     }
     set lead [lindex $coefficients end]
-    set poly {}
-    foreach c $coefficients {
-        lappend poly [list [expr {double($c) / $lead}] 0.0]
+    if {$lead == 0.0} {
+        error "root finder: leading coefficient is zero in [list $coefficients]"
     }
-    set derivative {}
-    for {set i 1} {$i <= $degree} {incr i} {
-        lappend derivative [::reliq::cx::scale [lindex $poly $i] $i]
+    set monic [lmap c $coefficients {expr {double($c) / $lead}}]
+
+    # roots at zero
+    set found {}
+    set work $monic
+    while {[llength $work] > 1 && [lindex $work 0] == 0.0} {
+        lappend found {0.0 0.0}
+        set work [lrange $work 1 end]
     }
 
-    # start on a circle of the Cauchy bound, turned off the real axis
-    set bound 0.0
-    foreach c [lrange $poly 0 end-1] {
-        set bound [expr {max($bound, [::reliq::cx::abs $c])}]
-    }
-    set radius [expr {1.0 + $bound}]
-    set z {}
-    for {set i 0} {$i < $degree} {incr i} {
-        set angle [expr {2 * acos(-1) * $i / $degree + 0.4}]
-        lappend z [list [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]]
-    }
-
-    # iterate a fixed number of steps at most
-    set converged 0
-    for {set step 0} {$step < $root_steps && !$converged} {incr step} {
-        set converged 1
-        for {set i 0} {$i < $degree} {incr i} {
-            set zi [lindex $z $i]
-            set p [::reliq::cx::polyval $poly $zi]
-            if {[::reliq::cx::abs $p] == 0.0} {
-                continue
-            }
-            set ratio [::reliq::cx::div $p [::reliq::cx::polyval $derivative $zi]]
-            set sum {0.0 0.0}
-            for {set l 0} {$l < $degree} {incr l} {
-                if {$l != $i} {
-                    set sum [::reliq::cx::add $sum [::reliq::cx::div {1.0 0.0} [::reliq::cx::sub $zi [lindex $z $l]]]]
-                }
-            }
-            set denominator [::reliq::cx::sub {1.0 0.0} [::reliq::cx::mul $ratio $sum]]
-            set move [::reliq::cx::div $ratio $denominator]
-            lset z $i [::reliq::cx::sub $zi $move]
-            if {[::reliq::cx::abs $move] > 1e-15 * max(1.0, [::reliq::cx::abs $zi])} {
-                set converged 0
+    # largest root first, divided out from the constant term
+    while {[llength $work] > 3} {
+        set largest {}
+        foreach z [Closed $work] {
+            if {$largest eq "" || [::reliq::cx::abs $z] > [::reliq::cx::abs $largest]} {
+                set largest $z
             }
         }
+        lassign [Polish $work $largest] re im
+        if {$im == 0.0} {
+            lappend found [list $re 0.0]
+            set work [Deflate $work [list [expr {-$re}] 1.0]]
+        } else {
+            lappend found [list $re $im] [list $re [expr {-$im}]]
+            set work [Deflate $work [list [expr {$re * $re + $im * $im}] [expr {-2.0 * $re}] 1.0]]
+        }
     }
-    if {!$converged} {
-        error "root finder did not converge in $root_steps steps on [list $coefficients]"
+    if {[llength $work] > 1} {
+        lappend found {*}[Closed $work]
+    }
+
+    # polish on the original and check
+    lassign [Settle $monic $found] status result
+    if {$status ne "ok"} {
+        error "root finder: $result in [list $coefficients]"
     }
 
     # make near-real roots real
-    set result {}
-    foreach zi $z {
-        lassign $zi re im
+    set real {}
+    foreach z $result {
+        lassign $z re im
         if {abs($im) <= 1e-12 * max(1.0, abs($re))} {
             set im 0.0
         }
-        lappend result [list $re $im]
+        lappend real [list $re $im]
     }
-    return [SortPoles $result]
+    return [SortPoles $real]
+}
+
+# polished roots from start values, as {ok roots} or {failed reason}
+proc ::reliq::pade::Settle {monic starts} {
+    variable backward_max
+    set reals {}
+    set uppers {}
+    foreach z $starts {
+        lassign $z re im
+        if {$im == 0.0} {
+            lappend reals [list $re 0.0]
+        } elseif {$im > 0.0} {
+            lappend uppers $z
+        }
+    }
+    set roots [PolishAll $monic $reals $uppers]
+
+    # check each root and the rebuilt coefficients
+    foreach z $roots {
+        set error [BackwardError $monic $z]
+        if {!($error <= $backward_max)} {
+            return [list failed [format "root %.6g%+.6gj leaves a backward error of %.3g (limit %.3g)" \
+                {*}$z $error $backward_max]]
+        }
+    }
+    set mismatch [RebuildError $monic $roots]
+    if {$mismatch ne ""} {
+        return [list failed "the roots do not rebuild the polynomial ($mismatch)"]
+    }
+    return [list ok $roots]
+}
+
+# start values of every root of a monic polynomial of degree 1 to 4
+proc ::reliq::pade::Closed {monic} {
+    switch -- [llength $monic] {
+        2 { return [list [list [expr {-[lindex $monic 0]}] 0.0]] }
+        3 { return [Quadratic [lindex $monic 1] [lindex $monic 0]] }
+        4 { return [Cubic [lindex $monic 2] [lindex $monic 1] [lindex $monic 0]] }
+        5 { return [Quartic [lindex $monic 3] [lindex $monic 2] [lindex $monic 1] [lindex $monic 0]] }
+    }
+    error "root finder: no closed form for degree [expr {[llength $monic] - 1}]"
+}
+
+# roots of x^2 + b x + c
+proc ::reliq::pade::Quadratic {b c} {
+    set discriminant [expr {$b * $b - 4.0 * $c}]
+    if {$discriminant < 0.0} {
+        set re [expr {-0.5 * $b}]
+        set im [expr {0.5 * sqrt(-$discriminant)}]
+        return [list [list $re $im] [list $re [expr {-$im}]]]
+    }
+
+    # the larger root without cancellation, the smaller from the product
+    set large [expr {-0.5 * ($b + ($b < 0.0 ? -1.0 : 1.0) * sqrt($discriminant))}]
+    if {$large == 0.0} {
+        return {{0.0 0.0} {0.0 0.0}}
+    }
+    return [list [list $large 0.0] [list [expr {$c / $large}] 0.0]]
+}
+
+# roots of x^3 + a x^2 + b x + c
+proc ::reliq::pade::Cubic {a b c} {
+    set shift [expr {$a / 3.0}]
+    set q [expr {($a * $a - 3.0 * $b) / 9.0}]
+    set r [expr {(2.0 * $a * $a * $a - 9.0 * $a * $b + 27.0 * $c) / 54.0}]
+    set q3 [expr {$q * $q * $q}]
+
+    # three real roots
+    if {$r * $r < $q3} {
+        set cosine [expr {max(-1.0, min(1.0, $r / sqrt($q3)))}]
+        set theta [expr {acos($cosine)}]
+        set factor [expr {-2.0 * sqrt($q)}]
+        set roots {}
+        foreach k {0 1 2} {
+            lappend roots [list [expr {$factor * cos(($theta + 2.0 * acos(-1.0) * $k) / 3.0) - $shift}] 0.0]
+        }
+        return $roots
+    }
+
+    # one real root and a pair
+    set u [expr {-($r < 0.0 ? -1.0 : 1.0) * pow(abs($r) + sqrt($r * $r - $q3), 1.0 / 3.0)}]
+    set v [expr {$u == 0.0 ? 0.0 : $q / $u}]
+    set re [expr {-0.5 * ($u + $v) - $shift}]
+    set im [expr {0.5 * sqrt(3.0) * ($u - $v)}]
+    return [list [list [expr {$u + $v - $shift}] 0.0] [list $re $im] [list $re [expr {-$im}]]]
+}
+
+# roots of x^4 + a x^3 + b x^2 + c x + d by Ferrari's resolvent cubic
+proc ::reliq::pade::Quartic {a b c d} {
+    # depressed quartic y^4 + p y^2 + q y + r, x = y - a/4
+    set shift [expr {$a / 4.0}]
+    set p [expr {$b - 6.0 * $shift * $shift}]
+    set q [expr {$c - 2.0 * $b * $shift + 8.0 * $shift * $shift * $shift}]
+    set r [expr {$d - $c * $shift + $b * $shift * $shift - 3.0 * $shift * $shift * $shift * $shift}]
+
+    # largest real root m of the resolvent, for (y^2 + m)^2 = (2m - p) y^2 - q y + m^2 - r
+    set resolvent [list [expr {(4.0 * $p * $r - $q * $q) / 8.0}] [expr {-$r}] [expr {-0.5 * $p}] 1.0]
+    set m {}
+    foreach z [Closed $resolvent] {
+        if {[lindex $z 1] == 0.0 && ($m eq "" || [lindex $z 0] > $m)} {
+            set m [lindex $z 0]
+        }
+    }
+    set m [lindex [Polish $resolvent [list $m 0.0]] 0]
+
+    # two quadratics in y, or one in y^2 when the odd term vanishes
+    set ys {}
+    if {$q == 0.0 || 2.0 * $m - $p <= 0.0} {
+        foreach z [Quadratic $p $r] {
+            set w [Sqrt $z]
+            lappend ys $w [::reliq::cx::scale $w -1.0]
+        }
+    } else {
+        set s [expr {sqrt(2.0 * $m - $p)}]
+        set ys [concat [Quadratic $s [expr {$m - $q / (2.0 * $s)}]] [Quadratic [expr {-$s}] [expr {$m + $q / (2.0 * $s)}]]]
+    }
+    lmap y $ys {list [expr {[lindex $y 0] - $shift}] [lindex $y 1]}
+}
+
+# principal square root of a complex number
+proc ::reliq::pade::Sqrt {z} {
+    lassign $z re im
+    set magnitude [expr {hypot($re, $im)}]
+    set root [expr {sqrt(0.5 * ($magnitude + $re))}]
+    set other [expr {sqrt(max(0.0, 0.5 * ($magnitude - $re)))}]
+    list $root [expr {$im < 0.0 ? -$other : $other}]
+}
+
+# value and slope of a real polynomial at a complex point
+proc ::reliq::pade::Evaluate {poly z} {
+    lassign $z x y
+    set vr 0.0
+    set vi 0.0
+    set dr 0.0
+    set di 0.0
+    foreach c [lreverse $poly] {
+        set next [expr {$dr * $x - $di * $y + $vr}]
+        set di [expr {$dr * $y + $di * $x + $vi}]
+        set dr $next
+        set next [expr {$vr * $x - $vi * $y + $c}]
+        set vi [expr {$vr * $y + $vi * $x}]
+        set vr $next
+    }
+    list [list $vr $vi] [list $dr $di]
+}
+
+# Newton steps on a root, at most polish_steps, keeping the point of least residual
+proc ::reliq::pade::Polish {poly z} {
+    variable polish_steps
+    variable polish_tolerance
+    lassign [Evaluate $poly $z] value slope
+    set best $z
+    set bestResidual [::reliq::cx::abs $value]
+    for {set step 0} {$step < $polish_steps && $bestResidual > 0.0} {incr step} {
+        if {[::reliq::cx::abs $slope] == 0.0} {
+            break
+        }
+        set move [::reliq::cx::div $value $slope]
+        set z [::reliq::cx::sub $z $move]
+        lassign [Evaluate $poly $z] value slope
+        set residual [::reliq::cx::abs $value]
+        if {$residual < $bestResidual} {
+            set best $z
+            set bestResidual $residual
+        }
+        if {[::reliq::cx::abs $move] <= $polish_tolerance * [::reliq::cx::abs $z]} {
+            break
+        }
+    }
+    return $best
+}
+
+# Newton steps on every root at once, each against the others (Aberth's correction)
+#
+# Polishing each root alone can draw two start values in a cluster onto one root and lose
+# another. The correction keeps them apart. The steps are bounded, and the set with the least
+# worst backward error is kept.
+proc ::reliq::pade::PolishAll {poly reals uppers} {
+    variable polish_steps
+    variable polish_tolerance
+    set roots [Conjugates $reals $uppers]
+    set best $roots
+    set bestError [WorstBackwardError $poly $roots]
+    set realCount [llength $reals]
+    set upperCount [llength $uppers]
+    for {set step 0} {$step < $polish_steps && $bestError > 0.0} {incr step} {
+        set moves {}
+        set largestMove 0.0
+        for {set i 0} {$i < $realCount + $upperCount} {incr i} {
+            set z [lindex $roots $i]
+            lassign [Evaluate $poly $z] value slope
+            if {[::reliq::cx::abs $value] == 0.0} {
+                lappend moves {0.0 0.0}
+                continue
+            }
+            set sum {0.0 0.0}
+            for {set l 0} {$l < [llength $roots]} {incr l} {
+                set gap [::reliq::cx::sub $z [lindex $roots $l]]
+                if {$l != $i && [::reliq::cx::abs $gap] > 0.0} {
+                    set sum [::reliq::cx::add $sum [::reliq::cx::div {1.0 0.0} $gap]]
+                }
+            }
+            set denominator [::reliq::cx::sub $slope [::reliq::cx::mul $value $sum]]
+            if {[::reliq::cx::abs $denominator] == 0.0} {
+                lappend moves {0.0 0.0}
+                continue
+            }
+            set move [::reliq::cx::div $value $denominator]
+            lappend moves $move
+            set largestMove [expr {max($largestMove, [::reliq::cx::abs $move] / max([::reliq::cx::abs $z], 1e-300))}]
+        }
+
+        # apply the steps, reals kept real
+        set reals {}
+        set uppers {}
+        foreach z [lrange $roots 0 [expr {$realCount + $upperCount - 1}]] move $moves {
+            lassign [::reliq::cx::sub $z $move] re im
+            if {[llength $reals] < $realCount} {
+                lappend reals [list $re 0.0]
+            } else {
+                lappend uppers [list $re [expr {abs($im)}]]
+            }
+        }
+        set roots [Conjugates $reals $uppers]
+        set error [WorstBackwardError $poly $roots]
+        if {$error < $bestError} {
+            set best $roots
+            set bestError $error
+        }
+        if {$largestMove <= $polish_tolerance} {
+            break
+        }
+    }
+    return $best
+}
+
+# real roots, then the upper roots of the pairs, then their conjugates
+proc ::reliq::pade::Conjugates {reals uppers} {
+    concat $reals $uppers [lmap z $uppers {list [lindex $z 0] [expr {-[lindex $z 1]}]}]
+}
+
+proc ::reliq::pade::WorstBackwardError {poly roots} {
+    set worst 0.0
+    foreach z $roots {
+        set worst [expr {max($worst, [BackwardError $poly $z])}]
+    }
+    return $worst
+}
+
+# quotient of a monic polynomial by a monic factor, divided from the constant term
+#
+# Dividing from the constant term keeps the smaller roots of the quotient accurate when the factor
+# holds the largest root.
+proc ::reliq::pade::Deflate {poly factor} {
+    set n [expr {[llength $poly] - [llength $factor]}]
+    set f0 [lindex $factor 0]
+    set quotient {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set sum [lindex $poly $k]
+        for {set i 1} {$i < [llength $factor] && $k - $i >= 0} {incr i} {
+            set sum [expr {$sum - [lindex $factor $i] * [lindex $quotient [expr {$k - $i}]]}]
+        }
+        lappend quotient [expr {$sum / $f0}]
+    }
+    set top [lindex $quotient end]
+    lmap value $quotient {expr {$value / $top}}
+}
+
+# |p(z)| over the sum of |a_i| |z|^i
+proc ::reliq::pade::BackwardError {poly z} {
+    set scale [BackwardScale $poly $z]
+    set residual [::reliq::cx::abs [lindex [Evaluate $poly $z] 0]]
+    if {$scale == 0.0} {
+        return $residual
+    }
+    expr {$residual / $scale}
+}
+
+proc ::reliq::pade::BackwardScale {poly z} {
+    set size [::reliq::cx::abs $z]
+    set scale 0.0
+    set power 1.0
+    foreach c $poly {
+        set scale [expr {$scale + abs($c) * $power}]
+        set power [expr {$power * $size}]
+    }
+    return $scale
+}
+
+# the worst coefficient of prod (x - root) against the polynomial, or empty
+#
+# Each coefficient is compared on its own scale, the same product over |root|, so that roots
+# spread over decades are judged on every coefficient. A root in a tight cluster is only known
+# to the radius where rounding in p(z) hides its slope, so that radius is allowed for too. One
+# root found twice and another lost still fails, unless the two lie within that radius.
+proc ::reliq::pade::RebuildError {poly roots} {
+    variable rebuild_max
+    set degree [expr {[llength $poly] - 1}]
+    if {[llength $roots] != $degree} {
+        return "[llength $roots] roots for degree $degree"
+    }
+
+    # rebuilt coefficients, their scale, and the scale without each root
+    set product [Expand $roots]
+    set scale [ExpandMagnitudes [lmap root $roots {::reliq::cx::abs $root}]]
+    set allowed [lmap size $scale {expr {$rebuild_max * $size}}]
+    for {set i 0} {$i < $degree} {incr i} {
+        set root [lindex $roots $i]
+        lassign [Evaluate $poly $root] value slope
+        set slopeSize [::reliq::cx::abs $slope]
+        set evaluation [expr {1e-15 * [BackwardScale $poly $root]}]
+        if {$slopeSize == 0.0} {
+            return "a root at [format %.6g%+.6gj {*}$root] with zero slope"
+        }
+        set radius [expr {100.0 * $evaluation / $slopeSize}]
+        set others [ExpandMagnitudes [lmap other [lreplace $roots $i $i] {::reliq::cx::abs $other}]]
+        for {set k 0} {$k < $degree} {incr k} {
+            lset allowed $k [expr {[lindex $allowed $k] + $radius * [lindex $others $k]}]
+        }
+    }
+
+    foreach c $poly rebuilt $product limit $allowed {
+        set difference [::reliq::cx::abs [::reliq::cx::sub $rebuilt [list $c 0.0]]]
+        if {$difference > $limit} {
+            return [format "coefficient %.12g against %.12g" [lindex $rebuilt 0] $c]
+        }
+    }
+    return {}
+}
+
+# complex coefficients, lowest order first, of prod (x - root)
+proc ::reliq::pade::Expand {roots} {
+    set product {{1.0 0.0}}
+    foreach root $roots {
+        set next [lrepeat [expr {[llength $product] + 1}] {0.0 0.0}]
+        for {set i 0} {$i < [llength $product]} {incr i} {
+            set c [lindex $product $i]
+            lset next [expr {$i + 1}] [::reliq::cx::add [lindex $next [expr {$i + 1}]] $c]
+            lset next $i [::reliq::cx::sub [lindex $next $i] [::reliq::cx::mul $c $root]]
+        }
+        set product $next
+    }
+    return $product
+}
+
+# coefficients of prod (x + size), lowest order first
+proc ::reliq::pade::ExpandMagnitudes {sizes} {
+    set product {1.0}
+    foreach size $sizes {
+        set next [lrepeat [expr {[llength $product] + 1}] 0.0]
+        for {set i 0} {$i < [llength $product]} {incr i} {
+            set c [lindex $product $i]
+            lset next [expr {$i + 1}] [expr {[lindex $next [expr {$i + 1}]] + $c}]
+            lset next $i [expr {[lindex $next $i] + $c * $size}]
+        }
+        set product $next
+    }
+    return $product
 }
 
 # poles sorted by magnitude, then by imaginary part, so equal inputs give one order
@@ -174,10 +539,16 @@ proc ::reliq::pade::poles_at {moments q} {
             return [list {} $t0 $reason]
         }
     }
-    set c [::math::linearalgebra::solvePGauss $hankel $rhs]
+
+    # solve and find the roots; a failure of either is a reason to step down
+    if {[catch {
+        set c [::math::linearalgebra::solvePGauss $hankel $rhs]
+        set x [roots [concat $c 1.0]]
+    } message]} {
+        return [list {} $t0 "denominator roots not found: $message"]
+    }
 
     # poles are the reciprocals of the roots
-    set x [roots [concat $c 1.0]]
     set poles {}
     foreach root $x {
         if {[::reliq::cx::abs $root] < 1e-12} {
@@ -190,7 +561,17 @@ proc ::reliq::pade::poles_at {moments q} {
         }
         lappend poles $pole
     }
-    return [list [SortPoles $poles] $t0 {} [condition $hankel]]
+    set poles [SortPoles $poles]
+
+    # coinciding poles leave the residue solve singular
+    foreach a [lrange $poles 0 end-1] b [lrange $poles 1 end] {
+        if {[::reliq::cx::abs [::reliq::cx::sub $a $b]] <= 1e-9 * [::reliq::cx::abs $a]} {
+            return [list {} $t0 [format "poles %.6g%+.6gj and %.6g%+.6gj coincide" \
+                [expr {[lindex $a 0] / $t0}] [expr {[lindex $a 1] / $t0}] \
+                [expr {[lindex $b 0] / $t0}] [expr {[lindex $b 1] / $t0}]]]
+        }
+    }
+    return [list $poles $t0 {} [condition $hankel]]
 }
 
 # residues and direct term of one pair for fixed scaled poles

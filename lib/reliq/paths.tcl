@@ -8,11 +8,12 @@ proc ::reliq::paths::file {what args} {
     switch -- $what {
         kit        { lassign $args kit; return [::file join $home kits $kit.tcl] }
         cases      { lassign $args kit; return [::file join $home tests cases $kit] }
-        spef       { lassign $args kit net; return [::file join $home tests cases $kit $net.spef] }
-        spice      { lassign $args kit net; return [::file join $home tests cases $kit $net.sp] }
-        verilog    { lassign $args kit net; return [::file join $home tests cases $kit $net.v] }
+        spef       { lassign $args kit net; return [spef_of $kit $net] }
+        verilog    { lassign $args kit net; return [verilog_of [spef_of $kit $net]] }
+        spice      { lassign $args kit net; return [::file join $home tests cases $kit [::reliq::util::file_name $net].sp] }
         macro_dir  { lassign $args kit; return [::file join $home build $kit macro] }
-        macro      { lassign $args kit net; return [::file join $home build $kit macro $net.sub] }
+        macro      { lassign $args kit net; return [::file join $home build $kit macro [::reliq::util::file_name $net].sub] }
+        macro_run  { lassign $args kit; return [::file join $home build $kit macro run.done] }
         run_dir    { lassign $args kit bench; return [::file join $home build $kit runs $bench] }
         bench_dir  { lassign $args kit; return [::file join $home build $kit bench] }
         jobs       { lassign $args kit; return [::file join $home build $kit jobs.txt] }
@@ -23,11 +24,49 @@ proc ::reliq::paths::file {what args} {
     }
 }
 
-# list the committed nets of a kit
-proc ::reliq::paths::nets {kit} {
-    set names {}
-    foreach spef [lsort [glob -nocomplain -directory [file cases $kit] *.spef]] {
-        lappend names [::file rootname [::file tail $spef]]
+# the committed SPEF files of a kit
+proc ::reliq::paths::spef_files {kit} {
+    lsort [glob -nocomplain -directory [file cases $kit] *.spef]
+}
+
+# net name -> SPEF file of every net in a list of files, refusing a name that two nets share
+proc ::reliq::paths::net_index {files} {
+    set result [dict create]
+    set where [dict create]
+    foreach spef $files {
+        foreach net [::reliq::spef::read $spef] {
+            set name [dict get $net name]
+            set at $spef:[dict get $net line]
+            if {[dict exists $result $name]} {
+                error "$at: net $name is also defined at [dict get $where $name]"
+            }
+            dict set result $name $spef
+            dict set where $name $at
+        }
     }
-    return $names
+    return $result
+}
+
+# net name -> SPEF file of every committed net of a kit
+proc ::reliq::paths::net_files {kit} {
+    net_index [spef_files $kit]
+}
+
+# the committed nets of a kit, in file order
+proc ::reliq::paths::nets {kit} {
+    dict keys [net_files $kit]
+}
+
+# the committed SPEF file that holds a net
+proc ::reliq::paths::spef_of {kit net} {
+    set files [net_files $kit]
+    if {![dict exists $files $net]} {
+        error "no committed SPEF of kit $kit in [file cases $kit] holds net $net"
+    }
+    dict get $files $net
+}
+
+# the Verilog case netlist beside a SPEF file
+proc ::reliq::paths::verilog_of {spef} {
+    return [::file rootname $spef].v
 }

@@ -155,9 +155,25 @@ proc ::reliq::rctree::build {net} {
     }
     set pieces $placed
 
-    return [dict create name $name ports $ports pins [dict get $net pins] nodes $nodes \
+    # pins merged into a port are its aliases
+    set terminals [expr {[dict exists $net terminals] ? [dict get $net terminals] : $ports}]
+    set aliases [expr {[dict exists $net aliases] ? [dict get $net aliases] : {}}]
+    dict for {alias port} $aliases {
+        if {$port ni $ports || $alias ni $terminals} {
+            error "[where $net {}]: alias $alias of net $name names $port, which is not a port"
+        }
+    }
+
+    set tree [dict create name $name ports $ports pins [dict get $net pins] nodes $nodes \
+        terminals $terminals aliases $aliases \
         port_capacitance [lrange $capacitance 0 [expr {$portCount - 1}]] \
         capacitance $capacitance pieces $pieces resistors $resistors]
+    foreach key {file line conn_lines} {
+        if {[dict exists $net $key]} {
+            dict set tree $key [dict get $net $key]
+        }
+    }
+    return $tree
 }
 
 # union-find root with path halving, so long lines stay linear

@@ -113,7 +113,91 @@ proc ::reliq::util::node_name {name} {
     return $clean
 }
 
+# SPICE node names of a net's pins, refusing two that ngspice would take as one
+#
+# ngspice folds node names to lower case and takes 0 and gnd as ground, so two pins that fold
+# to one name, or a pin that folds to ground, would short nodes of the net.
+proc ::reliq::util::pin_nodes {net pins} {
+    set where [expr {[dict exists $net file] ? [dict get $net file] : "net [dict get $net name]"}]
+    set taken [dict create]
+    set nodes {}
+    foreach pin $pins {
+        set node [node_name $pin]
+        set folded [string tolower $node]
+        set at [PinLine $net $pin]
+        if {$folded in {0 gnd}} {
+            error "$where$at: pin $pin of net [dict get $net name] becomes node $node, which ngspice takes as ground"
+        }
+        if {[dict exists $taken $folded]} {
+            set other [dict get $taken $folded]
+            error "$where$at: pins $other and $pin of net [dict get $net name] both become node $folded in ngspice"
+        }
+        dict set taken $folded $pin
+        lappend nodes $node
+    }
+    return $nodes
+}
+
+proc ::reliq::util::PinLine {net pin} {
+    if {[dict exists $net conn_lines $pin]} {
+        return ":[dict get $net conn_lines $pin]"
+    }
+    return ""
+}
+
+# file name of a net: a fixed, reversible rule that keeps it inside its folder
+#
+# Letters, digits, '_' and '-' stand for themselves; every other byte is written as %XX.
+# The dot is encoded too, so no name can be '.' or '..' or look like another file's suffix.
+proc ::reliq::util::file_name {name} {
+    if {$name eq ""} {
+        error "an empty net name has no file name"
+    }
+    set result ""
+    foreach byte [split [encoding convertto utf-8 $name] ""] {
+        if {[regexp {^[A-Za-z0-9_-]$} $byte]} {
+            append result $byte
+        } else {
+            scan $byte %c code
+            append result [format %%%02X $code]
+        }
+    }
+    if {[string length $result] > 200} {
+        error "net name $name is too long for a file name ([string length $result] bytes encoded, at most 200)"
+    }
+    return $result
+}
+
+# the net name of a file name, the inverse of file_name
+proc ::reliq::util::net_name {fileName} {
+    if {![regexp {^([A-Za-z0-9_-]|%[0-9A-F]{2})+$} $fileName]} {
+        error "'$fileName' is not a file name that file_name writes"
+    }
+    set bytes ""
+    foreach {whole} [regexp -all -inline {%[0-9A-F]{2}|[A-Za-z0-9_-]} $fileName] {
+        if {[string index $whole 0] eq "%"} {
+            append bytes [format %c [scan [string range $whole 1 end] %x]]
+        } else {
+            append bytes $whole
+        }
+    }
+    return [encoding convertfrom utf-8 $bytes]
+}
+
 # format a number with enough digits for a round trip
 proc ::reliq::util::num {x} {
-    format %.10g $x
+    format %.15g $x
+}
+
+# write a whole file under a temporary name in its folder, then rename it
+proc ::reliq::util::write_atomic {file text} {
+    set temporary $file.[pid].tmp
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+        catch {close $channel}
+        file delete -force $temporary
+        error "$file: $message"
+    }
+    file rename -force $temporary $file
 }

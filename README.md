@@ -2,13 +2,13 @@
 
 RELIQ tells you whether a shipped Liberty predicts a cell's delay and slew when the cell drives an RC net. A Liberty delay table is characterised with a lumped load capacitance, while a real output drives a distributed wire with several receivers. RELIQ replaces each net by an AWE macromodel, a reduced-order model that ngspice can simulate in place of the full RC tree. The driver cell's transistors then see the real load, and every figure comes from ngspice runs of the project.
 
-The net is read from SPEF and cut into pieces at its ports. For every piece, the admittance moments at its ports are computed and fitted by a stable Padé approximation of order up to `q_max` (4 for sky130hd). The result is written as a SPICE subcircuit with the same name and the same port order as the full net (`NET.sp`). A testbench can include either one and instantiate it unchanged.
+The net is read from SPEF as the flow's extraction writes it, with coupling capacitors grounded at the net's own node (OpenSTA's treatment without SI), and cut into pieces at its ports. For every piece, the admittance moments at its ports are computed and fitted by a stable Padé approximation of order up to `q_max` (4 for sky130hd). The result is written as a SPICE subcircuit with the same name and the same port order as the full net (`NET.sp`). A testbench can include either one and instantiate it unchanged.
 
 Two proof benches compare each macromodel with its full net in ngspice:
 
 | Bench | What is compared |
 |---|---|
-| yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency |
+| yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency, and the same net terminated by the driver's resistance and the receivers' pin capacitance (transfer to every sink and driving-point admittance) |
 | macromodel | transient runs with the driver cell, for the delay from the cell input to the driver pin and to every sink, the wire delay from the driver pin to every sink, and the slew at the driver pin and every sink |
 
 This release covers the kit sky130hd (`sky130_fd_sc_hd` at `ss_n40C_1v28`, 1.28 V and -40 C). The driver is `sky130_fd_sc_hd__mux2i_1` on the arc A0 to Y with S=0 and A1=0, and the receivers are `sky130_fd_sc_hd__inv_1`. Wire resistance and capacitance come from the flow's `platforms/sky130hd/setRC.tcl`. The kit's settings are in `kits/sky130hd.tcl`.
@@ -22,7 +22,7 @@ The limits are locked in `signoff/sky130hd.limits.toml` and are judged by `signo
 | macro_delay_ratio | macromodel.macro_delay_ratio | 1 |
 | macro_wire_ratio | macromodel.macro_wire_ratio | 1 |
 | macro_slew_ratio | macromodel.macro_slew_ratio | 1 |
-| macro_yparam_pct | yparam.macro_yparam_pct | 5 % |
+| macro_yparam_pct | yparam.macro_yparam_pct (the larger of the plain and the terminated error) | 5 % |
 
 ## Getting started
 
@@ -46,7 +46,7 @@ The tools are used as they are installed on the machine. None is built or copied
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode with `OMP_NUM_THREADS=1` |
-| OpenSTA (`sta`) 3.1.0 | `tests/nets.test` reads every committed `NET.v` and `NET.spef` with the shipped Liberty and fails on any warning; the SDF check is an open item |
+| OpenSTA (`sta`) 3.1.0 | `tests/nets.test` reads every committed `NET.v` and `NET.spef` with the shipped Liberty, fails on any warning, and compares each net's capacitance and Elmore delays with RELIQ's; `tests/fixtures.test` compares the capacitance of every net of the routed fixtures; the SDF check is an open item |
 | Yosys 0.69 | the Yosys mapping (an open item) |
 | signoff 1.6c | sign-off of each kit's configuration |
 | tclsh 8.6 with tcllib 2.0 | the package `reliq` in `lib/reliq`, the tools and the tests |
@@ -71,7 +71,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | qa | `macro` and `extract`, then both benches |
 | unit | runs every `tests/*.test` file with `tests/all.tcl` |
 | test | the whole CI job, `tests/run_ci.tcl` |
-| bench | speed benchmark of moments and fit on a 20,000-node tree, and ngspice on a 2,000-node net against its macromodel |
+| bench | speed benchmark of moments and fit on the generator's 20,000-node tree (5 ports) and on a random 20,000-node tree with 8 sinks, and ngspice on a 2,000-node net against its macromodel |
 | clean | removes `build/` |
 
 `tclsh tests/all.tcl 'spef*'` runs only the test files that match the pattern.
@@ -80,8 +80,10 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 
 | Path | Contents |
 |---|---|
-| `tests/cases/sky130hd/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each |
-| `build/sky130hd/macro/NET.sub` | the macromodel of each net |
+| `tests/cases/sky130hd/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`) |
+| `tests/fixtures/KIT/lfsr_acc.spef`, `.v` | routed SPEF and netlist of the project's own design on each kit, made as `tests/fixtures/flow/README.md` says |
+| `build/sky130hd/macro/NET.sub` | the macromodel of each net, its file name made reversible by `%XX` for every character other than a letter, digit, `_` or `-` |
+| `build/sky130hd/macro/run.done` | the marker of the last run of `make macro` that modelled every net; a bench refuses a model of any other run |
 | `build/sky130hd/` | run folders of the benches |
 | `build/signoff/sky130hd/` | the last sign-off run and its `report.json` |
 | `build/benchmark/` | the speed benchmark's nets and decks |
