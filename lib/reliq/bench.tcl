@@ -443,19 +443,24 @@ proc ::reliq::bench::yparam_job {ctx info model} {
         lappend writes "wrdata y$j.txt [join $vectors]"
     }
 
-    # A dec sweep of ngspice spreads its points from the start to the stop frequency and can
-    # drop one for some start values, so every frequency is an analysis of its own.
+    return [ac_deck $ctx $info $model yparam.sp $net.$model.ac $frequencies $copies $writes]
+}
+
+# Write an AC deck from its template into a fresh job folder. A dec sweep of ngspice spreads its
+# points from the start to the stop frequency and can drop one for some start values, so every
+# frequency is an analysis of its own.
+proc ::reliq::bench::ac_deck {ctx info model template name frequencies copies writes} {
     set analyses {}
     foreach frequency $frequencies {
         set f [format %.9e $frequency]
         lappend analyses "ac lin 1 $f $f" {*}$writes
     }
-    set deck [fill yparam.sp [list \
-        @NET@ $net @MODEL@ $model \
+    set deck [fill $template [list \
+        @NET@ [dict get $info name] @MODEL@ $model \
         @NET_FILE@ [dict get $info files $model] \
         @COPIES@ [join $copies \n] \
         @ANALYSES@ [join $analyses \n]]]
-    set folder [job_folder $ctx $net.$model.ac]
+    set folder [job_folder $ctx $name]
     put [file join $folder deck.sp] $deck
     return $folder
 }
@@ -646,20 +651,8 @@ proc ::reliq::bench::terminated_job {ctx info model} {
         lappend writes "wrdata $edge.txt [join $vectors]"
     }
 
-    # one analysis per frequency, as in the y-parameter deck
-    set analyses {}
-    foreach frequency [terminated_frequencies $info $terminations] {
-        set f [format %.9e $frequency]
-        lappend analyses "ac lin 1 $f $f" {*}$writes
-    }
-    set deck [fill terminated.sp [list \
-        @NET@ $net @MODEL@ $model \
-        @NET_FILE@ [dict get $info files $model] \
-        @COPIES@ [join $copies \n] \
-        @ANALYSES@ [join $analyses \n]]]
-    set folder [job_folder $ctx $net.$model.terminated]
-    put [file join $folder deck.sp] $deck
-    return $folder
+    return [ac_deck $ctx $info $model terminated.sp $net.$model.terminated \
+        [terminated_frequencies $info $terminations] $copies $writes]
 }
 
 # Read one terminated AC job: a dict edge -> quantity -> list over frequencies of {re im}.

@@ -41,26 +41,11 @@ proc ::reliq::macromodel::yparam {model p j omega} {
     return $y
 }
 
-# coefficients, lowest order first, of prod (s - root) over the given roots
-proc ::reliq::macromodel::Expand {roots} {
-    set poly {{1.0 0.0}}
-    foreach root $roots {
-        set next [lrepeat [expr {[llength $poly] + 1}] {0.0 0.0}]
-        for {set i 0} {$i < [llength $poly]} {incr i} {
-            set c [lindex $poly $i]
-            lset next [expr {$i + 1}] [::reliq::cx::add [lindex $next [expr {$i + 1}]] $c]
-            lset next $i [::reliq::cx::sub [lindex $next $i] [::reliq::cx::mul $c $root]]
-        }
-        set poly $next
-    }
-    return $poly
-}
-
 # real denominator and numerator coefficients of one fit, in scaled s
 proc ::reliq::macromodel::Canonical {fit} {
     set poles [dict get $fit poles]
     set denominator {}
-    foreach c [Expand $poles] {
+    foreach c [::reliq::pade::Expand $poles] {
         lappend denominator [lindex $c 0]
     }
     set numerators [dict create]
@@ -78,7 +63,7 @@ proc ::reliq::macromodel::Canonical {fit} {
                 if {[llength $others] != [llength $poles] - 1} {
                     error "repeated pole [list $pole] in a fit"
                 }
-                set term [Expand $others]
+                set term [::reliq::pade::Expand $others]
                 for {set i 0} {$i < [llength $term]} {incr i} {
                     lset sum $i [::reliq::cx::add [lindex $sum $i] [::reliq::cx::mul $k [lindex $term $i]]]
                 }
