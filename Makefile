@@ -4,7 +4,7 @@ KIT ?= sky130hd
 TCLSH ?= tclsh
 export OMP_NUM_THREADS = 1
 
-.PHONY: all nets macro extract yparam macromodel qa test unit bench clean
+.PHONY: all nets macro extract lib yparam macromodel qa test unit bench clean
 
 all: macro
 
@@ -17,6 +17,10 @@ macro:
 # the cell netlists that signoff simulates, for benches run outside signoff
 extract:
 	signoff extract signoff/$(KIT).toml
+
+# the measured and released Liberty of the kit's cells
+lib: extract
+	$(TCLSH) bin/reliq lib $(KIT)
 
 yparam: macro
 	$(TCLSH) bin/reliq bench yparam $(KIT)

@@ -65,8 +65,17 @@ Findings of the first review
    * - R7
      - A missed kit median would take the only corner out of the library and stop the proofs.
      - high
-     - Not built yet (measured and released libraries are kept apart when the Liberty is built).
-     - ``reliq:measured_liberty:sky130hd``
+     - The risk came true: the measured library misses the kit median (19.43 %). The measured
+       library (every characterized cell) is kept apart from the released one (cells not
+       withheld), and the proofs and the Yosys test read the measured one. Dropping the only
+       corner's lib was tried first: signoff stops every model check with "no [[corner]] has a
+       lib", and with a lib of no cell it stops logic and arcs with "the check judged nothing".
+       The configuration therefore sets ``models.no_liberty`` with a ``tool:`` reason, and
+       ``signoff/sky130hd_measured.toml`` runs liberty, logic and arcs on the measured library
+       in CI.
+     - The trial runs and the run ``signoff run signoff/sky130hd_measured.toml --only
+       liberty,logic,arcs -v`` on 2026-12-20 (``doc/liberty.rst``); rows
+       ``reliq:tool:sky130hd_only_corner`` and ``reliq:withheld:*``.
    * - R8
      - A single-section net has no moments above m0, and a two-section net gives a rank-1 Hankel.
      - medium
@@ -88,8 +97,9 @@ Findings of the first review
        under a ceiling of a fiftieth of the ramp. Each bench run prints its cost per point, and
        ``make test`` prints it with the total time.
      - ``make test`` printed 0.44 s of ngspice time per point for the macromodel bench (72 points),
-       and 0.39 s in a run of ``.ci/run`` on a clean clone. The characterization budget waits for
-       ``reliq:measured_liberty:sky130hd``, and the CharLib point for ``reliq:charlib:peer``.
+       and 0.39 s in a run of ``.ci/run`` on a clean clone. ``make lib`` on 2026-12-20 ran 3,380
+       points at 0.056 s to 0.079 s of ngspice time each, in 28 runs (findings T1 and T2 below).
+       The CharLib point waits for ``reliq:charlib:peer``.
 
 Found by trial runs
 -------------------
@@ -327,3 +337,47 @@ three kits. The runs that cover these rows are ``signoff run signoff/sky130hd.to
        ``make bench`` reports both trees.
      - ``make bench`` (runs below); ``tests/moments.test`` (one-pass-committed, one-pass-random,
        for-fit-orders, benchmark-random-net, benchmark-bad-argument-keeps-folder).
+
+Found by trial runs of the measured Liberty
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - On the 7-point geometric grid, signoff's arcs check failed two points between grid points
+       (transitions 6.5 % off near the knee where the input ramp starts to set the output edge).
+     - high
+     - RELIQ simulates the midpoint of every interval in both axes and keeps a midpoint row or
+       column where linear interpolation misses it by more than 0.4 of the arc bound.
+     - ``tests/characterize.test`` (refine-inside, refine-past, refine-floor); the arcs check on
+       the measured library passed 145 of 145.
+   * - T2
+     - A step ceiling of a fiftieth of the input ramp held a 17 ps ramp into the largest load to
+       0.3 ps steps over an 80 ns window: 23,000 time points, 0.45 s of ngspice a point.
+     - medium
+     - The ceiling is a fiftieth of the ramp or a hundredth of the output edge that the kit's
+       table expects, whichever is longer. No entry moved by more than 0.25 % against the finer
+       ceiling.
+     - ``tests/characterize.test`` (ceiling-quarter: 641.342 against 641.646 ps at a quarter of
+       the ceiling).
+   * - T3
+     - Under ngspice's trapezoidal default, a fast output edge after a slow input ramp was taken
+       in 59 ps steps, and its transition came out 15 % long on grid (mux2i_1 S to Y).
+     - high
+     - Gear integration with ``trtol=0.15``, ``reltol=1e-3`` and ``chgtol=1e-16`` in the
+       characterization decks. Entries moved by up to 3.9 % against the trapezoidal runs.
+     - The arcs check on the measured library (145 of 145).
+   * - T4
+     - Yosys's ``abc -liberty`` default script crashed (ABC status B, in ``&nf``) on a library
+       without a buffer, and without the inverter ABC wrote a netlist that dropped the inversions.
+     - medium
+     - sky130_fd_sc_hd__buf_1 is characterized with the other cells. The mapping test proves the
+       mapped netlist equal to the source, which catches the dropped inversions.
+     - ``tests/yosys.test`` (map-default-script, map-proof, planted-no-inverter).

@@ -27,6 +27,25 @@ own header by ``.lib FILE ss``   the ``ss`` section's lines with absolute includ
                                  ngspice start-up file in every run folder (finding R14)
 ================================ ====================================================================
 
+Changes in the Liberty step
+---------------------------
+
+================================ ====================================================================
+plan                             as built
+================================ ====================================================================
+7 slews and 7 loads, more where  13 of each simulated, and a midpoint row or column kept only where
+the check needs them             interpolation misses it by more than 0.4 of the arc bound
+                                 (finding T1)
+step ceiling of a fiftieth of    the longer of a fiftieth of the ramp and a hundredth of the output
+the ramp                         edge that the kit's table expects, with Gear integration at
+                                 ``trtol=0.15`` (findings T2 and T3)
+receivers and brief cells        sky130_fd_sc_hd__buf_1 as well, for Yosys's ``abc`` (finding T4)
+released library judged by       the only corner misses the kit median, and signoff cannot drop the
+signoff                          only corner's lib, so ``models.no_liberty`` carries a ``tool:``
+                                 reason and ``signoff/sky130hd_measured.toml`` judges the measured
+                                 library with liberty, logic and arcs (finding R7)
+================================ ====================================================================
+
 Rules for the QA step
 ---------------------
 

@@ -33,3 +33,26 @@ dict set kit q_max 4
 
 # input slews of the proof benches, in the Liberty's time unit
 dict set kit bench_slews {0.0793701 0.629961}
+
+# Cells of the measured library: the brief's cells built so far, the receivers, and buf_1,
+# without which Yosys's abc stops on the library (it maps through a buffer).
+dict set kit lib_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
+
+# cell outlines for the area, and the supply pins of every cell as Liberty pg_pin groups
+dict set kit lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
+dict set kit pg_pins {
+    VPWR {pg_type primary_power bias VPB}
+    VGND {pg_type primary_ground bias VNB}
+    VPB {pg_type nwell}
+    VNB {pg_type pwell}
+}
+
+# Cells left out of the released library, each with the reason. The medians are those of
+# signoff's reference check on the measured library (C-only netlists), which put the corner at
+# 19.43 % against its 10 %; the measured tables agree with signoff's own ngspice runs.
+dict set kit withheld {
+    sky130_fd_sc_hd__mux2i_1 {median error against the kit's ss_n40C_1v28 tables 15.4 %; the corner's 19.43 % misses 10 %}
+    sky130_fd_sc_hd__inv_1 {median error against the kit's ss_n40C_1v28 tables 33.3 %; the corner's 19.43 % misses 10 %}
+    sky130_fd_sc_hd__nand2_1 {median error against the kit's ss_n40C_1v28 tables 26.3 %; the corner's 19.43 % misses 10 %}
+    sky130_fd_sc_hd__buf_1 {median error against the kit's ss_n40C_1v28 tables 10.7 %; the corner's 19.43 % misses 10 %}
+}

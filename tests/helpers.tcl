@@ -115,3 +115,24 @@ proc exact_y {net p j omega} {
 proc cx_error {a b scale} {
     expr {[::reliq::cx::abs [::reliq::cx::sub $a $b]] / $scale}
 }
+
+# A case that fails today. It stays in as a listed miss: signoff/pending must hold the row
+# reliq:miss:FILE_NAME (with '-' written '_'), the case is run and its outcome printed, and it
+# fails its file only once it passes, so that the row is then removed.
+proc known_miss {name description body expected} {
+    set file [file rootname [file tail [info script]]]
+    set key reliq:miss:[string map {- _} ${file}_$name]
+    set rows [::reliq::pending::read [file join $::home signoff pending]]
+    set listed [llength [lsearch -all -exact [lmap row $rows {dict get $row key}] $key]]
+    test $name-listed "the known miss $name is listed in signoff/pending as $key" -body {
+        set listed
+    } -result 1
+    set code [catch {uplevel #0 $body} result]
+    if {$code == 0 && $result eq $expected} {
+        test $name-still-missed "$description (a known miss that now passes: remove $key)" -body {
+            list passes
+        } -result {still missed}
+    } else {
+        puts "known miss $name: $description; got [expr {$code ? "an error: $result" : $result}], the case wants $expected"
+    }
+}

@@ -65,6 +65,19 @@ foreach attribute $attributes {
         ::reliq::liberty::header [without no_$attribute "^\\s*$attribute\\s*\[:(\]"]
     } -returnCodes error -match glob -result "*no_$attribute.lib:1: $attribute is missing*"
 }
+test header-missing-current_unit "no current_unit names the file and the library line" -body {
+    ::reliq::liberty::header [variant no_current {current_unit : "1mA";} {}]
+} -returnCodes error -match glob -result "*no_current.lib:1: current_unit is missing*"
+test header-missing-leakage_power_unit "no leakage_power_unit names the file and the library line" -body {
+    ::reliq::liberty::header [variant no_leakage {leakage_power_unit : "1nW";} {}]
+} -returnCodes error -match glob -result "*no_leakage.lib:1: leakage_power_unit is missing*"
+test unit-power {leakage power unit kW} -body {
+    ::reliq::liberty::header [variant power_kw {"1nW"} {"1kW"}]
+} -returnCodes error -match glob -result {*power_kw.lib:5: leakage_power_unit unit 'kW' is not one*}
+test header-power-units {current and leakage power units in SI} -body {
+    set h [::reliq::liberty::header $small]
+    list [dict get $h current_unit] [dict get $h leakage_power_unit]
+} -result {0.001 1e-9}
 foreach attribute {voltage temperature} {
     test header-missing-op-$attribute "no operating_conditions $attribute names the group line" -body {
         ::reliq::liberty::header [without no_op_$attribute "^\\s*$attribute\\s*:"]

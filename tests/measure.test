@@ -133,6 +133,11 @@ test read-nan {a value that is not finite is an error naming file and line} -bod
     ::reliq::measure::read_wrdata [write_text nan.txt " 0 0 0 0\n 1 0.5 1 nan\n"]
 } -returnCodes error -match glob -result {*nan.txt:2: 'nan' is not a number}
 
+test read-leading-zero {a number with a leading zero, which Tcl reads as octal, is an error naming the line} -body {
+    catch {::reliq::measure::read_wrdata [write_text zero.txt "0 0 0 1\n1e-9 010 1e-9 1\n"]} message
+    set message
+} -match glob -result {*zero.txt:2: a number with a leading zero is not a decimal ngspice writes}
+
 test read-odd {a row with an odd field count is an error} -body {
     ::reliq::measure::read_wrdata [write_text odd.txt " 0 0 0 0\n 1 0.5 1\n"]
 } -returnCodes error -match glob -result {*odd.txt:2: 3 fields, expected a multiple of 2}

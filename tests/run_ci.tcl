@@ -67,6 +67,10 @@ if {[llength $missing] > 0} {
 }
 say "tools on PATH: ngspice sta yosys signoff"
 
+# characterize the kit's cells first, because the Yosys and Liberty read tests use the library
+lassign [run_streamed {make lib}] status last
+step_result "make lib" [expr {$status eq "0"}]
+
 # run the unit suite
 lassign [run_streamed [list [info nameofexecutable] tests/all.tcl]] status last
 set unitPassed 0
@@ -97,6 +101,35 @@ if {$status ne "0"} {
     say "signoff exited with $status"
 }
 step_result signoff [expr {$status eq "0" && $verdictOk}]
+
+# Judge the measured library with signoff's own liberty, logic and arcs checks. This stands in
+# while the corner's released library holds no cell (reliq:tool:sky130hd_only_corner); the
+# verdict is PARTIAL, so each of the three checks must report PASS.
+set measuredChecks {}
+if {[catch {open |[list signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs 2>@1] r} channel]} {
+    say "cannot start signoff: $channel"
+} else {
+    say "running signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs"
+    set verdict ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[regexp {^(PASS|FAIL|ERROR|N/A)\s+(\S+)\s} $line -> result check]} {
+            dict set measuredChecks $check $result
+        }
+        if {[regexp {^SIGNOFF } $line]} {
+            set verdict $line
+        }
+    }
+    set measuredStatus [expr {[catch {close $channel}] ? 1 : 0}]
+    set measuredOk [expr {$measuredStatus == 0 && [string match "SIGNOFF PARTIAL*" $verdict]}]
+    foreach check {liberty logic arcs} {
+        if {![dict exists $measuredChecks $check] || [dict get $measuredChecks $check] ne "PASS"} {
+            say "measured library: $check did not pass"
+            set measuredOk 0
+        }
+    }
+    step_result "signoff on the measured library" $measuredOk
+}
 
 # list the open items and refuse accuracy rows
 set pendingOk 0

@@ -190,18 +190,12 @@ proc ::reliq::bench::transient_context {ctx} {
         dict set ctx header ".include $::env(SIGNOFF_HEADER)"
         dict set ctx cell_files [list $::env(SIGNOFF_NETLIST)]
     } else {
-        foreach name {nom_voltage nom_temperature} {
-            if {![dict exists $liberty $name]} {
-                error "$bench: [dict get $kit liberty] gives no $name"
-            }
+        if {[catch {::reliq::kit::deck_header $kit $liberty} header]} {
+            error "$bench: $header"
         }
+        dict set ctx header $header
         dict set ctx vdd [dict get $liberty nom_voltage]
         dict set ctx spiceinit [::reliq::kit::spiceinit $kit]
-        dict set ctx header [join [list \
-            [::reliq::kit::model_header $kit] \
-            ".temp [dict get $liberty nom_temperature]" \
-            ".param vdd=[dict get $liberty nom_voltage]" \
-            ".option seed=1"] \n]
         dict set ctx cell_files [list [::reliq::paths::file extracted $driver] [::reliq::paths::file extracted $receiver]]
     }
     set includes {}

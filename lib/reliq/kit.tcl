@@ -122,3 +122,17 @@ proc ::reliq::kit::spiceinit {kit} {
     close $channel
     return "$text\nset num_threads=1\n"
 }
+
+# the header of a deck run outside signoff: the kit's model section, the corner's temperature,
+# the supply as parameter vdd, and a fixed seed
+proc ::reliq::kit::deck_header {kit liberty} {
+    foreach name {nom_voltage nom_temperature} {
+        if {![dict exists $liberty $name]} {
+            error "[dict get $kit liberty] gives no $name"
+        }
+    }
+    join [list [model_header $kit] \
+        ".temp [dict get $liberty nom_temperature]" \
+        ".param vdd=[dict get $liberty nom_voltage]" \
+        ".option seed=1"] \n
+}

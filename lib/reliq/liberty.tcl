@@ -7,6 +7,8 @@ namespace eval ::reliq::liberty {
     variable cap_units     {ff 1e-15 pf 1e-12}
     variable res_units     {ohm 1.0 kohm 1e3}
     variable voltage_units {mv 1e-3 v 1.0}
+    variable current_units {na 1e-9 ua 1e-6 ma 1e-3 a 1.0}
+    variable power_units   {pw 1e-12 nw 1e-9 uw 1e-6 mw 1e-3 w 1.0}
 
     variable percent_attributes {
         input_threshold_pct_rise input_threshold_pct_fall
@@ -28,6 +30,8 @@ proc ::reliq::liberty::header {file} {
     variable cap_units
     variable res_units
     variable voltage_units
+    variable current_units
+    variable power_units
 
     set library [library_group $file]
     set body [lindex $library 4]
@@ -38,6 +42,8 @@ proc ::reliq::liberty::header {file} {
     dict set result time_unit [unit $file $line $body time_unit $time_units]
     dict set result res_unit [unit $file $line $body pulling_resistance_unit $res_units]
     dict set result voltage_unit [unit $file $line $body voltage_unit $voltage_units]
+    dict set result current_unit [unit $file $line $body current_unit $current_units]
+    dict set result leakage_power_unit [unit $file $line $body leakage_power_unit $power_units]
 
     set load [statement $file $line $body capacitive_load_unit complex]
     lassign $load kind name arguments load_line

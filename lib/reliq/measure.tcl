@@ -18,6 +18,21 @@ proc ::reliq::measure::read_wrdata {file args} {
     set text [read $channel]
     close $channel
 
+    # refuse NaN and Inf once for the whole text, which string is double would take
+    if {[regexp -nocase -indices {nan|inf} $text where]} {
+        set before [string range $text 0 [lindex $where 0]]
+        set number [expr {[llength [split $before \n]]}]
+        set line [lindex [split $text \n] $number-1]
+        error "$file:$number: '[lindex [regexp -inline {\S*(?:nan|inf)\S*} [string tolower $line]] 0]' is not a number"
+    }
+
+    # refuse numbers with a leading zero, which Tcl would read as octal
+    if {[regexp -indices {(?:^|\s)[-+]?0[0-9]} $text where]} {
+        set number [llength [split [string range $text 0 [lindex $where 0]] \n]]
+        error "$file:$number: a number with a leading zero is not a decimal ngspice writes"
+    }
+    set decimal [regexp {^[-+0-9.eE \t\n]*$} $text]
+
     # read the rows
     set scale {}
     set columns {}
@@ -27,10 +42,16 @@ proc ::reliq::measure::read_wrdata {file args} {
         if {[string trim $line] eq ""} {
             continue
         }
-        set fields [regexp -all -inline {\S+} $line]
-        foreach field $fields {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
-                error "$file:$number: '$field' is not a number"
+        # A text of decimal characters only splits as a Tcl list and is checked by one sum;
+        # any other line is checked field by field, so a garbled one names its field.
+        if {$decimal && ![catch {::tcl::mathop::+ {*}$line}]} {
+            set fields $line
+        } else {
+            set fields [regexp -all -inline {\S+} $line]
+            foreach field $fields {
+                if {![string is double -strict $field]} {
+                    error "$file:$number: '$field' is not a number"
+                }
             }
         }
         if {[llength $fields] % $width != 0} {

@@ -19,9 +19,18 @@ proc ::reliq::paths::file {what args} {
         jobs       { lassign $args kit; return [::file join $home build $kit jobs.txt] }
         templates  { return [::file join $home templates] }
         extracted  { lassign $args cell; return [::file join $home build extracted $cell.spice] }
+        lib_dir    { lassign $args kit; return [::file join $home build lib $kit] }
+        measured_lib { lassign $args kit; return [::file join $home build lib $kit measured [library_name $kit].lib] }
+        released_lib { lassign $args kit; return [::file join $home build lib $kit [library_name $kit].lib] }
+        char_dir   { lassign $args kit; return [::file join $home build $kit runs char] }
         limits     { lassign $args signoff_kit; return [::file join $home signoff $signoff_kit.limits.toml] }
         default    { error "paths: no file kind '$what'" }
     }
+}
+
+# the name of a kit's measured library, reliq_KIT_CORNER
+proc ::reliq::paths::library_name {kit} {
+    return reliq_${kit}_[dict get [::reliq::kit::load $kit] corner]
 }
 
 # the committed SPEF files of a kit

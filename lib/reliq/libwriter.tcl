@@ -1,0 +1,375 @@
+# Liberty writer
+
+namespace eval ::reliq::libwriter {
+    # text forms of the header units that the writer knows
+    variable time_text {1e-9 1ns 1e-12 1ps}
+    variable voltage_text {1.0 1V 0.001 1mV}
+    variable current_text {0.001 1mA 1e-06 1uA}
+    variable power_text {1e-09 1nW 1e-12 1pW 1e-06 1uW}
+    variable resistance_text {1000.0 1kohm 1.0 1ohm}
+    variable cap_text {1e-12 {1, "pf"} 1e-15 {1, "ff"}}
+}
+
+# text of a unit for the header, refusing one the writer does not know
+proc ::reliq::libwriter::unit_text {table value what} {
+    foreach {key text} $table {
+        if {abs($value - $key) <= 1e-9 * $key} {
+            return $text
+        }
+    }
+    error "libwriter: $what of [format %g $value] has no text form here"
+}
+
+# a number with seven significant digits
+proc ::reliq::libwriter::number {value} {
+    if {$value != $value || abs($value) == Inf} {
+        error "libwriter: '$value' is not a finite number"
+    }
+    format %.7g $value
+}
+
+# index text of a list of numbers, scaled
+proc ::reliq::libwriter::index {values scale} {
+    return "\"[join [lmap value $values {number [expr {$value / $scale}]}] {, }]\""
+}
+
+# one lookup table group in library units
+proc ::reliq::libwriter::table {indent kind template rows columns matrix rowScale columnScale valueScale} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$kind (\"$template\") \{" \
+        "$pad    index_1 ([index $rows $rowScale]);" \
+        "$pad    index_2 ([index $columns $columnScale]);"]
+    set texts {}
+    foreach row $matrix {
+        lappend texts "\"[join [lmap value $row {number [expr {$value / $valueScale}]}] {, }]\""
+    }
+    lappend lines "$pad    values ([join $texts ", \\\n$pad        "]);" "$pad\}"
+    return [join $lines \n]
+}
+
+# The header, read from the kit's own Liberty: units, thresholds, slew derate, nominal values
+# and operating conditions. No table, index or other attribute text of the kit is copied.
+proc ::reliq::libwriter::header {ctx name cells slews} {
+    variable time_text
+    variable voltage_text
+    variable current_text
+    variable power_text
+    variable resistance_text
+    variable cap_text
+    set liberty [dict get $ctx liberty]
+    set kit [dict get $ctx kit]
+    set conditions [dict get $liberty default_operating_conditions]
+    set lines [list \
+        "/* $name: measured by RELIQ with ngspice from the netlists of [join $cells {, }]." \
+        "   Written by lib/reliq/libwriter.tcl. Units, thresholds, derate and operating conditions" \
+        "   are read from [file tail [dict get $kit liberty]]; every table is RELIQ's own." \
+        "   Input edges are straight ramps whose full swing lasts the slew over the slew threshold" \
+        "   span, as the normalized_driver_waveform ramp below states. */" \
+        "library (\"$name\") \{" \
+        "    technology (\"cmos\");" \
+        "    delay_model : \"table_lookup\";" \
+        "    time_unit : \"[unit_text $time_text [dict get $liberty time_unit] time_unit]\";" \
+        "    voltage_unit : \"[unit_text $voltage_text [dict get $liberty voltage_unit] voltage_unit]\";" \
+        "    current_unit : \"[unit_text $current_text [dict get $liberty current_unit] current_unit]\";" \
+        "    leakage_power_unit : \"[unit_text $power_text [dict get $liberty leakage_power_unit] leakage_power_unit]\";" \
+        "    pulling_resistance_unit : \"[unit_text $resistance_text [dict get $liberty res_unit] pulling_resistance_unit]\";" \
+        "    capacitive_load_unit ([unit_text $cap_text [dict get $liberty cap_unit] capacitive_load_unit]);"]
+    foreach attribute {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+            output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+            slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library
+            nom_process nom_temperature nom_voltage} {
+        lappend lines "    $attribute : [number [dict get $liberty $attribute]];"
+    }
+    lappend lines \
+        "    default_operating_conditions : \"$conditions\";" \
+        "    operating_conditions (\"$conditions\") \{" \
+        "        process : [number [dict get $liberty nom_process]];" \
+        "        temperature : [number [dict get $liberty temperature]];" \
+        "        voltage : [number [dict get $liberty voltage]];" \
+        "    \}"
+    dict for {pin data} [dict get $kit pg_pins] {
+        set level [expr {[dict get $kit supplies $pin] eq "vdd" ? [dict get $liberty nom_voltage] : 0.0}]
+        lappend lines "    voltage_map (\"$pin\", [number $level]);"
+    }
+
+    # state the input waveform; slews are in the library's time unit
+    set rows {}
+    foreach slew $slews {
+        set full [expr {$slew * [dict get $liberty slew_derate_from_library] \
+            / (([dict get $liberty slew_upper_threshold_pct_rise] - [dict get $liberty slew_lower_threshold_pct_rise]) / 100.0)}]
+        lappend rows [list 0.0 [expr {$full / 2.0}] $full]
+    }
+    lappend lines \
+        "    lu_table_template (\"driver_waveform\") \{" \
+        "        variable_1 : \"input_net_transition\";" \
+        "        variable_2 : \"normalized_voltage\";" \
+        "        index_1 (\"1, 2\");" \
+        "        index_2 (\"1, 2\");" \
+        "    \}" \
+        "    normalized_driver_waveform (\"driver_waveform\") \{" \
+        "        driver_waveform_name : \"ramp\";" \
+        "        index_1 ([index $slews 1.0]);" \
+        "        index_2 (\"0, 0.5, 1\");" \
+        "        values ([join [lmap row $rows {string cat \" [join [lmap value $row {number $value}] {, }] \"}] {, }]);" \
+        "    \}"
+    return [join $lines \n]
+}
+
+# the lookup templates of one cell's grid
+proc ::reliq::libwriter::templates {cell rows columns} {
+    set lines {}
+    set first [join [lmap k [Count $rows] {expr {$k + 1}}] {, }]
+    set second [join [lmap k [Count $columns] {expr {$k + 1}}] {, }]
+    foreach {kind name variable1 variable2} [list lu_table_template delay_$cell input_net_transition total_output_net_capacitance \
+            power_lut_template energy_$cell input_transition_time total_output_net_capacitance] {
+        lappend lines "    $kind (\"$name\") \{" \
+            "        variable_1 : \"$variable1\";" \
+            "        variable_2 : \"$variable2\";" \
+            "        index_1 (\"$first\");" \
+            "        index_2 (\"$second\");" \
+            "    \}"
+    }
+    return [join $lines \n]
+}
+
+proc ::reliq::libwriter::Count {n} {
+    set list {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend list $k
+    }
+    return $list
+}
+
+# one timing group: the four tables of a set of output edges
+proc ::reliq::libwriter::timing {ctx plan pin sense tables when} {
+    set liberty [dict get $ctx liberty]
+    set timeUnit [dict get $liberty time_unit]
+    set capUnit [dict get $liberty cap_unit]
+    set cell [dict get $plan cell]
+    set lines [list "            timing () \{" \
+        "                related_pin : \"$pin\";" \
+        "                timing_sense : \"$sense\";" \
+        "                timing_type : \"combinational\";"]
+    if {$when ne ""} {
+        lappend lines "                when : \"[::reliq::logic::when $when]\";" \
+            "                sdf_cond : \"[::reliq::logic::sdf_cond $when]\";"
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $tables $edge]} {
+            continue
+        }
+        set data [dict get $tables $edge]
+        lappend lines [table 16 cell_$edge delay_$cell [dict get $plan slews] [dict get $plan loads] \
+            [dict get $data delay] 1.0 1.0 $timeUnit]
+        lappend lines [table 16 ${edge}_transition delay_$cell [dict get $plan slews] [dict get $plan loads] \
+            [dict get $data slew] 1.0 1.0 $timeUnit]
+    }
+    lappend lines "            \}"
+    return [join $lines \n]
+}
+
+# the group of one cell
+proc ::reliq::libwriter::cell {ctx result} {
+    set plan [dict get $result plan]
+    set liberty [dict get $ctx liberty]
+    set kit [dict get $ctx kit]
+    set cell [dict get $plan cell]
+    set capUnit [dict get $liberty cap_unit]
+    set timeUnit [dict get $liberty time_unit]
+    set energyUnit [expr {$capUnit * pow([dict get $liberty voltage_unit], 2)}]
+    set powerUnit [dict get $liberty leakage_power_unit]
+
+    set lines [list "    cell (\"$cell\") \{" \
+        "        area : [number [::reliq::lef::area [dict get $kit lef] $cell]];"]
+
+    # leakage of every state
+    set total 0.0
+    foreach entry [dict get $result leakage] {
+        lassign $entry state watts
+        set total [expr {$total + $watts}]
+    }
+    lappend lines "        cell_leakage_power : [number [expr {$total / [llength [dict get $result leakage]] / $powerUnit}]];"
+    foreach entry [dict get $result leakage] {
+        lassign $entry state watts
+        lappend lines "        leakage_power () \{" \
+            "            when : \"[::reliq::logic::when $state]\";" \
+            "            value : [number [expr {$watts / $powerUnit}]];" \
+            "        \}"
+    }
+
+    # supply pins
+    dict for {pin data} [dict get $kit pg_pins] {
+        lappend lines "        pg_pin (\"$pin\") \{" \
+            "            pg_type : \"[dict get $data pg_type]\";" \
+            "            voltage_name : \"$pin\";"
+        if {[dict exists $data bias]} {
+            lappend lines "            related_bias_pin : \"[dict get $data bias]\";"
+        } else {
+            lappend lines "            physical_connection : \"device_layer\";"
+        }
+        lappend lines "        \}"
+    }
+    set power [lindex [dict keys [dict filter [dict get $kit pg_pins] script {pin data} {expr {[dict get $data pg_type] eq "primary_power"}}]] 0]
+    set ground [lindex [dict keys [dict filter [dict get $kit pg_pins] script {pin data} {expr {[dict get $data pg_type] eq "primary_ground"}}]] 0]
+
+    # input pins, charge over swing
+    foreach pin [dict get $plan inputs] {
+        set rise [dict get $result pins $pin rise]
+        set fall [dict get $result pins $pin fall]
+        lappend lines "        pin (\"$pin\") \{" \
+            "            direction : \"input\";" \
+            "            capacitance : [number [expr {($rise + $fall) / 2.0 / $capUnit}]];" \
+            "            rise_capacitance : [number [expr {$rise / $capUnit}]];" \
+            "            fall_capacitance : [number [expr {$fall / $capUnit}]];" \
+            "            related_power_pin : \"$power\";" \
+            "            related_ground_pin : \"$ground\";" \
+            "        \}"
+    }
+
+    # output pins with their arcs
+    foreach output [dict get $plan outputs] {
+        set tree [::reliq::logic::parse [dict get $plan functions $output]]
+        lappend lines "        pin (\"$output\") \{" \
+            "            direction : \"output\";" \
+            "            function : \"[::reliq::logic::text $tree]\";" \
+            "            max_capacitance : [number [lindex [dict get $plan loads] end]];" \
+            "            related_power_pin : \"$power\";" \
+            "            related_ground_pin : \"$ground\";"
+        foreach pin [dict get $plan inputs] {
+            set batches {}
+            foreach batch [dict get $result arcs] {
+                if {[dict get $batch arc pin] eq $pin && [dict get $batch arc output] eq $output} {
+                    lappend batches $batch
+                }
+            }
+            if {[llength $batches] == 0} {
+                continue
+            }
+
+            # the unconditional group holds the slowest state of each output edge
+            set tables {}
+            set senses {}
+            foreach edge {rise fall} {
+                set same [lmap batch $batches {expr {[dict get $batch output] eq $edge ? $batch : [continue]}}]
+                if {[llength $same] > 0} {
+                    dict set tables $edge [::reliq::characterize::slowest $same]
+                }
+            }
+            foreach batch $batches {
+                lappend senses [dict get $batch arc sense]
+            }
+            lappend lines [timing $ctx $plan $pin [::reliq::logic::combined_sense $senses] $tables {}]
+
+            # each state gets its own group
+            set states {}
+            foreach batch $batches {
+                set key [dict get $batch arc state]
+                dict set states $key sense [dict get $batch arc sense]
+                dict set states $key tables [dict get $batch output] [dict create \
+                    delay [dict get $batch delay] slew [dict get $batch slew] energy [dict get $batch energy]]
+            }
+            if {[dict size $states] > 1 || [dict size [lindex [dict keys $states] 0]] > 0} {
+                dict for {state data} $states {
+                    lappend lines [timing $ctx $plan $pin [dict get $data sense] [dict get $data tables] $state]
+                }
+            }
+
+            # internal energy of each output edge, the mean over the states
+            lappend lines "            internal_power () \{" "                related_pin : \"$pin\";"
+            foreach edge {rise fall} {
+                set same [lmap batch $batches {expr {[dict get $batch output] eq $edge ? [dict get $batch energy] : [continue]}}]
+                if {[llength $same] == 0} {
+                    continue
+                }
+                set mean [lindex $same 0]
+                foreach matrix [lrange $same 1 end] {
+                    set mean [lmap a $mean b $matrix {lmap x $a y $b {expr {$x + $y}}}]
+                }
+                set mean [lmap row $mean {lmap x $row {expr {$x / [llength $same]}}}]
+                lappend lines [table 16 ${edge}_power energy_$cell [dict get $plan slews] [dict get $plan loads] \
+                    $mean 1.0 1.0 $energyUnit]
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
+# the whole library text of the cells of a characterization that have results
+#
+# The driver waveform spans the slews of every characterized cell, so a library that holds no
+# cell still states it.
+proc ::reliq::libwriter::library {ctx name results cells} {
+    set slews {}
+    dict for {cell result} $results {
+        if {$cell ne "" && [dict exists $result plan slews]} {
+            lappend slews {*}[dict get $result plan slews]
+        }
+    }
+    set slews [lsort -real -unique $slews]
+    set parts [list [header $ctx $name $cells $slews]]
+    foreach cell $cells {
+        set plan [dict get $results $cell plan]
+        lappend parts [templates $cell [llength [dict get $plan slews]] [llength [dict get $plan loads]]]
+    }
+    foreach cell $cells {
+        lappend parts [cell $ctx [dict get $results $cell]]
+    }
+    lappend parts "\}"
+    return [join $parts \n]\n
+}
+
+# Characterize a kit's cells and write its measured and released libraries. A cell with a
+# failed point is in neither library; a cell the kit withholds is only in the measured one.
+# Returns 1 when a cell failed that the kit does not withhold with a reason.
+proc ::reliq::libwriter::build {kitname args} {
+    set ctx [::reliq::characterize::context $kitname $args]
+    set kit [dict get $ctx kit]
+    set results [::reliq::characterize::run $ctx]
+    set cost [dict get $results {}]
+    set name [::reliq::paths::library_name $kitname]
+
+    set measured {}
+    set failed {}
+    foreach cell [dict get $ctx cells] {
+        set failures [dict get $results $cell failures]
+        if {[llength $failures] > 0} {
+            puts "lib: $cell is left out of both libraries: [llength $failures] failures"
+            foreach failure $failures {
+                puts "lib:   $failure"
+            }
+            lappend failed $cell
+        } else {
+            lappend measured $cell
+            set plan [dict get $results $cell plan]
+            lassign [dict get $plan simulated] rows columns
+            puts "lib: $cell: [llength [dict get $plan slews]] of $rows slews and [llength [dict get $plan loads]] of $columns loads kept"
+        }
+    }
+    set withheld [dict get $kit withheld]
+    set released [lmap cell $measured {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
+
+    # write both libraries
+    set files [list [::reliq::paths::file measured_lib $kitname] [::reliq::paths::file released_lib $kitname]]
+    if {[dict get $ctx lib_dir] ne ""} {
+        set files [list [file join [dict get $ctx lib_dir] measured $name.lib] [file join [dict get $ctx lib_dir] $name.lib]]
+    }
+    foreach what {measured released} file $files cells [list $measured $released] {
+        file mkdir [file dirname $file]
+        ::reliq::util::write_atomic $file [library $ctx $name $results $cells]
+        puts "lib: $what library [::reliq::macromodel::relative $file]: [expr {[llength $cells] ? [join $cells {, }] : {no cell}}]"
+    }
+    dict for {cell reason} $withheld {
+        puts "lib: $cell is withheld from the released library: $reason"
+    }
+    puts [format "lib: cost %d points, %.3f s of ngspice time per point, %.1f s wall" \
+        [dict get $cost points] [expr {[dict get $cost points] ? [dict get $cost seconds] / [dict get $cost points] : 0}] [dict get $cost wall]]
+    set unlisted [lmap cell $failed {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
+    if {[llength $unlisted] > 0} {
+        puts "lib: FAILED: [join $unlisted {, }] failed and the kit does not withhold them"
+        return 1
+    }
+    return 0
+}

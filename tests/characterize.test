@@ -1,0 +1,313 @@
+# Characterization tests
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set scratch [file join [temporaryDirectory] characterize]
+file mkdir $scratch
+
+# write a file in the scratch folder
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# run one deck in its folder, with an ngspice start-up file if given, and return the folder
+proc run_deck {name deck {spiceinit {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    if {$spiceinit ne ""} {
+        set channel [open [file join $folder .spiceinit] w]
+        puts -nonewline $channel $spiceinit
+        close $channel
+    }
+    exec sh -c "cd [list $folder] && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1"
+    return $folder
+}
+
+puts "characterize: grid and table lookup"
+
+test geometric-ends "a geometric series starts and ends on the given values with a fixed ratio" -body {
+    set series [::reliq::characterize::geometric 0.01 5.0 7]
+    list [llength $series] [lindex $series 0] [lindex $series end] \
+        [format %.6f [expr {[lindex $series 1] / [lindex $series 0]}]] [format %.6f [expr {[lindex $series 6] / [lindex $series 5]}]]
+} -result {7 0.01 5.0 2.817269 2.817269}
+
+test geometric-bad "a series that does not rise is refused" -body {
+    ::reliq::characterize::geometric 5.0 0.01 7
+} -returnCodes error -result {geometric series from 5.0 to 0.01 in 7 steps is not defined}
+
+# a 3 by 3 table whose corners all differ and that no plane fits
+set table [dict create index_1 {1.0 2.0 4.0} index_2 {10.0 20.0 40.0} \
+    values {{1.0 3.0 7.0} {2.0 5.0 13.0} {4.0 11.0 29.0}}]
+
+test lookup-on-grid "on a grid point the table value comes back" -body {
+    list [::reliq::characterize::lookup $table 2.0 20.0] [::reliq::characterize::lookup $table 4.0 40.0] \
+        [::reliq::characterize::lookup $table 1.0 40.0]
+} -result {5.0 29.0 7.0}
+
+test lookup-off-both "off the grid in both axes, bilinear by hand" -body {
+    # x = 1.5 is halfway from 1 to 2, y = 15 halfway from 10 to 20: (1 + 3 + 2 + 5) / 4
+    ::reliq::characterize::lookup $table 1.5 15.0
+} -result 2.75
+
+test lookup-last-interval "in the last interval of both axes, by hand" -body {
+    # u = (3 - 2) / 2 = 0.5, v = (30 - 20) / 20 = 0.5: (5 + 13 + 11 + 29) / 4
+    ::reliq::characterize::lookup $table 3.0 30.0
+} -result 14.5
+
+test lookup-uneven "at a quarter of one axis and three quarters of the other" -body {
+    # u = 0.25 in 1..2, v = 0.75 in 20..40: rows 1 and 2 at v, then u
+    set row1 [expr {3.0 + 0.75 * (7.0 - 3.0)}]
+    set row2 [expr {5.0 + 0.75 * (13.0 - 5.0)}]
+    expr {abs([::reliq::characterize::lookup $table 1.25 35.0] - ($row1 + 0.25 * ($row2 - $row1))) < 1e-12}
+} -result 1
+
+test lookup-outside "a point outside the index is refused" -body {
+    ::reliq::characterize::lookup $table 4.5 20.0
+} -returnCodes error -result {value 4.5 lies outside the index 1.0 .. 4.0}
+
+puts "characterize: LEF outlines and Liberty text"
+
+test lef-area "the area of a cell is width times height of its LEF SIZE" -body {
+    set lef [write_file cells.lef "MACRO a\n  SIZE 1.380 BY 2.720 ;\nEND a\nMACRO b\n  SIZE 3.68 BY 2.72 ;\nEND b\n"]
+    list [::reliq::lef::area $lef a] [::reliq::lef::area $lef b]
+} -result {3.7536 10.0096}
+
+test lef-no-size "a MACRO without SIZE fails naming its line" -body {
+    ::reliq::lef::sizes [write_file nosize.lef "MACRO a\n  CLASS CORE ;\nEND a\n"]
+} -returnCodes error -match glob -result {*nosize.lef:1: MACRO a has no SIZE}
+
+test lef-garbled-size "a garbled SIZE fails naming its line" -body {
+    ::reliq::lef::sizes [write_file garbled.lef "MACRO a\n  SIZE 1.38 X 2.72 ;\nEND a\n"]
+} -returnCodes error -match glob -result {*garbled.lef:2: SIZE of a not understood: SIZE 1.38 X 2.72 ;}
+
+test lef-missing "a missing LEF file or cell fails naming it" -body {
+    list [catch {::reliq::lef::sizes [file join $scratch none.lef]} message] $message \
+        [catch {::reliq::lef::area [file join $scratch cells.lef] c} other] $other
+} -match glob -result {1 {*none.lef: LEF file not found or not readable} 1 {*cells.lef: no MACRO c}}
+
+test writer-unit "a header unit without a text form is refused" -body {
+    ::reliq::libwriter::unit_text $::reliq::libwriter::time_text 1e-6 time_unit
+} -returnCodes error -result {libwriter: time_unit of 1e-06 has no text form here}
+
+test writer-number "a table value that is not finite is refused" -body {
+    ::reliq::libwriter::number NaN
+} -returnCodes error -result {libwriter: 'NaN' is not a finite number}
+
+test writer-table "a table is written in library units with its own index" -body {
+    # the line continuation is shown as / so that it can stand in a braced result
+    string map [list "\\\n" /] [::reliq::libwriter::table 0 cell_rise delay_x {0.01 0.1} {0.001 0.01} \
+        {{1e-10 2e-10} {3e-10 4e-10}} 1.0 1.0 1e-9]
+} -result {cell_rise ("delay_x") {
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+    values ("0.1, 0.2", /        "0.3, 0.4");
+}}
+
+puts "characterize: the slowest state point by point"
+
+set slow [dict create delay {{2.0 1.0}} slew {{20.0 10.0}} energy {{200.0 100.0}}]
+set fast [dict create delay {{1.0 3.0}} slew {{11.0 33.0}} energy {{110.0 330.0}}]
+
+test slowest-first "the larger delay wins at each point with its own slew and energy, slowest batch first" -body {
+    ::reliq::characterize::slowest [list $slow $fast]
+} -result {delay {{2.0 3.0}} slew {{20.0 33.0}} energy {{200.0 330.0}}}
+
+test slowest-last "the same with the batches in the other order" -body {
+    ::reliq::characterize::slowest [list $fast $slow]
+} -result {delay {{2.0 3.0}} slew {{20.0 33.0}} energy {{200.0 330.0}}}
+
+test slowest-none "no batch is refused" -body {
+    ::reliq::characterize::slowest {}
+} -returnCodes error -result {characterize: no batch to take the slowest state of}
+
+puts "characterize: which midpoints the tables keep"
+
+# a plan of three slews and three loads whose middle row misses interpolation by `share` of
+# the bound; values are in seconds and well above 40 ps, so the bound is 5 %
+proc refine_case {share} {
+    set plan [dict create slews {1.0 2.0 3.0} loads {1.0 2.0 3.0}]
+    set mid [expr {1e-9 * (1.0 + $share * 0.05)}]
+    set matrix [list {1e-9 1e-9 1e-9} [list $mid 1e-9 $mid] {1e-9 1e-9 1e-9}]
+    set batch [dict create delay $matrix slew {{1e-9 1e-9 1e-9} {1e-9 1e-9 1e-9} {1e-9 1e-9 1e-9}} energy $matrix]
+    lassign [::reliq::characterize::refine $plan [list $batch]] plan cut
+    list [dict get $plan slews] [dict get $plan loads]
+}
+
+test refine-inside "a midpoint row missed by 0.39 of the bound is dropped" -body {
+    refine_case 0.39
+} -result {{1.0 3.0} {1.0 3.0}}
+
+test refine-past "a midpoint row missed by 0.42 of the bound is kept" -body {
+    refine_case 0.42
+} -result {{1.0 2.0 3.0} {1.0 3.0}}
+
+test refine-floor "below 40 ps the bound is 2 ps, so a 0.9 ps miss is 0.45 of it and a 0.7 ps miss 0.35" -body {
+    lmap value [list [::reliq::characterize::miss 1.0 2.0 3.0 10e-12 10.9e-12 10e-12] \
+        [::reliq::characterize::miss 1.0 2.0 3.0 10e-12 10.7e-12 10e-12]] {format %.6f $value}
+} -result {0.450000 0.350000}
+
+puts "characterize: measurements of one point"
+
+set liberty_like [dict create input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
+    output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
+    slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0 \
+    slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0]
+set point_ctx [dict create liberty $liberty_like vdd 1.0 derate 1.0]
+set point [dict create i 0 j 0 slew 60e-12 load 1e-15 ramp 100e-12 start 0.0 stop 1e-9 ceiling 2e-12]
+set job [dict create input rise output fall]
+
+# wrdata rows of time, input, output and supply current
+proc point_file {name rows} {
+    set lines {}
+    foreach row $rows {
+        lassign $row t in out current
+        lappend lines [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t $in $t $out $t $current]
+    }
+    write_file $name [join $lines \n]\n
+}
+
+test point-hand "delay, slew and energy of straight ramps by hand" -body {
+    # input rises 0..1 V over 0..100 ps (50 % at 50 ps); output falls 1..0 V over 100..300 ps
+    # (50 % at 200 ps, 80 % to 20 % from 140 to 260 ps); 1 mA flows from the supply for 100 ps
+    set file [point_file hand.txt {{0 0 1 0} {100e-12 1 1 -1e-3} {200e-12 1 0.5 -1e-3} {300e-12 1 0 0} {1e-9 1 0 0}}]
+    set value [::reliq::characterize::measure_point $point_ctx $job $point $file]
+    list [format %.1f [expr {[dict get $value delay] * 1e12}]] [format %.1f [expr {[dict get $value slew] * 1e12}]] \
+        [format %.3f [expr {[dict get $value energy] * 1e15}]]
+} -result {150.0 120.0 200.000}
+
+test point-never "an output that never crosses its threshold fails the point, naming it" -body {
+    set file [point_file never.txt {{0 0 1 0} {100e-12 1 0.9 0} {1e-9 1 0.6 0}}]
+    ::reliq::characterize::measure_point $point_ctx $job $point $file
+} -returnCodes error -match glob -result {*never.txt: point (0,0) (input slew 60 ps, load 1 fF): the output never crosses 0.5 V (fall) before 1.000000e-09 s}
+
+test point-slew-unfinished "an output that stops between its slew thresholds fails the point" -body {
+    set file [point_file half.txt {{0 0 1 0} {100e-12 1 0.4 0} {1e-9 1 0.3 0}}]
+    ::reliq::characterize::measure_point $point_ctx $job $point $file
+} -returnCodes error -match glob -result {*half.txt: point (0,0)*: the output never completes its fall between 20.0 % and 80.0 % of the supply}
+
+test point-early-stop "a run that ends before its end time fails the point" -body {
+    set file [point_file early.txt {{0 0 1 0} {100e-12 1 0 0} {500e-12 1 0 0}}]
+    ::reliq::characterize::measure_point $point_ctx $job $point $file
+} -returnCodes error -match glob -result {*early.txt: point (0,0)*: the run ends at 5.000000e-10 s, before 1e-9 s}
+
+test point-garbled "a garbled data file fails naming file and line" -body {
+    set file [write_file garbled.txt "0 0 0 1 0 0\n1e-10 1 1e-10 x 1e-10 0\n"]
+    ::reliq::characterize::measure_point $point_ctx $job $point $file
+} -returnCodes error -match glob -result {*garbled.txt:2: 'x' is not a number}
+
+test point-missing "a missing data file fails naming it" -body {
+    ::reliq::characterize::measure_point $point_ctx $job $point [file join $scratch none.txt]
+} -returnCodes error -match glob -result {*none.txt: no such file}
+
+test leak-garbled "a leakage file without a current fails naming it" -body {
+    set folder [file join $scratch leak]
+    write_file leak/leak0.txt "no current here\n"
+    ::reliq::characterize::leak_read [dict create vdd 1.0] [dict create folder $folder states {{A 0}}]
+} -returnCodes error -match glob -result {*leak0.txt: no supply current in 'no current here'}
+
+test output-edges "a sense maps an input edge to an output edge, and only unate senses do" -body {
+    list [::reliq::characterize::output_edge negative_unate rise] [::reliq::characterize::output_edge positive_unate fall] \
+        [catch {::reliq::characterize::output_edge non_unate rise}]
+} -result {fall fall 1}
+
+puts "characterize: hand calculations through ngspice"
+
+test charge-capacitor "charge over swing of a plain 10 fF capacitor, by the characterizer's own code, is 10 fF" -body {
+    set folder [run_deck capacitor [join {
+        "* charge over swing of a 10 fF capacitor"
+        "Vin in 0 pwl(0 0 10p 0 110p 1.28)"
+        "C1 in 0 10f"
+        ".option method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16"
+        ".control"
+        "tran 1p 300p 0 1p"
+        "wrdata pin.txt v(in) i(vin)"
+        ".endc"
+        ".end"} \n]]
+    set data [::reliq::measure::read_wrdata [file join $folder pin.txt] -count 2]
+    lassign [dict get $data vectors] voltage current
+    set capacitance [expr {abs([::reliq::characterize::charge [dict get $data scale] $current]) / ([lindex $voltage end] - [lindex $voltage 0])}]
+    expr {abs($capacitance / 10e-15 - 1) < 1e-3}
+} -result 1
+
+test energy-capacitor "energy from the supply charging 10 fF from zero through 10 kOhm to 1.28 V is C V squared" -body {
+    set folder [run_deck energy [join {
+        "* energy to charge a capacitor through a resistor from zero"
+        "Vsupply vdd 0 1.28"
+        "R1 vdd out 10k"
+        "C1 out 0 10f"
+        ".ic v(out)=0"
+        ".option method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16"
+        ".control"
+        "tran 1p 3n 0 2p uic"
+        "wrdata supply.txt i(vsupply)"
+        ".endc"
+        ".end"} \n]]
+    set data [::reliq::measure::read_wrdata [file join $folder supply.txt] -count 1]
+    set energy [::reliq::characterize::energy [dict get $data scale] [lindex [dict get $data vectors] 0] 1.28]
+    expr {abs($energy / (10e-15 * 1.28 * 1.28) - 1) < 5e-3}
+} -result 1
+
+puts "characterize: one point of inv_1 at two step ceilings (runs ngspice)"
+
+test ceiling-quarter "one delay and slew of inv_1 agree within 0.5 % at the step ceiling and at a quarter of it" -body {
+    set ctx [::reliq::characterize::context sky130hd [list -dir [file join $scratch ceiling] -cells sky130_fd_sc_hd__inv_1]]
+    set plan [::reliq::characterize::plan $ctx sky130_fd_sc_hd__inv_1]
+    set arc [lindex [dict get $plan arcs] 0]
+    set job [::reliq::characterize::arc_job $ctx $plan $arc fall]
+    set point [lindex [dict get $job points] [expr {6 * [llength [dict get $plan loads]] + 6}]]
+    set values {}
+    foreach {name share} {coarse 1.0 fine 0.25} {
+        set single [dict replace $point ceiling [expr {[dict get $point ceiling] * $share}]]
+        set deck [::reliq::bench::fill char_arc.sp [list @CELL@ inv_1 @PIN@ A @OUTPUT@ Y @STATE@ none @EDGE@ fall \
+            @HEADER@ [dict get $ctx header] @NETLIST@ [dict get $plan netlist] @IN_FROM@ 1 @IN_TO@ 0 \
+            @INSTANCE@ [::reliq::characterize::instance $ctx $plan Xcell {A in Y out} {}] \
+            @POINTS@ [join [list \
+                "alterparam in_start=[dict get $single start]" "alterparam in_ramp=[dict get $single ramp]" \
+                "alterparam c_load=[dict get $single load]" reset \
+                [format "tran %.6e %.6e 0 %.6e" [dict get $single ceiling] [dict get $single stop] [dict get $single ceiling]] \
+                "wrdata point.txt v(in) v(out) i(vsupply)"] \n]]]
+        set folder [run_deck ceiling-$name $deck [dict get $ctx spiceinit]]
+        lappend values [::reliq::characterize::measure_point $ctx [dict create input fall output rise] $single [file join $folder point.txt]]
+    }
+    lassign $values coarse fine
+    puts [format "characterize: inv_1 rise at %s: delay %.3f / %.3f ps, slew %.3f / %.3f ps" \
+        [::reliq::characterize::point_name $point] [expr {[dict get $coarse delay] * 1e12}] [expr {[dict get $fine delay] * 1e12}] \
+        [expr {[dict get $coarse slew] * 1e12}] [expr {[dict get $fine slew] * 1e12}]]
+    list [expr {abs([dict get $coarse delay] / [dict get $fine delay] - 1) < 5e-3}] \
+        [expr {abs([dict get $coarse slew] / [dict get $fine slew] - 1) < 5e-3}]
+} -result {1 1}
+
+puts "characterize: a cell whose output never switches (runs ngspice)"
+
+test failed-cell-left-out "an inv_1 whose output is held low fails its points and is in neither library" -body {
+    set netlists [file join $scratch broken-netlists]
+    file mkdir $netlists
+    set channel [open [::reliq::paths::file extracted sky130_fd_sc_hd__inv_1] r]
+    set text [read $channel]
+    close $channel
+    regsub {\n\.ends} $text "\nRhold Y VGND 100\n.ends" text
+    write_file broken-netlists/sky130_fd_sc_hd__inv_1.spice $text
+    set libraries [file join $scratch broken-lib]
+    set code [::reliq::libwriter::build sky130hd -cells sky130_fd_sc_hd__inv_1 -netlist_dir $netlists \
+        -dir [file join $scratch broken-run] -lib_dir $libraries]
+    set found {}
+    foreach file [list [file join $libraries measured [::reliq::paths::library_name sky130hd].lib] \
+            [file join $libraries [::reliq::paths::library_name sky130hd].lib]] {
+        set channel [open $file r]
+        lappend found [regexp {cell \("sky130_fd_sc_hd__inv_1"\)} [read $channel]]
+        close $channel
+    }
+    set withheld [dict exists [dict get [::reliq::kit::load sky130hd] withheld] sky130_fd_sc_hd__inv_1]
+    list [expr {$code == ($withheld ? 0 : 1)}] $found
+} -result {1 {0 0}} -match glob -output {*sky130_fd_sc_hd__inv_1 is left out of both libraries*never crosses*}
+
+finish

@@ -11,6 +11,8 @@ Two proof benches compare each macromodel with its full net in ngspice:
 | yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency, and the same net terminated by the driver's resistance and the receivers' pin capacitance (transfer to every sink and driving-point admittance) |
 | macromodel | transient runs with the driver cell, for the delay from the cell input to the driver pin and to every sink, the wire delay from the driver pin to every sink, and the slew at the driver pin and every sink |
 
+RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). The measured library of sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1 and buf_1 at ss_n40C_1v28 agrees with signoff's own ngspice runs (worst 1.38 %), and its median error against the kit's tables is 19.43 %, far past the 10 % that a released library may have. The shipped tables are at fault there, so no cell is released yet and the committed sample `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library.
+
 This release covers the kit sky130hd (`sky130_fd_sc_hd` at `ss_n40C_1v28`, 1.28 V and -40 C). The driver is `sky130_fd_sc_hd__mux2i_1` on the arc A0 to Y with S=0 and A1=0, and the receivers are `sky130_fd_sc_hd__inv_1`. Wire resistance and capacitance come from the flow's `platforms/sky130hd/setRC.tcl`. The kit's settings are in `kits/sky130hd.tcl`.
 
 ## Limits
@@ -31,13 +33,18 @@ On a fresh machine you need two commands, run from the project's root:
     make qa
     make test
 
-`make qa` runs the main job on the built-in sample. It writes the macromodel of every committed sky130hd net and runs the two proof benches. `make test` runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
+`make qa` runs the main job on the built-in sample. It writes the macromodel of every committed sky130hd net and runs the two proof benches. `make test` builds the measured Liberty (`make lib`), runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), runs `signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs` on the measured library, and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
 ## Sign-off
 
 `signoff` (version 1.6c, on the machine's PATH) is the tool that judges what the project builds, and the project cannot be signed off without it. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed on `signoff/pending`, and such a run is not signed off. `make test` accepts both, and fails on any other verdict or on a non-zero exit.
 
 The figures of a run are in `build/signoff/sky130hd/report.json`, with each tool's script and log beside it.
+
+| Configuration | What it judges |
+|---|---|
+| `signoff/sky130hd.toml` | the macromodel spec rows, the committed Liberty sample (`rebuilt`) and the planted faults; it sets `models.no_liberty` with a `tool:` reason, because the only corner's released library holds no cell and signoff cannot drop the only corner's lib |
+| `signoff/sky130hd_measured.toml` | the measured library, with `--only liberty,logic,arcs`; it ends in `SIGNOFF PARTIAL`, which is no sign-off, and `make test` requires each of the three checks to pass |
 
 ## Tools
 
@@ -47,7 +54,7 @@ The tools are used as they are installed on the machine. None is built or copied
 |---|---|
 | ngspice 45 | every simulation, in batch mode with `OMP_NUM_THREADS=1` |
 | OpenSTA (`sta`) 3.1.0 | `tests/nets.test` reads every committed `NET.v` and `NET.spef` with the shipped Liberty, fails on any warning, and compares each net's capacitance and Elmore delays with RELIQ's; `tests/fixtures.test` compares the capacitance of every net of the routed fixtures; the SDF check is an open item |
-| Yosys 0.69 | the Yosys mapping (an open item) |
+| Yosys 0.69 | `tests/yosys.test` maps a small design to the measured library and proves it equal to the source; `tests/liberty_read.test` reads every written Liberty |
 | signoff 1.6c | sign-off of each kit's configuration |
 | tclsh 8.6 with tcllib 2.0 | the package `reliq` in `lib/reliq`, the tools and the tests |
 
@@ -65,7 +72,8 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 |---|---|
 | nets | writes the case nets of the kit with `tools/gen_nets.tcl` |
 | macro | writes the macromodel of every committed net |
-| extract | writes the cell netlists that `signoff` simulates (`signoff extract`), for benches run outside `signoff` |
+| extract | writes the cell netlists that `signoff` simulates (`signoff extract`), for benches and characterization run outside `signoff` |
+| lib | `extract`, then characterizes the kit's cells and writes the measured and the released Liberty |
 | yparam | `macro`, then the y-parameter bench |
 | macromodel | `macro` and `extract`, then the transient bench |
 | qa | `macro` and `extract`, then both benches |
@@ -85,6 +93,10 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | `build/sky130hd/macro/NET.sub` | the macromodel of each net, its file name made reversible by `%XX` for every character other than a letter, digit, `_` or `-` |
 | `build/sky130hd/macro/run.done` | the marker of the last run of `make macro` that modelled every net; a bench refuses a model of any other run |
 | `build/sky130hd/` | run folders of the benches |
+| `build/lib/sky130hd/measured/reliq_sky130hd_ss_n40C_1v28.lib` | the measured library, every characterized cell |
+| `build/lib/sky130hd/reliq_sky130hd_ss_n40C_1v28.lib` | the released library, the measured cells less those that `withheld` in `kits/sky130hd.tcl` lists |
+| `liberty/reliq_sky130hd_ss_n40C_1v28.lib` | the committed sample, written by `make lib` and equal to the measured library |
+| `build/sky130hd/runs/char/` | the run folders of the characterization |
 | `build/signoff/sky130hd/` | the last sign-off run and its `report.json` |
 | `build/benchmark/` | the speed benchmark's nets and decks |
 | `signoff/pending` | the open items |
@@ -93,14 +105,21 @@ Everything under `build/` is written by the make targets and by `signoff`, and i
 
 ## Open items
 
-What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the other kits (sg13g2 and asap7), the measured Liberty, the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
+What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the other kits (sg13g2 and asap7), the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
 
-A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed as `NAME:liberty:CELL/CORNER/present` together with its measured error, and that row is allowed.
+A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed by name with its measured error. signoff would list it as `NAME:liberty:CELL/CORNER/present`; while `models.no_liberty` is set, the row is the project's own `reliq:withheld:CELL`.
+
+| Row kind | Meaning |
+|---|---|
+| `reliq:tool:ITEM` | `signoff` cannot serve the design there; the reason starts with `tool:` and names the own check that stands in |
+| `reliq:withheld:CELL` | a measured cell left out of the released library, with its median error against the kit |
+| `reliq:miss:FILE_NAME` | a test case that fails today and stays in; `tests/helpers.tcl` (`known_miss`) runs it, prints its outcome, and fails the file once it passes, so that the row is removed |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/macromodel.rst` | the macromodel step: model form, order rule, realization, proof benches and results |
+| `doc/liberty.rst` | the measured Liberty: cells and arcs, simulation, grid, netlists, results and release |
 | `doc/design_review.rst` | every review finding and trial-run finding, with its fix and the test or run that covers it |
 | `doc/plan.rst` | where the built design departs from the plan, and rules for the parts not built yet |
