@@ -46,8 +46,11 @@ proc run_yosys {name lines} {
 
     # ABC keeps its scratch files and a cache of each Liberty under TMPDIR. The cache is keyed on
     # the library's path and its time stamp in whole seconds, so a library rewritten in place could
-    # be mapped from a stale cache. A short TMPDIR in the run folder keeps both to this run.
-    set ::env(TMPDIR) $directory
+    # be mapped from a stale cache; a TMPDIR of this run's own keeps both to it. ABC hangs when TERM
+    # is unset, as it is in CI, and TMPDIR is long (36 characters hung), so the folder is short.
+    set short /tmp/ry[pid]
+    file mkdir $short
+    set ::env(TMPDIR) $short
     set status 0
     if {[catch {exec yosys -q -l $log -s $script 2>@1} output options]} {
         set code [dict get $options -errorcode]
