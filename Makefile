@@ -4,7 +4,7 @@ KIT ?= sky130hd
 TCLSH ?= tclsh
 export OMP_NUM_THREADS = 1
 
-.PHONY: all nets macro extract lib yparam macromodel qa test unit bench clean
+.PHONY: all nets macro extract lib arcs yparam macromodel proofs qa qa-sample test unit bench clean
 
 all: macro
 
@@ -28,9 +28,22 @@ yparam: macro
 macromodel: macro extract
 	$(TCLSH) bin/reliq bench macromodel $(KIT)
 
-qa: macro extract
+# both proof benches of the macromodels, outside signoff
+proofs: macro extract
 	$(TCLSH) bin/reliq bench yparam $(KIT)
 	$(TCLSH) bin/reliq bench macromodel $(KIT)
+
+# signoff's liberty, logic and arcs checks of the measured library, which QA reads
+arcs: lib
+	signoff run signoff/$(KIT)_measured.toml --only liberty,logic,arcs
+
+# QA of the shipped tables on every case net, with reports/qa_$(KIT).md
+qa: arcs
+	$(TCLSH) bin/reliq qa $(KIT)
+
+# the fixed QA sample that CI runs
+qa-sample: arcs
+	$(TCLSH) bin/reliq qa $(KIT) --sample
 
 unit:
 	$(TCLSH) tests/all.tcl

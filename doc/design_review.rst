@@ -174,10 +174,14 @@ Cases of the second review
    * - C2
      - A slew table 58 % low gives a 1 ns pole a wire delay of 0.806 ns instead of 0.948 ns (a
        hand calculation of the ramp response), which the first plan counted as load-model error.
-     - held, not built yet
-     - The QA attribution rule in ``doc/plan.rst`` (table error from the shipped against the
-       measured Liberty in OpenSTA, load-model error from the measured Liberty against ngspice).
-     - ``reliq:qa:attribution``
+     - held, fixed
+     - QA times every point with the shipped and with the measured Liberty on the same Verilog
+       and SPEF; the table part is their difference, so a wrong slew table never enters the
+       load-model part (``doc/qa.rst``).
+     - ``tests/qa.test`` (c2-slew-table). The case is a listed miss
+       (``reliq:miss:qa_c2_slew_table``): on the crafted net OpenSTA's default calculator misses
+       the sink delay by 5 % to 8 % with RELIQ's own library too, so the sink verdict is ``both``,
+       with the crafted table's error in the table part.
    * - C3
      - The locked limits files hold only the four macromodel rows, so no row would read a path
        figure.
@@ -381,3 +385,46 @@ Found by trial runs of the measured Liberty
      - sky130_fd_sc_hd__buf_1 is characterized with the other cells. The mapping test proves the
        mapped netlist equal to the source, which catches the dropped inversions.
      - ``tests/yosys.test`` (map-default-script, map-proof, planted-no-inverter).
+
+QA attribution
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R27
+     - Truth 300 ps, shipped STA 320 ps and measured STA 240 ps give table +80 and load model
+       -60 ps; the larger part said "table", though the load model alone is 20 % off.
+     - high
+     - Each part is judged against the bound of 5 % or 2 ps on its own: ``agree``, ``table``,
+       ``load_model`` or ``both``.
+     - ``tests/qa.test`` (verdict-r27 gives ``both``, verdict-table-only, verdict-table-inside,
+       verdict-load-both-signs, verdict-floor).
+   * - R28
+     - A measured arc within 4.8 % of ngspice books its own error as load-model error.
+     - high
+     - The measured table's error at STA's C_eff (the table against ngspice into that lumped
+       capacitance) is subtracted from the load-model part; a point whose subtracted error
+       exceeds a fifth of the bound is ``undetermined``; only arcs that passed signoff's arcs
+       check on the measured library serve as reference.
+     - ``tests/qa.test`` (verdict-r28, verdict-r28-moves, scaled-measured: a measured library
+       scaled by 1.05 leaves every point of a lumped net ``undetermined``, none ``load_model``).
+   * - T5
+     - A side input held by case analysis still sent its last input transition through its arc,
+       and OpenSTA's output slew property is the largest over arcs: a 5 ns side slew gave a
+       770 ps output slew on every later point, and slew errors of +600 %.
+     - high
+     - Each point disables the side inputs' arcs with ``set_disable_timing``.
+     - The QA run on 2026-12-20 (``doc/qa.rst``); the slew errors of the A1 and S arcs of
+       mux2i_1 fell to their table values.
+   * - T6
+     - A case net named ``lumped`` shared its run folder with the lumped runs of the same arc.
+     - medium
+     - The full-net run folders carry the prefix ``net-``.
+     - ``tests/qa.test`` (scaled-measured uses that net name).

@@ -46,15 +46,26 @@ signoff                          only corner's lib, so ``models.no_liberty`` car
                                  library with liberty, logic and arcs (finding R7)
 ================================ ====================================================================
 
-Rules for the QA step
----------------------
+Changes in the QA step
+----------------------
 
-QA must not count an error of the shipped slew table as load-model error. For every net, QA runs
-OpenSTA twice, once with the shipped Liberty and once with RELIQ's measured Liberty, on the same
-Verilog and SPEF. For delay and slew at every pin, the table error is shipped STA minus measured
-STA, and the load-model error is measured STA minus the full-net ngspice value. The verdict of a
-point is the larger part. Until QA is built, this rule stands on ``signoff/pending`` as
-``reliq:qa:attribution``.
+QA does not count an error of the shipped slew table as load-model error (case C2). For every net,
+QA runs OpenSTA twice, once with the shipped Liberty and once with RELIQ's measured Liberty, on the
+same Verilog and SPEF. The table part is shipped STA minus measured STA. The load-model part is
+measured STA minus the full-net ngspice value, less the measured table's own error at STA's C_eff
+(finding R28). Each part is judged against the bound on its own (finding R27), and a point whose
+reference error exceeds a fifth of the bound is undetermined. ``doc/qa.rst`` describes the sweep.
+
+================================ ====================================================================
+plan                             as built
+================================ ====================================================================
+effective capacitance from       OpenSTA 3.1.0 returns none through its Tcl commands, so C_eff is
+OpenSTA's delay calculation      the load at which the measured table gives STA's driver-pin delay
+STA with case analysis for the   side inputs are also disabled with ``set_disable_timing``, because a
+side state                       held pin's stale slew otherwise sets the output slew
+lumped truths at C_eff and at    at C_eff only; the total capacitance and the CharLib points wait
+the total capacitance            for ``reliq:charlib:peer``
+================================ ====================================================================
 
 Rules for the timed paths
 -------------------------

@@ -56,3 +56,9 @@ dict set kit withheld {
     sky130_fd_sc_hd__nand2_1 {median error against the kit's ss_n40C_1v28 tables 26.3 %; the corner's 19.43 % misses 10 %}
     sky130_fd_sc_hd__buf_1 {median error against the kit's ss_n40C_1v28 tables 10.7 %; the corner's 19.43 % misses 10 %}
 }
+
+# cells whose shipped tables QA judges on the case nets, the brief's driver first
+dict set kit qa_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
+
+# nets of the QA sample that CI runs: a resistive line and a net of four sinks
+dict set kit qa_sample_nets {line_long comb}

@@ -55,7 +55,7 @@ proc run_streamed {command} {
 
 # check the tools
 set missing {}
-foreach tool {ngspice sta yosys signoff} {
+foreach tool {ngspice sta yosys signoff gnuplot} {
     if {[auto_execok $tool] eq ""} {
         lappend missing $tool
     }
@@ -65,7 +65,7 @@ if {[llength $missing] > 0} {
     step_result tools 0
     finish
 }
-say "tools on PATH: ngspice sta yosys signoff"
+say "tools on PATH: ngspice sta yosys signoff gnuplot"
 
 # characterize the kit's cells first, because the Yosys and Liberty read tests use the library
 lassign [run_streamed {make lib}] status last
@@ -130,6 +130,11 @@ if {[catch {open |[list signoff run signoff/${kit}_measured.toml --only liberty,
     }
     step_result "signoff on the measured library" $measuredOk
 }
+
+# run the fixed QA sample: its figures are findings about the shipped tables, so only a point
+# that could not run fails the step
+lassign [run_streamed [list [info nameofexecutable] bin/reliq qa $kit --sample]] status last
+step_result "qa sample" [expr {$status eq "0"}]
 
 # list the open items and refuse accuracy rows
 set pendingOk 0

@@ -304,7 +304,7 @@ proc ::reliq::bench::net_info {ctx net} {
 
 # Run job folders in parallel, each holding deck.sp, through one job list read by xargs.
 # Each job records its exit code and its start and end times in its own folder.
-proc ::reliq::bench::run_jobs {ctx listname folders} {
+proc ::reliq::bench::run_jobs {ctx listname folders {tool ngspice}} {
     if {[llength $folders] == 0} {
         return
     }
@@ -322,12 +322,25 @@ proc ::reliq::bench::run_jobs {ctx listname folders} {
             put [file join $folder .spiceinit] [dict get $ctx spiceinit]
         }
     }
+    # an sta job runs run.tcl and leaves sta.log and sta.rc
     set parallel [expr {min([dict get $ctx jobs], [llength $folders])}]
-    set script {cd "$1" || exit 0
+    switch -- $tool {
+        ngspice {
+            set script {cd "$1" || exit 0
 start=$(date +%s.%N)
 OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1
 echo $? > ngspice.rc
 echo "$start $(date +%s.%N)" > ngspice.time}
+        }
+        sta {
+            set script {cd "$1" || exit 0
+OMP_NUM_THREADS=1 sta -no_init -no_splash -exit run.tcl > sta.log 2>&1
+echo $? > sta.rc}
+        }
+        default {
+            error "[dict get $ctx bench]: no job runner for $tool"
+        }
+    }
     if {[catch {exec xargs -d \n -P $parallel -n 1 sh -c $script sh < $list 2>@1} message]} {
         error "[dict get $ctx bench]: job list $list failed: $message"
     }

@@ -125,15 +125,7 @@ proc ::reliq::characterize::plan {ctx cell} {
     lassign [::reliq::bench::subckt_ports $netlist $cell] ports
 
     # sort the pins
-    set inputs {}
-    set outputs {}
-    dict for {pin data} [dict get $shipped pins] {
-        switch -- [dict get $data direction] {
-            input { lappend inputs $pin }
-            output { lappend outputs $pin }
-            default { error "[dict get $shipped file]: pin $pin of $cell has direction [dict get $data direction], which RELIQ does not characterize" }
-        }
-    }
+    lassign [::reliq::liberty::pin_directions $shipped] inputs outputs
     foreach pin [concat $inputs $outputs] {
         if {$pin ni $ports} {
             error "characterize: pin $pin of $cell is not a port of $netlist"

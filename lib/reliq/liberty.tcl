@@ -528,3 +528,18 @@ proc ::reliq::liberty::unit {file line body attribute units} {
     }
     return [expr {$scale * [dict get $units $key]}]
 }
+
+# the input and output pins of a cell read by ::reliq::liberty::cell, in the file's order; a pin
+# of any other direction is refused
+proc ::reliq::liberty::pin_directions {cell} {
+    set inputs {}
+    set outputs {}
+    dict for {pin data} [dict get $cell pins] {
+        switch -- [dict get $data direction] {
+            input { lappend inputs $pin }
+            output { lappend outputs $pin }
+            default { error "[dict get $cell file]: pin $pin of [dict get $cell name] has direction [dict get $data direction], which RELIQ does not take" }
+        }
+    }
+    return [list $inputs $outputs]
+}

@@ -33,7 +33,7 @@ On a fresh machine you need two commands, run from the project's root:
     make qa
     make test
 
-`make qa` runs the main job on the built-in sample. It writes the macromodel of every committed sky130hd net and runs the two proof benches. `make test` builds the measured Liberty (`make lib`), runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), runs `signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs` on the measured library, and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
+`make qa` runs the main job on the built-in sample: the QA of the shipped sky130hd tables on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped and with the measured Liberty, simulates the transistor cell into the full net with ngspice, says per point whether the table or the load model is at fault, and writes `reports/qa_sky130hd.md`, `build/qa/sky130hd/points.csv` and PNG histograms. `make proofs` runs the two proof benches of the macromodels. `make test` builds the measured Liberty (`make lib`), runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), runs `signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints its verdict counts and cost, and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
 ## Sign-off
 
@@ -56,6 +56,7 @@ The tools are used as they are installed on the machine. None is built or copied
 | OpenSTA (`sta`) 3.1.0 | `tests/nets.test` reads every committed `NET.v` and `NET.spef` with the shipped Liberty, fails on any warning, and compares each net's capacitance and Elmore delays with RELIQ's; `tests/fixtures.test` compares the capacitance of every net of the routed fixtures; the SDF check is an open item |
 | Yosys 0.69 | `tests/yosys.test` maps a small design to the measured library and proves it equal to the source; `tests/liberty_read.test` reads every written Liberty |
 | signoff 1.6c | sign-off of each kit's configuration |
+| gnuplot (Debian `gnuplot-nox`) | the PNG histograms of the QA report |
 | tclsh 8.6 with tcllib 2.0 | the package `reliq` in `lib/reliq`, the tools and the tests |
 
 `make test` and CI check that `ngspice`, `sta`, `yosys` and `signoff` are on PATH before anything else runs.
@@ -76,7 +77,10 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | lib | `extract`, then characterizes the kit's cells and writes the measured and the released Liberty |
 | yparam | `macro`, then the y-parameter bench |
 | macromodel | `macro` and `extract`, then the transient bench |
-| qa | `macro` and `extract`, then both benches |
+| proofs | `macro` and `extract`, then both benches |
+| arcs | `lib`, then signoff's liberty, logic and arcs checks of the measured library |
+| qa | `arcs`, then the QA sweep and `reports/qa_KIT.md` |
+| qa-sample | `arcs`, then the QA sample that CI runs |
 | unit | runs every `tests/*.test` file with `tests/all.tcl` |
 | test | the whole CI job, `tests/run_ci.tcl` |
 | bench | speed benchmark of moments and fit on the generator's 20,000-node tree (5 ports) and on a random 20,000-node tree with 8 sinks, and ngspice on a 2,000-node net against its macromodel |
@@ -97,6 +101,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | `build/lib/sky130hd/reliq_sky130hd_ss_n40C_1v28.lib` | the released library, the measured cells less those that `withheld` in `kits/sky130hd.tcl` lists |
 | `liberty/reliq_sky130hd_ss_n40C_1v28.lib` | the committed sample, written by `make lib` and equal to the measured library |
 | `build/sky130hd/runs/char/` | the run folders of the characterization |
+| `build/qa/sky130hd/points.csv`, `hist_delay.png`, `hist_slew.png` | every QA point and the histograms of the last `make qa` |
 | `build/signoff/sky130hd/` | the last sign-off run and its `report.json` |
 | `build/benchmark/` | the speed benchmark's nets and decks |
 | `signoff/pending` | the open items |
@@ -121,5 +126,7 @@ A row must never leave an accuracy check open. `make test` fails on a row whose 
 |---|---|
 | `doc/macromodel.rst` | the macromodel step: model form, order rule, realization, proof benches and results |
 | `doc/liberty.rst` | the measured Liberty: cells and arcs, simulation, grid, netlists, results and release |
+| `doc/qa.rst` | the QA of the shipped tables: points, attribution, results |
+| `reports/qa_sky130hd.md` | the QA report, written by `make qa` and naming its run |
 | `doc/design_review.rst` | every review finding and trial-run finding, with its fix and the test or run that covers it |
 | `doc/plan.rst` | where the built design departs from the plan, and rules for the parts not built yet |
