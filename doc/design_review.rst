@@ -423,6 +423,17 @@ QA attribution
      - Each point disables the side inputs' arcs with ``set_disable_timing``.
      - The QA run on 2026-12-20 (``doc/qa.rst``); the slew errors of the A1 and S arcs of
        mux2i_1 fell to their table values.
+   * - T7
+     - OpenSTA merges the slews of every arc into an output, so an input with arcs of both senses
+       (S of mux2i_1) gave the slew of the sense that the side state rules out: 445 ps in STA
+       against 104 ps in ngspice. A single non_unate unconditional group in the measured library
+       also kept a default arc whose sense no conditional arc shared.
+     - high
+     - The measured library writes one unconditional group per sense, each with the slowest state
+       of that sense. QA disables, for each point, the timing edges of the arc's input whose sense
+       differs from the point's.
+     - The arcs check on the measured library (153 of 153); the QA run (S to Y with A0 high and
+       A1 low, fall at a 5 ns input slew: 107 ps in STA against 104 ps in ngspice).
    * - T6
      - A case net named ``lumped`` shared its run folder with the lumped runs of the same arc.
      - medium

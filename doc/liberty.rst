@@ -37,9 +37,9 @@ Each arc then gets these timing groups:
 ========================= ====================================================================
 group                     tables
 ========================= ====================================================================
-unconditional             point by point, the delay of the slowest side state of each output
-                          edge, with that state's transition; the sense is non_unate when the
-                          states differ (S to Y of mux2i_1)
+unconditional, one per    point by point, the delay of the slowest side state of that sense for
+sense                     each output edge, with that state's transition (S to Y of mux2i_1 has a
+                          positive and a negative group)
 one per side state        ``when`` and ``sdf_cond`` of the state, its own sense and tables
 internal_power            for each output edge, the mean energy over the states
 ========================= ====================================================================
@@ -127,7 +127,8 @@ Results and release
 -------------------
 
 ``signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs -v`` on 2026-12-20 passed
-liberty (16 items), logic (4) and arcs (145) on the measured library. The worst delay or transition
+liberty (16 items), logic (4) and arcs (145) on the measured library. After the unconditional
+groups were split by sense (finding T7) it passed arcs with 153 items. The worst delay or transition
 of each cell against signoff's own ngspice runs was:
 
 ================= ======== ==================================================================

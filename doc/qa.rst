@@ -50,7 +50,9 @@ the file is driven by the cell. For each point the script sets the input transit
 input, holds every side input by ``set_case_analysis`` and disables the side inputs' arcs with
 ``set_disable_timing``. A held pin still sends its slew through its arcs, and the output's slew
 property is the largest of them, so without the disable a stale 5 ns side slew showed up as a
-770 ps output slew on every later point. The script writes the arrival and slew of the output edge
+770 ps output slew on every later point. For the same reason the script disables the timing edges
+of the arc's own input whose sense differs from the point's: S of mux2i_1 has arcs of both senses,
+and their merged slew was that of the state the point rules out (finding T7). The script writes the arrival and slew of the output edge
 at the driver pin and every sink with ``get_property``, from OpenSTA's own Tcl commands.
 
 C_eff is the load at which the measured library's table of the arc, state and edge gives STA's

@@ -60,10 +60,4 @@ test when-and-sdf "when and sdf_cond texts of a side state" -body {
     list [::reliq::logic::when {A1 0 S 1}] [::reliq::logic::sdf_cond {A1 0 S 1}]
 } -result {!A1&S {A1 == 1'b0 && S == 1'b1}}
 
-test sense-combined "one sense stays, two senses are non_unate, in either order" -body {
-    list [::reliq::logic::combined_sense {negative_unate negative_unate}] \
-        [::reliq::logic::combined_sense {negative_unate positive_unate}] \
-        [::reliq::logic::combined_sense {positive_unate negative_unate}]
-} -result {negative_unate non_unate non_unate}
-
 finish

@@ -246,19 +246,21 @@ proc ::reliq::libwriter::cell {ctx result} {
                 continue
             }
 
-            # the unconditional group holds the slowest state of each output edge
-            set tables {}
-            set senses {}
-            foreach edge {rise fall} {
-                set same [lmap batch $batches {expr {[dict get $batch output] eq $edge ? $batch : [continue]}}]
-                if {[llength $same] > 0} {
-                    dict set tables $edge [::reliq::characterize::slowest $same]
+            # One unconditional group per sense holds the slowest state of that sense at each
+            # point. A single non_unate group would let OpenSTA time an edge that the side state
+            # rules out, because it keeps a default arc whose sense no conditional arc shares.
+            foreach sense {positive_unate negative_unate} {
+                set tables {}
+                foreach edge {rise fall} {
+                    set same [lmap batch $batches {expr {[dict get $batch output] eq $edge && [dict get $batch arc sense] eq $sense ? $batch : [continue]}}]
+                    if {[llength $same] > 0} {
+                        dict set tables $edge [::reliq::characterize::slowest $same]
+                    }
+                }
+                if {[dict size $tables] > 0} {
+                    lappend lines [timing $ctx $plan $pin $sense $tables {}]
                 }
             }
-            foreach batch $batches {
-                lappend senses [dict get $batch arc sense]
-            }
-            lappend lines [timing $ctx $plan $pin [::reliq::logic::combined_sense $senses] $tables {}]
 
             # each state gets its own group
             set states {}

@@ -205,15 +205,6 @@ proc ::reliq::logic::sdf_cond {state} {
     return [join $terms " && "]
 }
 
-# the timing sense of an arc over all its states
-proc ::reliq::logic::combined_sense {senses} {
-    set unique [lsort -unique $senses]
-    if {[llength $unique] == 1} {
-        return [lindex $unique 0]
-    }
-    return non_unate
-}
-
 # Liberty text of a tree, fully bracketed
 proc ::reliq::logic::text {tree} {
     switch -- [lindex $tree 0] {

@@ -237,8 +237,16 @@ proc ::reliq::qa::sta_job {ctx library calculator cell spef design points} {
         foreach input [dict get $net inputs] {
             set port ${instance}_$input
             if {$input eq [dict get $point pin]} {
+                # An input with arcs of both senses merges their slews at the output, so the
+                # timing edges of the sense that the side state rules out are disabled too.
                 lappend lines "catch {unset_case_analysis \[get_ports $port\]}" \
                     "catch {unset_disable_timing -from $input -to $output \[get_cells $instance\]}" \
+                    "foreach edge \[get_timing_edges -from \[get_pins $instance/$input\] -to \[get_pins $instance/$output\]\] {" \
+                    "    catch {unset_disable_timing \$edge}" \
+                    "    if {\[get_property \$edge sense\] ni {[dict get $point sense] non_unate}} {" \
+                    "        set_disable_timing \$edge" \
+                    "    }" \
+                    "}" \
                     "set_input_transition [format %.9g [expr {[dict get $point slew] / $timeUnit}]] \[get_ports $port\]"
             } else {
                 # A pin held by case analysis still sends its slew through its arcs, and the

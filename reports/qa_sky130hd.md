@@ -1,6 +1,6 @@
 # QA of the shipped sky130hd tables on RC nets
 
-The points come from the run `reliq qa sky130hd on 2026-12-20 at commit 2ec4111 with uncommitted changes`.
+The points come from the run `reliq qa sky130hd on 2026-12-20 at commit 129992c with uncommitted changes`.
 
 A point is one line of points.csv, the delay or the slew at one pin for one input slew. Every error is the total error of OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. The verdict counts cover every pin and quantity of a row. A point reported apart is counted only in the apart column and is listed at the end, and it enters no worst, median or histogram.
 
@@ -23,10 +23,10 @@ A point is one line of points.csv, the delay or the slew at one pin for one inpu
 | A1-Y | `!A0&S` | rise | two_pin | +41.7 | +23.1 | +41.7 | +23.5 | +16.5 | +14.5 | +16.5 | +12.9 | 0 | 168 | 0 | 36 | 0 | 0 |
 | A1-Y | `A0&S` | fall | two_pin | +79.1 | +48.8 | +78.2 | +48.4 | +63.2 | +54.3 | +63.2 | +56.0 | 27 | 125 | 0 | 52 | 0 | 0 |
 | A1-Y | `A0&S` | rise | tree_r2 | +18.4 | +12.9 | +18.4 | +13.7 | +13.1 | +10.2 | +13.1 | +8.93 | 29 | 143 | 0 | 32 | 0 | 0 |
-| S-Y | `!A0&A1` | fall | tree_r2 | +65.9 | +45.2 | +61.9 | +44.8 | +67.4 | +59.5 | +67.6 | +60.5 | 4 | 109 | 3 | 88 | 0 | 0 |
-| S-Y | `!A0&A1` | rise | coupled_b | -11.8 | -9.86 | -11.7 | -8.71 | +13.0 | +10.1 | +13.0 | +8.97 | 0 | 172 | 2 | 30 | 0 | 0 |
-| S-Y | `A0&!A1` | fall | two_pin | +12.4 | -4.90 | +12.4 | +4.70 | +317 | +60.3 | +318 | +64.1 | 27 | 113 | 5 | 59 | 0 | 0 |
-| S-Y | `A0&!A1` | rise | two_pin | +29.3 | +17.9 | +29.3 | +18.4 | +12.9 | +10.1 | +12.9 | +8.94 | 2 | 170 | 0 | 32 | 0 | 0 |
+| S-Y | `!A0&A1` | fall | tree_r2 | +65.9 | +45.2 | +61.9 | +44.8 | +67.4 | +59.3 | +67.6 | +60.5 | 4 | 129 | 3 | 68 | 0 | 0 |
+| S-Y | `!A0&A1` | rise | two_pin | -11.8 | -9.86 | -11.7 | -8.71 | -21.9 | -14.6 | -21.9 | -15.5 | 0 | 170 | 0 | 34 | 0 | 0 |
+| S-Y | `A0&!A1` | fall | tree_r2 | +12.4 | -4.90 | +12.4 | +4.70 | +63.5 | +56.7 | +63.7 | +58.0 | 27 | 132 | 0 | 45 | 0 | 0 |
+| S-Y | `A0&!A1` | rise | two_pin | +29.3 | +17.9 | +29.3 | +18.4 | +12.9 | +10.1 | +12.9 | +8.94 | 0 | 170 | 0 | 34 | 0 | 0 |
 
 ## Arcs of sky130_fd_sc_hd__nand2_1
 
@@ -42,7 +42,7 @@ A point is one line of points.csv, the delay or the slew at one pin for one inpu
 | cell | points | agree | table | load model | both | undetermined | apart | delay median | slew median |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | 408 | 35 | 268 | 3 | 95 | 7 | 0 | +4.15 | +0.846 |
-| sky130_fd_sc_hd__mux2i_1 | 2448 | 146 | 1605 | 70 | 627 | 0 | 0 | +20.6 | +11.2 |
+| sky130_fd_sc_hd__mux2i_1 | 2448 | 144 | 1642 | 63 | 599 | 0 | 0 | +20.6 | +11.0 |
 | sky130_fd_sc_hd__nand2_1 | 816 | 32 | 532 | 6 | 227 | 19 | 0 | +7.52 | +2.09 |
 
 ## Histograms
@@ -73,15 +73,15 @@ The bins are 10 % wide. A value on a bin edge is counted in the bin above the ed
 | below -50 | 0 |  |
 | -50 to -40 | 64 | `#####` |
 | -40 to -30 | 48 | `####` |
-| -30 to -20 | 108 | `########` |
-| -20 to -10 | 262 | `###################` |
-| -10 to 0 | 51 | `####` |
-| 0 to 10 | 363 | `###########################` |
-| 10 to 20 | 296 | `######################` |
+| -30 to -20 | 112 | `#########` |
+| -20 to -10 | 360 | `###########################` |
+| -10 to 0 | 49 | `####` |
+| 0 to 10 | 311 | `#######################` |
+| 10 to 20 | 248 | `##################` |
 | 20 to 30 | 2 | `#` |
-| 30 to 40 | 4 | `#` |
-| 40 to 50 | 82 | `######` |
-| 50 and above | 556 | `########################################` |
+| 30 to 40 | 6 | `#` |
+| 40 to 50 | 84 | `#######` |
+| 50 and above | 552 | `########################################` |
 
 ## Points reported apart
 
