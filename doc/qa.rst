@@ -91,19 +91,21 @@ exits non-zero.
 Results
 -------
 
-``reliq qa sky130hd`` on 2026-12-20 (``reports/qa_sky130hd.md`` names the commit) ran 594 points,
-1,188 ngspice runs at 0.12 s of ngspice time each, and 7 s of STA. Over every pin and quantity the
-verdicts were about 2,400 ``table``, 950 ``both``, 80 ``load_model``, 210 ``agree`` and 26
-``undetermined``. No point was reported apart. The shipped tables are the main fault: falls are
-slow by 30 % to 75 % in delay, and the slews of mux2i_1 and inv_1 are off by up to 69 %. The
-report gives the worst and median error of each arc and state.
+``reliq qa sky130hd`` on 2026-12-20 at commit a856c91 (``reports/qa_sky130hd.md``) ran 594 points
+in 1,188 ngspice runs at 0.090 s of ngspice time each, with 5 s of STA. Over every pin and
+quantity the verdicts were 2,442 ``table``, 921 ``both``, 72 ``load_model``, 211 ``agree`` and 26
+``undetermined``. No point was reported apart. The shipped tables are the main fault. Their falls
+are slower than ngspice, by a median of +31 % to +49 % in driver delay and worst +79 % (A1 to Y of
+mux2i_1 with A0 high), except S to Y of mux2i_1 with A0 high (median -4.9 %). The rises of inv_1
+and nand2_1 are faster by a median of -18 % to -33 %. The slews follow the same pattern, up to
++68 %. The report gives the worst and median error of each arc, state and output edge.
 
 The ``load_model`` and ``both`` verdicts come from two sources that the report does not separate:
 
 - On the crafted net of 20 kOhm to 50 fF, OpenSTA's default calculator misses the full-net sink
   delay by 5 % to 8 % even with RELIQ's own library (``tests/qa.test``, case c2-slew-table, a
   listed miss).
-- On two_pin, whose wire is 1.2 fF, the load-model part is 5 % to 7 % at a 10 ps input slew. The
+- On two_pin, whose wire is 1.2 fF, the load-model part is 4 % to 7 %. The
   receiver's Liberty capacitance (charge over swing, 2.08 fF) is more than a transistor inv_1
   without a load draws during a fast edge, so part of what QA calls load model is the receiver's
   pin model.

@@ -1,6 +1,6 @@
 # QA of the shipped sky130hd tables on RC nets
 
-The points come from the run `reliq qa sky130hd on 2026-12-20 at commit 129992c with uncommitted changes`.
+The points come from the run `reliq qa sky130hd on 2026-12-20 at commit a856c91`.
 
 A point is one line of points.csv, the delay or the slew at one pin for one input slew. Every error is the total error of OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. The verdict counts cover every pin and quantity of a row. A point reported apart is counted only in the apart column and is listed at the end, and it enters no worst, median or histogram.
 
