@@ -111,7 +111,9 @@ Netlists
 --------
 
 The cells are simulated from the netlists that ``signoff extract signoff/sky130hd.toml`` writes,
-with ``parasitics = "c"``. The kit median was measured with both extractions.
+with ``parasitics = "c"``. The kit median was measured with both extractions, in trial runs of
+signoff's reference check on 2026-12-20, before the unconditional groups were split by sense
+(finding T7).
 
 =========== ============ =========== =========== =========== =========== ==================
 extraction  kit median   mux2i_1     inv_1       nand2_1     buf_1       ngspice s a point
@@ -141,14 +143,16 @@ nand2_1           +1.31 %  B to Y, fall transition between points, slew 844 ps, 
 buf_1             -0.33 %  fall transition between points, slew 152 ps, load 0.81 fF
 ================= ======== ==================================================================
 
-The reference check of the same library gave a kit median of 19.43 % against 10 %. The measured
-tables agree with ngspice, so the shipped tables are at fault at those points. Read from that
-check's comparison file, the median signed error of the measured tables against the kit's was:
+``signoff run signoff/sky130hd_measured.toml --only reference -v`` on the same library gave a kit
+median of 19.35 % against 10 %, over 5,192 entries, with cell medians of 15.8 % (mux2i_1),
+33.3 % (inv_1), 26.3 % (nand2_1) and 10.7 % (buf_1). The measured tables agree with ngspice, so
+the shipped tables are at fault at those points. Read from that check's comparison file, the
+median signed error of the measured tables against the kit's was:
 
 ========= ========== ========== ================ ================
 cell      cell_rise  cell_fall  rise_transition  fall_transition
 ========= ========== ========== ================ ================
-mux2i_1   -3.8 %     -22.1 %    -4.6 %           -31.3 %
+mux2i_1   -2.9 %     -22.2 %    +0.3 %           -29.9 %
 inv_1     +47.0 %    -24.5 %    +62.5 %          -31.1 %
 nand2_1   +23.0 %    -22.0 %    +31.1 %          -26.2 %
 buf_1     +0.3 %     +3.1 %     +14.9 %          -18.6 %

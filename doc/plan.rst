@@ -39,7 +39,7 @@ the check needs them             interpolation misses it by more than 0.4 of the
 step ceiling of a fiftieth of    the longer of a fiftieth of the ramp and a hundredth of the output
 the ramp                         edge that the kit's table expects, with Gear integration at
                                  ``trtol=0.15`` (findings T2 and T3)
-receivers and brief cells        sky130_fd_sc_hd__buf_1 as well, for Yosys's ``abc`` (finding T4)
+kit cells and receivers          sky130_fd_sc_hd__buf_1 as well, for Yosys's ``abc`` (finding T4)
 released library judged by       the only corner misses the kit median, and signoff cannot drop the
 signoff                          only corner's lib, so ``models.no_liberty`` carries a ``tool:``
                                  reason and ``signoff/sky130hd_measured.toml`` judges the measured

@@ -34,7 +34,7 @@ dict set kit q_max 4
 # input slews of the proof benches, in the Liberty's time unit
 dict set kit bench_slews {0.0793701 0.629961}
 
-# Cells of the measured library: the brief's cells built so far, the receivers, and buf_1,
+# Cells of the measured library: the kit's cells built so far, the receivers, and buf_1,
 # without which Yosys's abc stops on the library (it maps through a buffer).
 dict set kit lib_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
 
@@ -49,15 +49,15 @@ dict set kit pg_pins {
 
 # Cells left out of the released library, each with the reason. The medians are those of
 # signoff's reference check on the measured library (C-only netlists), which put the corner at
-# 19.43 % against its 10 %; the measured tables agree with signoff's own ngspice runs.
+# 19.35 % against its 10 %; the measured tables agree with signoff's own ngspice runs.
 dict set kit withheld {
-    sky130_fd_sc_hd__mux2i_1 {median error against the kit's ss_n40C_1v28 tables 15.4 %; the corner's 19.43 % misses 10 %}
-    sky130_fd_sc_hd__inv_1 {median error against the kit's ss_n40C_1v28 tables 33.3 %; the corner's 19.43 % misses 10 %}
-    sky130_fd_sc_hd__nand2_1 {median error against the kit's ss_n40C_1v28 tables 26.3 %; the corner's 19.43 % misses 10 %}
-    sky130_fd_sc_hd__buf_1 {median error against the kit's ss_n40C_1v28 tables 10.7 %; the corner's 19.43 % misses 10 %}
+    sky130_fd_sc_hd__mux2i_1 {median error against the kit's ss_n40C_1v28 tables 15.8 %; the corner's 19.35 % misses 10 %}
+    sky130_fd_sc_hd__inv_1 {median error against the kit's ss_n40C_1v28 tables 33.3 %; the corner's 19.35 % misses 10 %}
+    sky130_fd_sc_hd__nand2_1 {median error against the kit's ss_n40C_1v28 tables 26.3 %; the corner's 19.35 % misses 10 %}
+    sky130_fd_sc_hd__buf_1 {median error against the kit's ss_n40C_1v28 tables 10.7 %; the corner's 19.35 % misses 10 %}
 }
 
-# cells whose shipped tables QA judges on the case nets, the brief's driver first
+# cells whose shipped tables QA judges on the case nets, the benches' driver first
 dict set kit qa_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
 
 # nets of the QA sample that CI runs: a resistive line and a net of four sinks

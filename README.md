@@ -11,7 +11,7 @@ Two proof benches compare each macromodel with its full net in ngspice:
 | yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency, and the same net terminated by the driver's resistance and the receivers' pin capacitance (transfer to every sink and driving-point admittance) |
 | macromodel | transient runs with the driver cell, for the delay from the cell input to the driver pin and to every sink, the wire delay from the driver pin to every sink, and the slew at the driver pin and every sink |
 
-RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). The measured library of sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1 and buf_1 at ss_n40C_1v28 agrees with signoff's own ngspice runs (worst 1.38 %), and its median error against the kit's tables is 19.43 %, far past the 10 % that a released library may have. The shipped tables are at fault there, so no cell is released yet and the committed sample `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library.
+RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). The measured library of sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1 and buf_1 at ss_n40C_1v28 agrees with signoff's own ngspice runs (worst 1.38 %), and its median error against the kit's tables is 19.35 %, far past the 10 % that a released library may have. The shipped tables are at fault there, so no cell is released yet and the committed sample `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library.
 
 This release covers the kit sky130hd (`sky130_fd_sc_hd` at `ss_n40C_1v28`, 1.28 V and -40 C). The driver is `sky130_fd_sc_hd__mux2i_1` on the arc A0 to Y with S=0 and A1=0, and the receivers are `sky130_fd_sc_hd__inv_1`. Wire resistance and capacitance come from the flow's `platforms/sky130hd/setRC.tcl`. The kit's settings are in `kits/sky130hd.tcl`.
 
