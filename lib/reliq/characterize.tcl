@@ -21,8 +21,6 @@ namespace eval ::reliq::characterize {
     # neighbours misses it by more than this share of the arc bound (the larger of 5 % and
     # 2 ps), so the halved intervals beside it stay well inside the bound.
     variable keep_share 0.4
-    variable bound_fraction 0.05
-    variable bound_floor 2e-12
 }
 
 # geometric series of count values from first to last
@@ -618,10 +616,8 @@ proc ::reliq::characterize::Matrix {plan values key} {
 
 # Error of a midpoint value against linear interpolation between its neighbours, over the bound.
 proc ::reliq::characterize::miss {x0 x x1 f0 f f1} {
-    variable bound_fraction
-    variable bound_floor
     set line [expr {$f0 + ($f1 - $f0) * ($x - $x0) / ($x1 - $x0)}]
-    expr {abs($f - $line) / max($bound_fraction * abs($f), $bound_floor)}
+    expr {abs($f - $line) / [::reliq::bench::bound $f]}
 }
 
 # Keep the base grid (even indices) and each midpoint row or column that interpolation between

@@ -118,8 +118,8 @@ proc ::reliq::libwriter::header {ctx name cells slews} {
 # the lookup templates of one cell's grid
 proc ::reliq::libwriter::templates {cell rows columns} {
     set lines {}
-    set first [join [lmap k [Count $rows] {expr {$k + 1}}] {, }]
-    set second [join [lmap k [Count $columns] {expr {$k + 1}}] {, }]
+    set first [join [lmap k [::reliq::util::count $rows] {expr {$k + 1}}] {, }]
+    set second [join [lmap k [::reliq::util::count $columns] {expr {$k + 1}}] {, }]
     foreach {kind name variable1 variable2} [list lu_table_template delay_$cell input_net_transition total_output_net_capacitance \
             power_lut_template energy_$cell input_transition_time total_output_net_capacitance] {
         lappend lines "    $kind (\"$name\") \{" \
@@ -130,14 +130,6 @@ proc ::reliq::libwriter::templates {cell rows columns} {
             "    \}"
     }
     return [join $lines \n]
-}
-
-proc ::reliq::libwriter::Count {n} {
-    set list {}
-    for {set k 0} {$k < $n} {incr k} {
-        lappend list $k
-    }
-    return $list
 }
 
 # one timing group: the four tables of a set of output edges

@@ -1,9 +1,6 @@
 # QA of the shipped tables on RC nets
 
 namespace eval ::reliq::qa {
-    variable bound_fraction 0.05
-    variable bound_floor 2e-12
-
     # a point is undetermined when the measured table's own error at C_eff is more than this
     # share of the bound
     variable undetermined_share 0.2
@@ -129,7 +126,7 @@ proc ::reliq::qa::points {ctx} {
 
         # take the input slews from the kit's own index
         set index [dict get [lindex [dict get $shipped timing] 0] cell_rise index_1]
-        set picks [lsort -integer -unique [lmap k [Count $count] {
+        set picks [lsort -integer -unique [lmap k [::reliq::util::count $count] {
             expr {$count == 1 ? ([llength $index] - 1) / 2 : round(double($k) * ([llength $index] - 1) / ($count - 1))}}]]
         set slews [lmap k $picks {expr {[lindex $index $k] * [dict get $liberty time_unit]}}]
 
@@ -145,14 +142,6 @@ proc ::reliq::qa::points {ctx} {
                 }
             }
         }
-    }
-    return $list
-}
-
-proc ::reliq::qa::Count {n} {
-    set list {}
-    for {set k 0} {$k < $n} {incr k} {
-        lappend list $k
     }
     return $list
 }
@@ -344,7 +333,6 @@ proc ::reliq::qa::cell_plan {ctx cell} {
 # Write the ngspice job of one cell, arc, state and input edge into a load: the full net of `net`
 # with a transistor receiver at every sink, or a capacitor set per point (net {}).
 proc ::reliq::qa::spice_job {ctx first runs net} {
-    variable ceiling_share
     set cell [dict get $first cell]
     set plan [cell_plan $ctx $cell]
     set receiver [dict get $ctx receiver]
@@ -530,19 +518,12 @@ proc ::reliq::qa::passed_arcs {ctx} {
     return $result
 }
 
-# the bound of a quantity: the larger of 5 % and 2 ps
-proc ::reliq::qa::bound {truth} {
-    variable bound_fraction
-    variable bound_floor
-    expr {max($bound_fraction * abs($truth), $bound_floor)}
-}
-
 # The verdict of one quantity. Each part is judged on its own against the bound, because the
 # parts can have opposite signs; a leftover reference error over a fifth of the bound leaves it
 # undetermined.
 proc ::reliq::qa::verdict {truth shipped measured reference} {
     variable undetermined_share
-    set bound [bound $truth]
+    set bound [::reliq::bench::bound $truth]
     set table [expr {$shipped - $measured}]
     set load [expr {$measured - $truth - $reference}]
     if {abs($reference) > $undetermined_share * $bound} {

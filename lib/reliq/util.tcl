@@ -184,6 +184,15 @@ proc ::reliq::util::net_name {fileName} {
     return [encoding convertfrom utf-8 $bytes]
 }
 
+# the integers 0 to n - 1
+proc ::reliq::util::count {n} {
+    set list {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend list $k
+    }
+    return $list
+}
+
 # format a number with enough digits for a round trip
 proc ::reliq::util::num {x} {
     format %.15g $x
