@@ -472,6 +472,21 @@ proc ::reliq::bench::ac_deck {ctx info model template name frequencies copies wr
     return $folder
 }
 
+# read one AC data file of `count` complex vectors, at exactly the expected frequencies
+proc ::reliq::bench::read_ac {ctx file count expected} {
+    set data [::reliq::measure::read_wrdata $file -count $count -complex 1]
+    set scale [dict get $data scale]
+    if {[llength $scale] != [llength $expected]} {
+        error "[dict get $ctx bench]: $file: [llength $scale] frequencies, expected [llength $expected]"
+    }
+    foreach f $scale e $expected {
+        if {abs($f - $e) > 1e-6 * $e} {
+            error "[dict get $ctx bench]: $file: frequency $f, expected $e"
+        }
+    }
+    return $data
+}
+
 # Read Y of one AC job: a dict j -> p -> list over frequencies of {re im}, y_pj = -i(Vd<j>p<p>).
 proc ::reliq::bench::yparam_read {ctx info model folder} {
     set net [dict get $info name]
@@ -486,18 +501,7 @@ proc ::reliq::bench::yparam_read {ctx info model folder} {
     set y [dict create]
     foreach j $electrical {
         set file [file join $folder y$j.txt]
-        set data [::reliq::measure::read_wrdata $file -count $count -complex 1]
-
-        # check the frequencies
-        set scale [dict get $data scale]
-        if {[llength $scale] != [llength $expected]} {
-            error "[dict get $ctx bench]: $file: [llength $scale] frequencies, expected [llength $expected]"
-        }
-        foreach f $scale e $expected {
-            if {abs($f - $e) > 1e-6 * $e} {
-                error "[dict get $ctx bench]: $file: frequency $f, expected $e"
-            }
-        }
+        set data [read_ac $ctx $file $count $expected]
 
         # keep the currents into the net
         foreach column [dict get $data vectors] p $electrical {
@@ -675,18 +679,7 @@ proc ::reliq::bench::terminated_read {ctx info model folder} {
     set result [dict create]
     foreach edge {rise fall} {
         set file [file join $folder $edge.txt]
-        set data [::reliq::measure::read_wrdata $file -count [expr {$count + 1}] -complex 1]
-
-        # check the frequencies
-        set scale [dict get $data scale]
-        if {[llength $scale] != [llength $expected]} {
-            error "$bench: $file: [llength $scale] frequencies, expected [llength $expected]"
-        }
-        foreach f $scale e $expected {
-            if {abs($f - $e) > 1e-6 * $e} {
-                error "$bench: $file: frequency $f, expected $e"
-            }
-        }
+        set data [read_ac $ctx $file [expr {$count + 1}] $expected]
 
         # keep the transfers to the sinks
         set vectors [dict get $data vectors]
