@@ -487,9 +487,7 @@ proc ::reliq::characterize::leak_read {ctx job} {
         if {![file exists $file]} {
             error "$file: no such file"
         }
-        set channel [open $file r]
-        set text [read $channel]
-        close $channel
+        set text [::reliq::util::read_file $file]
         if {![regexp {=\s*(\S+)} $text -> current] || ![string is double -strict $current]
                 || [regexp -nocase {nan|inf} $current]} {
             error "$file: no supply current in '[string trim $text]'"

@@ -252,9 +252,7 @@ proc ::reliq::macromodel::code_digest {} {
     variable code_files
     set text ""
     foreach part $code_files {
-        set channel [open [::file join $::reliq::home lib reliq $part] r]
-        append text [::read $channel]
-        close $channel
+        append text [::reliq::util::read_file [::file join $::reliq::home lib reliq $part]]
     }
     string tolower [::md5::md5 -hex $text]
 }
@@ -327,9 +325,7 @@ proc ::reliq::macromodel::provenance {file} {
     if {![::file exists $file]} {
         error "$file: no such macromodel"
     }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
+    set text [::reliq::util::read_file $file]
     set result [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\* (source|code|run): (.*)$} $line -> key value]} {
@@ -366,9 +362,7 @@ proc ::reliq::macromodel::check_current {file runFile} {
     if {![::file exists $runFile]} {
         error "$file: the run that wrote it did not finish (no $runFile); write the models again with make macro"
     }
-    set channel [open $runFile r]
-    set last [string trim [::read $channel]]
-    close $channel
+    set last [string trim [::reliq::util::read_file $runFile]]
     if {[dict get $found run] ne $last} {
         error "$file: written by run [dict get $found run], not by the last finished run $last; write the models again with make macro"
     }

@@ -79,6 +79,15 @@ proc ::reliq::qa::context {kitname options} {
     }
     dict set ctx nets $nets
     dict set ctx net_files $files
+
+    # read every net once, in file order
+    set descriptions {}
+    foreach spef [lsort -unique [dict values $files]] {
+        foreach description [::reliq::spef::read $spef] {
+            dict set descriptions [dict get $description name] $description
+        }
+    }
+    dict set ctx descriptions $descriptions
     dict set ctx receiver [dict create cell [dict get $kit receiver] \
         input [dict get $kit receiver_pins in] output [dict get $kit receiver_pins out]]
     dict set ctx jobs [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
@@ -162,8 +171,8 @@ proc ::reliq::qa::verilog {ctx cell spef} {
     set ports [dict create]
     set body {}
     set nets {}
-    foreach net [::reliq::spef::read $spef] {
-        set name [dict get $net name]
+    foreach name [dict keys [dict filter [dict get $ctx net_files] value $spef]] {
+        set net [dict get $ctx descriptions $name]
         set terminals [dict get $net terminals]
         lassign [split [lindex $terminals 0] :] instance driverPin
         if {$driverPin ne $output} {
@@ -266,9 +275,9 @@ proc ::reliq::qa::sta_read {ctx job} {
             error "qa: $folder: sta wrote no $file"
         }
     }
-    set rc [string trim [Read [file join $folder sta.rc]]]
+    set rc [string trim [::reliq::util::read_file [file join $folder sta.rc]]]
     set number 0
-    foreach line [split [Read [file join $folder sta.log]] \n] {
+    foreach line [split [::reliq::util::read_file [file join $folder sta.log]] \n] {
         incr number
         if {[regexp -nocase {warning|error} $line]} {
             error "qa: [file join $folder sta.log]:$number: $line"
@@ -284,7 +293,7 @@ proc ::reliq::qa::sta_read {ctx job} {
 proc ::reliq::qa::parse_sta {file timeUnit} {
     set result [dict create]
     set number 0
-    foreach line [split [Read $file] \n] {
+    foreach line [split [::reliq::util::read_file $file] \n] {
         incr number
         if {$number == 1} {
             if {$line ne "id,pin,arrival,slew"} {
@@ -313,13 +322,6 @@ proc ::reliq::qa::parse_sta {file timeUnit} {
     return $result
 }
 
-proc ::reliq::qa::Read {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # the cell netlist and its ports, as the characterizer finds them
 proc ::reliq::qa::cell_plan {ctx cell} {
     set netlist [::reliq::paths::file extracted $cell]
@@ -346,7 +348,7 @@ proc ::reliq::qa::spice_job {ctx first runs net} {
             "Cload out 0 {c_load}"]
         set load "a capacitor"
     } else {
-        set description [lindex [lmap d [::reliq::spef::read [dict get $ctx net_files $net]] {expr {[dict get $d name] eq $net ? $d : [continue]}}] 0]
+        set description [dict get $ctx descriptions $net]
         set ports [::reliq::util::pin_nodes $description [dict get $description terminals]]
         dict set nodes [dict get $first output] [lindex $ports 0]
         lappend includes ".include [file join [dict get $ctx cases] [::reliq::util::file_name $net].sp]"
@@ -361,7 +363,6 @@ proc ::reliq::qa::spice_job {ctx first runs net} {
     }
 
     set lines {}
-    set k 0
     foreach run $runs {
         lappend lines "echo reliq: point [dict get $run id]" \
             "alterparam in_start=[format %.6e [dict get $run start]]" \
@@ -496,7 +497,7 @@ proc ::reliq::qa::passed_arcs {ctx} {
     if {![file exists $file]} {
         error "qa: no $file; run signoff run signoff/[dict get $ctx kitname]_measured.toml --only liberty,logic,arcs first"
     }
-    set text [Read $file]
+    set text [::reliq::util::read_file $file]
     if {![::json::validate $text]} {
         error "qa: $file is not valid JSON"
     }

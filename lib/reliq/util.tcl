@@ -198,6 +198,14 @@ proc ::reliq::util::num {x} {
     format %.15g $x
 }
 
+# the whole text of a file
+proc ::reliq::util::read_file {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # write a whole file under a temporary name in its folder, then rename it
 proc ::reliq::util::write_atomic {file text} {
     set temporary $file.[pid].tmp
