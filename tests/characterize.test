@@ -105,7 +105,7 @@ test writer-number "a table value that is not finite is refused" -body {
 test writer-table "a table is written in library units with its own index" -body {
     # the line continuation is shown as / so that it can stand in a braced result
     string map [list "\\\n" /] [::reliq::libwriter::table 0 cell_rise delay_x {0.01 0.1} {0.001 0.01} \
-        {{1e-10 2e-10} {3e-10 4e-10}} 1.0 1.0 1e-9]
+        {{1e-10 2e-10} {3e-10 4e-10}} 1e-9]
 } -result {cell_rise ("delay_x") {
     index_1 ("0.01, 0.1");
     index_2 ("0.001, 0.01");

@@ -28,21 +28,18 @@ proc ::reliq::libwriter::number {value} {
     format %.7g $value
 }
 
-# index text of a list of numbers, scaled
-proc ::reliq::libwriter::index {values scale} {
-    return "\"[join [lmap value $values {number [expr {$value / $scale}]}] {, }]\""
+# the quoted, comma-separated text of a list of numbers
+proc ::reliq::libwriter::index {values} {
+    return "\"[join [lmap value $values {number $value}] {, }]\""
 }
 
-# one lookup table group in library units
-proc ::reliq::libwriter::table {indent kind template rows columns matrix rowScale columnScale valueScale} {
+# one lookup table group: the index in library units, the values divided by their unit
+proc ::reliq::libwriter::table {indent kind template rows columns matrix unit} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$kind (\"$template\") \{" \
-        "$pad    index_1 ([index $rows $rowScale]);" \
-        "$pad    index_2 ([index $columns $columnScale]);"]
-    set texts {}
-    foreach row $matrix {
-        lappend texts "\"[join [lmap value $row {number [expr {$value / $valueScale}]}] {, }]\""
-    }
+        "$pad    index_1 ([index $rows]);" \
+        "$pad    index_2 ([index $columns]);"]
+    set texts [lmap row $matrix {index [lmap value $row {expr {$value / $unit}}]}]
     lappend lines "$pad    values ([join $texts ", \\\n$pad        "]);" "$pad\}"
     return [join $lines \n]
 }
@@ -108,7 +105,7 @@ proc ::reliq::libwriter::header {ctx name cells slews} {
         "    \}" \
         "    normalized_driver_waveform (\"driver_waveform\") \{" \
         "        driver_waveform_name : \"ramp\";" \
-        "        index_1 ([index $slews 1.0]);" \
+        "        index_1 ([index $slews]);" \
         "        index_2 (\"0, 0.5, 1\");" \
         "        values ([join [lmap row $rows {string cat \" [join [lmap value $row {number $value}] {, }] \"}] {, }]);" \
         "    \}"
@@ -134,9 +131,7 @@ proc ::reliq::libwriter::templates {cell rows columns} {
 
 # one timing group: the four tables of a set of output edges
 proc ::reliq::libwriter::timing {ctx plan pin sense tables when} {
-    set liberty [dict get $ctx liberty]
-    set timeUnit [dict get $liberty time_unit]
-    set capUnit [dict get $liberty cap_unit]
+    set timeUnit [dict get $ctx liberty time_unit]
     set cell [dict get $plan cell]
     set lines [list "            timing () \{" \
         "                related_pin : \"$pin\";" \
@@ -152,9 +147,9 @@ proc ::reliq::libwriter::timing {ctx plan pin sense tables when} {
         }
         set data [dict get $tables $edge]
         lappend lines [table 16 cell_$edge delay_$cell [dict get $plan slews] [dict get $plan loads] \
-            [dict get $data delay] 1.0 1.0 $timeUnit]
+            [dict get $data delay] $timeUnit]
         lappend lines [table 16 ${edge}_transition delay_$cell [dict get $plan slews] [dict get $plan loads] \
-            [dict get $data slew] 1.0 1.0 $timeUnit]
+            [dict get $data slew] $timeUnit]
     }
     lappend lines "            \}"
     return [join $lines \n]
@@ -167,7 +162,6 @@ proc ::reliq::libwriter::cell {ctx result} {
     set kit [dict get $ctx kit]
     set cell [dict get $plan cell]
     set capUnit [dict get $liberty cap_unit]
-    set timeUnit [dict get $liberty time_unit]
     set energyUnit [expr {$capUnit * pow([dict get $liberty voltage_unit], 2)}]
     set powerUnit [dict get $liberty leakage_power_unit]
 
@@ -281,7 +275,7 @@ proc ::reliq::libwriter::cell {ctx result} {
                 }
                 set mean [lmap row $mean {lmap x $row {expr {$x / [llength $same]}}}]
                 lappend lines [table 16 ${edge}_power energy_$cell [dict get $plan slews] [dict get $plan loads] \
-                    $mean 1.0 1.0 $energyUnit]
+                    $mean $energyUnit]
             }
             lappend lines "            \}"
         }
