@@ -10,6 +10,86 @@ namespace eval ::reliq::qa {
     variable stop_factor 4
 
     variable ceiling_share 50
+
+    # The third STA run links RELIQ's measured receivers under this prefix, so that a cell that
+    # is both driver and receiver links to the shipped library as driver and to the measured
+    # one as receiver.
+    variable receiver_prefix reliq_receiver_
+
+    # the parts of the attribution, the table's first
+    variable table_parts {driver_table receiver_cap}
+    variable load_parts {net receiver_model}
+
+    # the STA variants: libraries, calculator and Verilog of each
+    variable sta_variants {
+        shipped {libraries {shipped_lib} verilog plain}
+        mixed {libraries {receiver_lib shipped_lib} verilog renamed}
+        measured {libraries {measured_lib} verilog plain}
+    }
+
+    # lines of a failed job's log that a failure prints
+    variable log_lines 12
+
+    # Helpers of every STA script. A pin's slew in OpenSTA is the largest over every arc that
+    # reaches it, disabled by a constant or not, so each point keeps exactly one arc from its
+    # input to the output and disables every other edge.
+    variable sta_helpers {
+# the value of a timing condition in a side state
+proc reliq_holds {point cond state} {
+    array set value $state
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $cond] {
+        if {![info exists value($name)]} {
+            error "reliq: point $point: the condition $cond reads $name, which the side state does not set"
+        }
+    }
+    set expression [regsub -all {[A-Za-z_][A-Za-z0-9_]*} [string map {* & + |} $cond] {$value(&)}]
+    return [expr $expression]
+}
+
+# keep the arc whose condition holds, or the unconditional one of the point's sense
+proc reliq_one_arc {point instance input output sense state} {
+    set edges [get_timing_edges -from [get_pins $instance/$input] -to [get_pins $instance/$output]]
+    set held {}
+    set plain {}
+    set k 0
+    foreach edge $edges {
+        catch {unset_disable_timing $edge}
+        set cond [$edge cond]
+        set edgeSense [get_property $edge sense]
+        if {$cond eq ""} {
+            if {$edgeSense in [list $sense non_unate]} {
+                lappend plain $k
+            }
+        } elseif {[reliq_holds $point $cond $state]} {
+            if {$edgeSense ni [list $sense non_unate]} {
+                error "reliq: point $point: the arc of $instance from $input to $output when $cond holds in its state but is $edgeSense, not $sense"
+            }
+            lappend held $k
+        }
+        incr k
+    }
+    if {[llength $held] > 1} {
+        error "reliq: point $point: [llength $held] arcs of $instance from $input to $output hold in its state"
+    } elseif {[llength $held] == 1} {
+        set keep [lindex $held 0]
+    } elseif {[llength $plain] == 1} {
+        set keep [lindex $plain 0]
+    } else {
+        error "reliq: point $point: $instance from $input to $output has no arc whose condition holds and [llength $plain] unconditional arcs of sense $sense"
+    }
+
+    # disable every other edge
+    set k 0
+    foreach edge $edges {
+        if {$k != $keep} {
+            set_disable_timing $edge
+        }
+        incr k
+    }
+    set cond [[lindex $edges $keep] cond]
+    puts "reliq: point $point times $instance/$input to $output [expr {$cond eq "" ? "unconditional" : "when $cond"}]"
+}
+}
 }
 
 # Settings of a QA run
@@ -60,6 +140,7 @@ proc ::reliq::qa::context {kitname options} {
     set out [dict get $options -out]
     dict set ctx out [file normalize [expr {$out eq "" ? [file join $::reliq::home build qa $kitname] : $out}]]
     file mkdir [dict get $ctx root] [dict get $ctx out]
+    dict set ctx receiver_lib [file join [dict get $ctx out] reliq_receivers_${kitname}_[dict get $kit corner].lib]
     set cells [dict get $options -cells]
     dict set ctx cells [expr {[llength $cells] ? $cells : [dict get $kit qa_cells]}]
     set cases [dict get $options -cases]
@@ -67,7 +148,8 @@ proc ::reliq::qa::context {kitname options} {
         set cases [::reliq::paths::file cases $kitname]
     }
     dict set ctx cases [file normalize $cases]
-    set files [::reliq::paths::net_index [lsort [glob -nocomplain -directory $cases *.spef]]]
+    set spefs [lsort [glob -nocomplain -directory [dict get $ctx cases] *.spef]]
+    set files [::reliq::paths::net_index $spefs]
     set nets [dict get $options -nets]
     if {[llength $nets] == 0} {
         set nets [dict keys $files]
@@ -88,10 +170,116 @@ proc ::reliq::qa::context {kitname options} {
         }
     }
     dict set ctx descriptions $descriptions
-    dict set ctx receiver [dict create cell [dict get $kit receiver] \
-        input [dict get $kit receiver_pins in] output [dict get $kit receiver_pins out]]
+
+    # take each sink's receiver from the case Verilog, which must name one of the kit's
+    set receivers [expr {[dict exists $kit receivers] ? [dict get $kit receivers] : [list [dict get $kit receiver]]}]
+    dict set ctx receivers $receivers
+    set inputs $spefs
+    set sinks {}
+    foreach spef [lsort -unique [dict values $files]] {
+        set verilog [::reliq::paths::verilog_of $spef]
+        lappend inputs $verilog
+        set cellOf [case_cells $verilog]
+        foreach name [dict keys [dict filter $files value $spef]] {
+            set list {}
+            foreach pin [lrange [dict get $descriptions $name terminals] 1 end] {
+                lassign [split_pin $pin] instance input
+                if {![dict exists $cellOf $instance]} {
+                    error "qa: $verilog has no instance $instance, which sink $pin of net $name names"
+                }
+                set cell [dict get $cellOf $instance]
+                if {$cell ni $receivers} {
+                    error "qa: $verilog: sink $pin of net $name is a $cell, which is not a receiver of kit $kitname ([join $receivers {, }])"
+                }
+                lappend list [dict create pin $pin instance $instance input $input cell $cell]
+            }
+            dict set sinks $name $list
+        }
+    }
+    dict set ctx sinks $sinks
+    foreach net $nets {
+        lappend inputs [file join [dict get $ctx cases] [::reliq::util::file_name $net].sp]
+    }
+    dict set ctx inputs [lsort -unique $inputs]
+
+    # each receiver pin's output, side state and measured capacitance
+    set pins {}
+    dict for {name list} $sinks {
+        foreach sink $list {
+            set key [list [dict get $sink cell] [dict get $sink input]]
+            if {![dict exists $pins $key]} {
+                dict set pins $key [receiver_pin $ctx {*}$key]
+            }
+        }
+    }
+    dict set ctx receiver_pins $pins
     dict set ctx jobs [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     return $ctx
+}
+
+# INSTANCE and PIN of a pin name INSTANCE:PIN
+proc ::reliq::qa::split_pin {pin} {
+    set cut [string last : $pin]
+    list [string range $pin 0 [expr {$cut - 1}]] [string range $pin [expr {$cut + 1}] end]
+}
+
+# STA's name of a pin of the net, INSTANCE/PIN
+proc ::reliq::qa::sta_pin {pin} {
+    join [split_pin $pin] /
+}
+
+# the cell of every instance of a case Verilog netlist: instance -> cell
+proc ::reliq::qa::case_cells {file} {
+    if {![file isfile $file]} {
+        error "qa: no case Verilog $file beside its SPEF"
+    }
+    set result {}
+    set number 0
+    foreach line [split [::reliq::util::read_file $file] \n] {
+        incr number
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)\s*\(} $line -> cell instance]
+                && $cell ni {module input output inout wire assign}} {
+            if {[dict exists $result $instance]} {
+                error "qa: $file:$number: instance $instance is defined twice"
+            }
+            dict set result $instance $cell
+        }
+    }
+    return $result
+}
+
+# The output, side state and measured capacitance of one receiver pin. The other inputs take the
+# first side state in which the pin moves the output, the state its capacitance was measured in.
+proc ::reliq::qa::receiver_pin {ctx cell input} {
+    set shipped [::reliq::liberty::cell [dict get $ctx kit liberty] $cell]
+    lassign [::reliq::liberty::pin_directions $shipped] inputs outputs
+    if {$input ni $inputs} {
+        error "qa: $cell has no input $input"
+    }
+    set found {}
+    foreach output $outputs {
+        foreach arc [::reliq::logic::arcs [::reliq::logic::parse [dict get $shipped pins $output function]] $inputs] {
+            if {[lindex $arc 0] eq $input && $found eq ""} {
+                set found [list $output [lindex $arc 1]]
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "qa: input $input of $cell moves no output, so it cannot stand as a receiver"
+    }
+    lassign $found output state
+
+    # read the measured capacitance of each edge
+    set file [dict get $ctx measured_lib]
+    set unit [dict get [::reliq::liberty::header $file] cap_unit]
+    set pin [dict get [::reliq::liberty::cell $file $cell] pins $input]
+    set capacitance {}
+    foreach edge {rise fall} {
+        set value [expr {[dict exists $pin ${edge}_capacitance] ? [dict get $pin ${edge}_capacitance] : [dict get $pin capacitance]}]
+        dict set capacitance $edge [expr {$value * $unit}]
+    }
+    return [dict create cell $cell input $input output $output state $state inputs $inputs \
+        outputs $outputs capacitance $capacitance]
 }
 
 # the index range of a cell's timing tables in the kit's Liberty, in SI units
@@ -160,11 +348,18 @@ proc ::reliq::qa::state_text {state} {
     expr {[dict size $state] ? [::reliq::logic::when $state] : "-"}
 }
 
+# a point in words, for messages
+proc ::reliq::qa::point_text {point} {
+    format "%s %s-%s %s, input %s, net %s, slew %s ps" [dict get $point cell] [dict get $point pin] \
+        [dict get $point output] [state_text [dict get $point state]] [dict get $point input] \
+        [dict get $point net] [Ps [dict get $point slew]]
+}
+
 # The Verilog of one SPEF file for one driver cell: every net of the file driven by an instance of
-# the cell named as the net's driver pin, each sink a receiver. Returns the file and, per net, the
-# driver instance and its sinks in STA's pin names.
-proc ::reliq::qa::verilog {ctx cell spef} {
-    set receiver [dict get $ctx receiver]
+# the cell named as the net's driver pin, each sink the receiver that the case Verilog places
+# there, its cell name behind the prefix. Returns the file and, per net, the driver instance and
+# its sinks in STA's pin names.
+proc ::reliq::qa::verilog {ctx cell spef {prefix ""}} {
     lassign [::reliq::liberty::pin_directions [::reliq::liberty::cell [dict get $ctx kit liberty] $cell]] inputs outputs
     set output [lindex $outputs 0]
     set module qa_[::reliq::util::node_name [file rootname [file tail $spef]]]
@@ -174,7 +369,7 @@ proc ::reliq::qa::verilog {ctx cell spef} {
     foreach name [dict keys [dict filter [dict get $ctx net_files] value $spef]] {
         set net [dict get $ctx descriptions $name]
         set terminals [dict get $net terminals]
-        lassign [split [lindex $terminals 0] :] instance driverPin
+        lassign [split_pin [lindex $terminals 0]] instance driverPin
         if {$driverPin ne $output} {
             error "qa: $spef: the driver pin [lindex $terminals 0] of net $name is not $cell's output $output"
         }
@@ -186,15 +381,25 @@ proc ::reliq::qa::verilog {ctx cell spef} {
         }
         lappend connections ".$output\($wire\)"
         lappend body "  wire $wire;" "  $cell $instance ([join $connections {, }]);"
+
+        # place each sink's receiver, its other pins on ports
         set sinks {}
-        foreach pin [lrange $terminals 1 end] {
-            lassign [split $pin :] sinkInstance sinkPin
-            if {$sinkPin ne [dict get $receiver input]} {
-                error "qa: $spef: sink $pin of net $name is not the receiver's input [dict get $receiver input]"
+        foreach sink [dict get $ctx sinks $name] {
+            set receiver [dict get $ctx receiver_pins [list [dict get $sink cell] [dict get $sink input]]]
+            set sinkInstance [dict get $sink instance]
+            set connections [list ".[dict get $sink input]\($wire\)"]
+            foreach pin [dict get $receiver inputs] {
+                if {$pin ne [dict get $sink input]} {
+                    dict set ports ${sinkInstance}_$pin input
+                    lappend connections ".$pin\(${sinkInstance}_$pin\)"
+                }
             }
-            dict set ports ${sinkInstance}_[dict get $receiver output] output
-            lappend body "  [dict get $receiver cell] $sinkInstance (.$sinkPin\($wire\), .[dict get $receiver output]\(${sinkInstance}_[dict get $receiver output]\));"
-            lappend sinks $sinkInstance/$sinkPin
+            foreach pin [dict get $receiver outputs] {
+                dict set ports ${sinkInstance}_$pin output
+                lappend connections ".$pin\(${sinkInstance}_$pin\)"
+            }
+            lappend body "  $prefix[dict get $sink cell] $sinkInstance ([join $connections {, }]);"
+            lappend sinks $sinkInstance/[dict get $sink input]
         }
         dict set nets $name [dict create instance $instance driver $instance/$output sinks $sinks \
             terminals $terminals inputs $inputs]
@@ -207,18 +412,100 @@ proc ::reliq::qa::verilog {ctx cell spef} {
     lappend lines {*}$body endmodule
     set directory [file join [dict get $ctx root] verilog]
     file mkdir $directory
-    set file [file join $directory [::reliq::util::file_name $cell.[file rootname [file tail $spef]]].v]
+    set tag [expr {$prefix eq "" ? "" : ".renamed"}]
+    set file [file join $directory [::reliq::util::file_name $cell.[file rootname [file tail $spef]]]$tag.v]
     ::reliq::util::write_atomic $file [join $lines \n]\n
     return [dict create file $file module $module nets $nets]
 }
 
-# Write the STA job of one library, calculator, cell and SPEF file. The script sets the input
-# slew and the side state of each point, updates the timing, and writes the arrival and slew of
-# the output edge at the driver pin and every sink with OpenSTA's own Tcl commands.
-proc ::reliq::qa::sta_job {ctx library calculator cell spef design points} {
-    set lines [list "# RELIQ QA: $cell with [file tail $library], calculator $calculator" \
-        [list read_liberty $library] [list read_verilog [dict get $design file]] \
-        [list link_design [dict get $design module]] [list read_spef $spef]]
+# the offset of the brace that closes the group opened at `open`, past strings and comments
+proc ::reliq::qa::GroupEnd {file text open} {
+    set depth 0
+    set k $open
+    while {[regexp -start $k -indices {["{}]|/\*} $text found]} {
+        set k [lindex $found 0]
+        switch -- [string index $text $k] {
+            "\"" {
+                set k [string first "\"" $text [expr {$k + 1}]]
+                if {$k < 0} {
+                    break
+                }
+            }
+            "/" {
+                set k [string first "*/" $text [expr {$k + 2}]]
+                if {$k < 0} {
+                    break
+                }
+                incr k
+            }
+            "\{" {
+                incr depth
+            }
+            "\}" {
+                if {[incr depth -1] == 0} {
+                    return $k
+                }
+            }
+        }
+        incr k
+    }
+    error "qa: $file: the group at character $open has no closing brace"
+}
+
+# Write RELIQ's measured receivers under the prefix into a library of their own, with the
+# header and units of the measured library. Returns the file.
+proc ::reliq::qa::receiver_library {ctx} {
+    variable receiver_prefix
+    set source [dict get $ctx measured_lib]
+    set text [::reliq::liberty::contents $source]
+    set cells [lsort -unique [lmap key [dict keys [dict get $ctx receiver_pins]] {lindex $key 0}]]
+    set name [file rootname [file tail [dict get $ctx receiver_lib]]]
+
+    # cut the header at the first cell
+    if {![regexp -indices -line {^[ \t]*cell[ \t]*\(} $text first]} {
+        error "qa: $source holds no cell"
+    }
+    set header [string range $text 0 [expr {[lindex $first 0] - 1}]]
+    if {[regexp -indices {^\s*/\*.*?\*/\s*} $header comment]} {
+        set header [string range $header [expr {[lindex $comment 1] + 1}] end]
+    }
+    if {![regsub {library\s*\(\s*"?[^")]*"?\s*\)} $header "library (\"$name\")" header]} {
+        error "qa: $source has no library group"
+    }
+
+    # copy each receiver cell under its new name
+    set bodies {}
+    foreach cell $cells {
+        set at [::reliq::liberty::find_cell $text $cell]
+        if {$at < 0} {
+            error "qa: the measured library $source has no cell $cell, which receives a case net"
+        }
+        set open [string first "\{" $text $at]
+        set end [GroupEnd $source $text $open]
+        set group [string range $text $at $end]
+        regsub {^cell\s*\(\s*"?[^")]*"?\s*\)} $group "cell (\"$receiver_prefix$cell\")" group
+        lappend bodies "    $group"
+    }
+    set lines [list "/* $name: RELIQ's measured receivers [join $cells {, }] under the prefix $receiver_prefix," \
+        "   written by lib/reliq/qa.tcl from [file tail $source] with its header and units. */" \
+        [string trimright $header] {*}$bodies "\}"]
+    file mkdir [file dirname [dict get $ctx receiver_lib]]
+    ::reliq::util::write_atomic [dict get $ctx receiver_lib] [join $lines \n]\n
+    return [dict get $ctx receiver_lib]
+}
+
+# Write the STA job of one variant, calculator, cell and SPEF file. The script sets the input
+# slew and the side state of each point, keeps one arc, updates the timing, and writes the
+# arrival and slew of the output edge at the driver pin and every sink with OpenSTA's own Tcl
+# commands.
+proc ::reliq::qa::sta_job {ctx variant libraries calculator cell spef design points} {
+    variable sta_helpers
+    set lines [list "# RELIQ QA: $cell, $variant run with [join [lmap library $libraries {file tail $library}] { and }], calculator $calculator"]
+    lappend lines {*}[split [string trim $sta_helpers] \n] ""
+    foreach library $libraries {
+        lappend lines [list read_liberty $library]
+    }
+    lappend lines [list read_verilog [dict get $design file]] [list link_design [dict get $design module]] [list read_spef $spef]
     if {$calculator ne "dmp"} {
         lappend lines [list set_delay_calculator $calculator]
     }
@@ -230,40 +517,33 @@ proc ::reliq::qa::sta_job {ctx library calculator cell spef design points} {
     foreach point $points {
         set net [dict get $design nets [dict get $point net]]
         set instance [dict get $net instance]
-        lappend lines "# point [dict get $point id]"
+        set id [dict get $point id]
+        lappend lines "# point $id"
         set output [dict get $point output]
         foreach input [dict get $net inputs] {
             set port ${instance}_$input
             if {$input eq [dict get $point pin]} {
-                # An input with arcs of both senses merges their slews at the output, so the
-                # timing edges of the sense that the side state rules out are disabled too.
                 lappend lines "catch {unset_case_analysis \[get_ports $port\]}" \
                     "catch {unset_disable_timing -from $input -to $output \[get_cells $instance\]}" \
-                    "foreach edge \[get_timing_edges -from \[get_pins $instance/$input\] -to \[get_pins $instance/$output\]\] {" \
-                    "    catch {unset_disable_timing \$edge}" \
-                    "    if {\[get_property \$edge sense\] ni {[dict get $point sense] non_unate}} {" \
-                    "        set_disable_timing \$edge" \
-                    "    }" \
-                    "}" \
                     "set_input_transition [format %.9g [expr {[dict get $point slew] / $timeUnit}]] \[get_ports $port\]"
             } else {
-                # A pin held by case analysis still sends its slew through its arcs, and the
-                # output's slew is the largest of them, so the side arcs are disabled.
+                # a pin held by case analysis still sends its slew through its arcs
                 lappend lines "set_case_analysis [dict get $point state $input] \[get_ports $port\]" \
                     "set_disable_timing -from $input -to $output \[get_cells $instance\]"
             }
         }
+        lappend lines [list reliq_one_arc $id $instance [dict get $point pin] $output [dict get $point sense] [dict get $point state]]
         lappend lines {sta::redirect_string_begin} {report_checks -unconstrained -format end} {sta::redirect_string_end}
         set edge [dict get $point edge]
         foreach pin [concat [list [dict get $net driver]] [dict get $net sinks]] {
-            lappend lines "puts \$channel \"[dict get $point id],$pin,\[get_property \[get_pins $pin\] arrival_max_$edge\],\[get_property \[get_pins $pin\] slew_max_$edge\]\""
+            lappend lines "puts \$channel \"$id,$pin,\[get_property \[get_pins $pin\] arrival_max_$edge\],\[get_property \[get_pins $pin\] slew_max_$edge\]\""
         }
     }
     lappend lines {close $channel}
-    set name sta.[file tail [file rootname $library]].$calculator.[file rootname [file tail [dict get $design file]]]
+    set name sta.$variant.[file rootname [file tail [dict get $design file]]]
     set folder [::reliq::bench::job_folder $ctx [string map {% _} $name]]
     ::reliq::bench::put [file join $folder run.tcl] [join $lines \n]\n
-    return [dict create folder $folder library $library calculator $calculator points $points design $design]
+    return [dict create folder $folder libraries $libraries calculator $calculator points $points design $design]
 }
 
 # Read an STA job: a dict id -> pin -> {arrival slew} in seconds. A missing file, an exit other
@@ -332,34 +612,55 @@ proc ::reliq::qa::cell_plan {ctx cell} {
     return [dict create cell $cell netlist $netlist ports $ports]
 }
 
-# Write the ngspice job of one cell, arc, state and input edge into a load: the full net of `net`
-# with a transistor receiver at every sink, or a capacitor set per point (net {}).
-proc ::reliq::qa::spice_job {ctx first runs net} {
+# Write the ngspice job of one cell, arc, state and input edge into a load. The load is the full
+# net with a transistor receiver at every sink (full), the same net with every receiver replaced
+# by its measured pin capacitance for the sink's edge (pincap), or a capacitor set per point
+# (lumped).
+proc ::reliq::qa::spice_job {ctx first runs mode {net ""}} {
     set cell [dict get $first cell]
     set plan [cell_plan $ctx $cell]
-    set receiver [dict get $ctx receiver]
-    set receiverPlan [cell_plan $ctx [dict get $receiver cell]]
-    set includes [list ".include [dict get $plan netlist]" ".include [dict get $receiverPlan netlist]"]
+    set includes [list ".include [dict get $plan netlist]"]
     set nodes [dict create [dict get $first pin] in]
-    if {$net eq ""} {
-        set ports {out}
-        dict set nodes [dict get $first output] out
-        set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [dict get $first state]] \
-            "Cload out 0 {c_load}"]
-        set load "a capacitor"
-    } else {
-        set description [dict get $ctx descriptions $net]
-        set ports [::reliq::util::pin_nodes $description [dict get $description terminals]]
-        dict set nodes [dict get $first output] [lindex $ports 0]
-        lappend includes ".include [file join [dict get $ctx cases] [::reliq::util::file_name $net].sp]"
-        set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [dict get $first state]] \
-            "Xnet [join $ports] $net"]
-        set k 0
-        foreach sink [lrange $ports 1 end] {
-            lappend instances [::reliq::characterize::instance $ctx $receiverPlan Xreceiver[incr k] \
-                [dict create [dict get $receiver input] $sink [dict get $receiver output] receiver${k}_out] {}]
+    set edge [dict get $first edge]
+    switch -- $mode {
+        lumped {
+            set ports {out}
+            dict set nodes [dict get $first output] out
+            set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [dict get $first state]] \
+                "Cload out 0 {c_load}"]
+            set load "a capacitor"
         }
-        set load "net $net"
+        full - pincap {
+            set description [dict get $ctx descriptions $net]
+            set ports [::reliq::util::pin_nodes $description [dict get $description terminals]]
+            dict set nodes [dict get $first output] [lindex $ports 0]
+            lappend includes ".include [file join [dict get $ctx cases] [::reliq::util::file_name $net].sp]"
+            set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [dict get $first state]] \
+                "Xnet [join $ports] $net"]
+            set k 0
+            set plans {}
+            foreach sink [dict get $ctx sinks $net] node [lrange $ports 1 end] {
+                incr k
+                set receiver [dict get $ctx receiver_pins [list [dict get $sink cell] [dict get $sink input]]]
+                if {$mode eq "pincap"} {
+                    lappend instances [format "Creceiver%d %s 0 %.6e" $k $node [dict get $receiver capacitance $edge]]
+                    continue
+                }
+                set receiverCell [dict get $sink cell]
+                if {![dict exists $plans $receiverCell]} {
+                    dict set plans $receiverCell [cell_plan $ctx $receiverCell]
+                    lappend includes ".include [dict get $plans $receiverCell netlist]"
+                }
+                lappend instances [::reliq::characterize::instance $ctx [dict get $plans $receiverCell] Xreceiver$k \
+                    [dict create [dict get $sink input] $node [dict get $receiver output] receiver${k}_out] \
+                    [dict get $receiver state]]
+            }
+            set load [expr {$mode eq "full" ? "net $net with transistor receivers" \
+                : "net $net with receivers as their measured $edge pin capacitance"}]
+        }
+        default {
+            error "qa: no load mode '$mode'"
+        }
     }
 
     set lines {}
@@ -380,10 +681,10 @@ proc ::reliq::qa::spice_job {ctx first runs net} {
         @HEADER@ [dict get $ctx header] @INCLUDES@ [join $includes \n] \
         @IN_FROM@ [expr {$input eq "rise" ? 0 : 1}] @IN_TO@ [expr {$input eq "rise" ? 1 : 0}] \
         @INSTANCES@ [join $instances \n] @POINTS@ [join $lines \n]]]
-    set name spice.$cell.[dict get $first pin].[string map {& _ ! n} [state_text [dict get $first state]]].$input.[expr {$net eq "" ? "lumped" : "net-[::reliq::util::file_name $net]"}]
+    set name spice.$cell.[dict get $first pin].[string map {& _ ! n} [state_text [dict get $first state]]].$input.[expr {$mode eq "lumped" ? "lumped" : "$mode-[::reliq::util::file_name $net]"}]
     set folder [::reliq::bench::job_folder $ctx $name]
     ::reliq::bench::put [file join $folder deck.sp] $deck
-    return [dict create folder $folder runs $runs ports $ports net $net]
+    return [dict create folder $folder runs $runs ports $ports net $net mode $mode]
 }
 
 # The window of one run from its input ramp and what STA expects at its farthest pin.
@@ -519,209 +820,41 @@ proc ::reliq::qa::passed_arcs {ctx} {
     return $result
 }
 
-# The verdict of one quantity. Each part is judged on its own against the bound, because the
-# parts can have opposite signs; a leftover reference error over a fifth of the bound leaves it
-# undetermined.
-proc ::reliq::qa::verdict {truth shipped measured reference} {
+# The attribution of one quantity at one pin. The total error splits into the driver's tables,
+# the receivers' capacitance, the net and the receivers' model, plus the measured table's own
+# error at C_eff. Each part is judged on its own against the bound, because the parts can have
+# opposite signs; a reference error over a fifth of the bound leaves the row undetermined.
+proc ::reliq::qa::verdict {truth pincap shipped mixed measured reference} {
     variable undetermined_share
+    variable table_parts
+    variable load_parts
     set bound [::reliq::bench::bound $truth]
-    set table [expr {$shipped - $measured}]
-    set load [expr {$measured - $truth - $reference}]
+    set parts [dict create \
+        driver_table [expr {$mixed - $measured}] \
+        receiver_cap [expr {$shipped - $mixed}] \
+        net [expr {$measured - $pincap - $reference}] \
+        receiver_model [expr {$pincap - $truth}]]
+    set past {}
+    dict for {part value} $parts {
+        if {abs($value) > $bound} {
+            lappend past $part
+        }
+    }
+    set table [expr {[llength [lmap part $past {expr {$part in $table_parts ? $part : [continue]}}]] > 0}]
+    set load [expr {[llength [lmap part $past {expr {$part in $load_parts ? $part : [continue]}}]] > 0}]
     if {abs($reference) > $undetermined_share * $bound} {
         set verdict undetermined
-    } elseif {abs($table) > $bound && abs($load) > $bound} {
+        set past {}
+    } elseif {$table && $load} {
         set verdict both
-    } elseif {abs($table) > $bound} {
+    } elseif {$table} {
         set verdict table
-    } elseif {abs($load) > $bound} {
+    } elseif {$load} {
         set verdict load_model
     } else {
         set verdict agree
     }
-    return [dict create total [expr {$shipped - $truth}] table $table load $load bound $bound verdict $verdict]
-}
-
-# STA's name of a pin of the net, INSTANCE/PIN
-proc ::reliq::qa::sta_pin {pin} {
-    set cut [string last : $pin]
-    return [string range $pin 0 [expr {$cut - 1}]]/[string range $pin [expr {$cut + 1}] end]
-}
-
-# Run every point and return the rows of points.csv with the run's cost.
-proc ::reliq::qa::run {ctx} {
-    set points [points $ctx]
-    if {[llength $points] == 0} {
-        error "qa: no point to run"
-    }
-    set timeUnit [dict get $ctx liberty time_unit]
-
-    # write one design per cell and SPEF file
-    set designs {}
-    foreach point $points {
-        set spef [dict get $ctx net_files [dict get $point net]]
-        set key [list [dict get $point cell] $spef]
-        if {![dict exists $designs $key]} {
-            dict set designs $key [verilog $ctx [dict get $point cell] $spef]
-        }
-    }
-
-    # time every point in STA: both libraries with the default calculator, the others beside
-    set variants [list shipped [list [dict get $ctx shipped_lib] dmp] measured [list [dict get $ctx measured_lib] dmp]]
-    foreach calculator [dict get $ctx options -calculators] {
-        lappend variants $calculator [list [dict get $ctx shipped_lib] $calculator]
-    }
-    set staJobs {}
-    dict for {key design} $designs {
-        lassign $key cell spef
-        set mine [lmap point $points {expr {[dict get $point cell] eq $cell && [dict get $ctx net_files [dict get $point net]] eq $spef ? $point : [continue]}}]
-        foreach {variant setting} $variants {
-            lassign $setting library calculator
-            lappend staJobs [list $variant [sta_job $ctx $library $calculator $cell $spef $design $mine]]
-        }
-    }
-    set started [clock milliseconds]
-    ::reliq::bench::run_jobs $ctx jobs.sta.txt [lmap entry $staJobs {dict get [lindex $entry 1] folder}] sta
-    set sta {}
-    foreach entry $staJobs {
-        lassign $entry variant job
-        dict for {id pins} [sta_read $ctx $job] {
-            dict set sta $variant $id $pins
-        }
-    }
-    set staSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    # find C_eff and the window of every point from the measured library
-    set tables [measured_tables $ctx]
-    set passed [passed_arcs $ctx]
-    set fullRuns {}
-    set lumpedRuns {}
-    foreach point $points {
-        set id [dict get $point id]
-        set design [dict get $designs [list [dict get $point cell] [dict get $ctx net_files [dict get $point net]]]]
-        set net [dict get $design nets [dict get $point net]]
-        set expected 0.0
-        set edge 0.0
-        foreach pin [concat [list [dict get $net driver]] [dict get $net sinks]] {
-            sta_value $sta shipped $id $pin
-            lassign [sta_value $sta measured $id $pin] arrival slew
-            set expected [expr {max($expected, abs($arrival) + $slew)}]
-            set edge [expr {max($edge, $slew)}]
-        }
-        set window [window $ctx $point $expected $edge]
-        set group [list [dict get $point cell] [dict get $point pin] [dict get $point state] [dict get $point input]]
-        dict lappend fullRuns [linsert $group end [dict get $point net]] [dict merge $window [dict create id $id]]
-        set found [ceff $tables $point [lindex [dict get $sta measured $id [dict get $net driver]] 0]]
-        dict set point ceff $found
-        if {$found ne ""} {
-            dict lappend lumpedRuns $group [dict merge $window [dict create id $id load [lindex $found 0]]]
-        }
-        dict set byId $id $point
-    }
-
-    # run the full nets and the lumped loads
-    set spiceJobs {}
-    dict for {key runs} $fullRuns {
-        set first [dict get $byId [dict get [lindex $runs 0] id]]
-        lappend spiceJobs full [spice_job $ctx $first $runs [lindex $key end]]
-    }
-    dict for {key runs} $lumpedRuns {
-        set first [dict get $byId [dict get [lindex $runs 0] id]]
-        lappend spiceJobs lumped [spice_job $ctx $first $runs {}]
-    }
-    set started [clock milliseconds]
-    ::reliq::bench::run_jobs $ctx jobs.spice.txt [lmap {kind job} $spiceJobs {dict get $job folder}]
-    set spiceWall [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    # measure every run; a failed run fails its points
-    set spice {}
-    set failures {}
-    set seconds 0.0
-    set count 0
-    foreach {kind job} $spiceJobs {
-        set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
-        incr count [llength [dict get $job runs]]
-        set files [lmap run [dict get $job runs] {string cat point [dict get $run id] .txt}]
-        if {[catch {::reliq::bench::check_job $ctx [dict get $job folder] "$kind run" $files} message]} {
-            foreach run [dict get $job runs] {
-                dict set failures [dict get $run id] $message
-            }
-            continue
-        }
-        foreach run [dict get $job runs] {
-            if {[catch {spice_measure $ctx $job $run [dict get $byId [dict get $run id]]} value]} {
-                dict set failures [dict get $run id] $value
-            } else {
-                dict set spice $kind [dict get $run id] $value
-            }
-        }
-    }
-
-    # attribute every quantity at every pin
-    set receiverRange [index_range $ctx [dict get $ctx receiver cell] index_1]
-    set rows {}
-    foreach point $points {
-        set id [dict get $point id]
-        if {[dict exists $failures $id]} {
-            continue
-        }
-        set point [dict get $byId $id]
-        set design [dict get $designs [list [dict get $point cell] [dict get $ctx net_files [dict get $point net]]]]
-        set net [dict get $design nets [dict get $point net]]
-        set terminals [dict get $net terminals]
-        set nodes [::reliq::util::pin_nodes [dict create name [dict get $point net]] $terminals]
-        set ceff [dict get $point ceff]
-        set arcPassed [expr {[dict exists $passed [list [dict get $point cell] [dict get $point pin]-[dict get $point output]]]
-            && [dict get $passed [list [dict get $point cell] [dict get $point pin]-[dict get $point output]]]}]
-
-        # the measured table's own error at C_eff
-        if {$ceff ne "" && [dict exists $spice lumped $id out]} {
-            lassign [dict get $spice lumped $id out] lumpedDelay lumpedSlew
-            set reference [dict create delay [expr {[lindex $ceff 1] - $lumpedDelay}] slew [expr {[lindex $ceff 2] - $lumpedSlew}]]
-        } else {
-            set reference {}
-        }
-
-        # report a point apart when a sink slew leaves the receivers' index or C_eff the load index
-        set apart ""
-        if {$ceff eq ""} {
-            set apart "C_eff outside the measured load index"
-        }
-        foreach pin [lrange $terminals 1 end] node [lrange $nodes 1 end] {
-            set slew [lindex [dict get $spice full $id $node] 1]
-            if {$slew < [lindex $receiverRange 0] || $slew > [lindex $receiverRange 1]} {
-                set apart [format "sink %s slew %.4g ps outside the receiver's slew index" $pin [expr {$slew * 1e12}]]
-            }
-        }
-
-        foreach pin $terminals node $nodes role [concat driver [lrepeat [expr {[llength $terminals] - 1}] sink]] {
-            set staPin [sta_pin $pin]
-            foreach quantity {delay slew} k {0 1} {
-                set truth [lindex [dict get $spice full $id $node] $k]
-                set values {}
-                foreach variant [concat shipped measured [dict get $ctx options -calculators]] {
-                    dict set values $variant [lindex [sta_value $sta $variant $id $staPin] $k]
-                }
-                if {$reference ne "" && $arcPassed} {
-                    set result [verdict $truth [dict get $values shipped] [dict get $values measured] [dict get $reference $quantity]]
-                    set referenceText [Ps [dict get $reference $quantity]]
-                } else {
-                    set result [verdict $truth [dict get $values shipped] [dict get $values measured] 0.0]
-                    dict set result verdict undetermined
-                    set referenceText ""
-                }
-                lappend rows [list [dict get $point cell] [dict get $point pin]-[dict get $point output] \
-                    [state_text [dict get $point state]] [dict get $point input] [dict get $point edge] \
-                    [dict get $point net] [Ps [dict get $point slew]] $pin $role $quantity [Ps $truth] \
-                    [Ps [dict get $values shipped]] [Ps [dict get $values measured]] \
-                    {*}[lmap calculator {arnoldi prima} {expr {[dict exists $values $calculator] ? [Ps [dict get $values $calculator]] : ""}}] \
-                    [expr {$ceff eq "" ? "" : [format %.6g [expr {[lindex $ceff 0] * 1e15}]]}] $referenceText \
-                    [Ps [dict get $result total]] [Ps [dict get $result table]] [Ps [dict get $result load]] \
-                    [Ps [dict get $result bound]] [dict get $result verdict] $apart]
-            }
-        }
-    }
-    set cost [dict create points [llength $points] runs $count seconds $seconds spice_wall $spiceWall sta_wall $staSeconds]
-    return [dict create rows $rows failures $failures cost $cost]
+    return [dict merge $parts [dict create total [expr {$shipped - $truth}] bound $bound verdict $verdict past $past]]
 }
 
 # the {arrival slew} of one point and pin in one STA variant, which must be there
@@ -732,6 +865,239 @@ proc ::reliq::qa::sta_value {sta variant id pin} {
     dict get $sta $variant $id $pin
 }
 
+# Run every point and return the rows of points.csv, the failed points and the run's cost. A
+# point fails alone: its message and the log of its job are kept, and the others go on.
+proc ::reliq::qa::run {ctx} {
+    variable sta_variants
+    variable receiver_prefix
+    set points [points $ctx]
+    if {[llength $points] == 0} {
+        error "qa: no point to run"
+    }
+    foreach point $points {
+        dict set byId [dict get $point id] $point
+    }
+    set failures {}
+
+    # write the receiver library and the two designs of each cell and SPEF file
+    dict set ctx receiver_lib [receiver_library $ctx]
+    set designs {}
+    foreach point $points {
+        set spef [dict get $ctx net_files [dict get $point net]]
+        set key [list [dict get $point cell] $spef]
+        if {![dict exists $designs $key]} {
+            dict set designs $key [dict create plain [verilog $ctx [dict get $point cell] $spef] \
+                renamed [verilog $ctx [dict get $point cell] $spef $receiver_prefix]]
+        }
+    }
+
+    # time every point in STA: three runs with the default calculator, the others beside
+    set variants {}
+    dict for {variant setting} $sta_variants {
+        lappend variants $variant [lmap key [dict get $setting libraries] {dict get $ctx $key}] dmp [dict get $setting verilog]
+    }
+    foreach calculator [dict get $ctx options -calculators] {
+        lappend variants $calculator [list [dict get $ctx shipped_lib]] $calculator plain
+    }
+    set staJobs {}
+    dict for {key design} $designs {
+        lassign $key cell spef
+        set mine [lmap point $points {expr {[dict get $point cell] eq $cell && [dict get $ctx net_files [dict get $point net]] eq $spef ? $point : [continue]}}]
+        foreach {variant libraries calculator which} $variants {
+            lappend staJobs [list $variant [sta_job $ctx $variant $libraries $calculator $cell $spef [dict get $design $which] $mine]]
+        }
+    }
+    set started [clock milliseconds]
+    ::reliq::bench::run_jobs $ctx jobs.sta.txt [lmap entry $staJobs {dict get [lindex $entry 1] folder}] sta
+    set sta {}
+    set staLogs {}
+    foreach entry $staJobs {
+        lassign $entry variant job
+        foreach point [dict get $job points] {
+            dict set staLogs [dict get $point id] $variant [file join [dict get $job folder] sta.log]
+        }
+        if {[catch {sta_read $ctx $job} values]} {
+            foreach point [dict get $job points] {
+                Fail failures [dict get $point id] $values [file join [dict get $job folder] sta.log]
+            }
+            continue
+        }
+        dict for {id pins} $values {
+            dict set sta $variant $id $pins
+        }
+    }
+    set staSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # find C_eff and the window of every point from the measured library
+    set tables [measured_tables $ctx]
+    set passed [passed_arcs $ctx]
+    set netRuns {}
+    set lumpedRuns {}
+    foreach point $points {
+        set id [dict get $point id]
+        if {[dict exists $failures $id]} {
+            continue
+        }
+        set design [dict get $designs [list [dict get $point cell] [dict get $ctx net_files [dict get $point net]]] plain]
+        set net [dict get $design nets [dict get $point net]]
+        if {[catch {
+            set expected 0.0
+            set edge 0.0
+            foreach pin [concat [list [dict get $net driver]] [dict get $net sinks]] {
+                foreach variant [dict keys $sta_variants] {
+                    sta_value $sta $variant $id $pin
+                }
+                lassign [sta_value $sta measured $id $pin] arrival slew
+                set expected [expr {max($expected, abs($arrival) + $slew)}]
+                set edge [expr {max($edge, $slew)}]
+            }
+            set found [ceff $tables $point [lindex [sta_value $sta measured $id [dict get $net driver]] 0]]
+        } message]} {
+            Fail failures $id $message [dict get $staLogs $id measured]
+            continue
+        }
+        set window [window $ctx $point $expected $edge]
+        set group [list [dict get $point cell] [dict get $point pin] [dict get $point state] [dict get $point input]]
+        dict lappend netRuns [linsert $group end [dict get $point net]] [dict merge $window [dict create id $id]]
+        dict set byId $id ceff $found
+        if {$found ne ""} {
+            dict lappend lumpedRuns $group [dict merge $window [dict create id $id load [lindex $found 0]]]
+        }
+    }
+
+    # run the full nets, the nets with pin-capacitance receivers, and the lumped loads
+    set spiceJobs {}
+    dict for {key runs} $netRuns {
+        set first [dict get $byId [dict get [lindex $runs 0] id]]
+        foreach mode {full pincap} {
+            lappend spiceJobs [spice_job $ctx $first $runs $mode [lindex $key end]]
+        }
+    }
+    dict for {key runs} $lumpedRuns {
+        set first [dict get $byId [dict get [lindex $runs 0] id]]
+        lappend spiceJobs [spice_job $ctx $first $runs lumped]
+    }
+    set started [clock milliseconds]
+    ::reliq::bench::run_jobs $ctx jobs.spice.txt [lmap job $spiceJobs {dict get $job folder}]
+    set spiceWall [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # measure every run; a failed run fails its points
+    set spice {}
+    set seconds 0.0
+    set count 0
+    foreach job $spiceJobs {
+        set mode [dict get $job mode]
+        set log [file join [dict get $job folder] ngspice.log]
+        incr count [llength [dict get $job runs]]
+        set files [lmap run [dict get $job runs] {string cat point [dict get $run id] .txt}]
+        if {[catch {
+            ::reliq::bench::check_job $ctx [dict get $job folder] "$mode run" $files
+            set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
+        } message]} {
+            foreach run [dict get $job runs] {
+                Fail failures [dict get $run id] $message $log
+            }
+            continue
+        }
+        foreach run [dict get $job runs] {
+            if {[catch {spice_measure $ctx $job $run [dict get $byId [dict get $run id]]} value]} {
+                Fail failures [dict get $run id] $value $log
+            } else {
+                dict set spice $mode [dict get $run id] $value
+            }
+        }
+    }
+
+    # attribute every quantity at every pin
+    set ranges {}
+    foreach key [dict keys [dict get $ctx receiver_pins]] {
+        dict set ranges [lindex $key 0] [index_range $ctx [lindex $key 0] index_1]
+    }
+    set rows {}
+    foreach point $points {
+        set id [dict get $point id]
+        if {[dict exists $failures $id]} {
+            continue
+        }
+        set point [dict get $byId $id]
+        set design [dict get $designs [list [dict get $point cell] [dict get $ctx net_files [dict get $point net]]] plain]
+        set net [dict get $design nets [dict get $point net]]
+        set terminals [dict get $net terminals]
+        set nodes [::reliq::util::pin_nodes [dict create name [dict get $point net]] $terminals]
+        set ceff [dict get $point ceff]
+        set arcKey [list [dict get $point cell] [dict get $point pin]-[dict get $point output]]
+        set arcPassed [expr {[dict exists $passed $arcKey] && [dict get $passed $arcKey]}]
+
+        # the measured table's own error at C_eff
+        set lumped {}
+        set reference {}
+        if {$ceff ne "" && [dict exists $spice lumped $id out]} {
+            set lumped [dict get $spice lumped $id out]
+            lassign $lumped lumpedDelay lumpedSlew
+            set reference [dict create delay [expr {[lindex $ceff 1] - $lumpedDelay}] slew [expr {[lindex $ceff 2] - $lumpedSlew}]]
+        }
+
+        # report a point apart when a sink slew leaves its receiver's index or C_eff the load index
+        set apart ""
+        if {$ceff eq ""} {
+            set apart "C_eff outside the measured load index"
+        }
+        foreach sink [dict get $ctx sinks [dict get $point net]] node [lrange $nodes 1 end] {
+            set range [dict get $ranges [dict get $sink cell]]
+            set slew [lindex [dict get $spice full $id $node] 1]
+            if {$slew < [lindex $range 0] || $slew > [lindex $range 1]} {
+                set apart [format "sink %s slew %.4g ps outside the receiver's slew index" [dict get $sink pin] [expr {$slew * 1e12}]]
+            }
+        }
+
+        foreach pin $terminals node $nodes role [concat driver [lrepeat [expr {[llength $terminals] - 1}] sink]] {
+            set staPin [sta_pin $pin]
+            foreach quantity {delay slew} k {0 1} {
+                set truth [lindex [dict get $spice full $id $node] $k]
+                set pincap [lindex [dict get $spice pincap $id $node] $k]
+                set values {}
+                foreach variant [concat [dict keys $sta_variants] [dict get $ctx options -calculators]] {
+                    dict set values $variant [lindex [sta_value $sta $variant $id $staPin] $k]
+                }
+                set usable [expr {$reference ne "" && $arcPassed}]
+                set result [verdict $truth $pincap [dict get $values shipped] [dict get $values mixed] \
+                    [dict get $values measured] [expr {$usable ? [dict get $reference $quantity] : 0.0}]]
+                if {!$usable} {
+                    dict set result verdict undetermined
+                    dict set result past {}
+                }
+                lappend rows [list [dict get $point cell] [dict get $point pin]-[dict get $point output] \
+                    [state_text [dict get $point state]] [dict get $point input] [dict get $point edge] \
+                    [dict get $point net] [Ps [dict get $point slew]] $pin $role $quantity \
+                    [Ps $truth] [Ps $pincap] [Ps [dict get $values shipped]] [Ps [dict get $values mixed]] \
+                    [Ps [dict get $values measured]] \
+                    {*}[lmap calculator {arnoldi prima} {expr {[dict exists $values $calculator] ? [Ps [dict get $values $calculator]] : ""}}] \
+                    [expr {$ceff eq "" ? "" : [format %.6g [expr {[lindex $ceff 0] * 1e15}]]}] \
+                    [expr {$lumped eq "" ? "" : [Ps [lindex $lumped $k]]}] \
+                    [expr {$usable ? [Ps [dict get $reference $quantity]] : ""}] \
+                    [Ps [dict get $result total]] [Ps [dict get $result driver_table]] [Ps [dict get $result receiver_cap]] \
+                    [Ps [dict get $result net]] [Ps [dict get $result receiver_model]] \
+                    [Ps [dict get $result bound]] [dict get $result verdict] [join [dict get $result past] +] $apart]
+            }
+        }
+    }
+    set failed [dict create]
+    dict for {id failure} $failures {
+        dict set failed $id [dict merge $failure [dict create point [dict get $byId $id]]]
+    }
+    set cost [dict create points [llength $points] rows [llength $rows] runs $count seconds $seconds \
+        spice_wall $spiceWall sta_wall $staSeconds]
+    return [dict create rows $rows failures $failed cost $cost]
+}
+
+# record the first failure of a point with the log of its job
+proc ::reliq::qa::Fail {variable id message log} {
+    upvar 1 $variable failures
+    if {![dict exists $failures $id]} {
+        dict set failures $id [dict create message $message log $log]
+    }
+}
+
 # a time in ps for the CSV
 proc ::reliq::qa::Ps {seconds} {
     format %.6g [expr {$seconds * 1e12}]
@@ -739,13 +1105,17 @@ proc ::reliq::qa::Ps {seconds} {
 
 # the header of points.csv
 proc ::reliq::qa::columns {} {
-    return {cell arc state input_edge output_edge net slew_ps pin role quantity truth_ps shipped_ps measured_ps
-        arnoldi_ps prima_ps ceff_ff reference_ps total_ps table_ps load_ps bound_ps verdict apart}
+    return {cell arc state input_edge output_edge net slew_ps pin role quantity
+        truth_ps pincap_ps shipped_ps mixed_ps measured_ps arnoldi_ps prima_ps ceff_ff lumped_ps reference_ps
+        total_ps driver_table_ps receiver_cap_ps net_ps receiver_model_ps bound_ps verdict past apart}
 }
 
-# write points.csv
-proc ::reliq::qa::write_csv {file rows} {
-    set lines [list [join [columns] ,]]
+# write points.csv: the run line as a comment, the header and the rows
+proc ::reliq::qa::write_csv {file rows run} {
+    if {[string trim $run] eq "" || [string first \n $run] >= 0} {
+        error "qa: the run line must be one line of text, not '$run'"
+    }
+    set lines [list "# $run" [join [columns] ,]]
     foreach row $rows {
         foreach field $row {
             if {[string first , $field] >= 0 || [string first \n $field] >= 0} {
@@ -758,31 +1128,184 @@ proc ::reliq::qa::write_csv {file rows} {
     ::reliq::util::write_atomic $file [join $lines \n]\n
 }
 
-# Run the QA of a kit and write points.csv and the report. Returns 1 when a point failed.
-proc ::reliq::qa::main {kitname args} {
-    set options [dict merge {-report {} -run {}} $args]
-    set report [dict get $options -report]
-    set runText [dict get $options -run]
-    set ctx [context $kitname [dict remove $options -report -run]]
-    set result [run $ctx]
-    set csv [file join [dict get $ctx out] points.csv]
-    write_csv $csv [dict get $result rows]
-    set cost [dict get $result cost]
-    puts [format "qa: %d points, %d ngspice runs, %.1f s of ngspice time (%.1f s wall), %.3f s per run; STA %.1f s wall" \
-        [dict get $cost points] [dict get $cost runs] [dict get $cost seconds] [dict get $cost spice_wall] \
-        [expr {[dict get $cost runs] ? [dict get $cost seconds] / [dict get $cost runs] : 0}] [dict get $cost sta_wall]]
-    set counts {}
-    foreach row [dict get $result rows] {
-        dict incr counts [lindex $row end-1]
+# The run line of a QA run: command, date and time, commit, and a digest of the case inputs read.
+# A tracked file that differs from the commit marks the commit, except the run's own outputs, and
+# every case input that is untracked, edited or outside the checkout is returned by name.
+proc ::reliq::qa::run_line {command repository inputs outputs} {
+    package require sha256
+    if {[catch {exec git -C $repository rev-parse --show-toplevel} top]} {
+        error "qa: $repository is no git checkout, so the run line cannot name its commit: $top"
     }
-    puts "qa: verdicts: [join [lmap verdict {agree table load_model both undetermined} {string cat $verdict " " [expr {[dict exists $counts $verdict] ? [dict get $counts $verdict] : 0}]}] {, }]"
-    puts "qa: every point in [::reliq::macromodel::relative $csv]"
+    set top [file normalize $top]
+    set commit [exec git -C $top rev-parse --short HEAD]
+    set tracked [split [exec git -C $top ls-files --full-name -z] \0]
+    set status [split [exec git -C $top status --porcelain=v1 -z --untracked-files=no] \0]
+
+    # collect the tracked files that differ from the commit
+    set edited {}
+    for {set k 0} {$k < [llength $status]} {incr k} {
+        set entry [lindex $status $k]
+        if {$entry eq ""} {
+            continue
+        }
+        lappend edited [string range $entry 3 end]
+        if {[string index $entry 0] in {R C}} {
+            incr k
+        }
+    }
+    set outputNames [lmap file $outputs {Relative $top $file}]
+    set dirty [expr {[llength [lmap file $edited {expr {$file in $outputNames ? [continue] : $file}}]] > 0}]
+
+    # digest the inputs and name those that differ from the commit
+    set lines {}
+    set changes {}
+    foreach file [lsort -unique [lmap file $inputs {file normalize $file}]] {
+        set name [Relative $top $file]
+        if {![file isfile $file]} {
+            error "qa: the case input $file does not exist"
+        }
+        lappend lines "$name [sha2::sha256 -hex -filename $file]"
+        if {[file pathtype $name] eq "absolute"} {
+            lappend changes [list $name "outside the checkout"]
+        } elseif {$name ni $tracked} {
+            lappend changes [list $name untracked]
+        } elseif {$name in $edited} {
+            lappend changes [list $name edited]
+        }
+    }
+    if {[llength $changes] > 0} {
+        set dirty 1
+    }
+    set digest [string range [sha2::sha256 -hex [join $lines \n]] 0 11]
+    set time [clock format [clock seconds] -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1]
+    set line "$command, $time, commit $commit[expr {$dirty ? " with uncommitted changes" : ""}], case inputs $digest"
+    return [dict create line $line commit $commit dirty $dirty digest $digest changes $changes files [llength $lines]]
+}
+
+# a path relative to the checkout, or the absolute path of a file outside it
+proc ::reliq::qa::Relative {top file} {
+    set parts [file split [file normalize $file]]
+    set root [file split $top]
+    if {[lrange $parts 0 [llength $root]-1] eq $root && [llength $parts] > [llength $root]} {
+        return [join [lrange $parts [llength $root] end] /]
+    }
+    return [file normalize $file]
+}
+
+# the verdict and part counts of a list of rows, points apart counted apart
+proc ::reliq::qa::counts {rows} {
+    variable table_parts
+    variable load_parts
+    set columns [columns]
+    set verdictAt [lsearch $columns verdict]
+    set pastAt [lsearch $columns past]
+    set apartAt [lsearch $columns apart]
+    set counts [dict create]
+    foreach name [concat agree table load_model both undetermined apart $table_parts $load_parts] {
+        dict set counts $name 0
+    }
+    foreach row $rows {
+        if {[lindex $row $apartAt] ne ""} {
+            dict incr counts apart
+            continue
+        }
+        dict incr counts [lindex $row $verdictAt]
+        foreach part [split [lindex $row $pastAt] +] {
+            if {$part ne ""} {
+                dict incr counts $part
+            }
+        }
+    }
+    return $counts
+}
+
+# Write what a failed run measured and every failed point with its message under failed/, in
+# place of the outputs, which keep the last good run.
+proc ::reliq::qa::write_failed {ctx result run} {
+    set folder [file join [dict get $ctx out] failed]
+    file delete -force $folder
+    file mkdir $folder
+    write_csv [file join $folder points.csv] [dict get $result rows] $run
+    set lines [list "# $run" "# every failed point with its message and the log of its job"]
+    dict for {id failure} [dict get $result failures] {
+        lappend lines "point $id: [point_text [dict get $failure point]]" \
+            "  message: [string map {\n { }} [dict get $failure message]]" \
+            "  log: [dict get $failure log]"
+    }
+    ::reliq::util::write_atomic [file join $folder failures.txt] [join $lines \n]\n
+    return $folder
+}
+
+# the last lines of a log, or a note that there is none
+proc ::reliq::qa::Tail {file count} {
+    if {![file isfile $file]} {
+        return [list "(no file $file)"]
+    }
+    set lines [split [string trimright [::reliq::util::read_file $file]] \n]
+    return [lrange $lines end-[expr {$count - 1}] end]
+}
+
+# Run the QA of a kit. Every output (points.csv, report and PNGs) is written under a temporary
+# name and renamed only when every point succeeded. Returns 1 when a point failed.
+proc ::reliq::qa::main {kitname args} {
+    variable log_lines
+    variable table_parts
+    variable load_parts
+    set options [dict merge [list -report {} -command "reliq qa $kitname" -repository $::reliq::home] $args]
+    set report [dict get $options -report]
+    set ctx [context $kitname [dict remove $options -report -command -repository]]
+    set csv [file join [dict get $ctx out] points.csv]
+    set outputs [list $csv]
     if {$report ne ""} {
-        ::reliq::report::write $kitname $csv $report [dict get $ctx out] $runText
+        lappend outputs [file normalize $report]
+    }
+    set run [run_line [dict get $options -command] [dict get $options -repository] [dict get $ctx inputs] $outputs]
+    puts "qa: run [dict get $run line]"
+    foreach change [dict get $run changes] {
+        puts "qa: case input [lindex $change 0] is [lindex $change 1]"
+    }
+
+    # run and count
+    set result [run $ctx]
+    set cost [dict get $result cost]
+    puts [format "qa: %d points, %d rows, %d ngspice runs, %.1f s of ngspice time (%.1f s wall), %.3f s per run; STA %.1f s wall" \
+        [dict get $cost points] [dict get $cost rows] [dict get $cost runs] [dict get $cost seconds] [dict get $cost spice_wall] \
+        [expr {[dict get $cost runs] ? [dict get $cost seconds] / [dict get $cost runs] : 0}] [dict get $cost sta_wall]]
+    set counts [counts [dict get $result rows]]
+    puts "qa: verdicts of the rows: [join [lmap name {agree table load_model both undetermined apart} {string cat $name " " [dict get $counts $name]}] {, }]"
+    puts "qa: parts past the bound: [join [lmap name [concat $table_parts $load_parts] {string cat $name " " [dict get $counts $name]}] {, }]"
+
+    # keep the last good outputs when a point failed
+    set failures [dict get $result failures]
+    if {[dict size $failures] > 0} {
+        set folder [write_failed $ctx $result [dict get $run line]]
+        set id [lindex [dict keys $failures] 0]
+        set failure [dict get $failures $id]
+        puts "qa: FAILED: [dict size $failures] of [dict get $cost points] points failed, so the outputs of the last good run are kept"
+        puts "qa: first failure, point $id ([point_text [dict get $failure point]]): [dict get $failure message]"
+        puts "qa: its log [dict get $failure log] ends with:"
+        foreach line [Tail [dict get $failure log] $log_lines] {
+            puts "qa:   $line"
+        }
+        puts "qa: what was measured and every failed point are in [::reliq::macromodel::relative $folder]"
+        return 1
+    }
+
+    # write every output under a temporary name, then rename them together
+    set temporary $csv.[pid].tmp
+    write_csv $temporary [dict get $result rows] [dict get $run line]
+    if {$report eq ""} {
+        file rename -force $temporary $csv
+    } elseif {[catch {
+        ::reliq::report::write $kitname $temporary $report [dict get $ctx out] \
+            [dict create changes [dict get $run changes] csv $csv]
+    } message options]} {
+        file delete -force $temporary
+        return -options $options $message
+    }
+    puts "qa: every row in [::reliq::macromodel::relative $csv]"
+    if {$report ne ""} {
         puts "qa: report [::reliq::macromodel::relative $report]"
     }
-    dict for {id message} [dict get $result failures] {
-        puts "qa: FAILED point $id: $message"
-    }
-    return [expr {[dict size [dict get $result failures]] > 0}]
+    return 0
 }

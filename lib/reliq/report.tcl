@@ -1,19 +1,15 @@
 # QA report
 
 namespace eval ::reliq::report {
-    variable columns {
-        cell arc state input_edge output_edge net slew_ps pin role quantity
-        truth_ps shipped_ps measured_ps arnoldi_ps prima_ps ceff_ff reference_ps
-        total_ps table_ps load_ps bound_ps verdict apart
-    }
+    variable columns [::reliq::qa::columns]
     variable numbers {
-        slew_ps truth_ps shipped_ps measured_ps arnoldi_ps prima_ps ceff_ff reference_ps
-        total_ps table_ps load_ps bound_ps
+        slew_ps truth_ps pincap_ps shipped_ps mixed_ps measured_ps arnoldi_ps prima_ps ceff_ff lumped_ps
+        reference_ps total_ps driver_table_ps receiver_cap_ps net_ps receiver_model_ps bound_ps
     }
 
     # numbers that QA leaves empty where they do not exist: a calculator that was not run, a
     # C_eff outside the load index, or no usable reference
-    variable optional {arnoldi_ps prima_ps ceff_ff reference_ps}
+    variable optional {arnoldi_ps prima_ps ceff_ff lumped_ps reference_ps}
     variable choices {
         input_edge {rise fall}
         output_edge {rise fall}
@@ -23,23 +19,26 @@ namespace eval ::reliq::report {
     }
     variable verdicts {agree table load_model both undetermined}
     variable verdictTitles {agree table {load model} both undetermined}
+    variable parts {driver_table receiver_cap net receiver_model}
+    variable partTitles {{driver table} {receiver capacitance} net {receiver model}}
 
-    # bin edges in %, with an open bin below the first and one above the last
-    variable edges {-50 -40 -30 -20 -10 0 10 20 30 40 50}
+    # bin widths in %, the narrowest first, and the most bins a histogram may take
+    variable widths {10 20 50 100 200 500 1000 2000 5000 10000}
+    variable mostBins 16
 
     # at most this many points apart are listed one by one
     variable apartLines 20
 }
 
-# read the points of a QA sweep
-#
-# Every row comes back as a dict of its columns, with the numbers as doubles, plus line (its
-# line number) and, for a point not apart, error_pct (total_ps / truth_ps in %).
-proc ::reliq::report::read_points {file} {
+# Read a QA sweep: its run line and its rows. Every row comes back as a dict of its columns, with
+# the numbers as doubles, plus line (its line number) and, for a row not apart, error_pct
+# (total_ps / truth_ps in %).
+proc ::reliq::report::read_sweep {file} {
     variable columns
     variable numbers
     variable optional
     variable choices
+    variable parts
 
     if {![file isfile $file]} {
         error "$file: no such file"
@@ -56,12 +55,17 @@ proc ::reliq::report::read_points {file} {
     set lines [lmap line $lines {
         expr {[string index $line end] eq "\r" ? [string range $line 0 end-1] : $line}
     }]
-    if {[llength $lines] == 0} {
-        error "$file:1: no header line"
+
+    # take the run line
+    if {![regexp {^# (\S.*)$} [lindex $lines 0] -> run]} {
+        error "$file:1: no run line (# COMMAND, TIME, commit, case inputs)"
+    }
+    if {[llength $lines] < 2} {
+        error "$file:2: no header line"
     }
 
     # map the header
-    set header [split [lindex $lines 0] ,]
+    set header [split [lindex $lines 1] ,]
     set missing {}
     foreach name $columns {
         if {$name ni $header} {
@@ -69,23 +73,23 @@ proc ::reliq::report::read_points {file} {
         }
     }
     if {[llength $missing] > 0} {
-        error "$file:1: the header has no column [join $missing {, }]"
+        error "$file:2: the header has no column [join $missing {, }]"
     }
     set seen [dict create]
     foreach name $header {
         if {$name ni $columns} {
-            error "$file:1: the header has an unknown column '$name'"
+            error "$file:2: the header has an unknown column '$name'"
         }
         if {[dict exists $seen $name]} {
-            error "$file:1: the header names the column $name twice"
+            error "$file:2: the header names the column $name twice"
         }
         dict set seen $name 1
     }
 
     # read the rows
     set points {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
+    set number 2
+    foreach line [lrange $lines 2 end] {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $header]} {
@@ -102,6 +106,14 @@ proc ::reliq::report::read_points {file} {
                 dict set point $name [Number $file $number $name $value]
             } elseif {$name eq "apart"} {
                 dict set point $name [string trim $value]
+            } elseif {$name eq "past"} {
+                set list [expr {$value eq "" ? {} : [split $value +]}]
+                foreach part $list {
+                    if {$part ni $parts} {
+                        error "$file:$number: column past holds '$part', not one of [join $parts {, }]"
+                    }
+                }
+                dict set point $name $list
             } elseif {$value eq ""} {
                 error "$file:$number: column $name is empty"
             } elseif {[dict exists $choices $name] && $value ni [dict get $choices $name]} {
@@ -111,20 +123,25 @@ proc ::reliq::report::read_points {file} {
             }
         }
 
-        # relative total error of a counted point
+        # relative total error of a counted row
         if {[dict get $point apart] eq ""} {
             set truth [dict get $point truth_ps]
             if {$truth == 0.0} {
-                error "$file:$number: truth_ps is 0, so the point has no relative error"
+                error "$file:$number: truth_ps is 0, so the row has no relative error"
             }
             dict set point error_pct [expr {100.0 * [dict get $point total_ps] / $truth}]
         }
         lappend points $point
     }
     if {[llength $points] == 0} {
-        error "$file:2: the file holds no point"
+        error "$file:3: the file holds no row"
     }
-    return $points
+    return [dict create run $run points $points]
+}
+
+# the rows of a QA sweep
+proc ::reliq::report::read_points {file} {
+    dict get [read_sweep $file] points
 }
 
 # a decimal field as a double
@@ -181,15 +198,38 @@ proc ::reliq::report::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# the histogram bin of an error in %
-#
-# Bin 0 holds everything below -50 % and the last bin everything from 50 % up. A value exactly
-# on an edge goes to the bin above the edge, so -50 is in the first inner bin and 50 in the
-# upper open bin.
-proc ::reliq::report::bin {value} {
-    variable edges
+# The bin edges of a list of errors in %: bins of one width on multiples of it, from the one that
+# holds the lowest value to the one that holds the highest, so no bin is open. The width is the
+# narrowest that needs no more than mostBins bins.
+proc ::reliq::report::bin_edges {values} {
+    variable widths
+    variable mostBins
+    if {[llength $values] == 0} {
+        error "no value to take bins of"
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    foreach width $widths {
+        set first [expr {entier(floor($low / $width))}]
+        set last [expr {entier(floor($high / $width)) + 1}]
+        if {$last - $first <= $mostBins} {
+            break
+        }
+    }
+    set edges {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend edges [expr {$k * $width}]
+    }
+    return $edges
+}
+
+# the histogram bin of an error in %; a value on an edge goes to the bin above the edge
+proc ::reliq::report::bin {value edges} {
+    if {$value < [lindex $edges 0] || $value >= [lindex $edges end]} {
+        error "the value $value lies outside the bins from [lindex $edges 0] to [lindex $edges end]"
+    }
     set index 0
-    foreach edge $edges {
+    foreach edge [lrange $edges 1 end] {
         if {$value < $edge} {
             break
         }
@@ -199,22 +239,15 @@ proc ::reliq::report::bin {value} {
 }
 
 # the labels of the bins, lowest first
-proc ::reliq::report::bin_labels {} {
-    variable edges
-    set labels [list "below [lindex $edges 0]"]
-    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
-        lappend labels "$low to $high"
-    }
-    lappend labels "[lindex $edges end] and above"
-    return $labels
+proc ::reliq::report::bin_labels {edges} {
+    lmap low [lrange $edges 0 end-1] high [lrange $edges 1 end] {string cat "$low to $high"}
 }
 
 # the counts per bin of a list of errors
-proc ::reliq::report::histogram {values} {
-    variable edges
-    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+proc ::reliq::report::histogram {values edges} {
+    set counts [lrepeat [expr {[llength $edges] - 1}] 0]
     foreach value $values {
-        set index [bin $value]
+        set index [bin $value $edges]
         lset counts $index [expr {[lindex $counts $index] + 1}]
     }
     return $counts
@@ -231,7 +264,7 @@ proc ::reliq::report::figure {value {sign ""}} {
     return [format %${sign}.${decimals}f [scan $rounded %g]]
 }
 
-# an error in % for a table cell, or a dash when the group has no counted point
+# an error in % for a table cell, or a dash when the group has no counted row
 proc ::reliq::report::Percent {values} {
     if {[llength $values] == 0} {
         return -
@@ -257,7 +290,7 @@ proc ::reliq::report::Code {text} {
     return "`[Cell $text]`"
 }
 
-# verdict counts of a list of points, with the points apart last
+# the verdict counts of a list of rows, the rows apart last
 proc ::reliq::report::Counts {points} {
     variable verdicts
     set counts [dict create]
@@ -274,7 +307,24 @@ proc ::reliq::report::Counts {points} {
     return [dict values $counts]
 }
 
-# the relative errors of the counted points of a quantity and role ("" for every role)
+# the counts of rows not apart in which each part is past the bound
+proc ::reliq::report::PartCounts {points} {
+    variable parts
+    set counts [dict create]
+    foreach part $parts {
+        dict set counts $part 0
+    }
+    foreach point $points {
+        if {[dict get $point apart] eq ""} {
+            foreach part [dict get $point past] {
+                dict incr counts $part
+            }
+        }
+    }
+    return [dict values $counts]
+}
+
+# the relative errors of the counted rows of a quantity and role ("" for every role)
 proc ::reliq::report::Errors {points quantity {role ""}} {
     set values {}
     foreach point $points {
@@ -286,23 +336,123 @@ proc ::reliq::report::Errors {points quantity {role ""}} {
     return $values
 }
 
+# the rows of one output edge
+proc ::reliq::report::OfEdge {points edge} {
+    lmap point $points {expr {[dict get $point output_edge] eq $edge ? $point : [continue]}}
+}
+
+# the simulated case of a row, the same for each of its pins and quantities
+proc ::reliq::report::PointKey {point} {
+    lmap name {cell arc state input_edge net slew_ps} {dict get $point $name}
+}
+
+# the tag that names a row in a worst pick, independent of the rows' order
+proc ::reliq::report::Tag {point} {
+    lmap name {net arc state input_edge slew_ps pin quantity} {dict get $point $name}
+}
+
 # the Markdown text of the report
-proc ::reliq::report::markdown {kit points run} {
+proc ::reliq::report::markdown {kit points run {changes {}}} {
     variable verdictTitles
+    variable partTitles
+    variable parts
     variable apartLines
 
     set out {}
     lappend out "# QA of the shipped $kit tables on RC nets" ""
-    lappend out "The points come from the run [Code $run]." ""
-    lappend out "A point is one line of points.csv, the delay or the slew at one pin for one input slew. Every error is the total error of OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. The verdict counts cover every pin and quantity of a row. A point reported apart is counted only in the apart column and is listed at the end, and it enters no worst, median or histogram." ""
+    lappend out "The rows come from the run [Code $run]."
+    if {[llength $changes] > 0} {
+        lappend out "The run read case inputs that differ from its commit:\
+            [join [lmap change $changes {string cat [Code [lindex $change 0]] " ([lindex $change 1])"}] {, }]."
+    }
+    lappend out ""
+    lappend out "A point is one simulated case: a cell, arc, side state, input edge, net and input slew.\
+        A row is one line of points.csv, the delay or the slew at one pin of a point.\
+        Every error is STA minus ngspice: OpenSTA with the shipped Liberty against ngspice with the transistor cell\
+        into the full net and transistor receivers, in % of the ngspice value.\
+        A worst is the error of largest magnitude with its sign, and a median is signed.\
+        Worsts, medians and histograms are taken per output edge.\
+        A point reported apart is counted only in the apart column and listed at the end, and its rows enter no worst,\
+        median or histogram." ""
+    lappend out "The verdict of a row says whether the table, the load model, both or neither are past the bound\
+        (the larger of 5 % of the ngspice value and 2 ps).\
+        The table part is split into the driver's tables and the receivers' capacitance,\
+        and the load-model part into the net and the receivers' model, and each part is judged on its own.\
+        The part columns count the rows in which that part is past the bound.\
+        A row is undetermined when the measured table's own error at C_eff exceeds a fifth of the bound\
+        or its arc did not pass signoff's arcs check." ""
 
-    # group the points by cell and by arc row
+    # group the rows by cell and by arc row
     set cells [dict create]
     foreach point $points {
         set key [list [dict get $point arc] [dict get $point state] [dict get $point output_edge]]
         dict lappend cells [dict get $point cell] $key $point
     }
     set cellNames [lsort -dictionary [dict keys $cells]]
+
+    # write the verdicts of each cell and output edge
+    lappend out "## Verdicts" ""
+    set head [list cell output points rows {*}$verdictTitles apart {*}$partTitles {delay median} {slew median}]
+    lappend out "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
+    foreach cell $cellNames {
+        set cellPoints [lmap {key point} [dict get $cells $cell] {set point}]
+        foreach edge {fall rise} {
+            set edgePoints [OfEdge $cellPoints $edge]
+            if {[llength $edgePoints] == 0} {
+                continue
+            }
+            set keys [lsort -unique [lmap point $edgePoints {PointKey $point}]]
+            set row [list [Cell $cell] $edge [llength $keys] [llength $edgePoints] {*}[Counts $edgePoints] \
+                {*}[PartCounts $edgePoints] [Percent [Errors $edgePoints delay]] [Percent [Errors $edgePoints slew]]]
+            lappend out "| [join $row { | }] |"
+        }
+    }
+    set keys [lsort -unique [lmap point $points {PointKey $point}]]
+    set row [list "all cells" both [llength $keys] [llength $points] {*}[Counts $points] {*}[PartCounts $points] - -]
+    lappend out "| [join $row { | }] |" ""
+
+    # write the worst row of each cell, output edge and quantity with its parts
+    lappend out "## Worst rows" ""
+    lappend out "The row of largest total error in each cell, output edge and quantity, with its parts in ps.\
+        The total is the sum of the four parts and the reference." ""
+    set head [list cell output quantity arc state net {slew (ps)} pin {truth (ps)} {total (%)} {total (ps)} \
+        {*}$partTitles {reference (ps)} {bound (ps)} verdict]
+    lappend out "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
+    foreach cell $cellNames {
+        set cellPoints [lmap {key point} [dict get $cells $cell] {set point}]
+        foreach edge {fall rise} {
+            foreach quantity {delay slew} {
+                set items {}
+                set byTag {}
+                foreach point [OfEdge $cellPoints $edge] {
+                    if {[dict get $point apart] eq "" && [dict get $point quantity] eq $quantity} {
+                        lappend items [list [dict get $point error_pct] [Tag $point]]
+                        dict set byTag [Tag $point] $point
+                    }
+                }
+                if {[llength $items] == 0} {
+                    continue
+                }
+                set point [dict get $byTag [lindex [worst $items] 1]]
+                set row [list [Cell $cell] $edge $quantity [Cell [dict get $point arc]] [Code [dict get $point state]] \
+                    [Cell [dict get $point net]] [figure [dict get $point slew_ps]] [Cell [dict get $point pin]] \
+                    [figure [dict get $point truth_ps]] [figure [dict get $point error_pct] +] [figure [dict get $point total_ps] +]]
+                foreach part $parts {
+                    lappend row [figure [dict get $point ${part}_ps] +]
+                }
+                set reference [dict get $point reference_ps]
+                if {$reference eq ""} {
+                    set reference -
+                } else {
+                    set reference [figure $reference +]
+                }
+                lappend row $reference [figure [dict get $point bound_ps]] \
+                    [string map {_ { }} [dict get $point verdict]]
+                lappend out "| [join $row { | }] |"
+            }
+        }
+    }
+    lappend out ""
 
     # write one arc table per cell
     set errorColumns {}
@@ -351,33 +501,29 @@ proc ::reliq::report::markdown {kit points run} {
         lappend out ""
     }
 
-    # write the summary per cell
-    lappend out "## Cells" ""
-    set head [list cell points {*}$verdictTitles apart {delay median} {slew median}]
-    lappend out "| [join $head { | }] |"
-    lappend out "|[string repeat ---| [llength $head]]"
-    foreach cell $cellNames {
-        set cellPoints [lmap {key point} [dict get $cells $cell] {set point}]
-        set row [list [Cell $cell] [llength $cellPoints] {*}[Counts $cellPoints]]
-        lappend row [Percent [Errors $cellPoints delay]] [Percent [Errors $cellPoints slew]]
-        lappend out "| [join $row { | }] |"
-    }
-    lappend out ""
-
     # write the histograms
     lappend out "## Histograms" ""
-    lappend out "The bins are 10 % wide. A value on a bin edge is counted in the bin above the edge." ""
-    set labels [bin_labels]
+    lappend out "Each histogram counts the rows of one quantity and output edge by their total error\
+        (STA minus ngspice, in % of ngspice). The bins reach the worst value, and a value on a bin edge\
+        is counted in the bin above the edge." ""
     foreach quantity {delay slew} {
-        set counts [histogram [Errors $points $quantity]]
-        set largest [tcl::mathfunc::max {*}$counts]
-        lappend out "### Relative total error of $quantity" ""
-        lappend out "| error (%) | points | |" "|---|---|---|"
-        foreach label $labels count $counts {
-            set bar [string repeat # [expr {$largest > 0 ? int(ceil(40.0 * $count / $largest)) : 0}]]
-            lappend out "| $label | $count | [expr {$bar eq "" ? "" : "`$bar`"}] |"
+        foreach edge {fall rise} {
+            lappend out "### [string totitle $quantity], output $edge" ""
+            set values [Errors [OfEdge $points $edge] $quantity]
+            if {[llength $values] == 0} {
+                lappend out "No row of this quantity and edge is counted." ""
+                continue
+            }
+            set edges [bin_edges $values]
+            set counts [histogram $values $edges]
+            set largest [tcl::mathfunc::max {*}$counts]
+            lappend out "| error (%) | rows | |" "|---|---|---|"
+            foreach label [bin_labels $edges] count $counts {
+                set bar [string repeat # [expr {int(ceil(40.0 * $count / $largest))}]]
+                lappend out "| $label | $count | [expr {$bar eq "" ? "" : "`$bar`"}] |"
+            }
+            lappend out ""
         }
-        lappend out ""
     }
 
     # list the points apart
@@ -399,7 +545,7 @@ proc ::reliq::report::markdown {kit points run} {
     }
     set rest [expr {[llength $apartPoints] - $apartLines}]
     if {$rest > 0} {
-        lappend out "- and $rest more points."
+        lappend out "- and $rest more rows."
     }
     return [join $out \n]\n
 }
@@ -425,9 +571,10 @@ proc ::reliq::report::Quote {text} {
     return '[string map {' ''} $text]'
 }
 
-# draw one histogram PNG with gnuplot
-proc ::reliq::report::draw {kit quantity values folder terminal} {
-    set name hist_$quantity
+# Draw one histogram PNG with gnuplot under a temporary name. Returns the temporary and the
+# final name.
+proc ::reliq::report::draw {kit quantity edge values folder terminal run} {
+    set name hist_${quantity}_$edge
     set data [file join $folder $name.dat]
     set script [file join $folder $name.gp]
     set png [file join $folder $name.png]
@@ -436,19 +583,23 @@ proc ::reliq::report::draw {kit quantity values folder terminal} {
     # write the bins
     set lines {}
     set index 0
-    foreach label [bin_labels] count [histogram $values] {
+    set edges [bin_edges $values]
+    foreach label [bin_labels $edges] count [histogram $values $edges] {
         lappend lines "$index \"$label\" $count"
         incr index
     }
     ::reliq::util::write_atomic $data [join $lines \n]\n
 
-    # write the script
+    # write the script; the title's second line is the run
+    set title "QA of the shipped $kit tables: $quantity, output $edge, STA minus ngspice"
     set lines [list \
-        "set terminal $terminal size 900,520" \
+        "set terminal $terminal size 1000,560" \
         "set output [Quote $temporary]" \
-        "set title [Quote "QA of the shipped $kit tables: relative total error of $quantity"] noenhanced" \
-        "set xlabel 'relative total error (%)'" \
-        "set ylabel 'points'" \
+        "set title [Quote $title] noenhanced" \
+        "set label 1 [Quote $run] at graph 0.5, graph 1.03 center noenhanced font ',9'" \
+        "set tmargin 5" \
+        "set xlabel 'STA minus ngspice (% of ngspice)'" \
+        "set ylabel 'rows'" \
         "set style fill solid 0.6 border -1" \
         "set boxwidth 0.8" \
         "set xtics rotate by -45" \
@@ -475,32 +626,67 @@ proc ::reliq::report::draw {kit quantity values folder terminal} {
         file delete -force $temporary
         error "gnuplot wrote $temporary, which is no PNG file"
     }
-    file rename -force $temporary $png
-    return $png
+    return [list $temporary $png]
 }
 
-# write the Markdown report and the histogram PNGs of a QA sweep
-proc ::reliq::report::write {kit csvFile mdFile pngFolder run} {
-    if {[string trim $run] eq "" || [string first \n $run] >= 0} {
-        error "the run must be one line of text, not '$run'"
-    }
-    set points [read_points $csvFile]
+# Write the Markdown report and the histogram PNGs of a QA sweep under temporary names, then
+# rename them, with points.csv when the sweep is itself a temporary (option csv, its final
+# name). Option changes lists the case inputs that differ from the commit.
+proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
+    set options [dict merge {changes {} csv {}} $options]
+    set sweep [read_sweep $csvFile]
+    set run [dict get $sweep run]
+    set points [dict get $sweep points]
 
-    # refuse an empty histogram
+    # refuse a report without a counted row of a quantity
     foreach quantity {delay slew} {
         if {[llength [Errors $points $quantity]] == 0} {
-            error "$csvFile: no $quantity point is counted, because there is none or every one is apart"
+            error "$csvFile: no $quantity row is counted, because there is none or every one is apart"
         }
     }
 
-    # draw the PNGs first, so a gnuplot failure leaves no new report
-    file mkdir $pngFolder
-    set terminal [Terminal]
-    foreach quantity {delay slew} {
-        draw $kit $quantity [Errors $points $quantity] $pngFolder $terminal
+    # write every file under a temporary name
+    set renames {}
+    if {[dict get $options csv] ne ""} {
+        lappend renames $csvFile [dict get $options csv]
+    }
+    if {[catch {
+        file mkdir $pngFolder
+        set terminal [Terminal]
+        foreach quantity {delay slew} {
+            foreach edge {fall rise} {
+                set values [Errors [OfEdge $points $edge] $quantity]
+                if {[llength $values] > 0} {
+                    lappend renames {*}[draw $kit $quantity $edge $values $pngFolder $terminal $run]
+                }
+            }
+        }
+        file mkdir [file dirname $mdFile]
+        set temporary $mdFile.[pid].tmp
+        set channel [open $temporary w]
+        fconfigure $channel -translation lf
+        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes]]
+        close $channel
+        lappend renames $temporary $mdFile
+    } message errorOptions]} {
+        foreach {temporary final} $renames {
+            if {$temporary ne $csvFile} {
+                file delete -force $temporary
+            }
+        }
+        return -options $errorOptions $message
     }
 
-    file mkdir [file dirname $mdFile]
-    ::reliq::util::write_atomic $mdFile [markdown $kit $points $run]
+    # rename them together and drop histograms of an older layout
+    set written {}
+    foreach {temporary final} $renames {
+        file rename -force $temporary $final
+        lappend written [file normalize $final]
+    }
+    foreach old [glob -nocomplain -directory $pngFolder hist_*.png] {
+        if {[file normalize $old] ni $written} {
+            file delete $old
+        }
+    }
     return
 }
