@@ -439,3 +439,95 @@ QA attribution
      - medium
      - The full-net run folders carry the prefix ``net-``.
      - ``tests/qa.test`` (scaled-measured uses that net name).
+
+QA findings of the later review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R29
+     - mux2i_1 A0 fall with A1 = 0 and S = 0 on comb: the measured STA slew at Y was 3,328 ps,
+       taken from the unconditional and ``A1&!S`` arcs that OpenSTA had disabled by constant,
+       where the ``!A1&!S`` arc gives 3,227 ps.
+     - high
+     - Each point times exactly one arc from its input to the output, the one whose ``when``
+       holds in the side state or the unconditional one of the point's sense where none holds.
+       Every other edge from that input is disabled, and the STA log names the arc kept.
+     - ``tests/qa.test`` (r29-one-arc: STA slew 3.227462 ns, ``report_dcalc`` of the kept arc
+       3.227462 ns, hand lookup of the ``!A1&!S`` table at C_eff 3.227463 ns, the other two arcs
+       3.328253 ns; one-arc-none-holds, one-arc-two-hold, one-arc-no-arc, one-arc-foreign-pin).
+   * - R30
+     - With every transistor receiver replaced by a capacitor of its measured pin capacitance,
+       ngspice matched the measured STA to 0.05 % on comb and tree_r1, so the load-model part
+       there was the receivers' pin model. The QA guide blamed the crafted C2 net, which is not a
+       QA net, and two_pin.
+     - high
+     - A second truth run with pin-capacitance receivers (the rise or fall value for the sink's
+       edge) splits the load model into a net part and a receiver-model part, each judged on its
+       own. The QA guide explains the load-model verdicts by these parts.
+     - ``tests/qa.test`` (pincap-deck; lumped-parts: both parts within a fifth of the bound on a
+       lumped net; planted-receiver-cap: 1 fF planted on the receiver's capacitor moved the
+       receiver-model part by 6.602 and 48.958 ps against 6.597 and 48.946 ps from the measured
+       table's slope).
+   * - R32
+     - An untracked case net changed the QA from 594 to 648 points under a run line that named a
+       clean commit, the tool's own report made the next run say "with uncommitted changes", and
+       the run line had no time and was missing from points.csv and the PNGs.
+     - medium
+     - One run line in the report, in the first line of points.csv and in the title of each PNG:
+       command, date and time, commit, and a digest of the case inputs read. Case inputs that are
+       untracked, edited or outside the checkout are named. The run's own outputs are left out of
+       the dirty check.
+     - ``tests/qa.test`` (run-line-clean, run-line-two-runs, run-line-edited-code,
+       run-line-untracked-net, run-line-one-byte, run-line-outside, run-line-no-checkout,
+       run-line-missing-input); ``tests/report.test`` (report-write, report-run-line-read,
+       report-no-run-line, report-write-renames-csv).
+   * - R35
+     - The cell table gave inv_1 a delay median of +4.15 % from rises at -31 % and falls at
+       +31 %, "point" meant 594 on the console and 3,672 in the report, ``load_ps`` was
+       undocumented, and the histograms pooled every cell and edge with an open bin as the
+       largest bar.
+     - medium
+     - Worsts, medians and histograms per output edge everywhere. A point is one simulated case
+       and a row one line of points.csv, in the console, the report and the QA guide. The QA
+       guide has a table of every column with its unit and sign. The histogram bins reach the
+       worst value, and each PNG names the sign convention and the run.
+     - ``tests/report.test`` (report-median-per-edge, report-points-and-rows,
+       report-histogram-per-edge, report-worst-row-parts, report-bin-edges, report-bin-width,
+       report-bin-place, report-bin-outside, report-bin-csv, report-garbled-past); ``doc/qa.rst``.
+   * - R40
+     - R29's first fix left the unconditional arc on, and OpenSTA's slew at the output still
+       came from it (+27.7 % on the shipped sg13g2_a221oi_1, +8.7 % on the measured mux2i_1).
+     - high
+     - The unconditional arc is disabled whenever an arc whose ``when`` holds is kept.
+     - ``tests/qa.test`` (r29-one-arc, whose unconditional arc gives 3.328253 ns and is not kept;
+       r40-unconditional-shipped, where the shipped mux2i_1 keeps its only, unconditional, arc).
+       The sg13g2 case waits for the sg13g2 QA (``reliq:qa:shipped_tables_sg13g2``).
+   * - R42
+     - The shipped inv_1 A capacitance (1.955 fF rise, 1.832 fF fall) against the measured
+       2.084 fF moved a 4-sink fall on comb by about 20 ps, all booked against the driver's
+       tables.
+     - high
+     - A third STA run links the shipped driver with RELIQ's measured receivers, copied under the
+       prefix ``reliq_receiver_`` into a receiver library that is read first. The table part
+       splits into the driver table and the receiver capacitance.
+     - ``tests/qa.test`` (receiver-library, receiver-library-sta, receiver-library-missing;
+       receiver-cap-scaled: the shipped receiver capacitance scaled by 1.1 moved only the
+       receiver-capacitance part, by 1.811 and 5.963 ps against 1.810 and 5.963 ps by hand, and
+       the shipped and mixed delays equal hand lookups within 0.1 %).
+   * - R45
+     - One failed point among 594 left the last good report in place, and the miss was written
+       nowhere but the console.
+     - low
+     - Every output is written under a temporary name and renamed only when every point
+       succeeded. A failed run writes what it measured and every failed point with its message
+       and log under ``build/qa/KIT/failed/``, prints the first failure, and exits non-zero.
+     - ``tests/qa.test`` (failed-point-keeps-report, with an ngspice that garbles one point's
+       data); ``tests/report.test`` (report-gnuplot-error keeps the last report).

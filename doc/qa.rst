@@ -2,19 +2,24 @@ QA of the shipped tables
 ========================
 
 QA answers RELIQ's question for a kit: does the shipped Liberty, loaded in OpenSTA, predict the
-delay and slew that the cell really produces into an RC net? You run it with::
+delay and slew that the cell really produces into an RC net? When it does not, QA says which part
+of the prediction is wrong, so that you know where a fix belongs. The table part is split into
+the driver's own tables and the receivers' pin capacitance, and the load-model part into
+OpenSTA's treatment of the net and the receivers' pin model. You run it with::
 
     make qa               # make lib, signoff's arcs check of the measured library, the sweep
     make qa-sample        # the fixed sample that CI runs
 
-``make qa`` writes every point to ``build/qa/KIT/points.csv``, the histograms as PNG to
-``build/qa/KIT/``, and the short report ``reports/qa_KIT.md``, which names the run and commit that
-made it.
+``make qa`` writes every row to ``build/qa/KIT/points.csv``, one histogram PNG per quantity and
+output edge to ``build/qa/KIT/``, and the short report ``reports/qa_KIT.md``. All three carry the
+same run line.
 
-Points
-------
+Points and rows
+---------------
 
-A point is one cell, arc, side state, input edge, net and input slew:
+A point is one simulated case: a cell, arc, side state, input edge, net and input slew. A row is
+one line of ``points.csv``, the delay or the slew at one pin of a point. The console, the report
+and this guide use both words in exactly this sense, and the verdicts are counted in rows.
 
 ============== ==================================================================================
 part           source
@@ -23,6 +28,8 @@ cells          ``qa_cells`` of ``kits/KIT.tcl`` (sky130_fd_sc_hd__mux2i_1, inv_1
 arcs, states   every sensitizing side state of each input, from the cell's function
 edges          both input edges, so both output edges
 nets           every net of the committed SPEF files in ``tests/cases/KIT``
+receivers      the cell that ``NET.v`` places at each sink, which must be one of the kit's
+               receivers
 input slews    the first, the middle and the last entry of the kit's own slew index (10 ps,
                224 ps and 5 ns for sky130hd), so the shipped table is read on its rows
 ============== ==================================================================================
@@ -30,30 +37,64 @@ input slews    the first, the middle and the last entry of the kit's own slew in
 The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
 (line_long and comb), with both edges.
 
-Each point is simulated and timed several ways:
+Runs of a point
+---------------
 
-================================= =================================================================
-value                             source
-================================= =================================================================
-truth                             ngspice, the transistor cell into ``NET.sp`` with a transistor
-                                  receiver at every sink, the library's straight input ramp, Gear
-                                  integration as in the characterization
-shipped                           OpenSTA with the kit's Liberty, ``NET.spef`` and the default
-                                  delay calculator
-measured                          the same with RELIQ's measured library
-arnoldi, prima                    the shipped Liberty with those calculators, reported beside
-lumped                            ngspice, the cell into a capacitor of STA's C_eff
-================================= =================================================================
+Each point is simulated three ways and timed three ways, with two more delay calculators beside:
+
+==================== ============================================================================
+run                  source
+==================== ============================================================================
+truth                ngspice, the transistor cell into ``NET.sp`` with a transistor receiver at
+                     every sink, the library's straight input ramp, Gear integration as in the
+                     characterization
+pin-capacitance      the same deck with every receiver replaced by a capacitor of that receiver
+truth                pin's capacitance in the measured library, the rise or the fall value for
+                     the sink's edge
+lumped               ngspice, the cell into a capacitor of STA's C_eff
+shipped              OpenSTA with the kit's Liberty, ``NET.spef`` and the default delay calculator
+mixed                OpenSTA with the shipped driver and RELIQ's measured receivers
+measured             OpenSTA with RELIQ's measured library
+arnoldi, prima       the shipped Liberty with those calculators, reported beside
+==================== ============================================================================
+
+A receiver's other inputs are held in the first side state in which its pin moves its output,
+which is the state that its capacitance was measured in.
 
 OpenSTA reads a Verilog netlist that QA writes for each cell and SPEF file, in which every net of
-the file is driven by the cell. For each point the script sets the input transition of the arc's
-input, holds every side input by ``set_case_analysis`` and disables the side inputs' arcs with
-``set_disable_timing``. A held pin still sends its slew through its arcs, and the output's slew
-property is the largest of them, so without the disable a stale 5 ns side slew showed up as a
-770 ps output slew on every later point. For the same reason the script disables the timing edges
-of the arc's own input whose sense differs from the point's: S of mux2i_1 has arcs of both senses,
-and their merged slew was that of the state the point rules out (finding T7). The script writes the arrival and slew of the output edge
-at the driver pin and every sink with ``get_property``, from OpenSTA's own Tcl commands.
+the file is driven by the cell and every sink is the receiver of the case netlist. The mixed run
+reads a second netlist in which each receiver carries the name of its measured copy.
+
+Receiver library
+~~~~~~~~~~~~~~~~
+
+The mixed run needs the shipped driver and the measured receivers in one design, and a cell such
+as inv_1 can be both. QA therefore writes the measured receivers into a library of their own,
+``build/qa/KIT/reliq_receivers_KIT_CORNER.lib``. Each cell is copied from the measured library
+unchanged except for its name, which gets the prefix ``reliq_receiver_``
+(``reliq_receiver_sky130_fd_sc_hd__inv_1``). The header, the units and the table templates are
+those of the measured library. The mixed run reads this library before the shipped one, so an
+inv_1 that drives the net links to the shipped inv_1 and its inv_1 receivers link to the measured
+copies.
+
+One arc per point
+~~~~~~~~~~~~~~~~~
+
+OpenSTA reports a pin's slew as the largest over every arc that reaches it, including arcs that
+it has disabled by a constant (findings R29 and R40). Each STA run therefore times exactly one arc
+from the point's input to the output:
+
+- the arc whose ``when`` holds in the side state, or
+- the unconditional arc of the point's sense, where no ``when`` holds.
+
+Every other edge from that input to the output is disabled with ``set_disable_timing``,
+unconditional ones included, and so are the side inputs' arcs, because a pin held by case
+analysis still sends its slew through them. The STA log names the arc that each point kept. Two
+conditions that hold in one state, a condition that reads a pin outside the side state, or no
+arc to keep fail the point.
+
+C_eff
+~~~~~
 
 C_eff is the load at which the measured library's table of the arc, state and edge gives STA's
 driver-pin delay at the point's input slew. OpenSTA 3.1.0 has no Tcl command that returns the
@@ -64,62 +105,122 @@ index has no C_eff.
 Attribution
 -----------
 
-For delay and slew at every pin, with a bound of the larger of 5 % of the truth and 2 ps:
+For delay and slew at every pin, the total error splits into four parts and the reference. All
+values are STA minus ngspice or model minus truth:
 
-============ =================================================================================
-part         definition
-============ =================================================================================
-total        shipped STA minus the truth
-table        shipped STA minus measured STA, on the same Verilog and SPEF
-reference    the measured table's own error at C_eff: the table there minus the lumped ngspice
-             run (its driver-pin value, for the sinks too)
-load model   measured STA minus the truth minus the reference
-============ =================================================================================
+======================= =========================================================================
+part                    definition
+======================= =========================================================================
+total                   shipped STA minus the truth
+driver table            mixed STA minus measured STA
+receiver capacitance    shipped STA minus mixed STA
+net                     measured STA minus the pin-capacitance truth, less the reference
+receiver model          the pin-capacitance truth minus the truth
+reference               the measured table's own error at C_eff: the table there minus the
+                        lumped ngspice run (its driver-pin value, for the sinks too)
+======================= =========================================================================
 
-The table and load-model parts are each judged against the bound on their own, because they can
-have opposite signs (finding R27): the verdict is ``agree``, ``table``, ``load_model`` or
-``both``. A point whose reference exceeds a fifth of the bound is ``undetermined`` (finding R28),
-and so is every point of an arc that did not pass signoff's arcs check on the measured library
-(``make arcs`` writes that check's ``report.json``). A point whose sink slew in ngspice lies outside
-the receivers' slew index, or that has no C_eff, is reported apart and enters no median, worst or
-histogram.
+The total equals the sum of the four parts and the reference. The driver table and the receiver
+capacitance form the table part, because both are numbers of the shipped library. The net and
+the receiver model form the load-model part. The net part is what OpenSTA makes of the RC net
+with RELIQ's own tables. The receiver model is the error of standing a transistor gate, which
+draws a different charge during a fast edge, by a fixed pin capacitance.
 
-The QA figures are findings about the shipped library, not accuracy gates of RELIQ. A run that
-fails or a waveform that never crosses fails its point with its message, and ``reliq qa`` then
-exits non-zero.
+Each part is judged on its own against the bound of the larger of 5 % of the truth and 2 ps,
+because the parts can have opposite signs (finding R27). The verdict answers the question first,
+and the column ``past`` names the parts past the bound:
 
-Results
--------
+================ ================================================================================
+verdict          rule
+================ ================================================================================
+agree            no part is past the bound
+table            the driver table or the receiver capacitance is past the bound, no load part is
+load_model       the net or the receiver model is past the bound, no table part is
+both             a table part and a load part are past the bound
+undetermined     the reference exceeds a fifth of the bound (finding R28), or the arc did not
+                 pass signoff's arcs check on the measured library, or the point has no C_eff
+================ ================================================================================
 
-``reliq qa sky130hd`` on 2026-12-20 at commit a856c91 (``reports/qa_sky130hd.md``) ran 594 points
-in 1,188 ngspice runs at 0.090 s of ngspice time each, with 5 s of STA. Over every pin and
-quantity the verdicts were 2,442 ``table``, 921 ``both``, 72 ``load_model``, 211 ``agree`` and 26
-``undetermined``. No point was reported apart. The shipped tables are the main fault. Their falls
-are slower than ngspice, by a median of +31 % to +49 % in driver delay and worst +79 % (A1 to Y of
-mux2i_1 with A0 high), except S to Y of mux2i_1 with A0 high (median -4.9 %). The rises of inv_1
-and nand2_1 are faster by a median of -18 % to -33 %. The slews follow the same pattern, up to
-+68 %. The report gives the worst and median error of each arc, state and output edge.
+An undetermined row names no part. ``make arcs`` writes the arcs check's ``report.json``, which QA
+reads. A point whose sink slew in ngspice lies outside its receiver's slew index, or that has no
+C_eff, is reported apart and its rows enter no median, worst or histogram.
 
-The ``load_model`` and ``both`` verdicts come from two sources that the report does not separate:
+The QA figures are findings about the shipped library, not accuracy gates of RELIQ.
 
-- On the crafted net of 20 kOhm to 50 fF, OpenSTA's default calculator misses the full-net sink
-  delay by 5 % to 8 % even with RELIQ's own library (``tests/qa.test``, case c2-slew-table, a
-  listed miss).
-- On two_pin, whose wire is 1.2 fF, the load-model part is 4 % to 7 %. The
-  receiver's Liberty capacitance (charge over swing, 2.08 fF) is more than a transistor inv_1
-  without a load draws during a fast edge, so part of what QA calls load model is the receiver's
-  pin model.
+Run line
+--------
 
-The prima calculator gave the default calculator's values to the last printed digit on these NLDM
-libraries.
+The report, the first line of ``points.csv`` and the title of each PNG carry one run line::
 
-Tests
------
+    reliq qa sky130hd, 2026-12-20 14:03:05 UTC, commit 5771007, case inputs 3f2a9c1b7d4e
 
-``tests/qa.test`` holds the verdict rules (the R27 numbers give ``both``, R28's subtraction,
-bounds just inside and past), the STA output parser with garbled, empty and NaN rows, C_eff by
-inverse lookup off the grid and in the last interval, one OpenSTA value against the shipped table
-by hand (``lumped_cap`` at an on-grid slew and load, 0.3553856 against 0.355386 ns), one full-net
-delay at a quarter of the step ceiling (360.057 against 360.408 ps), a measured library scaled by
-1.05 on a lumped net (every point ``undetermined``, none ``load_model``), and the C2 case above.
-``tests/report.test`` holds the report's picks, bins and refusals.
+It gives the command, the date and time, the commit, and the first 12 hexadecimal digits of a
+SHA-256 digest over the name and content of every case input that the run read (every SPEF file
+of the case folder, the Verilog beside each, and ``NET.sp`` of every net run). The commit is
+followed by "with uncommitted changes" when a tracked file differs from it. The run's own outputs
+(``points.csv`` and the report) are left out of that check, so a second ``make qa`` after the
+first is not flagged. A case input that is untracked, edited or outside the checkout changes the
+digest, is printed on the console, and is named in the report. Note that ``.gitignore`` hides
+``.spef`` files, so an extra case net is found by comparing the inputs with ``git ls-files``.
+
+Failures
+--------
+
+Every output is written under a temporary name and renamed only when every point succeeded. A
+point fails when one of its STA or ngspice runs fails, when a waveform never crosses a threshold,
+or when a value is missing or garbled. A run with a failed point keeps the outputs of the last
+good run, writes what it measured to ``build/qa/KIT/failed/points.csv`` and every failed point
+with its message and the log of its job to ``build/qa/KIT/failed/failures.txt``, prints the
+first failure with the end of its log, and exits non-zero.
+
+Columns of points.csv
+---------------------
+
+Every time is in ps and every capacitance in fF. Every error column is a model minus the truth,
+so a positive value means that STA predicts a later edge or a slower slew than ngspice.
+
+==================== ====== ======================================================================
+column               unit   meaning
+==================== ====== ======================================================================
+cell                        the driver cell
+arc                         input and output pin, ``A0-Y``
+state                       the side state as a Liberty ``when``, ``-`` for none
+input_edge                  ``rise`` or ``fall`` at the input
+output_edge                 ``rise`` or ``fall`` at the driver pin and every sink
+net                         the case net
+slew_ps              ps     the input slew, between the library's slew thresholds
+pin                         the driver pin or a sink pin, ``INSTANCE:PIN``
+role                        ``driver`` or ``sink``
+quantity                    ``delay`` (from the input's threshold to the pin's) or ``slew``
+truth_ps             ps     ngspice with transistor receivers
+pincap_ps            ps     ngspice with pin-capacitance receivers
+shipped_ps           ps     OpenSTA with the shipped library
+mixed_ps             ps     OpenSTA with the shipped driver and the measured receivers
+measured_ps          ps     OpenSTA with the measured library
+arnoldi_ps           ps     the shipped library with the arnoldi calculator, empty when not run
+prima_ps             ps     the shipped library with the prima calculator, empty when not run
+ceff_ff              fF     C_eff, empty outside the measured load index
+lumped_ps            ps     ngspice into C_eff at the driver pin, empty without C_eff
+reference_ps         ps     measured table at C_eff minus ``lumped_ps``, empty when not usable
+total_ps             ps     ``shipped_ps`` minus ``truth_ps``
+driver_table_ps      ps     ``mixed_ps`` minus ``measured_ps``
+receiver_cap_ps      ps     ``shipped_ps`` minus ``mixed_ps``
+net_ps               ps     ``measured_ps`` minus ``pincap_ps`` minus ``reference_ps``
+receiver_model_ps    ps     ``pincap_ps`` minus ``truth_ps``
+bound_ps             ps     the larger of 5 % of ``truth_ps`` and 2 ps
+verdict                     ``agree``, ``table``, ``load_model``, ``both`` or ``undetermined``
+past                        the parts past the bound joined by ``+``, such as
+                            ``driver_table+receiver_model``
+apart                       the reason a point is reported apart, empty otherwise
+==================== ====== ======================================================================
+
+Report
+------
+
+The report gives the verdict and part counts of each cell and output edge, the worst row of each
+cell, output edge and quantity with its four parts, the worst and median error of each arc, state
+and output edge, and one histogram per quantity and output edge. A worst is the error of largest
+magnitude with its sign, and a median is signed. Worsts and medians are never taken over both
+output edges, because the shipped rises and falls of a cell can be wrong in opposite directions.
+The histogram bins are 10 % wide (wider when a range would need more than 16 bins) and run from
+the bin of the lowest value to the bin of the highest, so no bin is open.

@@ -33,7 +33,7 @@ On a fresh machine you need two commands, run from the project's root:
     make qa
     make test
 
-`make qa` runs the main job on the built-in sample: the QA of the shipped sky130hd tables on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped and with the measured Liberty, simulates the transistor cell into the full net with ngspice, says per point whether the table or the load model is at fault, and writes `reports/qa_sky130hd.md`, `build/qa/sky130hd/points.csv` and PNG histograms. `make proofs` runs the two proof benches of the macromodels. `make test` builds the measured Liberty (`make lib`), runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), runs `signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints its verdict counts and cost, and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
+`make qa` runs the main job on the built-in sample: the QA of the shipped sky130hd tables on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_sky130hd.md`, `build/qa/sky130hd/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/sky130hd/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels. `make test` builds the measured Liberty (`make lib`), runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), runs `signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints the count of every verdict and part and its cost, and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
 ## Sign-off
 
@@ -101,7 +101,9 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | `build/lib/sky130hd/reliq_sky130hd_ss_n40C_1v28.lib` | the released library, the measured cells less those that `withheld` in `kits/sky130hd.tcl` lists |
 | `liberty/reliq_sky130hd_ss_n40C_1v28.lib` | the committed sample, written by `make lib` and equal to the measured library |
 | `build/sky130hd/runs/char/` | the run folders of the characterization |
-| `build/qa/sky130hd/points.csv`, `hist_delay.png`, `hist_slew.png` | every QA point and the histograms of the last `make qa` |
+| `build/qa/sky130hd/points.csv`, `hist_QUANTITY_EDGE.png` | every row of the last good `make qa` and its histograms per quantity and output edge |
+| `build/qa/sky130hd/reliq_receivers_sky130hd_ss_n40C_1v28.lib` | the measured receivers under the prefix `reliq_receiver_`, which QA links with the shipped driver |
+| `build/qa/sky130hd/failed/` | what a failed `make qa` measured and every failed point with its message |
 | `build/signoff/sky130hd/` | the last sign-off run and its `report.json` |
 | `build/benchmark/` | the speed benchmark's nets and decks |
 | `signoff/pending` | the open items |
@@ -126,7 +128,7 @@ A row must never leave an accuracy check open. `make test` fails on a row whose 
 |---|---|
 | `doc/macromodel.rst` | the macromodel step: model form, order rule, realization, proof benches and results |
 | `doc/liberty.rst` | the measured Liberty: cells and arcs, simulation, grid, netlists, results and release |
-| `doc/qa.rst` | the QA of the shipped tables: points, attribution, results |
+| `doc/qa.rst` | the QA of the shipped tables: points, runs, attribution, run line, failures, CSV columns, results |
 | `reports/qa_sky130hd.md` | the QA report, written by `make qa` and naming its run |
 | `doc/design_review.rst` | every review finding and trial-run finding, with its fix and the test or run that covers it |
 | `doc/plan.rst` | where the built design departs from the plan, and rules for the parts not built yet |
