@@ -171,7 +171,8 @@ point fails when one of its STA or ngspice runs fails, when a waveform never cro
 or when a value is missing or garbled. A run with a failed point keeps the outputs of the last
 good run, writes what it measured to ``build/qa/KIT/failed/points.csv`` and every failed point
 with its message and the log of its job to ``build/qa/KIT/failed/failures.txt``, prints the
-first failure with the end of its log, and exits non-zero.
+first failure with the end of its log, and exits non-zero. The next run in which every point
+succeeds removes ``failed/``.
 
 Columns of points.csv
 ---------------------

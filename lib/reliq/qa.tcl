@@ -1303,6 +1303,7 @@ proc ::reliq::qa::main {kitname args} {
         file delete -force $temporary
         return -options $options $message
     }
+    file delete -force [file join [dict get $ctx out] failed]
     puts "qa: every row in [::reliq::macromodel::relative $csv]"
     if {$report ne ""} {
         puts "qa: report [::reliq::macromodel::relative $report]"
