@@ -463,6 +463,7 @@ QA findings of the later review
      - ``tests/qa.test`` (r29-one-arc: STA slew 3.227462 ns, ``report_dcalc`` of the kept arc
        3.227462 ns, hand lookup of the ``!A1&!S`` table at C_eff 3.227463 ns, the other two arcs
        3.328253 ns; one-arc-none-holds, one-arc-two-hold, one-arc-no-arc, one-arc-foreign-pin).
+       The QA run at 84237f8 (``doc/qa.rst``) gives that point 3,227 ps in the measured STA.
    * - R30
      - With every transistor receiver replaced by a capacitor of its measured pin capacitance,
        ngspice matched the measured STA to 0.05 % on comb and tree_r1, so the load-model part
@@ -475,7 +476,9 @@ QA findings of the later review
      - ``tests/qa.test`` (pincap-deck; lumped-parts: both parts within a fifth of the bound on a
        lumped net; planted-receiver-cap: 1 fF planted on the receiver's capacitor moved the
        receiver-model part by 6.602 and 48.958 ps against 6.597 and 48.946 ps from the measured
-       table's slope).
+       table's slope). In the QA run at 84237f8 the net part was past the bound in 16 rows and the
+       receiver model in 1,018, and the measured STA matched the pin-capacitance truth to a
+       median of 0.03 % on comb and 0.01 % on tree_r1.
    * - R32
      - An untracked case net changed the QA from 594 to 648 points under a run line that named a
        clean commit, the tool's own report made the next run say "with uncommitted changes", and
@@ -521,7 +524,8 @@ QA findings of the later review
      - ``tests/qa.test`` (receiver-library, receiver-library-sta, receiver-library-missing;
        receiver-cap-scaled: the shipped receiver capacitance scaled by 1.1 moved only the
        receiver-capacitance part, by 1.811 and 5.963 ps against 1.810 and 5.963 ps by hand, and
-       the shipped and mixed delays equal hand lookups within 0.1 %).
+       the shipped and mixed delays equal hand lookups within 0.1 %). In the QA run at 84237f8
+       the receiver capacitance was past the bound in 535 rows, all of them falls.
    * - R45
      - One failed point among 594 left the last good report in place, and the miss was written
        nowhere but the console.

@@ -152,7 +152,7 @@ Run line
 
 The report, the first line of ``points.csv`` and the title of each PNG carry one run line::
 
-    reliq qa sky130hd, 2026-12-20 14:03:05 UTC, commit 5771007, case inputs 3f2a9c1b7d4e
+    reliq qa sky130hd, 2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba
 
 It gives the command, the date and time, the commit, and the first 12 hexadecimal digits of a
 SHA-256 digest over the name and content of every case input that the run read (every SPEF file
@@ -225,3 +225,69 @@ magnitude with its sign, and a median is signed. Worsts and medians are never ta
 output edges, because the shipped rises and falls of a cell can be wrong in opposite directions.
 The histogram bins are 10 % wide (wider when a range would need more than 16 bins) and run from
 the bin of the lowest value to the bin of the highest, so no bin is open.
+
+Results
+-------
+
+The figures below come from ``taskset -c 0,1,2 make qa`` with the run line ``reliq qa sky130hd,
+2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba`` (``reports/qa_sky130hd.md``).
+The whole target took 5 min 10 s on 3 cores, of which the sweep took 2 min 30 s. It ran 594
+points (3,672 rows) in 1,782 ngspice runs at 0.168 s of ngspice time each, with 27 s of STA. No
+point failed and no point was reported apart.
+
+=============== ======= ======= ============ ======= ============== ==============================
+run             agree   table   load_model   both    undetermined   commit of the run
+=============== ======= ======= ============ ======= ============== ==============================
+earlier release 211     2,442   72           921     26             a856c91 (the report at 66632ce)
+this release    168     2,454   46           978     26             84237f8
+=============== ======= ======= ============ ======= ============== ==============================
+
+The parts were past the bound in these counts of rows:
+
+===================== ======
+part                  rows
+===================== ======
+driver table          3,432
+receiver capacitance  535
+net                   16
+receiver model        1,018
+===================== ======
+
+The shipped driver tables are the main fault. Their falls are slower than ngspice, by a median
+of +31.5 % (inv_1), +40.3 % (mux2i_1) and +35.5 % (nand2_1) in delay and +48.5 % to +57.1 % in
+slew. The rises of inv_1 and nand2_1 are faster, by a median of -31.5 % and -18.1 % in delay,
+while the rises of mux2i_1 have a delay median of +5.5 %.
+
+The receiver capacitance is past the bound only on falls (535 rows), because the shipped inv_1 A
+fall capacitance (1.832 fF) is further from the measured 2.084 fF than the rise value (1.955 fF).
+On the five sinks of tree_r2 it moves a mux2i_1 sink slew by -33.7 ps (bound 13.5 ps).
+
+The load-model verdicts come from the receivers' pin model, not from the net. On comb and tree_r1
+the measured STA matches the pin-capacitance truth to a median of 0.03 % and 0.01 %, and the net
+part is past the bound in only 16 rows, all of them falling slews on the resistive nets inline and
+line_long and on line_short and two_pin (at most 7.8 %). A receiver of its measured pin
+capacitance loads the net more than the transistor receiver does, so the pin-capacitance truth is
+slower. The receiver-model part is a median of +5.4 % on falling slews (at most +15.8 %, on
+tree_r2) and +3.1 % on rising delays (at most +10.4 %). Nets with many sinks show it most
+(tree_r2, comb and tree_r1).
+
+The prima calculator gave the default calculator's values to the last printed digit on these NLDM
+libraries. The arnoldi calculator was up to 13.4 % away from them.
+
+Tests
+-----
+
+``tests/qa.test`` holds the verdict rules (each part alone just past and just inside the bound,
+both signs, parts of opposite sign, R27's numbers give ``both``, R28's subtraction), the run line
+in a scratch checkout (clean, a second run after the report was rewritten, edited code, an
+untracked extra case net, a case net edited by one byte, an input outside the checkout), the
+receiver library and its linking in OpenSTA, the one-arc rule (the R29 point against
+``report_dcalc`` and a hand lookup, and crafted libraries in which no condition holds, two hold,
+or a condition reads a foreign pin), the pin-capacitance deck of each edge, a lumped net whose net
+and receiver-model parts stay within a fifth of the bound, 1 fF planted on a receiver's capacitor
+against the measured table's slope, the shipped receiver capacitance scaled by 1.1 against the
+shipped table's slope, a run with one failing point, C_eff by inverse lookup, and one full-net
+delay at a quarter of the step ceiling. The crafted C2 net (20 kOhm to 50 fF) is not a QA net. It
+stays in the same file as a listed miss (``reliq:miss:qa_c2_slew_table``), because OpenSTA's
+default calculator misses its full-net sink delay by 5 % to 8 % even with RELIQ's own library.
+``tests/report.test`` holds the report's picks per output edge, bins, parts and refusals.

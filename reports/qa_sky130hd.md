@@ -1,87 +1,134 @@
 # QA of the shipped sky130hd tables on RC nets
 
-The points come from the run `reliq qa sky130hd on 2026-12-20 at commit a856c91`.
+The rows come from the run `reliq qa sky130hd, 2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba`.
 
-A point is one line of points.csv, the delay or the slew at one pin for one input slew. Every error is the total error of OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. The verdict counts cover every pin and quantity of a row. A point reported apart is counted only in the apart column and is listed at the end, and it enters no worst, median or histogram.
+A point is one simulated case: a cell, arc, side state, input edge, net and input slew. A row is one line of points.csv, the delay or the slew at one pin of a point. Every error is STA minus ngspice: OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net and transistor receivers, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. Worsts, medians and histograms are taken per output edge. A point reported apart is counted only in the apart column and listed at the end, and its rows enter no worst, median or histogram.
+
+The verdict of a row says whether the table, the load model, both or neither are past the bound (the larger of 5 % of the ngspice value and 2 ps). The table part is split into the driver's tables and the receivers' capacitance, and the load-model part into the net and the receivers' model, and each part is judged on its own. The part columns count the rows in which that part is past the bound. A row is undetermined when the measured table's own error at C_eff exceeds a fifth of the bound or its arc did not pass signoff's arcs check.
+
+## Verdicts
+
+| cell | output | points | rows | agree | table | load model | both | undetermined | apart | driver table | receiver capacitance | net | receiver model | delay median | slew median |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | fall | 33 | 204 | 11 | 107 | 3 | 76 | 7 | 0 | 183 | 51 | 4 | 77 | +31.5 | +53.0 |
+| sky130_fd_sc_hd__inv_1 | rise | 33 | 204 | 7 | 167 | 0 | 30 | 0 | 0 | 197 | 0 | 0 | 30 | -31.5 | -41.0 |
+| sky130_fd_sc_hd__mux2i_1 | fall | 198 | 1224 | 51 | 677 | 21 | 475 | 0 | 0 | 1152 | 363 | 12 | 492 | +40.3 | +57.1 |
+| sky130_fd_sc_hd__mux2i_1 | rise | 198 | 1224 | 73 | 975 | 6 | 170 | 0 | 0 | 1145 | 0 | 0 | 176 | +5.54 | -2.93 |
+| sky130_fd_sc_hd__nand2_1 | fall | 66 | 408 | 13 | 203 | 16 | 167 | 9 | 0 | 370 | 121 | 0 | 183 | +35.5 | +48.5 |
+| sky130_fd_sc_hd__nand2_1 | rise | 66 | 408 | 13 | 325 | 0 | 60 | 10 | 0 | 385 | 0 | 0 | 60 | -18.1 | -27.0 |
+| all cells | both | 594 | 3672 | 168 | 2454 | 46 | 978 | 26 | 0 | 3432 | 535 | 16 | 1018 | - | - |
+
+## Worst rows
+
+The row of largest total error in each cell, output edge and quantity, with its parts in ps. The total is the sum of the four parts and the reference.
+
+| cell | output | quantity | arc | state | net | slew (ps) | pin | truth (ps) | total (%) | total (ps) | driver table | receiver capacitance | net | receiver model | reference (ps) | bound (ps) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | fall | delay | A-Y | `-` | line_long | 10.0 | u0:Y | 88.5 | +64.9 | +57.4 | +57.5 | -1.60 | +0.955 | +0.620 | -0.00163 | 4.43 | table |
+| sky130_fd_sc_hd__inv_1 | fall | slew | A-Y | `-` | tree_r2 | 224 | u5:A | 137 | +61.2 | +83.5 | +80.3 | -17.2 | -1.38 | +21.2 | +0.508 | 6.83 | both |
+| sky130_fd_sc_hd__inv_1 | rise | delay | A-Y | `-` | line_long | 10.0 | u0:Y | 772 | -37.7 | -291 | -305 | -3.48 | +2.09 | +15.3 | -0.0413 | 38.6 | table |
+| sky130_fd_sc_hd__inv_1 | rise | slew | A-Y | `-` | two_pin | 10.0 | u1:A | 322 | -45.0 | -145 | -123 | -5.18 | -11.7 | -4.96 | -0.00233 | 16.1 | table |
+| sky130_fd_sc_hd__mux2i_1 | fall | delay | A1-Y | `A0&S` | two_pin | 10.0 | u0:Y | 79.4 | +79.1 | +62.8 | +63.7 | -5.32 | +0.197 | +4.26 | -0.00453 | 3.97 | both |
+| sky130_fd_sc_hd__mux2i_1 | fall | slew | A1-Y | `!A0&S` | tree_r2 | 224 | u5:A | 270 | +67.8 | +183 | +178 | -33.7 | -1.58 | +40.0 | +0.0128 | 13.5 | both |
+| sky130_fd_sc_hd__mux2i_1 | rise | delay | A1-Y | `!A0&S` | two_pin | 10.0 | u0:Y | 725 | +41.7 | +302 | +276 | -18.4 | +1.36 | +43.3 | -0.117 | 36.2 | both |
+| sky130_fd_sc_hd__mux2i_1 | rise | slew | S-Y | `!A0&A1` | two_pin | 224 | u1:A | 932 | -21.9 | -204 | -136 | -17.1 | -29.3 | -21.0 | -0.283 | 46.6 | table |
+| sky130_fd_sc_hd__nand2_1 | fall | delay | A-Y | `B` | inline | 10.0 | u0:Y | 219 | +53.5 | +117 | +118 | -8.47 | +1.51 | +6.03 | -0.00192 | 11.0 | table |
+| sky130_fd_sc_hd__nand2_1 | fall | slew | A-Y | `B` | tree_r2 | 224 | u5:A | 263 | +56.7 | +149 | +143 | -32.8 | -1.08 | +39.8 | +0.0161 | 13.1 | both |
+| sky130_fd_sc_hd__nand2_1 | rise | delay | B-Y | `A` | line_long | 10.0 | u0:Y | 844 | -23.3 | -197 | -209 | -4.48 | +1.34 | +15.5 | -0.0646 | 42.2 | table |
+| sky130_fd_sc_hd__nand2_1 | rise | slew | B-Y | `A` | two_pin | 10.0 | u1:A | 378 | -33.4 | -126 | -101 | -6.34 | -11.8 | -7.65 | -0.0369 | 18.9 | table |
 
 ## Arcs of sky130_fd_sc_hd__inv_1
 
 | arc | state | output | worst net | driver delay worst | driver delay median | sink delay worst | sink delay median | driver slew worst | driver slew median | sink slew worst | sink slew median | agree | table | load model | both | undetermined | apart |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A-Y | `-` | fall | line_long | +64.9 | +32.0 | +54.6 | +31.1 | +60.9 | +51.9 | +61.2 | +54.2 | 28 | 109 | 3 | 57 | 7 | 0 |
-| A-Y | `-` | rise | two_pin | -37.7 | -32.5 | -36.9 | -31.4 | -44.7 | -40.8 | -45.0 | -41.0 | 7 | 159 | 0 | 38 | 0 | 0 |
+| A-Y | `-` | fall | line_long | +64.9 | +32.0 | +54.6 | +31.1 | +60.9 | +51.9 | +61.2 | +54.2 | 11 | 107 | 3 | 76 | 7 | 0 |
+| A-Y | `-` | rise | two_pin | -37.7 | -32.5 | -36.9 | -31.4 | -44.7 | -40.8 | -45.0 | -41.0 | 7 | 167 | 0 | 30 | 0 | 0 |
 
 ## Arcs of sky130_fd_sc_hd__mux2i_1
 
 | arc | state | output | worst net | driver delay worst | driver delay median | sink delay worst | sink delay median | driver slew worst | driver slew median | sink slew worst | sink slew median | agree | table | load model | both | undetermined | apart |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A0-Y | `!A1&!S` | fall | tree_r2 | +64.8 | +42.2 | +60.7 | +41.9 | +66.5 | +58.2 | +66.7 | +59.3 | 0 | 86 | 27 | 91 | 0 | 0 |
-| A0-Y | `!A1&!S` | rise | tree_r2 | +12.2 | -2.64 | +12.2 | -1.70 | -15.3 | -11.2 | -15.3 | -12.0 | 28 | 138 | 6 | 32 | 0 | 0 |
-| A0-Y | `A1&!S` | fall | two_pin | +75.5 | +46.4 | +74.6 | +45.9 | +59.8 | +51.9 | +59.8 | +53.4 | 27 | 125 | 0 | 52 | 0 | 0 |
-| A0-Y | `A1&!S` | rise | two_pin | -12.1 | -10.1 | -12.1 | -9.05 | -21.7 | -14.2 | -21.7 | -15.2 | 2 | 168 | 0 | 34 | 0 | 0 |
-| A1-Y | `!A0&S` | fall | tree_r2 | +65.1 | +43.1 | +61.0 | +42.8 | +67.6 | +59.5 | +67.8 | +60.7 | 0 | 88 | 27 | 89 | 0 | 0 |
-| A1-Y | `!A0&S` | rise | two_pin | +41.7 | +23.1 | +41.7 | +23.5 | +16.5 | +14.5 | +16.5 | +12.9 | 0 | 168 | 0 | 36 | 0 | 0 |
-| A1-Y | `A0&S` | fall | two_pin | +79.1 | +48.8 | +78.2 | +48.4 | +63.2 | +54.3 | +63.2 | +56.0 | 27 | 125 | 0 | 52 | 0 | 0 |
-| A1-Y | `A0&S` | rise | tree_r2 | +18.4 | +12.9 | +18.4 | +13.7 | +13.1 | +10.2 | +13.1 | +8.93 | 29 | 143 | 0 | 32 | 0 | 0 |
-| S-Y | `!A0&A1` | fall | tree_r2 | +65.9 | +45.2 | +61.9 | +44.8 | +67.4 | +59.3 | +67.6 | +60.5 | 4 | 129 | 3 | 68 | 0 | 0 |
-| S-Y | `!A0&A1` | rise | two_pin | -11.8 | -9.86 | -11.7 | -8.71 | -21.9 | -14.6 | -21.9 | -15.5 | 0 | 170 | 0 | 34 | 0 | 0 |
-| S-Y | `A0&!A1` | fall | tree_r2 | +12.4 | -4.90 | +12.4 | +4.70 | +63.5 | +56.7 | +63.7 | +58.0 | 27 | 132 | 0 | 45 | 0 | 0 |
-| S-Y | `A0&!A1` | rise | two_pin | +29.3 | +17.9 | +29.3 | +18.4 | +12.9 | +10.1 | +12.9 | +8.94 | 0 | 170 | 0 | 34 | 0 | 0 |
+| A0-Y | `!A1&!S` | fall | tree_r2 | +64.8 | +42.2 | +60.7 | +41.9 | +66.5 | +58.2 | +66.7 | +59.3 | 0 | 112 | 2 | 90 | 0 | 0 |
+| A0-Y | `!A1&!S` | rise | tree_r2 | +12.2 | -2.64 | +12.2 | -1.70 | -15.3 | -11.2 | -15.3 | -12.0 | 47 | 125 | 6 | 26 | 0 | 0 |
+| A0-Y | `A1&!S` | fall | two_pin | +75.5 | +46.4 | +74.6 | +45.9 | +59.8 | +51.9 | +59.8 | +53.4 | 21 | 105 | 6 | 72 | 0 | 0 |
+| A0-Y | `A1&!S` | rise | two_pin | -12.1 | -10.1 | -12.1 | -9.05 | -21.7 | -14.2 | -21.7 | -15.2 | 2 | 174 | 0 | 28 | 0 | 0 |
+| A1-Y | `!A0&S` | fall | tree_r2 | +65.1 | +43.1 | +61.0 | +42.8 | +67.6 | +59.5 | +67.8 | +60.7 | 0 | 118 | 2 | 84 | 0 | 0 |
+| A1-Y | `!A0&S` | rise | two_pin | +41.7 | +23.1 | +41.7 | +23.5 | +16.5 | +14.5 | +16.5 | +12.9 | 0 | 172 | 0 | 32 | 0 | 0 |
+| A1-Y | `A0&S` | fall | two_pin | +79.1 | +48.8 | +78.2 | +48.4 | +63.2 | +54.3 | +63.2 | +56.0 | 21 | 105 | 6 | 72 | 0 | 0 |
+| A1-Y | `A0&S` | rise | tree_r2 | +18.4 | +12.9 | +18.4 | +13.7 | +13.1 | +10.2 | +13.1 | +8.93 | 24 | 152 | 0 | 28 | 0 | 0 |
+| S-Y | `!A0&A1` | fall | tree_r2 | +65.9 | +45.2 | +61.9 | +44.8 | +67.4 | +59.3 | +67.6 | +60.5 | 2 | 111 | 5 | 86 | 0 | 0 |
+| S-Y | `!A0&A1` | rise | two_pin | -11.8 | -9.86 | -11.7 | -8.71 | -21.9 | -14.6 | -21.9 | -15.5 | 0 | 176 | 0 | 28 | 0 | 0 |
+| S-Y | `A0&!A1` | fall | tree_r2 | +12.4 | -4.90 | +12.4 | +4.70 | +63.5 | +56.7 | +63.7 | +58.0 | 7 | 126 | 0 | 71 | 0 | 0 |
+| S-Y | `A0&!A1` | rise | two_pin | +29.3 | +17.9 | +29.3 | +18.4 | +12.9 | +10.1 | +12.9 | +8.94 | 0 | 176 | 0 | 28 | 0 | 0 |
 
 ## Arcs of sky130_fd_sc_hd__nand2_1
 
 | arc | state | output | worst net | driver delay worst | driver delay median | sink delay worst | sink delay median | driver slew worst | driver slew median | sink slew worst | sink slew median | agree | table | load model | both | undetermined | apart |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A-Y | `B` | fall | tree_r2 | +53.5 | +35.1 | +50.3 | +34.8 | +56.6 | +47.6 | +56.7 | +49.3 | 12 | 120 | 3 | 63 | 6 | 0 |
-| A-Y | `B` | rise | two_pin | -22.6 | -18.1 | -22.1 | -17.9 | -32.3 | -26.8 | -32.7 | -26.8 | 9 | 140 | 0 | 50 | 5 | 0 |
-| B-Y | `A` | fall | tree_r2 | +52.4 | +36.5 | +49.3 | +36.2 | +56.4 | +47.3 | +56.6 | +49.5 | 4 | 130 | 3 | 64 | 3 | 0 |
-| B-Y | `A` | rise | two_pin | -23.3 | -18.9 | -22.6 | -18.4 | -33.0 | -27.0 | -33.4 | -27.2 | 7 | 142 | 0 | 50 | 5 | 0 |
-
-## Cells
-
-| cell | points | agree | table | load model | both | undetermined | apart | delay median | slew median |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 408 | 35 | 268 | 3 | 95 | 7 | 0 | +4.15 | +0.846 |
-| sky130_fd_sc_hd__mux2i_1 | 2448 | 144 | 1642 | 63 | 599 | 0 | 0 | +20.6 | +11.0 |
-| sky130_fd_sc_hd__nand2_1 | 816 | 32 | 532 | 6 | 227 | 19 | 0 | +7.52 | +2.09 |
+| A-Y | `B` | fall | tree_r2 | +53.5 | +35.1 | +50.3 | +34.8 | +56.6 | +47.6 | +56.7 | +49.3 | 11 | 95 | 11 | 81 | 6 | 0 |
+| A-Y | `B` | rise | two_pin | -22.6 | -18.1 | -22.1 | -17.9 | -32.3 | -26.8 | -32.7 | -26.8 | 6 | 163 | 0 | 30 | 5 | 0 |
+| B-Y | `A` | fall | tree_r2 | +52.4 | +36.5 | +49.3 | +36.2 | +56.4 | +47.3 | +56.6 | +49.5 | 2 | 108 | 5 | 86 | 3 | 0 |
+| B-Y | `A` | rise | two_pin | -23.3 | -18.9 | -22.6 | -18.4 | -33.0 | -27.0 | -33.4 | -27.2 | 7 | 162 | 0 | 30 | 5 | 0 |
 
 ## Histograms
 
-The bins are 10 % wide. A value on a bin edge is counted in the bin above the edge.
+Each histogram counts the rows of one quantity and output edge by their total error (STA minus ngspice, in % of ngspice). The bins reach the worst value, and a value on a bin edge is counted in the bin above the edge.
 
-### Relative total error of delay
+### Delay, output fall
 
-| error (%) | points | |
+| error (%) | rows | |
 |---|---|---|
-| below -50 | 0 |  |
-| -50 to -40 | 0 |  |
-| -40 to -30 | 55 | `#######` |
-| -30 to -20 | 74 | `##########` |
-| -20 to -10 | 202 | `#########################` |
-| -10 to 0 | 303 | `######################################` |
-| 0 to 10 | 122 | `################` |
-| 10 to 20 | 156 | `####################` |
-| 20 to 30 | 324 | `########################################` |
-| 30 to 40 | 187 | `########################` |
-| 40 to 50 | 203 | `##########################` |
-| 50 and above | 210 | `##########################` |
+| -20 to -10 | 9 | `##` |
+| -10 to 0 | 39 | `#######` |
+| 0 to 10 | 46 | `########` |
+| 10 to 20 | 8 | `##` |
+| 20 to 30 | 230 | `########################################` |
+| 30 to 40 | 175 | `###############################` |
+| 40 to 50 | 201 | `###################################` |
+| 50 to 60 | 109 | `###################` |
+| 60 to 70 | 79 | `##############` |
+| 70 to 80 | 22 | `####` |
 
-### Relative total error of slew
+### Delay, output rise
 
-| error (%) | points | |
+| error (%) | rows | |
 |---|---|---|
-| below -50 | 0 |  |
-| -50 to -40 | 64 | `#####` |
-| -40 to -30 | 48 | `####` |
-| -30 to -20 | 112 | `#########` |
-| -20 to -10 | 360 | `###########################` |
-| -10 to 0 | 49 | `####` |
-| 0 to 10 | 311 | `#######################` |
-| 10 to 20 | 248 | `##################` |
+| -40 to -30 | 55 | `#########` |
+| -30 to -20 | 74 | `############` |
+| -20 to -10 | 193 | `##############################` |
+| -10 to 0 | 264 | `########################################` |
+| 0 to 10 | 76 | `############` |
+| 10 to 20 | 148 | `#######################` |
+| 20 to 30 | 94 | `###############` |
+| 30 to 40 | 12 | `##` |
+| 40 to 50 | 2 | `#` |
+
+### Slew, output fall
+
+| error (%) | rows | |
+|---|---|---|
+| -30 to -20 | 2 | `#` |
+| -20 to -10 | 6 | `#` |
+| -10 to 0 | 28 | `####` |
+| 0 to 10 | 168 | `####################` |
+| 10 to 20 | 70 | `#########` |
 | 20 to 30 | 2 | `#` |
 | 30 to 40 | 6 | `#` |
-| 40 to 50 | 84 | `#######` |
-| 50 and above | 552 | `########################################` |
+| 40 to 50 | 84 | `##########` |
+| 50 to 60 | 340 | `########################################` |
+| 60 to 70 | 212 | `#########################` |
+
+### Slew, output rise
+
+| error (%) | rows | |
+|---|---|---|
+| -50 to -40 | 64 | `########` |
+| -40 to -30 | 48 | `######` |
+| -30 to -20 | 110 | `#############` |
+| -20 to -10 | 354 | `########################################` |
+| -10 to 0 | 21 | `###` |
+| 0 to 10 | 143 | `#################` |
+| 10 to 20 | 178 | `#####################` |
 
 ## Points reported apart
 
