@@ -8,6 +8,25 @@ export OMP_NUM_THREADS = 1
 
 all: macro
 
+# Tools of each target that make was asked for. The target check refuses an unknown kit or a
+# missing tool before the first step of any target below that uses the kit.
+tools_extract = signoff
+tools_lib = signoff ngspice
+tools_yparam = ngspice
+tools_macromodel = signoff ngspice
+tools_proofs = signoff ngspice
+tools_arcs = signoff ngspice
+tools_qa = signoff ngspice sta gnuplot
+tools_qa-sample = signoff ngspice sta gnuplot
+tools_unit = ngspice sta yosys signoff gnuplot
+TOOLS = $(sort $(foreach goal,$(MAKECMDGOALS),$(tools_$(goal))))
+
+.PHONY: check
+check:
+	$(TCLSH) bin/reliq check $(KIT) $(TOOLS)
+
+nets macro extract yparam macromodel proofs unit: check
+
 nets:
 	$(TCLSH) tools/gen_nets.tcl $(KIT)
 

@@ -208,13 +208,65 @@ proc ::reliq::util::read_file {file} {
 
 # write a whole file under a temporary name in its folder, then rename it
 proc ::reliq::util::write_atomic {file text} {
-    set temporary $file.[pid].tmp
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf
-    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
-        catch {close $channel}
-        file delete -force $temporary
-        error "$file: $message"
+    write_files [list $file $text]
+}
+
+# Write several whole files, each under a temporary name in its folder, and rename them only
+# when every one was written, so a failed write leaves each earlier file as it was.
+proc ::reliq::util::write_files {pairs} {
+    set temporaries {}
+    foreach {file text} $pairs {
+        set temporary $file.[pid].tmp
+        if {[catch {open $temporary w} channel]} {
+            foreach written $temporaries {
+                file delete -force $written
+            }
+            error "$file: $channel"
+        }
+        lappend temporaries $temporary
+        fconfigure $channel -translation lf
+        if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+            catch {close $channel}
+            foreach written $temporaries {
+                file delete -force $written
+            }
+            error "$file: $message"
+        }
     }
-    file rename -force $temporary $file
+    foreach {file text} $pairs temporary $temporaries {
+        file rename -force $temporary $file
+    }
+}
+
+# the kits of the project, one file kits/KIT.tcl each
+proc ::reliq::util::known_kits {} {
+    lsort [lmap file [glob -nocomplain -directory [file join $::reliq::home kits] *.tcl] {
+        file rootname [file tail $file]
+    }]
+}
+
+# refuse a kit that has no file in kits/, listing the known ones
+proc ::reliq::util::require_kit {kit} {
+    set known [known_kits]
+    if {$kit ni $known} {
+        error "unknown kit '$kit': the known kits are [join $known {, }] (the files kits/*.tcl)"
+    }
+}
+
+# Refuse a command whose tools are not all on PATH, naming every missing one. Tcl caches the
+# answers of auto_execok, so each tool is looked up afresh.
+proc ::reliq::util::require_tools {command tools} {
+    set missing {}
+    foreach tool $tools {
+        unset -nocomplain ::auto_execs($tool)
+        if {[auto_execok $tool] eq ""} {
+            lappend missing $tool
+        }
+    }
+    if {[llength $missing] == 1} {
+        error "$command needs [lindex $missing 0], which is not on PATH"
+    }
+    if {[llength $missing] > 1} {
+        error "$command needs [join [lrange $missing 0 end-1] {, }] and [lindex $missing end], which are not on PATH"
+    }
 }
