@@ -47,14 +47,14 @@ dict set kit pg_pins {
     VNB {pg_type pwell}
 }
 
-# Cells left out of the released library, each with the reason. The medians are those of
-# signoff's reference check on the measured library (C-only netlists), which put the corner at
-# 19.35 % against its 10 %; the measured tables agree with signoff's own ngspice runs.
+# Cells left out of the released library, each with the reason. The corner misses its kit
+# median against the shipped tables, and the measured figures stand in signoff/pending, each
+# row with the run that measured it.
 dict set kit withheld {
-    sky130_fd_sc_hd__mux2i_1 {median error against the kit's ss_n40C_1v28 tables 15.8 %; the corner's 19.35 % misses 10 %}
-    sky130_fd_sc_hd__inv_1 {median error against the kit's ss_n40C_1v28 tables 33.3 %; the corner's 19.35 % misses 10 %}
-    sky130_fd_sc_hd__nand2_1 {median error against the kit's ss_n40C_1v28 tables 26.3 %; the corner's 19.35 % misses 10 %}
-    sky130_fd_sc_hd__buf_1 {median error against the kit's ss_n40C_1v28 tables 10.7 %; the corner's 19.35 % misses 10 %}
+    sky130_fd_sc_hd__mux2i_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_mux2i_1)}
+    sky130_fd_sc_hd__inv_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_inv_1)}
+    sky130_fd_sc_hd__nand2_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_nand2_1)}
+    sky130_fd_sc_hd__buf_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_buf_1)}
 }
 
 # cells whose shipped tables QA judges on the case nets, the benches' driver first

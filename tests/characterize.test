@@ -288,7 +288,7 @@ test ceiling-quarter "one delay and slew of inv_1 agree within 0.5 % at the step
 
 puts "characterize: a cell whose output never switches (runs ngspice)"
 
-test failed-cell-left-out "an inv_1 whose output is held low fails its points and is in neither library" -body {
+test failed-cell-fails-run "an inv_1 whose output is held low fails the run, naming its first point and log, and both earlier libraries stay" -body {
     set netlists [file join $scratch broken-netlists]
     file mkdir $netlists
     set channel [open [::reliq::paths::file extracted sky130_fd_sc_hd__inv_1] r]
@@ -297,17 +297,30 @@ test failed-cell-left-out "an inv_1 whose output is held low fails its points an
     regsub {\n\.ends} $text "\nRhold Y VGND 100\n.ends" text
     write_file broken-netlists/sky130_fd_sc_hd__inv_1.spice $text
     set libraries [file join $scratch broken-lib]
-    set code [::reliq::libwriter::build sky130hd -cells sky130_fd_sc_hd__inv_1 -netlist_dir $netlists \
-        -dir [file join $scratch broken-run] -lib_dir $libraries]
-    set found {}
-    foreach file [list [file join $libraries measured [::reliq::paths::library_name sky130hd].lib] \
-            [file join $libraries [::reliq::paths::library_name sky130hd].lib]] {
-        set channel [open $file r]
-        lappend found [regexp {cell \("sky130_fd_sc_hd__inv_1"\)} [read $channel]]
-        close $channel
+    set files [list [file join $libraries measured [::reliq::paths::library_name sky130hd].lib] \
+        [file join $libraries [::reliq::paths::library_name sky130hd].lib]]
+    foreach file $files what {measured released} {
+        write_file [string range $file [string length $scratch/] end] "$what library of an earlier run\n"
     }
-    set withheld [dict exists [dict get [::reliq::kit::load sky130hd] withheld] sky130_fd_sc_hd__inv_1]
-    list [expr {$code == ($withheld ? 0 : 1)}] $found
-} -result {1 {0 0}} -match glob -output {*sky130_fd_sc_hd__inv_1 is left out of both libraries*never crosses*}
+    set code [catch {::reliq::libwriter::build sky130hd -cells sky130_fd_sc_hd__inv_1 -netlist_dir $netlists \
+        -dir [file join $scratch broken-run] -lib_dir $libraries} message]
+    puts "characterize: [string range $message 0 300]"
+    set kept [lmap file $files {::reliq::util::read_file $file}]
+    list $code [regexp {^lib: \d+ of the characterization's jobs and points failed, the first: sky130_fd_sc_hd__inv_1 A to Y \(no side input\), input \w+: \S+point0\.txt: point \(0,0\).*never crosses.*\(log \S+/ngspice\.log\)} $message] $kept
+} -result [list 1 1 [list "measured library of an earlier run\n" "released library of an earlier run\n"]] -match glob -output {*lib: FAILED: sky130_fd_sc_hd__inv_1 A to Y*never crosses*}
+
+puts "characterize: withheld reasons hold no figure"
+
+test withheld-reason-plain "a reason without a figure is taken" -body {
+    ::reliq::libwriter::withheld_reasons [dict create name demo withheld {cell_a {the corner misses its kit median}}]
+} -result {cell_a {the corner misses its kit median}}
+
+test withheld-reason-figure "a reason that gives a percentage is refused, naming the cell and figure" -body {
+    ::reliq::libwriter::withheld_reasons [dict create name demo withheld {cell_a {no figure} cell_b {median error 15.8 % against the kit}}]
+} -returnCodes error -match glob -result {kit demo: the reason for withholding cell_b gives the figure '15.8 %'*}
+
+test withheld-reason-kit "the kit file's own reasons hold no figure" -body {
+    dict size [::reliq::libwriter::withheld_reasons [::reliq::kit::load sky130hd]]
+} -result 4
 
 finish

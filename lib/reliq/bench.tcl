@@ -352,7 +352,7 @@ proc ::reliq::bench::check_job {ctx folder what files} {
     set log [file join $folder ngspice.log]
     set rcfile [file join $folder ngspice.rc]
     if {![file exists $rcfile] || ![file exists $log]} {
-        error "$bench: ngspice did not run for $what in $folder"
+        error "$bench: ngspice did not run for $what (no $rcfile or $log)"
     }
     set channel [open $rcfile r]
     set rc [string trim [read $channel]]
@@ -1139,7 +1139,7 @@ proc ::reliq::bench::net_records {ctx info folders} {
             set macro [transient_measure $ctx $info macro $point [dict get $folders macro]]
             transient_compare $ctx $info $point $full $macro
         } found]} {
-            lappend failures $found
+            lappend failures "$found (logs [join [lmap model {full macro} {file join [dict get $folders $model] ngspice.log}] { and }])"
             continue
         }
         foreach record $found {
@@ -1225,7 +1225,7 @@ proc ::reliq::bench::macromodel {kitname args} {
         set net [dict get $info name]
         if {[catch {net_records $ctx $info [dict get $transients $net]} records]} {
             puts $records
-            dict set failed $net "its transient comparison failed"
+            dict set failed $net "its transient comparison failed, first: [lindex [split $records \n] 0]"
             continue
         }
         foreach kind {delay wire slew} {

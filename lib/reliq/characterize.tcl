@@ -499,7 +499,8 @@ proc ::reliq::characterize::leak_read {ctx job} {
 }
 
 # Characterize every cell of a run. Returns a dict cell -> result, where a result holds the
-# plan and either `failures` (a list of messages) or the measured tables.
+# plan and either `failures` (a list of messages, each naming its job's log) or the measured
+# tables.
 proc ::reliq::characterize::run {ctx} {
     set plans {}
     set jobs {}
@@ -552,7 +553,7 @@ proc ::reliq::characterize::run {ctx} {
             set k 0
             foreach point [dict get $job points] {
                 if {[catch {measure_point $ctx $job $point [file join [dict get $job folder] point$k.txt]} value]} {
-                    lappend failures "$what: $value"
+                    lappend failures "$what: $value (log [file join [dict get $job folder] ngspice.log])"
                 } else {
                     lappend values $value
                 }
@@ -574,7 +575,7 @@ proc ::reliq::characterize::run {ctx} {
             }
             set read [expr {$kind eq "pins" ? [list pin_read $ctx $plan $job] : [list leak_read $ctx $job]}]
             if {[catch $read value]} {
-                lappend failures "$cell $kind: $value"
+                lappend failures "$cell $kind: $value (log [file join [dict get $job folder] ngspice.log])"
                 continue
             }
             dict set extra $kind $value

@@ -309,55 +309,70 @@ proc ::reliq::libwriter::library {ctx name results cells} {
     return [join $parts \n]\n
 }
 
-# Characterize a kit's cells and write its measured and released libraries. A cell with a
-# failed point is in neither library; a cell the kit withholds is only in the measured one.
-# Returns 1 when a cell failed that the kit does not withhold with a reason.
+# Characterize a kit's cells and write its measured and released libraries; a cell the kit
+# withholds is only in the measured one. A failed job or point fails the whole run, naming the
+# first failure, and both libraries are then left as they were.
 proc ::reliq::libwriter::build {kitname args} {
     set ctx [::reliq::characterize::context $kitname $args]
     set kit [dict get $ctx kit]
+    set withheld [withheld_reasons $kit]
     set results [::reliq::characterize::run $ctx]
     set cost [dict get $results {}]
     set name [::reliq::paths::library_name $kitname]
-
-    set measured {}
-    set failed {}
-    foreach cell [dict get $ctx cells] {
-        set failures [dict get $results $cell failures]
-        if {[llength $failures] > 0} {
-            puts "lib: $cell is left out of both libraries: [llength $failures] failures"
-            foreach failure $failures {
-                puts "lib:   $failure"
-            }
-            lappend failed $cell
-        } else {
-            lappend measured $cell
-            set plan [dict get $results $cell plan]
-            lassign [dict get $plan simulated] rows columns
-            puts "lib: $cell: [llength [dict get $plan slews]] of $rows slews and [llength [dict get $plan loads]] of $columns loads kept"
-        }
-    }
-    set withheld [dict get $kit withheld]
-    set released [lmap cell $measured {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
-
-    # write both libraries
     set files [list [::reliq::paths::file measured_lib $kitname] [::reliq::paths::file released_lib $kitname]]
     if {[dict get $ctx lib_dir] ne ""} {
         set files [list [file join [dict get $ctx lib_dir] measured $name.lib] [file join [dict get $ctx lib_dir] $name.lib]]
     }
-    foreach what {measured released} file $files cells [list $measured $released] {
+    puts [format "lib: cost %d points, %.3f s of ngspice time per point, %.1f s wall" \
+        [dict get $cost points] [expr {[dict get $cost points] ? [dict get $cost seconds] / [dict get $cost points] : 0}] [dict get $cost wall]]
+
+    # list every failure and stop on any
+    set failures {}
+    foreach cell [dict get $ctx cells] {
+        foreach failure [dict get $results $cell failures] {
+            puts "lib: FAILED: $failure"
+            lappend failures $failure
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "lib: [llength $failures] of the characterization's jobs and points failed, the first: [lindex $failures 0]; no library was written,\
+            so [join [lmap file $files {::reliq::macromodel::relative $file}] { and }] stay as they were"
+    }
+
+    # report the kept grid of each cell
+    foreach cell [dict get $ctx cells] {
+        set plan [dict get $results $cell plan]
+        lassign [dict get $plan simulated] rows columns
+        puts "lib: $cell: [llength [dict get $plan slews]] of $rows slews and [llength [dict get $plan loads]] of $columns loads kept"
+    }
+    set measured [dict get $ctx cells]
+    set released [lmap cell $measured {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
+
+    # write both libraries, renamed only when both are written
+    set pairs {}
+    foreach file $files cells [list $measured $released] {
         file mkdir [file dirname $file]
-        ::reliq::util::write_atomic $file [library $ctx $name $results $cells]
+        lappend pairs $file [library $ctx $name $results $cells]
+    }
+    ::reliq::util::write_files $pairs
+    foreach what {measured released} file $files cells [list $measured $released] {
         puts "lib: $what library [::reliq::macromodel::relative $file]: [expr {[llength $cells] ? [join $cells {, }] : {no cell}}]"
     }
     dict for {cell reason} $withheld {
         puts "lib: $cell is withheld from the released library: $reason"
     }
-    puts [format "lib: cost %d points, %.3f s of ngspice time per point, %.1f s wall" \
-        [dict get $cost points] [expr {[dict get $cost points] ? [dict get $cost seconds] / [dict get $cost points] : 0}] [dict get $cost wall]]
-    set unlisted [lmap cell $failed {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
-    if {[llength $unlisted] > 0} {
-        puts "lib: FAILED: [join $unlisted {, }] failed and the kit does not withhold them"
-        return 1
-    }
     return 0
+}
+
+# The cells that a kit withholds, each with its reason. A reason that holds a percentage is
+# refused, because a figure printed with every run would not be that run's own; the measured
+# medians stand in signoff/pending with the run that measured them.
+proc ::reliq::libwriter::withheld_reasons {kit} {
+    set withheld [dict get $kit withheld]
+    dict for {cell reason} $withheld {
+        if {[regexp {[0-9.]+\s*%} $reason figure]} {
+            error "kit [dict get $kit name]: the reason for withholding $cell gives the figure '$figure', which no run of lib measures; give it in signoff/pending with its run"
+        }
+    }
+    return $withheld
 }
