@@ -124,6 +124,23 @@ test pending-read-7 "an empty file has no rows" -setup {
     removeFile read7
 } -result {}
 
+puts "pending: figures of withheld cells and corners name their run"
+
+set namedRun "signoff run signoff/sky130hd_measured.toml --only reference -v on 2026-12-20 at commit e58d78d"
+foreach {name key reason found} [list \
+    withheld-named reliq:withheld:cell_a "median error 15.8 % against the kit ($namedRun)" 0 \
+    withheld-unnamed reliq:withheld:cell_a "median error 15.8 % against the kit" 1 \
+    withheld-short-hash reliq:withheld:cell_a "median error 15.8 % against the kit at commit e58d78" 1 \
+    withheld-no-figure reliq:withheld:cell_a "the corner misses its kit median" 0 \
+    corner-named reliq:withheld_corner:kit_corner "kit median 19.35 % against 10 % ($namedRun)" 0 \
+    corner-unnamed reliq:withheld_corner:kit_corner "kit median 19.35 % against 10 %" 1 \
+    miss-figure reliq:miss:some_case "misses by 5 % to 8 %" 0 \
+    signoff-row sky130hd:withheld:x "median 15.8 %" 0] {
+    test pending-run-$name "$key with '$reason' is [expr {$found ? "refused" : "taken"}]" -body {
+        llength [::reliq::pending::unnamed_runs [list [dict create key $key reason $reason line 1]]]
+    } -result $found
+}
+
 puts "pending: the project's own list"
 
 test pending-real-1 "signoff/pending reads and has rows" -body {
@@ -133,6 +150,15 @@ test pending-real-1 "signoff/pending reads and has rows" -body {
 test pending-real-2 "signoff/pending has no accuracy row" -body {
     keys [::reliq::pending::accuracy_rows [::reliq::pending::read [file join $root signoff pending]]]
 } -result {}
+
+test pending-real-runs "every figure of a withheld cell or corner in signoff/pending names its run" -body {
+    keys [::reliq::pending::unnamed_runs [::reliq::pending::read [file join $root signoff pending]]]
+} -result {}
+
+test pending-real-corner "signoff/pending holds the withheld corner of sky130hd and no tool row" -body {
+    set keys [keys [::reliq::pending::read [file join $root signoff pending]]]
+    list [expr {"reliq:withheld_corner:sky130hd_ss_n40c_1v28" in $keys}] [lsearch -all -inline -glob $keys reliq:tool:*]
+} -result {1 {}}
 
 test pending-real-3 "every own key of signoff/pending is lower-case words" -body {
     set bad {}

@@ -54,18 +54,14 @@ proc run_streamed {command} {
 }
 
 # check the tools
-set missing {}
-foreach tool {ngspice sta yosys signoff gnuplot} {
-    if {[auto_execok $tool] eq ""} {
-        lappend missing $tool
-    }
-}
-if {[llength $missing] > 0} {
-    say "not on PATH: [join $missing {, }]"
+source [file join $root lib reliq util.tcl]
+set tools {ngspice sta yosys signoff gnuplot}
+if {[catch {::reliq::util::require_tools "make test" $tools} message]} {
+    say $message
     step_result tools 0
     finish
 }
-say "tools on PATH: ngspice sta yosys signoff gnuplot"
+say "tools on PATH: [join $tools { }]"
 
 # characterize the kit's cells first, because the Yosys and Liberty read tests use the library
 lassign [run_streamed {make lib}] status last
@@ -102,9 +98,10 @@ if {$status ne "0"} {
 }
 step_result signoff [expr {$status eq "0" && $verdictOk}]
 
-# Judge the measured library with signoff's own liberty, logic and arcs checks. This stands in
-# while the corner's released library holds no cell (reliq:tool:sky130hd_only_corner); the
-# verdict is PARTIAL, so each of the three checks must report PASS.
+# Judge the measured library with signoff's own liberty, logic and arcs checks, because every
+# cell of the corner is withheld (reliq:withheld_corner:sky130hd_ss_n40c_1v28) and
+# signoff/sky130hd.toml names no lib. The verdict is PARTIAL, so each of the three checks must
+# report PASS.
 set measuredChecks {}
 if {[catch {open |[list signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs 2>@1] r} channel]} {
     say "cannot start signoff: $channel"
@@ -136,7 +133,7 @@ if {[catch {open |[list signoff run signoff/${kit}_measured.toml --only liberty,
 lassign [run_streamed [list [info nameofexecutable] bin/reliq qa $kit --sample]] status last
 step_result "qa sample" [expr {$status eq "0"}]
 
-# list the open items and refuse accuracy rows
+# list the open items, refusing accuracy rows and figures without their run
 set pendingOk 0
 if {[catch {
     source [file join $root lib reliq pending.tcl]
@@ -149,7 +146,11 @@ if {[catch {
     foreach row $accuracy {
         say "accuracy row on line [dict get $row line]: [dict get $row key]"
     }
-    set pendingOk [expr {[llength $accuracy] == 0}]
+    set unnamed [::reliq::pending::unnamed_runs $rows]
+    foreach row $unnamed {
+        say "a figure without its run on line [dict get $row line]: [dict get $row key]"
+    }
+    set pendingOk [expr {[llength $accuracy] == 0 && [llength $unnamed] == 0}]
 } message]} {
     say "pending: $message"
 }

@@ -86,3 +86,20 @@ proc ::reliq::pending::accuracy_rows {rows} {
     }
     return $found
 }
+
+# The rows of a withheld cell or corner that give a figure without the run that measured it.
+# Such a figure is named by its command, date and commit, and the check looks for the commit.
+proc ::reliq::pending::unnamed_runs {rows} {
+    set found {}
+    foreach row $rows {
+        lassign [split [dict get $row key] :] name kind
+        if {$name ne "reliq" || $kind ni {withheld withheld_corner}} {
+            continue
+        }
+        set reason [dict get $row reason]
+        if {[regexp {[0-9.]+\s*%} $reason] && ![regexp {\mat commit [0-9a-f]{7,40}\M} $reason]} {
+            lappend found $row
+        }
+    }
+    return $found
+}
