@@ -168,6 +168,15 @@ test unknown-kit-make "make qa KIT=nokit stops in the kit check before signoff r
         [regexp {signoff (extract|run)} $output]
 } -result {1 1 0}
 
+test unset-pdk-root "reliq check without PDK_ROOT fails naming it" -body {
+    set code [catch {exec env -u PDK_ROOT $::tclsh $bin check sky130hd 2>@1} output]
+    list $code [regexp {uses \$PDK_ROOT, which is not set in the environment} $output]
+} -result {1 1}
+
+test check-tools "reliq check passes a known kit with its tools on PATH and names them" -body {
+    exec $::tclsh $bin check sky130hd ngspice sta
+} -result {check: kit sky130hd, on PATH: ngspice, sta}
+
 puts "commands: each command with a PATH that lacks ngspice keeps its earlier outputs"
 
 # a scratch copy of the project's code, with earlier outputs of every command planted
