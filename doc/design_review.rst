@@ -70,12 +70,12 @@ Findings of the first review
        withheld), and the proofs and the Yosys test read the measured one. Dropping the only
        corner's lib was tried first: signoff stops every model check with "no [[corner]] has a
        lib", and with a lib of no cell it stops logic and arcs with "the check judged nothing".
-       The configuration therefore sets ``models.no_liberty`` with a ``tool:`` reason, and
+       The configuration therefore names no lib and sets ``models.no_liberty`` (finding R38), and
        ``signoff/sky130hd_measured.toml`` runs liberty, logic and arcs on the measured library
        in CI.
      - The trial runs and the run ``signoff run signoff/sky130hd_measured.toml --only
        liberty,logic,arcs -v`` on 2026-12-20 (``doc/liberty.rst``); rows
-       ``reliq:tool:sky130hd_only_corner`` and ``reliq:withheld:*``.
+       ``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` and ``reliq:withheld:*``.
    * - R8
      - A single-section net has no moments above m0, and a two-section net gives a rank-1 Hankel.
      - medium
@@ -439,3 +439,62 @@ QA attribution
      - medium
      - The full-net run folders carry the prefix ``net-``.
      - ``tests/qa.test`` (scaled-measured uses that net name).
+
+Failed runs and first use
+-------------------------
+
+These findings of the review of the second and third landings concern a missing simulator, the
+README and the withheld corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R31
+     - With ngspice off PATH, ``make lib`` exited 0, replaced the 136,753-byte measured library
+       with a 2,231-byte one that holds no cell, and printed the kit file's medians as if
+       measured. ``reliq qa`` overwrote points.csv with a header only.
+     - high
+     - Every ``bin/reliq`` command checks its kit and the tools it runs before its first step
+       (``::reliq::util::require_tools``), and make checks the kit and the tools of its goals. A
+       characterization or bench in which any ngspice job or point failed exits non-zero and
+       names the first failure with its job's log. Both libraries are written under temporary
+       names and renamed only when the whole run succeeded. The kit file's reasons for withheld
+       cells hold no figure, and ``reliq lib`` refuses one that does, because the medians stand
+       in ``signoff/pending`` with the run that measured them. For QA only the tool check is
+       added here.
+     - ``tests/commands.test`` (no-ngspice-lib, no-ngspice-bench-yparam,
+       no-ngspice-bench-macromodel and no-ngspice-qa on a scratch copy with earlier outputs;
+       failed-job-lib, failed-job-yparam and failed-job-macromodel with an ngspice wrapper that
+       exits 3 in one job; tools-one-missing, tools-two-missing, tools-path-changed,
+       write-files-second-fails); ``tests/characterize.test`` (failed-cell-fails-run,
+       withheld-reason-figure, withheld-reason-kit).
+   * - R36
+     - The README named neither PDK_ROOT, FLOW_HOME, the run time of ``make qa`` nor
+       ``bin/reliq``. An unknown subcommand was not named, and ``make qa KIT=nokit`` stopped in
+       signoff with a Python errno.
+     - medium
+     - The README lists the prerequisites, the measured run time of ``make qa`` and the
+       ``bin/reliq`` commands, and names the run of each figure. ``reliq help`` and
+       ``reliq --help`` exit 0 with the list of commands, and an unknown command is named.
+       ``reliq check`` refuses an unknown kit, listing the files ``kits/*.tcl``, and an unset
+       PDK_ROOT or FLOW_HOME. Every make target that uses the kit runs it first.
+     - ``tests/commands.test`` (help-word, help-option, unknown-command, unknown-kit-lib,
+       unknown-kit-make, kit-unknown, kit-path, unset-pdk-root, check-tools);
+       ``taskset -c 6,7 make qa`` on 2026-12-20 at commit 9b0b020 (10 min 43 s on 2 cores).
+   * - R38
+     - The row ``reliq:tool:sky130hd_only_corner`` called signoff unable to serve, but signoff's
+       own message for a lib with nothing to simulate asks to name no lib and set
+       ``models.no_liberty``, which the project does.
+     - low
+     - The row ``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` gives the corner's kit median
+       against the specification's 10 % and the run that measured it. The ``no_liberty`` reason
+       and the comments no longer call it a tool fault. ``make test`` fails on a row of a
+       withheld cell or corner whose figure names no commit.
+     - ``tests/pending.test`` (pending-real-runs, pending-real-corner, pending-run-*);
+       ``signoff run signoff/sky130hd.toml`` in ``make test``.

@@ -11,7 +11,7 @@ corner, from the cell netlists that ``signoff`` simulates. You build it with::
 ============================================================== ==================================
 file                                                           contents
 ============================================================== ==================================
-``build/lib/sky130hd/measured/reliq_sky130hd_ss_n40C_1v28.lib`` every cell whose points all ran
+``build/lib/sky130hd/measured/reliq_sky130hd_ss_n40C_1v28.lib`` every characterized cell
 ``build/lib/sky130hd/reliq_sky130hd_ss_n40C_1v28.lib``          the released cells, that is the
                                                                measured ones less those that
                                                                ``withheld`` in the kit file lists
@@ -84,9 +84,12 @@ taken in 59 ps steps and its transition came out 15 % long, which signoff's arcs
 the largest load cost 23,000 time points (finding T2).
 
 A point whose run stops early, whose output never crosses its delay threshold or never completes
-its transition is an error for that point, never a default. A cell with any failed point is left
-out of both libraries with every message, and ``reliq lib`` fails unless the kit withholds that
-cell with a reason.
+its transition is an error for that point, never a default. So is an ngspice job that exits
+non-zero, reports an error in its log or leaves a data file unwritten. ``reliq lib`` then lists
+every failure, exits non-zero and names the first with its job's log. Both libraries are written
+under temporary names and renamed only when the whole run succeeded, so a failed or interrupted
+run leaves the last good libraries as they were. ``reliq lib`` checks that ngspice is on PATH
+before its first step.
 
 Grid
 ----
@@ -161,14 +164,17 @@ buf_1     +0.3 %     +3.1 %     +14.9 %          -18.6 %
 The kit's falls are slower than ngspice in every cell, and the rises of inv_1 and nand2_1 faster.
 Every cell is therefore withheld and the released library holds none.
 
-``signoff`` cannot serve a models configuration whose only corner loses its library. With no
-``lib``, each of liberty, logic, arcs and reference stops with "no [[corner]] has a lib". With a
-``lib`` that holds no cell, logic and arcs stop with "the check judged nothing". So
-``signoff/sky130hd.toml`` sets ``models.no_liberty`` with a reason that starts with ``tool:``, the
-row ``reliq:tool:sky130hd_only_corner`` in ``signoff/pending`` says the same, and CI runs
-``signoff/sky130hd_measured.toml`` with ``--only liberty,logic,arcs`` instead. That run ends in
-``SIGNOFF PARTIAL``, which is no sign-off, and CI requires each of its three checks to pass.
-Each withheld cell has its own row ``reliq:withheld:CELL`` with its median.
+The withheld corner is a finding about the shipped tables. The row
+``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` in ``signoff/pending`` gives its kit median with
+the run that measured it, and each withheld cell has its own row ``reliq:withheld:CELL`` with its
+median and run. ``reliq lib`` prints only the kit file's reason for each withheld cell, which holds
+no figure, because no figure of that check comes from the run that prints it.
+
+For a lib with nothing to simulate, signoff asks you to name no lib and set
+``models.no_liberty``. ``signoff/sky130hd.toml`` does so, and CI runs
+``signoff/sky130hd_measured.toml`` with ``--only liberty,logic,arcs`` on the measured library.
+That run ends in ``SIGNOFF PARTIAL``, which is no sign-off, and CI requires each of its three
+checks to pass.
 
 Own checks
 ----------
@@ -184,7 +190,8 @@ test                           what it checks
 ``tests/characterize.test``    lookup, grid, refinement, slowest state, point measurements, a
                                10 fF capacitor's charge over swing, C V² from the supply, one
                                inv_1 point at two step ceilings (641.342 against 641.646 ps),
-                               and a cell whose output is held low, which is left out
+                               and a cell whose output is held low, which fails the run and
+                               leaves both earlier libraries as they were
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit
 ============================== ================================================================

@@ -6,7 +6,7 @@ net at its pins. The method follows Kim, Gopal and Pillage, "AWE Macromodels of 
 for Circuit Simulation" (sections 2 to 4). You run it with::
 
     make macro            # build/sky130hd/macro/NET.sub for every committed net
-    make qa               # the macromodels and both proof benches, outside signoff
+    make proofs           # the macromodels and both proof benches, outside signoff
 
 ``make macro`` reads every ``tests/cases/KIT/*.spef`` and writes one ``build/KIT/macro/NET.sub``
 for each ``*D_NET`` in them. The subcircuit has the name of the net and the ports of ``NET.sp`` in

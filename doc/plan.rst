@@ -40,10 +40,11 @@ step ceiling of a fiftieth of    the longer of a fiftieth of the ramp and a hund
 the ramp                         edge that the kit's table expects, with Gear integration at
                                  ``trtol=0.15`` (findings T2 and T3)
 kit cells and receivers          sky130_fd_sc_hd__buf_1 as well, for Yosys's ``abc`` (finding T4)
-released library judged by       the only corner misses the kit median, and signoff cannot drop the
-signoff                          only corner's lib, so ``models.no_liberty`` carries a ``tool:``
-                                 reason and ``signoff/sky130hd_measured.toml`` judges the measured
-                                 library with liberty, logic and arcs (finding R7)
+released library judged by       every cell of the only corner is withheld because the corner misses
+signoff                          the kit median, so ``signoff/sky130hd.toml`` names no lib and sets
+                                 ``models.no_liberty``, as signoff asks for a lib with nothing to
+                                 simulate, and ``signoff/sky130hd_measured.toml`` judges the measured
+                                 library with liberty, logic and arcs (findings R7 and R38)
 ================================ ====================================================================
 
 Changes in the QA step

@@ -11,7 +11,7 @@ Two proof benches compare each macromodel with its full net in ngspice:
 | yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency, and the same net terminated by the driver's resistance and the receivers' pin capacitance (transfer to every sink and driving-point admittance) |
 | macromodel | transient runs with the driver cell, for the delay from the cell input to the driver pin and to every sink, the wire delay from the driver pin to every sink, and the slew at the driver pin and every sink |
 
-RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). The measured library of sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1 and buf_1 at ss_n40C_1v28 agrees with signoff's own ngspice runs (worst 1.38 %), and its median error against the kit's tables is 19.35 %, far past the 10 % that a released library may have. The shipped tables are at fault there, so no cell is released yet and the committed sample `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library.
+RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). The measured library of sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1 and buf_1 at ss_n40C_1v28 agrees with signoff's own ngspice runs (worst 1.38 %), and its median error against the kit's tables is 19.35 %, far past the 10 % that a released library may have. Both figures come from the last landing's signoff runs on 2026-12-20 at commit e58d78d (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`). The reference check gave 19.346 % again on 2026-12-20 at commit 9b0b020. The shipped tables are at fault there, so no cell is released yet and the committed sample `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library.
 
 This release covers the kit sky130hd (`sky130_fd_sc_hd` at `ss_n40C_1v28`, 1.28 V and -40 C). The driver is `sky130_fd_sc_hd__mux2i_1` on the arc A0 to Y with S=0 and A1=0, and the receivers are `sky130_fd_sc_hd__inv_1`. Wire resistance and capacitance come from the flow's `platforms/sky130hd/setRC.tcl`. The kit's settings are in `kits/sky130hd.tcl`.
 
@@ -28,10 +28,23 @@ The limits are locked in `signoff/sky130hd.limits.toml` and are judged by `signo
 
 ## Getting started
 
-On a fresh machine you need two commands, run from the project's root:
+You need the following before the first run:
+
+| Prerequisite | Purpose |
+|---|---|
+| `PDK_ROOT` | the folder that holds `sky130A`, from which the kit file reads the Liberty, SPICE netlist, LEF and device models |
+| `FLOW_HOME` | the flow's `flow` folder, from which the kit file reads `platforms/sky130hd/setRC.tcl` |
+| `ngspice`, `sta`, `yosys`, `signoff` and `gnuplot` on PATH | the tools listed under Tools below |
+| Debian packages `tcl`, `tcllib`, `make` and `gnuplot-nox` | tclsh with tcllib, make and gnuplot (`.ci/run` installs them) |
+
+Every `bin/reliq` command and every make target that uses the kit checks the kit and the tools it runs before its first step, and names what is missing. An unset `PDK_ROOT` or `FLOW_HOME` is named as well.
+
+Then two commands, run from the project's root, do the main job and the tests:
 
     make qa
     make test
+
+`make qa` takes about 11 minutes on 2 cores. `taskset -c 6,7 make qa` on 2026-12-20 at commit 9b0b020 took 10 min 43 s, of which the characterization took 349 s and the QA sweep 138 s of ngspice and 52 s of STA (the wall times that both steps print).
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped sky130hd tables on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped and with the measured Liberty, simulates the transistor cell into the full net with ngspice, says per point whether the table or the load model is at fault, and writes `reports/qa_sky130hd.md`, `build/qa/sky130hd/points.csv` and PNG histograms. `make proofs` runs the two proof benches of the macromodels. `make test` builds the measured Liberty (`make lib`), runs the unit tests, writes every macromodel afresh, runs `signoff run signoff/sky130hd.toml` as a whole (this takes minutes), runs `signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints its verdict counts and cost, and checks the list of open items. It ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
@@ -43,7 +56,7 @@ The figures of a run are in `build/signoff/sky130hd/report.json`, with each tool
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/sky130hd.toml` | the macromodel spec rows, the committed Liberty sample (`rebuilt`) and the planted faults; it sets `models.no_liberty` with a `tool:` reason, because the only corner's released library holds no cell and signoff cannot drop the only corner's lib |
+| `signoff/sky130hd.toml` | the macromodel spec rows, the committed Liberty sample (`rebuilt`) and the planted faults; it names no lib and sets `models.no_liberty`, as signoff asks for a lib with nothing to simulate, because every cell of the only corner is withheld |
 | `signoff/sky130hd_measured.toml` | the measured library, with `--only liberty,logic,arcs`; it ends in `SIGNOFF PARTIAL`, which is no sign-off, and `make test` requires each of the three checks to pass |
 
 ## Tools
@@ -59,11 +72,29 @@ The tools are used as they are installed on the machine. None is built or copied
 | gnuplot (Debian `gnuplot-nox`) | the PNG histograms of the QA report |
 | tclsh 8.6 with tcllib 2.0 | the package `reliq` in `lib/reliq`, the tools and the tests |
 
-`make test` and CI check that `ngspice`, `sta`, `yosys` and `signoff` are on PATH before anything else runs.
+`make test` checks that `ngspice`, `sta`, `yosys`, `signoff` and `gnuplot` are on PATH before anything else runs.
 
 The CharLib package named for the peer characterisation (`charlib` 1.0.0) is served from PyPI here. It is not used by this release.
 
 CI runs `.ci/run`, which installs the Debian packages `tcl`, `tcllib`, `make` and `gnuplot-nox`, checks that `ngspice`, `sta`, `yosys` and `signoff` are on PATH, and then runs `make test`.
+
+## Commands
+
+The make targets call `bin/reliq`, which you can also run directly, for example `tclsh bin/reliq lib sky130hd`. `tclsh bin/reliq help` prints the list below.
+
+| Command | Action | Tools |
+|---|---|---|
+| `reliq nets ?--out DIR? KIT` | writes the case nets of the kit with `tools/gen_nets.tcl` | none |
+| `reliq macro KIT` | writes the macromodel of every committed net | none |
+| `reliq lib KIT ?OPTION VALUE ...?` | characterizes the kit's cells and writes the measured and the released Liberty; the options are `-cells`, `-dir`, `-netlist_dir` and `-lib_dir` | ngspice |
+| `reliq bench yparam KIT ?OPTION VALUE ...?` | the y-parameter proof bench; the options are `-nets`, `-dir`, `-macro_dir` and `-spice_dir` | ngspice |
+| `reliq bench macromodel KIT ?OPTION VALUE ...?` | the transient proof bench, with the same options | ngspice |
+| `reliq qa KIT ?--sample?` | the QA of the shipped tables, or the fixed sample that CI runs | ngspice, sta, gnuplot |
+| `reliq benchmark ?NODES? ?SPICE_NODES?` | the speed benchmark of `make bench` | ngspice |
+| `reliq check KIT ?TOOL ...?` | checks the kit and the named tools, as every make target does first | the named ones |
+| `reliq help` | prints the commands (also `--help`) | none |
+
+An unknown command or kit is named in the error, and the known kits (the files `kits/*.tcl`) are listed. A characterization or bench in which any ngspice job or point fails exits non-zero and names the first failure with its job's log. The libraries are written under temporary names and renamed only when the whole run succeeded, so a failed run leaves the last good libraries as they were.
 
 ## Make targets
 
@@ -71,6 +102,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 
 | Target | Action |
 |---|---|
+| check | checks the kit and the tools of the targets asked for (`reliq check`); every target below that uses the kit runs it first |
 | nets | writes the case nets of the kit with `tools/gen_nets.tcl` |
 | macro | writes the macromodel of every committed net |
 | extract | writes the cell netlists that `signoff` simulates (`signoff extract`), for benches and characterization run outside `signoff` |
@@ -112,12 +144,12 @@ Everything under `build/` is written by the make targets and by `signoff`, and i
 
 What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the other kits (sg13g2 and asap7), the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
 
-A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed by name with its measured error. signoff would list it as `NAME:liberty:CELL/CORNER/present`; while `models.no_liberty` is set, the row is the project's own `reliq:withheld:CELL`.
+A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed by name with its measured error and the run that measured it, and `make test` fails on a withheld row whose figure names no commit. signoff would list such a cell as `NAME:liberty:CELL/CORNER/present`. While `models.no_liberty` is set, the row is the project's own `reliq:withheld:CELL`.
 
 | Row kind | Meaning |
 |---|---|
-| `reliq:tool:ITEM` | `signoff` cannot serve the design there; the reason starts with `tool:` and names the own check that stands in |
-| `reliq:withheld:CELL` | a measured cell left out of the released library, with its median error against the kit |
+| `reliq:withheld_corner:KIT_CORNER` | a corner whose every cell is withheld, with its kit median against the specification's limit and the run that measured it |
+| `reliq:withheld:CELL` | a measured cell left out of the released library, with its median error against the kit and the run that measured it |
 | `reliq:miss:FILE_NAME` | a test case that fails today and stays in; `tests/helpers.tcl` (`known_miss`) runs it, prints its outcome, and fails the file once it passes, so that the row is removed |
 
 ## Documents
