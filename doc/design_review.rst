@@ -497,4 +497,5 @@ README and the withheld corner.
        and the comments no longer call it a tool fault. ``make test`` fails on a row of a
        withheld cell or corner whose figure names no commit.
      - ``tests/pending.test`` (pending-real-runs, pending-real-corner, pending-run-*);
-       ``signoff run signoff/sky130hd.toml`` in ``make test``.
+       ``signoff run signoff/sky130hd.toml`` in ``taskset -c 6,7 make test`` on 2026-12-20 at
+       commit e7eb4c5 ended in SIGNOFF PASS with both faults caught.
