@@ -85,7 +85,7 @@ test error-missing-runit "a missing *R_UNIT fails" -body {
 
 test error-unknown-unit "an unknown unit fails on its line" -body {
     spef_error unknown [spef_text "*C_UNIT 1 XF\n" "*R_UNIT 1 OHM"]
-} -match glob -result {6: *C_UNIT unit 'XF' is not known}
+} -result {6: *C_UNIT unit 'XF' is not FF or PF, the units that OpenSTA reads}
 
 test error-negative-r "a negative resistor fails on its line" -body {
     spef_error negr [spef_text "*C_UNIT 1 FF\n" "*R_UNIT 1 OHM" "*CAP\n1 n:1 1\n*RES\n1 u0:Y n:1 -2\n2 n:1 u1:A 1\n"]

@@ -1,11 +1,11 @@
 # SPEF reader
 
 namespace eval ::reliq::spef {
-    # SI value of each header unit
+    # SI value of each header unit that OpenSTA 3.1.0 reads without a warning, in any case
     variable units {
-        T {PS 1e-12 NS 1e-9 US 1e-6 MS 1e-3 S 1.0}
-        C {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
-        R {OHM 1.0 KOHM 1e3 MOHM 1e6}
+        T {NS 1e-9 PS 1e-12}
+        C {FF 1e-15 PF 1e-12}
+        R {OHM 1.0 KOHM 1e3}
         L {HENRY 1.0 MH 1e-3 UH 1e-6}
     }
 
@@ -131,13 +131,16 @@ proc ::reliq::spef::read {file} {
                 if {[llength $fields] != 3} {
                     fail $file $lineNumber "$key needs a number and a unit"
                 }
+                # OpenSTA takes a zero factor without a warning and then holds every value of
+                # that kind at zero, so zero is refused here like a negative factor.
                 set factor [number $file $lineNumber [lindex $fields 1] "$key factor"]
                 if {$factor <= 0} {
                     fail $file $lineNumber "$key factor [lindex $fields 1] is not positive"
                 }
                 set unit [string toupper [lindex $fields 2]]
                 if {![dict exists $units $kind $unit]} {
-                    fail $file $lineNumber "$key unit '[lindex $fields 2]' is not known"
+                    set known [dict keys [dict get $units $kind]]
+                    fail $file $lineNumber "$key unit '[lindex $fields 2]' is not [join [lrange $known 0 end-1] {, }] or [lindex $known end], the units that OpenSTA reads"
                 }
                 dict set scale $kind [expr {$factor * [dict get $units $kind $unit]}]
                 dict set unitText $kind "[lindex $fields 1] [lindex $fields 2]"
