@@ -91,15 +91,23 @@ set liberties {
 proc sta_wire {kit} {
     global fixtures liberties
     set script {}
+    set libraries {}
     foreach library [dict get $liberties $kit] {
         set library [string map [list {$FLOW_HOME} $::env(FLOW_HOME)] $library]
         if {![file exists $library]} {
             error "no Liberty $library"
         }
         lappend script [list read_liberty $library]
+        lappend libraries $library
     }
-    lappend script [list read_verilog [file join $fixtures $kit lfsr_acc.v]] "link_design lfsr_acc" \
-        [list read_spef [file join $fixtures $kit lfsr_acc.spef]] {
+
+    # refuse a SPEF that its netlist does not hold
+    set verilog [file join $fixtures $kit lfsr_acc.v]
+    set spef [file join $fixtures $kit lfsr_acc.spef]
+    set agreed [::reliq::netlist::agree $spef $verilog $libraries lfsr_acc]
+    puts "fixtures: $kit: lfsr_acc.spef agrees with lfsr_acc.v: [dict get $agreed nets] nets, [dict get $agreed pins] pins"
+
+    lappend script [list read_verilog $verilog] "link_design lfsr_acc" [list read_spef $spef] {
             set scene [sta::cmd_scene]
             foreach net [get_nets *] {
                 puts [list wire [get_full_name $net] [$net wire_capacitance $scene min] [$net wire_capacitance $scene max]]

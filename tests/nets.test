@@ -659,6 +659,11 @@ proc run_sta {name designs} {
     set script [list "read_liberty [dict get $kit liberty]" $sta_procs]
     foreach entry $designs {
         lassign $entry design verilog spef design_nets
+
+        # refuse a SPEF that its netlist does not hold
+        set agreed [::reliq::netlist::agree $spef $verilog [dict get $kit liberty] $design]
+        puts "nets: [file tail $spef] agrees with [file tail $verilog]: [dict get $agreed nets] nets, [dict get $agreed pins] pins"
+
         lappend script "puts \"== $design\"" \
             "read_verilog $verilog" \
             "link_design $design" \
@@ -1034,6 +1039,10 @@ test sta-coupling-copy {a copy of coupled.spef with the coupling unchanged passe
 test sta-coupling-doubled {a copy of coupled.spef with every coupling value doubled fails} -body {
     coupled_copy 2
 } -result {coupled_a 7 coupled_b 5}
+
+test sta-netlist-disagrees {a SPEF run against the netlist of another case is refused before sta runs} -body {
+    run_sta mismatch [list [list two_pin [file join $cases two_pin.v] [file join $cases fork.spef] fork]]
+} -returnCodes error -match glob -result {*/fork.spef:22: pin u2:A of net fork names instance u2, which module two_pin of */two_pin.v does not hold}
 
 puts "nets: comparison limits and bad input"
 test agrees-limit {1e-6 relative, just inside and just past, in both orders} -body {

@@ -190,6 +190,8 @@ proc pole_case {folder} {
     ::reliq::netlist::write_sp $net [file join $folder pole.sp] "written by tests/qa.test"
     ::reliq::netlist::write_spef $net [file join $folder pole.spef] \
         {c_unit FF r_unit OHM driver_cell sky130_fd_sc_hd__inv_1 receiver_cell sky130_fd_sc_hd__inv_1}
+    ::reliq::netlist::write_v $net [file join $folder pole.v] {header "written by tests/qa.test" \
+        driver_cell sky130_fd_sc_hd__inv_1 driver_inputs A receiver_cell sky130_fd_sc_hd__inv_1 receiver_output Y}
     return $folder
 }
 
@@ -227,6 +229,8 @@ test scaled-measured "a measured library scaled by 1.05 is never blamed on the l
     ::reliq::netlist::write_sp $net [file join $cases lumped.sp] "written by tests/qa.test"
     ::reliq::netlist::write_spef $net [file join $cases lumped.spef] \
         {c_unit FF r_unit OHM driver_cell sky130_fd_sc_hd__inv_1 receiver_cell sky130_fd_sc_hd__inv_1}
+    ::reliq::netlist::write_v $net [file join $cases lumped.v] {header "written by tests/qa.test" \
+        driver_cell sky130_fd_sc_hd__inv_1 driver_inputs A receiver_cell sky130_fd_sc_hd__inv_1 receiver_output Y}
     set scaled [scaled_liberty $measured scaled.lib {cell_rise cell_fall rise_transition fall_transition} 1.05]
     set ctx [::reliq::qa::context sky130hd [list -cells sky130_fd_sc_hd__inv_1 -arcs first -slews 3 \
         -cases $cases -measured_lib $scaled -calculators {} -arcs_report $report \

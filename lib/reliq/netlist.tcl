@@ -5,6 +5,9 @@ namespace eval ::reliq::netlist {
     variable spef_c_units {FF 1e-15 PF 1e-12}
     variable spef_r_units {OHM 1.0 KOHM 1e3}
 
+    # pins of Liberty cells already read, by file, stamp and cell
+    variable pin_cache {}
+
     # Verilog-2005 reserved words
     variable verilog_keywords {
         always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config
@@ -840,4 +843,577 @@ proc ::reliq::netlist::write_v_nets {nets file {options {}}} {
     }
     lappend lines endmodule
     write_lines $file $lines
+}
+
+# tokens of a Verilog text as {kind value line}: word, escaped, number, constant or punct
+#
+# An escaped identifier keeps its characters without the backslash and the white space that
+# ends it, so \lfsr[0] becomes the name lfsr[0].
+proc ::reliq::netlist::verilog_tokens {file text} {
+    set tokens {}
+    set line 1
+    set i 0
+    set length [string length $text]
+    while {$i < $length} {
+        set c [string index $text $i]
+
+        # skip white space and comments
+        if {$c eq "\n"} {
+            incr line
+            incr i
+            continue
+        }
+        if {[string is space $c]} {
+            incr i
+            continue
+        }
+        set pair [string range $text $i [expr {$i + 1}]]
+        if {$pair eq "//"} {
+            set end [string first \n $text $i]
+            set i [expr {$end < 0 ? $length : $end}]
+            continue
+        }
+        if {$pair eq "/*"} {
+            set end [string first */ $text [expr {$i + 2}]]
+            if {$end < 0} {
+                error "$file:$line: comment is not closed"
+            }
+            incr line [regexp -all \n [string range $text $i $end]]
+            set i [expr {$end + 2}]
+            continue
+        }
+
+        # read one token
+        if {$c eq "\\"} {
+            regexp -start [expr {$i + 1}] -indices {\A\S*} $text found
+            if {[lindex $found 1] < [lindex $found 0]} {
+                error "$file:$line: escaped name is empty"
+            }
+            lappend tokens [list escaped [string range $text {*}$found] $line]
+            set i [expr {[lindex $found 1] + 1}]
+        } elseif {[regexp -start $i -indices {\A[A-Za-z_][A-Za-z0-9_$]*} $text found]} {
+            lappend tokens [list word [string range $text {*}$found] $line]
+            set i [expr {[lindex $found 1] + 1}]
+        } elseif {[regexp -start $i -indices {\A[0-9]+('[sS]?[bBoOdDhH][0-9a-fA-FxXzZ?_]+)?} $text found base]} {
+            set kind [expr {[lindex $base 0] < 0 ? "number" : "constant"}]
+            lappend tokens [list $kind [string range $text {*}$found] $line]
+            set i [expr {[lindex $found 1] + 1}]
+        } elseif {[string first $c "()\[\];,.:=\{\}"] >= 0} {
+            lappend tokens [list punct $c $line]
+            incr i
+        } else {
+            error "$file:$line: character '$c' is not part of a structural netlist"
+        }
+    }
+    return $tokens
+}
+
+# next token of the parse in the caller's tokens and index, or an error at the end of the file
+proc ::reliq::netlist::Next {file what} {
+    upvar 1 tokens tokens index index
+    if {$index >= [llength $tokens]} {
+        set last [expr {[llength $tokens] ? [lindex $tokens end 2] : 1}]
+        error "$file:$last: the file ends before $what"
+    }
+    set token [lindex $tokens $index]
+    incr index
+    return $token
+}
+
+# a name token: a word that is no keyword, or an escaped name
+proc ::reliq::netlist::Name {file what} {
+    variable verilog_keywords
+    upvar 1 tokens tokens index index
+    lassign [Next $file $what] kind value line
+    if {$kind eq "escaped" || ($kind eq "word" && $value ni $verilog_keywords)} {
+        return $value
+    }
+    error "$file:$line: expected $what, found '$value'"
+}
+
+# a punctuation token that must come next
+proc ::reliq::netlist::Expect {file punct what} {
+    upvar 1 tokens tokens index index
+    lassign [Next $file "'$punct' $what"] kind value line
+    if {$kind ne "punct" || $value ne $punct} {
+        error "$file:$line: expected '$punct' $what, found '$value'"
+    }
+}
+
+# whether the next token is a punctuation mark
+proc ::reliq::netlist::Peek {punct} {
+    upvar 1 tokens tokens index index
+    set token [lindex $tokens $index]
+    expr {[lindex $token 0] eq "punct" && [lindex $token 1] eq $punct}
+}
+
+# an optional range [MSB:LSB] as {msb lsb}
+proc ::reliq::netlist::Range {file what} {
+    upvar 1 tokens tokens index index
+    if {![Peek \[]} {
+        return {}
+    }
+    incr index
+    set bounds {}
+    foreach punct {: \]} {
+        lassign [Next $file "the range of $what"] kind value line
+        if {$kind ne "number"} {
+            error "$file:$line: expected a bit number in the range of $what, found '$value'"
+        }
+        lappend bounds [scan $value %d]
+        Expect $file $punct "in the range of $what"
+    }
+    return $bounds
+}
+
+# read a structural Verilog netlist: modules of cell instances, ports and wires
+#
+# The result holds, per module, its ports in header order, the range and direction of every
+# declared name, and each instance's cell and pin connections. A connection is the net's name,
+# NAME[BIT] for one bit of a bus, or empty for a pin left open.
+proc ::reliq::netlist::read_verilog {file} {
+    if {![::file readable $file]} {
+        error "$file: cannot read the Verilog netlist"
+    }
+    set tokens [verilog_tokens $file [::reliq::util::read_file $file]]
+    set index 0
+    set modules [dict create]
+    while {$index < [llength $tokens]} {
+        lassign [lindex $tokens $index] kind value line
+        if {$kind ne "word" || $value ne "module"} {
+            error "$file:$line: expected module, found '$value'"
+        }
+        incr index
+        set module [ReadModule $file $line]
+        set name [dict get $module name]
+        if {[dict exists $modules $name]} {
+            error "$file:$line: module $name is defined again (first on line [dict get $modules $name line])"
+        }
+        dict set modules $name $module
+    }
+    if {[dict size $modules] == 0} {
+        error "$file:1: no module"
+    }
+    return [dict create file $file modules $modules]
+}
+
+# one module after its keyword, from the caller's tokens and index
+proc ::reliq::netlist::ReadModule {file line} {
+    variable verilog_keywords
+    upvar 1 tokens tokens index index
+    set name [Name $file "a module name"]
+    set ports {}
+    set declared [dict create]
+    set directions [dict create]
+    set instances [dict create]
+
+    # read the port list
+    if {[Peek (]} {
+        incr index
+        if {[Peek )]} {
+            incr index
+        } else {
+            while 1 {
+                lassign [lindex $tokens $index] kind value at
+                if {$kind eq "word" && $value in {input output inout}} {
+                    error "$file:$at: port declarations in the header of module $name are not read; declare them in its body"
+                }
+                set port [Name $file "a port name of module $name"]
+                if {$port in $ports} {
+                    error "$file:$at: port $port is listed twice in the header of module $name"
+                }
+                lappend ports $port
+                lassign [Next $file "the end of the port list of module $name"] kind value at
+                if {$kind eq "punct" && $value eq ")"} {
+                    break
+                }
+                if {$kind ne "punct" || $value ne ","} {
+                    error "$file:$at: expected ',' or ')' in the port list of module $name, found '$value'"
+                }
+            }
+        }
+    }
+    Expect $file ";" "after the header of module $name"
+
+    # read declarations and instances up to endmodule
+    while 1 {
+        lassign [Next $file "endmodule of module $name"] kind value at
+        if {$kind eq "word" && $value eq "endmodule"} {
+            break
+        }
+
+        # declare ports and wires
+        if {$kind eq "word" && $value in {input output inout wire}} {
+            set range [Range $file "a $value declaration"]
+            while 1 {
+                set declaredName [Name $file "a name in the $value declaration"]
+                if {$value eq "wire"} {
+                    if {[dict exists $declared $declaredName] && ![dict exists $directions $declaredName]} {
+                        error "$file:$at: wire $declaredName is declared again (first on line [dict get $declared $declaredName line])"
+                    }
+                } else {
+                    if {$declaredName ni $ports} {
+                        error "$file:$at: $value $declaredName is not in the port list of module $name"
+                    }
+                    if {[dict exists $directions $declaredName]} {
+                        error "$file:$at: port $declaredName is declared again (first on line [dict get $declared $declaredName line])"
+                    }
+                    dict set directions $declaredName $value
+                }
+                if {![dict exists $declared $declaredName]} {
+                    dict set declared $declaredName [dict create range $range line $at]
+                } elseif {[dict get $declared $declaredName range] ne $range} {
+                    error "$file:$at: $declaredName is declared with two ranges (first on line [dict get $declared $declaredName line])"
+                }
+                lassign [Next $file "the end of the $value declaration"] kind punct where
+                if {$kind eq "punct" && $punct eq ";"} {
+                    break
+                }
+                if {$kind ne "punct" || $punct ne ","} {
+                    error "$file:$where: expected ',' or ';' in the $value declaration, found '$punct'"
+                }
+            }
+            continue
+        }
+        if {$kind eq "word" && $value in $verilog_keywords} {
+            error "$file:$at: '$value' is not read; the netlist must hold only ports, wires and cell instances"
+        }
+        if {$kind ni {word escaped}} {
+            error "$file:$at: expected a declaration, a cell instance or endmodule, found '$value'"
+        }
+
+        # place a cell instance
+        set cell $value
+        set instance [Name $file "an instance name of cell $cell"]
+        if {[dict exists $instances $instance]} {
+            error "$file:$at: instance $instance is placed again (first on line [dict get $instances $instance line])"
+        }
+        Expect $file ( "after instance $instance"
+        set pins [dict create]
+        if {[Peek )]} {
+            incr index
+        } else {
+            while 1 {
+                lassign [Next $file "the connections of instance $instance"] kind dot where
+                if {$kind ne "punct" || $dot ne "."} {
+                    error "$file:$where: connection '$dot' of instance $instance is not .PIN(NET); connections by position are not read"
+                }
+                set pin [Name $file "a pin name of instance $instance"]
+                if {[dict exists $pins $pin]} {
+                    error "$file:$where: pin $pin of instance $instance is connected twice"
+                }
+                Expect $file ( "after pin $pin of instance $instance"
+                set net {}
+                if {![Peek )]} {
+                    lassign [lindex $tokens $index] kind text where
+                    if {$kind eq "constant" || $kind eq "number"} {
+                        error "$file:$where: pin $pin of instance $instance is tied to the constant $text, which is not read"
+                    }
+                    set net [Name $file "a net on pin $pin of instance $instance"]
+                    set bit {}
+                    if {[Peek \[]} {
+                        incr index
+                        lassign [Next $file "a bit number"] kind bit where
+                        if {$kind ne "number"} {
+                            error "$file:$where: expected a bit number on pin $pin of instance $instance, found '$bit'"
+                        }
+                        set bit [scan $bit %d]
+                        Expect $file \] "after the bit of $net on pin $pin of instance $instance"
+                    }
+                    set net [list $net $bit]
+                }
+                Expect $file ) "after the net on pin $pin of instance $instance"
+                dict set pins $pin [list $net $where]
+                lassign [Next $file "the end of the connections of instance $instance"] kind punct where
+                if {$kind eq "punct" && $punct eq ")"} {
+                    break
+                }
+                if {$kind ne "punct" || $punct ne ","} {
+                    error "$file:$where: expected ',' or ')' in the connections of instance $instance, found '$punct'"
+                }
+            }
+        }
+        Expect $file ";" "after instance $instance"
+        dict set instances $instance [dict create cell $cell line $at pins $pins]
+    }
+
+    # every port needs a direction
+    foreach port $ports {
+        if {![dict exists $directions $port]} {
+            error "$file:$line: port $port of module $name has no input, output or inout declaration"
+        }
+    }
+
+    # name each connected net, checking bits against their bus
+    dict for {instance placed} $instances {
+        dict for {pin entry} [dict get $placed pins] {
+            lassign $entry net where
+            if {$net eq {}} {
+                dict set instances $instance pins $pin {}
+                continue
+            }
+            lassign $net base bit
+            set range [expr {[dict exists $declared $base] ? [dict get $declared $base range] : {}}]
+            if {$bit eq {}} {
+                if {$range ne {}} {
+                    error "$file:$where: bus $base of [expr {abs([lindex $range 0] - [lindex $range 1]) + 1}] bits is connected to the single pin $pin of instance $instance"
+                }
+                dict set instances $instance pins $pin $base
+                continue
+            }
+            if {$range eq {}} {
+                error "$file:$where: $base\[$bit\] on pin $pin of instance $instance selects a bit of $base, which is not declared as a bus"
+            }
+            lassign $range msb lsb
+            if {$bit < min($msb, $lsb) || $bit > max($msb, $lsb)} {
+                error "$file:$where: bit $bit of $base on pin $pin of instance $instance is outside its range \[$msb:$lsb\]"
+            }
+            dict set instances $instance pins $pin $base\[$bit\]
+        }
+    }
+    return [dict create name $name line $line ports $ports directions $directions declared $declared instances $instances]
+}
+
+# every bit of a module's ports, NAME or NAME[BIT], and its direction
+proc ::reliq::netlist::port_bits {module} {
+    set result [dict create]
+    foreach port [dict get $module ports] {
+        set direction [dict get $module directions $port]
+        set range [dict get $module declared $port range]
+        if {$range eq {}} {
+            dict set result $port $direction
+            continue
+        }
+        lassign $range msb lsb
+        for {set bit [expr {min($msb, $lsb)}]} {$bit <= max($msb, $lsb)} {incr bit} {
+            dict set result $port\[$bit\] $direction
+        }
+    }
+    return $result
+}
+
+# the text of a Liberty file, unpacked when its name ends in .gz
+proc ::reliq::netlist::liberty_text {library} {
+    if {![::file readable $library]} {
+        error "$library: cannot read the Liberty file"
+    }
+    set channel [open $library rb]
+    set data [read $channel]
+    close $channel
+    if {[string match *.gz $library] && [catch {zlib gunzip $data} data]} {
+        error "$library: not a gzip file: $data"
+    }
+    return [string map {\r\n \n} [encoding convertfrom iso8859-1 $data]]
+}
+
+# the pins and directions of the cells of a list that one Liberty text holds
+proc ::reliq::netlist::liberty_cell_pins {library data cells} {
+    # find every cell group once
+    set starts [dict create]
+    foreach {whole name} [regexp -all -inline -indices {\n[ \t]*cell[ \t]*\([ \t]*"?([^"()\s]+)"?[ \t]*\)} $data] {
+        set cellName [string range $data {*}$name]
+        if {![dict exists $starts $cellName]} {
+            dict set starts $cellName [expr {[lindex $whole 0] + 1}]
+        }
+    }
+    set bounds [lsort -integer [dict values $starts]]
+    lappend bounds [string length $data]
+
+    # read the wanted cells in file order, counting lines as they come
+    set wanted {}
+    foreach cell $cells {
+        if {[dict exists $starts $cell]} {
+            lappend wanted [list [dict get $starts $cell] $cell]
+        }
+    }
+    set result [dict create]
+    set line 1
+    set counted 0
+    foreach entry [lsort -integer -index 0 $wanted] {
+        lassign $entry start cell
+        incr line [regexp -all \n [string range $data $counted [expr {$start - 1}]]]
+        set counted $start
+        set stop [lindex $bounds [expr {[lsearch -sorted -integer $bounds $start] + 1}]]
+        set tokens [::reliq::liberty::tokenize $library [string range $data $start [expr {$stop - 1}]] $line]
+        lassign [lindex [::reliq::liberty::parse_group $library $tokens 0 0] 0] kind type arguments at body
+
+        # read the direction of each pin group
+        set pins [dict create]
+        foreach statement $body {
+            lassign $statement kind type arguments at inner
+            if {$kind ne "group" || $type ne "pin"} {
+                continue
+            }
+            set direction [::reliq::liberty::find $inner direction simple]
+            if {$direction eq {}} {
+                error "$library:$at: pin ($arguments) of cell $cell has no direction"
+            }
+            foreach pin $arguments {
+                dict set pins $pin [lindex $direction 2]
+            }
+        }
+        dict set result $cell [dict create library $library line $line pins $pins]
+    }
+    return $result
+}
+
+# the pins and directions of each cell, from the first Liberty file of a list that holds it; a
+# cell that none holds is left out
+proc ::reliq::netlist::cell_pins {libraries cells} {
+    variable pin_cache
+    set result [dict create]
+    set missing [lsort -unique $cells]
+    foreach library $libraries {
+        if {![::file readable $library]} {
+            error "$library: cannot read the Liberty file"
+        }
+        set stamp [list [::file mtime $library] [::file size $library]]
+
+        # read the cells not seen in this file before
+        set unread {}
+        foreach cell $missing {
+            if {![dict exists $pin_cache [list $library $stamp $cell]]} {
+                lappend unread $cell
+            }
+        }
+        if {[llength $unread]} {
+            set found [liberty_cell_pins $library [liberty_text $library] $unread]
+            foreach cell $unread {
+                dict set pin_cache [list $library $stamp $cell] [expr {[dict exists $found $cell] ? [dict get $found $cell] : {}}]
+            }
+        }
+
+        # take the cells that this file holds
+        set still {}
+        foreach cell $missing {
+            set entry [dict get $pin_cache [list $library $stamp $cell]]
+            if {$entry eq {}} {
+                lappend still $cell
+            } else {
+                dict set result $cell $entry
+            }
+        }
+        set missing $still
+    }
+    return $result
+}
+
+# a SPEF name with its escapes taken out, as Verilog names it
+proc ::reliq::netlist::spef_name {text} {
+    regsub -all {\\(.)} $text {\1}
+}
+
+# a SPEF pin split at its last delimiter that no backslash escapes, or empty
+proc ::reliq::netlist::spef_pin {pin delimiter} {
+    set at [string last $delimiter $pin]
+    while {$at > 0 && [string index $pin [expr {$at - 1}]] eq "\\"} {
+        set at [string last $delimiter $pin [expr {$at - 1}]]
+    }
+    if {$at <= 0 || $at == [string length $pin] - 1} {
+        return {}
+    }
+    list [string range $pin 0 [expr {$at - 1}]] [string range $pin [expr {$at + 1}] end]
+}
+
+# Check that a SPEF file and its Verilog netlist agree. Every *I pin must name an instance of the
+# module and a pin of its cell that the netlist connects to the same net, the driver must be an
+# output of its cell in the Liberty files, and every *P pin must be a port of the module, an input
+# when it drives. The module may be left empty when the file holds one.
+proc ::reliq::netlist::agree {spef verilog libraries {module {}}} {
+    set nets [::reliq::spef::read $spef]
+    if {[catch {read_verilog $verilog} design]} {
+        error "$design (the netlist of $spef)"
+    }
+    set modules [dict get $design modules]
+    if {$module eq {}} {
+        if {[dict size $modules] != 1} {
+            error "$verilog: [dict size $modules] modules and no top module named (the netlist of $spef)"
+        }
+        set module [lindex [dict keys $modules] 0]
+    }
+    if {![dict exists $modules $module]} {
+        error "$verilog: no module $module (the netlist of $spef)"
+    }
+    set instances [dict get $modules $module instances]
+    set ports [port_bits [dict get $modules $module]]
+
+    # find the instance of every *I pin
+    set cells {}
+    foreach net $nets {
+        foreach pin [dict get $net terminals] {
+            set at $spef:[dict get $net conn_lines $pin]
+            if {[dict get $net conn_types $pin] ne "I"} {
+                continue
+            }
+            set parts [spef_pin $pin [dict get $net delimiter]]
+            if {$parts eq {}} {
+                error "$at: pin $pin of net [dict get $net name] is not INSTANCE[dict get $net delimiter]PIN"
+            }
+            set instance [spef_name [lindex $parts 0]]
+            if {![dict exists $instances $instance]} {
+                error "$at: pin $pin of net [dict get $net name] names instance $instance, which module $module of $verilog does not hold"
+            }
+            lappend cells [dict get $instances $instance cell]
+        }
+    }
+    set library_pins [cell_pins $libraries $cells]
+
+    # check each pin against the netlist and the Liberty
+    set count 0
+    foreach net $nets {
+        set name [dict get $net name]
+        set wire [spef_name $name]
+        set driver [lindex [dict get $net terminals] 0]
+        foreach pin [dict get $net terminals] {
+            set at $spef:[dict get $net conn_lines $pin]
+            incr count
+            if {[dict get $net conn_types $pin] eq "P"} {
+                set port [spef_name $pin]
+                if {![dict exists $ports $port]} {
+                    error "$at: port $pin of net $name is not a port of module $module in $verilog"
+                }
+                if {$pin eq $driver && [dict get $ports $port] ne "input"} {
+                    error "$at: the driver $pin of net $name is an [dict get $ports $port] port of module $module in $verilog, not an input"
+                }
+                if {$port ne $wire} {
+                    error "$at: port $pin is listed on net $name, but in $verilog it is net $port"
+                }
+                continue
+            }
+            lassign [spef_pin $pin [dict get $net delimiter]] instance pin_name
+            set instance [spef_name $instance]
+            set pin_name [spef_name $pin_name]
+            set placed [dict get $instances $instance]
+            set cell [dict get $placed cell]
+            set where $verilog:[dict get $placed line]
+            if {![dict exists $library_pins $cell]} {
+                error "$at: pin $pin of net $name is on instance $instance of cell $cell ($where), which none of [join $libraries {, }] holds"
+            }
+            set library [dict get $library_pins $cell library]
+            if {![dict exists $library_pins $cell pins $pin_name]} {
+                error "$at: pin $pin of net $name: cell $cell of instance $instance ($where) has no pin $pin_name in $library"
+            }
+            set direction [dict get $library_pins $cell pins $pin_name]
+            if {$pin eq $driver && $direction ne "output"} {
+                error "$at: the driver $pin of net $name is pin $pin_name of $cell ($where), an $direction pin in $library, not an output"
+            }
+            if {![dict exists $placed pins $pin_name]} {
+                error "$at: pin $pin of net $name is not connected in $where"
+            }
+            set connected [dict get $placed pins $pin_name]
+            if {$connected ne $wire} {
+                error "$at: pin $pin of net $name is connected to [expr {$connected eq {} ? "nothing" : "net $connected"}] in $where"
+            }
+        }
+    }
+    return [dict create nets [llength $nets] pins $count module $module]
+}
+
+# check every SPEF file of a list against the Verilog netlist of the same name beside it
+proc ::reliq::netlist::agree_beside {spefs libraries} {
+    set result {}
+    foreach spef $spefs {
+        dict set result $spef [agree $spef [::file rootname $spef].v $libraries]
+    }
+    return $result
 }

@@ -79,6 +79,7 @@ proc ::reliq::qa::context {kitname options} {
     }
     dict set ctx nets $nets
     dict set ctx net_files $files
+    ::reliq::netlist::agree_beside [lsort -unique [dict values $files]] [dict get $kit liberty]
 
     # read every net once, in file order
     set descriptions {}

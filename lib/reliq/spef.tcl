@@ -199,7 +199,7 @@ proc ::reliq::spef::read {file} {
                 dict set names $name $lineNumber
                 set net [dict create name $name file $file line $lineNumber \
                     total_text $totalText total $total driver {} sinks {} \
-                    conn_lines {} res {} cap {} coupling {} zero_caps 0 sum 0.0 slack [last_place $totalText]]
+                    conn_lines {} conn_types {} res {} cap {} coupling {} zero_caps 0 sum 0.0 slack [last_place $totalText]]
                 set section dnet
                 continue
             }
@@ -289,6 +289,7 @@ proc ::reliq::spef::read {file} {
                     fail $file $lineNumber "pin $pin is listed twice (first on line [dict get $net conn_lines $pin])"
                 }
                 dict set net conn_lines $pin $lineNumber
+                dict set net conn_types $pin [string index $key 1]
 
                 # an instance output or a top-level input drives the net
                 if {($key eq "*I" && $direction eq "O") || ($key eq "*P" && $direction eq "I")} {
@@ -499,7 +500,8 @@ proc ::reliq::spef::finish {file net scale delimiter} {
 
     set description [dict create name $name file $file line $line \
         ports $ports pins $ports terminals $terminals aliases $aliases \
-        conn_lines [dict get $net conn_lines] res $res cap $grounded \
+        conn_lines [dict get $net conn_lines] conn_types [dict get $net conn_types] delimiter $delimiter \
+        res $res cap $grounded \
         total [expr {[dict get $net total] * [dict get $scale C]}] \
         coupling $coupled zero_caps [dict get $net zero_caps] merged $merged \
         self_loops $dropped parallel $parallel]
