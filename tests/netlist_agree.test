@@ -19,7 +19,9 @@ proc refusal {body} {
     if {![catch {uplevel 1 $body} message]} {
         return "no error: $message"
     }
-    string map [list $folder/ {} $liberty LIB] $message
+    set message [string map [list $folder/ {} $liberty LIB] $message]
+    puts "netlist_agree: refused: $message"
+    return $message
 }
 
 # a small Liberty of two cells

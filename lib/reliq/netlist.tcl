@@ -1137,14 +1137,14 @@ proc ::reliq::netlist::ReadModule {file line} {
         dict set instances $instance [dict create cell $cell line $at pins $pins]
     }
 
-    # every port needs a direction
+    # check every port has a direction
     foreach port $ports {
         if {![dict exists $directions $port]} {
             error "$file:$line: port $port of module $name has no input, output or inout declaration"
         }
     }
 
-    # name each connected net, checking bits against their bus
+    # name the nets and check bus bits
     dict for {instance placed} $instances {
         dict for {pin entry} [dict get $placed pins] {
             lassign $entry net where
