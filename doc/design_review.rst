@@ -439,3 +439,41 @@ QA attribution
      - medium
      - The full-net run folders carry the prefix ``net-``.
      - ``tests/qa.test`` (scaled-measured uses that net name).
+
+Strict reading of SPEF
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - ``*C_UNIT 1 NF`` was read as nanofarads by RELIQ and as farads by OpenSTA, which warned, so
+       the two differed by 1e9. ``*C_UNIT 1 F`` was accepted too.
+     - medium
+     - The reader accepts only the units that OpenSTA 3.1.0 reads without a warning (NS and PS,
+       FF and PF, OHM and KOHM, HENRY, MH and UH, in any case, each with a positive factor) and
+       refuses every other on its line. A zero factor is refused as well, although OpenSTA takes
+       it without a warning.
+     - ``tests/spef_units.test`` (accept-* for 29 accepted units, refuse-* for 27 refused ones,
+       and sta-tie, which runs ``sta`` on all of them and fails when OpenSTA's behaviour no
+       longer matches the reader's list).
+   * - R34
+     - A SPEF whose driver pin names an instance absent from ``NET.v`` was modelled and timed
+       without a word (216 QA rows).
+     - medium
+     - Where a SPEF is read together with a Verilog netlist, every ``*I`` pin must be a pin of
+       an instance's cell that the netlist connects to the same net, the driver must be an output
+       in the kit's Liberty files, and every ``*P`` pin must be a port of the module. Otherwise
+       the net is refused with the SPEF file, the line, the pin and the Verilog file. The QA
+       context and the OpenSTA comparisons of ``tests/nets.test`` and ``tests/fixtures.test``
+       run the check.
+     - ``tests/netlist_agree.test`` (driver-absent, sink-absent, pin-absent, driver-input,
+       pin-other-net, port-absent, cases-agree and the garbled-* cases); ``tests/nets.test``
+       (sta-netlist-disagrees); ``tests/fixtures.test`` (sta-wire-sky130hd, sta-wire-sg13g2 and
+       sta-wire-asap7 check the three flow netlists).

@@ -23,6 +23,26 @@ the name map, ``*PORTS`` and ``*PHYSICAL_PORTS`` with their attributes, ``*POWER
 coordinates), ``*CAP`` and ``*RES``. The driver is the instance output or the top-level input of
 ``*CONN``, and every other pin is a sink.
 
+The header units are those that OpenSTA 3.1.0 reads without a warning. The unit word may be
+written in any case, and the factor before it must be a positive decimal number
+(``*C_UNIT 0.5 pF`` is 0.5e-12 F).
+
+=============== ==================== ============================
+keyword         unit words           SI value
+=============== ==================== ============================
+``*T_UNIT``     NS, PS               1e-9 s, 1e-12 s
+``*C_UNIT``     FF, PF               1e-15 F, 1e-12 F
+``*R_UNIT``     OHM, KOHM            1 ohm, 1e3 ohm
+``*L_UNIT``     HENRY, MH, UH        1 H, 1e-3 H, 1e-6 H
+=============== ==================== ============================
+
+Any other unit is refused with the file and the line. OpenSTA warns on such a unit and then takes
+the values as plain SI numbers, so ``*C_UNIT 1 NF`` gives farads there, 1e9 away from nanofarads
+(finding R33).
+A zero factor is refused as well, although OpenSTA takes it without a warning, because every value
+of its kind would then be zero. ``tests/spef_units.test`` runs ``sta`` on each accepted and each
+refused unit and fails when OpenSTA's behaviour no longer matches this table.
+
 The reader changes the net only in these ways, and the model header counts each:
 
 =========================== =====================================================================
@@ -49,6 +69,39 @@ reader refuses an unknown keyword or unit, a missing ``*SPEF``, ``*DIVIDER``, ``
 line, a negative value, an undefined name-map index, a ``*NAME_MAP`` after the first net, a second
 driver, a pin listed twice, two nets of one name, an inductor, a reduced net, a triplet value, a
 node that no resistor reaches and a true resistor loop.
+
+SPEF and its netlist
+~~~~~~~~~~~~~~~~~~~~
+
+Wherever a SPEF file is read together with a Verilog netlist, RELIQ checks that the two describe
+the same connections before it models or times a net. The QA checks each case SPEF against the
+``NET.v`` beside it when it starts, and the OpenSTA comparisons in ``tests/nets.test`` and
+``tests/fixtures.test`` check every SPEF and netlist that they give to ``sta``. Each pin of every
+net must meet these rules:
+
+=================== ==========================================================================
+pin                 rule
+=================== ==========================================================================
+``*I`` pin          names an instance of the module and a pin of that instance's cell, and the
+                    netlist connects that pin to the same net
+driver ``*I`` pin   is an output pin of its cell in the Liberty files
+``*P`` pin          is a port of the module (or one bit of a bus port) and the net of that name
+driver ``*P`` pin   is an input port of the module
+=================== ==========================================================================
+
+The pin directions come from the kit's Liberty files (key ``liberty`` in ``kits/KIT.tcl``). The
+key may list several files, and a cell is taken from the first file that holds it. A net that
+breaks a rule is refused with the SPEF file, the line of its ``*CONN`` entry, the pin and the
+Verilog file (``fork.spef:20: pin u9:Y of net fork names instance u9, which module fork of
+fork.v does not hold``). This closes finding R34, where a driver on an instance missing from
+``NET.v`` was modelled and timed without a word.
+
+The netlist is read by a structural Verilog reader in ``lib/reliq/netlist.tcl``. It takes a module
+header with its port names, ``input``, ``output``, ``inout`` and ``wire`` declarations with an
+optional range, and cell instances whose pins are connected by name to a net, to one bit of a bus
+or to nothing. Escaped names such as ``\lfsr[0]`` match their SPEF form ``lfsr\[0\]``. A netlist
+with anything else (``assign``, constants, connections by position, port declarations in the
+header) or with a syntax error is refused with the file and the line.
 
 Names and files
 ---------------
