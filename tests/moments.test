@@ -246,6 +246,97 @@ test columns-bad-order "a missing or garbled column order is refused" -body {
         [catch {::reliq::moments::columns $piece {0 2 1 x}} third] $third
 } -result {1 {moments: no order given for port 1 of the piece with ports {0 1}} 1 {moments: order -1 for port 1 is not a non-negative integer} 1 {moments: order x for port 1 is not a non-negative integer}}
 
+puts "moments: exact admittance of a piece (finding R37)"
+
+# the net of one piece alone: its internal nodes, their resistors and capacitors, its ports
+proc piece_net {tree piece} {
+    set names [dict get $tree nodes]
+    set res {}
+    set cap {}
+    foreach entry [dict get $piece internal] {
+        set node [lindex $names [dict get $entry node]]
+        lappend cap [list $node [dict get $entry capacitance]]
+        foreach {port g} [dict get $entry ports] {
+            lappend res [list $node [lindex $names $port] [expr {1.0 / $g}]]
+        }
+        set up [dict get $entry up]
+        if {[llength $up]} {
+            lappend res [list $node [lindex $names [lindex $up 0]] [expr {1.0 / [lindex $up 1]}]]
+        }
+    }
+    foreach link [dict get $piece links] {
+        lassign $link a b g
+        lappend res [list [lindex $names $a] [lindex $names $b] [expr {1.0 / $g}]]
+    }
+    set ports [lmap port [dict get $piece ports] {lindex $names $port}]
+    dict create name piece ports $ports pins $ports res $res cap $cap
+}
+
+# worst relative difference of every pair of a piece against the dense solve
+proc admittance_difference {tree piece omegas} {
+    set found [::reliq::moments::admittance $piece $omegas]
+    set net [piece_net $tree $piece]
+    set ports [dict get $piece ports]
+    set worst 0.0
+    set k 0
+    foreach omega $omegas {
+        set a 0
+        foreach p $ports {
+            set b 0
+            foreach j $ports {
+                set exact [exact_y $net $a $b $omega]
+                set scale [expr {sqrt([::reliq::cx::abs [exact_y $net $a $a $omega]] * [::reliq::cx::abs [exact_y $net $b $b $omega]])}]
+                set worst [expr {max($worst, [cx_error [lindex [dict get $found $p,$j] $k] $exact $scale])}]
+                incr b
+            }
+            incr a
+        }
+        incr k
+    }
+    return $worst
+}
+
+test admittance-branches "a piece with branches that touch no port matches the dense nodal solve" -body {
+    # a trunk to two sinks, with side branches of no port off the trunk and off one sink's lead
+    set net [dict create name branches ports {u0:Y u1:A u2:A} pins {u0:Y u1:A u2:A} \
+        res {{u0:Y a 20} {a b 35} {b u1:A 10} {a c 5} {c d 40} {d e 3} {b f 12} {f u2:A 8} {f g 25} {g h 1}} \
+        cap {{a 1e-15} {b 2e-15} {c 0.5e-15} {d 3e-15} {e 0.2e-15} {f 1e-15} {g 4e-15} {h 0.1e-15} {u1:A 2e-15}}]
+    set tree [::reliq::rctree::build $net]
+    set piece [lindex [dict get $tree pieces] 0]
+    expr {[admittance_difference $tree $piece {1e9 1e12 3e13 1e15}] < 1e-12}
+} -result 1
+
+test admittance-review "every piece of the four review trees matches the dense nodal solve at the bench's frequencies" -body {
+    set worst 0.0
+    set pieces 0
+    foreach name {t109 t196 t277 t280} {
+        set tree [::reliq::rctree::build [lindex [::reliq::spef::read [file join $::home tests fixtures review $name.spef]] 0]]
+        foreach piece [dict get $tree pieces] {
+            incr pieces
+            set worst [expr {max($worst, [admittance_difference $tree $piece [::reliq::macromodel::band [::reliq::rctree::elmore $tree]]])}]
+        }
+    }
+    puts "  $pieces pieces, worst relative difference $worst"
+    list $pieces [expr {$worst < 1e-10}]
+} -result {12 1}
+
+test admittance-resistors "a piece of one resistor between two ports is its conductance at every frequency" -body {
+    set piece [dict create ports {0 1} internal {} links {{0 1 0.5}} capacitance 0.0 capacitive 0 driving 0]
+    ::reliq::moments::admittance $piece {1e9 1e12}
+} -result {0,0 {{0.5 0.0} {0.5 0.0}} 0,1 {{-0.5 0.0} {-0.5 0.0}} 1,0 {{-0.5 0.0} {-0.5 0.0}} 1,1 {{0.5 0.0} {0.5 0.0}}}
+
+test admittance-dc "at zero frequency the admittance is the zeroth moment" -body {
+    set piece [lindex [dict get [::reliq::rctree::build [line_net dc 6 600.0 30e-15]] pieces] 0]
+    set moments [::reliq::moments::piece $piece 0]
+    set found [::reliq::moments::admittance $piece {0.0}]
+    set worst 0.0
+    dict for {key values} $found {
+        set m0 [lindex [dict get $moments $key] 0]
+        set worst [expr {max($worst, abs([lindex $values 0 0] - $m0) / abs($m0), abs([lindex $values 0 1]))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
 puts "moments: benchmark nets and arguments"
 
 test benchmark-random-net "the benchmark's random tree has the asked node count and sinks" -body {

@@ -186,3 +186,175 @@ proc ::reliq::moments::columns {piece orders} {
     }
     return $result
 }
+
+# exact y_pj of one piece at each angular frequency, ports shorted as for the moments
+#
+# The same leaf-first elimination as the moments, in complex arithmetic with real and imaginary
+# parts in lists of their own. The port currents need the voltages only of the nodes that touch
+# a port, and those depend only on the nodes between them and the root, so each solve runs over
+# that skeleton alone; the factoring runs over every node. The result maps "p,j" to the list of
+# {re im} over the frequencies.
+proc ::reliq::moments::admittance {piece omegas} {
+    set ports [dict get $piece ports]
+    set result [dict create]
+    foreach p $ports {
+        foreach j $ports {
+            dict set result $p,$j {}
+        }
+    }
+
+    # a piece of port-to-port resistors only
+    set internal [dict get $piece internal]
+    if {[llength $internal] == 0} {
+        set direct [dict create]
+        foreach key [dict keys $result] {
+            dict set direct $key 0.0
+        }
+        foreach link [dict get $piece links] {
+            lassign $link a b g
+            foreach {p j sign} [list $a $a 1 $b $b 1 $a $b -1 $b $a -1] {
+                dict set direct $p,$j [expr {[dict get $direct $p,$j] + $sign * $g}]
+            }
+        }
+        foreach omega $omegas {
+            dict for {key g} $direct {
+                dict lappend result $key [list $g 0.0]
+            }
+        }
+        return $result
+    }
+
+    # number the internal nodes in elimination order; the root's parent is a spare slot
+    set count [llength $internal]
+    set i 0
+    foreach entry $internal {
+        set local([dict get $entry node]) $i
+        incr i
+    }
+    set parents {}
+    set links {}
+    set caps {}
+    set total [lrepeat [expr {$count + 1}] 0.0]
+    set i 0
+    foreach p $ports {
+        set touching($p) {}
+    }
+    foreach entry $internal {
+        lappend caps [dict get $entry capacitance]
+        foreach {port g} [dict get $entry ports] {
+            lset total $i [expr {[lindex $total $i] + $g}]
+            lappend touching($port) $i $g
+        }
+        set up [dict get $entry up]
+        if {[llength $up]} {
+            lassign $up parent g
+            set p $local($parent)
+            lset total $i [expr {[lindex $total $i] + $g}]
+            lset total $p [expr {[lindex $total $p] + $g}]
+        } else {
+            set p $count
+            set g 0.0
+        }
+        lappend parents $p
+        lappend links $g
+        incr i
+    }
+
+    # the skeleton: every node between a node that touches a port and the root, leaf first
+    set marked [dict create]
+    foreach p $ports {
+        foreach {i g} $touching($p) {
+            while {$i < $count && ![dict exists $marked $i]} {
+                dict set marked $i 1
+                set i [lindex $parents $i]
+            }
+        }
+    }
+    set skeleton [lsort -integer [dict keys $marked]]
+    set skeletonParents [lmap i $skeleton {lindex $parents $i}]
+    set squares [lmap g $links {expr {$g * $g}}]
+
+    foreach omega $omegas {
+        # factor leaf first: d = G + j omega C
+        set dr $total
+        set di {}
+        foreach c $caps {
+            lappend di [expr {$omega * $c}]
+        }
+        lappend di 0.0
+        set i -1
+        foreach p $parents h $squares {
+            set a [lindex $dr [incr i]]
+            set b [lindex $di $i]
+            set h [expr {$h / ($a * $a + $b * $b)}]
+            lset dr $p [expr {[lindex $dr $p] - $h * $a}]
+            lset di $p [expr {[lindex $di $p] + $h * $b}]
+        }
+
+        # ratios g/d and inverses 1/d on the skeleton
+        set fr {}
+        set fi {}
+        set er {}
+        set ei {}
+        foreach i $skeleton {
+            set a [lindex $dr $i]
+            set b [lindex $di $i]
+            set g [lindex $links $i]
+            set size [expr {$a * $a + $b * $b}]
+            lappend er [expr {$a / $size}]
+            lappend ei [expr {-$b / $size}]
+            lappend fr [expr {$g * $a / $size}]
+            lappend fi [expr {-$g * $b / $size}]
+        }
+        set down [lreverse $skeleton]
+        set downParents [lreverse $skeletonParents]
+        set downFr [lreverse $fr]
+        set downFi [lreverse $fi]
+        set downEr [lreverse $er]
+        set downEi [lreverse $ei]
+
+        foreach j $ports {
+            # port j at 1 V
+            set wr [lrepeat [expr {$count + 1}] 0.0]
+            set wi $wr
+            foreach {i g} $touching($j) {
+                lset wr $i [expr {[lindex $wr $i] + $g}]
+            }
+
+            # eliminate leaf first
+            foreach i $skeleton p $skeletonParents a $fr b $fi {
+                set xr [lindex $wr $i]
+                set xi [lindex $wi $i]
+                if {$xr != 0.0 || $xi != 0.0} {
+                    lset wr $p [expr {[lindex $wr $p] + $a * $xr - $b * $xi}]
+                    lset wi $p [expr {[lindex $wi $p] + $a * $xi + $b * $xr}]
+                }
+            }
+
+            # back-substitute root first
+            set vr [lrepeat [expr {$count + 1}] 0.0]
+            set vi $vr
+            foreach i $down p $downParents a $downFr b $downFi c $downEr d $downEi {
+                set xr [lindex $wr $i]
+                set xi [lindex $wi $i]
+                set ur [lindex $vr $p]
+                set ui [lindex $vi $p]
+                lset vr $i [expr {$xr * $c - $xi * $d + $a * $ur - $b * $ui}]
+                lset vi $i [expr {$xr * $d + $xi * $c + $a * $ui + $b * $ur}]
+            }
+
+            # current from each port into the piece
+            foreach p $ports {
+                set drive [expr {$p == $j ? 1.0 : 0.0}]
+                set cr 0.0
+                set ci 0.0
+                foreach {i g} $touching($p) {
+                    set cr [expr {$cr + $g * ($drive - [lindex $vr $i])}]
+                    set ci [expr {$ci - $g * [lindex $vi $i]}]
+                }
+                dict lappend result $p,$j [list $cr $ci]
+            }
+        }
+    }
+    return $result
+}
