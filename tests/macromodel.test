@@ -175,6 +175,312 @@ test plan-method-inline-lead "poles fitted at the driver alone give stable poles
     list $reason $stable [expr {[dict get $fit direct 2,2] < 0}] [string match "real part of Y*" [::reliq::pade::passivity_check $fit]]
 } -result {{} 1 1 1}
 
+puts "macromodel: pieces split at an internal node (finding R37)"
+
+# a line of five internal nodes between two ports, with a side branch of two nodes off the third
+proc side_net {} {
+    dict create name side ports {u0:Y u1:A} pins {u0:Y u1:A} \
+        res {{u0:Y a 10} {a b 10} {b c 10} {c d 10} {d e 10} {e u1:A 10} {c f 10} {f g 10}} \
+        cap {{a 1e-15} {b 1e-15} {c 1e-15} {d 1e-15} {e 1e-15} {f 1e-15} {g 1e-15}}
+}
+
+# the names of a list of pieces: ports and internal nodes of each, sorted
+proc piece_names {tree pieces} {
+    set names [dict get $tree nodes]
+    lsort [lmap piece $pieces {
+        list [lmap port [dict get $piece ports] {lindex $names $port}] \
+            [lsort [lmap entry [dict get $piece internal] {lindex $names [dict get $entry node]}]]
+    }]
+}
+
+test split-parts "splitting at an internal node gives one part per neighbour, the node a port of each" -body {
+    set tree [::reliq::rctree::build [side_net]]
+    set piece [lindex [dict get $tree pieces] 0]
+    set c [lsearch -exact [dict get $tree nodes] c]
+    piece_names $tree [::reliq::rctree::split $tree $piece $c]
+} -result {{c {f g}} {{u0:Y c} {a b}} {{u1:A c} {d e}}}
+
+test split-next-to-port "a node next to a port splits off a piece of one resistor between them" -body {
+    set tree [::reliq::rctree::build [side_net]]
+    set piece [lindex [dict get $tree pieces] 0]
+    set a [lsearch -exact [dict get $tree nodes] a]
+    set parts [::reliq::rctree::split $tree $piece $a]
+    list [piece_names $tree $parts] [lmap part $parts {dict get $part driving}]
+} -result {{{{u0:Y a} {}} {{u1:A a} {b c d e f g}}} {2 0}}
+
+test split-garbled "a node that is not an internal node of the piece is refused" -body {
+    set tree [::reliq::rctree::build [side_net]]
+    set piece [lindex [dict get $tree pieces] 0]
+    list [catch {::reliq::rctree::split $tree $piece 0} first] $first \
+        [catch {::reliq::rctree::split $tree $piece 99} second] $second
+} -result {1 {rctree: node 0 is not an internal node of the piece with ports {0 1}} 1 {rctree: node 99 is not an internal node of the piece with ports {0 1}}}
+
+test split-node-middle "the split node leaves the smallest largest part, from either end of a line" -body {
+    set forward [line_net forward 8 80.0 7e-15]
+    set backward [dict replace $forward ports {u1:A u0:Y} pins {u1:A u0:Y}]
+    lmap net [list $forward $backward] {
+        set tree [::reliq::rctree::build $net]
+        lindex [dict get $tree nodes] [::reliq::rctree::split_node [lindex [dict get $tree pieces] 0]]
+    }
+} -result {n4 n4}
+
+test split-node-branch "the node at the side branch leaves parts of two nodes, not the line's middle" -body {
+    set tree [::reliq::rctree::build [side_net]]
+    lindex [dict get $tree nodes] [::reliq::rctree::split_node [lindex [dict get $tree pieces] 0]]
+} -result c
+
+test split-node-tie "of two nodes that leave equal parts, the one met first in elimination order is taken" -body {
+    # six internal nodes n1 to n6: n3 and n4 each leave a largest part of three
+    set tree [::reliq::rctree::build [line_net even 7 70.0 6e-15]]
+    set piece [lindex [dict get $tree pieces] 0]
+    set order [lmap entry [dict get $piece internal] {lindex [dict get $tree nodes] [dict get $entry node]}]
+    set first [expr {[lsearch $order n3] < [lsearch $order n4] ? "n3" : "n4"}]
+    expr {[lindex [dict get $tree nodes] [::reliq::rctree::split_node $piece]] eq $first}
+} -result 1
+
+test elmore-hand "the largest Elmore delay of a two-section line, every capacitor counted" -body {
+    # R1 (C1 + C2 + C_u1) + R2 (C2 + C_u1), with C_u0 at the driver
+    set net [dict create name two ports {u0:Y u1:A} pins {u0:Y u1:A} \
+        res {{u0:Y n1 1000} {n1 u1:A 2000}} cap {{u0:Y 5e-15} {n1 1e-15} {u1:A 3e-15}}]
+    format %.6e [::reliq::rctree::elmore [::reliq::rctree::build $net]]
+} -result 1.000000e-11
+
+test elmore-committed "the Elmore figure equals the bench's own from NET.sp on every committed net" -body {
+    set worst 0.0
+    foreach name [::reliq::paths::nets sky130hd] {
+        foreach net [::reliq::spef::read [::reliq::paths::file spef sky130hd $name]] {
+            set bench 0.0
+            set spice [::reliq::paths::file spice sky130hd [dict get $net name]]
+            dict for {sink delay} [::reliq::netlist::elmore [::reliq::netlist::read_sp $spice]] {
+                set bench [expr {max($bench, $delay)}]
+            }
+            set own [::reliq::rctree::elmore [::reliq::rctree::build $net]]
+            set worst [expr {max($worst, abs($own - $bench) / $bench)}]
+        }
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test elmore-driver-only "a net whose sinks have no delay takes the largest delay to any node" -body {
+    set net [dict create name stub ports {u0:Y u1:A} pins {u0:Y u1:A} \
+        res {{u0:Y u1:A 100} {u0:Y a 200}} cap {{a 1e-15}}]
+    format %.3e [::reliq::rctree::elmore [::reliq::rctree::build $net]]
+} -result 2.000e-13
+
+# the four review trees, read from their fixtures
+proc review_net {name} {
+    lindex [::reliq::spef::read [file join $::home tests fixtures review $name.spef]] 0
+}
+
+# the bench's five angular frequencies of a model
+proc model_band {model} {
+    ::reliq::macromodel::band [dict get $model tau]
+}
+
+test review-split "the four review trees are split and then meet 5 % against the exact net" -body {
+    set list {}
+    foreach name {t109 t196 t277 t280} {
+        set net [review_net $name]
+        set model [::reliq::macromodel::build $net 4]
+        set worst [worst_error $net $model [model_band $model]]
+        puts [format "  %s: %d splits, orders %s, worst %.4g %%" $name [llength [dict get $model splits]] \
+            [join [lmap fit [dict get $model fits] {dict get $fit q}] ,] [expr {100 * $worst}]]
+        lappend list [expr {[llength [dict get $model splits]] > 0}] [expr {$worst < 0.05}]
+    }
+    set list
+} -result {1 1 1 1 1 1 1 1}
+
+test review-accepted "every piece of a split model is accepted, and the refused piece is recorded" -body {
+    set model [::reliq::macromodel::build [review_net t109] 4]
+    set split [lindex [dict get $model splits] 0]
+    list [lsort -unique [lmap fit [dict get $model fits] {dict get $fit accepted}]] \
+        [dict get $split q] [expr {[lindex [dict get $split accuracy] 0] > $::reliq::pade::accept_pct}]
+} -result {1 3 1}
+
+set splitModel [::reliq::macromodel::build [review_net t109] 4]
+set splitText [::reliq::macromodel::text $splitModel test]
+
+test split-header "the header names each split node and the miss that caused it" -body {
+    set inner [lindex [dict get $splitModel tree inner] 0]
+    set node [lindex [dict get $splitModel tree nodes] $inner]
+    list [regexp -line "^\\* split at node $node \\(i#$inner\\): the piece with ports u0_Y s1_A s2_A s3_A missed by \[0-9.\]+ % at y\\(\\S+,\\S+\\), \[0-9.e+\]+ Hz, with q = 3$" $splitText] \
+        [regexp -line "^Ec_$inner c#${inner}_a 0 i#$inner 0 " $splitText]
+} -result {1 1}
+
+test split-namespace "every node of a split model that is not a pin holds a '#'" -body {
+    set bad {}
+    foreach row [split $splitText \n] {
+        if {$row eq "" || [string index $row 0] in {* .}} {
+            continue
+        }
+        foreach node [lrange [regexp -all -inline {\S+} $row] 1 end-1] {
+            if {$node ni {0 u0_Y s1_A s2_A s3_A} && [string first # $node] < 0 && ![string match V* $node]} {
+                lappend bad $node
+            }
+        }
+    }
+    lsort -unique $bad
+} -result {}
+
+test split-ngspice-ac "ngspice's AC response of a split model equals its y-parameters with the split nodes eliminated" -body {
+    set directory [file join [temporaryDirectory] split-ac]
+    file mkdir $directory
+    set channel [open [file join $directory t109.sub] w]
+    puts -nonewline $channel $splitText
+    close $channel
+    set ports {u0_Y s1_A s2_A s3_A}
+    set sources {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend sources "V$k [lindex $ports $k] 0 dc 0 ac [expr {$k == 2 ? 1 : 0}]"
+    }
+    set band [model_band $splitModel]
+    set hertz [lmap omega [lrange $band 2 end] {expr {$omega / (2 * acos(-1))}}]
+    set deck [join [list "* ac of the split model" ".include t109.sub" "X1 [join $ports] t109" {*}$sources \
+        ".control" "ac lin 3 [lindex $hertz 0] [lindex $hertz end]" \
+        "print real(-i(V0)) imag(-i(V0))" "print real(-i(V2)) imag(-i(V2))" ".endc" ".end"] \n]
+    set channel [open [file join $directory ac.sp] w]
+    puts $channel $deck
+    close $channel
+    set output [exec sh -c "cd $directory && OMP_NUM_THREADS=1 ngspice -b ac.sp 2>&1"]
+    file delete -force $directory
+
+    # the first three rows are y02, the next three y22
+    set worst 0.0
+    set rows 0
+    foreach row [split $output \n] {
+        if {[regexp {^\s*\d+\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s*$} $row -> frequency re im]} {
+            set y [::reliq::macromodel::ymatrix $splitModel [expr {2 * acos(-1) * $frequency}]]
+            set p [expr {$rows < 3 ? 0 : 2}]
+            set worst [expr {max($worst, [cx_error [list $re $im] [dict get $y $p,2] [::reliq::cx::abs [dict get $y 2,2]]])}]
+            incr rows
+        }
+    }
+    list $rows [expr {$worst < 1e-5}]
+} -result {6 1}
+
+test split-ymatrix-exact "the split model's y-parameters meet the exact net at its five frequencies" -body {
+    expr {[worst_error [review_net t109] $splitModel [model_band $splitModel]] < 0.01}
+} -result 1
+
+puts "macromodel: matrix entries of the full net and the model (finding R39)"
+
+# a .subckt file of the given element lines
+proc subckt_file {file name ports lines} {
+    scratch $file "* $name\n.subckt $name [join $ports]\n[join $lines \n]\n.ends $name\n"
+}
+
+test entries-hand-line "a two-section line has 3 nodes and 2 resistors: 3 + 2 x 2 = 7 entries" -body {
+    set file [scratch two.sp ""]
+    ::reliq::netlist::write_sp [line_net two 2 1000.0 2e-15 1e-15] $file
+    ::reliq::macromodel::matrix_entries $file two
+} -result {nodes 3 branches 0 entries 7}
+
+test entries-hand-model "the q = 0 model of a two-pin net: 4 conductances and 9 entries per port capacitance" -body {
+    # Gd_0_0 .. Gd_1_1 give 4; per port E gives 3, V 4, C 1 and F 1
+    set net [dict create name two_pin ports {u0:Y u1:A} pins {u0:Y u1:A} \
+        res {{u0:Y u1:A 17.9}} cap {{u0:Y 1.72e-15} {u1:A 1.72e-15}}]
+    set file [scratch two_pin.sub [::reliq::macromodel::text [::reliq::macromodel::build $net 4] test]]
+    ::reliq::macromodel::matrix_entries $file two_pin
+} -result {nodes 6 branches 4 entries 22}
+
+# ngspice's own count of the matrix of a .subckt with every port tied to ground by a resistor
+proc ngspice_entries {file name ports} {
+    set directory [file join [temporaryDirectory] entries-$name]
+    file delete -force $directory
+    file mkdir $directory
+    set body {}
+    set inside 0
+    foreach row [split [::reliq::util::read_file $file] \n] {
+        set words [regexp -all -inline {\S+} $row]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside 1
+        } elseif {[string tolower [lindex $words 0]] eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body $row
+        }
+    }
+    set k 0
+    foreach port $ports {
+        lappend body "Rground[incr k] $port 0 1k"
+    }
+    set probe [file join $directory probe.sub]
+    set channel [open $probe w]
+    puts $channel ".subckt probe [join $ports]\n[join $body \n]\n.ends probe"
+    close $channel
+    set channel [open [file join $directory deck.sp] w]
+    puts $channel "* entries\n.include probe.sub\nX1 [join $ports] probe\n.control\nop\nrusage all\n.endc\n.end"
+    close $channel
+    set output [exec sh -c "cd $directory && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"]
+    if {![regexp {Circuit original non-zeroes\s*=\s*(\d+)} $output -> count]} {
+        error "ngspice printed no matrix size: $output"
+    }
+    set own [dict get [::reliq::macromodel::matrix_entries $probe probe] entries]
+    file delete -force $directory
+    list $own $count
+}
+
+test entries-ngspice-full "the count of a committed full net equals ngspice's own" -body {
+    set file [::reliq::paths::file spice sky130hd fork]
+    set ports [lindex [::reliq::bench::subckt_ports $file fork] 0]
+    lassign [ngspice_entries $file fork $ports] own ngspice
+    list [expr {$own == $ngspice}] [expr {$own == [dict get [::reliq::macromodel::matrix_entries $file fork] entries]}]
+} -result {1 1}
+
+test entries-ngspice-model "the count of a split macromodel equals ngspice's own" -body {
+    set file [scratch t109.sub $splitText]
+    lassign [ngspice_entries $file t109 {u0_Y s1_A s2_A s3_A}] own ngspice
+    list [expr {$own == $ngspice}] [expr {$own == [dict get [::reliq::macromodel::matrix_entries $file t109] entries]}]
+} -result {1 1}
+
+# a full net of one resistor (4 entries) and models of 3, 4 and 5 entries
+set choiceFull [subckt_file choice_full.sp net {a b} {{R1 a b 1k}}]
+set choiceModels {}
+foreach {count lines} {
+    3 {{G1 a 0 b 0 1m} {G2 b 0 a 0 1m} {C1 a 0 1}}
+    4 {{G1 a 0 b 0 1m} {G2 b 0 a 0 1m} {C1 a 0 1} {C2 b 0 1}}
+    5 {{G1 a 0 b 0 1m} {G2 b 0 a 0 1m} {C1 a 0 1} {C2 b 0 1} {G3 c 0 a 0 1m}}
+} {
+    dict set choiceModels $count [subckt_file choice_$count.sub net {a b} $lines]
+}
+
+test choice-limits "one entry fewer takes the model; equal counts and one more take the full net" -body {
+    lmap count {3 4 5} {::reliq::macromodel::choice net $choiceFull [dict get $choiceModels $count]}
+} -result {{full 4 macro 3 use macro} {full 4 macro 4 use full} {full 4 macro 5 use full}}
+
+test choice-both-orders "the netlist with fewer entries is taken whichever file is given as the full net" -body {
+    list [dict get [::reliq::macromodel::choice net [dict get $choiceModels 3] $choiceFull] use] \
+        [dict get [::reliq::macromodel::choice net [dict get $choiceModels 5] $choiceFull] use]
+} -result {full macro}
+
+test choice-text "the line that the benches print gives both counts and the choice" -body {
+    ::reliq::macromodel::choice_text net [dict create full $choiceFull macro [dict get $choiceModels 3]]
+} -result {net: matrix entries 4 in the full net and 3 in the macromodel, so a step that simulates the net for a figure of its own takes the macromodel}
+
+test entries-garbled-element "an element the count does not know is refused with file and line" -body {
+    ::reliq::macromodel::matrix_entries [subckt_file garbled_l.sp net {a b} {{R1 a b 1k} {L1 a b 1n}}] net
+} -returnCodes error -match glob -result {*garbled_l.sp:4: 'L1 a b 1n' is not an element that the count knows (R, C, G, E, V or F)}
+
+test entries-garbled-fields "an element with too few fields is refused with file and line" -body {
+    ::reliq::macromodel::matrix_entries [subckt_file garbled_g.sp net {a b} {{G1 a 0 b 1m}}] net
+} -returnCodes error -match glob -result {*garbled_g.sp:3: 'G1 a 0 b 1m' has too few fields for its kind}
+
+test entries-garbled-sense "an F element that senses no source of the .subckt is refused" -body {
+    ::reliq::macromodel::matrix_entries [subckt_file garbled_f.sp net {a b} {{R1 a b 1k} {F1 a 0 Vnone 1}}] net
+} -returnCodes error -match glob -result {*garbled_f.sp:4: 'F1 a 0 Vnone 1' senses Vnone, which is no voltage source of .subckt net}
+
+test entries-garbled-frame "a missing .subckt, a missing .ends and a missing file are refused" -body {
+    set cut [scratch cut.sp "* cut\n.subckt net a b\nR1 a b 1k\n"]
+    list [catch {::reliq::macromodel::matrix_entries $choiceFull other} first] $first \
+        [catch {::reliq::macromodel::matrix_entries $cut net} second] $second \
+        [catch {::reliq::macromodel::matrix_entries [file join [temporaryDirectory] none.sp] net} third] $third
+} -match glob -result {1 {*choice_full.sp: no .subckt other} 1 {*cut.sp: .subckt net has no .ends} 1 {*none.sp: cannot read the netlist}}
+
+test entries-continuation "a continuation line belongs to the element before it" -body {
+    set file [scratch continued.sp "* continued\n.subckt net a b\nR1 a\n+ b 1k\n.ends net\n"]
+    ::reliq::macromodel::matrix_entries $file net
+} -result {nodes 2 branches 0 entries 4}
+
 puts "macromodel: names (findings R17 and R18)"
 
 # a SPEF net of a driver and the given sinks on one internal node

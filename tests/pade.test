@@ -327,6 +327,120 @@ test reported-net-fits "a net like the reported one (four resistors, five capaci
     list [dict get $fit q] [dict get $fit steps] [lsort -real $roots] [::reliq::pade::passivity_check $fit]
 } -result {2 {} {-1.130 -0.941} {}}
 
+puts "pade: acceptance against the exact piece (finding R37)"
+
+# a one-port fit of a direct term only, so its y is the same at every frequency
+proc flat_fit {ports values} {
+    set fit [dict create ports $ports poles {{-1.0 0.0}} t0 1.0 direct {} residues {}]
+    foreach p $ports {
+        foreach j $ports {
+            dict set fit direct $p,$j [dict get $values $p,$j]
+            dict set fit residues $p,$j {{0.0 0.0}}
+        }
+    }
+    return $fit
+}
+
+# exact values of the same entries at two frequencies, each the given value
+proc flat_exact {values} {
+    set exact [dict create omegas {1e9 1e10} values {}]
+    dict for {key value} $values {
+        dict set exact values $key [list [list $value 0.0] [list $value 0.0]]
+    }
+    return $exact
+}
+
+test accept-limit-spec "the acceptance limit is the locked macro_yparam_pct limit over the square root of 2" -body {
+    set limit [::reliq::bench::spec_limit [file join $::home signoff sky130hd.limits.toml] macro_yparam_pct]
+    list $limit [expr {abs($::reliq::pade::accept_pct * sqrt(2.0) - $limit) < 1e-12}]
+} -result {5 1}
+
+test accept-inside "a fit 3.535 % off its exact y is inside the acceptance limit" -body {
+    set fit [flat_fit {0} {0,0 1.03535}]
+    set worst [::reliq::pade::accuracy $fit [flat_exact {0,0 1.0}]]
+    list [format %.3f [lindex $worst 0]] [expr {[lindex $worst 0] <= $::reliq::pade::accept_pct}]
+} -result {3.535 1}
+
+test accept-past "a fit 3.536 % off its exact y is past the acceptance limit" -body {
+    set fit [flat_fit {0} {0,0 1.03536}]
+    set worst [::reliq::pade::accuracy $fit [flat_exact {0,0 1.0}]]
+    list [format %.3f [lindex $worst 0]] [expr {[lindex $worst 0] <= $::reliq::pade::accept_pct}]
+} -result {3.536 0}
+
+test accept-scale "an off-diagonal error is judged on the scale sqrt(|y_pp| |y_jj|)" -body {
+    # y12 off by 0.02 on diagonals of 1 and 4: 0.02 / 2 = 1 %
+    set exact [flat_exact {0,0 1.0 0,1 -0.5 1,0 -0.5 1,1 4.0}]
+    set worst [::reliq::pade::accuracy [flat_fit {0 1} {0,0 1.0 0,1 -0.52 1,0 -0.5 1,1 4.0}] $exact]
+    list [format %.4f [lindex $worst 0]] [lrange $worst 1 2]
+} -result {1.0000 {0 1}}
+
+test accept-worst-orders "the larger error wins whether its pair comes first or last" -body {
+    set exact [flat_exact {0,0 1.0 0,1 -0.5 1,0 -0.5 1,1 1.0}]
+    set first [::reliq::pade::accuracy [flat_fit {0 1} {0,0 1.03 0,1 -0.5 1,0 -0.5 1,1 1.02}] $exact]
+    set last [::reliq::pade::accuracy [flat_fit {0 1} {0,0 1.02 0,1 -0.5 1,0 -0.5 1,1 1.03}] $exact]
+    list [format %.2f [lindex $first 0]] [lrange $first 1 2] [format %.2f [lindex $last 0]] [lrange $last 1 2]
+} -result {3.00 {0 0} 3.00 {1 1}}
+
+test accept-garbled-missing "exact values without a pair of the fit are refused" -body {
+    ::reliq::pade::accuracy [flat_fit {0 1} {0,0 1.0 0,1 -0.5 1,0 -0.5 1,1 1.0}] [flat_exact {0,0 1.0 0,1 -0.5 1,1 1.0}]
+} -returnCodes error -result {accuracy: the exact values give no y at every frequency for the pair 1,0}
+
+test accept-garbled-short "exact values at fewer frequencies than listed are refused" -body {
+    set exact [flat_exact {0,0 1.0}]
+    dict set exact values 0,0 {{1.0 0.0}}
+    ::reliq::pade::accuracy [flat_fit {0} {0,0 1.0}] $exact
+} -returnCodes error -result {accuracy: the exact values give no y at every frequency for the pair 0,0}
+
+test accept-garbled-zero "an exact diagonal of zero is refused, because no error can be scaled by it" -body {
+    ::reliq::pade::accuracy [flat_fit {0} {0,0 1.0}] [flat_exact {0,0 0.0}]
+} -returnCodes error -result {accuracy: y00 or y00 of the piece is zero at 1e+09 rad/s}
+
+# the piece of a review tree, its moments and its exact y at the bench's frequencies
+proc review_piece {name} {
+    set net [lindex [::reliq::spef::read [file join $::home tests fixtures review $name.spef]] 0]
+    set tree [::reliq::rctree::build $net]
+    set omegas [::reliq::macromodel::band [::reliq::rctree::elmore $tree]]
+    set result {}
+    foreach piece [dict get $tree pieces] {
+        lappend result $piece [::reliq::moments::for_fit $piece 4] \
+            [dict create omegas $omegas values [::reliq::moments::admittance $piece $omegas]]
+    }
+    return $result
+}
+
+test accept-review-refused "the stepped-down piece of review tree t109 passes every stability test but is not accepted" -body {
+    lassign [review_piece t109] piece moments exact
+    set fit [::reliq::pade::fit $piece $moments [dict get $piece driving] 4 $exact]
+    list [dict get $fit q] [llength [dict get $fit steps]] [dict get $fit accepted] \
+        [expr {[lindex [dict get $fit accuracy] 0] > 10}]
+} -result {3 1 0 1}
+
+test accept-without-exact "without exact values a fit is marked accepted and carries no accuracy" -body {
+    lassign [review_piece t109] piece moments
+    set fit [::reliq::pade::fit $piece $moments [dict get $piece driving] 4]
+    list [dict get $fit accepted] [dict exists $fit accuracy]
+} -result {1 0}
+
+test accept-catches-flip "a y12 residue flipped before the acceptance test is caught by it" -body {
+    # the planted fault's change, made to an accepted fit of the fork net
+    set net [lindex [::reliq::spef::read [::reliq::paths::file spef sky130hd fork]] 0]
+    set tree [::reliq::rctree::build $net]
+    set piece [lindex [dict get $tree pieces] 0]
+    set omegas [::reliq::macromodel::band [::reliq::rctree::elmore $tree]]
+    set exact [dict create omegas $omegas values [::reliq::moments::admittance $piece $omegas]]
+    set fit [::reliq::pade::fit $piece [::reliq::moments::for_fit $piece 4] [dict get $piece driving] 4 $exact]
+    set before [dict get $fit accepted]
+    set pair [join [lrange [dict get $fit ports] 0 1] ,]
+    set k [dict get $fit residues $pair]
+    set i [::reliq::pade::dominant $k [dict get $fit poles]]
+    set flipped [lindex $k $i]
+    lset k $i [::reliq::cx::scale $flipped -1.0]
+    dict set fit residues $pair $k
+    dict set fit direct $pair [expr {[dict get $fit direct $pair] - 2.0 * [lindex [::reliq::cx::div $flipped [lindex [dict get $fit poles] $i]] 0]}]
+    set worst [::reliq::pade::accuracy $fit $exact]
+    list $before [expr {[lindex $worst 0] > $::reliq::pade::accept_pct}]
+} -result {1 1}
+
 puts "pade: sweep of 1000 random trees at q_max = 4 (finding R24)"
 
 # seeded uniform numbers for the sweep

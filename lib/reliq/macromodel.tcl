@@ -5,15 +5,46 @@ namespace eval ::reliq::macromodel {
     variable code_files {util.tcl spef.tcl rctree.tcl moments.tcl pade.tcl macromodel.tcl}
 }
 
-# fit every piece of a net
+# the angular frequencies of the proof bench's y-parameter comparison, two a decade from 0.01/tau
+# to 1/tau in Hz
+proc ::reliq::macromodel::band {tau} {
+    set omegas {}
+    for {set k 0} {$k <= 4} {incr k} {
+        lappend omegas [expr {2.0 * acos(-1.0) * 0.01 / $tau * pow(10.0, $k / 2.0)}]
+    }
+    return $omegas
+}
+
+# fit every piece of a net, splitting a piece whose fit is not accepted
+#
+# A piece is split at the internal node that leaves the smallest largest part, and each part is
+# fitted again. The node becomes a node of the model's own, with its capacitance as an exact
+# element. A piece of one internal node is exact, so the splitting always ends.
 proc ::reliq::macromodel::build {net qMax} {
     set tree [::reliq::rctree::build $net]
     set where [expr {[dict exists $net file] ? "[dict get $net file]:[dict get $net line]: " : ""}]
+    set tau [::reliq::rctree::elmore $tree]
+    set omegas [expr {$tau > 0.0 ? [band $tau] : {}}]
     set fits {}
-    foreach piece [dict get $tree pieces] {
+    set splits {}
+    set work [dict get $tree pieces]
+    while {[llength $work] > 0} {
+        set work [lassign $work piece]
         set moments [::reliq::moments::for_fit $piece $qMax]
-        if {[catch {::reliq::pade::fit $piece $moments [dict get $piece driving] $qMax} fit]} {
+        set exact {}
+        if {[dict get $piece capacitive] > 0} {
+            set exact [dict create omegas $omegas values [::reliq::moments::admittance $piece $omegas]]
+        }
+        if {[catch {::reliq::pade::fit $piece $moments [dict get $piece driving] $qMax $exact} fit]} {
             error "${where}net [dict get $net name]: $fit"
+        }
+        if {![dict get $fit accepted]} {
+            set node [::reliq::rctree::split_node $piece]
+            lappend splits [dict create node $node ports [dict get $piece ports] q [dict get $fit q] \
+                accuracy [dict get $fit accuracy] steps [dict get $fit steps]]
+            dict lappend tree inner $node
+            set work [concat [::reliq::rctree::split $tree $piece $node] $work]
+            continue
         }
         lappend fits $fit
     }
@@ -21,24 +52,66 @@ proc ::reliq::macromodel::build {net qMax} {
     foreach key {coupling zero_caps merged self_loops parallel} {
         dict set counts $key [expr {[dict exists $net $key] ? [dict get $net $key] : 0}]
     }
-    return [dict create tree $tree fits $fits q_max $qMax counts $counts]
+    return [dict create tree $tree fits $fits q_max $qMax counts $counts tau $tau splits $splits]
+}
+
+# the nodes of a model's matrix: the ports, then the nodes where pieces were split
+proc ::reliq::macromodel::matrix_nodes {model} {
+    concat [::reliq::util::count [llength [dict get $model tree ports]]] [dict get $model tree inner]
+}
+
+# Y of every port pair at angular frequency omega, port capacitance included (SI), as a dict
+# "p,j" -> {re im}
+#
+# The nodes where pieces were split are inner nodes of the model, so they are eliminated.
+proc ::reliq::macromodel::ymatrix {model omega} {
+    set tree [dict get $model tree]
+    set capacitance [dict get $tree capacitance]
+    set nodes [matrix_nodes $model]
+    set y [dict create]
+    foreach p $nodes {
+        foreach j $nodes {
+            dict set y $p,$j {0.0 0.0}
+        }
+        dict set y $p,$p [list 0.0 [expr {$omega * [lindex $capacitance $p]}]]
+    }
+    foreach fit [dict get $model fits] {
+        set s [list 0.0 [expr {$omega * [dict get $fit t0]}]]
+        foreach p [dict get $fit ports] {
+            foreach j [dict get $fit ports] {
+                dict set y $p,$j [::reliq::cx::add [dict get $y $p,$j] [::reliq::pade::value $fit $p $j $s]]
+            }
+        }
+    }
+
+    # eliminate the inner nodes, last first
+    set inner [dict get $tree inner]
+    set kept $nodes
+    foreach k [lreverse $inner] {
+        set kept [lsearch -all -inline -exact -not $kept $k]
+        set pivot [dict get $y $k,$k]
+        foreach p $kept {
+            set factor [::reliq::cx::div [dict get $y $p,$k] $pivot]
+            if {[::reliq::cx::abs $factor] == 0.0} {
+                continue
+            }
+            foreach j $kept {
+                dict set y $p,$j [::reliq::cx::sub [dict get $y $p,$j] [::reliq::cx::mul $factor [dict get $y $k,$j]]]
+            }
+        }
+    }
+    set result [dict create]
+    foreach p [::reliq::util::count [llength [dict get $tree ports]]] {
+        foreach j [::reliq::util::count [llength [dict get $tree ports]]] {
+            dict set result $p,$j [dict get $y $p,$j]
+        }
+    }
+    return $result
 }
 
 # y_pj of the model at angular frequency omega, port capacitance included (SI)
 proc ::reliq::macromodel::yparam {model p j omega} {
-    set y {0.0 0.0}
-    foreach fit [dict get $model fits] {
-        if {$p ni [dict get $fit ports] || $j ni [dict get $fit ports]} {
-            continue
-        }
-        set s [list 0.0 [expr {$omega * [dict get $fit t0]}]]
-        set y [::reliq::cx::add $y [::reliq::pade::value $fit $p $j $s]]
-    }
-    if {$p == $j} {
-        set c [lindex [dict get $model tree port_capacitance] $p]
-        set y [::reliq::cx::add $y [list 0.0 [expr {$omega * $c}]]]
-    }
-    return $y
+    dict get [ymatrix $model $omega] $p,$j
 }
 
 # real denominator and numerator coefficients of one fit, in scaled s
@@ -105,9 +178,14 @@ proc ::reliq::macromodel::text {model source {provenance {}}} {
     set name [dict get $tree name]
     set terminals [dict get $tree terminals]
     set terminalNodes [::reliq::util::pin_nodes $tree $terminals]
-    set nodes {}
+    set nodes [dict create]
+    set p 0
     foreach port [dict get $tree ports] {
-        lappend nodes [lindex $terminalNodes [lsearch -exact $terminals $port]]
+        dict set nodes $p [lindex $terminalNodes [lsearch -exact $terminals $port]]
+        incr p
+    }
+    foreach k [dict get $tree inner] {
+        dict set nodes $k i#$k
     }
     set num ::reliq::util::num
 
@@ -125,17 +203,26 @@ proc ::reliq::macromodel::text {model source {provenance {}}} {
     dict for {alias port} [dict get $tree aliases] {
         lappend lines "* pin $alias is merged into $port by a zero-ohm resistor and tied to it by a zero-volt source"
     }
-    lappend lines "* q_max = [dict get $model q_max]; poles in 1/s; t0 in s"
+    lappend lines "* q_max = [dict get $model q_max]; poles in 1/s; t0 in s; tau = [$num [dict get $model tau]] s,\
+errors at 0.01/tau to 1/tau against the exact piece, accepted up to [format %.4g $::reliq::pade::accept_pct] %"
+    foreach split [dict get $model splits] {
+        set k [dict get $split node]
+        lassign [dict get $split accuracy] pct p j omega
+        set portNames [lmap port [dict get $split ports] {dict get $nodes $port}]
+        lappend lines "* split at node [lindex [dict get $tree nodes] $k] (i#$k): the piece with ports [join $portNames { }]\
+missed by [format %.4g $pct] % at y([dict get $nodes $p],[dict get $nodes $j]), [format %.4g [expr {$omega / (2.0 * acos(-1.0))}]] Hz, with q = [dict get $split q]"
+    }
     set index 0
     foreach fit [dict get $model fits] {
         incr index
         set portNames {}
         foreach p [dict get $fit ports] {
-            lappend portNames [lindex $nodes $p]
+            lappend portNames [dict get $nodes $p]
         }
         set stateScale [expr {[dict get $fit q] > 0 ? ", state scale [$num [StateScale $fit]]" : ""}]
-        lappend lines "* piece $index: ports [join $portNames { }], fitted at [lindex $nodes [dict get $fit driving]],\
-q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$stateScale"
+        set error [expr {[dict exists $fit accuracy] ? ", error [format %.4g [lindex [dict get $fit accuracy] 0]] %" : ""}]
+        lappend lines "* piece $index: ports [join $portNames { }], fitted at [dict get $nodes [dict get $fit driving]],\
+q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$stateScale$error"
         foreach step [dict get $fit steps] {
             lappend lines "*   stepped down at $step"
         }
@@ -154,7 +241,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
     # tie merged pins to their port
     set k 0
     dict for {alias port} [dict get $tree aliases] {
-        lappend lines "Vtie_[incr k] [lindex $terminalNodes [lsearch -exact $terminals $alias]] [lindex $nodes [lsearch -exact [dict get $tree ports] $port]] 0"
+        lappend lines "Vtie_[incr k] [lindex $terminalNodes [lsearch -exact $terminals $alias]] [dict get $nodes [lsearch -exact [dict get $tree ports] $port]] 0"
     }
 
     # direct conductances, summed over pieces
@@ -171,7 +258,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
         lassign [split $key ,] p j
         set g [dict get $direct $key]
         if {$g != 0.0} {
-            lappend lines "Gd_${p}_$j [lindex $nodes $p] 0 [lindex $nodes $j] 0 [$num $g]"
+            lappend lines "Gd_${p}_$j [dict get $nodes $p] 0 [dict get $nodes $j] 0 [$num $g]"
         }
     }
 
@@ -199,7 +286,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
                 }
             }
             set last [lindex $state end]
-            lappend lines "G${index}_${j}_in 0 $last [lindex $nodes $j] 0 [$num [expr {$scale * $rate}]]"
+            lappend lines "G${index}_${j}_in 0 $last [dict get $nodes $j] 0 [$num [expr {$scale * $rate}]]"
             for {set l 0} {$l < $q} {incr l} {
                 set a [lindex $denominator $l]
                 if {$a != 0.0} {
@@ -213,7 +300,7 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
                 for {set m 0} {$m < $q} {incr m} {
                     set n [lindex $coefficients $m]
                     if {$n != 0.0} {
-                        lappend lines "G${index}_${p}_${j}_$m [lindex $nodes $p] 0 [lindex $state $m] 0 [$num [expr {$n / $scale}]]"
+                        lappend lines "G${index}_${p}_${j}_$m [dict get $nodes $p] 0 [lindex $state $m] 0 [$num [expr {$n / $scale}]]"
                     }
                 }
             }
@@ -225,16 +312,16 @@ q = [dict get $fit q] ([dict get $fit reason]), t0 = [$num [dict get $fit t0]]$s
     # The copy is scaled by C_p rather than the mirror, so the sense current is the real port
     # current. A copy at full voltage would carry about 1e10 A, and ngspice's absolute current
     # tolerance on that branch then stops the first time step ("timestep too small").
-    set p 0
-    foreach c [dict get $tree port_capacitance] {
+    set capacitance [dict get $tree capacitance]
+    foreach p [matrix_nodes $model] {
+        set c [lindex $capacitance $p]
         if {$c > 0} {
-            set node [lindex $nodes $p]
+            set node [dict get $nodes $p]
             lappend lines "Ec_$p c#${p}_a 0 $node 0 [$num $c]"
             lappend lines "Vc_$p c#${p}_a c#${p}_b 0"
             lappend lines "Cc_$p c#${p}_b 0 1"
             lappend lines "Fc_$p $node 0 Vc_$p 1"
         }
-        incr p
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n
@@ -366,4 +453,131 @@ proc ::reliq::macromodel::check_current {file runFile} {
     if {[dict get $found run] ne $last} {
         error "$file: written by run [dict get $found run], not by the last finished run $last; write the models again with make macro"
     }
+}
+
+# nonzero entries of the matrix that ngspice builds for one .subckt of a file
+#
+# Each element puts entries where ngspice's own set-up puts them: R, C and G four, V four (two
+# at its branch row and two in its branch column), E six, F two in the column of the source it
+# senses. Rows and columns of ground are not stored, and one place counts once. The ports count
+# as nodes, and nothing outside the .subckt counts. Returns a dict of nodes, branches and entries.
+proc ::reliq::macromodel::matrix_entries {file name} {
+    if {![::file readable $file]} {
+        error "$file: cannot read the netlist"
+    }
+
+    # the element lines of the .subckt, continuations joined
+    set lines {}
+    set inside 0
+    set found 0
+    set number 0
+    foreach text [split [::reliq::util::read_file $file] \n] {
+        incr number
+        set text [string trim $text]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+        if {[string index $text 0] eq "+"} {
+            if {$inside && [llength $lines]} {
+                lset lines end 1 "[lindex $lines end 1] [string range $text 1 end]"
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $text]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set found 1
+        } elseif {$keyword eq ".ends" && $inside} {
+            set inside 0
+        } elseif {$inside} {
+            lappend lines [list $number $text]
+        }
+    }
+    if {!$found} {
+        error "$file: no .subckt $name"
+    }
+    if {$inside} {
+        error "$file: .subckt $name has no .ends"
+    }
+
+    # name the branches of the sources first, so that F may sense one defined after it
+    set branches [dict create]
+    foreach entry $lines {
+        lassign $entry number text
+        set element [string tolower [lindex $text 0]]
+        if {[string index $element 0] in {v e}} {
+            dict set branches $element "#branch $element"
+        }
+    }
+
+    # stamp every element
+    set places [dict create]
+    set nodes [dict create]
+    foreach entry $lines {
+        lassign $entry number text
+        set words [lmap word [regexp -all -inline {\S+} $text] {string tolower $word}]
+        set kind [string index [lindex $words 0] 0]
+        if {$kind ni {r c g e v f}} {
+            error "$file:$number: '$text' is not an element that the count knows (R, C, G, E, V or F)"
+        }
+        if {[llength $words] < [dict get {r 4 c 4 g 6 e 6 v 3 f 5} $kind]} {
+            error "$file:$number: '$text' has too few fields for its kind"
+        }
+        set terminals [lrange $words 1 [expr {$kind in {g e} ? 4 : 2}]]
+        foreach node $terminals {
+            if {$node ni {0 gnd}} {
+                dict set nodes $node 1
+            }
+        }
+        lassign $terminals a b ca cb
+        switch -- $kind {
+            r - c {
+                set pairs [list $a $a $a $b $b $a $b $b]
+            }
+            g {
+                set pairs [list $a $ca $a $cb $b $ca $b $cb]
+            }
+            v {
+                set branch [dict get $branches [lindex $words 0]]
+                set pairs [list $a $branch $b $branch $branch $a $branch $b]
+            }
+            e {
+                set branch [dict get $branches [lindex $words 0]]
+                set pairs [list $a $branch $b $branch $branch $a $branch $b $branch $ca $branch $cb]
+            }
+            f {
+                set sensed [lindex $words 3]
+                if {![dict exists $branches $sensed] || [string index $sensed 0] ne "v"} {
+                    error "$file:$number: '$text' senses [lindex $text 3], which is no voltage source of .subckt $name"
+                }
+                set branch [dict get $branches $sensed]
+                set pairs [list $a $branch $b $branch]
+            }
+        }
+        foreach {row column} $pairs {
+            if {$row ni {0 gnd} && $column ni {0 gnd}} {
+                dict set places "$row $column" 1
+            }
+        }
+    }
+    dict create nodes [dict size $nodes] branches [dict size $branches] entries [dict size $places]
+}
+
+# which of a net's two netlists a step simulates for a figure of its own
+#
+# The macromodel is taken only when its matrix has fewer entries than the full net's, because a
+# piece of N ports carries about N^2 q sources and a denser matrix than the net it stands for.
+proc ::reliq::macromodel::choice {name full macro} {
+    set fullCount [dict get [matrix_entries $full $name] entries]
+    set macroCount [dict get [matrix_entries $macro $name] entries]
+    dict create full $fullCount macro $macroCount use [expr {$macroCount < $fullCount ? "macro" : "full"}]
+}
+
+# one line that gives both counts of a net and the choice
+proc ::reliq::macromodel::choice_text {name files} {
+    set found [choice $name [dict get $files full] [dict get $files macro]]
+    format "%s: matrix entries %d in the full net and %d in the macromodel, so a step that simulates the net for a figure of its own takes the %s" \
+        $name [dict get $found full] [dict get $found macro] \
+        [expr {[dict get $found use] eq "macro" ? "macromodel" : "full net"}]
 }

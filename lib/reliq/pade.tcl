@@ -9,6 +9,11 @@ namespace eval ::reliq::pade {
     variable polish_tolerance 1e-13
     variable backward_max 1e-10
     variable rebuild_max 1e-9
+
+    # The limit of macro_yparam_pct (5 %) over sqrt(2). The entries of the pieces at a port add up,
+    # and RC admittances lie in the first quadrant, so the net's entry is at least 1/sqrt(2) of the
+    # sum of their sizes and a net of accepted pieces stays within 5 %.
+    variable accept_pct [expr {5.0 / sqrt(2.0)}]
 }
 
 # roots of a real polynomial of degree 4 or less, coefficients lowest order first
@@ -698,17 +703,60 @@ proc ::reliq::pade::passivity_check {fit} {
     return {}
 }
 
+# worst error of a fit against the piece's exact y_pj, as {percent p j omega}
+#
+# exact holds the angular frequencies under omegas and, under values, the exact y_pj of every
+# pair at each of them, as moments::admittance gives them. The error of a pair is the bench's,
+# |y_fit - y_exact| / sqrt(|y_pp| |y_jj|), on the piece's own y_pp and y_jj.
+proc ::reliq::pade::accuracy {fit exact} {
+    set ports [dict get $fit ports]
+    set omegas [dict get $exact omegas]
+    set values [dict get $exact values]
+    set t0 [dict get $fit t0]
+    foreach p $ports {
+        foreach j $ports {
+            if {![dict exists $values $p,$j] || [llength [dict get $values $p,$j]] != [llength $omegas]} {
+                error "accuracy: the exact values give no y at every frequency for the pair $p,$j"
+            }
+        }
+    }
+    set worst [list -1.0 {} {} {}]
+    set k 0
+    foreach omega $omegas {
+        foreach p $ports {
+            foreach j $ports {
+                set scale [expr {sqrt([::reliq::cx::abs [lindex [dict get $values $p,$p] $k]] \
+                    * [::reliq::cx::abs [lindex [dict get $values $j,$j] $k]])}]
+                if {!($scale > 0.0)} {
+                    error "accuracy: y$p$p or y$j$j of the piece is zero at [format %.4g $omega] rad/s"
+                }
+                set difference [::reliq::cx::sub [value $fit $p $j [list 0.0 [expr {$omega * $t0}]]] \
+                    [lindex [dict get $values $p,$j] $k]]
+                set pct [expr {100.0 * [::reliq::cx::abs $difference] / $scale}]
+                if {$pct > [lindex $worst 0]} {
+                    set worst [list $pct $p $j $omega]
+                }
+            }
+        }
+        incr k
+    }
+    return $worst
+}
+
 # fit one piece: common poles at its driving port, residues of every pair
 #
 # The order starts at min(q_max, capacitive internal nodes) and steps down on a pole that is not
 # in the left half-plane, a small pivot, a large condition, or a real part of Y that is not
 # positive semidefinite. A piece without internal capacitance is exact at q = 0; one with
-# capacitance never goes below q = 1.
-proc ::reliq::pade::fit {piece moments driving qMax} {
+# capacitance never goes below q = 1. Given the piece's exact y_pj, the fit that passes these
+# tests is accepted only when its error stays within accept_pct, and the caller splits a piece
+# that is not accepted.
+proc ::reliq::pade::fit {piece moments driving qMax {exact {}}} {
+    variable accept_pct
     set ports [dict get $piece ports]
     set capacitive [dict get $piece capacitive]
     set fit [dict create ports $ports driving $driving q 0 t0 1.0 poles {} \
-        residues {} direct {} steps {} condition 1.0]
+        residues {} direct {} steps {} condition 1.0 accepted 1]
 
     # direct conductances only
     if {$capacitive == 0} {
@@ -742,6 +790,13 @@ proc ::reliq::pade::fit {piece moments driving qMax} {
         if {$reason eq ""} {
             dict set fit steps $steps
             dict set fit reason [expr {[llength $steps] ? "stepped down from q = [expr {min($qMax, $capacitive)}]" : "q = min(q_max, capacitive internal nodes)"}]
+
+            # judge the fit against the exact piece
+            if {[dict size $exact] > 0} {
+                set worst [accuracy $fit $exact]
+                dict set fit accuracy $worst
+                dict set fit accepted [expr {[lindex $worst 0] <= $accept_pct}]
+            }
             return $fit
         }
         lappend steps "q = $q: $reason"
