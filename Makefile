@@ -51,6 +51,8 @@ unit:
 test:
 	$(TCLSH) tests/run_ci.tcl
 
+# fit time on two 20,000-node trees, and ngspice time of the full net, the model and the chosen
+# netlist on the largest routed fixture nets of each kit and a 2,000-node net
 bench:
 	$(TCLSH) bin/reliq benchmark 20000 2000
 

@@ -702,4 +702,27 @@ test failed-net-no-figure {a failed net prints its reason, the other net its fig
         [regexp {macro_(delay|wire|slew)_ratio = } $output]
 } -result {1 1 1 0 1 0}
 
+
+# Finding R39: both proof benches print the matrix entries of the full net and of the model of
+# every net, and which of the two a later step would simulate
+puts "running the yparam bench on the fork net for its matrix-entry counts"
+test counts-yparam-bench {the yparam bench prints both counts of each net and the choice} -body {
+    set full [dict get [::reliq::macromodel::matrix_entries [::reliq::paths::file spice sky130hd fork] fork] entries]
+    set macro [dict get [::reliq::macromodel::matrix_entries [::reliq::paths::file macro sky130hd fork] fork] entries]
+    set channel [open [file join $scratch counts_yparam.tcl] w]
+    puts $channel [list lappend auto_path [file join $::reliq::home lib]]
+    puts $channel {package require reliq}
+    puts $channel "exit \[[list ::reliq::bench::yparam sky130hd -nets fork -dir [file join $scratch counts_yparam]]\]"
+    close $channel
+    set code [catch {exec [info nameofexecutable] [file join $scratch counts_yparam.tcl] 2>@1} output]
+    list $code [expr {$macro > $full}] \
+        [regexp -line "^fork: matrix entries $full in the full net and $macro in the macromodel, so a step that simulates the net for a figure of its own takes the full net$" $output]
+} -result {0 1 1}
+
+puts "running the gate of the macromodel bench on the wrong two_pin model for its matrix-entry counts"
+test counts-macromodel-bench {the macromodel bench prints both counts of a net before its gate} -body {
+    ::reliq::bench::macromodel sky130hd -nets two_pin -dir [file join $scratch counts_gate] \
+        -macro_dir [file join $scratch wrong_macro]
+} -result 1 -match glob -output {*two_pin: matrix entries 4 in the full net and 22 in the macromodel, so a step that simulates the net for a figure of its own takes the full net*two_pin: no transient:*}
+
 finish

@@ -374,4 +374,44 @@ test benchmark-bad-argument-keeps-folder "a refused argument leaves build/benchm
     }
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
+
+# a row of the timing table with the given choice and times
+proc time_row {use full macro} {
+    dict create label hand nodes 10 ports 2 splits 0 \
+        entries [dict create full 20 macro 30 use $use] \
+        times [dict create full [list $full 1e-10] macro [list $macro 1e-10]]
+}
+
+test benchmark-miss-limit "a chosen model just slower than the full net is a miss, just faster or equal is not" -body {
+    lmap macro {0.1001 0.1 0.0999} {::reliq::benchmark::time_miss [time_row macro 0.1 $macro]}
+} -result {1 0 0}
+
+test benchmark-miss-full "a net that takes its full net is never a miss, however slow its model" -body {
+    ::reliq::benchmark::time_miss [time_row full 0.1 9.0]
+} -result 0
+
+test benchmark-no-time "a deck from which ngspice reports no transient time is an error naming it" -body {
+    set directory [file join [temporaryDirectory] benchmark-deck]
+    file mkdir $directory
+    set channel [open [file join $directory op.sp] w]
+    puts $channel "* no transient\nR1 a 0 1k\nV1 a 0 dc 1\n.control\nop\n.endc\n.end"
+    close $channel
+    set code [catch {::reliq::benchmark::time_deck $directory op.sp} message]
+    file delete -force $directory
+    list $code $message
+} -match glob -result {1 {benchmark: ngspice gave no transient time for */benchmark-deck/op.sp}}
+
+test benchmark-fixture-nets "the named fixture nets of the timing table are in the kits' routed files" -body {
+    set missing {}
+    dict for {kit names} $::reliq::benchmark::fixture_nets {
+        set found [lmap net [::reliq::spef::read [file join $::home tests fixtures $kit lfsr_acc.spef]] {dict get $net name}]
+        foreach name $names {
+            if {$name ni $found} {
+                lappend missing $kit/$name
+            }
+        }
+    }
+    set missing
+} -result {}
+
 finish

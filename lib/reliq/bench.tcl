@@ -797,6 +797,7 @@ proc ::reliq::bench::yparam {kitname args} {
     set infos {}
     foreach net [dict get $ctx nets] {
         lappend infos [net_info $ctx $net]
+        puts [::reliq::macromodel::choice_text $net [dict get [lindex $infos end] files]]
     }
 
     # run both models of every net
@@ -1162,6 +1163,7 @@ proc ::reliq::bench::macromodel {kitname args} {
     set infos {}
     foreach net [dict get $ctx nets] {
         lappend infos [net_info $ctx $net]
+        puts [::reliq::macromodel::choice_text $net [dict get [lindex $infos end] files]]
     }
 
     # run the drive resistance and both AC comparisons of every net
