@@ -439,3 +439,63 @@ QA attribution
      - medium
      - The full-net run folders carry the prefix ``net-``.
      - ``tests/qa.test`` (scaled-measured uses that net name).
+
+Review of the second and third landings
+---------------------------------------
+
+The review fitted 300 seeded random trees and ran the 30 largest gcd nets of its own in ngspice,
+each as a macromodel and as a full net. The runs that cover these rows were made on 2026-12-20 at
+commit 9e0ac4f: ``signoff run signoff/sky130hd.toml -v``, ``make bench``, the yparam bench on the
+four review trees (``tests/review.test``) and ``tclsh tests/tree_score.tcl 1000``, whose figures
+``doc/macromodel.rst`` gives, and ``tclsh tests/all.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R37
+     - Four of 300 random trees (3 to 25 internal nodes, 1 to 4 sinks, 0.5 to 50 Ohm, 0.05 to
+       5 fF) missed 5 % in y-parameters at f = 1/tau. Through the yparam bench at commit 66632ce
+       they gave 12.47 % (t109), 6.627 % (t277), 6.529 % (t280) and 6.055 % (t196). The pieces
+       that missed had passed every stability test, two of them at q = q_max.
+     - high
+     - A fit is accepted only when it meets 5 % / sqrt(2) against the piece's exact y-parameters
+       at the bench's five frequencies. A piece that misses is split at the internal node that
+       leaves the smallest largest part, and the parts are fitted again. The four trees are
+       fixtures in ``tests/fixtures/review/`` and now give 0.04286 % at most. No committed or
+       routed net is split.
+     - ``tests/pade.test`` (accept-limit-spec, accept-inside, accept-past, accept-scale,
+       accept-worst-orders, accept-garbled-missing, accept-garbled-short, accept-garbled-zero,
+       accept-review-refused, accept-without-exact, accept-catches-flip);
+       ``tests/macromodel.test`` (split-parts, split-next-to-port, split-garbled,
+       split-node-middle, split-node-branch, split-node-tie, elmore-hand, elmore-committed,
+       elmore-driver-only, review-split, review-accepted, split-header, split-namespace,
+       split-ngspice-ac, split-ymatrix-exact); ``tests/moments.test`` (admittance-branches,
+       admittance-review, admittance-resistors, admittance-dc); ``tests/review.test`` (the four
+       trees through the yparam bench); ``tests/tree_score.test`` (a score of 100 trees, not a
+       gate) and the score of 1,000 trees, which gave 23 trees past 5 % at commit 66632ce and none
+       at commit 9e0ac4f.
+   * - R39
+     - Every one of the review's 30 largest gcd nets ran slower in ngspice as a macromodel than as
+       the full net (an ASAP7 net of 76 capacitive nodes: 25.9 s against 3.6 s, with 4,343 matrix
+       entries against 366).
+     - medium
+     - ``::reliq::macromodel::matrix_entries`` counts the nonzeros of the matrix that ngspice
+       builds for a netlist, and ``::reliq::macromodel::choice`` takes the macromodel only when it
+       has fewer. Both benches print both counts for every net. ``make bench`` times the full net,
+       the model and the chosen one on the three largest routed fixture nets of each kit and on
+       the 2,000-node net. The steps that will use the choice (QA of a design's nets, the timed
+       paths) are not built yet, and ``doc/plan.rst`` gives their rule.
+     - ``tests/macromodel.test`` (entries-hand-line, entries-hand-model, entries-ngspice-full,
+       entries-ngspice-model, choice-limits, choice-both-orders, choice-text,
+       entries-garbled-element, entries-garbled-fields, entries-garbled-sense,
+       entries-garbled-frame, entries-continuation); ``tests/bench.test`` (counts-yparam-bench,
+       counts-macromodel-bench); ``tests/review.test`` (the counts of the four trees);
+       ``tests/moments.test`` (benchmark-miss-limit, benchmark-miss-full, benchmark-no-time,
+       benchmark-fixture-nets); ``make bench``, where the chosen netlist was never slower than the
+       full net on 10 nets.

@@ -127,17 +127,67 @@ never goes below q = 1, so its capacitance is never dropped. If q = 1 also fails
 refused with the file, line, net and every reason. The header comment of the subcircuit records
 the order of each piece, the reason for it, each step down, the poles, t0 and the Hankel condition.
 
+``q_max`` is therefore the highest order of one piece. It bounds the states of each chain, not the
+accuracy of the model, because a piece that misses the acceptance limit below is split instead.
+
+Acceptance and splitting
+------------------------
+
+A fit that passes the order rule is accepted only when it meets the bench's own measure against
+the exact piece. RELIQ computes the piece's exact y-parameters, ports shorted, at the five
+frequencies of the yparam bench (two a decade from 0.01/tau to 1/tau, where tau is the net's
+largest Elmore delay to a sink). It uses the leaf-first elimination of the moments in complex
+arithmetic, and each solve runs only over the nodes between the port-touching nodes and the root.
+The error of a pair is ``|y_fit - y_exact| / sqrt(|y_pp| |y_jj|)`` on the piece's own diagonal. The
+fit is accepted when its worst error is at most 5 % / sqrt(2) = 3.536 %. The entries of the pieces
+that meet at a port add up, and RC admittances lie in the first quadrant, so the net's entry is at
+least 1/sqrt(2) of the sum of the pieces' sizes, and a net of accepted pieces stays within the
+5 % of ``macro_yparam_pct``. That argument does not cover a net with split nodes, because those
+nodes are eliminated from the model's matrix, and it does not cover the terminated comparison of
+the bench. Both are measured on the whole net by the yparam bench and by the random-tree score.
+
+A piece that is not accepted is split at the internal node whose removal leaves the smallest
+largest part (the first such node in elimination order on a tie). That node becomes a port of
+every part, and each part is fitted and judged again. A part of one internal node is exact, so the
+splitting always ends, at worst at the full net. The split node is a node of the model's own
+(``i#K``, K its index in the tree), and its capacitance is realized like a port's. The header
+comment names each split node with the piece, the error and the frequency that caused it, and
+gives the error of every accepted piece.
+
+The plan offered two remedies for a piece that misses: a split, or a fit at a higher order, with
+the piece judged on the moments that it did not match. RELIQ splits, and judges the piece exactly,
+for these reasons:
+
+=============================== ===================================================================
+choice                          reason
+=============================== ===================================================================
+exact y-parameters, not the     At f = 1/tau the series of moments does not converge. On the piece
+unmatched moments               that missed in each review tree, 2 pi/tau lies 3 to 21 times beyond
+                                the radius of convergence of its driving-point moments, so a bound
+                                on the next moments says nothing about the error where it occurs.
+split, not a higher order       An order between the final q and ``q_max`` has already failed the
+                                order rule. An order above ``q_max`` needs roots of degree above 4
+                                and a Hankel system whose condition grows with q, and the condition
+                                already exceeds 1e10 at q = 4 on pieces of t196 and t280. A split
+                                always exists, each part is smaller, and a part of one internal
+                                node is exact.
+=============================== ===================================================================
+
+On the committed nets and on the 772 routed nets of ``tests/fixtures.test`` no piece is split, so
+their models are the same as before the acceptance test. Of 1,000 seeded random trees, 33 are
+split once (see Results).
+
 Realization
 -----------
 
-Each piece and each of its ports j has a chain of q states in controller-canonical form (the
-paper's section 3). Each state is a node with a 1 F capacitor to ground, fed by
-voltage-controlled current sources. The current into port p is the sum of the direct terms
-d_pj V_j and of G elements controlled by the states of every chain of the piece. The port
-capacitance is a voltage-controlled voltage source that puts C_p times the port voltage on a 1 F
-capacitor through a zero-volt sense source, and a current-controlled current source of gain 1 that
-draws the sense current from the port. The subcircuit holds nothing but these controlled sources,
-zero-volt senses and ties, and 1 F capacitors. Coefficients are written with 15 significant
+Each piece and each of its ports j has a chain of q states in controller-canonical form (the paper's
+section 3). A split node counts as a port of its pieces here. Each state is a node with a 1 F
+capacitor to ground, fed by voltage-controlled current sources. The current into port p is the sum
+of the direct terms d_pj V_j and of G elements controlled by the states of every chain of the piece.
+The port capacitance is a voltage-controlled voltage source that puts C_p times the port voltage on
+a 1 F capacitor through a zero-volt sense source, and a current-controlled current source of gain 1
+that draws the sense current from the port. The subcircuit holds nothing but these controlled
+sources, zero-volt senses and ties, and 1 F capacitors. Coefficients are written with 15 significant
 digits. At 10 digits the rows of Y no longer summed to zero at DC, which left about 2e-10 S at the
 driver pin and a terminated admittance error of 0.2 % at low frequency on a routed net.
 
@@ -169,6 +219,39 @@ marker only when every net was modelled. A bench refuses a model whose SPEF or c
 whose run is not the last finished one, or that has no ``.ends``. Contents are compared rather than
 times, because a checkout sets file times at random.
 
+Full net or macromodel
+----------------------
+
+A piece with N ports carries N chains of q states and about N^2 q controlled sources, and every port
+capacitance is realized by four elements. On a short net with many sinks the macromodel's matrix is
+therefore denser than the net's, and ngspice runs it slower. A step that simulates a net for a
+figure of its own (QA of a design's nets and the timed paths, which are not built yet) uses the
+macromodel only when its matrix has fewer entries than the full net's, and prints the choice. The
+proof benches always run both, and each prints both counts for every net.
+
+``::reliq::macromodel::matrix_entries FILE NAME`` counts the nonzero places of the modified nodal
+matrix that ngspice builds for the ``.subckt NAME`` in FILE, with the ports as nodes and nothing
+outside the subcircuit. Each element stamps where ngspice's own set-up stamps it:
+
+========= ====================================================================================
+element   places
+========= ====================================================================================
+R, C      the four places of its two nodes
+G         its two output nodes in the columns of its two control nodes
+V         its two nodes in its branch column, and its branch row in their columns
+E         as V, and its branch row in the columns of its two control nodes
+F         its two nodes in the branch column of the source it senses
+========= ====================================================================================
+
+A place in the row or column of ground is not stored, and a place that two elements share counts
+once. An element of any other kind, a line with too few fields, a sensed source that the
+subcircuit does not hold, and a missing ``.subckt`` or ``.ends`` are refused with the file and
+line. ``::reliq::macromodel::choice NAME FULL MACRO`` returns both counts and ``use macro`` only
+when the model has fewer entries (a tie takes the full net). The count was compared with ngspice's
+own report (``Circuit original non-zeroes`` of ``rusage all``) on the full netlist of fork and on
+the split macromodel of t109, with every port tied to ground by a resistor, and they agree
+(``tests/macromodel.test``, entries-ngspice-full and entries-ngspice-model).
+
 Proof benches
 -------------
 
@@ -198,6 +281,9 @@ decade, down to 0.01 over the terminated time constant, because the shunt hides 
 corner (1.57 % there and 15,620 % below it). ``macro_yparam_pct`` is the larger of the plain and
 the terminated figure over all nets.
 
+Both benches print, for every net, the matrix entries of its full net and of its macromodel and
+which of the two a later step would simulate.
+
 The macromodel bench runs both comparisons of each net first, and starts no transient on a net
 that misses the limit of ``macro_yparam_pct``. A threshold crossing or a slew threshold that either
 model misses at any port fails its point and its net, with the net, point, node and threshold
@@ -206,10 +292,12 @@ named. No figure is printed from a failed net, no overall ratio is printed, and 
 Results
 -------
 
-The figures below were printed by ``signoff run signoff/sky130hd.toml -v`` on 2026-12-20 with the
-changes of the first landing's review, on the 11 committed nets, with the cell netlists that
-``signoff extract`` writes (``parasitics = "c"``). It ended in SIGNOFF PASS and caught
-spef_cap_unit at 2067 % and y12_residue_sign at 90.49 % on ``macro_yparam_pct``.
+The figures below were printed by ``signoff run signoff/sky130hd.toml -v`` on 2026-12-20 at commit
+9e0ac4f, with the acceptance test of finding R37, on the 11 committed nets, with the cell netlists
+that ``signoff extract`` writes (``parasitics = "c"``). It ended in SIGNOFF PASS and caught
+spef_cap_unit at 2067 % and y12_residue_sign at 90.49 % on ``macro_yparam_pct``. No committed net
+is split, and both proof benches, run outside signoff with the code of commit 66632ce and of
+commit 9e0ac4f, printed the same figure for every net.
 
 ================== ========== ==================================================================
 figure             worst      where
@@ -220,8 +308,8 @@ macro_slew_ratio   0.004051   inline, driver pin, output rise at 630 ps input sl
 macro_yparam_pct   0.02434    coupled_b, terminated transfer to b1_A, output rise, 2.27 THz
 ================== ========== ==================================================================
 
-The plain y-parameter worst was 0.004219 % (fork). The transient bench cost 0.23 s of ngspice time
-per point (88 points).
+The plain y-parameter worst was 0.004219 % (fork). The transient bench cost 0.38 s of ngspice time
+per point (88 points) on a machine shared with other jobs.
 
 The orders chosen by ``make macro`` were:
 
@@ -263,7 +351,75 @@ capacitance agreed with RELIQ's grounded total of every net within 1.5e-6 (sky13
 (sg13g2) and 7.2e-6 (asap7). The 70 sky130hd nets with more than one sink gave a worst plain
 y-parameter error of 0.0011 % and a worst terminated error of 0.0016 %.
 
-``make bench`` on 2026-12-20 took 0.44 s for the moments and fit of the generator's 20,000-node
-tree with 5 ports, and 1.18 s for a random 20,000-node tree with 8 sinks, in Tcl. On a 2,000-node
-net, ngspice took 1.41 s on the full net and 0.10 s on its macromodel (a ratio of 14.1, one run
-each, start-up included), and both gave a far-end delay of 207.9 ps.
+Review trees and random trees
+-----------------------------
+
+The four review trees of finding R37 (``tests/fixtures/review/README.md``) went through the yparam
+bench with a full netlist written from each SPEF by ``lib/reliq/netlist.tcl``, once with the code
+of commit 66632ce and once at commit 9e0ac4f, on 2026-12-20. The figures are the bench's plain and
+terminated errors.
+
+====== ======================= ======================= ====== ==============================
+tree   plain, before and after terminated, before and  splits orders after
+                               after
+====== ======================= ======================= ====== ==============================
+t109   12.47 %, 0.04286 %      11.59 %, 0.03068 %      1      3, 3, 1, 2, 0
+t277   6.627 %, 2.77e-05 %     6.987 %, 1.918e-04 %    1      4, 1, 2, 3, 2, 1
+t280   6.529 %, 0.01323 %      2.525 %, 0.005275 %     1      1, 1, 4, 1, 1, 4, 1, 3, 1
+t196   6.055 %, 0 %            3.76 %, 7.145e-07 %     1      4, 3, 1, 2, 1, 1, 2, 3, 1
+====== ======================= ======================= ====== ==============================
+
+The plain error of t196 after the change is below the nine digits of ngspice's data files.
+
+``tests/tree_score.tcl`` draws random trees from a fixed seed (20261221): 3 to 25 internal nodes,
+each hung from the driver or an earlier internal node, 1 to 4 sinks on internal nodes, and
+resistors of 0.5 to 50 Ohm and capacitors of 0.05 to 5 fF on every node, both spread evenly in
+their logarithm. It compares each model with a dense nodal solve at the bench's five frequencies
+with the bench's error, and prints the worst figure and where. It is a score and gates nothing.
+CI runs 100 trees (``tests/tree_score.test``, about 5 s). The full score,
+``tclsh tests/tree_score.tcl 1000`` on 2026-12-20, printed:
+
+=============== ============================== =========== ================ ======
+code of commit  worst                          past 5 %    splits           states
+=============== ============================== =========== ================ ======
+66632ce         53.12 % at y55 of t850         23 trees    none             16,235
+9e0ac4f         3.104 % at y33 of t565         none        33 in 33 trees   16,461
+=============== ============================== =========== ================ ======
+
+An earlier form of the generator drew resistors and capacitors evenly in value. Its first 300
+trees from the same seed gave no tree past 5 % with the old code or the new (worst 3.286 % and
+3.072 %), so the score draws them evenly in their logarithm, as the review trees are spread.
+
+Speed and the choice of netlist
+-------------------------------
+
+``make bench`` on 2026-12-20 at commit 9e0ac4f printed, in Tcl, 2.07 s for the whole model of the
+generator's 20,000-node tree with 5 ports (moments 0.83 s, exact y-parameters 1.03 s) and 3.13 s
+for a random 20,000-node tree with 8 sinks (moments 1.96 s, exact y-parameters 0.38 s), with no
+split. On the same loaded machine the code of commit 66632ce took 1.02 s and 2.88 s for the
+moments and fit of the same trees.
+
+It then times each netlist in ngspice. Each deck drives a pulse train of 20 periods through
+20 kOhm into the driver pin, with 2 fF at every sink, and the time is ngspice's own transient
+analysis time, the least of 3 runs, with no transistor in the deck. The nets are the three
+largest routed nets of each kit's fixture by node count, and the generator's 2,000-node net.
+
+============================== ===== ===== ======= ======= ====== ======== ======== ======== ========
+net                            nodes ports entries entries chosen full (s) model    chosen   full /
+                                           full    model                   (s)      (s)      chosen
+============================== ===== ===== ======= ======= ====== ======== ======== ======== ========
+sky130hd net35                 66    34    196     6,352   full   0.1165   3.1990   0.1165   1.00
+sky130hd clknet_2_3__leaf_clk  22    12    64      933     full   0.0511   0.2960   0.0511   1.00
+sky130hd clknet_2_2__leaf_clk  18    10    52      673     full   0.0446   0.2627   0.0446   1.00
+sg13g2 clknet_0_clk            26    9     76      549     full   0.0395   0.1810   0.0395   1.00
+sg13g2 net75                   19    9     55      567     full   0.0434   0.1882   0.0434   1.00
+sg13g2 net77                   18    9     52      576     full   0.0411   0.1808   0.0411   1.00
+asap7 _146_                    70    21    208     2,040   full   0.0961   0.6535   0.0961   1.00
+asap7 net17                    47    14    139     447     full   0.0793   0.1272   0.0793   1.00
+asap7 clknet_2_3__leaf_clk     30    10    88      628     full   0.0491   0.1726   0.0491   1.00
+generator net of 2,000 nodes   2000  5     5,998   205     model  2.7087   0.0763   0.0763   35.51
+============================== ===== ===== ======= ======= ====== ======== ======== ======== ========
+
+The chosen netlist was never slower than the full net. Both netlists gave the same delay to the
+last sink to four digits on every net. Every committed case net also has fewer entries as a full
+net (4 to 52) than as a macromodel (22 to 225), as both proof benches print.

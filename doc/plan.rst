@@ -25,7 +25,22 @@ states start at zero             states start at their DC values with the ports,
                                  operating point ngspice finds
 own header by ``.lib FILE ss``   the ``ss`` section's lines with absolute includes, and the kit's
                                  ngspice start-up file in every run folder (finding R14)
+a piece that misses the moments  a fit is judged against the piece's exact y-parameters at the
+it did not match is split or     yparam bench's five frequencies and accepted within 5 % / sqrt(2),
+fitted at a higher order         because the series of moments diverges at 1/tau. A piece that
+                                 misses is split at the internal node that leaves the smallest
+                                 largest part. It is never fitted at a higher order, because every
+                                 order above its final one up to ``q_max`` was already refused, and
+                                 an order above ``q_max`` needs roots of degree above 4 (finding
+                                 R37).
+``q_max`` is the starting order  ``q_max`` is the highest order of one piece. It bounds the states of
+                                 each chain, and a split, not a higher order, meets the bound.
 ================================ ====================================================================
+
+A step that simulates a net for a figure of its own (QA of a design's nets, the timed paths) calls
+``::reliq::macromodel::choice`` with the net's full netlist and macromodel, simulates the one it
+names, and prints the line of ``::reliq::macromodel::choice_text`` (finding R39). The proof benches
+run both netlists and print that line for every net.
 
 Changes in the Liberty step
 ---------------------------
