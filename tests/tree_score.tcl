@@ -174,7 +174,7 @@ proc ::tree_score::error {net model} {
 }
 
 # Model and score a fixed count of trees from the fixed seed. Returns a dict with the count, the
-# worst figure and where, the trees past the bound, the splits and the orders of the pieces.
+# worst figure and where, the trees past the bound, the splits and the states of the models.
 proc ::tree_score::run {count qMax bound} {
     variable seed
     variable state
@@ -228,7 +228,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh tests/tree_score.tcl COUNT"
         exit 2
     }
-    set score [::tree_score::run $count 4 5.0]
+    set limits [file join [file dirname [file normalize [info script]]] .. signoff sky130hd.limits.toml]
+    set score [::tree_score::run $count 4 [::reliq::bench::spec_limit $limits macro_yparam_pct]]
     puts "tree score: [::tree_score::text $score]"
     foreach entry [dict get $score past] {
         puts [format "tree score: past the bound: %s %.4g %%" {*}$entry]

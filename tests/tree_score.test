@@ -8,7 +8,8 @@ source [file join [file dirname [info script]] tree_score.tcl]
 set count 100
 
 puts "tree score: $count random trees against a dense nodal solve (finding R37)"
-set score [::tree_score::run $count 4 5.0]
+set limit [::reliq::bench::spec_limit [file join $::home signoff sky130hd.limits.toml] macro_yparam_pct]
+set score [::tree_score::run $count 4 $limit]
 puts "tree score: [::tree_score::text $score]"
 foreach entry [dict get $score past] {
     puts [format "tree score: past the bound: %s %.4g %%" {*}$entry]
