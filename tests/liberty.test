@@ -154,6 +154,186 @@ test cell-fixture {pins, arc and a table index taken from its template} -body {
         [dict get $arc cell_fall values]
 } -result {{line 35 direction input capacitance 0.002 rise_capacitance 0.0021 fall_capacitance 0.0019} (!A) A negative_unate 0 {1.0 2.0} {{0.01 0.05 0.2} {0.03 0.07 0.22}}}
 
+puts "liberty: gzipped files, missing semicolons and kits of several files"
+set pair_a [file join $fixtures pair_a.lib]
+set pair_b [file join $fixtures pair_b.lib.gz]
+
+# copy a text with lines edited by a regsub into a scratch file
+proc edited {from name pattern replacement} {
+    set text [::reliq::liberty::read_text $from]
+    set lines {}
+    foreach line [split $text \n] {
+        lappend lines [regsub $pattern $line $replacement]
+    }
+    set file [file join $::work $name]
+    set channel [open $file wb]
+    if {[string match *.gz $name]} {
+        puts -nonewline $channel [zlib gzip [encoding convertto iso8859-1 [join $lines \n]]]
+    } else {
+        puts -nonewline $channel [join $lines \n]
+    }
+    close $channel
+    return $file
+}
+
+# raw bytes of a file
+proc bytes {file} {
+    set channel [open $file rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+proc write_bytes {name data} {
+    set file [file join $::work $name]
+    set channel [open $file wb]
+    puts -nonewline $channel $data
+    close $channel
+    return $file
+}
+
+test gzip-header {the header of a gzipped file, whose attribute lines lack their semicolons} -body {
+    set h [::reliq::liberty::header $pair_b]
+    list [dict get $h library] [dict get $h time_unit] [dict get $h cap_unit] [dict get $h res_unit] \
+        [dict get $h slew_lower_threshold_pct_rise] [dict get $h slew_upper_threshold_pct_fall] \
+        [dict get $h nom_voltage] [dict get $h temperature] [dict get $h default_operating_conditions] \
+        [dict get $h lines time_unit]
+} -result {pair_b 1e-12 1e-15 1000.0 10.0 90.0 0.63 100.0 PVT_0P63V_100C 8}
+test gzip-cell {a cell of a gzipped file, with its line numbers in the text} -body {
+    set c [::reliq::liberty::cell $pair_b pair_buf]
+    set arc [lindex [dict get $c timing] 0]
+    list [dict get $c file] [dict get $c line] [dict get $c pins A] [dict get $c pins Y function] \
+        [dict get $arc timing_sense] [dict get $arc cell_fall index_2] [dict get $arc cell_fall values]
+} -result [list $pair_b 34 {line 36 direction input capacitance 0.51} A positive_unate {0.72 5.76 46.08} {{12.5 16.0 38.4} {19.0 22.7 45.1}}]
+test gzip-same-as-plain {a gzipped copy of the small fixture reads as the plain file does} -body {
+    set copy [write_bytes small.lib.gz [zlib gzip [bytes $small]]]
+    set plain [::reliq::liberty::header $small]
+    set packed [::reliq::liberty::header $copy]
+    list [expr {[dict remove $plain file] eq [dict remove $packed file]}] \
+        [expr {[dict remove [::reliq::liberty::cell $small small_inv] file] eq [dict remove [::reliq::liberty::cell $copy small_inv] file]}]
+} -result {1 1}
+
+test semicolons-absent {every simple attribute of the small fixture without its semicolon reads the same} -body {
+    set bare [variant bare {^(\s*[a-z_0-9]+\s*:\s*[^;]*);\s*$} {\1}]
+    set lines 0
+    set channel [open $bare r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*[a-z_0-9]+\s*:[^;]*$} $line]} {
+            incr lines
+        }
+    }
+    close $channel
+    list [expr {$lines > 30}] \
+        [expr {[dict remove [::reliq::liberty::header $small] file] eq [dict remove [::reliq::liberty::header $bare] file]}] \
+        [expr {[dict remove [::reliq::liberty::cell $small small_inv] file] eq [dict remove [::reliq::liberty::cell $bare small_inv] file]}]
+} -result {1 1 1}
+test semicolons-complex {a complex attribute without its semicolon, then a group} -body {
+    set h [::reliq::liberty::header [variant bare_complex {(capacitive_load_unit\(.*\));} {\1}]]
+    dict get $h cap_unit
+} -result 1e-12
+test semicolons-two-on-a-line {two attributes on one line, the second without its semicolon} -body {
+    set h [::reliq::liberty::header [variant two_on_line {leakage_power_unit : "1nW";} {leakage_power_unit : "1nW"}]]
+    list [dict get $h current_unit] [dict get $h leakage_power_unit]
+} -result {0.001 1e-9}
+
+test kit-two-files-header {two files that agree give the first file's header and both names} -body {
+    set h [::reliq::liberty::header [list $pair_a $pair_b]]
+    list [dict get $h library] [dict get $h files] [dict get $h time_unit] [dict get $h nom_voltage]
+} -result [list pair_a [list $pair_a $pair_b] 1e-12 0.63]
+test kit-two-files-cells {each cell comes from the file that holds it} -body {
+    set files [list $pair_a $pair_b]
+    list [dict get [::reliq::liberty::cell $files pair_inv] file] [dict get [::reliq::liberty::cell $files pair_buf] file] \
+        [dict get [::reliq::liberty::cell $files pair_nand] file] [::reliq::liberty::holder $files pair_buf] \
+        [::reliq::liberty::holder [list $pair_b $pair_a] pair_inv]
+} -result [list $pair_a $pair_b $pair_a $pair_b $pair_a]
+test kit-one-file-list {a list of one file is the file itself} -body {
+    list [expr {[::reliq::liberty::header [list $small]] eq [::reliq::liberty::header $small]}] \
+        [dict exists [::reliq::liberty::header [list $small]] files]
+} -result {1 0}
+test kit-no-file {an empty list of files} -body {
+    ::reliq::liberty::header {}
+} -returnCodes error -result {no Liberty file given}
+test kit-cell-in-none {a cell in no file names every file} -body {
+    ::reliq::liberty::cell [list $pair_a $pair_b] pair_xor
+} -returnCodes error -result "no cell pair_xor in any of $pair_a, $pair_b"
+test kit-cell-in-both {a cell in two files names both, with the lines, in both orders} -body {
+    set copy [edited $pair_a pair_c.lib {^library \(pair_a\)} {library (pair_c)}]
+    list [catch {::reliq::liberty::cell [list $pair_a $pair_b $copy] pair_nand} one] $one \
+        [catch {::reliq::liberty::cell [list $copy $pair_a] pair_nand} two] $two
+} -result [list 1 "cell pair_nand is in more than one file: $pair_a:55, [file join $work pair_c.lib]:55" \
+    1 "cell pair_nand is in more than one file: [file join $work pair_c.lib]:55, $pair_a:55"]
+
+# one header attribute changed in a copy of the first file, and the line that holds it
+set mismatches {
+    time_unit {time_unit : "1ps";} {time_unit : "1ns";} 8 {time_unit 1e-9 disagrees with 1e-12}
+    cap_unit {capacitive_load_unit \(1,ff\);} {capacitive_load_unit (1,pf);} 4 {cap_unit 1e-12 disagrees with 1e-15}
+    threshold {slew_upper_threshold_pct_rise : 90;} {slew_upper_threshold_pct_rise : 80;} 21 {slew_upper_threshold_pct_rise 80.0 disagrees with 90.0}
+    input {input_threshold_pct_fall : 50;} {input_threshold_pct_fall : 40;} 10 {input_threshold_pct_fall 40.0 disagrees with 50.0}
+    voltage {^(\s*)voltage : 0.63;} {\1voltage : 0.7;} 25 {voltage 0.7 disagrees with 0.63}
+    nom_voltage {nom_voltage : 0.63;} {nom_voltage : 0.7;} 14 {nom_voltage 0.7 disagrees with 0.63}
+    temperature {^(\s*)temperature : 100;} {\1temperature : 25;} 24 {temperature 25.0 disagrees with 100.0}
+    nom_temperature {nom_temperature : 100;} {nom_temperature : 25;} 13 {nom_temperature 25.0 disagrees with 100.0}
+}
+foreach {name pattern replacement line message} $mismatches {
+    test kit-header-$name "files that disagree on $name name both files and lines" -body {
+        set other [edited $pair_a mismatch_$name.lib.gz $pattern $replacement]
+        ::reliq::liberty::header [list $pair_b $other]
+    } -returnCodes error -match glob -result "*mismatch_$name.lib.gz:$line: $message in $pair_b:*"
+}
+test kit-header-both-orders {a mismatch is found with either file first} -body {
+    set other [edited $pair_a mismatch_order.lib {time_unit : "1ps";} {time_unit : "1ns";}]
+    list [catch {::reliq::liberty::header [list $other $pair_a]} one] $one [catch {::reliq::liberty::header [list $pair_a $other]} two] $two
+} -result [list 1 "$pair_a:8: time_unit 1e-12 disagrees with 1e-9 in [file join $work mismatch_order.lib]:8" \
+    1 "[file join $work mismatch_order.lib]:8: time_unit 1e-9 disagrees with 1e-12 in $pair_a:8"]
+test kit-header-every-mismatch {every disagreeing attribute of a file is named} -body {
+    set other [edited $pair_a mismatch_two.lib {(nom_voltage : 0.63|nom_temperature : 100);} {nom_voltage : 0.7; nom_temperature : 25;}]
+    catch {::reliq::liberty::header [list $pair_a $other]} message
+    llength [split $message \n]
+} -result 2
+
+test gzip-garbled {a gzipped file whose data is corrupt names the file and line} -body {
+    ::reliq::liberty::header [file join $fixtures pair_garbled.lib.gz]
+} -returnCodes error -result "[file join $fixtures pair_garbled.lib.gz]:1: gzip data is corrupt (zlib: data error)"
+test gzip-garbled-late {corrupt data late in a larger file names the line its text had reached} -body {
+    set text [::reliq::liberty::read_text $small]
+    set long [string repeat "/* [string repeat x 60] */\n" 4000]$text
+    set packed [zlib gzip [encoding convertto iso8859-1 $long]]
+    set cut [expr {[string length $packed] - 300}]
+    set bad [write_bytes late.lib.gz "[string range $packed 0 $cut][string repeat \x55 40][string range $packed [expr {$cut + 41}] end]"]
+    catch {::reliq::liberty::header $bad} message
+    list [regexp "^[string map {. \\.} $bad]:(\\d+): gzip data is corrupt" $message -> line] [expr {$line > 100}]
+} -result {1 1}
+test gzip-truncated {a gzipped file cut short} -body {
+    set data [bytes $pair_b]
+    ::reliq::liberty::header [write_bytes cut.lib.gz [string range $data 0 end-20]]
+} -returnCodes error -match glob -result "*cut.lib.gz:*: gzip data ends early"
+test gzip-trailing {data after the end of the gzip stream} -body {
+    set data [bytes $pair_b]
+    ::reliq::liberty::header [write_bytes trailing.lib.gz "$data[zlib gzip {/* more */}]"]
+} -returnCodes error -match glob -result "*trailing.lib.gz:*: more data follows the end of the gzip stream"
+test gzip-not-gzip {a file named .gz that holds plain text} -body {
+    ::reliq::liberty::header [write_bytes plain.lib.gz [bytes $small]]
+} -returnCodes error -match glob -result "*plain.lib.gz:1: gzip data is corrupt (zlib: *)"
+test gzip-empty {an empty file named .gz} -body {
+    ::reliq::liberty::header [write_bytes empty.lib.gz {}]
+} -returnCodes error -match glob -result "*empty.lib.gz:1: gzip file is empty"
+test gzip-magic {a gzipped file without .gz in its name is read by its magic bytes} -body {
+    dict get [::reliq::liberty::header [write_bytes packed.lib [bytes $pair_b]]] library
+} -result pair_b
+
+test cache-files {cells of several files read in turn, each file read again only after it was changed} -body {
+    set a [edited $pair_a cache_a.lib {^$} {}]
+    set b [edited $pair_a cache_b.lib {^library \(pair_a\)} {library (cache_b)}]
+    set before [dict get [::reliq::liberty::cell $a pair_inv] pins A capacitance]
+    ::reliq::liberty::cell $b pair_inv
+    ::reliq::liberty::cell $pair_b pair_buf
+    after 1100
+    edited $pair_a cache_a.lib {capacitance : 0.62;} {capacitance : 0.72;}
+    list $before [dict get [::reliq::liberty::cell $a pair_inv] pins A capacitance] \
+        [dict get [::reliq::liberty::header $b] library] \
+        [expr {[dict size $::reliq::liberty::cache] <= $::reliq::liberty::cache_files}]
+} -result {0.62 0.72 cache_b 1}
+
 puts "liberty: kit loader"
 test kit-nokit {a kit that does not exist} -body {
     ::reliq::kit::load nokit

@@ -3,6 +3,9 @@
 namespace eval ::reliq::liberty {
     variable cache {}
 
+    # texts of this many files stay read, so a kit of several files is not read again per cell
+    variable cache_files 4
+
     variable time_units    {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6 ms 1e-3 s 1.0}
     variable cap_units     {ff 1e-15 pf 1e-12}
     variable res_units     {ohm 1.0 kohm 1e3}
@@ -20,10 +23,50 @@ namespace eval ::reliq::liberty {
         slew_derate_from_library nom_voltage nom_temperature nom_process
     }
     variable table_names {cell_rise cell_fall rise_transition fall_transition}
+
+    # header values that every file of one kit must share
+    variable shared_attributes {
+        time_unit cap_unit res_unit voltage_unit current_unit leakage_power_unit
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library nom_voltage nom_temperature voltage temperature
+    }
 }
 
-# header of a library
-proc ::reliq::liberty::header {file} {
+# header of a kit's Liberty, given as one file or a list of files that must agree
+proc ::reliq::liberty::header {files} {
+    variable shared_attributes
+    if {[llength $files] == 0} {
+        error "no Liberty file given"
+    }
+    set first [file_header [lindex $files 0]]
+    if {[llength $files] == 1} {
+        return $first
+    }
+
+    # compare every file with the first
+    set problems {}
+    foreach file [lrange $files 1 end] {
+        set other [file_header $file]
+        foreach attribute $shared_attributes {
+            set ours [dict get $first $attribute]
+            set theirs [dict get $other $attribute]
+            if {$ours != $theirs} {
+                lappend problems "$file:[dict get $other lines $attribute]: $attribute $theirs disagrees with $ours in [lindex $files 0]:[dict get $first lines $attribute]"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    dict set first files $files
+    return $first
+}
+
+# header of one library file
+proc ::reliq::liberty::file_header {file} {
     variable percent_attributes
     variable number_attributes
     variable time_units
@@ -39,11 +82,12 @@ proc ::reliq::liberty::header {file} {
     set result [dict create file $file library [lindex $library 2 0] line $line]
 
     # read header units
-    dict set result time_unit [unit $file $line $body time_unit $time_units]
-    dict set result res_unit [unit $file $line $body pulling_resistance_unit $res_units]
-    dict set result voltage_unit [unit $file $line $body voltage_unit $voltage_units]
-    dict set result current_unit [unit $file $line $body current_unit $current_units]
-    dict set result leakage_power_unit [unit $file $line $body leakage_power_unit $power_units]
+    foreach {key attribute units} [list time_unit time_unit $time_units res_unit pulling_resistance_unit $res_units \
+            voltage_unit voltage_unit $voltage_units current_unit current_unit $current_units \
+            leakage_power_unit leakage_power_unit $power_units] {
+        dict set result $key [unit $file $line $body $attribute $units]
+        dict set result lines $key [lindex [find $body $attribute simple] 3]
+    }
 
     set load [statement $file $line $body capacitive_load_unit complex]
     lassign $load kind name arguments load_line
@@ -60,6 +104,7 @@ proc ::reliq::liberty::header {file} {
         error "$file:$load_line: capacitive_load_unit scale $scale is not positive"
     }
     dict set result cap_unit [expr {$scale * [dict get $cap_units $key]}]
+    dict set result lines cap_unit $load_line
 
     # read thresholds and nominal conditions
     foreach attribute $percent_attributes {
@@ -69,6 +114,7 @@ proc ::reliq::liberty::header {file} {
             error "$file:$at: $attribute $value is not a percentage"
         }
         dict set result $attribute $value
+        dict set result lines $attribute $at
     }
     foreach edge {rise fall} {
         set lower [dict get $result slew_lower_threshold_pct_$edge]
@@ -80,6 +126,7 @@ proc ::reliq::liberty::header {file} {
     foreach attribute $number_attributes {
         lassign [statement $file $line $body $attribute simple] kind name value at
         dict set result $attribute [number $file $at $attribute $value]
+        dict set result lines $attribute $at
     }
     if {[dict get $result slew_derate_from_library] <= 0} {
         error "$file:$line: slew_derate_from_library [dict get $result slew_derate_from_library] is not positive"
@@ -102,12 +149,47 @@ proc ::reliq::liberty::header {file} {
     foreach attribute {voltage temperature} {
         lassign [statement $file [lindex $group 3] [lindex $group 4] $attribute simple] kind name value vline
         dict set result $attribute [number $file $vline "operating_conditions $conditions $attribute" $value]
+        dict set result lines $attribute $vline
     }
     return $result
 }
 
-# pins and timing tables of one cell
-proc ::reliq::liberty::cell {file name} {
+# the one file of a list that holds a cell
+proc ::reliq::liberty::holder {files name} {
+    set found {}
+    foreach file $files {
+        set data [contents $file]
+        set start [find_cell $data $name]
+        if {$start >= 0} {
+            lappend found $file [line_at $data $start]
+        }
+    }
+    if {[llength $found] == 0} {
+        if {[llength $files] == 1} {
+            error "[lindex $files 0]: no cell $name"
+        }
+        error "no cell $name in any of [join $files {, }]"
+    }
+    if {[llength $found] > 2} {
+        set places [lmap {file line} $found {string cat $file : $line}]
+        error "cell $name is in more than one file: [join $places {, }]"
+    }
+    return [lindex $found 0]
+}
+
+# pins and timing tables of one cell, from the file of a list that holds it
+proc ::reliq::liberty::cell {files name} {
+    return [file_cell [holder $files $name] $name]
+}
+
+# line number of an offset in a text
+proc ::reliq::liberty::line_at {data offset} {
+    set prefix [string range $data 0 [expr {$offset - 1}]]
+    return [expr {1 + [string length $prefix] - [string length [string map {\n {}} $prefix]]}]
+}
+
+# pins and timing tables of one cell of one file
+proc ::reliq::liberty::file_cell {file name} {
     variable table_names
 
     set data [contents $file]
@@ -122,8 +204,7 @@ proc ::reliq::liberty::cell {file name} {
     } else {
         set stop [string length $data]
     }
-    set prefix [string range $data 0 [expr {$start - 1}]]
-    set first_line [expr {1 + [string length $prefix] - [string length [string map {\n {}} $prefix]]}]
+    set first_line [line_at $data $start]
     set text [string range $data $start [expr {$stop - 1}]]
 
     set tokens [tokenize $file $text $first_line]
@@ -271,9 +352,10 @@ proc ::reliq::liberty::library_group {file} {
     return $group
 }
 
-# file text, one file kept
+# file text, the last few files kept
 proc ::reliq::liberty::contents {file} {
     variable cache
+    variable cache_files
     if {![::file readable $file]} {
         error "$file: cannot read the Liberty file"
     }
@@ -281,12 +363,71 @@ proc ::reliq::liberty::contents {file} {
     if {[dict exists $cache $file stamp] && [dict get $cache $file stamp] eq $stamp} {
         return [dict get $cache $file data]
     }
-    set channel [open $file r]
-    fconfigure $channel -translation auto -encoding iso8859-1
-    set data [read $channel]
-    close $channel
-    set cache [dict create $file [dict create stamp $stamp data $data]]
+    set data [read_text $file]
+
+    # drop the oldest files
+    dict unset cache $file
+    while {[dict size $cache] >= $cache_files} {
+        dict unset cache [lindex [dict keys $cache] 0]
+    }
+    dict set cache $file [dict create stamp $stamp data $data]
     return $data
+}
+
+# text of a plain or gzipped file
+proc ::reliq::liberty::read_text {file} {
+    set channel [open $file rb]
+    set bytes [read $channel]
+    close $channel
+    if {[string match *.gz $file] || [string range $bytes 0 1] eq "\x1f\x8b"} {
+        set bytes [gunzip $file $bytes]
+    }
+    set data [encoding convertfrom iso8859-1 $bytes]
+    return [string map {\r\n \n \r \n} $data]
+}
+
+# bytes of a gzip file, or an error at the line of its text where it breaks off
+#
+# zlib gunzip returns the first member of a file and drops whatever follows it, so the stream is
+# driven here and the trailer's CRC and size are checked against the text. Only a file that
+# repeats its member unchanged would pass that check.
+proc ::reliq::liberty::gunzip {file bytes} {
+    set stream [zlib stream gunzip]
+    set out {}
+    set size [string length $bytes]
+    set chunk 65536
+    set problem {}
+    for {set i 0} {$i < $size} {incr i $chunk} {
+        if {[$stream eof]} {
+            set problem "more data follows the end of the gzip stream"
+            break
+        }
+        if {[catch {
+            $stream put [string range $bytes $i [expr {$i + $chunk - 1}]]
+            while {[set piece [$stream get]] ne {}} {
+                append out $piece
+            }
+        } message]} {
+            set problem "gzip data is corrupt (zlib: $message)"
+            break
+        }
+    }
+    if {$problem eq {} && ![$stream eof]} {
+        set problem [expr {$size == 0 ? "gzip file is empty" : "gzip data ends early"}]
+    }
+    $stream close
+
+    # check the trailer
+    if {$problem eq {}} {
+        binary scan [string range $bytes end-7 end] iuiu crc length
+        if {$crc != [zlib crc32 $out] || $length != ([string length $out] & 0xffffffff)} {
+            set problem "more data follows the end of the gzip stream"
+        }
+    }
+    if {$problem ne {}} {
+        error "$file:[expr {[regexp -all \n $out] + 1}]: $problem"
+    }
+    return $out
 }
 
 # offset of a cell group, or -1
