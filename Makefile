@@ -14,9 +14,10 @@ nets:
 macro:
 	$(TCLSH) bin/reliq macro $(KIT)
 
-# the cell netlists that signoff simulates, for benches run outside signoff
+# the cell netlists that signoff simulates, for benches run outside signoff: signoff extract,
+# or the kit's plain netlist prepared as signoff prepares it
 extract:
-	signoff extract signoff/$(KIT).toml
+	$(TCLSH) tools/extract.tcl $(KIT)
 
 # the measured and released Liberty of the kit's cells
 lib: extract

@@ -359,6 +359,92 @@ test kit-load {kit values expanded} -body {
     list [file exists [dict get $kit liberty]] [string match {*$*} [dict get $kit liberty]] [dict get $kit driver]
 } -result {1 0 sky130_fd_sc_hd__mux2i_1}
 
+test kit-liberty-list {a kit of two gzipped Liberty files expands both} -body {
+    set kit [::reliq::kit::load asap7]
+    list [llength [dict get $kit liberty]] [lmap file [dict get $kit liberty] {file exists $file}] \
+        [lmap file [dict get $kit liberty] {string match {*$*} $file}]
+} -result {2 {1 1} {0 0}}
+test kit-list-missing {the one file of two that does not exist is named} -body {
+    ::reliq::kit::expand nokit nokit.tcl liberty [list $pair_a {$FLOW_HOME/nofile.lib.gz}]
+} -returnCodes error -result "kit nokit: liberty in nokit.tcl names $env(FLOW_HOME)/nofile.lib.gz, which does not exist"
+test kit-expand-words {words that name no variable are kept beside expanded paths} -body {
+    ::reliq::kit::expand nokit nokit.tcl deck_env {PDK ihp-sg13g2 PDK_ROOT $PDK_ROOT}
+} -result [list PDK ihp-sg13g2 PDK_ROOT $env(PDK_ROOT)]
+test kit-expand-unset {an unset variable in the second element} -setup {
+    unset -nocomplain env(RELIQ_NO_SUCH_ROOT)
+} -body {
+    ::reliq::kit::expand nokit nokit.tcl liberty [list $pair_a {$RELIQ_NO_SUCH_ROOT/a.lib}]
+} -returnCodes error -result {kit nokit: liberty in nokit.tcl uses $RELIQ_NO_SUCH_ROOT, which is not set in the environment}
+
+# a scratch kit file with the given lines
+proc kit_file {name lines} {
+    set file [file join $::work $name.tcl]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $file
+}
+test kit-drivers-derived {the first of drivers gives driver and driver_arc} -body {
+    set kit [::reliq::kit::load_file nokit [kit_file derived {
+        {dict set kit name nokit}
+        {dict set kit drivers {c1 {from A to Y sense negative_unate side {}} c2 {from B to X sense positive_unate side {}}}}
+    }]]
+    list [dict get $kit driver] [dict get $kit driver_arc] [dict keys [::reliq::kit::drivers $kit]]
+} -result {c1 {from A to Y sense negative_unate side {}} {c1 c2}}
+test kit-drivers-single {a kit with driver and driver_arc alone gives them as its one driver} -body {
+    ::reliq::kit::drivers [::reliq::kit::load sky130hd]
+} -result {sky130_fd_sc_hd__mux2i_1 {from A0 to Y sense negative_unate side {S 0 A1 0}}}
+test kit-drivers-conflict {a driver that is not the first of drivers} -body {
+    ::reliq::kit::load_file nokit [kit_file conflict {
+        {dict set kit name nokit}
+        {dict set kit driver c2}
+        {dict set kit drivers {c1 {from A to Y sense negative_unate side {}} c2 {from B to X sense positive_unate side {}}}}
+    }]
+} -returnCodes error -match glob -result {kit nokit: driver in */conflict.tcl is c2, but the first of drivers gives c1}
+test kit-drivers-empty {an empty drivers key} -body {
+    ::reliq::kit::load_file nokit [kit_file empty {{dict set kit name nokit} {dict set kit drivers {}}}]
+} -returnCodes error -match glob -result {kit nokit: drivers in */empty.tcl is not a dict of cells and their arcs}
+
+foreach name {sg13g2 asap7} {
+    test kit-load-$name "the $name kit loads, its drivers, receivers and measured cells in the Liberty" -body {
+        set kit [::reliq::kit::load $name]
+        set missing {}
+        foreach cell [concat [dict keys [::reliq::kit::drivers $kit]] [dict keys [dict get $kit receivers]] [dict get $kit lib_cells] [dict get $kit qa_cells]] {
+            if {[catch {::reliq::liberty::holder [dict get $kit liberty] $cell} message]} {
+                lappend missing $message
+            }
+        }
+        list $missing [dict get $kit withheld] [expr {[dict get $kit receiver] in [dict keys [dict get $kit receivers]]}]
+    } -result {{} {} 1}
+}
+test kit-corner-names {each kit's Liberty files hold the operating conditions that its kit file names} -body {
+    set result {}
+    foreach name {sky130hd sg13g2 asap7} {
+        set kit [::reliq::kit::load $name]
+        set expected [expr {[dict exists $kit operating_conditions] ? [dict get $kit operating_conditions] : [dict get $kit corner]}]
+        foreach file [dict get $kit liberty] {
+            lappend result [expr {[dict get [::reliq::liberty::header $file] default_operating_conditions] eq $expected}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+test kit-asap7-header {the two ASAP7 files agree: ps, fF, 10-90 %, 0.63 V, 100 C} -body {
+    set h [::reliq::liberty::header [dict get [::reliq::kit::load asap7] liberty]]
+    list [dict get $h time_unit] [dict get $h cap_unit] [dict get $h slew_lower_threshold_pct_rise] \
+        [dict get $h slew_upper_threshold_pct_fall] [dict get $h voltage] [dict get $h temperature] [llength [dict get $h files]]
+} -result {1e-12 1e-15 10.0 90.0 0.63 100.0 2}
+test kit-sg13g2-header {the sg13g2 file: ns, pF, 20-80 %, 1.08 V, 125 C} -body {
+    set h [::reliq::liberty::header [dict get [::reliq::kit::load sg13g2] liberty]]
+    list [dict get $h time_unit] [dict get $h cap_unit] [dict get $h slew_lower_threshold_pct_rise] \
+        [dict get $h slew_upper_threshold_pct_fall] [dict get $h voltage] [dict get $h temperature]
+} -result {1e-9 1e-12 20.0 80.0 1.08 125.0}
+test kit-asap7-cells {BUFx4 and INVx1 come from INVBUF, NAND2xp5 from SIMPLE} -body {
+    set files [dict get [::reliq::kit::load asap7] liberty]
+    lmap cell {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL} {
+        lindex [split [file tail [::reliq::liberty::holder $files $cell]] _] 1
+    }
+} -result {INVBUF INVBUF SIMPLE}
+
 puts "liberty: shipped sky130 ss_n40C_1v28"
 test sky130-header {ss_n40C_1v28 header values} -body {
     set kit [::reliq::kit::load sky130hd]
