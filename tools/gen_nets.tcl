@@ -47,7 +47,11 @@ proc ::gen_nets::uniform {low high} {
 }
 
 # wire R and C per um of every layer from setRC.tcl, in ohm/um and F/um
-proc ::gen_nets::layers {file} {
+#
+# setRC.tcl gives its values in the units of its platform's Liberty, so the capacitance and
+# resistance units are those of the kit's Liberty header. The wires of set_wire_rc become the
+# layers signal and clock, either with their own values or as the layer that they name.
+proc ::gen_nets::layers {file {cap_unit 1e-12} {res_unit 1e3}} {
     if {![file readable $file]} {
         error "$file: cannot read the wire RC file"
     }
@@ -55,49 +59,76 @@ proc ::gen_nets::layers {file} {
     set lines [split [read $channel] \n]
     close $channel
     set result {}
+    set aliases {}
     set line 0
     foreach text $lines {
         incr line
-        if {![regexp {^\s*set_layer_rc\s+-layer\s} $text]} {
+        if {[regexp {^\s*set_layer_rc\s+-layer\s} $text]} {
+            set command set_layer_rc
+        } elseif {[regexp {^\s*set_wire_rc\s+-(signal|clock)\s} $text -> wire]} {
+            set command set_wire_rc
+        } else {
             continue
         }
         set fields [regexp -all -inline {\S+} $text]
-        set options [lrange $fields 1 end]
+        if {$command eq "set_wire_rc"} {
+            set options [lrange $fields 2 end]
+            if {[llength $options] == 2 && [lindex $options 0] eq "-layer"} {
+                dict set aliases $wire [list [lindex $options 1] $line]
+                continue
+            }
+            if {[llength $options] % 2 == 0 && [dict exists $options -layer]} {
+                error "$file:$line: set_wire_rc -$wire gives a layer and values"
+            }
+            lappend options -layer $wire
+        } else {
+            set options [lrange $fields 1 end]
+        }
         if {[llength $options] % 2} {
-            error "$file:$line: set_layer_rc options do not pair up"
+            error "$file:$line: $command options do not pair up"
         }
         if {![dict exists $options -layer] || ![dict exists $options -capacitance]
                 || ![dict exists $options -resistance]} {
-            error "$file:$line: set_layer_rc needs -layer, -capacitance and -resistance"
+            error "$file:$line: $command needs -layer, -capacitance and -resistance"
         }
         set capacitance [dict get $options -capacitance]
         set resistance [dict get $options -resistance]
         foreach value [list $capacitance $resistance] {
             if {![string is double -strict $value] || $value <= 0} {
-                error "$file:$line: set_layer_rc value '$value' is not a positive number"
+                error "$file:$line: $command value '$value' is not a positive number"
             }
         }
 
-        # convert pF/um and kOhm/um
+        # convert from the Liberty's units per um
         dict set result [dict get $options -layer] [dict create \
-            cap [expr {$capacitance * 1e-12}] res [expr {$resistance * 1e3}] line $line]
+            cap [expr {$capacitance * $cap_unit}] res [expr {$resistance * $res_unit}] line $line]
+    }
+
+    # name the layers of set_wire_rc -layer
+    dict for {wire entry} $aliases {
+        lassign $entry layer line
+        if {![dict exists $result $layer]} {
+            error "$file:$line: set_wire_rc -$wire names layer $layer, which no set_layer_rc gives"
+        }
+        dict set result $wire [dict replace [dict get $result $layer] line $line]
     }
     return $result
 }
 
 # net description from a list of wires {from to layer um ?sections?}
 #
-# The instances are PREFIX0 (driver) and PREFIX1 .. PREFIXn (sinks). The description keeps
-# under labels the node that each wire end (drv, sK or a junction name) became.
-proc ::gen_nets::build {name sinks wires layers {prefix u}} {
+# The instances are PREFIX0 (driver, output pin OUTPUT) and PREFIX1 .. PREFIXn (sinks, input
+# pin INPUT). The description keeps under labels the node that each wire end (drv, sK or a
+# junction name) became.
+proc ::gen_nets::build {name sinks wires layers {prefix u} {output Y} {input A}} {
     variable section_um
-    set ports [list ${prefix}0_Y]
-    set pins [list ${prefix}0:Y]
-    set node [dict create drv ${prefix}0_Y]
+    set ports [list ${prefix}0_$output]
+    set pins [list ${prefix}0:$output]
+    set node [dict create drv ${prefix}0_$output]
     for {set k 1} {$k <= $sinks} {incr k} {
-        lappend ports $prefix${k}_A
-        lappend pins $prefix$k:A
-        dict set node s$k $prefix${k}_A
+        lappend ports $prefix${k}_$input
+        lappend pins $prefix$k:$input
+        dict set node s$k $prefix${k}_$input
     }
 
     set count 0
@@ -200,8 +231,8 @@ proc ::gen_nets::random_tree {sinks layer low high} {
     return $wires
 }
 
-# wires of every case net
-proc ::gen_nets::cases {kit} {
+# wires of every case net, each length times the factor of its layer in sizes
+proc ::gen_nets::cases {kit {sizes {signal 1.0 resistive 1.0}}} {
     set signal [dict get $kit signal_layer]
     set resistive [dict get $kit resistive_layer]
     set nets {}
@@ -229,6 +260,18 @@ proc ::gen_nets::cases {kit} {
     set near 20.0
     set far [expr {round($near * sqrt(10.0))}]
     dict set nets inline [list 2 [list [list drv s1 $resistive $near] [list s1 s2 $resistive $far]]]
+
+    # scale the lengths per layer
+    set factors [dict create $signal [dict get $sizes signal] $resistive [dict get $sizes resistive]]
+    dict for {name shape} $nets {
+        lassign $shape sinks wires
+        set scaled {}
+        foreach wire $wires {
+            lset wire 3 [expr {[lindex $wire 3] * [dict get $factors [lindex $wire 2]]}]
+            lappend scaled $wire
+        }
+        dict set nets $name [list $sinks $scaled]
+    }
     return $nets
 }
 
@@ -237,11 +280,11 @@ proc ::gen_nets::cases {kit} {
 # Each run is cut into sections of its own wire, so the nodes r0 .. rN of the two nets face
 # each other. A coupling capacitor joins every facing pair, carrying half a section at each end
 # of the run and a whole section inside it, like the pi sections of the ground capacitance.
-proc ::gen_nets::coupled_case {kit layers} {
+proc ::gen_nets::coupled_case {kit layers {scale 1.0} {suffix {}} {output Y} {input A}} {
     variable section_um
     variable coupling_ratio
     set layer [dict get $kit signal_layer]
-    set run 50.0
+    set run [expr {50.0 * $scale}]
     set sections [expr {max(1, int(ceil($run / $section_um - 1e-9)))}]
     set length [expr {$run / $sections}]
 
@@ -251,10 +294,11 @@ proc ::gen_nets::coupled_case {kit layers} {
         lappend wires [list r[expr {$k - 1}] r$k $layer $length 1]
     }
     set end r$sections
-    set a [build coupled_a 2 [concat [list [list drv r0 $layer 2]] $wires \
-        [list [list $end s1 $layer 3] [list $end s2 $layer 5]]] $layers a]
-    set b [build coupled_b 1 [concat [list [list drv r0 $layer 2]] $wires \
-        [list [list $end s1 $layer 3]]] $layers b]
+    set stub [list [expr {2 * $scale}] [expr {3 * $scale}] [expr {5 * $scale}]]
+    set a [build coupled_a$suffix 2 [concat [list [list drv r0 $layer [lindex $stub 0]]] $wires \
+        [list [list $end s1 $layer [lindex $stub 1]] [list $end s2 $layer [lindex $stub 2]]]] $layers a $output $input]
+    set b [build coupled_b$suffix 1 [concat [list [list drv r0 $layer [lindex $stub 0]]] $wires \
+        [list [list $end s1 $layer [lindex $stub 1]]]] $layers b $output $input]
 
     # couple the facing nodes
     set section [expr {$coupling_ratio * [dict get $layers $layer cap] * $length}]
@@ -295,7 +339,7 @@ proc ::gen_nets::grounded {net} {
 }
 
 # write the files of the coupled case: one SPEF and one Verilog, a NET.sp per net
-proc ::gen_nets::write_coupled {nets dir kit limits} {
+proc ::gen_nets::write_coupled {nets dir limits {suffix {}}} {
     variable spef_options
     variable header
     foreach net $nets {
@@ -303,12 +347,14 @@ proc ::gen_nets::write_coupled {nets dir kit limits} {
         ::reliq::netlist::write_sp [grounded $net] [file join $dir $name.sp] \
             "$header; coupling capacitors grounded at this net's nodes, factor 1; not read through the SPEF reader"
     }
-    ::reliq::netlist::write_spef_nets $nets [file join $dir coupled.spef] [dict merge \
-        [dict get $spef_options coupled] [dict create design coupled \
-        header $header driver_cell [dict get $kit driver] receiver_cell [dict get $kit receiver]]]
-    ::reliq::netlist::write_v_nets $nets [file join $dir coupled.v] [dict create module coupled \
-        header $header driver_cell [dict get $kit driver] driver_inputs [dict get $limits driver_inputs] \
-        receiver_cell [dict get $kit receiver] receiver_output [dict get $limits receiver_output]]
+    set options [dict get $spef_options coupled]
+    dict set options name_map [dict get $options name_map]$suffix
+    ::reliq::netlist::write_spef_nets $nets [file join $dir coupled$suffix.spef] [dict merge $options \
+        [dict create design coupled$suffix header $header \
+        driver_cell [dict get $limits driver_cell] receiver_cell [dict get $limits receiver_cell]]]
+    ::reliq::netlist::write_v_nets $nets [file join $dir coupled$suffix.v] [dict create module coupled$suffix \
+        header $header driver_cell [dict get $limits driver_cell] driver_inputs [dict get $limits driver_inputs] \
+        receiver_cell [dict get $limits receiver_cell] receiver_output [dict get $limits receiver_output]]
 }
 
 # large random tree: a four-sink skeleton cut fine, with dead-end stubs of equal total length
@@ -391,24 +437,30 @@ proc ::gen_nets::driver_resistance {table row time_unit cap_unit} {
     return [expr {$slope * $time_unit / $cap_unit}]
 }
 
+# a value in a unit {scale name}, for messages and tables
+proc ::gen_nets::shown {value unit {format %.4g}} {
+    lassign $unit scale name
+    return "[format $format [expr {$value / $scale}]] $name"
+}
+
 # rule (a): total load inside the driver's load index
-proc ::gen_nets::rule_load {total first last} {
+proc ::gen_nets::rule_load {total first last {unit {1.0 F}}} {
     if {$total < $first} {
-        return [format "rule (a): total C %.4g F is below the first load index %.4g F" $total $first]
+        return "rule (a): total C [shown $total $unit] is below the first load index [shown $first $unit]"
     }
     if {$total > $last} {
-        return [format "rule (a): total C %.4g F is above the last load index %.4g F" $total $last]
+        return "rule (a): total C [shown $total $unit] is above the last load index [shown $last $unit]"
     }
     return {}
 }
 
-# rule (b): estimated sink slews inside the receiver's slew index
-proc ::gen_nets::rule_slew {low high first last} {
+# rule (b): estimated sink slews inside the receivers' slew index
+proc ::gen_nets::rule_slew {low high first last {unit {1.0 s}}} {
     if {$low < $first} {
-        return [format "rule (b): estimated sink slew %.4g s is below the first slew index %.4g s" $low $first]
+        return "rule (b): estimated sink slew [shown $low $unit] is below the first slew index [shown $first $unit]"
     }
     if {$high > $last} {
-        return [format "rule (b): estimated sink slew %.4g s is above the last slew index %.4g s" $high $last]
+        return "rule (b): estimated sink slew [shown $high $unit] is above the last slew index [shown $last $unit]"
     }
     return {}
 }
@@ -423,20 +475,26 @@ proc ::gen_nets::rule_ratio {wire driver limit} {
     return {}
 }
 
-# the timing group of an arc
+# the timing group of an arc, the unconditional one where the cell also has groups with when
 proc ::gen_nets::arc {cell from to sense} {
+    set found {}
     foreach timing [dict get $cell timing] {
         if {[dict get $timing pin] eq $to && [dict get $timing related_pin] eq $from
                 && [dict exists $timing timing_sense] && [dict get $timing timing_sense] eq $sense} {
-            foreach table {cell_rise cell_fall rise_transition fall_transition} {
-                if {![dict exists $timing $table]} {
-                    error "[dict get $cell file]:[dict get $timing line]: arc $from -> $to of [dict get $cell name] has no $table"
-                }
+            if {$found eq {} || ([dict exists $found when] && ![dict exists $timing when])} {
+                set found $timing
             }
-            return $timing
         }
     }
-    error "[dict get $cell file]: [dict get $cell name] has no $sense arc $from -> $to"
+    if {$found eq {}} {
+        error "[dict get $cell file]: [dict get $cell name] has no $sense arc $from -> $to"
+    }
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $found $table]} {
+            error "[dict get $cell file]:[dict get $found line]: arc $from -> $to of [dict get $cell name] has no $table"
+        }
+    }
+    return $found
 }
 
 # common span of an index over the four tables of an arc
@@ -451,16 +509,33 @@ proc ::gen_nets::index_span {timing index} {
     return [list $first $last]
 }
 
-# limits read from the Liberty
-proc ::gen_nets::limits {kit} {
-    set file [dict get $kit liberty]
-    set header [::reliq::liberty::header $file]
+# unit of a scale in SI, {scale name}; a scale with no name of its own is written out
+proc ::gen_nets::unit_of {scale names base} {
+    foreach {value name} $names {
+        if {abs($scale - $value) <= 1e-9 * $value} {
+            return [list $scale $name]
+        }
+    }
+    return [list $scale "x [format %g $scale] $base"]
+}
+
+# limits of one driver's nets, read from the Liberty
+proc ::gen_nets::limits {kit {driver_cell {}}} {
+    set files [dict get $kit liberty]
+    set header [::reliq::liberty::header $files]
     set time_unit [dict get $header time_unit]
     set cap_unit [dict get $header cap_unit]
 
     # read the driver arc
-    set driver [::reliq::liberty::cell $file [dict get $kit driver]]
-    set arc_spec [dict get $kit driver_arc]
+    set drivers [::reliq::kit::drivers $kit]
+    if {$driver_cell eq {}} {
+        set driver_cell [lindex [dict keys $drivers] 0]
+    }
+    if {![dict exists $drivers $driver_cell]} {
+        error "kit [dict get $kit name]: $driver_cell is not one of its drivers"
+    }
+    set arc_spec [dict get $drivers $driver_cell]
+    set driver [::reliq::liberty::cell $files $driver_cell]
     set timing [arc $driver [dict get $arc_spec from] [dict get $arc_spec to] [dict get $arc_spec sense]]
     lassign [index_span $timing index_2] load_first load_last
     set slews [dict get $timing cell_rise index_1]
@@ -468,8 +543,8 @@ proc ::gen_nets::limits {kit} {
     set r_rise [driver_resistance [dict get $timing cell_rise] $row $time_unit $cap_unit]
     set r_fall [driver_resistance [dict get $timing cell_fall] $row $time_unit $cap_unit]
 
-    # read the receiver input pin and arc
-    set receiver [::reliq::liberty::cell $file [dict get $kit receiver]]
+    # read the input pin of the receiver at every sink
+    set receiver [::reliq::liberty::cell $files [dict get $kit receiver]]
     set in [dict get $kit receiver_pins in]
     set out [dict get $kit receiver_pins out]
     set pin [dict get $receiver pins $in]
@@ -479,8 +554,21 @@ proc ::gen_nets::limits {kit} {
             set pin_cap [expr {max($pin_cap, [dict get $pin $attribute])}]
         }
     }
-    set receiver_timing [arc $receiver $in $out negative_unate]
-    lassign [index_span $receiver_timing index_1] slew_first slew_last
+
+    # take the slew index that every receiver of the kit covers
+    set receivers [dict create [dict get $kit receiver] [dict get $kit receiver_pins]]
+    if {[dict exists $kit receivers]} {
+        set receivers [dict merge $receivers [dict get $kit receivers]]
+    }
+    set slew_first -Inf
+    set slew_last Inf
+    dict for {name pins} $receivers {
+        set sense [expr {[dict exists $pins sense] ? [dict get $pins sense] : "negative_unate"}]
+        set cell [::reliq::liberty::cell $files $name]
+        lassign [index_span [arc $cell [dict get $pins in] [dict get $pins out] $sense] index_1] first last
+        set slew_first [expr {max($slew_first, $first)}]
+        set slew_last [expr {min($slew_last, $last)}]
+    }
 
     # slew thresholds give the factor from Elmore delay to a single-pole slew
     set lower [dict get $header slew_lower_threshold_pct_rise]
@@ -494,6 +582,9 @@ proc ::gen_nets::limits {kit} {
         }
     }
     return [dict create header $header timing $timing \
+        driver_cell $driver_cell driver_arc $arc_spec driver_output [dict get $arc_spec to] \
+        receiver_cell [dict get $kit receiver] receiver_input $in receivers [dict keys $receivers] \
+        time [unit_of $time_unit {1e-15 fs 1e-12 ps 1e-9 ns 1e-6 us} s] cap [unit_of $cap_unit {1e-15 fF 1e-12 pF} F] \
         load_first [expr {$load_first * $cap_unit}] load_last [expr {$load_last * $cap_unit}] \
         row $row row_slew [expr {[lindex $slews $row] * $time_unit}] \
         r_rise $r_rise r_fall $r_fall pin_cap [expr {$pin_cap * $cap_unit}] \
@@ -547,11 +638,11 @@ proc ::gen_nets::figures {net limits resistive} {
 
     # apply the rules
     set broken {}
-    set message [rule_load $total [dict get $limits load_first] [dict get $limits load_last]]
+    set message [rule_load $total [dict get $limits load_first] [dict get $limits load_last] [dict get $limits cap]]
     if {$message ne {}} {
         lappend broken $message
     } else {
-        set message [rule_slew $low $high [dict get $limits slew_first] [dict get $limits slew_last]]
+        set message [rule_slew $low $high [dict get $limits slew_first] [dict get $limits slew_last] [dict get $limits time]]
         if {$message ne {}} {
             lappend broken $message
         }
@@ -567,27 +658,32 @@ proc ::gen_nets::figures {net limits resistive} {
 }
 
 # write the three files of a net
-proc ::gen_nets::write {net dir kit limits} {
+proc ::gen_nets::write {net dir limits {shape {}}} {
     variable spef_options
     variable header
     set name [dict get $net name]
-    set options [dict get $spef_options $name]
+    if {$shape eq {}} {
+        set shape $name
+    }
+    set options [dict get $spef_options $shape]
     ::reliq::netlist::write_sp $net [file join $dir $name.sp] "$header; not read through the SPEF reader"
     ::reliq::netlist::write_spef $net [file join $dir $name.spef] [dict merge $options [dict create \
-        header $header driver_cell [dict get $kit driver] receiver_cell [dict get $kit receiver]]]
+        header $header driver_cell [dict get $limits driver_cell] receiver_cell [dict get $limits receiver_cell]]]
     ::reliq::netlist::write_v $net [file join $dir $name.v] [dict create header $header \
-        driver_cell [dict get $kit driver] driver_inputs [dict get $limits driver_inputs] \
-        receiver_cell [dict get $kit receiver] receiver_output [dict get $limits receiver_output]]
+        driver_cell [dict get $limits driver_cell] driver_inputs [dict get $limits driver_inputs] \
+        receiver_cell [dict get $limits receiver_cell] receiver_output [dict get $limits receiver_output]]
 }
 
-# print the limits and how they are found
+# print the limits and how they are found, in the Liberty's units
 proc ::gen_nets::print_limits {limits} {
     set header [dict get $limits header]
-    puts [format "driver load index %.4g .. %.4g fF; receiver input slew index %.4g .. %.4g ns" \
-        [expr {[dict get $limits load_first] * 1e15}] [expr {[dict get $limits load_last] * 1e15}] \
-        [expr {[dict get $limits slew_first] * 1e9}] [expr {[dict get $limits slew_last] * 1e9}]]
-    puts [format "driver R = (delay at last load - delay at first load) / (last load - first load), A0->Y table row %d (input slew %.4g ns)" \
-        [dict get $limits row] [expr {[dict get $limits row_slew] * 1e9}]]
+    set time [dict get $limits time]
+    set cap [dict get $limits cap]
+    set arc [dict get $limits driver_arc]
+    puts "driver [dict get $limits driver_cell], arc [dict get $arc from] -> [dict get $arc to] [dict get $arc sense]"
+    puts "driver load index [shown [dict get $limits load_first] $cap] .. [shown [dict get $limits load_last] $cap];\
+        input slew index of the receivers ([join [dict get $limits receivers] {, }]) [shown [dict get $limits slew_first] $time] .. [shown [dict get $limits slew_last] $time]"
+    puts "driver R = (delay at last load - delay at first load) / (last load - first load), table row [dict get $limits row] (input slew [shown [dict get $limits row_slew] $time])"
     puts [format "driver R rise %.1f ohm, fall %.1f ohm; rule (c) uses the stronger edge, %.1f ohm" \
         [dict get $limits r_rise] [dict get $limits r_fall] \
         [expr {min([dict get $limits r_rise], [dict get $limits r_fall])}]]
@@ -595,78 +691,102 @@ proc ::gen_nets::print_limits {limits} {
         [dict get $limits factor] [dict get $limits factor] [dict get $limits lower] [dict get $limits upper] \
         [dict get $header slew_derate_from_library]]
     puts "total C counts the receivers' largest input pin capacitance; wire R is the largest driver-to-sink path resistance"
-    puts [format "%-10s %5s %8s %8s %9s %9s %9s %7s %9s %9s %9s %5s  %s" net sinks sections "C fF" "R ohm" \
-        "Rrise" "Rfall" ratio "Elmore" "slew min" "slew max" rules result]
+    puts [format "%-18s %5s %8s %10s %9s %9s %9s %7s %10s %10s %10s %5s  %s" net sinks sections \
+        "C [lindex $cap 1]" "R ohm" "Rrise" "Rfall" ratio "Elmore [lindex $time 1]" \
+        "slew min" "slew max" rules result]
 }
 
 proc ::gen_nets::print_row {net figures limits rules} {
+    set time [lindex [dict get $limits time] 0]
+    set cap [lindex [dict get $limits cap] 0]
     set result [expr {[dict get $figures broken] eq {} ? "written" : "NOT WRITTEN"}]
-    puts [format "%-10s %5d %8d %8.3f %9.1f %9.1f %9.1f %6.1f%% %7.2fps %7.4fns %7.4fns %5s  %s" \
+
+    # a slew outside the driver's load index has no estimate
+    set slews {}
+    foreach key {slew_low slew_high} {
+        set value [dict get $figures $key]
+        lappend slews [expr {[string is double -strict $value] && $value == $value ? [format %.4g [expr {$value / $time}]] : "none"}]
+    }
+    puts [format "%-18s %5d %8d %10.4g %9.1f %9.1f %9.1f %6.1f%% %10.4g %10s %10s %5s  %s" \
         [dict get $net name] [expr {[llength [dict get $net ports]] - 1}] [llength [dict get $net res]] \
-        [expr {[dict get $figures total] * 1e15}] [dict get $figures wire_r] \
+        [expr {[dict get $figures total] / $cap}] [dict get $figures wire_r] \
         [dict get $limits r_rise] [dict get $limits r_fall] [expr {100.0 * [dict get $figures ratio]}] \
-        [expr {[dict get $figures elmore_max] * 1e12}] \
-        [expr {[dict get $figures slew_low] * 1e9}] [expr {[dict get $figures slew_high] * 1e9}] $rules $result]
+        [expr {[dict get $figures elmore_max] / $time}] {*}$slews $rules $result]
 }
 
-# write the case nets of a kit
+# write the case nets of a kit, one set for each of its drivers
 proc ::gen_nets::main_cases {kit_name dir} {
     variable state
     variable seed
-    set state $seed
     set kit [::reliq::kit::load $kit_name]
-    set layers [layers [dict get $kit setrc]]
-    set limits [limits $kit]
+    set header [::reliq::liberty::header [dict get $kit liberty]]
+    set layers [layers [dict get $kit setrc] [dict get $header cap_unit] [dict get $header res_unit]]
     if {$dir eq {}} {
         set dir [::reliq::paths::file cases $kit_name]
     }
     file mkdir $dir
 
     puts "gen_nets: kit $kit_name, seed $seed, pi sections of at most $::gen_nets::section_um um, into $dir"
+    puts "wire R and C per um from [dict get $kit setrc], read in the units of the kit's Liberty"
     dict for {layer values} $layers {
-        puts [format "layer %-5s %.4g ohm/um %.4g fF/um" $layer [dict get $values res] [expr {[dict get $values cap] * 1e15}]]
+        puts [format "layer %-7s %.4g ohm/um %.4g fF/um" $layer [dict get $values res] [expr {[dict get $values cap] * 1e15}]]
     }
-    print_limits $limits
 
     set failed {}
-    dict for {name shape} [cases $kit] {
-        lassign $shape sinks wires
-        set net [build $name $sinks $wires $layers]
-        set resistive [expr {$name in {line_long inline}}]
-        set figures [figures $net $limits $resistive]
-        print_row $net $figures $limits [expr {$resistive ? "abc" : "ab"}]
-        if {[dict get $figures broken] ne {}} {
-            foreach message [dict get $figures broken] {
-                puts "  $name: $message"
-            }
-            lappend failed $name
-            continue
+    foreach driver [dict keys [::reliq::kit::drivers $kit]] {
+        set state $seed
+        set limits [limits $kit $driver]
+        set sizes {signal 1.0 resistive 1.0}
+        if {[dict exists $kit net_sizes $driver]} {
+            set sizes [dict merge $sizes [dict get $kit net_sizes $driver]]
         }
-        write $net $dir $kit $limits
-    }
+        set suffix [expr {[dict exists $sizes suffix] ? "_[dict get $sizes suffix]" : ""}]
+        puts ""
+        puts "gen_nets: nets of $driver, wire lengths times [dict get $sizes signal] on [dict get $kit signal_layer] and [dict get $sizes resistive] on [dict get $kit resistive_layer][expr {$suffix ne {} ? ", names ending in $suffix" : ""}]"
+        print_limits $limits
 
-    # size the coupled pair with its coupling grounded as load
-    set case [coupled_case $kit $layers]
-    set nets [coupled_nets $case]
-    set broken 0
-    foreach net $nets {
-        set figures [figures [grounded $net] $limits 0]
-        print_row $net $figures $limits ab
-        foreach message [dict get $figures broken] {
-            puts "  [dict get $net name]: $message"
-            set broken 1
+        set output [dict get $limits driver_output]
+        set input [dict get $limits receiver_input]
+        dict for {shape wires} [cases $kit $sizes] {
+            lassign $wires sinks wires
+            set name $shape$suffix
+            set net [build $name $sinks $wires $layers u $output $input]
+            set resistive [expr {$shape in {line_long inline}}]
+            set figures [figures $net $limits $resistive]
+            print_row $net $figures $limits [expr {$resistive ? "abc" : "ab"}]
+            if {[dict get $figures broken] ne {}} {
+                foreach message [dict get $figures broken] {
+                    puts "  $name: $message"
+                }
+                lappend failed $name
+                continue
+            }
+            write $net $dir $limits $shape
         }
-    }
-    set coupling 0.0
-    foreach entry [dict get $case couplings] {
-        set coupling [expr {$coupling + [lindex $entry 2]}]
-    }
-    puts [format "coupled_a, coupled_b: %d coupling capacitors, %.3f fF in all, counted in C fF as grounded at each net's own node" \
-        [llength [dict get $case couplings]] [expr {$coupling * 1e15}]]
-    if {$broken} {
-        lappend failed coupled_a coupled_b
-    } else {
-        write_coupled $nets $dir $kit $limits
+
+        # size the coupled pair with its coupling grounded as load
+        set case [coupled_case $kit $layers [dict get $sizes signal] $suffix $output $input]
+        set nets [coupled_nets $case]
+        set broken 0
+        foreach net $nets {
+            set figures [figures [grounded $net] $limits 0]
+            print_row $net $figures $limits ab
+            foreach message [dict get $figures broken] {
+                puts "  [dict get $net name]: $message"
+                set broken 1
+            }
+        }
+        set coupling 0.0
+        foreach entry [dict get $case couplings] {
+            set coupling [expr {$coupling + [lindex $entry 2]}]
+        }
+        puts "coupled_a$suffix, coupled_b$suffix: [llength [dict get $case couplings]] coupling capacitors,\
+            [shown $coupling [dict get $limits cap]] in all, counted in C as grounded at each net's own node"
+        if {$broken} {
+            lappend failed coupled_a$suffix coupled_b$suffix
+        } else {
+            write_coupled $nets $dir $limits $suffix
+        }
     }
 
     if {$failed ne {}} {
@@ -685,7 +805,8 @@ proc ::gen_nets::main_big {nodes dir kit_name} {
         error "gen_nets: --big needs a node count of at least 10, got '$nodes'"
     }
     set kit [::reliq::kit::load $kit_name]
-    set layers [layers [dict get $kit setrc]]
+    set header [::reliq::liberty::header [dict get $kit liberty]]
+    set layers [layers [dict get $kit setrc] [dict get $header cap_unit] [dict get $header res_unit]]
     set limits [limits $kit]
     file mkdir $dir
 
@@ -700,7 +821,7 @@ proc ::gen_nets::main_big {nodes dir kit_name} {
         }
         return 1
     }
-    write $net $dir $kit $limits
+    write $net $dir $limits
     return 0
 }
 

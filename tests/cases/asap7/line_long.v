@@ -1,0 +1,9 @@
+// line_long: written by tools/gen_nets.tcl from its own description (seed 1)
+module line_long (A, u1_Y);
+  input A;
+  output u1_Y;
+  wire line_long;
+
+  BUFx4_ASAP7_75t_SL u0 (.A(A), .Y(line_long));
+  INVx1_ASAP7_75t_SL u1 (.A(line_long), .Y(u1_Y));
+endmodule

@@ -1,0 +1,133 @@
+* fork_a221oi: written by tools/gen_nets.tcl from its own description (seed 1); not read through the SPEF reader
+* ports: u0_Y u1_A u2_A
+.subckt fork_a221oi u0_Y u1_A u2_A
+R1 u0_Y n1 10.36295
+R2 n1 n2 10.36295
+R3 n2 n3 10.36295
+R4 n3 n4 10.36295
+R5 n4 n5 10.36295
+R6 n5 n6 10.36295
+R7 n6 n7 10.36295
+R8 n7 n8 10.36295
+R9 n8 n9 10.36295
+R10 n9 n10 10.36295
+R11 n10 n11 10.36295
+R12 n11 n12 10.36295
+R13 n12 n13 10.36295
+R14 n13 n14 10.36295
+R15 n14 n15 10.36295
+R16 n15 n16 10.36295
+R17 n16 n17 10.36295
+R18 n17 n18 10.36295
+R19 n18 n19 10.36295
+R20 n19 n20 10.36295
+R21 n20 n21 10.36295
+R22 n21 n22 10.36295
+R23 n22 n23 10.36295
+R24 n23 n24 10.36295
+R25 n24 n25 10.36295
+R26 n25 n26 10.36295
+R27 n26 n27 10.36295
+R28 n27 n28 10.36295
+R29 n28 n29 10.36295
+R30 n29 n30 10.36295
+R31 n30 n31 10.36295
+R32 n31 n32 10.36295
+R33 n32 n33 10.36295
+R34 n33 n34 10.36295
+R35 n34 n35 10.36295
+R36 n35 n36 10.36295
+R37 n36 n37 10.36295
+R38 n37 n38 10.36295
+R39 n38 n39 10.36295
+R40 n39 n40 10.36295
+R41 n40 n41 10.36295
+R42 n41 n42 10.36295
+R43 n42 n43 10.36295
+R44 n43 u1_A 10.36295
+R45 n24 n44 10.36295
+R46 n44 n45 10.36295
+R47 n45 n46 10.36295
+R48 n46 n47 10.36295
+R49 n47 n48 10.36295
+R50 n48 n49 10.36295
+R51 n49 n50 10.36295
+R52 n50 n51 10.36295
+R53 n51 n52 10.36295
+R54 n52 n53 10.36295
+R55 n53 n54 10.36295
+R56 n54 n55 10.36295
+R57 n55 n56 10.36295
+R58 n56 n57 10.36295
+R59 n57 n58 10.36295
+R60 n58 n59 10.36295
+R61 n59 n60 10.36295
+R62 n60 n61 10.36295
+R63 n61 n62 10.36295
+R64 n62 u2_A 10.36295
+C1 u0_Y 0 4.3268e-16
+C2 u1_A 0 4.3268e-16
+C3 u2_A 0 4.3268e-16
+C4 n1 0 8.6536e-16
+C5 n2 0 8.6536e-16
+C6 n3 0 8.6536e-16
+C7 n4 0 8.6536e-16
+C8 n5 0 8.6536e-16
+C9 n6 0 8.6536e-16
+C10 n7 0 8.6536e-16
+C11 n8 0 8.6536e-16
+C12 n9 0 8.6536e-16
+C13 n10 0 8.6536e-16
+C14 n11 0 8.6536e-16
+C15 n12 0 8.6536e-16
+C16 n13 0 8.6536e-16
+C17 n14 0 8.6536e-16
+C18 n15 0 8.6536e-16
+C19 n16 0 8.6536e-16
+C20 n17 0 8.6536e-16
+C21 n18 0 8.6536e-16
+C22 n19 0 8.6536e-16
+C23 n20 0 8.6536e-16
+C24 n21 0 8.6536e-16
+C25 n22 0 8.6536e-16
+C26 n23 0 8.6536e-16
+C27 n24 0 1.29804e-15
+C28 n25 0 8.6536e-16
+C29 n26 0 8.6536e-16
+C30 n27 0 8.6536e-16
+C31 n28 0 8.6536e-16
+C32 n29 0 8.6536e-16
+C33 n30 0 8.6536e-16
+C34 n31 0 8.6536e-16
+C35 n32 0 8.6536e-16
+C36 n33 0 8.6536e-16
+C37 n34 0 8.6536e-16
+C38 n35 0 8.6536e-16
+C39 n36 0 8.6536e-16
+C40 n37 0 8.6536e-16
+C41 n38 0 8.6536e-16
+C42 n39 0 8.6536e-16
+C43 n40 0 8.6536e-16
+C44 n41 0 8.6536e-16
+C45 n42 0 8.6536e-16
+C46 n43 0 8.6536e-16
+C47 n44 0 8.6536e-16
+C48 n45 0 8.6536e-16
+C49 n46 0 8.6536e-16
+C50 n47 0 8.6536e-16
+C51 n48 0 8.6536e-16
+C52 n49 0 8.6536e-16
+C53 n50 0 8.6536e-16
+C54 n51 0 8.6536e-16
+C55 n52 0 8.6536e-16
+C56 n53 0 8.6536e-16
+C57 n54 0 8.6536e-16
+C58 n55 0 8.6536e-16
+C59 n56 0 8.6536e-16
+C60 n57 0 8.6536e-16
+C61 n58 0 8.6536e-16
+C62 n59 0 8.6536e-16
+C63 n60 0 8.6536e-16
+C64 n61 0 8.6536e-16
+C65 n62 0 8.6536e-16
+.ends fork_a221oi
