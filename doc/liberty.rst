@@ -4,7 +4,7 @@ Measured Liberty
 RELIQ measures its own Liberty of the kit's cells with ngspice, at the kit's lowest-voltage
 corner, from the cell netlists that ``signoff`` simulates. You build it with::
 
-    make lib              # signoff extract, then every cell of kits/KIT.tcl lib_cells
+    make lib              # make extract, then every cell of kits/KIT.tcl lib_cells
 
 ``make lib`` writes two libraries:
 
@@ -110,10 +110,14 @@ buf_1             8          7
 Netlists
 --------
 
-The cells are simulated from the netlists that ``signoff extract signoff/sky130hd.toml`` writes,
-with ``parasitics = "c"``. The kit median was measured with both extractions, in trial runs of
-signoff's reference check on 2026-12-20, before the unconditional groups were split by sense
-(finding T7).
+The cells are simulated from the netlists that ``make extract`` writes into ``build/extracted``.
+For sky130hd and sg13g2 it runs ``signoff extract signoff/KIT.toml``, with ``parasitics = "c"``.
+ASAP7 cells have no layout, so for that kit it prepares the cells of the kit's plain netlist as
+``signoff`` does (``doc/kits.rst`` gives the rules). The kit's Liberty may be several files, and
+gzipped, as ``doc/kits.rst`` describes.
+
+On sky130hd the kit median was measured with both extractions, in trial runs of signoff's
+reference check on 2026-12-20, before the unconditional groups were split by sense (finding T7).
 
 =========== ============ =========== =========== =========== =========== ==================
 extraction  kit median   mux2i_1     inv_1       nand2_1     buf_1       ngspice s a point
@@ -186,7 +190,11 @@ test                           what it checks
                                inv_1 point at two step ceilings (641.342 against 641.646 ps),
                                and a cell whose output is held low, which is left out
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
-``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit
+``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,
+                               gzipped and garbled gzip files, missing semicolons, kits of two
+                               files (a cell in both or in none, headers that disagree)
+``tests/prepared.test``        the preparation of ASAP7's plain netlist and its agreement with
+                               signoff's bench netlist
 ============================== ================================================================
 
 Neither OpenSTA 3.1.0 nor Yosys 0.69 reports an attribute that Liberty does not define, so the
