@@ -317,6 +317,11 @@ test gzip-not-gzip {a file named .gz that holds plain text} -body {
 test gzip-empty {an empty file named .gz} -body {
     ::reliq::liberty::header [write_bytes empty.lib.gz {}]
 } -returnCodes error -match glob -result "*empty.lib.gz:1: gzip file is empty"
+known_miss gzip-repeated-member {a gzip file whose one member is repeated unchanged, which the trailer check cannot tell from one member} {
+    set data [bytes $pair_b]
+    set file [write_bytes repeated.lib.gz $data$data]
+    list [catch {::reliq::liberty::header $file} message] [string match "*: more data follows the end of the gzip stream" $message]
+} {1 1}
 test gzip-magic {a gzipped file without .gz in its name is read by its magic bytes} -body {
     dict get [::reliq::liberty::header [write_bytes packed.lib [bytes $pair_b]]] library
 } -result pair_b

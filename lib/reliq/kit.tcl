@@ -13,7 +13,6 @@ proc ::reliq::kit::load {name} {
 
 # read the kit file of a name from a given file
 proc ::reliq::kit::load_file {name file} {
-
     # source the kit in this proc's scope so its dict stays local
     if {[catch {source $file} message]} {
         error "kit $name: $file failed to load: $message"
