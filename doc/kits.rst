@@ -52,6 +52,8 @@ sta_warnings        per shipped Liberty file, the warnings that OpenSTA prints o
 An arc of ``drivers`` is a dict with ``from``, ``to``, ``sense`` and ``side`` (the levels of the
 other inputs). A kit with ``driver`` and ``driver_arc`` alone has that one driver, and
 ``::reliq::kit::drivers`` gives the drivers of any kit as a dict of cell and arc.
+``::reliq::paths::driver_of`` gives the driver that a committed net was sized for, read from its
+``NET.v``, and ``::reliq::paths::driver_nets`` gives the nets of one driver.
 
 Liberty of several files
 ------------------------

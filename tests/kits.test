@@ -24,18 +24,6 @@ proc folder {dir} {
     return $result
 }
 
-# the driver cells that a NET.v instantiates, of the kit's drivers
-proc verilog_drivers {kit file} {
-    set drivers [dict keys [::reliq::kit::drivers $kit]]
-    set found {}
-    foreach line [split [read_text $file] \n] {
-        if {[regexp {^\s*(\S+)\s+\S+\s*\(} $line -> cell] && $cell in $drivers && $cell ni $found} {
-            lappend found $cell
-        }
-    }
-    return $found
-}
-
 proc same {a b} {
     expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}
 }
@@ -79,15 +67,11 @@ foreach name $kits {
     test driver-named-$name "$name: each NET.v names one of the kit's drivers, and its nets carry that driver's suffix" -body {
         set problems {}
         dict for {net spef} $files {
-            set found [verilog_drivers $kit [::reliq::paths::verilog_of $spef]]
-            if {[llength $found] != 1} {
-                lappend problems "$net: drivers $found"
-                continue
-            }
-            set sizes [expr {[dict exists $kit net_sizes [lindex $found 0]] ? [dict get $kit net_sizes [lindex $found 0]] : {}}]
+            set driver [::reliq::paths::driver_of $name $net]
+            set sizes [expr {[dict exists $kit net_sizes $driver] ? [dict get $kit net_sizes $driver] : {}}]
             set suffix [expr {[dict exists $sizes suffix] ? "_[dict get $sizes suffix]" : ""}]
             if {![string match *$suffix $net]} {
-                lappend problems "$net: driver [lindex $found 0], suffix $suffix"
+                lappend problems "$net: driver $driver, suffix $suffix"
             }
         }
         set problems
@@ -95,8 +79,8 @@ foreach name $kits {
 
     test distinct-$name "$name: nets of different drivers are distinct nets" -body {
         set drivers {}
-        dict for {net spef} $files {
-            dict lappend drivers [verilog_drivers $kit [::reliq::paths::verilog_of $spef]] $net
+        foreach driver [dict keys [::reliq::kit::drivers $kit]] {
+            dict set drivers $driver [::reliq::paths::driver_nets $name $driver]
         }
         set shared {}
         foreach {a nets_a} $drivers {
@@ -106,14 +90,18 @@ foreach name $kits {
                 }
             }
         }
-        list [lsort [dict keys $drivers]] [expr {[llength [dict keys $files]] == [llength [lsort -unique [dict keys $files]]]}] $shared
-    } -result [list [lsort [dict keys [::reliq::kit::drivers $kit]]] 1 {}]
+        set counted 0
+        foreach {driver nets} $drivers {
+            incr counted [llength $nets]
+        }
+        list [expr {$counted == [dict size $files]}] [lmap {driver nets} $drivers {expr {[llength $nets] > 0}}] $shared
+    } -result [list 1 [lrepeat [dict size [::reliq::kit::drivers $kit]] 1] {}]
 
     test rules-$name "$name: every committed net keeps its load and sink slews inside the indices, and each driver has a net of 20 % or more" -body {
         set problems {}
         set best {}
         dict for {net spef} $files {
-            set driver [verilog_drivers $kit [::reliq::paths::verilog_of $spef]]
+            set driver [::reliq::paths::driver_of $name $net]
             set limits [dict get [kit_limits $name] $driver]
             set figures [::gen_nets::figures [::reliq::netlist::read_sp [::reliq::paths::file spice $name $net]] $limits 0]
             foreach message [dict get $figures broken] {
@@ -132,6 +120,19 @@ foreach name $kits {
         list [dict size $best] $problems
     } -result [list [dict size [::reliq::kit::drivers $kit]] {}]
 }
+
+test driver-of {the driver of a net, of sky130hd's one driver and of each sg13g2 driver} -body {
+    list [::reliq::paths::driver_of sky130hd coupled_b] [::reliq::paths::driver_of sg13g2 fork_a221oi] \
+        [::reliq::paths::driver_of sg13g2 coupled_b_buf8] [llength [::reliq::paths::driver_nets sg13g2 sg13g2_buf_8]] \
+        [::reliq::paths::driver_nets asap7 sg13g2_buf_8]
+} -result {sky130_fd_sc_hd__mux2i_1 sg13g2_a221oi_1 sg13g2_buf_8 11 {}}
+test driver-of-none {a NET.v that instantiates none of the drivers, or two of them} -body {
+    set none [scratch none.v "module none (A, u1_Y);\n  sg13g2_inv_1 u1 (.A(A), .Y(u1_Y));\nendmodule\n"]
+    set two [scratch two.v "module two (A, B);\n  sg13g2_buf_8 u0 (.A(A), .X(n));\n  sg13g2_a221oi_1 v0 (.A1(B), .Y(m));\nendmodule\n"]
+    set drivers {sg13g2_a221oi_1 sg13g2_buf_8}
+    list [catch {::reliq::paths::verilog_driver $none $drivers} one] $one [catch {::reliq::paths::verilog_driver $two $drivers} two] $two
+} -result [list 1 "[file join $work reliq-tests none.v]: instantiates 0 of the drivers sg13g2_a221oi_1, sg13g2_buf_8, not one" \
+    1 "[file join $work reliq-tests two.v]: instantiates 2 of the drivers sg13g2_a221oi_1, sg13g2_buf_8, not one"]
 
 test units-sg13g2 {sg13g2 nets use both C_UNIT 1 PF and 1 FF, and both R units} -body {
     set found {}

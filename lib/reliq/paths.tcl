@@ -79,3 +79,30 @@ proc ::reliq::paths::spef_of {kit net} {
 proc ::reliq::paths::verilog_of {spef} {
     return [::file rootname $spef].v
 }
+
+# the driver cell of a committed net: the one of the kit's drivers that its NET.v instantiates
+proc ::reliq::paths::driver_of {kit net} {
+    verilog_driver [file verilog $kit $net] [dict keys [::reliq::kit::drivers [::reliq::kit::load $kit]]]
+}
+
+# the one cell of a list of drivers that a Verilog file instantiates
+proc ::reliq::paths::verilog_driver {verilog drivers} {
+    set channel [open $verilog r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*(\S+)\s+\S+\s*\(} $line -> cell] && $cell in $drivers && $cell ni $found} {
+            lappend found $cell
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$verilog: instantiates [llength $found] of the drivers [join $drivers {, }], not one"
+    }
+    return [lindex $found 0]
+}
+
+# the committed nets of a kit that were sized for one of its drivers, in file order
+proc ::reliq::paths::driver_nets {kit driver} {
+    lmap net [nets $kit] {expr {[driver_of $kit $net] eq $driver ? $net : [continue]}}
+}
