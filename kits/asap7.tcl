@@ -55,7 +55,7 @@ dict set kit q_max 4
 # input slews of the proof benches, in the Liberty's time unit (ps), between grid points
 dict set kit bench_slews {14.1421 113.137}
 
-# Cells of the measured library: the brief cell and the receivers. BUFx4 and INVx1 are the
+# Cells of the measured library: the driver and the receivers. BUFx4 and INVx1 are the
 # buffer and the inverter that Yosys's abc needs to map, so no other cell is added.
 dict set kit lib_cells {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL}
 

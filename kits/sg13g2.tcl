@@ -56,7 +56,7 @@ dict set kit q_max 4
 # input slews of the proof benches, in the Liberty's time unit, between grid points
 dict set kit bench_slews {0.129649 0.899587}
 
-# Cells of the measured library: the brief cells and the receivers. buf_8 and inv_1 are the
+# Cells of the measured library: the drivers and the receivers. buf_8 and inv_1 are the
 # buffer and the inverter that Yosys's abc needs to map, so no other cell is added.
 dict set kit lib_cells {sg13g2_a221oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
 
