@@ -154,6 +154,191 @@ test cell-fixture {pins, arc and a table index taken from its template} -body {
         [dict get $arc cell_fall values]
 } -result {{line 35 direction input capacitance 0.002 rise_capacitance 0.0021 fall_capacitance 0.0019} (!A) A negative_unate 0 {1.0 2.0} {{0.01 0.05 0.2} {0.03 0.07 0.22}}}
 
+puts "liberty: gzipped files, missing semicolons and kits of several files"
+set pair_a [file join $fixtures pair_a.lib]
+set pair_b [file join $fixtures pair_b.lib.gz]
+
+# copy a text with lines edited by a regsub into a scratch file
+proc edited {from name pattern replacement} {
+    set text [::reliq::liberty::read_text $from]
+    set lines {}
+    foreach line [split $text \n] {
+        lappend lines [regsub $pattern $line $replacement]
+    }
+    set file [file join $::work $name]
+    set channel [open $file wb]
+    if {[string match *.gz $name]} {
+        puts -nonewline $channel [zlib gzip [encoding convertto iso8859-1 [join $lines \n]]]
+    } else {
+        puts -nonewline $channel [join $lines \n]
+    }
+    close $channel
+    return $file
+}
+
+# raw bytes of a file
+proc bytes {file} {
+    set channel [open $file rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+proc write_bytes {name data} {
+    set file [file join $::work $name]
+    set channel [open $file wb]
+    puts -nonewline $channel $data
+    close $channel
+    return $file
+}
+
+test gzip-header {the header of a gzipped file, whose attribute lines lack their semicolons} -body {
+    set h [::reliq::liberty::header $pair_b]
+    list [dict get $h library] [dict get $h time_unit] [dict get $h cap_unit] [dict get $h res_unit] \
+        [dict get $h slew_lower_threshold_pct_rise] [dict get $h slew_upper_threshold_pct_fall] \
+        [dict get $h nom_voltage] [dict get $h temperature] [dict get $h default_operating_conditions] \
+        [dict get $h lines time_unit]
+} -result {pair_b 1e-12 1e-15 1000.0 10.0 90.0 0.63 100.0 PVT_0P63V_100C 8}
+test gzip-cell {a cell of a gzipped file, with its line numbers in the text} -body {
+    set c [::reliq::liberty::cell $pair_b pair_buf]
+    set arc [lindex [dict get $c timing] 0]
+    list [dict get $c file] [dict get $c line] [dict get $c pins A] [dict get $c pins Y function] \
+        [dict get $arc timing_sense] [dict get $arc cell_fall index_2] [dict get $arc cell_fall values]
+} -result [list $pair_b 34 {line 36 direction input capacitance 0.51} A positive_unate {0.72 5.76 46.08} {{12.5 16.0 38.4} {19.0 22.7 45.1}}]
+test gzip-same-as-plain {a gzipped copy of the small fixture reads as the plain file does} -body {
+    set copy [write_bytes small.lib.gz [zlib gzip [bytes $small]]]
+    set plain [::reliq::liberty::header $small]
+    set packed [::reliq::liberty::header $copy]
+    list [expr {[dict remove $plain file] eq [dict remove $packed file]}] \
+        [expr {[dict remove [::reliq::liberty::cell $small small_inv] file] eq [dict remove [::reliq::liberty::cell $copy small_inv] file]}]
+} -result {1 1}
+
+test semicolons-absent {every simple attribute of the small fixture without its semicolon reads the same} -body {
+    set bare [variant bare {^(\s*[a-z_0-9]+\s*:\s*[^;]*);\s*$} {\1}]
+    set lines 0
+    set channel [open $bare r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*[a-z_0-9]+\s*:[^;]*$} $line]} {
+            incr lines
+        }
+    }
+    close $channel
+    list [expr {$lines > 30}] \
+        [expr {[dict remove [::reliq::liberty::header $small] file] eq [dict remove [::reliq::liberty::header $bare] file]}] \
+        [expr {[dict remove [::reliq::liberty::cell $small small_inv] file] eq [dict remove [::reliq::liberty::cell $bare small_inv] file]}]
+} -result {1 1 1}
+test semicolons-complex {a complex attribute without its semicolon, then a group} -body {
+    set h [::reliq::liberty::header [variant bare_complex {(capacitive_load_unit\(.*\));} {\1}]]
+    dict get $h cap_unit
+} -result 1e-12
+test semicolons-two-on-a-line {two attributes on one line, the second without its semicolon} -body {
+    set h [::reliq::liberty::header [variant two_on_line {leakage_power_unit : "1nW";} {leakage_power_unit : "1nW"}]]
+    list [dict get $h current_unit] [dict get $h leakage_power_unit]
+} -result {0.001 1e-9}
+
+test kit-two-files-header {two files that agree give the first file's header and both names} -body {
+    set h [::reliq::liberty::header [list $pair_a $pair_b]]
+    list [dict get $h library] [dict get $h files] [dict get $h time_unit] [dict get $h nom_voltage]
+} -result [list pair_a [list $pair_a $pair_b] 1e-12 0.63]
+test kit-two-files-cells {each cell comes from the file that holds it} -body {
+    set files [list $pair_a $pair_b]
+    list [dict get [::reliq::liberty::cell $files pair_inv] file] [dict get [::reliq::liberty::cell $files pair_buf] file] \
+        [dict get [::reliq::liberty::cell $files pair_nand] file] [::reliq::liberty::holder $files pair_buf] \
+        [::reliq::liberty::holder [list $pair_b $pair_a] pair_inv]
+} -result [list $pair_a $pair_b $pair_a $pair_b $pair_a]
+test kit-one-file-list {a list of one file is the file itself} -body {
+    list [expr {[::reliq::liberty::header [list $small]] eq [::reliq::liberty::header $small]}] \
+        [dict exists [::reliq::liberty::header [list $small]] files]
+} -result {1 0}
+test kit-no-file {an empty list of files} -body {
+    ::reliq::liberty::header {}
+} -returnCodes error -result {no Liberty file given}
+test kit-cell-in-none {a cell in no file names every file} -body {
+    ::reliq::liberty::cell [list $pair_a $pair_b] pair_xor
+} -returnCodes error -result "no cell pair_xor in any of $pair_a, $pair_b"
+test kit-cell-in-both {a cell in two files names both, with the lines, in both orders} -body {
+    set copy [edited $pair_a pair_c.lib {^library \(pair_a\)} {library (pair_c)}]
+    list [catch {::reliq::liberty::cell [list $pair_a $pair_b $copy] pair_nand} one] $one \
+        [catch {::reliq::liberty::cell [list $copy $pair_a] pair_nand} two] $two
+} -result [list 1 "cell pair_nand is in more than one file: $pair_a:55, [file join $work pair_c.lib]:55" \
+    1 "cell pair_nand is in more than one file: [file join $work pair_c.lib]:55, $pair_a:55"]
+
+# one header attribute changed in a copy of the first file, and the line that holds it
+set mismatches {
+    time_unit {time_unit : "1ps";} {time_unit : "1ns";} 8 {time_unit 1e-9 disagrees with 1e-12}
+    cap_unit {capacitive_load_unit \(1,ff\);} {capacitive_load_unit (1,pf);} 4 {cap_unit 1e-12 disagrees with 1e-15}
+    threshold {slew_upper_threshold_pct_rise : 90;} {slew_upper_threshold_pct_rise : 80;} 21 {slew_upper_threshold_pct_rise 80.0 disagrees with 90.0}
+    input {input_threshold_pct_fall : 50;} {input_threshold_pct_fall : 40;} 10 {input_threshold_pct_fall 40.0 disagrees with 50.0}
+    voltage {^(\s*)voltage : 0.63;} {\1voltage : 0.7;} 25 {voltage 0.7 disagrees with 0.63}
+    nom_voltage {nom_voltage : 0.63;} {nom_voltage : 0.7;} 14 {nom_voltage 0.7 disagrees with 0.63}
+    temperature {^(\s*)temperature : 100;} {\1temperature : 25;} 24 {temperature 25.0 disagrees with 100.0}
+    nom_temperature {nom_temperature : 100;} {nom_temperature : 25;} 13 {nom_temperature 25.0 disagrees with 100.0}
+}
+foreach {name pattern replacement line message} $mismatches {
+    test kit-header-$name "files that disagree on $name name both files and lines" -body {
+        set other [edited $pair_a mismatch_$name.lib.gz $pattern $replacement]
+        ::reliq::liberty::header [list $pair_b $other]
+    } -returnCodes error -match glob -result "*mismatch_$name.lib.gz:$line: $message in $pair_b:*"
+}
+test kit-header-both-orders {a mismatch is found with either file first} -body {
+    set other [edited $pair_a mismatch_order.lib {time_unit : "1ps";} {time_unit : "1ns";}]
+    list [catch {::reliq::liberty::header [list $other $pair_a]} one] $one [catch {::reliq::liberty::header [list $pair_a $other]} two] $two
+} -result [list 1 "$pair_a:8: time_unit 1e-12 disagrees with 1e-9 in [file join $work mismatch_order.lib]:8" \
+    1 "[file join $work mismatch_order.lib]:8: time_unit 1e-9 disagrees with 1e-12 in $pair_a:8"]
+test kit-header-every-mismatch {every disagreeing attribute of a file is named} -body {
+    set other [edited $pair_a mismatch_two.lib {(nom_voltage : 0.63|nom_temperature : 100);} {nom_voltage : 0.7; nom_temperature : 25;}]
+    catch {::reliq::liberty::header [list $pair_a $other]} message
+    llength [split $message \n]
+} -result 2
+
+test gzip-garbled {a gzipped file whose data is corrupt names the file and line} -body {
+    ::reliq::liberty::header [file join $fixtures pair_garbled.lib.gz]
+} -returnCodes error -result "[file join $fixtures pair_garbled.lib.gz]:1: gzip data is corrupt (zlib: data error)"
+test gzip-garbled-late {corrupt data late in a larger file names the line its text had reached} -body {
+    set text [::reliq::liberty::read_text $small]
+    set long [string repeat "/* [string repeat x 60] */\n" 4000]$text
+    set packed [zlib gzip [encoding convertto iso8859-1 $long]]
+    set cut [expr {[string length $packed] - 300}]
+    set bad [write_bytes late.lib.gz "[string range $packed 0 $cut][string repeat \x55 40][string range $packed [expr {$cut + 41}] end]"]
+    catch {::reliq::liberty::header $bad} message
+    list [regexp "^[string map {. \\.} $bad]:(\\d+): gzip data is corrupt" $message -> line] [expr {$line > 100}]
+} -result {1 1}
+test gzip-truncated {a gzipped file cut short} -body {
+    set data [bytes $pair_b]
+    ::reliq::liberty::header [write_bytes cut.lib.gz [string range $data 0 end-20]]
+} -returnCodes error -match glob -result "*cut.lib.gz:*: gzip data ends early"
+test gzip-trailing {data after the end of the gzip stream} -body {
+    set data [bytes $pair_b]
+    ::reliq::liberty::header [write_bytes trailing.lib.gz "$data[zlib gzip {/* more */}]"]
+} -returnCodes error -match glob -result "*trailing.lib.gz:*: more data follows the end of the gzip stream"
+test gzip-not-gzip {a file named .gz that holds plain text} -body {
+    ::reliq::liberty::header [write_bytes plain.lib.gz [bytes $small]]
+} -returnCodes error -match glob -result "*plain.lib.gz:1: gzip data is corrupt (zlib: *)"
+test gzip-empty {an empty file named .gz} -body {
+    ::reliq::liberty::header [write_bytes empty.lib.gz {}]
+} -returnCodes error -match glob -result "*empty.lib.gz:1: gzip file is empty"
+known_miss gzip-repeated-member {a gzip file whose one member is repeated unchanged, which the trailer check cannot tell from one member} {
+    set data [bytes $pair_b]
+    set file [write_bytes repeated.lib.gz $data$data]
+    list [catch {::reliq::liberty::header $file} message] [string match "*: more data follows the end of the gzip stream" $message]
+} {1 1}
+test gzip-magic {a gzipped file without .gz in its name is read by its magic bytes} -body {
+    dict get [::reliq::liberty::header [write_bytes packed.lib [bytes $pair_b]]] library
+} -result pair_b
+
+test cache-files {cells of several files read in turn, each file read again only after it was changed} -body {
+    set a [edited $pair_a cache_a.lib {^$} {}]
+    set b [edited $pair_a cache_b.lib {^library \(pair_a\)} {library (cache_b)}]
+    set before [dict get [::reliq::liberty::cell $a pair_inv] pins A capacitance]
+    ::reliq::liberty::cell $b pair_inv
+    ::reliq::liberty::cell $pair_b pair_buf
+    after 1100
+    edited $pair_a cache_a.lib {capacitance : 0.62;} {capacitance : 0.72;}
+    list $before [dict get [::reliq::liberty::cell $a pair_inv] pins A capacitance] \
+        [dict get [::reliq::liberty::header $b] library] \
+        [expr {[dict size $::reliq::liberty::cache] <= $::reliq::liberty::cache_files}]
+} -result {0.62 0.72 cache_b 1}
+
 puts "liberty: kit loader"
 test kit-nokit {a kit that does not exist} -body {
     ::reliq::kit::load nokit
@@ -178,6 +363,92 @@ test kit-load {kit values expanded} -body {
     set kit [::reliq::kit::load sky130hd]
     list [file exists [dict get $kit liberty]] [string match {*$*} [dict get $kit liberty]] [dict get $kit driver]
 } -result {1 0 sky130_fd_sc_hd__mux2i_1}
+
+test kit-liberty-list {a kit of two gzipped Liberty files expands both} -body {
+    set kit [::reliq::kit::load asap7]
+    list [llength [dict get $kit liberty]] [lmap file [dict get $kit liberty] {file exists $file}] \
+        [lmap file [dict get $kit liberty] {string match {*$*} $file}]
+} -result {2 {1 1} {0 0}}
+test kit-list-missing {the one file of two that does not exist is named} -body {
+    ::reliq::kit::expand nokit nokit.tcl liberty [list $pair_a {$FLOW_HOME/nofile.lib.gz}]
+} -returnCodes error -result "kit nokit: liberty in nokit.tcl names $env(FLOW_HOME)/nofile.lib.gz, which does not exist"
+test kit-expand-words {words that name no variable are kept beside expanded paths} -body {
+    ::reliq::kit::expand nokit nokit.tcl deck_env {PDK ihp-sg13g2 PDK_ROOT $PDK_ROOT}
+} -result [list PDK ihp-sg13g2 PDK_ROOT $env(PDK_ROOT)]
+test kit-expand-unset {an unset variable in the second element} -setup {
+    unset -nocomplain env(RELIQ_NO_SUCH_ROOT)
+} -body {
+    ::reliq::kit::expand nokit nokit.tcl liberty [list $pair_a {$RELIQ_NO_SUCH_ROOT/a.lib}]
+} -returnCodes error -result {kit nokit: liberty in nokit.tcl uses $RELIQ_NO_SUCH_ROOT, which is not set in the environment}
+
+# a scratch kit file with the given lines
+proc kit_file {name lines} {
+    set file [file join $::work $name.tcl]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $file
+}
+test kit-drivers-derived {the first of drivers gives driver and driver_arc} -body {
+    set kit [::reliq::kit::load_file nokit [kit_file derived {
+        {dict set kit name nokit}
+        {dict set kit drivers {c1 {from A to Y sense negative_unate side {}} c2 {from B to X sense positive_unate side {}}}}
+    }]]
+    list [dict get $kit driver] [dict get $kit driver_arc] [dict keys [::reliq::kit::drivers $kit]]
+} -result {c1 {from A to Y sense negative_unate side {}} {c1 c2}}
+test kit-drivers-single {a kit with driver and driver_arc alone gives them as its one driver} -body {
+    ::reliq::kit::drivers [::reliq::kit::load sky130hd]
+} -result {sky130_fd_sc_hd__mux2i_1 {from A0 to Y sense negative_unate side {S 0 A1 0}}}
+test kit-drivers-conflict {a driver that is not the first of drivers} -body {
+    ::reliq::kit::load_file nokit [kit_file conflict {
+        {dict set kit name nokit}
+        {dict set kit driver c2}
+        {dict set kit drivers {c1 {from A to Y sense negative_unate side {}} c2 {from B to X sense positive_unate side {}}}}
+    }]
+} -returnCodes error -match glob -result {kit nokit: driver in */conflict.tcl is c2, but the first of drivers gives c1}
+test kit-drivers-empty {an empty drivers key} -body {
+    ::reliq::kit::load_file nokit [kit_file empty {{dict set kit name nokit} {dict set kit drivers {}}}]
+} -returnCodes error -match glob -result {kit nokit: drivers in */empty.tcl is not a dict of cells and their arcs}
+
+foreach name {sg13g2 asap7} {
+    test kit-load-$name "the $name kit loads, its drivers, receivers and measured cells in the Liberty" -body {
+        set kit [::reliq::kit::load $name]
+        set missing {}
+        foreach cell [concat [dict keys [::reliq::kit::drivers $kit]] [dict keys [dict get $kit receivers]] [dict get $kit lib_cells] [dict get $kit qa_cells]] {
+            if {[catch {::reliq::liberty::holder [dict get $kit liberty] $cell} message]} {
+                lappend missing $message
+            }
+        }
+        list $missing [dict get $kit withheld] [expr {[dict get $kit receiver] in [dict keys [dict get $kit receivers]]}]
+    } -result {{} {} 1}
+}
+test kit-corner-names {each kit's Liberty files hold the operating conditions that its kit file names} -body {
+    set result {}
+    foreach name {sky130hd sg13g2 asap7} {
+        set kit [::reliq::kit::load $name]
+        set expected [expr {[dict exists $kit operating_conditions] ? [dict get $kit operating_conditions] : [dict get $kit corner]}]
+        foreach file [dict get $kit liberty] {
+            lappend result [expr {[dict get [::reliq::liberty::header $file] default_operating_conditions] eq $expected}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+test kit-asap7-header {the two ASAP7 files agree: ps, fF, 10-90 %, 0.63 V, 100 C} -body {
+    set h [::reliq::liberty::header [dict get [::reliq::kit::load asap7] liberty]]
+    list [dict get $h time_unit] [dict get $h cap_unit] [dict get $h slew_lower_threshold_pct_rise] \
+        [dict get $h slew_upper_threshold_pct_fall] [dict get $h voltage] [dict get $h temperature] [llength [dict get $h files]]
+} -result {1e-12 1e-15 10.0 90.0 0.63 100.0 2}
+test kit-sg13g2-header {the sg13g2 file: ns, pF, 20-80 %, 1.08 V, 125 C} -body {
+    set h [::reliq::liberty::header [dict get [::reliq::kit::load sg13g2] liberty]]
+    list [dict get $h time_unit] [dict get $h cap_unit] [dict get $h slew_lower_threshold_pct_rise] \
+        [dict get $h slew_upper_threshold_pct_fall] [dict get $h voltage] [dict get $h temperature]
+} -result {1e-9 1e-12 20.0 80.0 1.08 125.0}
+test kit-asap7-cells {BUFx4 and INVx1 come from INVBUF, NAND2xp5 from SIMPLE} -body {
+    set files [dict get [::reliq::kit::load asap7] liberty]
+    lmap cell {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL} {
+        lindex [split [file tail [::reliq::liberty::holder $files $cell]] _] 1
+    }
+} -result {INVBUF INVBUF SIMPLE}
 
 puts "liberty: shipped sky130 ss_n40C_1v28"
 test sky130-header {ss_n40C_1v28 header values} -body {
