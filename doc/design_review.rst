@@ -326,12 +326,13 @@ three kits. The runs that cover these rows are ``signoff run signoff/sky130hd.to
        of an earlier run without a word.
      - medium
      - Every model is written under a temporary name and renamed. Its header records its SPEF
-       with the SPEF's md5, the md5 of the code that wrote it and the run. A run first removes the
-       last run's models and marker, and writes ``run.done`` only when every net was modelled.
+       with the SPEF's md5, the md5 of the code that wrote it and the run. A run writes its models
+       into a folder of its own and replaces the last run's models and ``run.done`` only when
+       every net was modelled (finding R31).
        The bench refuses a model whose SPEF or code changed, whose run is not the last finished
        one, or that has no ``.ends``.
      - ``tests/macromodel.test`` (atomic-no-temporary, atomic-failure-keeps-old, current-passes,
-       stale-spef, stale-failed-run, stale-other-run, stale-code, stale-truncated, stale-missing,
+       stale-spef, failed-run-keeps-last, stale-other-run, stale-code, stale-truncated, stale-missing,
        run-duplicate-net); ``tests/moments.test`` (benchmark argument check).
    * - R26
      - A 20,000-node tree with 8 sinks took 8.7 s to fit.
@@ -560,7 +561,8 @@ README and the withheld corner.
        (``::reliq::util::require_tools``), and make checks the kit and the tools of its goals. A
        characterization or bench in which any ngspice job or point failed exits non-zero and
        names the first failure with its job's log. Both libraries are written under temporary
-       names and renamed only when the whole run succeeded. The kit file's reasons for withheld
+       names and renamed only when the whole run succeeded, and ``make macro`` replaces the last
+       run's models only when every net was modelled. The kit file's reasons for withheld
        cells hold no figure, and ``reliq lib`` refuses one that does, because the medians stand
        in ``signoff/pending`` with the run that measured them. For QA only the tool check is
        added here.
@@ -569,7 +571,8 @@ README and the withheld corner.
        failed-job-lib, failed-job-yparam and failed-job-macromodel with an ngspice wrapper that
        exits 3 in one job; tools-one-missing, tools-two-missing, tools-path-changed,
        write-files-second-fails); ``tests/characterize.test`` (failed-cell-fails-run,
-       withheld-reason-figure, withheld-reason-kit).
+       withheld-reason-figure, withheld-reason-kit); ``tests/macromodel.test``
+       (failed-run-keeps-last).
    * - R36
      - The README named neither PDK_ROOT, FLOW_HOME, the run time of ``make qa`` nor
        ``bin/reliq``. An unknown subcommand was not named, and ``make qa KIT=nokit`` stopped in

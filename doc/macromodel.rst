@@ -267,8 +267,9 @@ Whole files and stale models
 Every model is written under a temporary name in its folder and renamed, so a stopped run never
 leaves a cut file. The header of each model records its SPEF with the SPEF's md5, the md5 of the
 code that wrote it (``util``, ``spef``, ``rctree``, ``moments``, ``pade`` and ``macromodel``) and the
-run. ``make macro`` first removes the last run's models and its marker ``run.done``, and writes the
-marker only when every net was modelled. A bench refuses a model whose SPEF or code has changed,
+run. ``make macro`` writes a run's models into a folder of their own beside ``build/KIT/macro/``
+and moves them in, with the marker ``run.done``, only when every net was modelled, so a failed or
+stopped run leaves the last finished run's models and marker as they were. A bench refuses a model whose SPEF or code has changed,
 whose run is not the last finished one, or that has no ``.ends``. Contents are compared rather than
 times, because a checkout sets file times at random.
 

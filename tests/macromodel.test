@@ -661,14 +661,16 @@ test stale-spef "a model whose SPEF changed since is refused" -body {
     set message
 } -match glob -result {*one.sub: its SPEF * has changed since the model was written*}
 
-test stale-failed-run "after a run in which one net failed, no model is taken" -body {
+test failed-run-keeps-last "after a run in which one net failed, the last finished run's models and marker stay byte for byte and are taken" -body {
     set bad [scratch bad.spef [named_spef one {u1:A u1_A}]]
     lassign [scratch_run failed [list $good_two]] directory marker
-    set before [file exists [file join $directory two.sub]]
+    set before [lmap file [list [file join $directory two.sub] $marker] {::reliq::util::read_file $file}]
     set failed [catch {::reliq::macromodel::write_all $directory $marker [list $bad $good_two] 4} message]
-    catch {::reliq::macromodel::check_current [file join $directory two.sub] $marker} refusal
-    list $before $failed [file exists $marker] $refusal
-} -match glob -result {1 1 0 {*two.sub: the run that wrote it did not finish*}}
+    set after [lmap file [list [file join $directory two.sub] $marker] {::reliq::util::read_file $file}]
+    puts "macromodel: failed run: $message"
+    list $failed [expr {$before eq $after}] [::reliq::macromodel::check_current [file join $directory two.sub] $marker] \
+        [llength [glob -nocomplain $directory.run-*]]
+} -result {1 1 {} 0}
 
 test stale-other-run "a model left from an earlier run is refused" -body {
     lassign [scratch_run older [list $good_two]] directory marker

@@ -377,16 +377,18 @@ proc ::reliq::macromodel::write_spef {directory spefFile qMax run} {
 # net was modelled, so a bench never takes a model of a failed or stopped run.
 proc ::reliq::macromodel::write_all {directory marker files qMax} {
     ::reliq::paths::net_index $files
-    file mkdir $directory
-    file delete -force $marker
-    foreach old [glob -nocomplain -directory $directory *.sub *.tmp] {
-        file delete -force $old
-    }
 
+    # A run writes into a folder of its own and replaces the last run's models only when every
+    # net was modelled, so a failed or stopped run leaves the last good models and marker.
+    set staging $directory.run-[pid]
+    file delete -force $staging
+    file mkdir $staging
+
+    # model every net
     set run [clock format [clock seconds] -format %Y%m%dT%H%M%S -gmt 1]-[pid]
     set failed {}
     foreach spef $files {
-        if {[catch {write_spef $directory $spef $qMax $run} written]} {
+        if {[catch {write_spef $staging $spef $qMax $run} written]} {
             puts stderr "reliq: $written"
             lappend failed [relative $spef]
             continue
@@ -396,12 +398,25 @@ proc ::reliq::macromodel::write_all {directory marker files qMax} {
             foreach fit [dict get $model fits] {
                 lappend orders [dict get $fit q]
             }
-            puts [format "%-12s q per piece: %-12s -> %s" [dict get $model tree name] [join $orders ,] [relative $out]]
+            puts [format "%-12s q per piece: %-12s -> %s" [dict get $model tree name] [join $orders ,] \
+                [relative [file join $directory [file tail $out]]]]
         }
     }
     if {[llength $failed] > 0} {
-        error "no model written for the nets of [join $failed {, }], so the run is not marked finished"
+        file delete -force $staging
+        error "no model written for the nets of [join $failed {, }], so the last finished run's models stay"
     }
+
+    # replace the last run's models
+    file mkdir $directory
+    file delete -force $marker
+    foreach old [glob -nocomplain -directory $directory *.sub *.tmp] {
+        file delete -force $old
+    }
+    foreach new [glob -nocomplain -directory $staging *.sub] {
+        file rename $new [file join $directory [file tail $new]]
+    }
+    file delete -force $staging
     ::reliq::util::write_atomic $marker $run\n
     puts "run $run finished: [relative $marker]"
     return $run
