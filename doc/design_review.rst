@@ -298,8 +298,8 @@ three kits. The runs that cover these rows are ``signoff run signoff/sky130hd.to
      - high
      - The gate also compares the terminated net: the driver resistance of each edge that the net
        generator derives from the shipped table, the receiver's pin capacitance at every sink,
-       the transfer to every sink and the driving-point admittance, each as |macro - full| /
-       |full|. It runs at the net's own five frequencies and at lower ones, two a decade, down to
+       the transfer to every sink and the driving-point admittance, each as ``|macro - full| /
+       |full|``. It runs at the net's own five frequencies and at lower ones, two a decade, down to
        0.01 over the terminated time constant, because the shunt hides above the driver's corner
        (1.57 % there). ``macro_yparam_pct`` is the larger of the plain and the terminated figure,
        which is stricter than before.
@@ -595,7 +595,7 @@ README and the withheld corner.
        against the specification's 10 % and the run that measured it. The ``no_liberty`` reason
        and the comments no longer call it a tool fault. ``make test`` fails on a row of a
        withheld cell or corner whose figure names no commit.
-     - ``tests/pending.test`` (pending-real-runs, pending-real-corner, pending-run-*);
+     - ``tests/pending.test`` (pending-real-runs, pending-real-corner, ``pending-run-*``);
        ``signoff run signoff/sky130hd.toml`` in ``taskset -c 6,7 make test`` on 2026-12-20 at
        commit e7eb4c5 ended in SIGNOFF PASS with both faults caught.
 

@@ -323,12 +323,12 @@ macromodel          the transistor sky130_fd_sc_hd__mux2i_1 (A0 to Y, S = 0, A1 
                     both output edges, input slews of 79.4 ps and 630 ps
 =================== ==============================================================================
 
-The plain y-parameter error of a pair is |y_macro - y_full| / sqrt(|y_pp| |y_jj|). It is scaled by
+The plain y-parameter error of a pair is ``|y_macro - y_full| / sqrt(|y_pp| |y_jj|)``. It is scaled by
 the net's own wire conductances, so it cannot see an error that is small against the wire but large
 against the driver (a 20 kOhm shunt at a sink of fork scores 0.17 %). The terminated comparison
 therefore puts the driver resistance of each output edge at the driver pin and the receiver's pin
 capacitance at every sink, and compares the transfer to every sink and the driving-point
-admittance, each as |macro - full| / |full|. The terminations are the ones that the net generator
+admittance, each as ``|macro - full| / |full|``. The terminations are the ones that the net generator
 derives from the shipped Liberty (109.5 kOhm rise, 20.18 kOhm fall, 1.955 fF for sky130hd), so the
 AC bench needs no device model. It runs at the net's own five frequencies and at lower ones, two a
 decade, down to 0.01 over the terminated time constant, because the shunt hides above the driver's
