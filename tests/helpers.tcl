@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set ::home [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $::home lib]
 package require reliq
+source [file join [file dirname [info script]] nodal.tcl]
 
 # scratch files go to a folder of this process under /tmp
 configure -tmpdir [file join /tmp reliq-tests-[pid]]
@@ -51,35 +52,7 @@ proc line_net {name sections ohm farad {portCap 0.0}} {
 # exact y_pj of a net at angular frequency omega by a dense complex nodal solve
 proc exact_y {net p j omega} {
     set ports [dict get $net ports]
-    set index [dict create]
-    set nodes $ports
-    foreach port $ports {
-        dict set index $port [dict size $index]
-    }
-    foreach entry [dict get $net res] {
-        foreach node [lrange $entry 0 1] {
-            if {![dict exists $index $node]} {
-                dict set index $node [llength $nodes]
-                lappend nodes $node
-            }
-        }
-    }
-    set n [llength $nodes]
-    set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
-    foreach entry [dict get $net res] {
-        lassign $entry a b ohm
-        set g [expr {1.0 / $ohm}]
-        set ia [dict get $index $a]
-        set ib [dict get $index $b]
-        foreach {r c sign} [list $ia $ia 1 $ib $ib 1 $ia $ib -1 $ib $ia -1] {
-            lset matrix $r $c [::reliq::cx::add [lindex $matrix $r $c] [list [expr {$sign * $g}] 0.0]]
-        }
-    }
-    foreach entry [dict get $net cap] {
-        lassign $entry node farad
-        set i [dict get $index $node]
-        lset matrix $i $i [::reliq::cx::add [lindex $matrix $i $i] [list 0.0 [expr {$omega * $farad}]]]
-    }
+    lassign [nodal_matrix $net $omega] matrix n
 
     # ports fixed: V_j = 1, others 0; solve the internal nodes
     set portCount [llength $ports]

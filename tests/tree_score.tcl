@@ -1,5 +1,7 @@
 # Random-tree score of the macromodels
 
+source [file join [file dirname [info script]] nodal.tcl]
+
 namespace eval ::tree_score {
     variable seed 20261221
     variable state 1
@@ -91,39 +93,8 @@ proc ::tree_score::tau {net} {
 
 # exact Y of the ports at omega by a dense complex nodal solve, every column at once
 proc ::tree_score::exact {net omega} {
-    set ports [dict get $net ports]
-    set index [dict create]
-    set nodes $ports
-    foreach port $ports {
-        dict set index $port [dict size $index]
-    }
-    foreach entry [dict get $net res] {
-        foreach node [lrange $entry 0 1] {
-            if {![dict exists $index $node]} {
-                dict set index $node [llength $nodes]
-                lappend nodes $node
-            }
-        }
-    }
-    set n [llength $nodes]
-    set m [llength $ports]
-
-    # nodal matrix
-    set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
-    foreach entry [dict get $net res] {
-        lassign $entry a b ohm
-        set g [expr {1.0 / $ohm}]
-        set ia [dict get $index $a]
-        set ib [dict get $index $b]
-        foreach {r c sign} [list $ia $ia 1 $ib $ib 1 $ia $ib -1 $ib $ia -1] {
-            lset matrix $r $c [::reliq::cx::add [lindex $matrix $r $c] [list [expr {$sign * $g}] 0.0]]
-        }
-    }
-    foreach entry [dict get $net cap] {
-        lassign $entry node farad
-        set i [dict get $index $node]
-        lset matrix $i $i [::reliq::cx::add [lindex $matrix $i $i] [list 0.0 [expr {$omega * $farad}]]]
-    }
+    set m [llength [dict get $net ports]]
+    lassign [nodal_matrix $net $omega] matrix n
 
     # eliminate the internal nodes by Gauss-Jordan steps on the whole matrix
     for {set k [expr {$n - 1}]} {$k >= $m} {incr k -1} {

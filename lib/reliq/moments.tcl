@@ -67,41 +67,8 @@ proc ::reliq::moments::columns {piece orders} {
         return $result
     }
 
-    # number the internal nodes in elimination order; the root's parent is a spare slot
-    set count [llength $internal]
-    set i 0
-    foreach entry $internal {
-        set local([dict get $entry node]) $i
-        incr i
-    }
-    set ids {}
-    set parents {}
-    set links {}
-    set caps {}
-    set portLinks {}
-    set total [lrepeat [expr {$count + 1}] 0.0]
-    set i 0
-    foreach entry $internal {
-        lappend ids $i
-        lappend caps [dict get $entry capacitance]
-        lappend portLinks [dict get $entry ports]
-        foreach {port g} [dict get $entry ports] {
-            lset total $i [expr {[lindex $total $i] + $g}]
-        }
-        set up [dict get $entry up]
-        if {[llength $up]} {
-            lassign $up parent g
-            set p $local($parent)
-            lset total $i [expr {[lindex $total $i] + $g}]
-            lset total $p [expr {[lindex $total $p] + $g}]
-        } else {
-            set p $count
-            set g 0.0
-        }
-        lappend parents $p
-        lappend links $g
-        incr i
-    }
+    lassign [Number $internal] count parents links caps portLinks total
+    set ids [::reliq::util::count $count]
 
     # factor leaf first
     set diags $total
@@ -122,14 +89,7 @@ proc ::reliq::moments::columns {piece orders} {
     set downCaps [lreverse $caps]
 
     # nodes that touch each port, for the port currents
-    foreach p $ports {
-        set touching($p) {}
-    }
-    foreach i $ids entryLinks $portLinks {
-        foreach {port g} $entryLinks {
-            lappend touching($port) $i $g
-        }
-    }
+    set touching [Touching $ports $portLinks]
 
     foreach j $ports {
         set order [dict get $orders $j]
@@ -174,7 +134,7 @@ proc ::reliq::moments::columns {piece orders} {
             foreach p $ports {
                 set drive [expr {($k == 0 && $p == $j) ? 1.0 : 0.0}]
                 set current 0.0
-                foreach {i g} $touching($p) {
+                foreach {i g} [dict get $touching $p] {
                     set current [expr {$current + $g * ($drive - [lindex $v $i])}]
                 }
                 lappend series($p) $current
@@ -224,46 +184,13 @@ proc ::reliq::moments::admittance {piece omegas} {
         return $result
     }
 
-    # number the internal nodes in elimination order; the root's parent is a spare slot
-    set count [llength $internal]
-    set i 0
-    foreach entry $internal {
-        set local([dict get $entry node]) $i
-        incr i
-    }
-    set parents {}
-    set links {}
-    set caps {}
-    set total [lrepeat [expr {$count + 1}] 0.0]
-    set i 0
-    foreach p $ports {
-        set touching($p) {}
-    }
-    foreach entry $internal {
-        lappend caps [dict get $entry capacitance]
-        foreach {port g} [dict get $entry ports] {
-            lset total $i [expr {[lindex $total $i] + $g}]
-            lappend touching($port) $i $g
-        }
-        set up [dict get $entry up]
-        if {[llength $up]} {
-            lassign $up parent g
-            set p $local($parent)
-            lset total $i [expr {[lindex $total $i] + $g}]
-            lset total $p [expr {[lindex $total $p] + $g}]
-        } else {
-            set p $count
-            set g 0.0
-        }
-        lappend parents $p
-        lappend links $g
-        incr i
-    }
+    lassign [Number $internal] count parents links caps portLinks total
+    set touching [Touching $ports $portLinks]
 
     # the skeleton: every node between a node that touches a port and the root, leaf first
     set marked [dict create]
     foreach p $ports {
-        foreach {i g} $touching($p) {
+        foreach {i g} [dict get $touching $p] {
             while {$i < $count && ![dict exists $marked $i]} {
                 dict set marked $i 1
                 set i [lindex $parents $i]
@@ -317,7 +244,7 @@ proc ::reliq::moments::admittance {piece omegas} {
             # port j at 1 V
             set wr [lrepeat [expr {$count + 1}] 0.0]
             set wi $wr
-            foreach {i g} $touching($j) {
+            foreach {i g} [dict get $touching $j] {
                 lset wr $i [expr {[lindex $wr $i] + $g}]
             }
 
@@ -348,7 +275,7 @@ proc ::reliq::moments::admittance {piece omegas} {
                 set drive [expr {$p == $j ? 1.0 : 0.0}]
                 set cr 0.0
                 set ci 0.0
-                foreach {i g} $touching($p) {
+                foreach {i g} [dict get $touching $p] {
                     set cr [expr {$cr + $g * ($drive - [lindex $vr $i])}]
                     set ci [expr {$ci - $g * [lindex $vi $i]}]
                 }
@@ -357,4 +284,59 @@ proc ::reliq::moments::admittance {piece omegas} {
         }
     }
     return $result
+}
+
+# Number the internal nodes of a piece in elimination order. Returns the node count, and per node
+# its parent (the root's parent is a spare slot at the count), the conductance to it, its
+# capacitance and its port links, and the total conductance at each node with the spare slot last.
+proc ::reliq::moments::Number {internal} {
+    set count [llength $internal]
+    set i 0
+    foreach entry $internal {
+        set local([dict get $entry node]) $i
+        incr i
+    }
+    set parents {}
+    set links {}
+    set caps {}
+    set portLinks {}
+    set total [lrepeat [expr {$count + 1}] 0.0]
+    set i 0
+    foreach entry $internal {
+        lappend caps [dict get $entry capacitance]
+        lappend portLinks [dict get $entry ports]
+        foreach {port g} [dict get $entry ports] {
+            lset total $i [expr {[lindex $total $i] + $g}]
+        }
+        set up [dict get $entry up]
+        if {[llength $up]} {
+            lassign $up parent g
+            set p $local($parent)
+            lset total $i [expr {[lindex $total $i] + $g}]
+            lset total $p [expr {[lindex $total $p] + $g}]
+        } else {
+            set p $count
+            set g 0.0
+        }
+        lappend parents $p
+        lappend links $g
+        incr i
+    }
+    return [list $count $parents $links $caps $portLinks $total]
+}
+
+# the nodes that touch each port, as a dict port -> {node conductance ...}
+proc ::reliq::moments::Touching {ports portLinks} {
+    set touching [dict create]
+    foreach p $ports {
+        dict set touching $p {}
+    }
+    set i 0
+    foreach entryLinks $portLinks {
+        foreach {port g} $entryLinks {
+            dict lappend touching $port $i $g
+        }
+        incr i
+    }
+    return $touching
 }
