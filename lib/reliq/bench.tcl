@@ -180,6 +180,7 @@ proc ::reliq::bench::transient_context {ctx} {
     # pick header and cells
     set driver [dict get $kit driver]
     set receiver [dict get $kit receiver]
+    set receiverPins [receiver_pins $kit]
     if {[dict get $ctx signoff]} {
         foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
             if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -196,7 +197,13 @@ proc ::reliq::bench::transient_context {ctx} {
         dict set ctx header $header
         dict set ctx vdd [dict get $liberty nom_voltage]
         dict set ctx spiceinit [::reliq::kit::spiceinit $kit]
-        dict set ctx cell_files [list [::reliq::paths::file extracted $driver] [::reliq::paths::file extracted $receiver]]
+        set cells [list $driver $receiver]
+        foreach cell [concat [dict keys [::reliq::kit::drivers $kit]] [dict keys $receiverPins]] {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
+        dict set ctx cell_files [lmap cell $cells {::reliq::paths::file extracted $cell}]
     }
     set includes {}
     foreach file [dict get $ctx cell_files] {
@@ -207,17 +214,92 @@ proc ::reliq::bench::transient_context {ctx} {
     }
     dict set ctx cells [join $includes \n]
 
-    # find the pins of both cells
-    set arc [dict get $kit driver_arc]
-    dict set ctx driver [dict create cell $driver \
-        input [dict get $arc from] output [dict get $arc to] \
-        sense [dict get $arc sense] side [dict get $arc side] \
-        pins [cell_pins $ctx $driver]]
-    dict set ctx receiver [dict create cell $receiver \
-        input [dict get $kit receiver_pins in] output [dict get $kit receiver_pins out] \
-        pins [cell_pins $ctx $receiver]]
+    # find the pins of every driver and receiver; the first of each serves the old callers
+    dict for {cell arc} [::reliq::kit::drivers $kit] {
+        dict set ctx drivers $cell [dict create cell $cell \
+            input [dict get $arc from] output [dict get $arc to] \
+            sense [dict get $arc sense] side [dict get $arc side] \
+            pins [cell_pins $ctx $cell]]
+    }
+    dict for {cell pins} $receiverPins {
+        dict set ctx receivers $cell [dict create cell $cell \
+            input [dict get $pins in] output [dict get $pins out] side [dict get $pins side] \
+            pins [cell_pins $ctx $cell]]
+    }
+    dict set ctx driver [dict get $ctx drivers $driver]
+    dict set ctx receiver [dict get $ctx receivers $receiver]
     dict set ctx supplies [dict get $kit supplies]
     return $ctx
+}
+
+# receiver cell -> {in PIN out PIN side STATE} of every receiver of a kit, the kit's receiver first
+proc ::reliq::bench::receiver_pins {kit} {
+    set result [dict create [dict get $kit receiver] [dict merge {side {}} [dict get $kit receiver_pins]]]
+    if {[dict exists $kit receivers]} {
+        dict for {cell pins} [dict get $kit receivers] {
+            dict set result $cell [dict merge {side {}} $pins]
+        }
+    }
+    return $result
+}
+
+# The driver cell of a committed net and the receiver at each of its sinks, as its NET.v places
+# them. Returns {driver CELL receivers LIST}, one receiver dict of the context per sink, in the
+# order of the net's ports.
+proc ::reliq::bench::net_cells {ctx info} {
+    set bench [dict get $ctx bench]
+    set kitname [dict get $ctx kitname]
+    set net [dict get $info name]
+    set driver [::reliq::paths::driver_of $kitname $net]
+    if {![dict exists $ctx drivers $driver]} {
+        error "$bench: net $net is driven by $driver, which is not a driver of kit $kitname"
+    }
+
+    # read each sink's cell from the case netlist
+    set spef [::reliq::paths::file spef $kitname $net]
+    set verilog [::reliq::paths::verilog_of $spef]
+    set cellOf [::reliq::qa::case_cells $verilog]
+    set description {}
+    foreach candidate [::reliq::spef::read $spef] {
+        if {[dict get $candidate name] eq $net} {
+            set description $candidate
+        }
+    }
+    set sinks [lrange [dict get $description terminals] 1 end]
+    set ports [lrange [dict get $info desc ports] 1 end]
+    if {[llength $sinks] != [llength $ports]} {
+        error "$bench: net $net has [llength $sinks] sinks in $spef and [llength $ports] in its NET.sp"
+    }
+    set receivers {}
+    foreach sink $sinks {
+        lassign [::reliq::qa::split_pin $sink] instance pin
+        if {![dict exists $cellOf $instance]} {
+            error "$bench: $verilog has no instance $instance, which sink $sink of net $net names"
+        }
+        set cell [dict get $cellOf $instance]
+        if {![dict exists $ctx receivers $cell]} {
+            error "$bench: $verilog: sink $sink of net $net is a $cell, which is not a receiver of kit $kitname"
+        }
+        set receiver [dict get $ctx receivers $cell]
+        if {[dict get $receiver input] ne $pin} {
+            error "$bench: $verilog: sink $sink of net $net is pin $pin of $cell, whose receiving pin is [dict get $receiver input]"
+        }
+        lappend receivers $receiver
+    }
+    return [dict create driver $driver receivers $receivers]
+}
+
+# the nets of each driver, in the order of the kit's drivers: driver -> infos
+proc ::reliq::bench::driver_groups {ctx infos} {
+    set groups [dict create]
+    foreach cell [dict keys [dict get $ctx drivers]] {
+        foreach info $infos {
+            if {[dict get $info driver] eq $cell} {
+                dict lappend groups $cell $info
+            }
+        }
+    }
+    return $groups
 }
 
 # pins of a cell from the first netlist that has it
@@ -326,11 +408,16 @@ proc ::reliq::bench::run_jobs {ctx listname folders {tool ngspice}} {
     set parallel [expr {min([dict get $ctx jobs], [llength $folders])}]
     switch -- $tool {
         ngspice {
-            set script {cd "$1" || exit 0
-start=$(date +%s.%N)
-OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1
-echo $? > ngspice.rc
-echo "$start $(date +%s.%N)" > ngspice.time}
+            # The kit's deck environment is set on the command itself, because IHP's start-up
+            # file finds its OSDI models through $PDK, which the user's shell may name otherwise.
+            set kit [expr {[dict exists $ctx kit] ? [dict get $ctx kit] : {}}]
+            set command [::reliq::kit::ngspice_command $kit deck.sp]
+            set words [join [lmap word $command {string cat ' [string map {' '\\''} $word] '}]]
+            set script "cd \"\$1\" || exit 0
+start=\$(date +%s.%N)
+$words > ngspice.log 2>&1
+echo \$? > ngspice.rc
+echo \"\$start \$(date +%s.%N)\" > ngspice.time"
         }
         sta {
             set script {cd "$1" || exit 0
@@ -568,7 +655,7 @@ proc ::reliq::bench::yparam_where {info worst} {
 # Terminations of the gate, as the net generator derives them from the shipped Liberty: the
 # driver resistance of each output edge (r_rise, r_fall) and the receiver's largest input pin
 # capacitance (pin_cap). No simulation is needed, so the AC bench still runs without models.
-proc ::reliq::bench::terminations {ctx} {
+proc ::reliq::bench::terminations {ctx {driver {}}} {
     set bench [dict get $ctx bench]
 
     # The generator is sourced at global level because it extends auto_path there; its main
@@ -580,7 +667,7 @@ proc ::reliq::bench::terminations {ctx} {
         }
         uplevel #0 [list source $script]
     }
-    if {[catch {::gen_nets::limits [dict get $ctx kit]} limits]} {
+    if {[catch {::gen_nets::limits [dict get $ctx kit] $driver} limits]} {
         error "$bench: driver and receiver limits of kit [dict get $ctx kitname]: $limits"
     }
 
@@ -597,6 +684,14 @@ proc ::reliq::bench::terminations {ctx} {
         dict set result $key $value
     }
     return $result
+}
+
+# the terminations of a net: those of its driver, or the bench's own
+proc ::reliq::bench::net_terminations {ctx info} {
+    if {[dict exists $info terminations]} {
+        return [dict get $info terminations]
+    }
+    return [dict get $ctx terminations]
 }
 
 # one line naming the terminations
@@ -638,7 +733,7 @@ proc ::reliq::bench::terminated_frequencies {info terminations} {
 proc ::reliq::bench::terminated_job {ctx info model} {
     set net [dict get $info name]
     set count [llength [dict get $info desc ports]]
-    set terminations [dict get $ctx terminations]
+    set terminations [net_terminations $ctx $info]
 
     # build one copy per edge
     set copies {}
@@ -675,7 +770,7 @@ proc ::reliq::bench::terminated_read {ctx info model folder} {
     set ports [dict get $info desc ports]
     set count [llength $ports]
     check_job $ctx $folder "net $net, $model model, terminated AC" {rise.txt fall.txt}
-    set expected [terminated_frequencies $info [dict get $ctx terminations]]
+    set expected [terminated_frequencies $info [net_terminations $ctx $info]]
     set result [dict create]
     foreach edge {rise fall} {
         set file [file join $folder $edge.txt]
@@ -783,21 +878,28 @@ proc ::reliq::bench::ac_compare {ctx info folders} {
     return [dict create \
         plain [dict create pct [lindex $plain 0] where [yparam_where $info $plain]] \
         terminated [dict create pct [lindex $terminated 0] \
-            where [terminated_where $info [dict get $ctx terminations] $terminated]]]
+            where [terminated_where $info [net_terminations $ctx $info] $terminated]]]
 }
 
 # The AC bench: every y_pj of the macromodel against the full net, and the net under its
 # driver and receivers, for every committed net.
 proc ::reliq::bench::yparam {kitname args} {
     set ctx [context $kitname yparam $args]
-    dict set ctx terminations [terminations $ctx]
-    puts "terminations: [terminations_text [dict get $ctx terminations]]"
+    set drivers [::reliq::kit::drivers [dict get $ctx kit]]
 
-    # read the nets
+    # read the nets, each terminated by its own driver
     set infos {}
+    set shown {}
     foreach net [dict get $ctx nets] {
-        lappend infos [net_info $ctx $net]
-        puts [::reliq::macromodel::choice_text $net [dict get [lindex $infos end] files]]
+        set info [net_info $ctx $net]
+        set driver [::reliq::paths::driver_of $kitname $net]
+        if {![dict exists $shown $driver]} {
+            dict set shown $driver [terminations $ctx $driver]
+            puts "terminations of the nets of $driver: [terminations_text [dict get $shown $driver]]"
+        }
+        dict set info terminations [dict get $shown $driver]
+        lappend infos $info
+        puts [::reliq::macromodel::choice_text $net [dict get $info files]]
     }
 
     # run both models of every net
@@ -828,7 +930,7 @@ proc ::reliq::bench::yparam {kitname args} {
 }
 
 # Write the deck that estimates the drive resistance and the pin capacitances.
-proc ::reliq::bench::drive_job {ctx} {
+proc ::reliq::bench::drive_job {ctx {name drive}} {
     variable drive_frequency
     set driver [dict get $ctx driver]
     set receiver [dict get $ctx receiver]
@@ -847,7 +949,7 @@ proc ::reliq::bench::drive_job {ctx} {
         @FREQUENCY@ [format %.6e $drive_frequency] \
         @DC_DATA@ dc.txt \
         @AC_DATA@ ac.txt]]
-    set folder [job_folder $ctx drive]
+    set folder [job_folder $ctx $name]
     put [file join $folder deck.sp] $deck
     return $folder
 }
@@ -935,6 +1037,9 @@ proc ::reliq::bench::transient_job {ctx info model points} {
         set k 0
         foreach sink [lrange $ports 1 end] {
             incr k
+            if {[dict exists $info receivers]} {
+                set receiver [lindex [dict get $info receivers] $k-1]
+            }
             lappend lines [instance $ctx Xreceiver$k $receiver \
                 [list [dict get $receiver input] $sink [dict get $receiver output] receiver${k}_out]]
         }
@@ -1157,26 +1262,38 @@ proc ::reliq::bench::net_records {ctx info folders} {
 proc ::reliq::bench::macromodel {kitname args} {
     set ctx [transient_context [context $kitname macromodel $args]]
     set bench [dict get $ctx bench]
-    set limit [spec_limit [::reliq::paths::file limits [dict get $ctx kit signoff_kit]] macro_yparam_pct]
+    set limit [spec_limit [::reliq::paths::file limits [dict get $ctx kitname]] macro_yparam_pct]
 
-    # read the nets
+    # read the nets with the driver and the receivers of each
     set infos {}
     foreach net [dict get $ctx nets] {
-        lappend infos [net_info $ctx $net]
-        puts [::reliq::macromodel::choice_text $net [dict get [lindex $infos end] files]]
+        set info [net_info $ctx $net]
+        lappend infos [dict merge $info [net_cells $ctx $info]]
+        puts [::reliq::macromodel::choice_text $net [dict get $info files]]
     }
+    set groups [driver_groups $ctx $infos]
 
-    # run the drive resistance and both AC comparisons of every net
-    dict set ctx terminations [terminations $ctx]
-    set drive [drive_job $ctx]
+    # run the drive resistance of each driver and both AC comparisons of every net
+    set contexts {}
+    set drives {}
+    dict for {driver members} $groups {
+        set own [dict replace $ctx driver [dict get $ctx drivers $driver] terminations [terminations $ctx $driver]]
+        dict set drives $driver [drive_job $own [expr {[dict size $groups] > 1 ? "drive.$driver" : "drive"}]]
+        dict set contexts $driver $own
+        dict set groups $driver [lmap info $members {dict set info terminations [dict get $own terminations]}]
+    }
+    set infos [concat {*}[dict values $groups]]
     set folders [ac_jobs $ctx $infos]
-    run_jobs $ctx jobs.ac.txt [list $drive {*}[ac_folders $folders]]
-    set ctx [dict merge $ctx [drive_read $ctx $drive]]
-    puts "drive run: [dict get $ctx driver cell] [format %.4g [dict get $ctx r_low]] ohm\
-        with its input low and [format %.4g [dict get $ctx r_high]] ohm with it high,\
-        [format %.3g [expr {[dict get $ctx c_driver] * 1e15}]] fF at its output,\
-        [dict get $ctx receiver cell] [format %.3g [expr {[dict get $ctx c_receiver] * 1e15}]] fF at its input"
-    puts "gate terminations: [terminations_text [dict get $ctx terminations]]"
+    run_jobs $ctx jobs.ac.txt [concat [dict values $drives] [ac_folders $folders]]
+    dict for {driver own} $contexts {
+        set own [dict merge $own [drive_read $own [dict get $drives $driver]]]
+        dict set contexts $driver $own
+        puts "drive run: [dict get $own driver cell] [format %.4g [dict get $own r_low]] ohm\
+            with its input low and [format %.4g [dict get $own r_high]] ohm with it high,\
+            [format %.3g [expr {[dict get $own c_driver] * 1e15}]] fF at its output,\
+            [dict get $own receiver cell] [format %.3g [expr {[dict get $own c_receiver] * 1e15}]] fF at its input"
+        puts "gate terminations of the nets of $driver: [terminations_text [dict get $own terminations]]"
+    }
 
     # gate every net on its plain and terminated AC errors
     set passed {}
@@ -1208,10 +1325,11 @@ proc ::reliq::bench::macromodel {kitname args} {
     set transients {}
     foreach info $passed {
         set net [dict get $info name]
-        dict set info points [points $ctx $info]
+        set own [dict get $contexts [dict get $info driver]]
+        dict set info points [points $own $info]
         lappend runs $info
         foreach model {full macro} {
-            set folder [transient_job $ctx $info $model [dict get $info points]]
+            set folder [transient_job $own $info $model [dict get $info points]]
             dict set transients $net $model $folder
             lappend jobs $folder
             incr count [llength [dict get $info points]]

@@ -22,8 +22,10 @@ proc ::reliq::paths::file {what args} {
         lib_dir    { lassign $args kit; return [::file join $home build lib $kit] }
         measured_lib { lassign $args kit; return [::file join $home build lib $kit measured [library_name $kit].lib] }
         released_lib { lassign $args kit; return [::file join $home build lib $kit [library_name $kit].lib] }
+        committed_lib { lassign $args kit; return [::file join $home liberty [library_name $kit].lib] }
+        sample_dir { lassign $args kit; return [::file join $home build lib $kit sample] }
         char_dir   { lassign $args kit; return [::file join $home build $kit runs char] }
-        limits     { lassign $args signoff_kit; return [::file join $home signoff $signoff_kit.limits.toml] }
+        limits     { lassign $args kit; return [::file join $home signoff $kit.limits.toml] }
         default    { error "paths: no file kind '$what'" }
     }
 }
