@@ -4,7 +4,7 @@ KIT ?= sky130hd
 TCLSH ?= tclsh
 export OMP_NUM_THREADS = 1
 
-.PHONY: all nets macro extract lib arcs yparam macromodel proofs qa qa-sample test unit bench clean
+.PHONY: all nets macro extract lib lib-sample arcs yparam macromodel proofs qa qa-sample test unit bench clean
 
 all: macro
 
@@ -12,6 +12,7 @@ all: macro
 # missing tool before the first step of any target below that uses the kit.
 tools_extract = signoff
 tools_lib = signoff ngspice
+tools_lib-sample = signoff ngspice
 tools_yparam = ngspice
 tools_macromodel = signoff ngspice
 tools_proofs = signoff ngspice
@@ -38,9 +39,13 @@ macro:
 extract:
 	$(TCLSH) tools/extract.tcl $(KIT)
 
-# the measured and released Liberty of the kit's cells
+# the measured and released Liberty of the kit's cells, the whole library
 lib: extract
 	$(TCLSH) bin/reliq lib $(KIT)
+
+# the cells that CI characterizes, compared with the committed library and laid over a copy of it
+lib-sample: extract
+	$(TCLSH) bin/reliq lib $(KIT) --sample
 
 yparam: macro
 	$(TCLSH) bin/reliq bench yparam $(KIT)

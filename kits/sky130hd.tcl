@@ -62,3 +62,6 @@ dict set kit qa_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd
 
 # nets of the QA sample that CI runs: a resistive line and a net of four sinks
 dict set kit qa_sample_nets {line_long comb}
+
+# cells that CI characterizes again, the cheapest brief cell and one receiver
+dict set kit lib_sample {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1}

@@ -59,7 +59,7 @@ proc ::reliq::libwriter::header {ctx name cells slews} {
     set lines [list \
         "/* $name: measured by RELIQ with ngspice from the netlists of [join $cells {, }]." \
         "   Written by lib/reliq/libwriter.tcl. Units, thresholds, derate and operating conditions" \
-        "   are read from [file tail [dict get $kit liberty]]; every table is RELIQ's own." \
+        "   are read from [join [lmap file [dict get $kit liberty] {file tail $file}] { and }]; every table is RELIQ's own." \
         "   Input edges are straight ramps whose full swing lasts the slew over the slew threshold" \
         "   span, as the normalized_driver_waveform ramp below states. */" \
         "library (\"$name\") \{" \
@@ -375,4 +375,157 @@ proc ::reliq::libwriter::withheld_reasons {kit} {
         }
     }
     return $withheld
+}
+
+# the text of every group of a library that holds one cell: its templates and its cell group, as
+# {start end} offsets in the order they appear
+proc ::reliq::libwriter::cell_spans {file text cell} {
+    set spans {}
+    foreach pattern [list "lu_table_template\\s*\\(\\s*\"delay_$cell\"" "power_lut_template\\s*\\(\\s*\"energy_$cell\""] {
+        if {[regexp -indices $pattern $text found]} {
+            set open [string first "\{" $text [lindex $found 0]]
+            set end [::reliq::qa::GroupEnd $file $text $open]
+            lappend spans [list [Line $text [lindex $found 0]] [LineEnd $text $end]]
+        }
+    }
+    set at [::reliq::liberty::find_cell $text $cell]
+    if {$at < 0} {
+        error "$file holds no cell $cell"
+    }
+    set open [string first "\{" $text $at]
+    lappend spans [list [Line $text $at] [LineEnd $text [::reliq::qa::GroupEnd $file $text $open]]]
+    return $spans
+}
+
+# the offset where the line of an offset begins, and the offset of the line end after one
+proc ::reliq::libwriter::Line {text at} {
+    expr {[string last \n $text $at] + 1}
+}
+
+proc ::reliq::libwriter::LineEnd {text at} {
+    set end [string first \n $text $at]
+    expr {$end < 0 ? [string length $text] - 1 : $end}
+}
+
+# the numbers and words of a text, for a comparison that takes each number as a value
+proc ::reliq::libwriter::tokens {text} {
+    regexp -all -inline {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[A-Za-z_][A-Za-z0-9_]*|[^\sA-Za-z0-9_]} $text
+}
+
+# Compare the groups of one cell in two libraries. Returns the largest relative difference of a
+# number; a word that differs, or a different count of tokens, is an error naming the cell.
+proc ::reliq::libwriter::compare_cell {cell fileA textA fileB textB} {
+    set groupsA [lmap span [cell_spans $fileA $textA $cell] {string range $textA {*}$span}]
+    set groupsB [lmap span [cell_spans $fileB $textB $cell] {string range $textB {*}$span}]
+    if {[llength $groupsA] != [llength $groupsB]} {
+        error "$cell has [llength $groupsA] groups in $fileA and [llength $groupsB] in $fileB"
+    }
+    set largest 0.0
+    foreach groupA $groupsA groupB $groupsB {
+        set a [tokens $groupA]
+        set b [tokens $groupB]
+        if {[llength $a] != [llength $b]} {
+            error "$cell has [llength $a] tokens in a group of $fileA and [llength $b] in $fileB, so their grids or arcs differ"
+        }
+        foreach x $a y $b {
+            if {[string is double -strict $x] && [string is double -strict $y]} {
+                set size [expr {max(abs($x), abs($y))}]
+                if {$size > 0} {
+                    set largest [expr {max($largest, abs($x - $y) / $size)}]
+                }
+            } elseif {$x ne $y} {
+                error "$cell reads '$x' in $fileA where $fileB reads '$y'"
+            }
+        }
+    }
+    return $largest
+}
+
+# a library text with the groups of some cells taken from another library
+proc ::reliq::libwriter::overlay {file text sampleFile sampleText cells} {
+    foreach cell $cells {
+        set spans [cell_spans $file $text $cell]
+        set sampleSpans [cell_spans $sampleFile $sampleText $cell]
+        if {[llength $spans] != [llength $sampleSpans]} {
+            error "$cell has [llength $sampleSpans] groups in $sampleFile and [llength $spans] in $file"
+        }
+        # replace from the last group so that the earlier offsets stay valid
+        foreach span [lreverse $spans] sampleSpan [lreverse $sampleSpans] {
+            set text [string replace $text {*}$span [string range $sampleText {*}$sampleSpan]]
+        }
+    }
+    return $text
+}
+
+# a library text without the groups of some cells, its header naming the cells left
+proc ::reliq::libwriter::without {file text cells kept} {
+    foreach cell $cells {
+        foreach span [lreverse [cell_spans $file $text $cell]] {
+            lassign $span first last
+            set text [string replace $text $first [expr {$last + 1}]]
+        }
+    }
+    set named [expr {[llength $kept] ? [join $kept {, }] : "no cell"}]
+    if {![regsub {from the netlists of [^\n]*\.\n} $text "from the netlists of $named.\n" text]} {
+        error "$file: the header names no cells"
+    }
+    return $text
+}
+
+# The CI sample of a kit's library: characterize the kit's lib_sample cells, compare them with the
+# same cells of the committed measured library, and write the committed library with the sample
+# laid over it as the measured library of the build, and that less the withheld cells as the
+# released one.
+proc ::reliq::libwriter::sample {kitname} {
+    set kit [::reliq::kit::load $kitname]
+    if {![dict exists $kit lib_sample]} {
+        error "lib: kit $kitname names no lib_sample cells"
+    }
+    set cells [dict get $kit lib_sample]
+    set name [::reliq::paths::library_name $kitname]
+    set committed [::reliq::paths::file committed_lib $kitname]
+    if {![file isfile $committed]} {
+        error "lib: no committed measured library $committed to lay the sample over"
+    }
+    set directory [::reliq::paths::file sample_dir $kitname]
+    set withheld [withheld_reasons $kit]
+
+    # characterize the sample
+    puts "lib: characterizing the sample [join $cells {, }] into [::reliq::macromodel::relative $directory]"
+    build $kitname -cells $cells -lib_dir $directory -dir [file join [::reliq::paths::file char_dir $kitname] sample]
+    set sampleFile [file join $directory measured $name.lib]
+    set sampleText [::reliq::util::read_file $sampleFile]
+    set text [::reliq::util::read_file $committed]
+
+    # compare with the committed cells
+    set failed {}
+    foreach cell $cells {
+        if {[catch {compare_cell $cell $sampleFile $sampleText $committed $text} largest]} {
+            puts "lib: sample $cell: $largest"
+            lappend failed $cell
+            continue
+        }
+        set verdict [expr {$largest <= 0.01 ? "within 1 %" : "past 1 %"}]
+        puts [format "lib: sample %s: largest difference %.4g %% against %s, %s" $cell [expr {100 * $largest}] \
+            [::reliq::macromodel::relative $committed] $verdict]
+        if {$largest > 0.01} {
+            lappend failed $cell
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "lib: the sample [join $failed {, }] differs from the committed library, so it is not laid over it"
+    }
+
+    # lay the sample over a copy of the committed library
+    set measured [overlay $committed $text $sampleFile $sampleText $cells]
+    set all [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")\s]+)} $text]
+    set all [lmap {whole cell} $all {set cell}]
+    set kept [lmap cell $all {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
+    set released [without $committed $measured [dict keys $withheld] $kept]
+    set files [list [::reliq::paths::file measured_lib $kitname] [::reliq::paths::file released_lib $kitname]]
+    file mkdir {*}[lmap file $files {file dirname $file}]
+    ::reliq::util::write_files [list [lindex $files 0] $measured [lindex $files 1] $released]
+    puts "lib: measured library [::reliq::macromodel::relative [lindex $files 0]]: [::reliq::macromodel::relative $committed] with the sample laid over it, [join $all {, }]"
+    puts "lib: released library [::reliq::macromodel::relative [lindex $files 1]]: [expr {[llength $kept] ? [join $kept {, }] : {no cell}}]"
+    return 0
 }
