@@ -73,8 +73,20 @@ dict set kit withheld {}
 # cells whose shipped tables QA judges on the case nets, the benches' driver first
 dict set kit qa_cells {sg13g2_a221oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
 
-# nets of the QA sample that CI runs: a resistive line and a net of four sinks
-dict set kit qa_sample_nets {line_long_a221oi comb_a221oi}
+# The driver whose case nets each QA cell drives. inv_1 and nand2_1 share a221oi_1's load index
+# (1 fF to 0.3 pF), so they drive its nets; buf_8 drives its own.
+dict set kit qa_drives {
+    sg13g2_a221oi_1 sg13g2_a221oi_1
+    sg13g2_buf_8 sg13g2_buf_8
+    sg13g2_inv_1 sg13g2_a221oi_1
+    sg13g2_nand2_1 sg13g2_a221oi_1
+}
+
+# nets of the QA sample that CI runs: a resistive line of a221oi_1 and a net of four sinks of buf_8
+dict set kit qa_sample_nets {line_long_a221oi comb_buf8}
+
+# cells that CI characterizes again, the cheapest brief cell and one receiver
+dict set kit lib_sample {sg13g2_buf_8 sg13g2_inv_1}
 
 # warnings that OpenSTA prints on reading each shipped Liberty file, by number and count
 dict set kit sta_warnings {}

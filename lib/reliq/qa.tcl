@@ -123,12 +123,14 @@ proc ::reliq::qa::context {kitname options} {
 
     # the libraries
     set shipped [dict get $options -shipped_lib]
-    dict set ctx shipped_lib [expr {$shipped eq "" ? [dict get $kit liberty] : [file normalize $shipped]}]
+    dict set ctx shipped_lib [expr {$shipped eq "" ? [dict get $kit liberty] : [lmap file $shipped {file normalize $file}]}]
     set measured [dict get $options -measured_lib]
     dict set ctx measured_lib [expr {$measured eq "" ? [::reliq::paths::file measured_lib $kitname] : [file normalize $measured]}]
     foreach key {shipped_lib measured_lib} {
-        if {![file exists [dict get $ctx $key]]} {
-            error "qa: no [string map {_ { }} $key] [dict get $ctx $key] (run make lib)"
+        foreach file [dict get $ctx $key] {
+            if {![file exists $file]} {
+                error "qa: no [string map {_ { }} $key] $file (run make lib)"
+            }
         }
     }
     set report [dict get $options -arcs_report]
@@ -161,6 +163,7 @@ proc ::reliq::qa::context {kitname options} {
     }
     dict set ctx nets $nets
     dict set ctx net_files $files
+    dict set ctx cell_nets [cell_nets $kit [dict get $ctx cells] $nets $files]
     ::reliq::netlist::agree_beside [lsort -unique [dict values $files]] [dict get $kit liberty]
 
     # read every net once, in file order
@@ -216,6 +219,37 @@ proc ::reliq::qa::context {kitname options} {
     dict set ctx receiver_pins $pins
     dict set ctx jobs [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     return $ctx
+}
+
+# The nets that each cell drives: cell -> nets. A kit's qa_drives names, for each cell, the driver
+# whose case nets it drives, read from each net's case Verilog; a kit without it has every cell
+# drive every net.
+proc ::reliq::qa::cell_nets {kit cells nets files} {
+    set result [dict create]
+    if {![dict exists $kit qa_drives]} {
+        foreach cell $cells {
+            dict set result $cell $nets
+        }
+        return $result
+    }
+    set drives [dict get $kit qa_drives]
+    set drivers [dict keys [::reliq::kit::drivers $kit]]
+    set driverOf {}
+    foreach net $nets {
+        set verilog [::reliq::paths::verilog_of [dict get $files $net]]
+        dict set driverOf $net [::reliq::paths::verilog_driver $verilog $drivers]
+    }
+    foreach cell $cells {
+        if {![dict exists $drives $cell]} {
+            error "qa: kit [dict get $kit name]: qa_drives names no nets for $cell"
+        }
+        set driver [dict get $drives $cell]
+        if {$driver ni $drivers} {
+            error "qa: kit [dict get $kit name]: qa_drives gives $cell the nets of $driver, which is not one of its drivers"
+        }
+        dict set result $cell [lmap net $nets {expr {[dict get $driverOf $net] eq $driver ? $net : [continue]}}]
+    }
+    return $result
 }
 
 # INSTANCE and PIN of a pin name INSTANCE:PIN
@@ -332,7 +366,7 @@ proc ::reliq::qa::points {ctx} {
             lassign $arc pin output state sense
             foreach inputEdge {rise fall} {
                 set outputEdge [::reliq::characterize::output_edge $sense $inputEdge]
-                foreach net [dict get $ctx nets] {
+                foreach net [dict get $ctx cell_nets $cell] {
                     foreach slew $slews {
                         lappend list [dict create id [incr id] cell $cell pin $pin output $output state $state \
                             sense $sense input $inputEdge edge $outputEdge net $net slew $slew]
@@ -501,6 +535,7 @@ proc ::reliq::qa::receiver_library {ctx} {
 # commands.
 proc ::reliq::qa::sta_job {ctx variant libraries calculator cell spef design points} {
     variable sta_helpers
+    set libraries [concat {*}$libraries]
     set lines [list "# RELIQ QA: $cell, $variant run with [join [lmap library $libraries {file tail $library}] { and }], calculator $calculator"]
     lappend lines {*}[split [string trim $sta_helpers] \n] ""
     foreach library $libraries {
@@ -557,12 +592,9 @@ proc ::reliq::qa::sta_read {ctx job} {
         }
     }
     set rc [string trim [::reliq::util::read_file [file join $folder sta.rc]]]
-    set number 0
-    foreach line [split [::reliq::util::read_file [file join $folder sta.log]] \n] {
-        incr number
-        if {[regexp -nocase {warning|error} $line]} {
-            error "qa: [file join $folder sta.log]:$number: $line"
-        }
+    set expected [::reliq::sta::expected [dict get $ctx kit] [dict get $job libraries]]
+    if {[catch {::reliq::sta::check_log [file join $folder sta.log] $expected} message]} {
+        error "qa: $message"
     }
     if {$rc ne "0"} {
         error "qa: sta exited with $rc in $folder"
@@ -898,7 +930,7 @@ proc ::reliq::qa::run {ctx} {
         lappend variants $variant [lmap key [dict get $setting libraries] {dict get $ctx $key}] dmp [dict get $setting verilog]
     }
     foreach calculator [dict get $ctx options -calculators] {
-        lappend variants $calculator [list [dict get $ctx shipped_lib]] $calculator plain
+        lappend variants $calculator [dict get $ctx shipped_lib] $calculator plain
     }
     set staJobs {}
     dict for {key design} $designs {
