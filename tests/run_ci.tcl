@@ -5,7 +5,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set env(OMP_NUM_THREADS) 1
 set start [clock milliseconds]
-set kit sky130hd
+set stepStart $start
+set times {}
 set passed 0
 set failed 0
 
@@ -14,17 +15,26 @@ proc say {text} {
     flush stdout
 }
 
+# count a step and print its time since the step before it
 proc step_result {name ok} {
+    set now [clock milliseconds]
+    set seconds [expr {($now - $::stepStart) / 1000.0}]
+    set ::stepStart $now
+    lappend ::times $name $seconds
     if {$ok} {
         incr ::passed
-        say "$name passed"
+        say [format "%s passed in %.1f s" $name $seconds]
     } else {
         incr ::failed
-        say "$name FAILED"
+        say [format "%s FAILED in %.1f s" $name $seconds]
     }
 }
 
 proc finish {} {
+    say "time of each step:"
+    foreach {name seconds} $::times {
+        puts [format "  %-52s %8.1f s" $name $seconds]
+    }
     say [format "total time %.1f s" [expr {([clock milliseconds] - $::start) / 1000.0}]]
     puts "$::passed passed, $::failed failed"
     exit [expr {$::failed > 0}]
@@ -63,9 +73,23 @@ if {[catch {::reliq::util::require_tools "make test" $tools} message]} {
 }
 say "tools on PATH: [join $tools { }]"
 
-# characterize the kit's cells first, because the Yosys and Liberty read tests use the library
-lassign [run_streamed {make lib}] status last
-step_result "make lib" [expr {$status eq "0"}]
+# every kit with a configuration of its measured library
+set kits {}
+foreach file [lsort [glob -nocomplain -directory [file join $root signoff] *_measured.toml]] {
+    set kit [string range [file rootname [file tail $file]] 0 end-[string length _measured]]
+    if {[file isfile [file join $root signoff $kit.toml]] && [file isfile [file join $root kits $kit.tcl]]} {
+        lappend kits $kit
+    }
+}
+say "kits: [join $kits {, }]"
+set stepStart [clock milliseconds]
+
+# Characterize each kit's sample first, because the Yosys and Liberty read tests use the
+# libraries that it lays over the committed ones.
+foreach kit $kits {
+    lassign [run_streamed [list make lib-sample KIT=$kit]] status last
+    step_result "$kit: make lib-sample" [expr {$status eq "0"}]
+}
 
 # run the unit suite
 lassign [run_streamed [list [info nameofexecutable] tests/all.tcl]] status last
@@ -80,81 +104,10 @@ if {($status ne "0" || !$totals) && $unitFailed == 0} {
 }
 incr passed $unitPassed
 incr failed $unitFailed
-say "unit tests: $unitPassed passed, $unitFailed failed"
-
-# write every macromodel afresh
-file delete -force [file join $root build $kit macro]
-lassign [run_streamed {make macro}] status last
-step_result "make macro" [expr {$status eq "0"}]
-
-# run signoff whole
-lassign [run_streamed [list signoff run signoff/$kit.toml]] status last
-set verdictOk [regexp {^SIGNOFF (PASS|OPEN)\M} $last]
-if {!$verdictOk} {
-    say "signoff ended with: $last"
-}
-if {$status ne "0"} {
-    say "signoff exited with $status"
-}
-step_result signoff [expr {$status eq "0" && $verdictOk}]
-
-# Judge the measured library with signoff's own liberty, logic and arcs checks, because every
-# cell of the corner is withheld (reliq:withheld_corner:sky130hd_ss_n40c_1v28) and
-# signoff/sky130hd.toml names no lib. The verdict is PARTIAL, so each of the three checks must
-# report PASS.
-set measuredChecks {}
-if {[catch {open |[list signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs 2>@1] r} channel]} {
-    say "cannot start signoff: $channel"
-} else {
-    say "running signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs"
-    set verdict ""
-    while {[gets $channel line] >= 0} {
-        puts $line
-        if {[regexp {^(PASS|FAIL|ERROR|N/A)\s+(\S+)\s} $line -> result check]} {
-            dict set measuredChecks $check $result
-        }
-        if {[regexp {^SIGNOFF } $line]} {
-            set verdict $line
-        }
-    }
-    set measuredStatus [expr {[catch {close $channel}] ? 1 : 0}]
-    set measuredOk [expr {$measuredStatus == 0 && [string match "SIGNOFF PARTIAL*" $verdict]}]
-    foreach check {liberty logic arcs} {
-        if {![dict exists $measuredChecks $check] || [dict get $measuredChecks $check] ne "PASS"} {
-            say "measured library: $check did not pass"
-            set measuredOk 0
-        }
-    }
-    step_result "signoff on the measured library" $measuredOk
-}
-
-# run the fixed QA sample: its figures are findings about the shipped tables, so only a point
-# that could not run fails the step
-lassign [run_streamed [list [info nameofexecutable] bin/reliq qa $kit --sample]] status last
-step_result "qa sample" [expr {$status eq "0"}]
-
-# list the open items, refusing accuracy rows and figures without their run
-set pendingOk 0
-if {[catch {
-    source [file join $root lib reliq pending.tcl]
-    set rows [::reliq::pending::read [file join $root signoff pending]]
-    say "signoff/pending, [llength $rows] rows:"
-    foreach row $rows {
-        puts [format "  %-44s %s" [dict get $row key] [dict get $row reason]]
-    }
-    set accuracy [::reliq::pending::accuracy_rows $rows]
-    foreach row $accuracy {
-        say "accuracy row on line [dict get $row line]: [dict get $row key]"
-    }
-    set unnamed [::reliq::pending::unnamed_runs $rows]
-    foreach row $unnamed {
-        say "a figure without its run on line [dict get $row line]: [dict get $row key]"
-    }
-    set pendingOk [expr {[llength $accuracy] == 0 && [llength $unnamed] == 0}]
-} message]} {
-    say "pending: $message"
-}
-step_result pending $pendingOk
+set seconds [expr {([clock milliseconds] - $stepStart) / 1000.0}]
+set stepStart [clock milliseconds]
+lappend times "unit tests" $seconds
+say [format "unit tests: %d passed, %d failed in %.1f s" $unitPassed $unitFailed $seconds]
 
 # look a figure up in report.json, then in the bench logs
 proc report_figure {figures name} {
@@ -180,59 +133,137 @@ proc report_figure {figures name} {
     return $found
 }
 
-# print the bench figures
-set figuresOk 0
-if {[catch {
-    package require json
-    set shown build/signoff/$kit/report.json
-    set report [file join $root $shown]
-    if {![file isfile $report]} {
-        error "$shown: no such file"
-    }
-    set channel [open $report r]
-    set text [read $channel]
-    close $channel
 
-    # json2dict takes some garbled text without an error, so the text is validated and its keys checked
-    if {[string trim $text] eq "" || ![::json::validate $text]} {
-        error "$shown: not valid JSON"
-    }
-    if {[catch {::json::json2dict $text} data]} {
-        error "$shown: $data"
-    }
-    if {![dict exists $data verdict] || ![dict exists $data figures]} {
-        error "$shown: no verdict or figures"
-    }
-    set figures [dict get $data figures]
+# run each kit's macromodels, sign-off, measured library, QA sample and figures
+foreach kit $kits {
+    # write every macromodel afresh
+    file delete -force [file join $root build $kit macro]
+    lassign [run_streamed [list make macro KIT=$kit]] status last
+    step_result "$kit: make macro" [expr {$status eq "0"}]
 
-    set benchRan [file isdirectory [file join $root build signoff $kit spec macromodel]]
-    foreach row {macro_delay_ratio macro_wire_ratio macro_slew_ratio} {
-        if {[dict exists $figures spec.$row]} {
-            set benchRan 1
-        }
+    # run signoff whole
+    lassign [run_streamed [list signoff run signoff/$kit.toml]] status last
+    set verdictOk [regexp {^SIGNOFF (PASS|OPEN)\M} $last]
+    if {!$verdictOk} {
+        say "signoff ended with: $last"
     }
+    if {$status ne "0"} {
+        say "signoff exited with $status"
+    }
+    step_result "$kit: signoff run" [expr {$status eq "0" && $verdictOk}]
 
-    set figuresOk 1
-    foreach name {ngspice_points ngspice_seconds_per_point} {
-        set found [report_figure $figures $name]
-        if {[llength $found] == 0} {
-            say "$name: missing"
-            if {$benchRan} {
-                set figuresOk 0
+    # Judge the measured library with signoff's own liberty, logic and arcs checks; the main
+    # configuration judges the released library, which may hold fewer cells or none. The verdict is
+    # PARTIAL, so each of the three checks must report PASS.
+    set measuredChecks {}
+    set measuredOk 0
+    if {[catch {open |[list signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs 2>@1] r} channel]} {
+        say "cannot start signoff: $channel"
+    } else {
+        say "running signoff run signoff/${kit}_measured.toml --only liberty,logic,arcs"
+        set verdict ""
+        while {[gets $channel line] >= 0} {
+            puts $line
+            if {[regexp {^(PASS|FAIL|ERROR|N/A)\s+(\S+)\s} $line -> result check]} {
+                dict set measuredChecks $check $result
             }
-            continue
+            if {[regexp {^SIGNOFF } $line]} {
+                set verdict $line
+            }
         }
-        foreach {where value} $found {
-            say "$name = $value ($where)"
+        set measuredStatus [expr {[catch {close $channel}] ? 1 : 0}]
+        set measuredOk [expr {$measuredStatus == 0 && [string match "SIGNOFF PARTIAL*" $verdict]}]
+        foreach check {liberty logic arcs} {
+            if {![dict exists $measuredChecks $check] || [dict get $measuredChecks $check] ne "PASS"} {
+                say "measured library: $check did not pass"
+                set measuredOk 0
+            }
         }
     }
-    if {!$benchRan} {
-        say "the macromodel bench did not run"
-    }
-} message]} {
-    say "figures: $message"
+    step_result "$kit: signoff on the measured library" $measuredOk
+
+    # run the fixed QA sample: its figures are findings about the shipped tables, so only a point
+    # that could not run fails the step
+    lassign [run_streamed [list [info nameofexecutable] bin/reliq qa $kit --sample]] status last
+    step_result "$kit: qa sample" [expr {$status eq "0"}]
+
+    # print the bench figures
     set figuresOk 0
+    if {[catch {
+        package require json
+        set shown build/signoff/$kit/report.json
+        set report [file join $root $shown]
+        if {![file isfile $report]} {
+            error "$shown: no such file"
+        }
+        set channel [open $report r]
+        set text [read $channel]
+        close $channel
+
+        # json2dict takes some garbled text without an error, so the text is validated and its keys checked
+        if {[string trim $text] eq "" || ![::json::validate $text]} {
+            error "$shown: not valid JSON"
+        }
+        if {[catch {::json::json2dict $text} data]} {
+            error "$shown: $data"
+        }
+        if {![dict exists $data verdict] || ![dict exists $data figures]} {
+            error "$shown: no verdict or figures"
+        }
+        set figures [dict get $data figures]
+
+        set benchRan [file isdirectory [file join $root build signoff $kit spec macromodel]]
+        foreach row {macro_delay_ratio macro_wire_ratio macro_slew_ratio} {
+            if {[dict exists $figures spec.$row]} {
+                set benchRan 1
+            }
+        }
+
+        set figuresOk 1
+        foreach name {ngspice_points ngspice_seconds_per_point} {
+            set found [report_figure $figures $name]
+            if {[llength $found] == 0} {
+                say "$name: missing"
+                if {$benchRan} {
+                    set figuresOk 0
+                }
+                continue
+            }
+            foreach {where value} $found {
+                say "$name = $value ($where)"
+            }
+        }
+        if {!$benchRan} {
+            say "the macromodel bench did not run"
+        }
+    } message]} {
+        say "figures: $message"
+        set figuresOk 0
+    }
+    step_result "$kit: figures" $figuresOk
 }
-step_result figures $figuresOk
+
+# list the open items, refusing accuracy rows and figures without their run
+set pendingOk 0
+if {[catch {
+    source [file join $root lib reliq pending.tcl]
+    set rows [::reliq::pending::read [file join $root signoff pending]]
+    say "signoff/pending, [llength $rows] rows:"
+    foreach row $rows {
+        puts [format "  %-44s %s" [dict get $row key] [dict get $row reason]]
+    }
+    set accuracy [::reliq::pending::accuracy_rows $rows]
+    foreach row $accuracy {
+        say "accuracy row on line [dict get $row line]: [dict get $row key]"
+    }
+    set unnamed [::reliq::pending::unnamed_runs $rows]
+    foreach row $unnamed {
+        say "a figure without its run on line [dict get $row line]: [dict get $row key]"
+    }
+    set pendingOk [expr {[llength $accuracy] == 0 && [llength $unnamed] == 0}]
+} message]} {
+    say "pending: $message"
+}
+step_result pending $pendingOk
 
 finish
