@@ -1278,15 +1278,35 @@ proc ::reliq::qa::Tail {file count} {
     return [lrange $lines end-[expr {$count - 1}] end]
 }
 
+# The last full QA run of every other kit and its committed report, as options of the report
+# writer: {kits {KIT CSV ...} reports {KIT REPORT ...}}, empty unless asked for.
+proc ::reliq::qa::other_kits {kitname wanted} {
+    set kits {}
+    set reports {}
+    if {!$wanted} {
+        return {}
+    }
+    foreach file [lsort [glob -nocomplain -directory [file join $::reliq::home kits] *.tcl]] {
+        set other [file rootname [file tail $file]]
+        set csv [file join $::reliq::home build qa $other points.csv]
+        if {$other eq $kitname || ![file isfile $csv]} {
+            continue
+        }
+        dict set kits $other $csv
+        dict set reports $other [file join $::reliq::home reports qa_$other.md]
+    }
+    return [list kits $kits reports $reports]
+}
+
 # Run the QA of a kit. Every output (points.csv, report and PNGs) is written under a temporary
 # name and renamed only when every point succeeded. Returns 1 when a point failed.
 proc ::reliq::qa::main {kitname args} {
     variable log_lines
     variable table_parts
     variable load_parts
-    set options [dict merge [list -report {} -command "reliq qa $kitname" -repository $::reliq::home] $args]
+    set options [dict merge [list -report {} -command "reliq qa $kitname" -repository $::reliq::home -kits 0] $args]
     set report [dict get $options -report]
-    set ctx [context $kitname [dict remove $options -report -command -repository]]
+    set ctx [context $kitname [dict remove $options -report -command -repository -kits]]
     set csv [file join [dict get $ctx out] points.csv]
     set outputs [list $csv]
     if {$report ne ""} {
@@ -1331,7 +1351,7 @@ proc ::reliq::qa::main {kitname args} {
         file rename -force $temporary $csv
     } elseif {[catch {
         ::reliq::report::write $kitname $temporary $report [dict get $ctx out] \
-            [dict create changes [dict get $run changes] csv $csv]
+            [dict create changes [dict get $run changes] csv $csv {*}[other_kits $kitname [dict get $options -kits]]]
     } message options]} {
         file delete -force $temporary
         return -options $options $message

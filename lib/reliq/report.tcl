@@ -351,8 +351,65 @@ proc ::reliq::report::Tag {point} {
     lmap name {net arc state input_edge slew_ps pin quantity} {dict get $point $name}
 }
 
+# The side-by-side table of the kits: for each kit and output edge its cells, points, verdict
+# counts, and the worst and median delay and slew errors, then the run of each kit's rows.
+# sweeps is a dict kit -> {run RUN points ROWS}.
+proc ::reliq::report::kits_section {sweeps} {
+    variable verdictTitles
+    set out [list "## Kits side by side" ""]
+    lappend out "Each kit's figures come from the last full run of that kit, named below the table." ""
+    set head [list kit output cells points rows {*}$verdictTitles apart {delay worst} {delay median} {slew worst} {slew median}]
+    lappend out "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
+    foreach kit [lsort [dict keys $sweeps]] {
+        set points [dict get $sweeps $kit points]
+        foreach edge {fall rise} {
+            set edgePoints [OfEdge $points $edge]
+            if {[llength $edgePoints] == 0} {
+                continue
+            }
+            set cells [lsort -unique [lmap point $edgePoints {dict get $point cell}]]
+            set keys [lsort -unique [lmap point $edgePoints {PointKey $point}]]
+            set row [list $kit $edge [llength $cells] [llength $keys] [llength $edgePoints] {*}[Counts $edgePoints]]
+            foreach quantity {delay slew} {
+                set items {}
+                foreach point $edgePoints {
+                    if {[dict get $point apart] eq "" && [dict get $point quantity] eq $quantity} {
+                        lappend items [list [dict get $point error_pct] [Tag $point]]
+                    }
+                }
+                lappend row [WorstPercent $items] [Percent [Errors $edgePoints $quantity]]
+            }
+            lappend out "| [join $row { | }] |"
+        }
+    }
+    lappend out ""
+    foreach kit [lsort [dict keys $sweeps]] {
+        lappend out "- $kit: [Code [dict get $sweeps $kit run]]"
+    }
+    lappend out ""
+    return $out
+}
+
+# the text of a report with its side-by-side section replaced, or put before the worst rows
+proc ::reliq::report::replace_kits_section {file text section} {
+    set section [join $section \n]
+    set at [string first "\n## Kits side by side\n" $text]
+    if {$at >= 0} {
+        set end [string first "\n## " $text [expr {$at + 2}]]
+        if {$end < 0} {
+            error "$file: the section Kits side by side is the last one, where the worst rows should follow"
+        }
+        return [string replace $text [expr {$at + 1}] $end $section]
+    }
+    set at [string first "\n## Worst rows\n" $text]
+    if {$at < 0} {
+        error "$file: no section Worst rows to put the kits before"
+    }
+    return [string replace $text [expr {$at + 1}] $at $section]
+}
+
 # the Markdown text of the report
-proc ::reliq::report::markdown {kit points run {changes {}}} {
+proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
     variable verdictTitles
     variable partTitles
     variable parts
@@ -410,6 +467,19 @@ proc ::reliq::report::markdown {kit points run {changes {}}} {
     set keys [lsort -unique [lmap point $points {PointKey $point}]]
     set row [list "all cells" both [llength $keys] [llength $points] {*}[Counts $points] {*}[PartCounts $points] - -]
     lappend out "| [join $row { | }] |" ""
+
+    # name the nets that each cell drives
+    lappend out "## Nets of each cell" "" "| cell | nets |" "|---|---|"
+    foreach cell $cellNames {
+        set nets [lsort -dictionary -unique [lmap {key point} [dict get $cells $cell] {dict get $point net}]]
+        lappend out "| [Cell $cell] | [join [lmap net $nets {Cell $net}] {, }] |"
+    }
+    lappend out ""
+
+    # put the kits side by side
+    if {[dict size $sweeps] > 0} {
+        lappend out {*}[kits_section $sweeps]
+    }
 
     # write the worst row of each cell, output edge and quantity with its parts
     lappend out "## Worst rows" ""
@@ -632,11 +702,21 @@ proc ::reliq::report::draw {kit quantity edge values folder terminal run} {
 # Write the Markdown report and the histogram PNGs of a QA sweep under temporary names, then
 # rename them, with points.csv when the sweep is itself a temporary (option csv, its final
 # name). Option changes lists the case inputs that differ from the commit.
+#
+# Option kits names the points.csv of the last full run of other kits, kit -> file. The table of the
+# kits side by side then holds those and this one, and is put into the reports of the others
+# (option reports, kit -> file) as well.
 proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
-    set options [dict merge {changes {} csv {}} $options]
+    set options [dict merge {changes {} csv {} kits {} reports {}} $options]
     set sweep [read_sweep $csvFile]
     set run [dict get $sweep run]
     set points [dict get $sweep points]
+    set sweeps [dict create $kit [dict create run $run points $points]]
+    dict for {other file} [dict get $options kits] {
+        if {$other ne $kit} {
+            dict set sweeps $other [read_sweep $file]
+        }
+    }
 
     # refuse a report without a counted row of a quantity
     foreach quantity {delay slew} {
@@ -665,9 +745,24 @@ proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
         set temporary $mdFile.[pid].tmp
         set channel [open $temporary w]
         fconfigure $channel -translation lf
-        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes]]
+        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes] $sweeps]
         close $channel
         lappend renames $temporary $mdFile
+
+        # put the same table into the other kits' reports
+        set section [kits_section $sweeps]
+        dict for {other file} [dict get $options reports] {
+            if {$other eq $kit || ![file isfile $file]} {
+                continue
+            }
+            set text [replace_kits_section $file [::reliq::util::read_file $file] $section]
+            set temporary $file.[pid].tmp
+            set channel [open $temporary w]
+            fconfigure $channel -translation lf
+            puts -nonewline $channel $text
+            close $channel
+            lappend renames $temporary $file
+        }
     } message errorOptions]} {
         foreach {temporary final} $renames {
             if {$temporary ne $csvFile} {
