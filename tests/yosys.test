@@ -3,16 +3,32 @@
 source [file join [file dirname [info script]] helpers.tcl]
 package require json
 
-set kit sky130hd
 set fixtures [file join $::home tests fixtures yosys]
 set design [file join $fixtures cmp4_sel.v]
 set top cmp4_sel
 set functions [file join $fixtures cell_functions.v]
-set mapping_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2i_1}
-set measured [::reliq::paths::file measured_lib $kit]
 set work [file join [temporaryDirectory] yosys]
 file mkdir $work
-set mapped [file join $work map mapped.v]
+
+# Each kit's measured library: the cells whose imported logic is proved, the cells that the
+# mapping must use, the inverter of the planted faults, a cell the library does not hold, and
+# the planted change that the proof must refuse.
+set kits {
+    sky130hd {
+        cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2i_1}
+        mapping {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2i_1}
+        inverter sky130_fd_sc_hd__inv_1
+        foreign sky130_fd_sc_hd__clkinv_1
+        planted {swapped_mux sky130_fd_sc_hd__mux2i_1}
+    }
+    sg13g2 {
+        cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a221oi_1 sg13g2_buf_8}
+        mapping {sg13g2_inv_1 sg13g2_nand2_1}
+        inverter sg13g2_inv_1
+        foreign sg13g2_inv_2
+        planted {inverter_as_buffer sg13g2_buf_8}
+    }
+}
 
 # ABC's default script for a Liberty ends in &nf, which crashes (ABC status B) on a library
 # without a buffer cell; the measured library holds buf_1 for that reason, and map-default-script
@@ -298,18 +314,27 @@ proc first_instance {netlist text type} {
 }
 
 # copy a netlist with the data inputs of its first mux2i swapped
-proc swap_mux_inputs {netlist copy} {
+proc swapped_mux {netlist copy mux} {
     set text [read_text $netlist]
-    lassign [first_instance $netlist $text sky130_fd_sc_hd__mux2i_1] start end instance
+    lassign [first_instance $netlist $text $mux] start end instance
     set swapped [string map {.A0( .A1( .A1( .A0(} $instance]
     write_text $copy [string replace $text $start $end $swapped]
+    return $copy
+}
+
+# copy a netlist with its first inverter retyped as a buffer of output X
+proc inverter_as_buffer {netlist copy buffer} {
+    set text [read_text $netlist]
+    lassign [first_instance $netlist $text $::inverter] start end instance
+    regsub {^(\s*)\S+} $instance "\\1$buffer" instance
+    write_text $copy [string replace $text $start $end [string map {.Y( .X(} $instance]]
     return $copy
 }
 
 # copy a netlist with its first inverter written as a Verilog expression
 proc inverter_as_assign {netlist copy} {
     set text [read_text $netlist]
-    lassign [first_instance $netlist $text sky130_fd_sc_hd__inv_1] start end instance
+    lassign [first_instance $netlist $text $::inverter] start end instance
     if {![regexp {\.A\(([^)]*)\)} $instance -> input] || ![regexp {\.Y\(([^)]*)\)} $instance -> output]} {
         error "$netlist: inverter without both pins: $instance"
     }
@@ -320,156 +345,166 @@ proc inverter_as_assign {netlist copy} {
 # copy a netlist with its first inverter retyped as a cell the library does not hold
 proc inverter_retyped {netlist copy} {
     set text [read_text $netlist]
-    lassign [first_instance $netlist $text sky130_fd_sc_hd__inv_1] start end instance
-    regsub {sky130_fd_sc_hd__inv_1} $instance sky130_fd_sc_hd__clkinv_1 instance
+    lassign [first_instance $netlist $text $::inverter] start end instance
+    regsub $::inverter $instance $::foreign instance
     write_text $copy [string replace $text $start $end $instance]
     return $copy
 }
 
-puts "yosys: measured library $measured"
+foreach {kit settings} $kits {
+    set measured [::reliq::paths::file measured_lib $kit]
+    set proved_cells [dict get $settings cells]
+    set mapping_cells [dict get $settings mapping]
+    set inverter [dict get $settings inverter]
+    set foreign [dict get $settings foreign]
+    lassign [dict get $settings planted] planted_kind planted_cell
+    set mapped [file join $work $kit-map mapped.v]
 
-test measured-library {the measured library exists and holds the mapping cells} -body {
-    set cells [library_cells $measured]
-    puts "yosys: measured library cells: [lsort [dict keys $cells]]"
-    set missing {}
-    foreach cell $mapping_cells {
-        if {![dict exists $cells $cell]} {
-            lappend missing $cell
-        }
-    }
-    set missing
-} -result {}
+    puts "yosys: measured library $measured"
 
-puts "yosys: the library's cell functions as read_liberty imports them"
-
-test cells-carry-groups {each mapping cell carries an output function, pg_pin groups and timing groups} -body {
-    set cells [library_cells $measured]
-    set short {}
-    foreach cell $mapping_cells {
-        set entry [dict get $cells $cell]
-        set outputs {}
-        dict for {pin fields} [dict get $entry pins] {
-            if {[dict get $fields direction] eq "output"} {
-                lappend outputs $pin [dict get $fields function]
+    test $kit-measured-library {the measured library exists and holds the mapping cells} -body {
+        set cells [library_cells $measured]
+        puts "yosys: measured library cells: [lsort [dict keys $cells]]"
+        set missing {}
+        foreach cell $mapping_cells {
+            if {![dict exists $cells $cell]} {
+                lappend missing $cell
             }
         }
-        puts "yosys: $cell: functions $outputs, pg_pin [dict get $entry pg_pins], timing groups [dict get $entry timing]"
-        if {[llength $outputs] == 0 || "" in $outputs || [llength [dict get $entry pg_pins]] == 0
-                || [dict get $entry timing] == 0} {
-            lappend short $cell
-        }
-    }
-    set short
-} -result {}
+        set missing
+    } -result {}
 
-test import-modules {read_liberty makes each cell a module of its signal pins that holds logic} -body {
-    set cells [library_cells $measured]
-    set imported [imported_cells import $measured]
-    set wrong {}
-    dict for {cell entry} $cells {
-        if {![dict exists $imported $cell]} {
-            lappend wrong "$cell not imported"
-            continue
-        }
-        set module [dict get $imported $cell]
-        set expected [dict create]
-        dict for {pin fields} [dict get $entry pins] {
-            dict set expected $pin [dict get $fields direction]
-        }
-        puts "yosys: $cell imported with ports [dict get $module ports] and [dict get $module cells] cells"
-        if {[lsort -stride 2 [dict get $module ports]] ne [lsort -stride 2 $expected]} {
-            lappend wrong "$cell ports [dict get $module ports], Liberty pins $expected"
-        }
-        # a buffer's function is its input, which Yosys imports as a connection, not a cell
-        set buffer [expr {[llength [dict get $module ports]] == 4}]
-        if {[dict get $module blackbox] || ([dict get $module cells] == 0 && !$buffer)} {
-            lappend wrong "$cell imported without logic"
-        }
-    }
-    set wrong
-} -result {}
+    puts "yosys: the library's cell functions as read_liberty imports them"
 
-foreach cell $mapping_cells {
-    test import-function-$cell "the imported $cell equals its data-sheet logic" -body {
-        prove_cell function-$cell $measured $cell
+    test $kit-cells-carry-groups {each mapping cell carries an output function, pg_pin groups and timing groups} -body {
+        set cells [library_cells $measured]
+        set short {}
+        foreach cell $mapping_cells {
+            set entry [dict get $cells $cell]
+            set outputs {}
+            dict for {pin fields} [dict get $entry pins] {
+                if {[dict get $fields direction] eq "output"} {
+                    lappend outputs $pin [dict get $fields function]
+                }
+            }
+            puts "yosys: $cell: functions $outputs, pg_pin [dict get $entry pg_pins], timing groups [dict get $entry timing]"
+            if {[llength $outputs] == 0 || "" in $outputs || [llength [dict get $entry pg_pins]] == 0
+                    || [dict get $entry timing] == 0} {
+                lappend short $cell
+            }
+        }
+        set short
+    } -result {}
+
+    test $kit-import-modules {read_liberty makes each cell a module of its signal pins that holds logic} -body {
+        set cells [library_cells $measured]
+        set imported [imported_cells import $measured]
+        set wrong {}
+        dict for {cell entry} $cells {
+            if {![dict exists $imported $cell]} {
+                lappend wrong "$cell not imported"
+                continue
+            }
+            set module [dict get $imported $cell]
+            set expected [dict create]
+            dict for {pin fields} [dict get $entry pins] {
+                dict set expected $pin [dict get $fields direction]
+            }
+            puts "yosys: $cell imported with ports [dict get $module ports] and [dict get $module cells] cells"
+            if {[lsort -stride 2 [dict get $module ports]] ne [lsort -stride 2 $expected]} {
+                lappend wrong "$cell ports [dict get $module ports], Liberty pins $expected"
+            }
+            # a buffer's function is its input, which Yosys imports as a connection, not a cell
+            set buffer [expr {[llength [dict get $module ports]] == 4}]
+            if {[dict get $module blackbox] || ([dict get $module cells] == 0 && !$buffer)} {
+                lappend wrong "$cell imported without logic"
+            }
+        }
+        set wrong
+    } -result {}
+
+    foreach cell $proved_cells {
+        test $kit-import-function-$cell "the imported $cell equals its data-sheet logic" -body {
+            prove_cell function-$cell $measured $cell
+        } -result proved
+    }
+
+    puts "yosys: mapping $design"
+
+    test $kit-map-library-cells {the mapped netlist holds only cells of the measured library} -body {
+        set netlist [map_design $kit-map $measured $abc_script]
+        set cells [netlist_cells $kit-map-cells $measured $netlist]
+        puts "yosys: mapped cells: $cells, [tcl::mathop::+ 0 {*}[dict values $cells]] in all"
+        foreign_cells $cells $measured
+    } -result {}
+
+    test $kit-map-every-cell {the mapping uses every mapping cell} -body {
+        set cells [netlist_cells $kit-map-used $measured $mapped]
+        set unused {}
+        foreach cell $mapping_cells {
+            if {![dict exists $cells $cell]} {
+                lappend unused $cell
+            }
+        }
+        set unused
+    } -result {}
+
+    test $kit-map-proof {the mapped netlist is proved equivalent to the design} -body {
+        prove $kit-proof $measured $mapped
     } -result proved
-}
 
-puts "yosys: mapping $design"
+    test $kit-map-default-script {ABC's default script maps the design to the measured library} -body {
+        set netlist [map_design $kit-default $measured]
+        foreign_cells [netlist_cells $kit-default-cells $measured $netlist] $measured
+    } -result {}
 
-test map-library-cells {the mapped netlist holds only cells of the measured library} -body {
-    set netlist [map_design map $measured $abc_script]
-    set cells [netlist_cells map-cells $measured $netlist]
-    puts "yosys: mapped cells: $cells, [tcl::mathop::+ 0 {*}[dict values $cells]] in all"
-    foreign_cells $cells $measured
-} -result {}
+    puts "yosys: planted faults"
 
-test map-every-cell {the mapping uses every mapping cell} -body {
-    set cells [netlist_cells map-used $measured $mapped]
-    set unused {}
-    foreach cell $mapping_cells {
-        if {![dict exists $cells $cell]} {
-            lappend unused $cell
+    test $kit-planted-$planted_kind "a netlist with the planted change $planted_kind fails the proof" -body {
+        set copy [$planted_kind $mapped [file join $work $kit-planted.v] $planted_cell]
+        prove $kit-planted $measured $copy
+    } -result disproved
+
+    test $kit-planted-internal-gate {an inverter written as an expression is reported as an internal gate} -body {
+        set copy [inverter_as_assign $mapped [file join $work $kit-assign.v]]
+        foreign_cells [netlist_cells $kit-assign-cells $measured $copy] $measured
+    } -result [list {$not}]
+
+    test $kit-planted-foreign-cell {a cell that the library does not hold is reported} -body {
+        set copy [inverter_retyped $mapped [file join $work $kit-retyped.v]]
+        foreign_cells [netlist_cells $kit-retyped-cells $measured $copy] $measured
+    } -result $foreign
+
+    # ABC rejects a library without an inverter rather than leaving unmapped cells
+    # Without the inverter ABC either stops, or writes a netlist that the checks refuse: with buf_1
+    # in the library it drops the inversions ("genlib library reader cannot detect the invertor
+    # gate"), and the proof disproves the netlist.
+    test $kit-planted-no-inverter {a library without the inverter fails the mapping or its checks} -body {
+        set copy [library_without $measured $inverter [file join $work $kit-no_inverter.lib]]
+        if {[catch {map_design $kit-no-inverter $copy $abc_script} netlist]} {
+            puts "yosys: without the inverter ABC stops: $netlist"
+            list [string match "yosys mapping to $copy failed*ABC*" $netlist]
+        } else {
+            set cells [netlist_cells $kit-no-inverter-cells $copy $netlist]
+            set outside [foreign_cells $cells $copy]
+            set proof [prove $kit-no-inverter-proof $copy $netlist]
+            puts "yosys: without the inverter ABC maps to $cells; foreign cells {$outside}; proof $proof"
+            list [expr {$outside ne {} || $proof ne "proved"}]
         }
-    }
-    set unused
-} -result {}
+    } -result 1
 
-test map-proof {the mapped netlist is proved equivalent to the design} -body {
-    prove proof $measured $mapped
-} -result proved
+    test $kit-planted-missing-library {a missing library file fails with its name} -body {
+        map_design $kit-missing [file join $work absent.lib] $abc_script
+    } -returnCodes error -match glob -result "no Liberty file */absent.lib"
 
-test map-default-script {ABC's default script maps the design to the measured library} -body {
-    set netlist [map_design default $measured]
-    foreign_cells [netlist_cells default-cells $measured $netlist] $measured
-} -result {}
+    test $kit-planted-missing-proof-library {the proof fails with the name of a missing library} -body {
+        prove $kit-missing-proof [file join $work absent.lib] $design
+    } -returnCodes error -match glob -result "no Liberty file */absent.lib"
 
-puts "yosys: planted faults"
-
-test planted-swapped-mux {a netlist with one mux2i's data inputs swapped fails the proof} -body {
-    set copy [swap_mux_inputs $mapped [file join $work swapped.v]]
-    prove swapped $measured $copy
-} -result disproved
-
-test planted-internal-gate {an inverter written as an expression is reported as an internal gate} -body {
-    set copy [inverter_as_assign $mapped [file join $work assign.v]]
-    foreign_cells [netlist_cells assign-cells $measured $copy] $measured
-} -result [list {$not}]
-
-test planted-foreign-cell {a cell that the library does not hold is reported} -body {
-    set copy [inverter_retyped $mapped [file join $work retyped.v]]
-    foreign_cells [netlist_cells retyped-cells $measured $copy] $measured
-} -result sky130_fd_sc_hd__clkinv_1
-
-# ABC rejects a library without an inverter rather than leaving unmapped cells
-# Without the inverter ABC either stops, or writes a netlist that the checks refuse: with buf_1
-# in the library it drops the inversions ("genlib library reader cannot detect the invertor
-# gate"), and the proof disproves the netlist.
-test planted-no-inverter {a library without the inverter fails the mapping or its checks} -body {
-    set copy [library_without $measured sky130_fd_sc_hd__inv_1 [file join $work no_inverter.lib]]
-    if {[catch {map_design no-inverter $copy $abc_script} netlist]} {
-        puts "yosys: without the inverter ABC stops: $netlist"
-        list [string match "yosys mapping to $copy failed*ABC*" $netlist]
-    } else {
-        set cells [netlist_cells no-inverter-cells $copy $netlist]
-        set foreign [foreign_cells $cells $copy]
-        set proof [prove no-inverter-proof $copy $netlist]
-        puts "yosys: without the inverter ABC maps to $cells; foreign cells {$foreign}; proof $proof"
-        list [expr {$foreign ne {} || $proof ne "proved"}]
-    }
-} -result 1
-
-test planted-missing-library {a missing library file fails with its name} -body {
-    map_design missing [file join $work absent.lib] $abc_script
-} -returnCodes error -match glob -result "no Liberty file */absent.lib"
-
-test planted-missing-proof-library {the proof fails with the name of a missing library} -body {
-    prove missing-proof [file join $work absent.lib] $design
-} -returnCodes error -match glob -result "no Liberty file */absent.lib"
-
-test planted-missing-netlist {the proof fails with the name of a missing netlist} -body {
-    prove missing-netlist $measured [file join $work absent.v]
-} -returnCodes error -match glob -result "no file */absent.v"
+    test $kit-planted-missing-netlist {the proof fails with the name of a missing netlist} -body {
+        prove $kit-missing-netlist $measured [file join $work absent.v]
+    } -returnCodes error -match glob -result "no file */absent.v"
+}
 
 file delete -force $work
 finish
