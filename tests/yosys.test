@@ -23,7 +23,7 @@ set kits {
     }
     sg13g2 {
         cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a221oi_1 sg13g2_buf_8}
-        mapping {sg13g2_inv_1 sg13g2_nand2_1}
+        mapping {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a221oi_1}
         inverter sg13g2_inv_1
         foreign sg13g2_inv_2
         planted {inverter_as_buffer sg13g2_buf_8}
