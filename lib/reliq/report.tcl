@@ -399,13 +399,13 @@ proc ::reliq::report::replace_kits_section {file text section} {
         if {$end < 0} {
             error "$file: the section Kits side by side is the last one, where the worst rows should follow"
         }
-        return [string replace $text [expr {$at + 1}] $end $section]
+        return [string replace $text [expr {$at + 1}] [expr {$end - 1}] $section]
     }
     set at [string first "\n## Worst rows\n" $text]
     if {$at < 0} {
         error "$file: no section Worst rows to put the kits before"
     }
-    return [string replace $text [expr {$at + 1}] $at $section]
+    return "[string range $text 0 $at]$section\n[string range $text [expr {$at + 1}] end]"
 }
 
 # the Markdown text of the report
