@@ -290,7 +290,11 @@ proc names_line {problems tool file line} {
 }
 
 puts "liberty_read: files under test"
-set files [list measured $measured released $released]
+set files {}
+foreach written {sky130hd sg13g2} {
+    lappend files measured-$written [::reliq::paths::file measured_lib $written] \
+        released-$written [::reliq::paths::file released_lib $written]
+}
 set samples [lsort [glob -nocomplain -directory $sample_dir -types f *.lib]]
 foreach sample $samples {
     lappend files sample-[file rootname [file tail $sample]] $sample

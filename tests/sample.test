@@ -72,10 +72,11 @@ test without-cells {the released text loses the withheld cells, their templates,
         [string match "*from the netlists of b.*" $text]
 } -result {0 0 1 1}
 
-test without-all {a library without every cell names no cell} -body {
+test without-all {a library without every cell names no cell and keeps its closing brace} -body {
     set text [::reliq::libwriter::without full.lib [small_library {a b}] {a b} {}]
-    list [string match {*cell (*} $text] [string match "*from the netlists of no cell.*" $text]
-} -result {0 1}
+    list [string match {*cell (*} $text] [string match "*from the netlists of no cell.*" $text] \
+        [string match "*time_unit : \"1ns\";\n\}\n" $text]
+} -result {0 1 1}
 
 puts "sample: the nets that each QA cell drives"
 

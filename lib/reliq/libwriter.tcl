@@ -57,7 +57,7 @@ proc ::reliq::libwriter::header {ctx name cells slews} {
     set kit [dict get $ctx kit]
     set conditions [dict get $liberty default_operating_conditions]
     set lines [list \
-        "/* $name: measured by RELIQ with ngspice from the netlists of [join $cells {, }]." \
+        "/* $name: measured by RELIQ with ngspice from the netlists of [expr {[llength $cells] ? [join $cells {, }] : {no cell}}]." \
         "   Written by lib/reliq/libwriter.tcl. Units, thresholds, derate and operating conditions" \
         "   are read from [join [lmap file [dict get $kit liberty] {file tail $file}] { and }]; every table is RELIQ's own." \
         "   Input edges are straight ramps whose full swing lasts the slew over the slew threshold" \
@@ -461,8 +461,7 @@ proc ::reliq::libwriter::overlay {file text sampleFile sampleText cells} {
 proc ::reliq::libwriter::without {file text cells kept} {
     foreach cell $cells {
         foreach span [lreverse [cell_spans $file $text $cell]] {
-            lassign $span first last
-            set text [string replace $text $first [expr {$last + 1}]]
+            set text [string replace $text {*}$span]
         }
     }
     set named [expr {[llength $kept] ? [join $kept {, }] : "no cell"}]
