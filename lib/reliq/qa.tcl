@@ -592,7 +592,9 @@ proc ::reliq::qa::sta_read {ctx job} {
         }
     }
     set rc [string trim [::reliq::util::read_file [file join $folder sta.rc]]]
-    set expected [::reliq::sta::expected [dict get $ctx kit] [dict get $job libraries]]
+    set kit [expr {[dict exists $ctx kit] ? [dict get $ctx kit] : {}}]
+    set libraries [expr {[dict exists $job libraries] ? [dict get $job libraries] : {}}]
+    set expected [::reliq::sta::expected $kit $libraries]
     if {[catch {::reliq::sta::check_log [file join $folder sta.log] $expected} message]} {
         error "qa: $message"
     }
