@@ -44,8 +44,12 @@ net_sizes           per driver, the factors on the wire lengths and the suffix o
 receiver            the cell at every sink of the case nets, with ``receiver_pins``
 receivers           every receiver of the kit with its pins and side inputs
 lib_cells           the cells of the measured library
+lib_sample          the cells that CI characterizes again, the cheapest brief cell and one
+                    receiver
 withheld            cells left out of the released library, each with its reason
 qa_cells            cells whose shipped tables QA judges, the first driver first
+qa_drives           per QA cell, the driver whose case nets it drives (every net when absent)
+qa_sample_nets      the nets of the QA sample that CI runs
 sta_warnings        per shipped Liberty file, the warnings that OpenSTA prints on reading it
 =================== ==========================================================================
 
@@ -54,6 +58,12 @@ other inputs). A kit with ``driver`` and ``driver_arc`` alone has that one drive
 ``::reliq::kit::drivers`` gives the drivers of any kit as a dict of cell and arc.
 ``::reliq::paths::driver_of`` gives the driver that a committed net was sized for, read from its
 ``NET.v``, and ``::reliq::paths::driver_nets`` gives the nets of one driver.
+
+The proof benches drive every net with the driver that its ``NET.v`` instantiates, on that
+driver's arc and side state, with its own drive run and terminations, and place at each sink the
+receiver that ``NET.v`` places there. Every receiver in a ``NET.v`` must be one of ``receivers``.
+Under ``signoff`` the macromodel bench's ``cell`` list must therefore hold every driver and
+receiver of the kit, so that ``$SIGNOFF_NETLIST`` defines each of them.
 
 Liberty of several files
 ------------------------
@@ -82,7 +92,8 @@ text and the environment of ngspice. IHP's start-up file loads its OSDI models f
 ``$PDK_ROOT/$PDK``, so the sg13g2 kit sets ``PDK=ihp-sg13g2`` and ``PDK_ROOT`` in ``deck_env``.
 The decks must run with that environment, because a shell set up for sky130 has ``PDK=sky130A``
 and ngspice then fails to open ``psp103.osdi``. ``::reliq::kit::ngspice_command`` gives the
-command line with it. ASAP7 has no start-up file of its own, and RELIQ writes one that loads
+command line with it, and the job runner of the characterization, the benches and QA starts
+every ngspice run through it, whatever the user's shell sets. ASAP7 has no start-up file of its own, and RELIQ writes one that loads
 ``bsimcmg.osdi``.
 
 ``tests/header.test`` runs a probe bench under ``signoff`` for each kit and compares the model
