@@ -202,6 +202,7 @@ puts "commands: [expr {[llength $before] / 2}] earlier output files planted in $
 
 foreach {name arguments} {
     lib {lib sky130hd}
+    lib-sample {lib sky130hd --sample}
     bench-yparam {bench yparam sky130hd}
     bench-macromodel {bench macromodel sky130hd}
     qa {qa sky130hd}
