@@ -1314,6 +1314,12 @@ proc ::reliq::qa::main {kitname args} {
     if {$report ne ""} {
         lappend outputs [file normalize $report]
     }
+
+    # the other kits' reports get this run's table of the kits, so they are its outputs too
+    set others [other_kits $kitname [dict get $options -kits]]
+    if {[dict exists $others reports]} {
+        lappend outputs {*}[lmap file [dict values [dict get $others reports]] {file normalize $file}]
+    }
     set run [run_line [dict get $options -command] [dict get $options -repository] [dict get $ctx inputs] $outputs]
     puts "qa: run [dict get $run line]"
     foreach change [dict get $run changes] {
@@ -1353,7 +1359,7 @@ proc ::reliq::qa::main {kitname args} {
         file rename -force $temporary $csv
     } elseif {[catch {
         ::reliq::report::write $kitname $temporary $report [dict get $ctx out] \
-            [dict create changes [dict get $run changes] csv $csv {*}[other_kits $kitname [dict get $options -kits]]]
+            [dict create changes [dict get $run changes] csv $csv {*}$others]
     } message options]} {
         file delete -force $temporary
         return -options $options $message
