@@ -1,6 +1,6 @@
 # QA of the shipped sky130hd tables on RC nets
 
-The rows come from the run `reliq qa sky130hd, 2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba`.
+The rows come from the run `reliq qa sky130hd, 2026-12-20 07:06:35 UTC, commit d07b9be, case inputs 9e163ddec9ba`.
 
 A point is one simulated case: a cell, arc, side state, input edge, net and input slew. A row is one line of points.csv, the delay or the slew at one pin of a point. Every error is STA minus ngspice: OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net and transistor receivers, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. Worsts, medians and histograms are taken per output edge. A point reported apart is counted only in the apart column and listed at the end, and its rows enter no worst, median or histogram.
 
@@ -17,6 +17,28 @@ The verdict of a row says whether the table, the load model, both or neither are
 | sky130_fd_sc_hd__nand2_1 | fall | 66 | 408 | 13 | 203 | 16 | 167 | 9 | 0 | 370 | 121 | 0 | 183 | +35.5 | +48.5 |
 | sky130_fd_sc_hd__nand2_1 | rise | 66 | 408 | 13 | 325 | 0 | 60 | 10 | 0 | 385 | 0 | 0 | 60 | -18.1 | -27.0 |
 | all cells | both | 594 | 3672 | 168 | 2454 | 46 | 978 | 26 | 0 | 3432 | 535 | 16 | 1018 | - | - |
+
+## Nets of each cell
+
+| cell | nets |
+|---|---|
+| sky130_fd_sc_hd__inv_1 | comb, coupled_a, coupled_b, fork, inline, line_long, line_short, near_far, tree_r1, tree_r2, two_pin |
+| sky130_fd_sc_hd__mux2i_1 | comb, coupled_a, coupled_b, fork, inline, line_long, line_short, near_far, tree_r1, tree_r2, two_pin |
+| sky130_fd_sc_hd__nand2_1 | comb, coupled_a, coupled_b, fork, inline, line_long, line_short, near_far, tree_r1, tree_r2, two_pin |
+
+## Kits side by side
+
+Each kit's figures come from the last full run of that kit, named below the table.
+
+| kit | output | cells | points | rows | agree | table | load model | both | undetermined | apart | delay worst | delay median | slew worst | slew median |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2 | fall | 4 | 825 | 5100 | 2822 | 1958 | 190 | 90 | 40 | 0 | +15.9 | +3.43 | -20.9 | -1.21 |
+| sg13g2 | rise | 4 | 825 | 5100 | 3476 | 1335 | 199 | 75 | 15 | 0 | -21.1 | +2.42 | -30.9 | -4.30 |
+| sky130hd | fall | 3 | 297 | 1836 | 75 | 987 | 40 | 718 | 16 | 0 | +79.1 | +36.0 | +67.8 | +53.9 |
+| sky130hd | rise | 3 | 297 | 1836 | 93 | 1467 | 6 | 260 | 10 | 0 | +41.7 | -6.72 | -45.0 | -13.5 |
+
+- sg13g2: `reliq qa sg13g2, 2026-12-20 07:25:51 UTC, commit 01da938, case inputs 10de48cfeb3d`
+- sky130hd: `reliq qa sky130hd, 2026-12-20 07:06:35 UTC, commit d07b9be, case inputs 9e163ddec9ba`
 
 ## Worst rows
 
