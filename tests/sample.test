@@ -128,6 +128,13 @@ test net-cells-not-receiver {a sink whose cell is no receiver of the kit is an e
     ::reliq::bench::net_cells $ctx $info
 } -returnCodes error -match glob -result {test: */fork_buf8.v: sink u1:A of net fork_buf8 is a sg13g2_inv_1, which is not a receiver of kit sg13g2}
 
+test net-cells-other-folder {a net that is not a committed case net gets the first driver and its receiver at every sink} -body {
+    set ctx [dict create bench test kitname sg13g2 driver {cell sg13g2_a221oi_1} receiver {cell sg13g2_inv_1 input A}]
+    set info [dict create name review_tree desc {ports {p1 p2 p3}}]
+    set cells [::reliq::bench::net_cells $ctx $info]
+    list [dict get $cells driver] [lmap receiver [dict get $cells receivers] {dict get $receiver cell}]
+} -result {sg13g2_a221oi_1 {sg13g2_inv_1 sg13g2_inv_1}}
+
 test driver-groups {nets are grouped by driver in the kit's order of drivers} -body {
     set ctx [dict create drivers {d1 {} d2 {}}]
     set groups [::reliq::bench::driver_groups $ctx [list {name n1 driver d2} {name n2 driver d1} {name n3 driver d2}]]

@@ -250,6 +250,10 @@ proc ::reliq::bench::net_cells {ctx info} {
     set bench [dict get $ctx bench]
     set kitname [dict get $ctx kitname]
     set net [dict get $info name]
+    if {![committed $kitname $net]} {
+        set count [expr {[llength [dict get $info desc ports]] - 1}]
+        return [dict create driver [dict get $ctx driver cell] receivers [lrepeat $count [dict get $ctx receiver]]]
+    }
     set driver [::reliq::paths::driver_of $kitname $net]
     if {![dict exists $ctx drivers $driver]} {
         error "$bench: net $net is driven by $driver, which is not a driver of kit $kitname"
@@ -287,6 +291,12 @@ proc ::reliq::bench::net_cells {ctx info} {
         lappend receivers $receiver
     }
     return [dict create driver $driver receivers $receivers]
+}
+
+# Whether a net is one of the kit's committed case nets. A net of another folder (-spice_dir) has
+# no NET.v, and the benches give it the kit's first driver and its receiver at every sink.
+proc ::reliq::bench::committed {kitname net} {
+    expr {$net in [::reliq::paths::nets $kitname]}
 }
 
 # the nets of each driver, in the order of the kit's drivers: driver -> infos
@@ -892,7 +902,10 @@ proc ::reliq::bench::yparam {kitname args} {
     set shown {}
     foreach net [dict get $ctx nets] {
         set info [net_info $ctx $net]
-        set driver [::reliq::paths::driver_of $kitname $net]
+        set driver [dict get $ctx kit driver]
+        if {[committed $kitname $net]} {
+            set driver [::reliq::paths::driver_of $kitname $net]
+        }
         if {![dict exists $shown $driver]} {
             dict set shown $driver [terminations $ctx $driver]
             puts "terminations of the nets of $driver: [terminations_text [dict get $shown $driver]]"
