@@ -4,33 +4,38 @@ Measured Liberty
 RELIQ measures its own Liberty of the kit's cells with ngspice, at the kit's lowest-voltage
 corner, from the cell netlists that ``signoff`` simulates. You build it with::
 
-    make lib              # make extract, then every cell of kits/KIT.tcl lib_cells
+    make lib KIT=sg13g2          # make extract, then every cell of kits/KIT.tcl lib_cells
+    make lib-sample KIT=sg13g2   # the cells that CI characterizes, laid over the committed library
 
-``make lib`` writes two libraries:
+``make lib`` writes two libraries, named ``reliq_KIT_CORNER.lib``:
 
-============================================================== ==================================
-file                                                           contents
-============================================================== ==================================
-``build/lib/sky130hd/measured/reliq_sky130hd_ss_n40C_1v28.lib`` every characterized cell
-``build/lib/sky130hd/reliq_sky130hd_ss_n40C_1v28.lib``          the released cells, that is the
-                                                               measured ones less those that
-                                                               ``withheld`` in the kit file lists
-``liberty/reliq_sky130hd_ss_n40C_1v28.lib``                     the committed sample, equal to
-                                                               the measured library
-============================================================== ==================================
+================================================ ================================================
+file                                             contents
+================================================ ================================================
+``build/lib/KIT/measured/reliq_KIT_CORNER.lib``  every characterized cell
+``build/lib/KIT/reliq_KIT_CORNER.lib``           the released cells, that is the measured ones
+                                                 less those that ``withheld`` in the kit file lists
+``liberty/reliq_KIT_CORNER.lib``                 the committed library, the measured library as
+                                                 ``make lib`` wrote it
+================================================ ================================================
 
-The measured library feeds RELIQ's own proofs (the Yosys mapping now, QA and the timed paths
-later). The released library is the one that ``signoff`` would judge.
+The measured library feeds RELIQ's own proofs (the Yosys mapping, the macromodel benches and QA).
+The released library is the one that ``signoff`` judges with every Liberty check. On sky130hd
+every cell is withheld, so the committed file is the measured library and the released one holds
+no cell. On sg13g2 no cell is withheld, so the released library equals the measured one, and the
+committed file is both the whole measured library and the released sample that ``[[rebuilt]]`` of
+``signoff/sg13g2.toml`` compares.
 
 Cells and arcs
 --------------
 
 The cells are ``lib_cells`` of ``kits/KIT.tcl``: for sky130hd, sky130_fd_sc_hd__mux2i_1,
-sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1. The buffer is there
-because Yosys's ``abc`` stops on a library without one. From the kit's Liberty RELIQ reads only
-the pins, each output's function and the range of the timing indices. The arcs come from the
-function: for every input and every state of the other inputs, the output follows the input if
-its two values differ, with a positive or negative sense.
+sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, and for sg13g2,
+sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. sky130's buffer is there because
+Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 serves the same end. From the
+kit's Liberty RELIQ reads only the pins, each output's function and the range of the timing
+indices. The arcs come from the function: for every input and every state of the other inputs,
+the output follows the input if its two values differ, with a positive or negative sense.
 
 Each arc then gets these timing groups:
 
@@ -99,7 +104,7 @@ tables for that cell. RELIQ simulates 13 slews and 13 loads, the 7-point series 
 midpoint of each interval. A midpoint row or column stays in the tables only where linear
 interpolation between its neighbours, on the 7-point grid of the other axis, misses the delay or
 transition of any state by more than 0.4 of the arc bound (the larger of 5 % and 2 ps). The other
-midpoints are dropped. On sky130hd this kept:
+midpoints are dropped. This kept:
 
 ================= ========== =========
 cell              slews      loads
@@ -108,7 +113,16 @@ mux2i_1           11         7
 inv_1             12         10
 nand2_1           11         8
 buf_1             8          7
+a221oi_1          12         10
+buf_8             11         9
+sg13g2 inv_1      12         11
+sg13g2 nand2_1    12         11
 ================= ========== =========
+
+The sg13g2 rows come from ``make lib KIT=sg13g2``, run by ``taskset -c 3,4,5,6 make qa KIT=sg13g2``
+on 2026-12-20 at commit d07b9be. That run took 8,450 points in 58 ngspice runs, 1,746 s of ngspice
+time (0.207 s a point) and 450 s of wall time on 4 cores. a221oi_1 alone took 7,098 points,
+because each of its 21 side states gets its own runs.
 
 Netlists
 --------
@@ -134,6 +148,9 @@ use it too.
 
 Results and release
 -------------------
+
+sky130hd
+~~~~~~~~
 
 ``signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs -v`` on 2026-12-20 passed
 liberty (16 items), logic (4) and arcs (145) on the measured library. After the unconditional
@@ -180,17 +197,50 @@ For a lib with nothing to simulate, signoff asks you to name no lib and set
 That run ends in ``SIGNOFF PARTIAL``, which is no sign-off, and CI requires each of its three
 checks to pass.
 
+sg13g2
+~~~~~~
+
+``signoff run signoff/sg13g2.toml`` judges the released library of all four cells at
+slow_1p08V_125C with every Liberty check. In the run of ``taskset -c 3,4,5,6 make test`` on 2026-12-20 at commit cc25a1f it passed liberty (16 items), logic (4),
+arcs (282) and reference, and ended in ``SIGNOFF PASS``. The kit median against the shipped tables
+was 3.45 % (3.4512 %, over 15,516 entries) where the specification allows 10 %, and inv_1 was the
+furthest cell at 5.05 %. No cell is withheld, so sg13g2 has RELIQ's first released library,
+committed as ``liberty/reliq_sg13g2_slow_1p08V_125C.lib``.
+
+The worst error of each cell's delay and transition tables against signoff's own ngspice runs,
+read from the arcs items of that run's ``report.json``, was:
+
+================= ======== ==================================================================
+cell              worst    where
+================= ======== ==================================================================
+a221oi_1          +4.30 %  C1 to Y, unconditional rise delay, slew 216 ps, load 17.3 fF
+buf_8             -1.16 %  A to X, rise delay between points
+inv_1             -1.18 %  A to Y, rise delay between points
+nand2_1           -1.34 %  A to Y with B, rise delay between points
+================= ======== ==================================================================
+
+An unconditional table must give the slowest side state that its arc allows. The worst of
+a221oi_1 is such a table: it holds the slowest of C1's nine states point by point, 426.8 ps,
+against 409.2 ps for the slowest state that the arcs check simulated there. Every conditional
+table of a221oi_1 was within 2.3 % of its own state.
+
 Own checks
 ----------
 
 ============================== ================================================================
 test                           what it checks
 ============================== ================================================================
-``tests/yosys.test``           Yosys maps ``tests/fixtures/yosys/cmp4_sel.v`` to the measured
+``tests/yosys.test``           for sky130hd and sg13g2, Yosys maps
+                               ``tests/fixtures/yosys/cmp4_sel.v`` to the kit's measured
                                library, only library cells remain, and a SAT miter proves the
                                netlist equal to the source; planted netlists and libraries fail
-``tests/liberty_read.test``    OpenSTA and Yosys read the measured, released and sample
-                               libraries and link every cell with no warning
+``tests/liberty_read.test``    OpenSTA and Yosys read the measured and released libraries of
+                               both kits and every committed library, and link every cell with
+                               no warning
+``tests/sample.test``          the comparison of a sample cell with the committed library (a
+                               value 1.01 % away, both orders, another grid, another word, a
+                               missing cell), the overlay, and the released text without the
+                               withheld cells
 ``tests/characterize.test``    lookup, grid, refinement, slowest state, point measurements, a
                                10 fF capacitor's charge over swing, C V² from the supply, one
                                inv_1 point at two step ceilings (641.342 against 641.646 ps),
@@ -203,6 +253,32 @@ test                           what it checks
 ``tests/prepared.test``        the preparation of ASAP7's plain netlist and its agreement with
                                signoff's bench netlist
 ============================== ================================================================
+
+CI sample
+---------
+
+Characterization is the cost that grows with the library, so CI does not run ``make lib``. It
+runs ``make lib-sample`` for each kit, which characterizes the kit's ``lib_sample`` cells (the
+cheapest brief cell and one receiver) into ``build/lib/KIT/sample/``, compares every group of each
+sample cell with the same cell of ``liberty/reliq_KIT_CORNER.lib``, and fails when a word or the
+count of numbers differs, or a number is more than 1 % away, which is the tolerance of signoff's
+``rebuilt`` check. It then writes a copy of the committed library with the sample's groups laid
+over it as the measured library of the build, and that copy less the withheld cells as the
+released library. The Yosys and Liberty tests, the benches and the QA sample therefore read every
+cell, and ``[[rebuilt]]`` compares the committed library with the one that the sample rebuilt.
+
+======== ========================================== ===================================
+kit      sample                                     points
+======== ========================================== ===================================
+sky130hd sky130_fd_sc_hd__mux2i_1, inv_1            2,366 (321 s of ngspice time)
+sg13g2   sg13g2_buf_8, inv_1                        676 (169 s of ngspice time)
+======== ========================================== ===================================
+
+The points and times come from ``make lib-sample`` of each kit in ``taskset -c 3,4,5,6 make
+test`` on 2026-12-20 at commit cc25a1f, where both samples agreed with the committed cells to the
+last printed digit. After a change to the characterization, ``make lib`` must be run for every kit
+and its library committed, because the sample of CI will otherwise differ from the committed
+cells.
 
 Neither OpenSTA 3.1.0 nor Yosys 0.69 reports an attribute that Liberty does not define, so the
 read check cannot catch one. That case is a listed miss

@@ -364,7 +364,7 @@ macro_yparam_pct   0.02434    coupled_b, terminated transfer to b1_A, output ris
 The plain y-parameter worst was 0.004219 % (fork). The transient bench cost 0.38 s of ngspice time
 per point (88 points) on a machine shared with other jobs.
 
-The orders chosen by ``make macro`` were:
+The orders chosen by ``make macro`` for the sky130hd nets were:
 
 ========== ======= =========================================================
 net        q       note
@@ -381,6 +381,18 @@ tree_r1    3       three internal capacitive nodes
 tree_r2    4, 1, 1 two branches leave the driver pin directly
 two_pin    0       a single section with no internal node, exact
 ========== ======= =========================================================
+
+On sg13g2 each of the 22 nets is driven by the driver that it was sized for (a221oi_1 on A1 to Y,
+buf_8 on A to X), with inv_1 at every sink. ``signoff run signoff/sg13g2.toml`` in ``taskset -c 3,4,5,6 make test`` on 2026-12-20 at commit cc25a1f gave:
+
+================== ========== ==================================================================
+figure             worst      where
+================== ========== ==================================================================
+macro_delay_ratio  0.002864   comb_buf8, driver pin, output rise at 130 ps input slew
+macro_wire_ratio   0.006303   line_long_a221oi, sink u1_A, output rise at 900 ps input slew
+macro_slew_ratio   0.00518    comb_buf8, driver pin, output rise at 130 ps input slew
+macro_yparam_pct   0.02561    coupled_b_a221oi, terminated transfer to b1_A, output rise, 60.9 GHz
+================== ========== ==================================================================
 
 Routed nets
 -----------

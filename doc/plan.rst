@@ -55,12 +55,27 @@ step ceiling of a fiftieth of    the longer of a fiftieth of the ramp and a hund
 the ramp                         edge that the kit's table expects, with Gear integration at
                                  ``trtol=0.15`` (findings T2 and T3)
 kit cells and receivers          sky130_fd_sc_hd__buf_1 as well, for Yosys's ``abc`` (finding T4)
-released library judged by       every cell of the only corner is withheld because the corner misses
-signoff                          the kit median, so ``signoff/sky130hd.toml`` names no lib and sets
-                                 ``models.no_liberty``, as signoff asks for a lib with nothing to
-                                 simulate, and ``signoff/sky130hd_measured.toml`` judges the measured
-                                 library with liberty, logic and arcs (findings R7 and R38)
+released library judged by       on sky130hd every cell of the only corner is withheld because the
+signoff                          corner misses the kit median, so ``signoff/sky130hd.toml`` names no
+                                 lib and sets ``models.no_liberty``, as signoff asks for a lib with
+                                 nothing to simulate (findings R7 and R38). On sg13g2 every cell is
+                                 released and ``signoff/sg13g2.toml`` judges them with every check.
+                                 Each kit's ``signoff/KIT_measured.toml`` judges the measured library
+                                 with liberty, logic and arcs
+the whole measured library in    ``liberty/reliq_KIT_CORNER.lib`` is both, one file per kit, because
+``liberty/`` and the released    the released library differs from the measured one only by the
+sample                           withheld cells (all of sky130hd's, none of sg13g2's), and ``make lib-sample``
+                                 derives the released library from it (finding R43)
 ================================ ====================================================================
+
+Changes in the proof benches
+----------------------------
+
+The plan's benches run one driver cell with one receiver at every sink. As built, each net is
+driven by the driver that its ``NET.v`` instantiates, on that driver's arc and side state from the
+kit's ``drivers``, with its own drive run and terminations, and each sink gets the receiver that
+``NET.v`` places there. sky130hd has one driver and one receiver, so its benches give the same
+figures as before.
 
 Changes in the QA step
 ----------------------
@@ -81,7 +96,21 @@ STA with case analysis for the   side inputs are also disabled with ``set_disabl
 side state                       held pin's stale slew otherwise sets the output slew
 lumped truths at C_eff and at    at C_eff only; the total capacitance and the CharLib points wait
 the total capacitance            for ``reliq:charlib:peer``
+every cell on every net          a kit with several drivers gives in ``qa_drives`` the driver whose
+                                 nets each QA cell drives (on sg13g2 inv_1 and nand2_1 drive
+                                 a221oi_1's nets and buf_8 its own), and every net is driven by at
+                                 least one cell
 ================================ ====================================================================
+
+Budgets as built
+----------------
+
+CI runs every kit that has a configuration of its measured library (``signoff/KIT_measured.toml``):
+sky130hd and sg13g2. ASAP7 has a main configuration but no measured library yet
+(``reliq:measured_liberty:asap7``), so CI does not run it. The plan's budget table assumes a
+peer point, paths and a design sample that are not built yet, so those rows cost nothing today.
+``tests/run_ci.tcl`` prints the time of every step and the total, and ``README.md`` gives the
+measured total on 2 cores.
 
 Rules for the timed paths
 -------------------------

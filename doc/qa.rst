@@ -24,18 +24,29 @@ and this guide use both words in exactly this sense, and the verdicts are counte
 ============== ==================================================================================
 part           source
 ============== ==================================================================================
-cells          ``qa_cells`` of ``kits/KIT.tcl`` (sky130_fd_sc_hd__mux2i_1, inv_1 and nand2_1)
+cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, inv_1 and nand2_1 of sky130hd, and
+               a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2)
 arcs, states   every sensitizing side state of each input, from the cell's function
 edges          both input edges, so both output edges
-nets           every net of the committed SPEF files in ``tests/cases/KIT``
+nets           the nets of the committed SPEF files in ``tests/cases/KIT`` that the cell drives
 receivers      the cell that ``NET.v`` places at each sink, which must be one of the kit's
                receivers
 input slews    the first, the middle and the last entry of the kit's own slew index (10 ps,
-               224 ps and 5 ns for sky130hd), so the shipped table is read on its rows
+               224 ps and 5 ns for sky130hd, 18.6 ps, 329 ps and 2.51 ns for sg13g2), so the
+               shipped table is read on its rows
 ============== ==================================================================================
 
+A kit without ``qa_drives`` has every cell drive every net, as sky130hd does. A kit with several
+drivers gives in ``qa_drives`` the driver whose nets each cell drives, and QA reads the driver of
+each net from its ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2,
+a221oi_1 drives its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load
+index of a221oi_1 (1 fF to 0.3 pF), so they drive the nets that were sized for that range. A point
+whose C_eff leaves the measured load index is reported apart, as below. The report lists the nets
+of each cell.
+
 The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
-(line_long and comb), with both edges.
+that the cell drives, with both edges: line_long and comb on sky130hd, and line_long_a221oi and
+comb_buf8 on sg13g2.
 
 Runs of a point
 ---------------
@@ -215,6 +226,14 @@ past                        the parts past the bound joined by ``+``, such as
 apart                       the reason a point is reported apart, empty otherwise
 ==================== ====== ======================================================================
 
+OpenSTA logs
+------------
+
+An STA run of a point fails on any warning or error in its log, except those that the kit file
+expects of a Liberty file that the run read (``sta_warnings``, checked by
+``::reliq::sta::check_log``), each seen exactly as often as expected. A kit whose Liberty is
+several files gets one ``read_liberty`` for each. Neither sky130hd nor sg13g2 expects a warning.
+
 Report
 ------
 
@@ -226,11 +245,24 @@ output edges, because the shipped rises and falls of a cell can be wrong in oppo
 The histogram bins are 10 % wide (wider when a range would need more than 16 bins) and run from
 the bin of the lowest value to the bin of the highest, so no bin is open.
 
+The report also names the nets of each cell, and puts the kits side by side in one short table:
+for each kit and output edge its cells, points, rows and verdict counts, and the worst and median
+delay and slew errors. Each kit's figures come from its last full run (``build/qa/KIT/points.csv``),
+whose run line is given below the table. ``make qa`` writes the same table into the report of
+every other kit that has run, in place of the one there, so that every report names the newest
+run of each kit.
+
 Results
 -------
 
+sky130hd
+~~~~~~~~
+
 The figures below come from ``taskset -c 0,1,2 make qa`` with the run line ``reliq qa sky130hd,
-2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba`` (``reports/qa_sky130hd.md``).
+2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba``. ``taskset -c 3,4,5,6 make
+qa`` at commit d07b9be, after QA learned kits of several drivers and Liberty files, gave the same
+verdict and part counts (run line ``reliq qa sky130hd, 2026-12-20 07:06:35 UTC, commit d07b9be,
+case inputs 9e163ddec9ba``, now in ``reports/qa_sky130hd.md``). It took 5 min 39 s on 4 cores.
 The whole target took 5 min 10 s on 3 cores, of which the sweep took 2 min 30 s. It ran 594
 points (3,672 rows) in 1,782 ngspice runs at 0.168 s of ngspice time each, with 27 s of STA. No
 point failed and no point was reported apart.
@@ -273,6 +305,76 @@ tree_r2) and +3.1 % on rising delays (at most +10.4 %). Nets with many sinks sho
 
 The prima calculator gave the default calculator's values to the last printed digit on these NLDM
 libraries. The arnoldi calculator was up to 13.4 % away from them.
+
+sg13g2
+~~~~~~
+
+The figures below come from ``taskset -c 3,4,5,6 tclsh bin/reliq qa sg13g2``, run after
+``make qa KIT=sg13g2`` at commit d07b9be had built the library and run the arcs check, with the run
+line ``reliq qa sg13g2, 2026-12-20 07:25:51 UTC, commit 01da938, case inputs 10de48cfeb3d``
+(``reports/qa_sg13g2.md``). The sweep ran 1,650 points (10,200 rows) in 4,950 ngspice runs at
+0.217 s of ngspice time each (1,075 s in all, 272 s of wall time on 4 cores), with 14 s of STA.
+No point failed and no point was reported apart. The run of ``make qa KIT=sg13g2`` before it gave
+the same verdict and part counts.
+
+=============== ======= ======= ============ ======= ==============
+cell            agree   table   load_model   both    undetermined
+=============== ======= ======= ============ ======= ==============
+a221oi_1        5,491   2,614   304          105     54
+buf_8           119     235     15           38      1
+inv_1           206     166     26           10      0
+nand2_1         482     278     44           12      0
+all cells       6,298   3,293   389          165     55
+=============== ======= ======= ============ ======= ==============
+
+The parts were past the bound in these counts of rows:
+
+===================== ======
+part                  rows
+===================== ======
+driver table          3,458
+receiver capacitance  0
+net                   41
+receiver model        513
+===================== ======
+
+The shipped sg13g2 tables are far closer to ngspice than sky130's. At the driver pin the delay
+median of every arc, state and edge lies between +1.6 % and +8.0 %, except four states of
+a221oi_1 below, and most rows agree. The findings per arc are:
+
+================ ============================ ===================================================
+cell             arc                          finding
+================ ============================ ===================================================
+a221oi_1         A1, A2, B1, B2 to Y          delay medians +2.3 % to +4.6 % and slew medians
+                                              -1.3 % to -4.1 %. The worst delay is +11.5 % (A1
+                                              fall on line_long_a221oi) and the worst slew -15.7 %
+a221oi_1         C1 to Y, fall                delay medians +1.6 % to +2.1 %, worst +14.6 %. The
+                                              worst slew is -20.9 % on tree_r1_a221oi
+a221oi_1         C1 to Y, rise, with one of   the shipped tables are too fast: delay medians
+                 A1 and A2 and one of B1 and  -9.3 % to -13.9 % and slew medians -18.2 % to
+                 B2 high (four states)        -20.6 %, worst -21.1 % and -30.9 %, and the table is
+                                              past the bound in 143 to 174 of each state's 204
+                                              rows
+a221oi_1         C1 to Y, rise, other states  delay medians +2.2 % to +2.7 %
+buf_8            A to X                       delays slow by a median of +8.0 % (fall) and +7.8 %
+                                              (rise), worst +15.7 %, with the table at fault
+inv_1            A to Y                       delay medians +3.9 % (fall) and +3.4 % (rise),
+                                              worst +15.9 %
+nand2_1          A and B to Y                 delay medians +2.8 % to +3.9 %, worst +13.0 %
+================ ============================ ===================================================
+
+The receivers' capacitance is never past the bound. The shipped sg13g2_inv_1 A capacitance
+(2.759 fF rise, 2.646 fF fall) is 7 % and 11 % below the measured 2.976 fF, which moves no sink
+delay or slew by more than 0.74 of the bound. The net part is past the bound in 41
+rows, 40 of them slews of buf_8 at the sinks of seven of its nets (most on comb_buf8), between
+-5.0 % and -9.9 %. buf_8 drives about 500 Ohm, so the wire is a larger share of the sink edge,
+and OpenSTA gives a faster sink slew there than the pin-capacitance truth. The receiver model is
+past the bound in 513 rows, 409 of them a221oi_1's. Over every cell it is a median of +1.9 % to
++2.2 % in sink delay and -2.8 % to -2.9 % in sink slew. Of the 55 undetermined rows, 48 are C1 to
+Y of a221oi_1, where the measured table's own error at C_eff exceeds a fifth of the bound.
+
+The prima calculator again gave the default calculator's values, and the arnoldi calculator was
+up to 15.4 % away from them.
 
 Tests
 -----
