@@ -105,7 +105,7 @@ The make targets call `bin/reliq`, which you can also run directly, for example 
 | `reliq nets ?--out DIR? KIT` | writes the case nets of the kit with `tools/gen_nets.tcl` | none |
 | `reliq macro KIT` | writes the macromodel of every committed net | none |
 | `reliq lib KIT ?OPTION VALUE ...?` | characterizes the kit's cells and writes the measured and the released Liberty; the options are `-cells`, `-dir`, `-netlist_dir` and `-lib_dir` | ngspice |
-| `reliq lib --sample KIT` (written `reliq lib KIT --sample`) | characterizes the kit's `lib_sample` cells, compares them with the committed library, and lays them over a copy of it as the measured and released libraries of the build | ngspice |
+| `reliq lib KIT --sample` | characterizes the kit's `lib_sample` cells, compares them with the committed library, and lays them over a copy of it as the measured and released libraries of the build | ngspice |
 | `reliq bench yparam KIT ?OPTION VALUE ...?` | the y-parameter proof bench; the options are `-nets`, `-dir`, `-macro_dir` and `-spice_dir` | ngspice |
 | `reliq bench macromodel KIT ?OPTION VALUE ...?` | the transient proof bench, with the same options | ngspice |
 | `reliq qa KIT ?--sample?` | the QA of the shipped tables, or the fixed sample that CI runs | ngspice, sta, gnuplot |
