@@ -693,3 +693,44 @@ four review trees (``tests/review.test``) and ``tclsh tests/tree_score.tcl 1000`
        ``tests/moments.test`` (benchmark-miss-limit, benchmark-miss-full, benchmark-no-time,
        benchmark-fixture-nets); ``make bench``, where the chosen netlist was never slower than the
        full net on 10 nets.
+
+Budget of CI for two kits
+-------------------------
+
+The row below covers the CI budget of the plan for sky130hd and sg13g2. Its runs are
+``taskset -c 3,4,5,6 make test`` on 2026-12-20 at commit cc25a1f, which passed 1,091 tests and
+steps, and the whole ``.ci/run`` of a clean clone of commit b51c48c with ``taskset -c 3,4`` on the
+same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R43
+     - The first budget text rebuilt 2 cells per kit in CI and judged "the whole committed
+       library" with every Liberty check. On sky130 the measured library fails reference
+       (19.35 %), the released one holds no cell, and the proofs and the QA sample, which read
+       the measured library, would find only the 2-cell sample. A whole characterization of
+       sg13g2 alone took 8,450 points and 1,746 s of ngspice time.
+     - high
+     - Each kit's whole measured library is committed in ``liberty/`` as ``make lib`` wrote it.
+       CI runs ``make lib-sample`` for each kit, which characterizes the cheapest brief cell and
+       one receiver (mux2i_1 and inv_1 of sky130hd, buf_8 and inv_1 of sg13g2), compares each
+       with the committed cell within signoff's 1 %, and writes a copy of the committed library
+       with the sample laid over it as the measured library of the build and that copy less the
+       withheld cells as the released one. ``signoff/KIT_measured.toml`` judges the measured
+       library with liberty, logic and arcs, and ``signoff/KIT.toml`` judges the released one
+       with every check, reference included. sky130hd, whose released library holds no cell,
+       keeps ``models.no_liberty``. ``tests/run_ci.tcl`` runs every kit that has a measured
+       configuration and prints each step's time and the total.
+     - ``tests/sample.test`` (compare-equal, compare-just-past, compare-both-orders,
+       compare-other-grid, compare-word, compare-missing-cell, overlay-one-cell,
+       overlay-missing, without-cells, without-all); ``tests/liberty_read.test`` (the measured
+       and released libraries of both kits); ``tests/yosys.test`` (both kits); the whole
+       ``.ci/run`` on 2 cores, 871 s against the 45 minutes of the budget, of which the two
+       samples took 302 s.
