@@ -737,3 +737,32 @@ same day.
        and released libraries of both kits); ``tests/yosys.test`` (both kits); the whole
        ``.ci/run`` on 2 cores, 871 s against the 45 minutes of the budget, of which the two
        samples took 302 s.
+
+Findings not yet built
+----------------------
+
+The row below is open. Its figures are the review's own counts on the routed fixtures in
+``tests/fixtures/``, and the plan's section on the QA of a design's nets gives the rule that
+answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R41
+     - On the routed fixtures, 4 sky130 nets, 3 sg13g2 nets and no ASAP7 net have a
+       characterized driver and only characterized sinks (the ASAP7 fixture uses ``_R`` cells,
+       and RELIQ characterizes ``_SL`` ones). OpenSTA links every other cell as a black box,
+       which has no pin capacitance, so a 10-net CI sample of a design's own nets would be
+       empty.
+     - high
+     - Not built. A net will qualify only when its driver and every receiver are characterized,
+       the count will be printed, and CI will fail when fewer than its sample qualify. The test
+       design must first be mapped mainly to characterized cells.
+     - No test yet. The row ``reliq:qa:design_nets`` of ``signoff/pending`` holds it open, and
+       CI prints that list.
