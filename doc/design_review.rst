@@ -527,6 +527,21 @@ QA findings of the later review
        receiver-capacitance part, by 1.811 and 5.963 ps against 1.810 and 5.963 ps by hand, and
        the shipped and mixed delays equal hand lookups within 0.1 %). In the QA run at 84237f8
        the receiver capacitance was past the bound in 535 rows, all of them falls.
+   * - R44
+     - Reading ASAP7's SIMPLE file, which holds NAND2xp5_ASAP7_75t_SL, prints ten warnings 1212
+       ("timing group from output port"), seven from FAx1_ASAP7_75t_SL and three from
+       HAxp5_ASAP7_75t_SL, cells that RELIQ does not use. Every STA job refused any warning, so
+       every ASAP7 job on the shipped Liberty failed.
+     - medium
+     - The kit file lists each shipped file's expected warnings by number, count and text
+       (``sta_warnings``). A job passes only when its log holds exactly those. Any other warning
+       or error, and an expected one seen more or fewer times, fails it. The QA report names the
+       expected warnings in its section Expected OpenSTA warnings.
+     - ``tests/sta.test`` (log-exact passes the ten, log-one-more fails an 11th, log-one-less,
+       log-none, log-unexpected-number fails a different warning, log-unexpected-text,
+       log-unexpected-file, log-error, log-no-file, and OpenSTA reading each kit's shipped files);
+       ``tests/qa.test`` (sta-log-expected, shipped-notes-asap7); ``tests/report.test``
+       (report-expected-warnings); ``reports/qa_asap7.md``.
    * - R45
      - One failed point among 594 left the last good report in place, and the miss was written
        nowhere but the console.

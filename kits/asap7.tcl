@@ -75,6 +75,9 @@ dict set kit qa_cells {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_
 # nets of the QA sample that CI runs: a resistive line and a net of four sinks
 dict set kit qa_sample_nets {line_long comb}
 
+# cells that CI characterizes again, the cheapest brief cell and one receiver
+dict set kit lib_sample {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL}
+
 # Warnings that OpenSTA prints on reading each shipped Liberty file, by number and count. SIMPLE
 # has timing groups from the output port CON of FAx1 (seven) and from CON and SN of HAxp5 (three).
 dict set kit sta_warnings {

@@ -450,6 +450,27 @@ test kit-asap7-cells {BUFx4 and INVx1 come from INVBUF, NAND2xp5 from SIMPLE} -b
     }
 } -result {INVBUF INVBUF SIMPLE}
 
+test kit-asap7-waveforms {every input pin of the ASAP7 cells names PreDriver20.5 for each edge} -body {
+    set files [dict get [::reliq::kit::load asap7] liberty]
+    set names {}
+    foreach cell {BUFx4_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL} {
+        dict for {pin data} [dict get [::reliq::liberty::cell $files $cell] pins] {
+            if {[dict get $data direction] eq "input"} {
+                lappend names $pin [dict get $data driver_waveform_rise] [dict get $data driver_waveform_fall]
+            }
+        }
+    }
+    set names
+} -result {A PreDriver20.5:rise PreDriver20.5:fall A PreDriver20.5:rise PreDriver20.5:fall B PreDriver20.5:rise PreDriver20.5:fall}
+test waveform-attributes {driver_waveform, driver_waveform_rise and driver_waveform_fall are read as given, and a pin without them has none} -body {
+    set file [variant waveforms {^(\s*)capacitance : 0.0020000000;} \
+        {\1capacitance : 0.0020000000; driver_waveform_rise : "up"; driver_waveform_fall : "down"; driver_waveform : "both";}]
+    set cell [::reliq::liberty::file_cell $file small_inv]
+    set pin [dict get $cell pins A]
+    list [dict get $pin driver_waveform_rise] [dict get $pin driver_waveform_fall] [dict get $pin driver_waveform] \
+        [dict exists $cell pins Y driver_waveform_rise]
+} -result {up down both 0}
+
 puts "liberty: shipped sky130 ss_n40C_1v28"
 test sky130-header {ss_n40C_1v28 header values} -body {
     set kit [::reliq::kit::load sky130hd]

@@ -291,7 +291,7 @@ proc names_line {problems tool file line} {
 
 puts "liberty_read: files under test"
 set files {}
-foreach written {sky130hd sg13g2} {
+foreach written {sky130hd sg13g2 asap7} {
     lappend files measured-$written [::reliq::paths::file measured_lib $written] \
         released-$written [::reliq::paths::file released_lib $written]
 }

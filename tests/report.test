@@ -461,4 +461,57 @@ test report-figures {numbers are given to 3 significant figures} -body {
     lmap value {0 9.996 -0.000123456 1234.5 12.345 -99.95} {::reliq::report::figure $value}
 } -result {0 10.0 -0.000123 1230 12.3 -100}
 
+puts "report: shipped driver waveforms and expected warnings"
+
+# rows of an inverter and a NAND whose input edges name different waveforms, so a swapped edge shows
+proc waveform_rows {} {
+    list [row cell INVx1_ASAP7_75t_SL arc A-Y state - input_edge rise output_edge fall total_ps 2] \
+        [row cell INVx1_ASAP7_75t_SL arc A-Y state - input_edge fall output_edge rise total_ps -3] \
+        [row cell NAND2xp5_ASAP7_75t_SL arc B-Y state A input_edge fall output_edge rise total_ps 4] \
+        [row cell INVx1_ASAP7_75t_SL arc A-Y state - input_edge rise output_edge fall quantity slew total_ps 1] \
+        [row cell INVx1_ASAP7_75t_SL arc A-Y state - input_edge fall output_edge rise quantity slew total_ps -1] \
+        [row cell NAND2xp5_ASAP7_75t_SL arc B-Y state A input_edge fall output_edge rise quantity slew total_ps 2]
+}
+set waveformNotes {
+    waveforms {
+        INVx1_ASAP7_75t_SL {A {rise PreDriver:rise fall PreDriver:fall}}
+        NAND2xp5_ASAP7_75t_SL {A {rise PreDriver:rise fall PreDriver:fall} B {rise {} fall Other:fall}}
+    }
+    warnings {{SIMPLE.lib.gz 1212 10 {timing group from output port.}}}
+}
+
+test report-waveform-input-edge {each finding names the waveform of its input edge, not its output edge} -body {
+    set points [::reliq::report::read_points [points_file waveform.csv [waveform_rows]]]
+    set text [::reliq::report::markdown asap7 $points "tclsh test run" {} {} $waveformNotes]
+    list [lindex [table_row $text "A-Y | `-` | fall"] end] [lindex [table_row $text "A-Y | `-` | rise"] end] \
+        [lindex [table_row $text "B-Y | `A` | rise"] end] \
+        [lindex [table_row $text "INVx1_ASAP7_75t_SL | fall | delay"] end]
+} -result {`PreDriver:rise` `PreDriver:fall` `Other:fall` `PreDriver:rise`}
+
+test report-waveform-section {the waveforms of every input pin are listed, "-" where a pin names none} -body {
+    set points [::reliq::report::read_points [points_file waveform.csv [waveform_rows]]]
+    set text [::reliq::report::markdown asap7 $points "tclsh test run" {} {} $waveformNotes]
+    list [table_row $text "NAND2xp5_ASAP7_75t_SL | B"] [expr {[string first "\n## Shipped driver waveforms\n" $text] > 0}]
+} -result {{NAND2xp5_ASAP7_75t_SL B - `Other:fall`} 1}
+
+test report-waveform-unnamed-pin {a finding whose input pin the waveforms leave out fails naming it} -body {
+    set points [::reliq::report::read_points [points_file waveform.csv [waveform_rows]]]
+    set notes [dict create waveforms {INVx1_ASAP7_75t_SL {A {rise x fall y}}} warnings {}]
+    failure {::reliq::report::markdown asap7 $points "tclsh test run" {} {} $notes}
+} -result {the shipped waveforms name no input pin B of NAND2xp5_ASAP7_75t_SL}
+
+test report-no-waveform {a Liberty that names no waveform adds no column and no section} -body {
+    set points [::reliq::report::read_points [points_file waveform.csv [waveform_rows]]]
+    set notes [dict create waveforms {INVx1_ASAP7_75t_SL {A {rise {} fall {}}} NAND2xp5_ASAP7_75t_SL {B {rise {} fall {}}}} warnings {}]
+    set text [::reliq::report::markdown asap7 $points "tclsh test run" {} {} $notes]
+    list [string first "waveform" $text] [string first "OpenSTA warnings" $text] \
+        [expr {[::reliq::report::markdown asap7 $points "tclsh test run"] eq $text}]
+} -result {-1 -1 1}
+
+test report-expected-warnings {the expected warnings are named with file, number, count and text} -body {
+    set points [::reliq::report::read_points [points_file waveform.csv [waveform_rows]]]
+    set text [::reliq::report::markdown asap7 $points "tclsh test run" {} {} $waveformNotes]
+    table_row $text "`SIMPLE.lib.gz`"
+} -result {`SIMPLE.lib.gz` 1212 10 {timing group from output port.}}
+
 finish

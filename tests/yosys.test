@@ -28,6 +28,13 @@ set kits {
         foreign sg13g2_inv_2
         planted {inverter_as_buffer sg13g2_buf_8}
     }
+    asap7 {
+        cells {INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL BUFx4_ASAP7_75t_SL}
+        mapping {INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL}
+        inverter INVx1_ASAP7_75t_SL
+        foreign INVx2_ASAP7_75t_SL
+        planted {inverter_as_buffer BUFx4_ASAP7_75t_SL}
+    }
 }
 
 # ABC's default script for a Liberty ends in &nf, which crashes (ABC status B) on a library
@@ -322,12 +329,17 @@ proc swapped_mux {netlist copy mux} {
     return $copy
 }
 
-# copy a netlist with its first inverter retyped as a buffer of output X
+# copy a netlist with its first inverter retyped as a buffer, on the buffer's own output pin
 proc inverter_as_buffer {netlist copy buffer} {
+    set pins [dict get [library_cells $::measured] $buffer pins]
+    set outputs [dict keys [dict filter $pins script {pin fields} {expr {[dict get $fields direction] eq "output"}}]]
+    if {[llength $outputs] != 1} {
+        error "$::measured: buffer $buffer has outputs {$outputs}, not one"
+    }
     set text [read_text $netlist]
     lassign [first_instance $netlist $text $::inverter] start end instance
     regsub {^(\s*)\S+} $instance "\\1$buffer" instance
-    write_text $copy [string replace $text $start $end [string map {.Y( .X(} $instance]]
+    write_text $copy [string replace $text $start $end [string map [list .Y( .[lindex $outputs 0](] $instance]]
     return $copy
 }
 

@@ -1280,6 +1280,30 @@ proc ::reliq::qa::Tail {file count} {
     return [lrange $lines end-[expr {$count - 1}] end]
 }
 
+# What the report says of the shipped Liberty beside the findings: the driver waveform that each
+# input pin of a cell names for each edge (empty where it names none), and the OpenSTA warnings
+# that the kit expects on reading its files, as {waveforms {CELL {PIN {rise NAME fall NAME}}} warnings LIST}.
+proc ::reliq::qa::shipped_notes {kit cells} {
+    set waveforms {}
+    foreach cell $cells {
+        set shipped [::reliq::liberty::cell [dict get $kit liberty] $cell]
+        dict for {pin data} [dict get $shipped pins] {
+            if {[dict get $data direction] ne "input"} {
+                continue
+            }
+            set both [expr {[dict exists $data driver_waveform] ? [dict get $data driver_waveform] : ""}]
+            foreach edge {rise fall} {
+                set name $both
+                if {[dict exists $data driver_waveform_$edge]} {
+                    set name [dict get $data driver_waveform_$edge]
+                }
+                dict set waveforms $cell $pin $edge $name
+            }
+        }
+    }
+    return [dict create waveforms $waveforms warnings [::reliq::sta::expected $kit [dict get $kit liberty]]]
+}
+
 # The last full QA run of every other kit and its committed report, as options of the report
 # writer: {kits {KIT CSV ...} reports {KIT REPORT ...}}, empty unless asked for.
 proc ::reliq::qa::other_kits {kitname wanted} {
@@ -1359,7 +1383,8 @@ proc ::reliq::qa::main {kitname args} {
         file rename -force $temporary $csv
     } elseif {[catch {
         ::reliq::report::write $kitname $temporary $report [dict get $ctx out] \
-            [dict create changes [dict get $run changes] csv $csv {*}$others]
+            [dict create changes [dict get $run changes] csv $csv \
+                shipped [shipped_notes [dict get $ctx kit] [dict get $ctx cells]] {*}$others]
     } message options]} {
         file delete -force $temporary
         return -options $options $message

@@ -408,8 +408,76 @@ proc ::reliq::report::replace_kits_section {file text section} {
     return "[string range $text 0 $at]$section\n[string range $text [expr {$at + 1}] end]"
 }
 
+# whether any input pin of the waveforms names a shipped driver waveform
+proc ::reliq::report::Named {waveforms} {
+    dict for {cell pins} $waveforms {
+        dict for {pin edges} $pins {
+            dict for {edge name} $edges {
+                if {$name ne ""} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
+# The shipped waveform of the input edges of some rows of one cell, from the input pin of each
+# row's arc; "-" where the pin names none. A pin that the waveforms do not hold is an error.
+proc ::reliq::report::WaveformOf {waveforms cell points} {
+    set names {}
+    foreach point $points {
+        set pin [lindex [split [dict get $point arc] -] 0]
+        set edge [dict get $point input_edge]
+        if {![dict exists $waveforms $cell $pin $edge]} {
+            error "the shipped waveforms name no input pin $pin of $cell"
+        }
+        set name [dict get $waveforms $cell $pin $edge]
+        lappend names [expr {$name eq "" ? "-" : [Code $name]}]
+    }
+    return [join [lsort -unique $names] {, }]
+}
+
+# the section of the driver waveforms that the shipped Liberty names on each input pin
+proc ::reliq::report::waveforms_section {waveforms} {
+    set out [list "## Shipped driver waveforms" ""]
+    lappend out "The shipped Liberty names the driver waveform with which its tables were characterized\
+        on each input pin below. The truth runs and RELIQ's measured library drive every input with a\
+        straight ramp of the point's slew instead, so a table part past the bound may come partly from\
+        the waveform and not from the table alone. The waveform of each finding's input edge is named in the\
+        last column of the worst rows and of each arc table." ""
+    lappend out "| cell | pin | rise | fall |" "|---|---|---|---|"
+    foreach cell [lsort -dictionary [dict keys $waveforms]] {
+        foreach pin [lsort -dictionary [dict keys [dict get $waveforms $cell]]] {
+            set row [list [Cell $cell] $pin]
+            foreach edge {rise fall} {
+                set name [dict get $waveforms $cell $pin $edge]
+                lappend row [expr {$name eq "" ? "-" : [Code $name]}]
+            }
+            lappend out "| [join $row { | }] |"
+        }
+    }
+    lappend out ""
+    return $out
+}
+
+# the section of the OpenSTA warnings that the kit expects, as {file number count text} rows
+proc ::reliq::report::warnings_section {warnings} {
+    set out [list "## Expected OpenSTA warnings" ""]
+    lappend out "Reading the shipped Liberty prints the warnings below, which the kit file lists by number and count.\
+        Every STA job of the run must print exactly these, and any other warning or error,\
+        or one of these seen a different number of times, fails the job." ""
+    lappend out "| file | warning | count | text |" "|---|---|---|---|"
+    foreach entry $warnings {
+        lassign $entry file number count text
+        lappend out "| [Code $file] | $number | $count | $text |"
+    }
+    lappend out ""
+    return $out
+}
+
 # the Markdown text of the report
-proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
+proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}} {shipped {}}} {
     variable verdictTitles
     variable partTitles
     variable parts
@@ -438,6 +506,16 @@ proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
         The part columns count the rows in which that part is past the bound.\
         A row is undetermined when the measured table's own error at C_eff exceeds a fifth of the bound\
         or its arc did not pass signoff's arcs check." ""
+
+    # name the shipped waveforms and the expected warnings
+    set waveforms [expr {[dict exists $shipped waveforms] ? [dict get $shipped waveforms] : {}}]
+    set named [Named $waveforms]
+    if {$named} {
+        lappend out {*}[waveforms_section $waveforms]
+    }
+    if {[dict exists $shipped warnings] && [llength [dict get $shipped warnings]] > 0} {
+        lappend out {*}[warnings_section [dict get $shipped warnings]]
+    }
 
     # group the rows by cell and by arc row
     set cells [dict create]
@@ -487,6 +565,9 @@ proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
         The total is the sum of the four parts and the reference." ""
     set head [list cell output quantity arc state net {slew (ps)} pin {truth (ps)} {total (%)} {total (ps)} \
         {*}$partTitles {reference (ps)} {bound (ps)} verdict]
+    if {$named} {
+        lappend head {shipped waveform}
+    }
     lappend out "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
     foreach cell $cellNames {
         set cellPoints [lmap {key point} [dict get $cells $cell] {set point}]
@@ -518,6 +599,9 @@ proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
                 }
                 lappend row $reference [figure [dict get $point bound_ps]] \
                     [string map {_ { }} [dict get $point verdict]]
+                if {$named} {
+                    lappend row [WaveformOf $waveforms $cell [list $point]]
+                }
                 lappend out "| [join $row { | }] |"
             }
         }
@@ -536,6 +620,9 @@ proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
         lappend head "$role $quantity worst" "$role $quantity median"
     }
     lappend head {*}$verdictTitles apart
+    if {$named} {
+        lappend head {shipped waveform}
+    }
     foreach cell $cellNames {
         lappend out "## Arcs of $cell" ""
         lappend out "| [join $head { | }] |"
@@ -566,6 +653,9 @@ proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
                 lappend fields [WorstPercent $roleItems] [Percent [Errors $rowPoints $quantity $role]]
             }
             lappend fields {*}[Counts $rowPoints]
+            if {$named} {
+                lappend fields [WaveformOf $waveforms $cell $rowPoints]
+            }
             lappend out "| [join $fields { | }] |"
         }
         lappend out ""
@@ -703,11 +793,14 @@ proc ::reliq::report::draw {kit quantity edge values folder terminal run} {
 # rename them, with points.csv when the sweep is itself a temporary (option csv, its final
 # name). Option changes lists the case inputs that differ from the commit.
 #
+# Option shipped holds the shipped Liberty's driver waveforms and expected OpenSTA warnings, as
+# ::reliq::qa::shipped_notes returns them.
+#
 # Option kits names the points.csv of the last full run of other kits, kit -> file. The table of the
 # kits side by side then holds those and this one, and is put into the reports of the others
 # (option reports, kit -> file) as well.
 proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
-    set options [dict merge {changes {} csv {} kits {} reports {}} $options]
+    set options [dict merge {changes {} csv {} kits {} reports {} shipped {}} $options]
     set sweep [read_sweep $csvFile]
     set run [dict get $sweep run]
     set points [dict get $sweep points]
@@ -745,7 +838,8 @@ proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
         set temporary $mdFile.[pid].tmp
         set channel [open $temporary w]
         fconfigure $channel -translation lf
-        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes] $sweeps]
+        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes] $sweeps \
+            [dict get $options shipped]]
         close $channel
         lappend renames $temporary $mdFile
 
