@@ -49,6 +49,9 @@ dict set kit receivers {
     NAND2xp5_ASAP7_75t_SL {in A out Y side {B 1}}
 }
 
+# receivers that the sinks of comb_mixed take in turn, so that NAND2xp5 receives a net as well
+dict set kit mixed_receivers {INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL}
+
 # order of the macromodels
 dict set kit q_max 4
 
@@ -72,8 +75,9 @@ dict set kit withheld {}
 # cells whose shipped tables QA judges on the case nets, the benches' driver first
 dict set kit qa_cells {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL}
 
-# nets of the QA sample that CI runs: a resistive line and a net of four sinks
-dict set kit qa_sample_nets {line_long comb}
+# nets of the QA sample that CI runs: a resistive line, and a net of four sinks whose receivers
+# alternate INVx1 and NAND2xp5
+dict set kit qa_sample_nets {line_long comb_mixed}
 
 # cells that CI characterizes again, the cheapest brief cell and one receiver
 dict set kit lib_sample {BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL}

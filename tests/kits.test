@@ -175,6 +175,22 @@ test limits-not-a-driver {limits of a cell that is not one of the kit's drivers}
     ::gen_nets::limits [::reliq::kit::load sg13g2] sg13g2_inv_1
 } -returnCodes error -result {kit sg13g2: sg13g2_inv_1 is not one of its drivers}
 
+test limits-mixed {comb_mixed of ASAP7 takes INVx1 and NAND2xp5 in turn, B of NAND2xp5 tied high; the other kits mix none} -body {
+    set a [dict get [kit_limits asap7] BUFx4_ASAP7_75t_SL]
+    set s [dict get [kit_limits sg13g2] sg13g2_buf_8]
+    list [dict get $a mixed_receivers] [dict get $a receiver_ties] [dict get $s mixed_receivers] [dict get $s receiver_ties]
+} -result {{INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL} {NAND2xp5_ASAP7_75t_SL {B 1}} sg13g2_inv_1 {}}
+test limits-mixed-unknown {a mixed receiver that is not one of the kit's receivers} -body {
+    set kit [dict replace [::reliq::kit::load asap7] mixed_receivers {INVx1_ASAP7_75t_SL INVx2_ASAP7_75t_SL}]
+    ::gen_nets::limits $kit
+} -returnCodes error -result {kit asap7: mixed receiver INVx2_ASAP7_75t_SL is not one of its receivers}
+test limits-mixed-pins {a mixed receiver whose pins differ from the kit's receiver} -body {
+    set kit [::reliq::kit::load asap7]
+    dict set kit receivers NAND2xp5_ASAP7_75t_SL in B
+    dict set kit receivers NAND2xp5_ASAP7_75t_SL side {A 1}
+    ::gen_nets::limits $kit
+} -returnCodes error -result {kit asap7: mixed receiver NAND2xp5_ASAP7_75t_SL has pins B and Y, not A and Y}
+
 test layers-units {setRC values in each platform's Liberty units, and the set_wire_rc signal wire} -body {
     set a [::gen_nets::layers [dict get [::reliq::kit::load asap7] setrc] 1e-15 1e3]
     set s [::gen_nets::layers [dict get [::reliq::kit::load sg13g2] setrc] 1e-12 1e3]

@@ -224,6 +224,25 @@ test two-modules "a netlist of two modules needs the top named" -body {
         [::reliq::netlist::agree $spef $verilog [list $tiny] q]
 } -result {{two.v: 2 modules and no top module named (the netlist of two.spef)} {nets 1 pins 2 module q}}
 
+test tie-read "a side input tied to 1'b0 or 1'b1 is read as a tie, not a net, and the SPEF still agrees" -body {
+    set spef [scratch tied.spef [case_text fork.spef]]
+    set verilog [scratch tied.v [case_text fork.v {".S(S)" ".S(1'b1)" ".A1(A1)" ".A1(1'b0)"}]]
+    set placed [dict get [::reliq::netlist::read_verilog $verilog] modules fork instances u0]
+    list [dict get $placed ties] [dict exists $placed pins S] [dict get [::reliq::netlist::agree $spef $verilog [list $liberty]] pins]
+} -result {{A1 0 S 1} 0 3}
+
+test tie-on-net "a SPEF pin that the netlist ties to a constant is refused naming both lines" -body {
+    set spef [scratch tied_net.spef [case_text fork.spef]]
+    set verilog [scratch tied_net.v [case_text fork.v {".A(\\fork ), .Y(u1_Y)" ".A(1'b1), .Y(u1_Y)"}]]
+    refusal {::reliq::netlist::agree $spef $verilog [list $liberty]}
+} -result {tied_net.spef:21: pin u1:A of net fork is tied to 1'b1 in tied_net.v:11}
+
+test tie-committed "the committed comb_mixed of ASAP7 ties B of each NAND2xp5 high" -body {
+    set file [::reliq::paths::file verilog asap7 comb_mixed]
+    set instances [dict get [::reliq::netlist::read_verilog $file] modules comb_mixed instances]
+    lmap instance {u1 u2 u3 u4} {list [dict get $instances $instance cell] [dict get $instances $instance ties]}
+} -result {{INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}} {INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}}}
+
 # garbled netlists, each refused on its line with the SPEF named
 foreach {name edits message} {
     semicolon {"u1_Y));\n  sky130_fd_sc_hd__inv_1 u2" "u1_Y))\n  sky130_fd_sc_hd__inv_1 u2"}
@@ -244,8 +263,12 @@ foreach {name edits message} {
         {garbled_bus.v:11: bus u1_Y of 2 bits is connected to the single pin Y of instance u1}
     assign {"endmodule" "assign u1_Y = u2_Y;\nendmodule"}
         {garbled_assign.v:13: 'assign' is not read; the netlist must hold only ports, wires and cell instances}
-    constant {".S(S)" ".S(1'b0)"}
-        {garbled_constant.v:10: pin S of instance u0 is tied to the constant 1'b0, which is not read}
+    constant {".S(S)" ".S(2'b01)"}
+        {garbled_constant.v:10: pin S of instance u0 is tied to the constant 2'b01, which is not read (only 1'b0 and 1'b1 are)}
+    number {".S(S)" ".S(0)"}
+        {garbled_number.v:10: pin S of instance u0 is tied to the constant 0, which is not read (only 1'b0 and 1'b1 are)}
+    tied_twice {".S(S)" ".S(1'b0), .S(S)"}
+        {garbled_tied_twice.v:10: pin S of instance u0 is connected twice}
     twice {".A1(A1)" ".A0(A1)"}
         {garbled_twice.v:10: pin A0 of instance u0 is connected twice}
     placed {"inv_1 u2" "inv_1 u1"}

@@ -22,6 +22,7 @@ namespace eval ::gen_nets {
         fork       {c_unit FF r_unit KOHM name_map 0}
         near_far   {c_unit PF r_unit OHM  name_map 0}
         comb       {c_unit FF r_unit OHM  name_map 1}
+        comb_mixed {c_unit PF r_unit OHM  name_map 0}
         tree_r1    {c_unit PF r_unit KOHM name_map 0}
         tree_r2    {c_unit FF r_unit OHM  name_map 0}
         two_pin    {c_unit PF r_unit OHM  name_map 0}
@@ -260,6 +261,11 @@ proc ::gen_nets::cases {kit {sizes {signal 1.0 resistive 1.0}}} {
     set near 20.0
     set far [expr {round($near * sqrt(10.0))}]
     dict set nets inline [list 2 [list [list drv s1 $resistive $near] [list s1 s2 $resistive $far]]]
+
+    # a kit with mixed receivers gets comb again, its sinks taking those receivers in turn
+    if {[dict exists $kit mixed_receivers]} {
+        dict set nets comb_mixed [dict get $nets comb]
+    }
 
     # scale the lengths per layer
     set factors [dict create $signal [dict get $sizes signal] $resistive [dict get $sizes resistive]]
@@ -570,6 +576,26 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
         set slew_last [expr {min($slew_last, $last)}]
     }
 
+    # Mixed receivers must share the input and output pin names of the kit's receiver, and each
+    # ties its side inputs to the state that the kit file gives it.
+    set mixed [list [dict get $kit receiver]]
+    set ties {}
+    if {[dict exists $kit mixed_receivers]} {
+        set mixed [dict get $kit mixed_receivers]
+        foreach name $mixed {
+            if {![dict exists $receivers $name]} {
+                error "kit [dict get $kit name]: mixed receiver $name is not one of its receivers"
+            }
+            set pins [dict get $receivers $name]
+            if {[dict get $pins in] ne $in || [dict get $pins out] ne $out} {
+                error "kit [dict get $kit name]: mixed receiver $name has pins [dict get $pins in] and [dict get $pins out], not $in and $out"
+            }
+            if {[dict exists $pins side] && [dict size [dict get $pins side]] > 0} {
+                dict set ties $name [dict get $pins side]
+            }
+        }
+    }
+
     # slew thresholds give the factor from Elmore delay to a single-pole slew
     set lower [dict get $header slew_lower_threshold_pct_rise]
     set upper [dict get $header slew_upper_threshold_pct_rise]
@@ -590,7 +616,7 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
         r_rise $r_rise r_fall $r_fall pin_cap [expr {$pin_cap * $cap_unit}] \
         slew_first [expr {$slew_first * $time_unit}] slew_last [expr {$slew_last * $time_unit}] \
         factor $factor lower $lower upper $upper driver_inputs [lsort $inputs] \
-        receiver_output $out]
+        receiver_output $out mixed_receivers $mixed receiver_ties $ties]
 }
 
 # figures of one net and the rules they break
@@ -666,12 +692,18 @@ proc ::gen_nets::write {net dir limits {shape {}}} {
         set shape $name
     }
     set options [dict get $spef_options $shape]
+    set receivers [dict get $limits receiver_cell]
+    set ties {}
+    if {$shape eq "comb_mixed"} {
+        set receivers [dict get $limits mixed_receivers]
+        set ties [dict get $limits receiver_ties]
+    }
     ::reliq::netlist::write_sp $net [file join $dir $name.sp] "$header; not read through the SPEF reader"
     ::reliq::netlist::write_spef $net [file join $dir $name.spef] [dict merge $options [dict create \
-        header $header driver_cell [dict get $limits driver_cell] receiver_cell [dict get $limits receiver_cell]]]
+        header $header driver_cell [dict get $limits driver_cell] receiver_cell $receivers]]
     ::reliq::netlist::write_v $net [file join $dir $name.v] [dict create header $header \
         driver_cell [dict get $limits driver_cell] driver_inputs [dict get $limits driver_inputs] \
-        receiver_cell [dict get $limits receiver_cell] receiver_output [dict get $limits receiver_output]]
+        receiver_cell $receivers receiver_output [dict get $limits receiver_output] receiver_ties $ties]
 }
 
 # print the limits and how they are found, in the Liberty's units

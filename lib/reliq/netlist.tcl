@@ -225,7 +225,7 @@ proc ::reliq::netlist::write_spef {net file {options {}}} {
 # write NET.v
 proc ::reliq::netlist::write_v {net file {options {}}} {
     check $net
-    set options [merge_options write_v {header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {}} $options]
+    set options [merge_options write_v {header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {} receiver_ties {}} $options]
     dict set options module [dict get $net name]
     write_v_nets [list $net] $file $options
 }
@@ -602,7 +602,8 @@ proc ::reliq::netlist::couplings {net nets} {
 
 # write a SPEF file of one or more nets
 #
-# The option name_map lists the nets whose own name and instance names go through *NAME_MAP.
+# The option name_map lists the nets whose own name and instance names go through *NAME_MAP, and
+# the sinks take the cells of receiver_cell in turn.
 proc ::reliq::netlist::write_spef_nets {nets file {options {}}} {
     variable spef_c_units
     variable spef_r_units
@@ -729,14 +730,14 @@ proc ::reliq::netlist::write_spef_nets {nets file {options {}}} {
             set farads [expr {$farads + [lindex $entry 3]}]
         }
         lappend lines [format "*D_NET %s %.10g" [dict get $map $name] [expr {$farads / $c_scale}]] {} *CONN
-        set first 1
+        set sink -1
         foreach port [dict get $net ports] {
-            if {$first} {
+            if {$sink < 0} {
                 lappend lines "*I [dict get $nodes $port] O *D $driver_cell"
-                set first 0
             } else {
-                lappend lines "*I [dict get $nodes $port] I *D $receiver_cell"
+                lappend lines "*I [dict get $nodes $port] I *D [lindex $receiver_cell [expr {$sink % [llength $receiver_cell]}]]"
             }
+            incr sink
         }
         lappend lines {} *CAP
         set k 0
@@ -767,12 +768,14 @@ proc ::reliq::netlist::write_spef_nets {nets file {options {}}} {
 # write a Verilog module of one or more nets, each with its driver and receivers
 #
 # With one net the driver's inputs are the module's input ports by their own names; with more,
-# each is prefixed with its driver instance so that the ports stay distinct.
+# each is prefixed with its driver instance so that the ports stay distinct. The sinks take the
+# cells of receiver_cell in turn, and receiver_ties (cell -> {pin 0|1}) ties each side input of a
+# receiver to a constant.
 proc ::reliq::netlist::write_v_nets {nets file {options {}}} {
     foreach net $nets {
         check $net
     }
-    set options [merge_options write_v {module {} header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {}} $options]
+    set options [merge_options write_v {module {} header {} driver_cell {} driver_inputs {} receiver_cell {} receiver_output {} receiver_ties {}} $options]
     dict with options {}
     foreach key {module driver_cell driver_inputs receiver_cell receiver_output} {
         if {[set $key] eq {}} {
@@ -836,9 +839,19 @@ proc ::reliq::netlist::write_v_nets {nets file {options {}}} {
         }
         lappend connections ".$driver_output\($wire\)"
         lappend lines "  $driver_cell $driver ([join $connections {, }]);"
+        set sink 0
         foreach pin [lrange $pins 1 end] {
             lassign [split $pin :] instance input
-            lappend lines "  $receiver_cell $instance (.$input\($wire\), .$receiver_output\(${instance}_$receiver_output\));"
+            set cell [lindex $receiver_cell [expr {$sink % [llength $receiver_cell]}]]
+            set connections [list ".$input\($wire\)"]
+            if {[dict exists $receiver_ties $cell]} {
+                dict for {tied value} [dict get $receiver_ties $cell] {
+                    lappend connections ".$tied\(1'b[expr {$value ? 1 : 0}]\)"
+                }
+            }
+            lappend connections ".$receiver_output\(${instance}_$receiver_output\)"
+            lappend lines "  $cell $instance ([join $connections {, }]);"
+            incr sink
         }
     }
     lappend lines endmodule
@@ -970,7 +983,8 @@ proc ::reliq::netlist::Range {file what} {
 #
 # The result holds, per module, its ports in header order, the range and direction of every
 # declared name, and each instance's cell and pin connections. A connection is the net's name,
-# NAME[BIT] for one bit of a bus, or empty for a pin left open.
+# NAME[BIT] for one bit of a bus, or empty for a pin left open. A pin tied to 1'b0 or 1'b1 is no
+# connection; the instance's ties give it as pin -> 0 or 1.
 proc ::reliq::netlist::read_verilog {file} {
     if {![::file readable $file]} {
         error "$file: cannot read the Verilog netlist"
@@ -1090,6 +1104,7 @@ proc ::reliq::netlist::ReadModule {file line} {
         }
         Expect $file ( "after instance $instance"
         set pins [dict create]
+        set ties [dict create]
         if {[Peek )]} {
             incr index
         } else {
@@ -1099,15 +1114,28 @@ proc ::reliq::netlist::ReadModule {file line} {
                     error "$file:$where: connection '$dot' of instance $instance is not .PIN(NET); connections by position are not read"
                 }
                 set pin [Name $file "a pin name of instance $instance"]
-                if {[dict exists $pins $pin]} {
+                if {[dict exists $pins $pin] || [dict exists $ties $pin]} {
                     error "$file:$where: pin $pin of instance $instance is connected twice"
                 }
                 Expect $file ( "after pin $pin of instance $instance"
                 set net {}
+                lassign [lindex $tokens $index] kind text where
+                if {$kind eq "constant" && [regexp {^1'[bB]([01])$} $text -> value]} {
+                    incr index
+                    Expect $file ) "after the constant on pin $pin of instance $instance"
+                    dict set ties $pin $value
+                    lassign [Next $file "the end of the connections of instance $instance"] kind punct where
+                    if {$kind eq "punct" && $punct eq ")"} {
+                        break
+                    }
+                    if {$kind ne "punct" || $punct ne ","} {
+                        error "$file:$where: expected ',' or ')' in the connections of instance $instance, found '$punct'"
+                    }
+                    continue
+                }
                 if {![Peek )]} {
-                    lassign [lindex $tokens $index] kind text where
                     if {$kind eq "constant" || $kind eq "number"} {
-                        error "$file:$where: pin $pin of instance $instance is tied to the constant $text, which is not read"
+                        error "$file:$where: pin $pin of instance $instance is tied to the constant $text, which is not read (only 1'b0 and 1'b1 are)"
                     }
                     set net [Name $file "a net on pin $pin of instance $instance"]
                     set bit {}
@@ -1134,7 +1162,7 @@ proc ::reliq::netlist::ReadModule {file line} {
             }
         }
         Expect $file ";" "after instance $instance"
-        dict set instances $instance [dict create cell $cell line $at pins $pins]
+        dict set instances $instance [dict create cell $cell line $at pins $pins ties $ties]
     }
 
     # check every port has a direction
@@ -1396,6 +1424,9 @@ proc ::reliq::netlist::agree {spef verilog libraries {module {}}} {
             set direction [dict get $library_pins $cell pins $pin_name]
             if {$pin eq $driver && $direction ne "output"} {
                 error "$at: the driver $pin of net $name is pin $pin_name of $cell ($where), an $direction pin in $library, not an output"
+            }
+            if {[dict exists $placed ties $pin_name]} {
+                error "$at: pin $pin of net $name is tied to 1'b[dict get $placed ties $pin_name] in $where"
             }
             if {![dict exists $placed pins $pin_name]} {
                 error "$at: pin $pin of net $name is not connected in $where"
