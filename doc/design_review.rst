@@ -88,8 +88,9 @@ Findings of the first review
      - medium
      - s is scaled by abs(m_2q/m_1)^(1/(2q-1)), and a condition estimate above 1e10 steps down.
      - ``tests/pade.test`` (scaling-near-far, on a sky130 li1 tree with 5 um and 1000 um branches,
-       condition-inside, condition-past). The ASAP7 tree of the finding waits for
-       ``reliq:asap7:nets``.
+       condition-inside, condition-past; scaling-asap7-near-far on the committed ASAP7 near_far,
+       whose conditions of 6.0e6 under m1/m0 and 3.0e5 balanced are far milder than the trial
+       tree of the finding).
    * - R10
      - Fixed 30 ns windows made a point cost 0.36 s to 0.51 s.
      - medium

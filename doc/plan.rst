@@ -106,8 +106,7 @@ Budgets as built
 ----------------
 
 CI runs every kit that has a configuration of its measured library (``signoff/KIT_measured.toml``):
-sky130hd and sg13g2. ASAP7 has a main configuration but no measured library yet
-(``reliq:measured_liberty:asap7``), so CI does not run it. The plan's budget table assumes a
+sky130hd, sg13g2 and ASAP7. The plan's budget table assumes a
 peer point, paths and a design sample that are not built yet, so those rows cost nothing today.
 ``tests/run_ci.tcl`` prints the time of every step and the total, and ``README.md`` gives the
 measured total on 2 cores.

@@ -134,6 +134,29 @@ test scaling-near-far "scaling by |m2q/m1|^(1/(2q-1)) keeps a near-far tree well
     list [expr {$plain > 100 * $balanced}] [expr {$balanced < 1e10}]
 } -result {1 1}
 
+# The committed near_far of ASAP7 is milder than the trial tree of finding R9 (2.6e14 under m1/m0),
+# so this case checks only that the balanced scaling stays below the limit and below m1/m0.
+test scaling-asap7-near-far "on ASAP7's committed near_far, |m2q/m1|^(1/(2q-1)) conditions the q = 4 Hankel better than m1/m0" -body {
+    set net [lindex [::reliq::spef::read [::reliq::paths::file spef asap7 near_far]] 0]
+    set piece [lindex [dict get [::reliq::rctree::build $net] pieces] 0]
+    set m [dict get [::reliq::moments::piece $piece 8] 0,0]
+    set result {}
+    foreach t0 [list [expr {abs([lindex $m 1] / [lindex $m 0])}] [expr {pow(abs([lindex $m 8] / [lindex $m 1]), 1.0 / 7)}]] {
+        set mu {}
+        for {set n 0} {$n <= 8} {incr n} {
+            lappend mu [expr {[lindex $m $n] / pow($t0, $n)}]
+        }
+        set hankel {}
+        for {set row 0} {$row < 4} {incr row} {
+            lappend hankel [lrange $mu [expr {$row + 1}] [expr {$row + 4}]]
+        }
+        lappend result [::reliq::pade::condition $hankel]
+    }
+    lassign $result plain balanced
+    puts [format "pade: ASAP7 near_far, condition %.3g under m1/m0 and %.3g balanced" $plain $balanced]
+    list [expr {$plain > 10 * $balanced}] [expr {$balanced < 1e10}]
+} -result {1 1}
+
 puts "pade: passivity of the fitted piece"
 
 # a two-port fit with direct terms only, so Re Y is the same at every frequency
