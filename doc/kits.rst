@@ -43,6 +43,7 @@ driver, driver_arc  the first of ``drivers``, for callers that take one driver
 net_sizes           per driver, the factors on the wire lengths and the suffix of its net names
 receiver            the cell at every sink of the case nets, with ``receiver_pins``
 receivers           every receiver of the kit with its pins and side inputs
+mixed_receivers     the receivers that the sinks of ``comb_mixed`` take in turn (ASAP7 only)
 lib_cells           the cells of the measured library
 lib_sample          the cells that CI characterizes again, the cheapest brief cell and one
                     receiver
@@ -156,6 +157,17 @@ ASAP7), and the generator prints its figures in the Liberty's time and capacitan
 
 Metal1 of IHP and M1 of ASAP7 have a capacitance of 1e-10 in ``setRC.tcl``, a placeholder, so the
 resistive nets use Metal2 and M2.
+
+A kit with ``mixed_receivers`` gets one more net, ``comb_mixed``. It has the wires of ``comb``,
+and its four sinks take the mixed receivers in turn. On ASAP7 these are INVx1_ASAP7_75t_SL at
+``u1`` and ``u3`` and NAND2xp5_ASAP7_75t_SL at ``u2`` and ``u4``, so NAND2xp5 is a receiver of a
+case net as well. Each mixed receiver must have the input and output pin names of ``receiver``.
+Its side inputs are tied in ``NET.v`` to the levels that ``receivers`` gives them (``.B(1'b1)``
+on NAND2xp5), and the benches and QA hold them at the same levels in ngspice. RELIQ's Verilog
+reader takes a tie to ``1'b0`` or ``1'b1`` as no net. Any other constant is refused, and so is a
+tie on a pin that the SPEF lists, naming both lines. The nets of sky130hd and sg13g2 are not
+changed by this. ``tests/nets.test`` (sky130hd) and ``tests/kits.test`` (sg13g2 and ASAP7) check
+that a fresh run of the generator writes every committed file of the kit unchanged.
 
 The generator checks three rules for each net and writes no net that breaks one. These figures
 come from ``tclsh tools/gen_nets.tcl KIT`` on 2026-12-20 at commit 4b62ff0:

@@ -22,17 +22,19 @@ file                                             contents
 The measured library feeds RELIQ's own proofs (the Yosys mapping, the macromodel benches and QA).
 The released library is the one that ``signoff`` judges with every Liberty check. On sky130hd
 every cell is withheld, so the committed file is the measured library and the released one holds
-no cell. On sg13g2 no cell is withheld, so the released library equals the measured one, and the
-committed file is both the whole measured library and the released sample that ``[[rebuilt]]`` of
-``signoff/sg13g2.toml`` compares.
+no cell. On sg13g2 and ASAP7 no cell is withheld, so the released library equals the measured
+one, and the committed file is both the whole measured library and the released sample that
+``[[rebuilt]]`` of ``signoff/KIT.toml`` compares.
 
 Cells and arcs
 --------------
 
 The cells are ``lib_cells`` of ``kits/KIT.tcl``: for sky130hd, sky130_fd_sc_hd__mux2i_1,
-sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, and for sg13g2,
-sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. sky130's buffer is there because
-Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 serves the same end. From the
+sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, for sg13g2,
+sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1, and for ASAP7,
+BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL and NAND2xp5_ASAP7_75t_SL. sky130's buffer is there because
+Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 and ASAP7's BUFx4 serve the
+same end. From the
 kit's Liberty RELIQ reads only the pins, each output's function and the range of the timing
 indices. The arcs come from the function: for every input and every state of the other inputs,
 the output follows the input if its two values differ, with a positive or negative sense.
@@ -56,6 +58,11 @@ load. The cell has ``leakage_power`` in every input state and their mean as
 is written again from RELIQ's own parse of the kit's. The header takes the kit's units,
 thresholds, slew derate, nominal values and operating conditions, and states the input ramp as a
 ``normalized_driver_waveform``.
+
+ASAP7's shipped tables were characterized with the driver waveform ``PreDriver20.5``, which every
+input pin names in ``driver_waveform_rise`` and ``driver_waveform_fall``. RELIQ's ASAP7 library
+takes the kit's units (ps and fF) and slew thresholds (10 % and 90 %), and states its own
+straight ramp over the kit's slew index (5 ps to 320 ps). Its input pins name no waveform.
 
 Simulation
 ----------
@@ -117,12 +124,20 @@ a221oi_1          12         10
 buf_8             11         9
 sg13g2 inv_1      12         11
 sg13g2 nand2_1    12         11
+BUFx4             7          7
+INVx1             7          7
+NAND2xp5          7          7
 ================= ========== =========
 
 The sg13g2 rows come from ``make lib KIT=sg13g2``, run by ``taskset -c 3,4,5,6 make qa KIT=sg13g2``
 on 2026-12-20 at commit d07b9be. That run took 8,450 points in 58 ngspice runs, 1,746 s of ngspice
 time (0.207 s a point) and 450 s of wall time on 4 cores. a221oi_1 alone took 7,098 points,
 because each of its 21 side states gets its own runs.
+
+The ASAP7 rows come from ``taskset -c 2,3,4 make lib KIT=asap7`` on 2026-12-20 at commit aa6f6c3.
+No midpoint of the ASAP7 cells was kept, so linear interpolation between the 7 points of each
+axis missed no midpoint by more than 0.4 of the bound. The run took 1,352 points in
+14 ngspice runs, 153 s of ngspice time (0.113 s a point) and 52 s of wall time on 3 cores.
 
 Netlists
 --------

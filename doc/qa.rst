@@ -24,19 +24,20 @@ and this guide use both words in exactly this sense, and the verdicts are counte
 ============== ==================================================================================
 part           source
 ============== ==================================================================================
-cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, inv_1 and nand2_1 of sky130hd, and
-               a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2)
+cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, inv_1 and nand2_1 of sky130hd,
+               a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2, and BUFx4, INVx1 and NAND2xp5 of
+               ASAP7)
 arcs, states   every sensitizing side state of each input, from the cell's function
 edges          both input edges, so both output edges
 nets           the nets of the committed SPEF files in ``tests/cases/KIT`` that the cell drives
 receivers      the cell that ``NET.v`` places at each sink, which must be one of the kit's
                receivers
 input slews    the first, the middle and the last entry of the kit's own slew index (10 ps,
-               224 ps and 5 ns for sky130hd, 18.6 ps, 329 ps and 2.51 ns for sg13g2), so the
-               shipped table is read on its rows
+               224 ps and 5 ns for sky130hd, 18.6 ps, 329 ps and 2.51 ns for sg13g2, 5 ps,
+               40 ps and 320 ps for ASAP7), so the shipped table is read on its rows
 ============== ==================================================================================
 
-A kit without ``qa_drives`` has every cell drive every net, as sky130hd does. A kit with several
+A kit without ``qa_drives`` has every cell drive every net, as sky130hd and ASAP7 do. A kit with several
 drivers gives in ``qa_drives`` the driver whose nets each cell drives, and QA reads the driver of
 each net from its ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2,
 a221oi_1 drives its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load
@@ -45,8 +46,8 @@ whose C_eff leaves the measured load index is reported apart, as below. The repo
 of each cell.
 
 The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
-that the cell drives, with both edges: line_long and comb on sky130hd, and line_long_a221oi and
-comb_buf8 on sg13g2.
+that the cell drives, with both edges: line_long and comb on sky130hd, line_long_a221oi and
+comb_buf8 on sg13g2, and line_long and comb_mixed on ASAP7.
 
 Runs of a point
 ---------------
@@ -233,6 +234,9 @@ An STA run of a point fails on any warning or error in its log, except those tha
 expects of a Liberty file that the run read (``sta_warnings``, checked by
 ``::reliq::sta::check_log``), each seen exactly as often as expected. A kit whose Liberty is
 several files gets one ``read_liberty`` for each. Neither sky130hd nor sg13g2 expects a warning.
+ASAP7's SIMPLE file gives warning 1212 ten times, from cells that RELIQ does not use, as
+``doc/kits.rst`` describes, and the ASAP7 report names these warnings in its section Expected
+OpenSTA warnings.
 
 Report
 ------
@@ -244,6 +248,15 @@ magnitude with its sign, and a median is signed. Worsts and medians are never ta
 output edges, because the shipped rises and falls of a cell can be wrong in opposite directions.
 The histogram bins are 10 % wide (wider when a range would need more than 16 bins) and run from
 the bin of the lowest value to the bin of the highest, so no bin is open.
+
+Where the shipped Liberty names a driver waveform on its input pins (``driver_waveform_rise`` and
+``driver_waveform_fall``, as ASAP7's ``PreDriver20.5:rise`` and ``PreDriver20.5:fall``), the
+report lists the waveform of every input pin in a section Shipped driver waveforms, and names the
+waveform of each finding's input edge in the last column of the worst rows and of every arc
+table. The names are read from the shipped Liberty of each run. The truth runs and the measured
+library use a straight ramp, so on such a kit the table part includes the difference between the
+two input waveforms. A kit whose Liberty names no waveform gets neither the section nor the
+column. The report also names the OpenSTA warnings that the kit expects, when there are any.
 
 The report also names the nets of each cell, and puts the kits side by side in one short table:
 for each kit and output edge its cells, points, rows and verdict counts, and the worst and median

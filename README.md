@@ -2,7 +2,7 @@
 
 RELIQ tells you whether a shipped Liberty predicts a cell's delay and slew when the cell drives an RC net. A Liberty delay table is characterised with a lumped load capacitance, while a real output drives a distributed wire with several receivers. RELIQ replaces each net by an AWE macromodel, a reduced-order model that ngspice can simulate in place of the full RC tree. The driver cell's transistors then see the real load, and every figure comes from ngspice runs of the project.
 
-The net is read from SPEF as the flow's extraction writes it, with coupling capacitors grounded at the net's own node (OpenSTA's treatment without SI), and cut into pieces at its ports. For every piece, the admittance moments at its ports are computed and fitted by a stable Padé approximation of order up to `q_max` (4 for both kits). The result is written as a SPICE subcircuit with the same name and the same port order as the full net (`NET.sp`). A testbench can include either one and instantiate it unchanged.
+The net is read from SPEF as the flow's extraction writes it, with coupling capacitors grounded at the net's own node (OpenSTA's treatment without SI), and cut into pieces at its ports. For every piece, the admittance moments at its ports are computed and fitted by a stable Padé approximation of order up to `q_max` (4 for every kit). The result is written as a SPICE subcircuit with the same name and the same port order as the full net (`NET.sp`). A testbench can include either one and instantiate it unchanged.
 
 Two proof benches compare each macromodel with its full net in ngspice:
 
@@ -11,23 +11,25 @@ Two proof benches compare each macromodel with its full net in ngspice:
 | yparam | y-parameters of the macromodel against an AC run of the full net, every port pair, up to the net's Elmore frequency, and the same net terminated by the driver's resistance and the receivers' pin capacitance (transfer to every sink and driving-point admittance) |
 | macromodel | transient runs with the driver cell, for the delay from the cell input to the driver pin and to every sink, the wire delay from the driver pin to every sink, and the slew at the driver pin and every sink |
 
-RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). A kit's cells are released when its measured library passes signoff's liberty, logic and arcs checks and its median error against the kit's own tables (the kit median) is within the specification's 10 %.
+RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`, described in `doc/liberty.rst`). A kit's cells are released when its measured library passes signoff's liberty, logic and arcs checks and its median error against the kit's own tables (the kit median) is within the specification's limit. The limit is 10 % for cells simulated from extracted layout (sky130hd and sg13g2) and 25 % for ASAP7, whose cells are simulated from the kit's plain netlist.
 
 | Kit | Cells | Worst against signoff's ngspice | Kit median against the shipped tables | Released |
 |---|---|---|---|---|
 | sky130hd | sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1, buf_1 | 1.38 % | 19.35 % | no cell |
 | sg13g2 | sg13g2_a221oi_1, buf_8, inv_1, nand2_1 | 4.30 % | 3.45 % | all four |
+| asap7 | BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL | 1.91 % | 2.83 % | all three |
 
-The sky130hd figures come from the signoff runs on 2026-12-20 at commit e58d78d (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), and the reference check gave 19.346 % again at commit 9b0b020. The shipped sky130hd tables are at fault there, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library.
+The sky130hd figures come from the signoff runs on 2026-12-20 at commit e58d78d (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), and the reference check gave 19.346 % again at commit 9b0b020. The shipped sky130hd tables are at fault there, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library. The asap7 figures come from `signoff run signoff/asap7.toml -v` on 2026-12-20 at commit 144cab6, which ended in `SIGNOFF PASS` with the released library of all three cells judged by every Liberty check. `liberty/reliq_asap7_ss_0p63V_100C.lib` is that library.
 
-This release covers two kits. The kit settings are in `kits/KIT.tcl`, and wire resistance and capacitance come from the flow's `platforms/PLATFORM/setRC.tcl`.
+This release covers three kits. The kit settings are in `kits/KIT.tcl`, and wire resistance and capacitance come from the flow's `platforms/PLATFORM/setRC.tcl`.
 
 | Kit | Library and corner | Drivers and arcs of the benches | Receivers |
 |---|---|---|---|
 | sky130hd | `sky130_fd_sc_hd` at `ss_n40C_1v28` (1.28 V, -40 C) | `sky130_fd_sc_hd__mux2i_1`, A0 to Y with S=0 and A1=0 | `sky130_fd_sc_hd__inv_1` |
 | sg13g2 | `sg13g2_stdcell` at `slow_1p08V_125C` (1.08 V, 125 C) | `sg13g2_a221oi_1`, A1 to Y with A2=1 and B1, B2, C1 at 0, and `sg13g2_buf_8`, A to X | `sg13g2_inv_1` (and `sg13g2_nand2_1`, which no case net uses yet) |
+| asap7 | ASAP7 SLVT (`asap7sc7p5t`) at `ss_0p63V_100C` (0.63 V, 100 C) | `BUFx4_ASAP7_75t_SL`, A to Y | `INVx1_ASAP7_75t_SL`, and on `comb_mixed` also `NAND2xp5_ASAP7_75t_SL` with B tied high |
 
-Each case net is driven by the driver that it was sized for, as its `NET.v` says. The kit ASAP7 has a kit file and case nets, but no measured library yet.
+Each case net is driven by the driver that it was sized for, as its `NET.v` says. ASAP7's Liberty is two gzipped files, its units are ps and fF and its slew thresholds 10 % and 90 %, and its cells are simulated from the kit's plain netlist, prepared as `signoff` prepares it (`doc/kits.rst`).
 
 ## Limits
 
@@ -46,8 +48,8 @@ You need the following before the first run:
 
 | Prerequisite | Purpose |
 |---|---|
-| `PDK_ROOT` | the folder that holds `sky130A` and `ihp-sg13g2`, from which the kit files read the Liberty, SPICE netlist, LEF and device models |
-| `FLOW_HOME` | the flow's `flow` folder, from which the kit files read `setRC.tcl` of each platform, and the sg13g2 Liberty and LEF |
+| `PDK_ROOT` | the folder that holds `sky130A`, `ihp-sg13g2` and `asap7`, from which the kit files read the Liberty, SPICE netlist, LEF and device models |
+| `FLOW_HOME` | the flow's `flow` folder, from which the kit files read `setRC.tcl` of each platform, and the Liberty and LEF of sg13g2 and ASAP7 |
 | `ngspice`, `sta`, `yosys`, `signoff` and `gnuplot` on PATH | the tools listed under Tools below |
 | Debian packages `tcl`, `tcllib`, `make` and `gnuplot-nox` | tclsh with tcllib, make and gnuplot (`.ci/run` installs them) |
 
@@ -57,13 +59,14 @@ Then these commands, run from the project's root, do the main job of each kit an
 
     make qa
     make qa KIT=sg13g2
+    make qa KIT=asap7
     make test
 
 With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print).
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
-`make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd and sg13g2) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints the bench figures. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
+`make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints the bench figures. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
 The whole `.ci/run` of a clean clone of commit b51c48c, run on 2026-12-20 as `taskset -c 3,4 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 871 s (14 min 31 s) on 2 cores, where the plan allows 45 minutes. It passed 1,091 tests and steps, with these step times:
 
@@ -86,6 +89,7 @@ The figures of a run are in `build/signoff/NAME/report.json`, with each tool's s
 |---|---|
 | `signoff/sky130hd.toml` | the macromodel spec rows, the committed library (`rebuilt`) and the planted faults; it names no lib and sets `models.no_liberty`, as signoff asks for a lib with nothing to simulate, because every cell of the only corner is withheld |
 | `signoff/sg13g2.toml` | the macromodel spec rows, the released library of all four cells with every Liberty check (liberty, logic, arcs and reference), and the committed library (`rebuilt`) |
+| `signoff/asap7.toml` | the macromodel spec rows, the released library of all three cells with every Liberty check, the reference check against the specification's 25 %, and the committed library (`rebuilt`) |
 | `signoff/KIT_measured.toml` | the measured library of each kit, with `--only liberty,logic,arcs`; it ends in `SIGNOFF PARTIAL`, which is no sign-off, and `make test` requires each of the three checks to pass |
 
 ## Tools
@@ -155,7 +159,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 
 | Path | Contents |
 |---|---|
-| `tests/cases/KIT/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`, and sg13g2's nets carry the suffix of their driver, `_a221oi` or `_buf8`) |
+| `tests/cases/KIT/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`, sg13g2's nets carry the suffix of their driver, `_a221oi` or `_buf8`, and ASAP7's `comb_mixed` has INVx1 and NAND2xp5 receivers in turn) |
 | `tests/fixtures/KIT/lfsr_acc.spef`, `.v` | routed SPEF and netlist of the project's own design on each kit, made as `tests/fixtures/flow/README.md` says |
 | `build/KIT/macro/NET.sub` | the macromodel of each net, its file name made reversible by `%XX` for every character other than a letter, digit, `_` or `-` |
 | `build/KIT/macro/run.done` | the marker of the last run of `make macro` that modelled every net; a bench refuses a model of any other run |
@@ -163,7 +167,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | `build/lib/KIT/measured/reliq_KIT_CORNER.lib` | the measured library, every characterized cell |
 | `build/lib/KIT/reliq_KIT_CORNER.lib` | the released library, the measured cells less those that `withheld` in `kits/KIT.tcl` lists |
 | `build/lib/KIT/sample/` | the libraries of the CI sample's cells alone |
-| `liberty/reliq_KIT_CORNER.lib` | the committed library, written by `make lib`: the measured library, which for sg13g2 is also the released one |
+| `liberty/reliq_KIT_CORNER.lib` | the committed library, written by `make lib`: the measured library, which for sg13g2 and asap7 is also the released one |
 | `build/KIT/runs/char/` | the run folders of the characterization |
 | `build/qa/KIT/points.csv`, `hist_QUANTITY_EDGE.png` | every row of the last good `make qa` and its histograms per quantity and output edge |
 | `build/qa/KIT/reliq_receivers_KIT_CORNER.lib` | the measured receivers under the prefix `reliq_receiver_`, which QA links with the shipped driver |
@@ -176,7 +180,7 @@ Everything under `build/` is written by the make targets and by `signoff`, and i
 
 ## Open items
 
-What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the kit asap7, the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
+What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
 
 A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed by name with its measured error and the run that measured it, and `make test` fails on a withheld row whose figure names no commit. signoff would list such a cell as `NAME:liberty:CELL/CORNER/present`. While `models.no_liberty` is set, the row is the project's own `reliq:withheld:CELL`.
 
@@ -193,7 +197,7 @@ A row must never leave an accuracy check open. `make test` fails on a row whose 
 | `doc/macromodel.rst` | the macromodel step: model form, order rule, realization, proof benches and results |
 | `doc/liberty.rst` | the measured Liberty: cells and arcs, simulation, grid, netlists, results and release |
 | `doc/qa.rst` | the QA of the shipped tables: points, runs, attribution, run line, failures, CSV columns, results |
-| `reports/qa_sky130hd.md`, `reports/qa_sg13g2.md` | the QA report of each kit, written by `make qa` and naming its run |
+| `reports/qa_sky130hd.md`, `reports/qa_sg13g2.md`, `reports/qa_asap7.md` | the QA report of each kit, written by `make qa` and naming its run |
 | `doc/kits.rst` | the kit files, their keys, the device models, the cell netlists and the case nets |
 | `doc/design_review.rst` | every review finding and trial-run finding, with its fix and the test or run that covers it |
 | `doc/plan.rst` | where the built design departs from the plan, and rules for the parts not built yet |
