@@ -121,6 +121,15 @@ test net-cells {a net's driver and its receivers come from its NET.v} -body {
     set found
 } -result {sg13g2_buf_8 {sg13g2_inv_1 sg13g2_inv_1} sg13g2_a221oi_1 {sg13g2_inv_1 sg13g2_inv_1 sg13g2_inv_1 sg13g2_inv_1}}
 
+test net-cells-mixed {the sinks of ASAP7's comb_mixed are INVx1 and NAND2xp5 in turn, each with its side state} -body {
+    set ctx [dict create bench test kitname asap7 drivers {BUFx4_ASAP7_75t_SL {cell BUFx4_ASAP7_75t_SL}} \
+        receivers {INVx1_ASAP7_75t_SL {cell INVx1_ASAP7_75t_SL input A side {}}
+            NAND2xp5_ASAP7_75t_SL {cell NAND2xp5_ASAP7_75t_SL input A side {B 1}}}]
+    set info [dict create name comb_mixed desc [::reliq::netlist::read_sp [::reliq::paths::file spice asap7 comb_mixed]]]
+    set cells [::reliq::bench::net_cells $ctx $info]
+    list [dict get $cells driver] [lmap receiver [dict get $cells receivers] {list [dict get $receiver cell] [dict get $receiver side]}]
+} -result {BUFx4_ASAP7_75t_SL {{INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}} {INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}}}}
+
 test net-cells-not-receiver {a sink whose cell is no receiver of the kit is an error} -body {
     set ctx [dict create bench test kitname sg13g2 drivers {sg13g2_buf_8 {cell sg13g2_buf_8}} \
         receivers {sg13g2_nand2_1 {cell sg13g2_nand2_1 input A}}]
