@@ -239,18 +239,44 @@ a221oi_1 is such a table: it holds the slowest of C1's nine states point by poin
 against 409.2 ps for the slowest state that the arcs check simulated there. Every conditional
 table of a221oi_1 was within 2.3 % of its own state.
 
+ASAP7
+~~~~~
+
+``signoff run signoff/asap7.toml -v`` on 2026-12-20 at commit 5c0091d judged the released library
+of all three cells at ss_0p63V_100C with every Liberty check. It passed liberty (13 items), logic
+(3), arcs (65) and reference, and ended in ``SIGNOFF PASS``. The kit median against the shipped
+tables was 2.83 % (2.8306 %, over 1,176 entries) where the specification allows 25 % for cells
+simulated from the plain netlist, and NAND2xp5 was the furthest cell at 3.08 %. No cell is
+withheld, and the committed file ``liberty/reliq_asap7_ss_0p63V_100C.lib`` is the released library.
+
+The worst error of each cell's delay and transition tables against signoff's own ngspice runs,
+read from the arcs items of that run, was:
+
+================= ======== ==================================================================
+cell              worst    where
+================= ======== ==================================================================
+BUFx4             -0.86 %  A to Y, rise delay between points, slew 240 ps, load 34.6 fF
+INVx1             -0.79 %  A to Y, fall transition, slew 80 ps, load 0.72 fF
+NAND2xp5          -1.91 %  B to Y, rise delay between points, slew 240 ps, load 1.08 fF
+================= ======== ==================================================================
+
+signoff's arcs check drives its inputs with a straight ramp, as RELIQ's library states, so
+these figures do not involve the shipped ``PreDriver20.5`` waveform. The reference check compares
+RELIQ's tables with the shipped ones point by point, and its median of 2.83 % includes the
+difference between that waveform and the ramp.
+
 Own checks
 ----------
 
 ============================== ================================================================
 test                           what it checks
 ============================== ================================================================
-``tests/yosys.test``           for sky130hd and sg13g2, Yosys maps
+``tests/yosys.test``           for sky130hd, sg13g2 and ASAP7, Yosys maps
                                ``tests/fixtures/yosys/cmp4_sel.v`` to the kit's measured
                                library, only library cells remain, and a SAT miter proves the
                                netlist equal to the source; planted netlists and libraries fail
 ``tests/liberty_read.test``    OpenSTA and Yosys read the measured and released libraries of
-                               both kits and every committed library, and link every cell with
+                               every kit and every committed library, and link every cell with
                                no warning
 ``tests/sample.test``          the comparison of a sample cell with the committed library (a
                                value 1.01 % away, both orders, another grid, another word, a
@@ -264,7 +290,8 @@ test                           what it checks
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,
                                gzipped and garbled gzip files, missing semicolons, kits of two
-                               files (a cell in both or in none, headers that disagree)
+                               files (a cell in both or in none, headers that disagree), and
+                               the driver waveforms that input pins name
 ``tests/prepared.test``        the preparation of ASAP7's plain netlist and its agreement with
                                signoff's bench netlist
 ============================== ================================================================

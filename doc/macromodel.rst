@@ -395,6 +395,27 @@ macro_slew_ratio   0.00518    comb_buf8, driver pin, output rise at 130 ps input
 macro_yparam_pct   0.02561    coupled_b_a221oi, terminated transfer to b1_A, output rise, 60.9 GHz
 ================== ========== ==================================================================
 
+On ASAP7 the 12 nets are driven by BUFx4_ASAP7_75t_SL on A to Y, with INVx1_ASAP7_75t_SL at every
+sink except those of comb_mixed, whose sinks u2_A and u4_A are NAND2xp5_ASAP7_75t_SL with B tied
+high. The cells come from the kit's plain netlist, as ``$SIGNOFF_NETLIST`` gives it under
+``signoff``. ``signoff run signoff/asap7.toml -v`` on 2026-12-20 at commit 5c0091d gave:
+
+================== ========== ==================================================================
+figure             worst      where
+================== ========== ==================================================================
+macro_delay_ratio  0.009119   tree_r2, sink u1_A, output rise at 113 ps input slew
+macro_wire_ratio   0.01679    tree_r2, sink u3_A, output rise at 113 ps input slew
+macro_slew_ratio   0.04076    fork, driver pin, output rise at 113 ps input slew
+macro_yparam_pct   0.02409    coupled_b, terminated transfer to b1_A, output rise, 62.4 GHz
+================== ========== ==================================================================
+
+The plain y-parameter worst was 0.004219 % (fork). The transient bench cost 0.39 s of ngspice
+time per point (96 points). ``make macro KIT=asap7`` chose q = 4 for every piece except
+line_short and tree_r1 (3), two_pin (0, a single section), and the three pieces of tree_r2 (4, 3
+and 2). inline splits into two pieces of q = 4 at its sink u1_A. Note that the terminated AC
+comparison ends every sink in the pin capacitance of the kit's receiver, INVx1 (0.618 fF), the
+NAND2xp5 sinks of comb_mixed included, while the transient bench places each sink's own cell.
+
 Routed nets
 -----------
 

@@ -389,6 +389,80 @@ Y of a221oi_1, where the measured table's own error at C_eff exceeds a fifth of 
 The prima calculator again gave the default calculator's values, and the arnoldi calculator was
 up to 15.4 % away from them.
 
+ASAP7
+~~~~~
+
+The figures below come from ``taskset -c 2,3,4 make qa KIT=asap7`` with the run line ``reliq qa
+asap7, 2026-12-20 10:53:10 UTC, commit 5c0091d, case inputs f5f7eb5f10a7``
+(``reports/qa_asap7.md``). The whole target took 144 s on 3 cores, of which the characterization
+took 58 s. The sweep ran 288 points (1,872 rows) on the 12 case nets in 854 ngspice runs at
+0.110 s of ngspice time each (32 s of wall time), with 15 s of STA. No point failed.
+
+The shipped ASAP7 tables were characterized with the driver waveform ``PreDriver20.5``, and the
+truth runs use a straight ramp. Every finding below therefore holds for that waveform against a
+ramp of the same 10-90 % slew, and the report names the waveform of each finding's input edge.
+
+=============== ======= ======= ============ ======= ============== =======
+cell            agree   table   load_model   both    undetermined   apart
+=============== ======= ======= ============ ======= ============== =======
+BUFx4           333     43      85           7       0              0
+INVx1           334     28      12           0       34             60
+NAND2xp5        630     78      0            0       28             200
+all cells       1,297   149     97           7       62             260
+=============== ======= ======= ============ ======= ============== =======
+
+The parts were past the bound in these counts of rows:
+
+===================== ======
+part                  rows
+===================== ======
+driver table          156
+receiver capacitance  0
+net                   104
+receiver model        0
+===================== ======
+
+The findings per arc are:
+
+========= ====== ============= ===================================================================
+cell      arc    output        finding
+========= ====== ============= ===================================================================
+BUFx4     A-Y    fall          delay medians +1.4 % (driver pin) and +0.5 % (sinks). The load
+                               model is past the bound in 43 rows, most on inline, where the
+                               sink u1:A on the route to u2:A gets +28.2 % in delay and -24.3 %
+                               in slew from the net part alone
+BUFx4     A-Y    rise          the driver table is fast, by a median of -3.8 % in driver delay
+                               (worst -11.9 %), and past the bound in 37 rows. The net part is past
+                               the bound in 49 rows, worst on inline (+22.0 % in delay and
+                               -26.0 % in slew at u1:A)
+INVx1     A-Y    fall          the driver table is fast, by a median of -4.6 % in driver delay
+                               (worst -15.9 % on two_pin at 320 ps, undetermined), and past the
+                               bound in 18 rows
+INVx1     A-Y    rise          agrees in 182 of 204 counted rows, and the table is past the bound
+                               in 10
+NAND2xp5  A-Y    fall, B high  the driver table is fast, by a median of -5.6 % in driver delay
+                               (worst -18.2 %), and past the bound in 54 rows
+NAND2xp5  B-Y    fall, A high  the driver table is fast, by a median of -4.3 % in driver delay
+                               (worst -11.3 %), and past the bound in 17 rows
+NAND2xp5  A-Y,   rise          agree, with the table past the bound in 7 rows of A-Y
+          B-Y
+========= ====== ============= ===================================================================
+
+The receivers' capacitance and the receivers' pin model are never past the bound, on the INVx1
+sinks of every net or on the NAND2xp5 sinks of comb_mixed. The net part is past the bound in 104
+rows, 92 of them BUFx4's, and 74 of those are slews. Most are on the M2 lines inline (30 rows)
+and line_long (18), whose wire resistance is several times the 857 Ohm that BUFx4 drives with on
+its stronger edge.
+INVx1 and NAND2xp5 drive BUFx4's nets too, because ASAP7 has one driver and no ``qa_drives``, and
+on line_long, inline, coupled_a, coupled_b and tree_r2 their far sinks see slews past the
+receivers' index of 320 ps. Those 260 rows are reported apart. All 62 undetermined rows are at
+the 320 ps input slew, where the measured table's own error at C_eff exceeds a fifth of the
+bound.
+
+The prima calculator again gave the default calculator's values. The arnoldi calculator was up to
+82.7 % away from them, in the driver-pin fall slew of BUFx4 on inline (94.0 ps against 51.5 ps,
+where ngspice gives 64.4 ps).
+
 Tests
 -----
 

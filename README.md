@@ -19,7 +19,7 @@ RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`,
 | sg13g2 | sg13g2_a221oi_1, buf_8, inv_1, nand2_1 | 4.30 % | 3.45 % | all four |
 | asap7 | BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL | 1.91 % | 2.83 % | all three |
 
-The sky130hd figures come from the signoff runs on 2026-12-20 at commit e58d78d (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), and the reference check gave 19.346 % again at commit 9b0b020. The shipped sky130hd tables are at fault there, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library. The asap7 figures come from `signoff run signoff/asap7.toml -v` on 2026-12-20 at commit 144cab6, which ended in `SIGNOFF PASS` with the released library of all three cells judged by every Liberty check. `liberty/reliq_asap7_ss_0p63V_100C.lib` is that library.
+The sky130hd figures come from the signoff runs on 2026-12-20 at commit e58d78d (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), and the reference check gave 19.346 % again at commit 9b0b020. The shipped sky130hd tables are at fault there, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library. The asap7 figures come from `signoff run signoff/asap7.toml -v` on 2026-12-20 at commit 5c0091d, which ended in `SIGNOFF PASS` with the released library of all three cells judged by every Liberty check. `liberty/reliq_asap7_ss_0p63V_100C.lib` is that library.
 
 This release covers three kits. The kit settings are in `kits/KIT.tcl`, and wire resistance and capacitance come from the flow's `platforms/PLATFORM/setRC.tcl`.
 
@@ -62,9 +62,9 @@ Then these commands, run from the project's root, do the main job of each kit an
     make qa KIT=asap7
     make test
 
-With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print).
+With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print). With `taskset -c 2,3,4` (3 cores) at commit 5c0091d, `make qa KIT=asap7` took 144 s, of which the characterization took 58 s.
 
-`make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
+`make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. ASAP7's shipped tables were characterized with the driver waveform `PreDriver20.5` rather than a ramp, so its report names that waveform, as the shipped Liberty gives it, beside each finding, and it lists the OpenSTA warnings that the kit file expects of the shipped files. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
 `make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints the bench figures. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
