@@ -68,16 +68,18 @@ With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` t
 
 `make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints the bench figures. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
-The whole `.ci/run` of a clean clone of commit b51c48c, run on 2026-12-20 as `taskset -c 3,4 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 871 s (14 min 31 s) on 2 cores, where the plan allows 45 minutes. It passed 1,091 tests and steps, with these step times:
+The whole `.ci/run` of a clean clone of commit eb5ecc6, run on 2026-12-20 as `taskset -c 2,3 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 944 s (15 min 44 s) on 2 cores, where the plan allows 45 minutes. `tests/run_ci.tcl` printed a total of 939 s. It passed 1,140 tests and steps, and the sign-off runs of all three kits ended in `SIGNOFF PASS`. The commits after eb5ecc6 change only documents. The step times were:
 
-| Step | sky130hd | sg13g2 |
-|---|---|---|
-| `make lib-sample` | 202 s | 100 s |
-| unit tests (both kits) | 371 s | |
-| `make macro` | 4 s | 12 s |
-| `signoff run signoff/KIT.toml` | 47 s | 67 s |
-| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 8 s | 14 s |
-| QA sample | 25 s | 14 s |
+| Step | sky130hd | sg13g2 | asap7 |
+|---|---|---|---|
+| `make lib-sample` | 174 s | 83 s | 58 s |
+| unit tests (all kits) | 374 s | | |
+| `make macro` | 4 s | 8 s | 5 s |
+| `signoff run signoff/KIT.toml` | 51 s | 66 s | 28 s |
+| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 9 s | 14 s | 3 s |
+| QA sample | 30 s | 16 s | 17 s |
+
+The earlier run of two kits, the `.ci/run` of a clean clone of commit b51c48c with `taskset -c 3,4`, took 871 s.
 
 ## Sign-off
 
