@@ -166,6 +166,21 @@ test kits-section {each kit gets a row per output edge with its worst and median
     lmap line $lines {expr {[string match "| sg13g2*" $line] || [string match "| sky130hd*" $line] || [string match "- *" $line] ? $line : [continue]}}
 } -result {{| sg13g2 | rise | 1 | 1 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | +2.00 | +2.00 | -4.00 | -4.00 |} {| sky130hd | fall | 1 | 1 | 3 | 3 | 0 | 0 | 0 | 0 | 0 | -30.0 | -10.0 | +5.00 | +5.00 |} {- sg13g2: `reliq qa sg13g2, b`} {- sky130hd: `reliq qa sky130hd, a`}}
 
+test kits-section-three {three kits come in name order, each with its own rows and run, whatever order they are given in} -body {
+    set points [list [sweep_row c fall delay 1.0] [sweep_row c fall slew -1.0]]
+    set result {}
+    foreach order {{sky130hd sg13g2 asap7} {asap7 sg13g2 sky130hd}} {
+        set sweeps {}
+        foreach kit $order {
+            dict set sweeps $kit [dict create run "reliq qa $kit" points $points]
+        }
+        lappend result [lmap line [::reliq::report::kits_section $sweeps] {
+            expr {[regexp {^(\| \S+ \| fall|- \S+)} $line -> head] ? $head : [continue]}
+        }]
+    }
+    set result
+} -result [lrepeat 2 {{| asap7 | fall} {| sg13g2 | fall} {| sky130hd | fall} {- asap7:} {- sg13g2:} {- sky130hd:}}]
+
 test kits-section-replaced {a report's own section is replaced, and one without it gets it before the worst rows} -body {
     set section [list "## Kits side by side" "" "new" ""]
     set with [::reliq::report::replace_kits_section r.md "# R\n\n## Kits side by side\n\nold\n\n## Worst rows\n\nx\n" $section]
