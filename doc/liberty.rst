@@ -265,6 +265,10 @@ these figures do not involve the shipped ``PreDriver20.5`` waveform. The referen
 RELIQ's tables with the shipped ones point by point, and its median of 2.83 % includes the
 difference between that waveform and the ramp.
 
+In the ``.ci/run`` of a clean clone of commit eb5ecc6, ``tests/yosys.test`` mapped
+``cmp4_sel.v`` to 19 INVx1 and 35 NAND2xp5 of the measured ASAP7 library and proved the netlist
+equal to the source.
+
 Own checks
 ----------
 
