@@ -22,17 +22,19 @@ file                                             contents
 The measured library feeds RELIQ's own proofs (the Yosys mapping, the macromodel benches and QA).
 The released library is the one that ``signoff`` judges with every Liberty check. On sky130hd
 every cell is withheld, so the committed file is the measured library and the released one holds
-no cell. On sg13g2 no cell is withheld, so the released library equals the measured one, and the
-committed file is both the whole measured library and the released sample that ``[[rebuilt]]`` of
-``signoff/sg13g2.toml`` compares.
+no cell. On sg13g2 and ASAP7 no cell is withheld, so the released library equals the measured
+one, and the committed file is both the whole measured library and the released sample that
+``[[rebuilt]]`` of ``signoff/KIT.toml`` compares.
 
 Cells and arcs
 --------------
 
 The cells are ``lib_cells`` of ``kits/KIT.tcl``: for sky130hd, sky130_fd_sc_hd__mux2i_1,
-sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, and for sg13g2,
-sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. sky130's buffer is there because
-Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 serves the same end. From the
+sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, for sg13g2,
+sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1, and for ASAP7,
+BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL and NAND2xp5_ASAP7_75t_SL. sky130's buffer is there because
+Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 and ASAP7's BUFx4 serve the
+same end. From the
 kit's Liberty RELIQ reads only the pins, each output's function and the range of the timing
 indices. The arcs come from the function: for every input and every state of the other inputs,
 the output follows the input if its two values differ, with a positive or negative sense.
@@ -56,6 +58,11 @@ load. The cell has ``leakage_power`` in every input state and their mean as
 is written again from RELIQ's own parse of the kit's. The header takes the kit's units,
 thresholds, slew derate, nominal values and operating conditions, and states the input ramp as a
 ``normalized_driver_waveform``.
+
+ASAP7's shipped tables were characterized with the driver waveform ``PreDriver20.5``, which every
+input pin names in ``driver_waveform_rise`` and ``driver_waveform_fall``. RELIQ's ASAP7 library
+takes the kit's units (ps and fF) and slew thresholds (10 % and 90 %), and states its own
+straight ramp over the kit's slew index (5 ps to 320 ps). Its input pins name no waveform.
 
 Simulation
 ----------
@@ -117,12 +124,20 @@ a221oi_1          12         10
 buf_8             11         9
 sg13g2 inv_1      12         11
 sg13g2 nand2_1    12         11
+BUFx4             7          7
+INVx1             7          7
+NAND2xp5          7          7
 ================= ========== =========
 
 The sg13g2 rows come from ``make lib KIT=sg13g2``, run by ``taskset -c 3,4,5,6 make qa KIT=sg13g2``
 on 2026-12-20 at commit d07b9be. That run took 8,450 points in 58 ngspice runs, 1,746 s of ngspice
 time (0.207 s a point) and 450 s of wall time on 4 cores. a221oi_1 alone took 7,098 points,
 because each of its 21 side states gets its own runs.
+
+The ASAP7 rows come from ``taskset -c 2,3,4 make lib KIT=asap7`` on 2026-12-20 at commit aa6f6c3.
+No midpoint of the ASAP7 cells was kept, so linear interpolation between the 7 points of each
+axis missed no midpoint by more than 0.4 of the bound. The run took 1,352 points in
+14 ngspice runs, 153 s of ngspice time (0.113 s a point) and 52 s of wall time on 3 cores.
 
 Netlists
 --------
@@ -224,18 +239,48 @@ a221oi_1 is such a table: it holds the slowest of C1's nine states point by poin
 against 409.2 ps for the slowest state that the arcs check simulated there. Every conditional
 table of a221oi_1 was within 2.3 % of its own state.
 
+ASAP7
+~~~~~
+
+``signoff run signoff/asap7.toml -v`` on 2026-12-20 at commit 5c0091d judged the released library
+of all three cells at ss_0p63V_100C with every Liberty check. It passed liberty (13 items), logic
+(3), arcs (65) and reference, and ended in ``SIGNOFF PASS``. The kit median against the shipped
+tables was 2.83 % (2.8306 %, over 1,176 entries) where the specification allows 25 % for cells
+simulated from the plain netlist, and NAND2xp5 was the furthest cell at 3.08 %. No cell is
+withheld, and the committed file ``liberty/reliq_asap7_ss_0p63V_100C.lib`` is the released library.
+
+The worst error of each cell's delay and transition tables against signoff's own ngspice runs,
+read from the arcs items of that run, was:
+
+================= ======== ==================================================================
+cell              worst    where
+================= ======== ==================================================================
+BUFx4             -0.86 %  A to Y, rise delay between points, slew 240 ps, load 34.6 fF
+INVx1             -0.79 %  A to Y, fall transition, slew 80 ps, load 0.72 fF
+NAND2xp5          -1.91 %  B to Y, rise delay between points, slew 240 ps, load 1.08 fF
+================= ======== ==================================================================
+
+signoff's arcs check drives its inputs with a straight ramp, as RELIQ's library states, so
+these figures do not involve the shipped ``PreDriver20.5`` waveform. The reference check compares
+RELIQ's tables with the shipped ones point by point, and its median of 2.83 % includes the
+difference between that waveform and the ramp.
+
+In the ``.ci/run`` of a clean clone of commit eb5ecc6, ``tests/yosys.test`` mapped
+``cmp4_sel.v`` to 19 INVx1 and 35 NAND2xp5 of the measured ASAP7 library and proved the netlist
+equal to the source.
+
 Own checks
 ----------
 
 ============================== ================================================================
 test                           what it checks
 ============================== ================================================================
-``tests/yosys.test``           for sky130hd and sg13g2, Yosys maps
+``tests/yosys.test``           for sky130hd, sg13g2 and ASAP7, Yosys maps
                                ``tests/fixtures/yosys/cmp4_sel.v`` to the kit's measured
                                library, only library cells remain, and a SAT miter proves the
                                netlist equal to the source; planted netlists and libraries fail
 ``tests/liberty_read.test``    OpenSTA and Yosys read the measured and released libraries of
-                               both kits and every committed library, and link every cell with
+                               every kit and every committed library, and link every cell with
                                no warning
 ``tests/sample.test``          the comparison of a sample cell with the committed library (a
                                value 1.01 % away, both orders, another grid, another word, a
@@ -249,7 +294,8 @@ test                           what it checks
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,
                                gzipped and garbled gzip files, missing semicolons, kits of two
-                               files (a cell in both or in none, headers that disagree)
+                               files (a cell in both or in none, headers that disagree), and
+                               the driver waveforms that input pins name
 ``tests/prepared.test``        the preparation of ASAP7's plain netlist and its agreement with
                                signoff's bench netlist
 ============================== ================================================================
@@ -272,11 +318,14 @@ kit      sample                                     points
 ======== ========================================== ===================================
 sky130hd sky130_fd_sc_hd__mux2i_1, inv_1            2,366 (321 s of ngspice time)
 sg13g2   sg13g2_buf_8, inv_1                        676 (169 s of ngspice time)
+asap7    BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL     676 (92 s of ngspice time)
 ======== ========================================== ===================================
 
-The points and times come from ``make lib-sample`` of each kit in ``taskset -c 3,4,5,6 make
-test`` on 2026-12-20 at commit cc25a1f, where both samples agreed with the committed cells to the
-last printed digit. After a change to the characterization, ``make lib`` must be run for every kit
+The points and times of sky130hd and sg13g2 come from ``make lib-sample`` of each kit in
+``taskset -c 3,4,5,6 make test`` on 2026-12-20 at commit cc25a1f, where both samples agreed with
+the committed cells to the last printed digit. The asap7 row comes from the ``.ci/run`` of a clean
+clone of commit eb5ecc6 with ``taskset -c 2,3``, where the ASAP7 sample agreed with the committed
+cells to the last printed digit as well. After a change to the characterization, ``make lib`` must be run for every kit
 and its library committed, because the sample of CI will otherwise differ from the committed
 cells.
 

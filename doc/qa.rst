@@ -24,19 +24,20 @@ and this guide use both words in exactly this sense, and the verdicts are counte
 ============== ==================================================================================
 part           source
 ============== ==================================================================================
-cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, inv_1 and nand2_1 of sky130hd, and
-               a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2)
+cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, inv_1 and nand2_1 of sky130hd,
+               a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2, and BUFx4, INVx1 and NAND2xp5 of
+               ASAP7)
 arcs, states   every sensitizing side state of each input, from the cell's function
 edges          both input edges, so both output edges
 nets           the nets of the committed SPEF files in ``tests/cases/KIT`` that the cell drives
 receivers      the cell that ``NET.v`` places at each sink, which must be one of the kit's
                receivers
 input slews    the first, the middle and the last entry of the kit's own slew index (10 ps,
-               224 ps and 5 ns for sky130hd, 18.6 ps, 329 ps and 2.51 ns for sg13g2), so the
-               shipped table is read on its rows
+               224 ps and 5 ns for sky130hd, 18.6 ps, 329 ps and 2.51 ns for sg13g2, 5 ps,
+               40 ps and 320 ps for ASAP7), so the shipped table is read on its rows
 ============== ==================================================================================
 
-A kit without ``qa_drives`` has every cell drive every net, as sky130hd does. A kit with several
+A kit without ``qa_drives`` has every cell drive every net, as sky130hd and ASAP7 do. A kit with several
 drivers gives in ``qa_drives`` the driver whose nets each cell drives, and QA reads the driver of
 each net from its ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2,
 a221oi_1 drives its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load
@@ -45,8 +46,8 @@ whose C_eff leaves the measured load index is reported apart, as below. The repo
 of each cell.
 
 The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
-that the cell drives, with both edges: line_long and comb on sky130hd, and line_long_a221oi and
-comb_buf8 on sg13g2.
+that the cell drives, with both edges: line_long and comb on sky130hd, line_long_a221oi and
+comb_buf8 on sg13g2, and line_long and comb_mixed on ASAP7.
 
 Runs of a point
 ---------------
@@ -233,6 +234,9 @@ An STA run of a point fails on any warning or error in its log, except those tha
 expects of a Liberty file that the run read (``sta_warnings``, checked by
 ``::reliq::sta::check_log``), each seen exactly as often as expected. A kit whose Liberty is
 several files gets one ``read_liberty`` for each. Neither sky130hd nor sg13g2 expects a warning.
+ASAP7's SIMPLE file gives warning 1212 ten times, from cells that RELIQ does not use, as
+``doc/kits.rst`` describes, and the ASAP7 report names these warnings in its section Expected
+OpenSTA warnings.
 
 Report
 ------
@@ -244,6 +248,15 @@ magnitude with its sign, and a median is signed. Worsts and medians are never ta
 output edges, because the shipped rises and falls of a cell can be wrong in opposite directions.
 The histogram bins are 10 % wide (wider when a range would need more than 16 bins) and run from
 the bin of the lowest value to the bin of the highest, so no bin is open.
+
+Where the shipped Liberty names a driver waveform on its input pins (``driver_waveform_rise`` and
+``driver_waveform_fall``, as ASAP7's ``PreDriver20.5:rise`` and ``PreDriver20.5:fall``), the
+report lists the waveform of every input pin in a section Shipped driver waveforms, and names the
+waveform of each finding's input edge in the last column of the worst rows and of every arc
+table. The names are read from the shipped Liberty of each run. The truth runs and the measured
+library use a straight ramp, so on such a kit the table part includes the difference between the
+two input waveforms. A kit whose Liberty names no waveform gets neither the section nor the
+column. The report also names the OpenSTA warnings that the kit expects, when there are any.
 
 The report also names the nets of each cell, and puts the kits side by side in one short table:
 for each kit and output edge its cells, points, rows and verdict counts, and the worst and median
@@ -375,6 +388,80 @@ Y of a221oi_1, where the measured table's own error at C_eff exceeds a fifth of 
 
 The prima calculator again gave the default calculator's values, and the arnoldi calculator was
 up to 15.4 % away from them.
+
+ASAP7
+~~~~~
+
+The figures below come from ``taskset -c 2,3,4 make qa KIT=asap7`` with the run line ``reliq qa
+asap7, 2026-12-20 10:53:10 UTC, commit 5c0091d, case inputs f5f7eb5f10a7``
+(``reports/qa_asap7.md``). The whole target took 144 s on 3 cores, of which the characterization
+took 58 s. The sweep ran 288 points (1,872 rows) on the 12 case nets in 854 ngspice runs at
+0.110 s of ngspice time each (32 s of wall time), with 15 s of STA. No point failed.
+
+The shipped ASAP7 tables were characterized with the driver waveform ``PreDriver20.5``, and the
+truth runs use a straight ramp. Every finding below therefore holds for that waveform against a
+ramp of the same 10-90 % slew, and the report names the waveform of each finding's input edge.
+
+=============== ======= ======= ============ ======= ============== =======
+cell            agree   table   load_model   both    undetermined   apart
+=============== ======= ======= ============ ======= ============== =======
+BUFx4           333     43      85           7       0              0
+INVx1           334     28      12           0       34             60
+NAND2xp5        630     78      0            0       28             200
+all cells       1,297   149     97           7       62             260
+=============== ======= ======= ============ ======= ============== =======
+
+The parts were past the bound in these counts of rows:
+
+===================== ======
+part                  rows
+===================== ======
+driver table          156
+receiver capacitance  0
+net                   104
+receiver model        0
+===================== ======
+
+The findings per arc are:
+
+========= ====== ============= ===================================================================
+cell      arc    output        finding
+========= ====== ============= ===================================================================
+BUFx4     A-Y    fall          delay medians +1.4 % (driver pin) and +0.5 % (sinks). The load
+                               model is past the bound in 43 rows, most on inline, where the
+                               sink u1:A on the route to u2:A gets +28.2 % in delay and -24.3 %
+                               in slew from the net part alone
+BUFx4     A-Y    rise          the driver table is fast, by a median of -3.8 % in driver delay
+                               (worst -11.9 %), and past the bound in 37 rows. The net part is past
+                               the bound in 49 rows, worst on inline (+22.0 % in delay and
+                               -26.0 % in slew at u1:A)
+INVx1     A-Y    fall          the driver table is fast, by a median of -4.6 % in driver delay
+                               (worst -15.9 % on two_pin at 320 ps, undetermined), and past the
+                               bound in 18 rows
+INVx1     A-Y    rise          agrees in 182 of 204 counted rows, and the table is past the bound
+                               in 10
+NAND2xp5  A-Y    fall, B high  the driver table is fast, by a median of -5.6 % in driver delay
+                               (worst -18.2 %), and past the bound in 54 rows
+NAND2xp5  B-Y    fall, A high  the driver table is fast, by a median of -4.3 % in driver delay
+                               (worst -11.3 %), and past the bound in 17 rows
+NAND2xp5  A-Y,   rise          agree, with the table past the bound in 7 rows of A-Y
+          B-Y
+========= ====== ============= ===================================================================
+
+The receivers' capacitance and the receivers' pin model are never past the bound, on the INVx1
+sinks of every net or on the NAND2xp5 sinks of comb_mixed. The net part is past the bound in 104
+rows, 92 of them BUFx4's, and 74 of those are slews. Most are on the M2 lines inline (30 rows)
+and line_long (18), whose wire resistance is several times the 857 Ohm that BUFx4 drives with on
+its stronger edge.
+INVx1 and NAND2xp5 drive BUFx4's nets too, because ASAP7 has one driver and no ``qa_drives``, and
+on line_long, inline, coupled_a, coupled_b and tree_r2 their far sinks see slews past the
+receivers' index of 320 ps. Those 260 rows are reported apart. All 62 undetermined rows are at
+the 320 ps input slew, where the measured table's own error at C_eff exceeds a fifth of the
+bound.
+
+The prima calculator again gave the default calculator's values. The arnoldi calculator was up to
+82.7 % away from them, in the driver-pin fall slew of BUFx4 on inline (94.0 ps against 51.5 ps,
+where ngspice gives 64.4 ps).
 
 Tests
 -----

@@ -121,6 +121,15 @@ test net-cells {a net's driver and its receivers come from its NET.v} -body {
     set found
 } -result {sg13g2_buf_8 {sg13g2_inv_1 sg13g2_inv_1} sg13g2_a221oi_1 {sg13g2_inv_1 sg13g2_inv_1 sg13g2_inv_1 sg13g2_inv_1}}
 
+test net-cells-mixed {the sinks of ASAP7's comb_mixed are INVx1 and NAND2xp5 in turn, each with its side state} -body {
+    set ctx [dict create bench test kitname asap7 drivers {BUFx4_ASAP7_75t_SL {cell BUFx4_ASAP7_75t_SL}} \
+        receivers {INVx1_ASAP7_75t_SL {cell INVx1_ASAP7_75t_SL input A side {}}
+            NAND2xp5_ASAP7_75t_SL {cell NAND2xp5_ASAP7_75t_SL input A side {B 1}}}]
+    set info [dict create name comb_mixed desc [::reliq::netlist::read_sp [::reliq::paths::file spice asap7 comb_mixed]]]
+    set cells [::reliq::bench::net_cells $ctx $info]
+    list [dict get $cells driver] [lmap receiver [dict get $cells receivers] {list [dict get $receiver cell] [dict get $receiver side]}]
+} -result {BUFx4_ASAP7_75t_SL {{INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}} {INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}}}}
+
 test net-cells-not-receiver {a sink whose cell is no receiver of the kit is an error} -body {
     set ctx [dict create bench test kitname sg13g2 drivers {sg13g2_buf_8 {cell sg13g2_buf_8}} \
         receivers {sg13g2_nand2_1 {cell sg13g2_nand2_1 input A}}]
@@ -156,6 +165,21 @@ test kits-section {each kit gets a row per output edge with its worst and median
     set lines [::reliq::report::kits_section $sweeps]
     lmap line $lines {expr {[string match "| sg13g2*" $line] || [string match "| sky130hd*" $line] || [string match "- *" $line] ? $line : [continue]}}
 } -result {{| sg13g2 | rise | 1 | 1 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | +2.00 | +2.00 | -4.00 | -4.00 |} {| sky130hd | fall | 1 | 1 | 3 | 3 | 0 | 0 | 0 | 0 | 0 | -30.0 | -10.0 | +5.00 | +5.00 |} {- sg13g2: `reliq qa sg13g2, b`} {- sky130hd: `reliq qa sky130hd, a`}}
+
+test kits-section-three {three kits come in name order, each with its own rows and run, whatever order they are given in} -body {
+    set points [list [sweep_row c fall delay 1.0] [sweep_row c fall slew -1.0]]
+    set result {}
+    foreach order {{sky130hd sg13g2 asap7} {asap7 sg13g2 sky130hd}} {
+        set sweeps {}
+        foreach kit $order {
+            dict set sweeps $kit [dict create run "reliq qa $kit" points $points]
+        }
+        lappend result [lmap line [::reliq::report::kits_section $sweeps] {
+            expr {[regexp {^(\| \S+ \| fall|- \S+)} $line -> head] ? $head : [continue]}
+        }]
+    }
+    set result
+} -result [lrepeat 2 {{| asap7 | fall} {| sg13g2 | fall} {| sky130hd | fall} {- asap7:} {- sg13g2:} {- sky130hd:}}]
 
 test kits-section-replaced {a report's own section is replaced, and one without it gets it before the worst rows} -body {
     set section [list "## Kits side by side" "" "new" ""]
