@@ -16,6 +16,9 @@ Vin in 0 pwl(0 {@IN_FROM@*vdd} {in_start} {@IN_FROM@*vdd} {in_start+in_ramp} {@I
 @INSTANCE@
 Cload out 0 {c_load}
 
+* fixture of a three-state arc
+@FIXTURE@
+
 .control
 @POINTS@
 .endc

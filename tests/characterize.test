@@ -269,7 +269,7 @@ test ceiling-quarter "one delay and slew of inv_1 agree within 0.5 % at the step
         set single [dict replace $point ceiling [expr {[dict get $point ceiling] * $share}]]
         set deck [::reliq::bench::fill char_arc.sp [list @CELL@ inv_1 @PIN@ A @OUTPUT@ Y @STATE@ none @EDGE@ fall \
             @HEADER@ [dict get $ctx header] @NETLIST@ [dict get $plan netlist] @IN_FROM@ 1 @IN_TO@ 0 \
-            @INSTANCE@ [::reliq::characterize::instance $ctx $plan Xcell {A in Y out} {}] \
+            @INSTANCE@ [::reliq::characterize::instance $ctx $plan Xcell {A in Y out} {}] @FIXTURE@ {* no fixture} \
             @POINTS@ [join [list \
                 "alterparam in_start=[dict get $single start]" "alterparam in_ramp=[dict get $single ramp]" \
                 "alterparam c_load=[dict get $single load]" reset \
@@ -321,6 +321,6 @@ test withheld-reason-figure "a reason that gives a percentage is refused, naming
 
 test withheld-reason-kit "the kit file's own reasons hold no figure" -body {
     dict size [::reliq::libwriter::withheld_reasons [::reliq::kit::load sky130hd]]
-} -result 4
+} -result 5
 
 finish

@@ -171,6 +171,36 @@ test pending-real-3 "every own key of signoff/pending is lower-case words" -body
     set bad
 } -result {}
 
+puts "pending: tool rows on arcs items"
+
+set toolRows [list \
+    [dict create key {lib_measured:arcs:tbuf/tt/delay/*} reason {tool: the deck places the index as the capacitor}] \
+    [dict create key {lib_measured:arcs:inv/tt/delay/*} reason {the table misses}]]
+
+test tool-row-allowed "a tool: row on named arcs items is no accuracy row" -body {
+    keys [::reliq::pending::accuracy_rows $toolRows]
+} -result {lib_measured:arcs:inv/tt/delay/*}
+
+test tool-row-whole "a tool: row on a whole arcs check, or on every item, is still an accuracy row" -body {
+    set rows [list [dict create key lib_measured:arcs reason {tool: x}] [dict create key {lib_measured:arcs:*} reason {tool: x}] \
+        [dict create key {*:arcs:tbuf/tt/delay/*} reason {tool: x}]]
+    llength [::reliq::pending::accuracy_rows $rows]
+} -result 3
+
+test uncovered-items "a failed item that no tool: row names is left, a named one and a passing one are not" -body {
+    ::reliq::pending::uncovered $toolRows lib_measured arcs {
+        {tbuf/tt/delay/A-Z/rise fail} {tbuf/tt/slew/A-Z/rise fail} {tbuf/tt/capacitance/A pass} {inv/tt/delay/A-Y/fall fail}
+    }
+} -result {tbuf/tt/slew/A-Z/rise inv/tt/delay/A-Y/fall}
+
+test uncovered-other-config "a tool: row of another configuration names nothing here" -body {
+    ::reliq::pending::uncovered $toolRows other arcs {{tbuf/tt/delay/A-Z/rise fail}}
+} -result {tbuf/tt/delay/A-Z/rise}
+
+test uncovered-garbled "an item without a status fails" -body {
+    ::reliq::pending::uncovered $toolRows lib_measured arcs {{tbuf/tt/delay/A-Z/rise}}
+} -returnCodes error -result {pending: the item 'tbuf/tt/delay/A-Z/rise' of lib_measured arcs has no name or status}
+
 # exit non-zero when any test failed
 set failed $::tcltest::numTests(Failed)
 cleanupTests

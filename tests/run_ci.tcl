@@ -64,7 +64,8 @@ proc run_streamed {command} {
 }
 
 # check the tools
-source [file join $root lib reliq util.tcl]
+lappend auto_path [file join $root lib]
+package require reliq
 set tools {ngspice sta yosys signoff gnuplot}
 if {[catch {::reliq::util::require_tools "make test" $tools} message]} {
     say $message
@@ -134,6 +135,43 @@ proc report_figure {figures name} {
 }
 
 
+# The arcs check of a kit's measured library from its report.json: a pass, or failed items that
+# 'tool:' rows of signoff/pending name, every one. Returns the verdict in words, and fails
+# otherwise.
+proc measured_arcs {kit} {
+    package require json
+    set shown build/signoff/${kit}_measured/report.json
+    set file [file join $::root $shown]
+    if {![file isfile $file]} {
+        error "$shown: no such file"
+    }
+    set text [::reliq::util::read_file $file]
+    if {[string trim $text] eq "" || ![::json::validate $text]} {
+        error "$shown: not valid JSON"
+    }
+    set data [::json::json2dict $text]
+    if {![dict exists $data checks arcs status] || ![dict exists $data checks arcs items]} {
+        error "$shown: no arcs check with its status and items"
+    }
+    set status [dict get $data checks arcs status]
+    if {$status eq "pass"} {
+        return "passed"
+    }
+    set items [lmap item [dict get $data checks arcs items] {
+        list [expr {[dict exists $item name] ? [dict get $item name] : ""}] [expr {[dict exists $item status] ? [dict get $item status] : ""}]
+    }]
+    set rows [::reliq::pending::read [file join $::root signoff pending]]
+    set left [::reliq::pending::uncovered $rows ${kit}_measured arcs $items]
+    set open [llength [lmap item $items {expr {[lindex $item 1] eq "pass" ? [continue] : 1}}]]
+    if {[llength $left] > 0} {
+        error "$status, and [llength $left] failed items are named by no tool: row of signoff/pending: [join $left {, }]"
+    }
+    if {$open == 0} {
+        error "$status with no failed item"
+    }
+    return "$status, with $open items open, each named by a tool: row of signoff/pending"
+}
+
 # run each kit's macromodels, sign-off, measured library, QA sample and figures
 foreach kit $kits {
     # write every macromodel afresh
@@ -173,14 +211,28 @@ foreach kit $kits {
         }
         set measuredStatus [expr {[catch {close $channel}] ? 1 : 0}]
         set measuredOk [expr {$measuredStatus == 0 && [string match "SIGNOFF PARTIAL*" $verdict]}]
-        foreach check {liberty logic arcs} {
+        foreach check {liberty logic} {
             if {![dict exists $measuredChecks $check] || [dict get $measuredChecks $check] ne "PASS"} {
                 say "measured library: $check did not pass"
                 set measuredOk 0
             }
         }
+
+        # arcs may leave items open only where a 'tool:' row of signoff/pending names them
+        if {[catch {measured_arcs $kit} message]} {
+            say "measured library: arcs: $message"
+            set measuredOk 0
+        } else {
+            say "measured library: arcs: $message"
+        }
     }
     step_result "$kit: signoff on the measured library" $measuredOk
+
+    # the own check of the three-state tables, which stands in where signoff cannot judge them
+    if {[dict exists [::reliq::kit::load $kit] disable_resistance]} {
+        lassign [run_streamed [list [info nameofexecutable] bin/reliq three-state $kit]] status last
+        step_result "$kit: three-state check" [expr {$status eq "0"}]
+    }
 
     # run the fixed QA sample: its figures are findings about the shipped tables, so only a point
     # that could not run fails the step

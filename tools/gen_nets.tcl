@@ -581,6 +581,13 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
             lappend inputs $name
         }
     }
+
+    # OpenSTA adds a three-state output's own capacitance to its net, so the load counts it
+    set output_pin [dict get $driver pins [dict get $arc_spec to]]
+    set driver_cap 0.0
+    if {[dict exists $output_pin three_state] && [dict exists $output_pin capacitance]} {
+        set driver_cap [expr {[dict get $output_pin capacitance] * $cap_unit}]
+    }
     return [dict create header $header timing $timing \
         driver_cell $driver_cell driver_arc $arc_spec driver_output [dict get $arc_spec to] \
         receiver_cell [dict get $kit receiver] receiver_input $in receivers [dict keys $receivers] \
@@ -590,7 +597,7 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
         r_rise $r_rise r_fall $r_fall pin_cap [expr {$pin_cap * $cap_unit}] \
         slew_first [expr {$slew_first * $time_unit}] slew_last [expr {$slew_last * $time_unit}] \
         factor $factor lower $lower upper $upper driver_inputs [lsort $inputs] \
-        receiver_output $out]
+        receiver_output $out driver_cap $driver_cap]
 }
 
 # figures of one net and the rules they break
@@ -604,7 +611,8 @@ proc ::gen_nets::figures {net limits resistive} {
 
     set sinks [lrange [dict get $net ports] 1 end]
     set wire_cap [dict get [::reliq::netlist::totals $net] cap]
-    set total [expr {$wire_cap + [llength $sinks] * $pin_cap}]
+    set own [expr {[dict exists $limits driver_cap] ? [dict get $limits driver_cap] : 0.0}]
+    set total [expr {$wire_cap + [llength $sinks] * $pin_cap + $own}]
     set loads {}
     foreach sink $sinks {
         dict set loads $sink $pin_cap
@@ -691,6 +699,9 @@ proc ::gen_nets::print_limits {limits} {
         [dict get $limits factor] [dict get $limits factor] [dict get $limits lower] [dict get $limits upper] \
         [dict get $header slew_derate_from_library]]
     puts "total C counts the receivers' largest input pin capacitance; wire R is the largest driver-to-sink path resistance"
+    if {[dict exists $limits driver_cap] && [dict get $limits driver_cap] > 0} {
+        puts "total C also counts the driver's three-state output, [shown [dict get $limits driver_cap] $cap], which OpenSTA adds to the net"
+    }
     puts [format "%-18s %5s %8s %10s %9s %9s %9s %7s %10s %10s %10s %5s  %s" net sinks sections \
         "C [lindex $cap 1]" "R ohm" "Rrise" "Rfall" ratio "Elmore [lindex $time 1]" \
         "slew min" "slew max" rules result]

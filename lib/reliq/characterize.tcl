@@ -17,6 +17,18 @@ namespace eval ::reliq::characterize {
     # the base slew of the pin-capacitance runs, counted from 0
     variable pin_slew_index 3
 
+    # A disabled output's far internal node charges through a transistor in subthreshold, and
+    # about 1 nA still flows after 100 ns. The charge of a three-state output is therefore taken
+    # this long after its edge, where it lies within 1 % of its value at 40 ns.
+    variable output_settle 100e-9
+
+    # A disable arc is timed to this share of the supply moved by Z on the fixture.
+    variable disable_move 0.1
+
+    # With the driver on, the fixture resistor may hold Z at most this share of the supply
+    # away from its rail, or the driver is too weak for the resistor named in the kit.
+    variable disable_hold 0.1
+
     # A midpoint row or column is kept in the table when linear interpolation between its
     # neighbours misses it by more than this share of the arc bound (the larger of 5 % and
     # 2 ps), so the halved intervals beside it stay well inside the bound.
@@ -142,7 +154,7 @@ proc ::reliq::characterize::plan {ctx cell} {
     set loadLast 0.0
     foreach timing [dict get $shipped timing] {
         foreach table {cell_rise cell_fall rise_transition fall_transition} {
-            if {![dict exists $timing $table]} {
+            if {![dict exists $timing $table index_1] || ![dict exists $timing $table index_2]} {
                 continue
             }
             set rows [dict get $timing $table index_1]
@@ -156,10 +168,29 @@ proc ::reliq::characterize::plan {ctx cell} {
     if {$slewFirst == Inf} {
         error "[dict get $shipped file]: $cell has no timing table to take the index range from"
     }
+    # A three-state output's tables are indexed by the external load plus the output's own
+    # capacitance, because OpenSTA adds that pin to the net. The external range is the kit's
+    # index less the kit's own value; the measured one is added once it is known.
+    set threeStates {}
+    set offset 0.0
+    foreach output $outputs {
+        set data [dict get $shipped pins $output]
+        if {[dict exists $data three_state]} {
+            if {![dict exists $data capacitance]} {
+                error "[dict get $shipped file]: three-state output $output of $cell has no capacitance to take the external load range from"
+            }
+            dict set threeStates $output [dict get $data three_state]
+            set offset [expr {max($offset, [dict get $data capacitance])}]
+        }
+    }
+    if {$offset >= $loadFirst} {
+        error "[dict get $shipped file]: the first load index of $cell, $loadFirst, is not above its three-state output capacitance $offset"
+    }
+
     # simulate every base point and the geometric midpoint of every interval
     variable grid_size
     set slews [geometric $slewFirst $slewLast [expr {2 * $grid_size - 1}]]
-    set loads [geometric $loadFirst $loadLast [expr {2 * $grid_size - 1}]]
+    set loads [geometric [expr {$loadFirst - $offset}] [expr {$loadLast - $offset}] [expr {2 * $grid_size - 1}]]
 
     # find the arcs and side states from each output's function
     set arcs {}
@@ -169,18 +200,117 @@ proc ::reliq::characterize::plan {ctx cell} {
             error "[dict get $shipped file]: output $output of $cell has no function"
         }
         set tree [::reliq::logic::parse [dict get $data function]]
+        if {[dict exists $threeStates $output]} {
+            lappend arcs {*}[three_state_arcs $output $tree [::reliq::logic::parse [dict get $threeStates $output]] $inputs]
+            continue
+        }
         foreach arc [::reliq::logic::arcs $tree $inputs] {
             lassign $arc pin state sense
-            lappend arcs [dict create pin $pin output $output state $state sense $sense]
+            lappend arcs [dict create pin $pin output $output state $state sense $sense type combinational]
         }
     }
     return [dict create cell $cell netlist $netlist ports $ports inputs $inputs outputs $outputs \
-        slews $slews loads $loads arcs $arcs shipped $shipped \
+        slews $slews loads $loads arcs $arcs shipped $shipped three_state $threeStates \
+        external $loads output_caps {} \
         functions [dict map {pin data} [dict filter [dict get $shipped pins] script {pin data} {dict exists $data function}] {dict get $data function}]]
 }
 
+# The arcs of a three-state output. The function's arcs run in the first state of the enable
+# inputs that drives the output (held in `fixed`, outside the side state, so they carry no
+# `when`). Each enable input gets an enable arc, on the edge that turns the output on, and a
+# disable arc on the other edge, in every side state; the output edge of an enable arc is the
+# level it is driven to, that of a disable arc the level it leaves (Liberty's 0Z is a rise).
+proc ::reliq::characterize::three_state_arcs {output function enable inputs} {
+    set functionInputs [::reliq::logic::inputs $function]
+    set enableInputs [lmap name [::reliq::logic::inputs $enable] {expr {$name in $functionInputs ? [continue] : $name}}]
+    foreach name [concat $functionInputs $enableInputs] {
+        if {$name ni $inputs} {
+            error "three-state output $output reads $name, which is not an input of the cell"
+        }
+    }
+    set arcs {}
+
+    # arcs of the function, driven
+    foreach arc [::reliq::logic::arcs $function $functionInputs] {
+        lassign $arc pin state sense
+        set fixed {}
+        foreach assignment [::reliq::logic::assignments $enableInputs] {
+            set off 0
+            foreach value {0 1} {
+                incr off [::reliq::logic::evaluate $enable [dict merge $state $assignment [dict create $pin $value]]]
+            }
+            if {$off == 0} {
+                set fixed $assignment
+                break
+            }
+        }
+        if {$fixed eq {} && [llength $enableInputs] > 0} {
+            continue
+        }
+        lappend arcs [dict create pin $pin output $output state $state fixed $fixed sense $sense type combinational]
+    }
+
+    # enable and disable arcs of each enable input
+    foreach pin $enableInputs {
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        foreach state [::reliq::logic::assignments $others] {
+            set low [::reliq::logic::evaluate $enable [dict merge $state [dict create $pin 0]]]
+            set high [::reliq::logic::evaluate $enable [dict merge $state [dict create $pin 1]]]
+            if {$low == $high} {
+                continue
+            }
+            set on [expr {$high ? 0 : 1}]
+            set level [::reliq::logic::evaluate $function [dict merge $state [dict create $pin $on]]]
+            set edge [expr {$level ? "rise" : "fall"}]
+            set onEdge [expr {$on ? "rise" : "fall"}]
+            set offEdge [expr {$on ? "fall" : "rise"}]
+            set kept [dict filter $state script {name value} {expr {$name in $functionInputs}}]
+            lappend arcs [dict create pin $pin output $output state $kept fixed [dict filter $state script {name value} {expr {$name ni $functionInputs}}] \
+                sense [expr {$on ? "positive_unate" : "negative_unate"}] type three_state_enable input $onEdge output_edge $edge]
+            lappend arcs [dict create pin $pin output $output state $kept fixed [dict filter $state script {name value} {expr {$name ni $functionInputs}}] \
+                sense [expr {$on ? "negative_unate" : "positive_unate"}] type three_state_disable input $offEdge \
+                output_edge [expr {$level ? "fall" : "rise"}] level $level]
+        }
+    }
+    return $arcs
+}
+
+# the input edges of an arc: both for a combinational arc, the one that switches the output
+# for an enable or disable arc
+proc ::reliq::characterize::input_edges {arc} {
+    if {[dict exists $arc input]} {
+        return [list [dict get $arc input]]
+    }
+    return {rise fall}
+}
+
+# the output edge of an arc for an input edge
+proc ::reliq::characterize::arc_output_edge {arc inputEdge} {
+    if {[dict exists $arc output_edge]} {
+        return [dict get $arc output_edge]
+    }
+    output_edge [dict get $arc sense] $inputEdge
+}
+
+# the type of an arc, combinational where none is given
+proc ::reliq::characterize::arc_type {arc} {
+    expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}
+}
+
+# the capacitance of an output that OpenSTA adds to its net, for an edge, in farads
+proc ::reliq::characterize::output_cap {ctx plan output edge} {
+    if {![dict exists $plan three_state $output]} {
+        return 0.0
+    }
+    if {![dict exists $plan output_caps $output $edge]} {
+        error "characterize: the capacitance of three-state output $output of [dict get $plan cell] is not measured yet"
+    }
+    return [dict get $plan output_caps $output $edge]
+}
+
 # instance line of a cell with the given signal nodes; side inputs go to `high` or 0
-proc ::reliq::characterize::instance {ctx plan name nodes state} {
+proc ::reliq::characterize::instance {ctx plan name nodes state {fixed {}}} {
+    set state [dict merge $fixed $state]
     set line [list $name]
     foreach port [dict get $plan ports] {
         if {[dict exists $nodes $port]} {
@@ -206,56 +336,132 @@ proc ::reliq::characterize::output_edge {sense inputEdge} {
     error "characterize: sense '$sense' is not unate"
 }
 
-# the kit's table of an arc and output edge, only to size the window of a point
-proc ::reliq::characterize::kit_tables {plan pin output edge} {
+# The kit's tables of an arc and output edge, only to size the window of a point. A disable
+# arc's transition is the kit's scalar, so only its delay table is taken, with no slew table.
+proc ::reliq::characterize::kit_tables {plan pin output edge {type combinational}} {
     set found {}
     foreach timing [dict get $plan shipped timing] {
-        if {[dict get $timing pin] eq $output && [dict get $timing related_pin] eq $pin
-                && [dict exists $timing cell_$edge] && [dict exists $timing ${edge}_transition]} {
+        set kind [expr {[dict exists $timing timing_type] ? [dict get $timing timing_type] : "combinational"}]
+        if {[dict get $timing pin] ne $output || [dict get $timing related_pin] ne $pin || $kind ne $type
+                || ![dict exists $timing cell_$edge index_2]} {
+            continue
+        }
+        if {$type eq "three_state_disable"} {
+            lappend found [list [dict get $timing cell_$edge] {}]
+        } elseif {[dict exists $timing ${edge}_transition index_2]} {
             lappend found [list [dict get $timing cell_$edge] [dict get $timing ${edge}_transition]]
         }
     }
     if {[llength $found] == 0} {
-        error "characterize: the kit's Liberty has no $edge table of [dict get $plan cell] $pin to $output to size the runs"
+        error "characterize: the kit's Liberty has no $edge table of [dict get $plan cell] $pin to $output ($type) to size the runs"
     }
     return $found
 }
 
+# a value clamped into the range of a table's index
+proc ::reliq::characterize::clamp {table key value} {
+    set index [dict get $table $key]
+    expr {min(max($value, [lindex $index 0]), [lindex $index end])}
+}
+
 # Points of one batch: every grid slew and load, with its ramp, start, end and step ceiling.
-# Indices count from 0; slews and loads are in SI units.
-proc ::reliq::characterize::points {ctx plan pin output inputEdge outputEdge} {
+# Indices count from 0; slews and loads are in SI units. The load of a point is the capacitor
+# placed in ngspice, the index less the output's own capacitance on a three-state output.
+proc ::reliq::characterize::points {ctx plan arc inputEdge outputEdge {slews {}} {loads {}}} {
     variable stop_factor
     variable ceiling_share
+    variable disable_move
+    if {$slews eq {}} {
+        set slews [dict get $plan slews]
+    }
+    if {$loads eq {}} {
+        set loads [dict get $plan loads]
+    }
+    set pin [dict get $arc pin]
+    set output [dict get $arc output]
+    set type [arc_type $arc]
     set liberty [dict get $ctx liberty]
     set timeUnit [dict get $liberty time_unit]
     set capUnit [dict get $liberty cap_unit]
     set span [expr {([dict get $liberty slew_upper_threshold_pct_$inputEdge] \
         - [dict get $liberty slew_lower_threshold_pct_$inputEdge]) / 100.0}]
-    set tables [kit_tables $plan $pin $output $outputEdge]
+    set tables [kit_tables $plan $pin $output $outputEdge $type]
+    set own [output_cap $ctx $plan $output $outputEdge]
     set list {}
     set i 0
-    foreach slew [dict get $plan slews] {
+    foreach slew $slews {
         set j 0
-        foreach load [dict get $plan loads] {
+        foreach load $loads {
+            set capacitor [expr {$load * $capUnit - $own}]
+            if {$capacitor <= 0} {
+                error "characterize: the load index [format %.4g $load] of [dict get $plan cell] $output lies below its own capacitance [format %.4g [expr {$own / $capUnit}]]"
+            }
             set expected 0.0
             set edge 0.0
             foreach pair $tables {
                 lassign $pair delayTable slewTable
-                set transition [lookup $slewTable $slew $load]
-                set expected [expr {max($expected, abs([lookup $delayTable $slew $load]) + $transition)}]
+                set x [clamp $delayTable index_1 $slew]
+                set y [clamp $delayTable index_2 $load]
+                set transition [expr {$slewTable eq {} ? 0.0 : [lookup $slewTable $x $y]}]
+                set expected [expr {max($expected, abs([lookup $delayTable $x $y]) + $transition)}]
                 set edge [expr {max($edge, $transition)}]
+            }
+
+            # a disable arc moves Z through the fixture's RC
+            if {$type eq "three_state_disable"} {
+                set rc [expr {[fixture_resistance $ctx $plan] * $load * $capUnit}]
+                set expected [expr {$expected + $rc * -log(1.0 - $disable_move) / $timeUnit}]
+                set edge [expr {$rc / $timeUnit}]
             }
             set ramp [expr {$slew * $timeUnit * [dict get $ctx derate] / $span}]
             set start [expr {$ramp / 10.0}]
             set stop [expr {$start + $ramp + $stop_factor * $expected * $timeUnit}]
             set ceiling [expr {max($ramp / $ceiling_share, $edge * $timeUnit / (2 * $ceiling_share))}]
-            lappend list [dict create i $i j $j slew [expr {$slew * $timeUnit}] load [expr {$load * $capUnit}] \
+            lappend list [dict create i $i j $j slew [expr {$slew * $timeUnit}] load $capacitor index $load \
                 ramp $ramp start $start stop $stop ceiling $ceiling]
             incr j
         }
         incr i
     }
     return $list
+}
+
+# the resistor of a cell's disable fixture, in ohms, from the kit
+proc ::reliq::characterize::fixture_resistance {ctx plan} {
+    set cell [dict get $plan cell]
+    if {![dict exists $ctx kit disable_resistance $cell]} {
+        error "characterize: kit [dict get $ctx kitname] gives no disable_resistance of the three-state cell $cell"
+    }
+    set value [dict get $ctx kit disable_resistance $cell]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "characterize: kit [dict get $ctx kitname] gives disable_resistance '$value' of $cell, which is no positive number of ohms"
+    }
+    return $value
+}
+
+# SPICE lines around the cell that an arc type needs, with the output node `out`
+#
+# An enable arc starts from the opposite rail: a conductance holds Z there, and it is switched
+# off over the half of the start delay before the input ramp begins. A disable arc runs on the
+# fixture, a resistor to the opposite rail from its own source so that the supply's energy
+# stays the cell's.
+proc ::reliq::characterize::fixture {ctx plan arc} {
+    switch -- [arc_type $arc] {
+        three_state_enable {
+            set rail [expr {[dict get $arc output_edge] eq "rise" ? 0 : 1}]
+            return [join [list \
+                "Vpre pre 0 {$rail*vdd}" \
+                "Vhold hold 0 pwl(0 1 {in_start/2} 1 {in_start} 0)" \
+                "Bhold out 0 I={1e-3*v(hold)*(v(out)-v(pre))}"] \n]
+        }
+        three_state_disable {
+            set rail [expr {[dict get $arc output_edge] eq "rise" ? 1 : 0}]
+            return [join [list \
+                "Vfixture fixture 0 {$rail*vdd}" \
+                "Rfixture out fixture [format %.6g [fixture_resistance $ctx $plan]]"] \n]
+        }
+    }
+    return "* no fixture"
 }
 
 # text that names a point
@@ -276,14 +482,17 @@ proc ::reliq::characterize::state_text {state} {
     return [join $terms ", "]
 }
 
-# Write the deck of one arc, state and input edge, one run per point set by alterparam.
-proc ::reliq::characterize::arc_job {ctx plan arc inputEdge} {
+# Write the deck of one arc, state and input edge, one run per point set by alterparam: every
+# grid point, or the points given.
+proc ::reliq::characterize::arc_job {ctx plan arc inputEdge {points {}} {suffix {}}} {
     set cell [dict get $plan cell]
     set pin [dict get $arc pin]
     set output [dict get $arc output]
     set state [dict get $arc state]
-    set outputEdge [output_edge [dict get $arc sense] $inputEdge]
-    set points [points $ctx $plan $pin $output $inputEdge $outputEdge]
+    set outputEdge [arc_output_edge $arc $inputEdge]
+    if {$points eq {}} {
+        set points [points $ctx $plan $arc $inputEdge $outputEdge]
+    }
 
     set runs {}
     set k 0
@@ -303,12 +512,19 @@ proc ::reliq::characterize::arc_job {ctx plan arc inputEdge} {
         @CELL@ $cell @PIN@ $pin @OUTPUT@ $output @STATE@ [state_text $state] @EDGE@ $inputEdge \
         @HEADER@ [dict get $ctx header] @NETLIST@ [dict get $plan netlist] \
         @IN_FROM@ [expr {$inputEdge eq "rise" ? 0 : 1}] @IN_TO@ [expr {$inputEdge eq "rise" ? 1 : 0}] \
-        @INSTANCE@ [instance $ctx $plan Xcell [dict create $pin in $output out] $state] \
+        @INSTANCE@ [instance $ctx $plan Xcell [dict create $pin in $output out] $state [dict_or_empty $arc fixed]] \
+        @FIXTURE@ [fixture $ctx $plan $arc] \
         @POINTS@ [join $runs \n]]]
-    set name $cell.$pin.$output.[join [dict values [dict map {k v} $state {string cat $k $v}]] _].$inputEdge
+    set type [arc_type $arc]
+    set name $cell.$pin.$output.[join [dict values [dict map {k v} $state {string cat $k $v}]] _].$inputEdge[expr {$type eq "combinational" ? "" : ".$type"}]$suffix
     set folder [::reliq::bench::job_folder $ctx [string map {{ } _} $name]]
     ::reliq::bench::put [file join $folder deck.sp] $deck
     return [dict create folder $folder points $points arc $arc input $inputEdge output $outputEdge]
+}
+
+# a key of a dict, or nothing
+proc ::reliq::characterize::dict_or_empty {data key} {
+    expr {[dict exists $data $key] ? [dict get $data $key] : {}}
 }
 
 # Measure one point: delay, output slew and internal energy, in SI units. A crossing that does
@@ -325,6 +541,9 @@ proc ::reliq::characterize::measure_point {ctx job point file} {
     lassign [dict get $data vectors] input output current
     if {[lindex $times end] < [dict get $point stop] * (1 - 1e-6)} {
         error "$where: the run ends at [lindex $times end] s, before [dict get $point stop] s"
+    }
+    if {[dict exists $job arc] && [arc_type [dict get $job arc]] eq "three_state_disable"} {
+        return [disable_delay $ctx $job $where $times $input $output]
     }
 
     # measure the delay
@@ -355,6 +574,36 @@ proc ::reliq::characterize::measure_point {ctx job point file} {
         set internal [expr {$internal - [dict get $point load] * $vdd * $vdd}]
     }
     return [dict create delay [expr {$tOut - $tIn}] slew [expr {$slew / [dict get $ctx derate]}] energy $internal]
+}
+
+# Delay of a disable arc: from the input threshold to a move of Z by the disable share of the
+# supply, away from the level where the driver held it against the fixture.
+proc ::reliq::characterize::disable_delay {ctx job where times input output} {
+    variable disable_move
+    variable disable_hold
+    set liberty [dict get $ctx liberty]
+    set vdd [dict get $ctx vdd]
+    set inputEdge [dict get $job input]
+    set outputEdge [dict get $job output]
+    set level [expr {[dict get $liberty input_threshold_pct_$inputEdge] / 100.0 * $vdd}]
+    set tIn [::reliq::measure::cross $times $input $level $inputEdge]
+    if {[::reliq::measure::never $tIn]} {
+        error "$where: the input never crosses [format %.4g $level] V"
+    }
+
+    # check that the driver held Z near its rail
+    set held [lindex $output 0]
+    set rail [expr {$outputEdge eq "rise" ? 0.0 : $vdd}]
+    if {abs($held - $rail) > $disable_hold * $vdd} {
+        error "$where: the driver holds Z at [format %.4g $held] V against the fixture, more than [expr {100 * $disable_hold}] % of the supply from its rail"
+    }
+    set sign [expr {$outputEdge eq "rise" ? 1 : -1}]
+    set target [expr {$held + $sign * $disable_move * $vdd}]
+    set tOut [::reliq::measure::cross $times $output $target $outputEdge]
+    if {[::reliq::measure::never $tOut]} {
+        error "$where: Z never moves [expr {100 * $disable_move}] % of the supply from [format %.4g $held] V before [lindex $times end] s"
+    }
+    return [dict create delay [expr {$tOut - $tIn}] energy 0.0]
 }
 
 # energy from the supply, the integral of vdd times the current it gives (ngspice's current
@@ -397,13 +646,13 @@ proc ::reliq::characterize::pin_job {ctx plan} {
         }
         foreach edge {rise fall} {
             set outputEdge [output_edge [dict get $arc sense] $edge]
-            set point [lindex [points $ctx $plan $pin [dict get $arc output] $edge $outputEdge] [expr {2 * $pin_slew_index * [llength [dict get $plan loads]]}]]
+            set point [lindex [points $ctx $plan $arc $edge $outputEdge] [expr {2 * $pin_slew_index * [llength [dict get $plan loads]]}]]
             set stop [expr {max($stop, [dict get $point stop])}]
             lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] from to
             set start [dict get $point start]
             set ramp [dict get $point ramp]
             lappend lines "Vin_${pin}_$edge in_${pin}_$edge 0 pwl(0 {$from*vdd} [format %.6e $start] {$from*vdd} [format %.6e [expr {$start + $ramp}]] {$to*vdd})" \
-                [instance $ctx $plan X_${pin}_$edge [dict create $pin in_${pin}_$edge [dict get $arc output] out_${pin}_$edge] [dict get $arc state]] \
+                [instance $ctx $plan X_${pin}_$edge [dict create $pin in_${pin}_$edge [dict get $arc output] out_${pin}_$edge] [dict get $arc state] [dict_or_empty $arc fixed]] \
                 "Cload_${pin}_$edge out_${pin}_$edge 0 [format %.6e $load]"
             lappend vectors v(in_${pin}_$edge) i(vin_${pin}_$edge)
             set ceiling [dict get $point ceiling]
@@ -441,6 +690,133 @@ proc ::reliq::characterize::pin_read {ctx plan job} {
         }
     }
     return $result
+}
+
+# Write the deck of the capacitance of a cell's three-state outputs with the driver off: each
+# output is driven by a ramp at the middle grid slew, once per edge and per state of the inputs
+# that the function reads, with the enable inputs in a state that turns the output off.
+proc ::reliq::characterize::output_job {ctx plan} {
+    variable pin_slew_index
+    variable output_settle
+    set liberty [dict get $ctx liberty]
+    set slew [lindex [dict get $plan slews] [expr {2 * $pin_slew_index}]]
+    set ramp [expr {$slew * [dict get $liberty time_unit] * [dict get $ctx derate] \
+        / (([dict get $liberty slew_upper_threshold_pct_rise] - [dict get $liberty slew_lower_threshold_pct_rise]) / 100.0)}]
+    set start [expr {$ramp / 10.0}]
+    set stop [expr {$start + $ramp + $output_settle}]
+    set lines {}
+    set vectors {}
+    set runs {}
+    set jobStates {}
+    dict for {output text} [dict get $plan three_state] {
+        set enable [::reliq::logic::parse $text]
+        set function [::reliq::logic::parse [dict get $plan functions $output]]
+        set off {}
+        foreach state [::reliq::logic::assignments [dict get $plan inputs]] {
+            if {[::reliq::logic::evaluate $enable $state]} {
+                set key [dict filter $state script {name value} {expr {$name in [::reliq::logic::inputs $function]}}]
+                if {![dict exists $off $key]} {
+                    dict set off $key $state
+                }
+            }
+        }
+        if {[dict size $off] == 0} {
+            error "characterize: three-state output $output of [dict get $plan cell] is never off ($text)"
+        }
+        set k 0
+        dict for {key state} $off {
+            foreach edge {rise fall} {
+                lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] from to
+                set name ${output}_${k}_$edge
+                lappend lines "Vout_$name z_$name 0 pwl(0 {$from*vdd} [format %.6e $start] {$from*vdd} [format %.6e [expr {$start + $ramp}]] {$to*vdd})" \
+                    [instance $ctx $plan X_$name [dict create $output z_$name] $state]
+                lappend vectors v(z_$name) i(vout_$name)
+                dict lappend jobStates $output [list $key $edge]
+            }
+            incr k
+        }
+    }
+    set ceiling [expr {$ramp / 50.0}]
+    lappend runs [format "tran %.6e %.6e 0 %.6e" $ceiling $stop [expr {$output_settle / 1000.0}]] "wrdata outputs.txt [join $vectors]"
+    set deck [::reliq::bench::fill char_pin.sp [list \
+        @CELL@ [dict get $plan cell] @HEADER@ [dict get $ctx header] @NETLIST@ [dict get $plan netlist] \
+        @INSTANCES@ [join $lines \n] @RUNS@ [join $runs \n]]]
+    set folder [::reliq::bench::job_folder $ctx [dict get $plan cell].outputs]
+    ::reliq::bench::put [file join $folder deck.sp] $deck
+    return [dict create folder $folder stop $stop states $jobStates]
+}
+
+# Read the capacitance of the three-state outputs with the driver off: charge over swing, the
+# mean over the states of each edge, as output -> {rise F fall F} in farads, and every state's
+# own value under `states`.
+proc ::reliq::characterize::output_read {ctx plan job} {
+    set file [file join [dict get $job folder] outputs.txt]
+    set count 0
+    dict for {output list} [dict get $job states] {
+        incr count [expr {2 * [llength $list]}]
+    }
+    set data [::reliq::measure::read_wrdata $file -count $count]
+    set times [dict get $data scale]
+    if {[lindex $times end] < [dict get $job stop] * (1 - 1e-6)} {
+        error "$file: the run ends at [lindex $times end] s, before [dict get $job stop] s"
+    }
+    set vdd [dict get $ctx vdd]
+    set vectors [dict get $data vectors]
+    set result {}
+    dict for {output list} [dict get $job states] {
+        set sums {rise 0.0 fall 0.0}
+        set counts {rise 0 fall 0}
+        foreach entry $list {
+            lassign $entry key edge
+            set vectors [lassign $vectors voltage current]
+            set swing [expr {abs([lindex $voltage end] - [lindex $voltage 0])}]
+            if {$swing < 0.9 * $vdd} {
+                error "$file: output $output ($edge, [state_text $key]) swings [format %.4g $swing] V, not the supply"
+            }
+            set value [expr {abs([charge $times $current]) / $swing}]
+            dict set result $output states [list $key $edge] $value
+            dict set sums $edge [expr {[dict get $sums $edge] + $value}]
+            dict incr counts $edge
+        }
+        foreach edge {rise fall} {
+            dict set result $output $edge [expr {[dict get $sums $edge] / [dict get $counts $edge]}]
+        }
+    }
+    return $result
+}
+
+# Measure the driver-off capacitance of every three-state output of some plans, and index each
+# plan's loads by its external load plus that capacitance. Returns the plans.
+proc ::reliq::characterize::measure_outputs {ctx plans} {
+    set jobs {}
+    dict for {cell plan} $plans {
+        if {[dict size [dict get $plan three_state]] > 0} {
+            dict set jobs $cell [output_job $ctx $plan]
+        }
+    }
+    if {[dict size $jobs] == 0} {
+        return $plans
+    }
+    ::reliq::bench::run_jobs $ctx outputs.txt [lmap job [dict values $jobs] {dict get $job folder}]
+    set capUnit [dict get $ctx liberty cap_unit]
+    dict for {cell job} $jobs {
+        ::reliq::bench::check_job $ctx [dict get $job folder] "$cell three-state outputs" outputs.txt
+        if {[catch {output_read $ctx [dict get $plans $cell] $job} caps]} {
+            error "$cell three-state outputs: $caps (log [file join [dict get $job folder] ngspice.log])"
+        }
+        set plan [dict get $plans $cell]
+        dict set plan output_caps $caps
+        set largest 0.0
+        dict for {output values} $caps {
+            set mean [expr {([dict get $values rise] + [dict get $values fall]) / 2.0}]
+            set largest [expr {max($largest, $mean)}]
+            puts [format "characterize: %s %s with the driver off: %.4g fF rise, %.4g fF fall" $cell $output \
+                [expr {[dict get $values rise] * 1e15}] [expr {[dict get $values fall] * 1e15}]]
+        }
+        dict set plan loads [lmap load [dict get $plan external] {expr {$load + $largest / $capUnit}}]
+        dict set plans $cell $plan
+    }
+    return $plans
 }
 
 # Write the deck of a cell's leakage: a DC operating point in every state of its inputs.
@@ -506,11 +882,14 @@ proc ::reliq::characterize::run {ctx} {
     set jobs {}
     set folders {}
     foreach cell [dict get $ctx cells] {
-        set plan [plan $ctx $cell]
-        dict set plans $cell $plan
+        dict set plans $cell [plan $ctx $cell]
+    }
+    set plans [measure_outputs $ctx $plans]
+    foreach cell [dict get $ctx cells] {
+        set plan [dict get $plans $cell]
         set batches {}
         foreach arc [dict get $plan arcs] {
-            foreach edge {rise fall} {
+            foreach edge [input_edges $arc] {
                 set job [arc_job $ctx $plan $arc $edge]
                 lappend batches $job
                 lappend folders [dict get $job folder]
@@ -560,8 +939,13 @@ proc ::reliq::characterize::run {ctx} {
                 incr k
             }
             if {[llength $values] == [llength [dict get $job points]]} {
-                lappend measured [dict create arc $arc input [dict get $job input] output [dict get $job output] \
-                    delay [Matrix $plan $values delay] slew [Matrix $plan $values slew] energy [Matrix $plan $values energy]]
+                set batch [dict create arc $arc input [dict get $job input] output [dict get $job output]]
+                foreach key {delay slew energy} {
+                    if {[dict exists [lindex $values 0] $key]} {
+                        dict set batch $key [Matrix $plan $values $key]
+                    }
+                }
+                lappend measured $batch
             }
         }
         set extra {}
@@ -632,6 +1016,9 @@ proc ::reliq::characterize::refine {plan measured} {
     set cut {}
     foreach batch $measured {
         foreach key {delay slew energy} {
+            if {![dict exists $batch $key]} {
+                continue
+            }
             set matrix [dict get $batch $key]
             dict set batch $key [lmap i $keptRows {lmap j $keptColumns {lindex $matrix $i $j}}]
         }
@@ -639,6 +1026,9 @@ proc ::reliq::characterize::refine {plan measured} {
     }
     dict set plan slews [lmap i $keptRows {lindex $slews $i}]
     dict set plan loads [lmap j $keptColumns {lindex $loads $j}]
+    if {[dict exists $plan external]} {
+        dict set plan external [lmap j $keptColumns {lindex [dict get $plan external] $j}]
+    }
     dict set plan simulated [list [llength $slews] [llength $loads]]
     return [list $plan $cut]
 }
@@ -655,6 +1045,9 @@ proc ::reliq::characterize::Kept {axis values others measured} {
         set worst 0.0
         foreach batch $measured {
             foreach key {delay slew} {
+                if {![dict exists $batch $key]} {
+                    continue
+                }
                 set matrix [dict get $batch $key]
                 for {set o 0} {$o < $others} {incr o 2} {
                     if {$axis eq "rows"} {

@@ -234,9 +234,11 @@ proc ::reliq::liberty::file_cell {file name} {
                 error "$file:$at: input pin ($arguments) of $name has no capacitance"
             }
         }
-        set found [find $inner function simple]
-        if {$found ne {}} {
-            dict set pin function [lindex $found 2]
+        foreach attribute {function three_state} {
+            set found [find $inner $attribute simple]
+            if {$found ne {}} {
+                dict set pin $attribute [lindex $found 2]
+            }
         }
         foreach pin_name $arguments {
             dict set result pins $pin_name $pin

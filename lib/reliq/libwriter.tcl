@@ -61,7 +61,7 @@ proc ::reliq::libwriter::header {ctx name cells slews} {
         "   Written by lib/reliq/libwriter.tcl. Units, thresholds, derate and operating conditions" \
         "   are read from [join [lmap file [dict get $kit liberty] {file tail $file}] { and }]; every table is RELIQ's own." \
         "   Input edges are straight ramps whose full swing lasts the slew over the slew threshold" \
-        "   span, as the normalized_driver_waveform ramp below states. */" \
+        "   span, as the normalized_driver_waveform ramp below states.[fixture_text $kit $cells] */" \
         "library (\"$name\") \{" \
         "    technology (\"cmos\");" \
         "    delay_model : \"table_lookup\";" \
@@ -112,6 +112,29 @@ proc ::reliq::libwriter::header {ctx name cells slews} {
     return [join $lines \n]
 }
 
+# The header's words on three-state cells: the load index and the disable fixture of each
+# cell that has one.
+proc ::reliq::libwriter::fixture_text {kit cells} {
+    if {![dict exists $kit disable_resistance]} {
+        return ""
+    }
+    set named [lmap cell $cells {expr {[dict exists $kit disable_resistance $cell] ? $cell : [continue]}}]
+    if {[llength $named] == 0} {
+        return ""
+    }
+    set lines [list "" \
+        "   Three-state outputs: the load index of every table of Z is the external load plus the" \
+        "   capacitance of Z itself (measured with the driver off), because OpenSTA adds that pin to" \
+        "   the net, and ngspice placed the index less that capacitance. Enable arcs start with Z at" \
+        "   the opposite rail. Disable arcs were timed on a fixture, a resistor from Z to the rail" \
+        "   opposite its driven level, to a move of Z by 10 % of the supply. Their transition is" \
+        "   the scalar 0, because Z has no edge of its own once it floats. Fixture resistors:"]
+    foreach cell $named {
+        lappend lines "   $cell [format %g [expr {[dict get $kit disable_resistance $cell] / 1e3}]] kOhm."
+    }
+    return [join $lines \n]
+}
+
 # the lookup templates of one cell's grid
 proc ::reliq::libwriter::templates {cell rows columns} {
     set lines {}
@@ -129,14 +152,15 @@ proc ::reliq::libwriter::templates {cell rows columns} {
     return [join $lines \n]
 }
 
-# one timing group: the four tables of a set of output edges
-proc ::reliq::libwriter::timing {ctx plan pin sense tables when} {
+# one timing group: the four tables of a set of output edges, or the delay tables alone where a
+# set has no slew (a disable arc)
+proc ::reliq::libwriter::timing {ctx plan pin sense tables when {type combinational}} {
     set timeUnit [dict get $ctx liberty time_unit]
     set cell [dict get $plan cell]
     set lines [list "            timing () \{" \
         "                related_pin : \"$pin\";" \
         "                timing_sense : \"$sense\";" \
-        "                timing_type : \"combinational\";"]
+        "                timing_type : \"$type\";"]
     if {$when ne ""} {
         lappend lines "                when : \"[::reliq::logic::when $when]\";" \
             "                sdf_cond : \"[::reliq::logic::sdf_cond $when]\";"
@@ -148,8 +172,15 @@ proc ::reliq::libwriter::timing {ctx plan pin sense tables when} {
         set data [dict get $tables $edge]
         lappend lines [table 16 cell_$edge delay_$cell [dict get $plan slews] [dict get $plan loads] \
             [dict get $data delay] $timeUnit]
-        lappend lines [table 16 ${edge}_transition delay_$cell [dict get $plan slews] [dict get $plan loads] \
-            [dict get $data slew] $timeUnit]
+        if {[dict exists $data slew]} {
+            lappend lines [table 16 ${edge}_transition delay_$cell [dict get $plan slews] [dict get $plan loads] \
+                [dict get $data slew] $timeUnit]
+        } else {
+            # Z floats after a disable edge and has no slew, but OpenSTA wants a transition table
+            lappend lines "                ${edge}_transition (\"scalar\") \{" \
+                "                    values (\"0\");" \
+                "                \}"
+        }
     }
     lappend lines "            \}"
     return [join $lines \n]
@@ -217,15 +248,34 @@ proc ::reliq::libwriter::cell {ctx result} {
         set tree [::reliq::logic::parse [dict get $plan functions $output]]
         lappend lines "        pin (\"$output\") \{" \
             "            direction : \"output\";" \
-            "            function : \"[::reliq::logic::text $tree]\";" \
+            "            function : \"[::reliq::logic::text $tree]\";"
+
+        # a three-state output's own capacitance, measured with the driver off
+        if {[dict exists $plan three_state $output]} {
+            set rise [dict get $plan output_caps $output rise]
+            set fall [dict get $plan output_caps $output fall]
+            lappend lines "            three_state : \"[::reliq::logic::text [::reliq::logic::parse [dict get $plan three_state $output]]]\";" \
+                "            capacitance : [number [expr {($rise + $fall) / 2.0 / $capUnit}]];" \
+                "            rise_capacitance : [number [expr {$rise / $capUnit}]];" \
+                "            fall_capacitance : [number [expr {$fall / $capUnit}]];"
+        }
+        lappend lines \
             "            max_capacitance : [number [lindex [dict get $plan loads] end]];" \
             "            related_power_pin : \"$power\";" \
             "            related_ground_pin : \"$ground\";"
         foreach pin [dict get $plan inputs] {
             set batches {}
+            set switching {}
             foreach batch [dict get $result arcs] {
                 if {[dict get $batch arc pin] eq $pin && [dict get $batch arc output] eq $output} {
-                    lappend batches $batch
+                    lappend [expr {[::reliq::characterize::arc_type [dict get $batch arc]] eq "combinational" ? "batches" : "switching"}] $batch
+                }
+            }
+            if {[llength $switching] > 0} {
+                lappend lines {*}[three_state_timing $ctx $plan $pin $switching]
+                if {[llength $batches] == 0} {
+                    lappend lines [energy_group $plan $pin [lmap batch $switching {
+                        expr {[dict get $batch arc type] eq "three_state_enable" ? $batch : [continue]}}] $energyUnit]
                 }
             }
             if {[llength $batches] == 0} {
@@ -262,27 +312,68 @@ proc ::reliq::libwriter::cell {ctx result} {
                 }
             }
 
-            # internal energy of each output edge, the mean over the states
-            lappend lines "            internal_power () \{" "                related_pin : \"$pin\";"
-            foreach edge {rise fall} {
-                set same [lmap batch $batches {expr {[dict get $batch output] eq $edge ? [dict get $batch energy] : [continue]}}]
-                if {[llength $same] == 0} {
-                    continue
-                }
-                set mean [lindex $same 0]
-                foreach matrix [lrange $same 1 end] {
-                    set mean [lmap a $mean b $matrix {lmap x $a y $b {expr {$x + $y}}}]
-                }
-                set mean [lmap row $mean {lmap x $row {expr {$x / [llength $same]}}}]
-                lappend lines [table 16 ${edge}_power energy_$cell [dict get $plan slews] [dict get $plan loads] \
-                    $mean $energyUnit]
-            }
-            lappend lines "            \}"
+            lappend lines [energy_group $plan $pin $batches $energyUnit]
         }
         lappend lines "        \}"
     }
     lappend lines "    \}"
     return [join $lines \n]
+}
+
+# internal energy of each output edge of a pin, the mean over its batches
+proc ::reliq::libwriter::energy_group {plan pin batches energyUnit} {
+    set cell [dict get $plan cell]
+    set lines [list "            internal_power () \{" "                related_pin : \"$pin\";"]
+    foreach edge {rise fall} {
+        set same [lmap batch $batches {expr {[dict get $batch output] eq $edge ? [dict get $batch energy] : [continue]}}]
+        if {[llength $same] == 0} {
+            continue
+        }
+        set mean [lindex $same 0]
+        foreach matrix [lrange $same 1 end] {
+            set mean [lmap a $mean b $matrix {lmap x $a y $b {expr {$x + $y}}}]
+        }
+        set mean [lmap row $mean {lmap x $row {expr {$x / [llength $same]}}}]
+        lappend lines [table 16 ${edge}_power energy_$cell [dict get $plan slews] [dict get $plan loads] \
+            $mean $energyUnit]
+    }
+    lappend lines "            \}"
+    return [join $lines \n]
+}
+
+# The enable and disable groups of one enable input. Each holds, per output edge, the slowest
+# side state; the disable group has delay tables only, because Z has no slew of its own once it
+# floats.
+proc ::reliq::libwriter::three_state_timing {ctx plan pin batches} {
+    set groups {}
+    foreach type {three_state_enable three_state_disable} {
+        set tables {}
+        set sense {}
+        foreach edge {rise fall} {
+            set same [lmap batch $batches {expr {[dict get $batch arc type] eq $type && [dict get $batch output] eq $edge ? $batch : [continue]}}]
+            if {[llength $same] == 0} {
+                continue
+            }
+            set senses [lsort -unique [lmap batch $same {dict get $batch arc sense}]]
+            if {$sense ne {} && $senses ne $sense || [llength $senses] > 1} {
+                error "libwriter: the $type arcs of [dict get $plan cell] $pin have senses [join [concat $sense $senses] { and }]"
+            }
+            set sense $senses
+            if {$type eq "three_state_disable"} {
+                set slowest [lindex $same 0]
+                foreach batch [lrange $same 1 end] {
+                    set slowest [dict replace $slowest delay [lmap a [dict get $slowest delay] b [dict get $batch delay] {lmap x $a y $b {expr {max($x, $y)}}}]]
+                }
+                dict set tables $edge [dict create delay [dict get $slowest delay]]
+            } else {
+                dict set tables $edge [::reliq::characterize::slowest $same]
+            }
+        }
+        if {[dict size $tables] > 0} {
+            lappend groups [timing $ctx $plan $pin $sense $tables {} $type]
+        }
+    }
+    return $groups
 }
 
 # the whole library text of the cells of a characterization that have results

@@ -77,11 +77,57 @@ proc ::reliq::pending::could_match {pattern prefix} {
 }
 
 # the rows that leave an accuracy check open
+#
+# A row on named items of an arcs check whose reason starts with 'tool:' says that signoff
+# itself cannot judge those items, and an own check stands in, so it is not counted here. CI
+# still fails any arcs item that such a row does not name.
 proc ::reliq::pending::accuracy_rows {rows} {
     set found {}
     foreach row $rows {
-        if {[is_accuracy [dict get $row key]]} {
+        if {[is_accuracy [dict get $row key]] && ![is_tool_item [dict get $row key] [dict get $row reason]]} {
             lappend found $row
+        }
+    }
+    return $found
+}
+
+# whether a row is a 'tool:' row on named items of an arcs check
+proc ::reliq::pending::is_tool_item {key reason} {
+    set parts [split $key :]
+    set item [join [lrange $parts 2 end] :]
+    expr {[string match "tool:*" $reason] && [lindex $parts 1] eq "arcs" && [lindex $parts 0] ni {* ""}
+        && $item ne "" && ![string match {\**} $item]}
+}
+
+# The failed items of a configuration's check that no 'tool:' row names, from the items of
+# report.json as {name status}. An item with no name or status is an error.
+proc ::reliq::pending::uncovered {rows config check items} {
+    set patterns {}
+    foreach row $rows {
+        set parts [split [dict get $row key] :]
+        if {[is_tool_item [dict get $row key] [dict get $row reason]] && [string match [lindex $parts 0] $config]
+                && [lindex $parts 1] eq $check} {
+            lappend patterns [join [lrange $parts 2 end] :]
+        }
+    }
+    set found {}
+    foreach item $items {
+        if {[llength $item] != 2 || [lindex $item 0] eq "" || [lindex $item 1] eq ""} {
+            error "pending: the item '$item' of $config $check has no name or status"
+        }
+        lassign $item name status
+        if {$status eq "pass"} {
+            continue
+        }
+        set named 0
+        foreach pattern $patterns {
+            if {[string match $pattern $name]} {
+                set named 1
+                break
+            }
+        }
+        if {!$named} {
+            lappend found $name
         }
     }
     return $found

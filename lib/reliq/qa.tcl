@@ -348,7 +348,19 @@ proc ::reliq::qa::points {ctx} {
         lassign [::reliq::liberty::pin_directions $shipped] inputs outputs
         set arcs {}
         foreach output $outputs {
-            foreach arc [::reliq::logic::arcs [::reliq::logic::parse [dict get $shipped pins $output function]] $inputs] {
+            set function [::reliq::logic::parse [dict get $shipped pins $output function]]
+
+            # a three-state output: its function's arcs while driven, and the enable arcs
+            if {[dict exists $shipped pins $output three_state]} {
+                set enable [::reliq::logic::parse [dict get $shipped pins $output three_state]]
+                foreach arc [::reliq::characterize::three_state_arcs $output $function $enable $inputs] {
+                    if {[dict get $arc type] ne "three_state_disable"} {
+                        lappend arcs [list [dict get $arc pin] $output [dict get $arc state] [dict get $arc sense] $arc]
+                    }
+                }
+                continue
+            }
+            foreach arc [::reliq::logic::arcs $function $inputs] {
                 lappend arcs [linsert $arc 1 $output]
             }
         }
@@ -357,19 +369,32 @@ proc ::reliq::qa::points {ctx} {
         }
 
         # take the input slews from the kit's own index
-        set index [dict get [lindex [dict get $shipped timing] 0] cell_rise index_1]
+        set index {}
+        foreach timing [dict get $shipped timing] {
+            if {[dict exists $timing cell_rise index_1]} {
+                set index [dict get $timing cell_rise index_1]
+                break
+            }
+        }
         set picks [lsort -integer -unique [lmap k [::reliq::util::count $count] {
             expr {$count == 1 ? ([llength $index] - 1) / 2 : round(double($k) * ([llength $index] - 1) / ($count - 1))}}]]
         set slews [lmap k $picks {expr {[lindex $index $k] * [dict get $liberty time_unit]}}]
 
         foreach arc $arcs {
-            lassign $arc pin output state sense
-            foreach inputEdge {rise fall} {
-                set outputEdge [::reliq::characterize::output_edge $sense $inputEdge]
+            lassign $arc pin output state sense switching
+            set edges {rise fall}
+            set extra [dict create fixed {} type combinational when [state_text $state]]
+            if {$switching ne {}} {
+                set edges [::reliq::characterize::input_edges $switching]
+                set extra [dict create fixed [dict get $switching fixed] type [dict get $switching type] when -]
+            }
+            foreach inputEdge $edges {
+                set outputEdge [expr {$switching ne {} ? [::reliq::characterize::arc_output_edge $switching $inputEdge]
+                    : [::reliq::characterize::output_edge $sense $inputEdge]}]
                 foreach net [dict get $ctx cell_nets $cell] {
                     foreach slew $slews {
-                        lappend list [dict create id [incr id] cell $cell pin $pin output $output state $state \
-                            sense $sense input $inputEdge edge $outputEdge net $net slew $slew]
+                        lappend list [dict merge [dict create id [incr id] cell $cell pin $pin output $output state $state \
+                            sense $sense input $inputEdge edge $outputEdge net $net slew $slew] $extra]
                     }
                 }
             }
@@ -564,11 +589,11 @@ proc ::reliq::qa::sta_job {ctx variant libraries calculator cell spef design poi
                     "set_input_transition [format %.9g [expr {[dict get $point slew] / $timeUnit}]] \[get_ports $port\]"
             } else {
                 # a pin held by case analysis still sends its slew through its arcs
-                lappend lines "set_case_analysis [dict get $point state $input] \[get_ports $port\]" \
+                lappend lines "set_case_analysis [dict get [held $point] $input] \[get_ports $port\]" \
                     "set_disable_timing -from $input -to $output \[get_cells $instance\]"
             }
         }
-        lappend lines [list reliq_one_arc $id $instance [dict get $point pin] $output [dict get $point sense] [dict get $point state]]
+        lappend lines [list reliq_one_arc $id $instance [dict get $point pin] $output [dict get $point sense] [held $point]]
         lappend lines {sta::redirect_string_begin} {report_checks -unconstrained -format end} {sta::redirect_string_end}
         set edge [dict get $point edge]
         foreach pin [concat [list [dict get $net driver]] [dict get $net sinks]] {
@@ -580,6 +605,12 @@ proc ::reliq::qa::sta_job {ctx variant libraries calculator cell spef design poi
     set folder [::reliq::bench::job_folder $ctx [string map {% _} $name]]
     ::reliq::bench::put [file join $folder run.tcl] [join $lines \n]\n
     return [dict create folder $folder libraries $libraries calculator $calculator points $points design $design]
+}
+
+# the level of every input that a point holds: its side state, and the enable state that keeps
+# a three-state output driven
+proc ::reliq::qa::held {point} {
+    dict merge [expr {[dict exists $point fixed] ? [dict get $point fixed] : {}}] [dict get $point state]
 }
 
 # Read an STA job: a dict id -> pin -> {arrival slew} in seconds. A missing file, an exit other
@@ -661,7 +692,7 @@ proc ::reliq::qa::spice_job {ctx first runs mode {net ""}} {
         lumped {
             set ports {out}
             dict set nodes [dict get $first output] out
-            set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [dict get $first state]] \
+            set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [held $first]] \
                 "Cload out 0 {c_load}"]
             set load "a capacitor"
         }
@@ -670,7 +701,7 @@ proc ::reliq::qa::spice_job {ctx first runs mode {net ""}} {
             set ports [::reliq::util::pin_nodes $description [dict get $description terminals]]
             dict set nodes [dict get $first output] [lindex $ports 0]
             lappend includes ".include [file join [dict get $ctx cases] [::reliq::util::file_name $net].sp]"
-            set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [dict get $first state]] \
+            set instances [list [::reliq::characterize::instance $ctx $plan Xdriver $nodes [held $first]] \
                 "Xnet [join $ports] $net"]
             set k 0
             set plans {}
@@ -698,6 +729,15 @@ proc ::reliq::qa::spice_job {ctx first runs mode {net ""}} {
         }
     }
 
+    # an enable arc starts with the output at the opposite rail, held there until the input ramp
+    if {[dict exists $first type] && [dict get $first type] eq "three_state_enable"} {
+        set rail [expr {$edge eq "rise" ? 0 : 1}]
+        set node [lindex $ports 0]
+        lappend instances "Vpre pre 0 {$rail*vdd}" \
+            "Vhold hold 0 pwl(0 1 {in_start/2} 1 {in_start} 0)" \
+            "Bhold $node 0 I={1e-3*v(hold)*(v($node)-v(pre))}"
+    }
+
     set lines {}
     foreach run $runs {
         lappend lines "echo reliq: point [dict get $run id]" \
@@ -717,6 +757,9 @@ proc ::reliq::qa::spice_job {ctx first runs mode {net ""}} {
         @IN_FROM@ [expr {$input eq "rise" ? 0 : 1}] @IN_TO@ [expr {$input eq "rise" ? 1 : 0}] \
         @INSTANCES@ [join $instances \n] @POINTS@ [join $lines \n]]]
     set name spice.$cell.[dict get $first pin].[string map {& _ ! n} [state_text [dict get $first state]]].$input.[expr {$mode eq "lumped" ? "lumped" : "$mode-[::reliq::util::file_name $net]"}]
+    if {[dict exists $first type] && [dict get $first type] ne "combinational"} {
+        append name .[dict get $first type]
+    }
     set folder [::reliq::bench::job_folder $ctx $name]
     ::reliq::bench::put [file join $folder deck.sp] $deck
     return [dict create folder $folder runs $runs ports $ports net $net mode $mode]
@@ -777,11 +820,13 @@ proc ::reliq::qa::spice_measure {ctx job run point} {
 # The C_eff of STA: the load at which the measured library's table of the arc, side state and
 # edge gives STA's driver-pin delay at the point's input slew. Returns {} outside the index.
 proc ::reliq::qa::ceff {tables point delay} {
-    set key [list [dict get $point cell] [dict get $point pin] [state_text [dict get $point state]] [dict get $point edge]]
+    set when [expr {[dict exists $point when] ? [dict get $point when] : [state_text [dict get $point state]]}]
+    set type [expr {[dict exists $point type] ? [dict get $point type] : "combinational"}]
+    set key [list [dict get $point cell] [dict get $point pin] $when [dict get $point edge] $type]
     if {![dict exists $tables $key]} {
         error "qa: the measured library has no table for [join $key { }]"
     }
-    lassign [dict get $tables $key] delayTable slewTable timeUnit capUnit
+    lassign [dict get $tables $key] delayTable slewTable timeUnit capUnit own
     set slew [expr {[dict get $point slew] / $timeUnit}]
     set target [expr {$delay / $timeUnit}]
     set loads [dict get $delayTable index_2]
@@ -801,24 +846,44 @@ proc ::reliq::qa::ceff {tables point delay} {
         }
     }
     set load [expr {0.5 * ($low + $high)}]
-    return [list [expr {$load * $capUnit}] \
+
+    # the capacitor of the lumped truth leaves out the driver's own pin, which OpenSTA counts
+    if {$load - $own <= 0} {
+        return {}
+    }
+    return [list [expr {($load - $own) * $capUnit}] \
         [expr {[::reliq::characterize::lookup $delayTable $slew $load] * $timeUnit}] \
         [expr {[::reliq::characterize::lookup $slewTable $slew $load] * $timeUnit}]]
 }
 
-# the measured library's tables: {cell pin when edge} -> {delay slew timeUnit capUnit}
+# The measured library's tables: {cell pin when edge type} -> {delay slew timeUnit capUnit own},
+# where own is the driver pin's capacitance for the edge that OpenSTA adds to the load (that of
+# a three-state output, else 0). Disable arcs are left out, because QA does not time them.
 proc ::reliq::qa::measured_tables {ctx} {
     set file [dict get $ctx measured_lib]
     set header [::reliq::liberty::header $file]
     set result {}
     foreach cell [dict get $ctx cells] {
-        foreach timing [dict get [::reliq::liberty::cell $file $cell] timing] {
+        set data [::reliq::liberty::cell $file $cell]
+        foreach timing [dict get $data timing] {
             set when [expr {[dict exists $timing when] ? [dict get $timing when] : "-"}]
+            set type [expr {[dict exists $timing timing_type] ? [dict get $timing timing_type] : "combinational"}]
+            if {$type eq "three_state_disable"} {
+                continue
+            }
+            set pin [dict get $data pins [dict get $timing pin]]
             foreach edge {rise fall} {
                 if {[dict exists $timing cell_$edge]} {
-                    dict set result [list $cell [dict get $timing related_pin] $when $edge] [list \
+                    set own 0.0
+                    if {[dict exists $pin three_state]} {
+                        if {![dict exists $pin ${edge}_capacitance]} {
+                            error "qa: $file: three-state output [dict get $timing pin] of $cell has no ${edge}_capacitance"
+                        }
+                        set own [dict get $pin ${edge}_capacitance]
+                    }
+                    dict set result [list $cell [dict get $timing related_pin] $when $edge $type] [list \
                         [dict get $timing cell_$edge] [dict get $timing ${edge}_transition] \
-                        [dict get $header time_unit] [dict get $header cap_unit]]
+                        [dict get $header time_unit] [dict get $header cap_unit] $own]
                 }
             }
         }
@@ -841,18 +906,50 @@ proc ::reliq::qa::passed_arcs {ctx} {
     if {![dict exists $report checks arcs items]} {
         error "qa: $file holds no arcs check"
     }
+    set rows [::reliq::pending::read [file join $::reliq::home signoff pending]]
     set result {}
     foreach item [dict get $report checks arcs items] {
         set parts [split [dict get $item name] /]
         if {[lindex $parts 2] ni {delay slew}} {
             continue
         }
-        set arc [lindex [split [lindex $parts 3] @] 0]
+        set arc [lindex [split [lindex [split [lindex $parts 3] @] 0] ~] 0]
         set key [list [lindex $parts 0] $arc]
         set pass [expr {[dict get $item status] eq "pass"}]
+        if {!$pass && [llength [::reliq::pending::uncovered $rows [dict get $ctx kitname]_measured arcs [list [list [dict get $item name] fail]]]] == 0} {
+            # signoff cannot judge this item, so the own check of its tables stands in
+            set pass [own_check $ctx $key]
+        }
         dict set result $key [expr {[dict exists $result $key] ? [dict get $result $key] && $pass : $pass}]
     }
     return $result
+}
+
+# Whether the own check of the three-state tables passed every item of an arc {cell pin-output},
+# from the result file that reliq three-state writes. A missing or garbled file is an error.
+proc ::reliq::qa::own_check {ctx key} {
+    set file [::reliq::threestate::result_file [dict get $ctx kitname]]
+    if {![file isfile $file]} {
+        error "qa: no $file; run reliq three-state [dict get $ctx kitname] first"
+    }
+    set found {}
+    set number 0
+    foreach line [split [::reliq::util::read_file $file] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 3 || [lindex $line 2] ni {pass miss}} {
+            error "qa: $file:$number: '$line' is not CELL ARC pass|miss"
+        }
+        if {[lrange $line 0 1] eq $key} {
+            lappend found [lindex $line 2]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "qa: $file holds no result of [join $key { }]"
+    }
+    expr {"miss" ni $found}
 }
 
 # The attribution of one quantity at one pin. The total error splits into the driver's tables,

@@ -1,0 +1,12 @@
+// tree_r1_ebufn: written by tools/gen_nets.tcl from its own description (seed 1)
+module tree_r1_ebufn (A, TE_B, u1_Y, u2_Y);
+  input A;
+  input TE_B;
+  output u1_Y;
+  output u2_Y;
+  wire tree_r1_ebufn;
+
+  sky130_fd_sc_hd__ebufn_4 u0 (.A(A), .TE_B(TE_B), .Z(tree_r1_ebufn));
+  sky130_fd_sc_hd__inv_1 u1 (.A(tree_r1_ebufn), .Y(u1_Y));
+  sky130_fd_sc_hd__inv_1 u2 (.A(tree_r1_ebufn), .Y(u2_Y));
+endmodule
