@@ -1397,6 +1397,34 @@ proc ::reliq::qa::other_kits {kitname wanted} {
     return [list kits $kits reports $reports]
 }
 
+# The three-state outputs of the QA cells, shipped against measured capacitance, as the report's
+# section
+proc ::reliq::qa::three_state_findings {ctx} {
+    set capUnit [dict get $ctx liberty cap_unit]
+    set measuredUnit [dict get [::reliq::liberty::header [dict get $ctx measured_lib]] cap_unit]
+    set outputs {}
+    foreach cell [dict get $ctx cells] {
+        set shipped [::reliq::liberty::cell [dict get $ctx kit liberty] $cell]
+        dict for {pin data} [dict get $shipped pins] {
+            if {![dict exists $data three_state]} {
+                continue
+            }
+            set measured [dict get [::reliq::liberty::cell [dict get $ctx measured_lib] $cell] pins $pin]
+            foreach attribute {rise_capacitance fall_capacitance} {
+                if {![dict exists $measured $attribute]} {
+                    error "qa: [dict get $ctx measured_lib]: three-state output $pin of $cell has no $attribute"
+                }
+            }
+            if {![dict exists $data capacitance]} {
+                error "qa: [dict get $shipped file]: three-state output $pin of $cell has no capacitance"
+            }
+            lappend outputs [list $cell $pin [expr {[dict get $data capacitance] * $capUnit}] \
+                [expr {[dict get $measured rise_capacitance] * $measuredUnit}] [expr {[dict get $measured fall_capacitance] * $measuredUnit}]]
+        }
+    }
+    ::reliq::report::three_state_section $outputs
+}
+
 # Run the QA of a kit. Every output (points.csv, report and PNGs) is written under a temporary
 # name and renamed only when every point succeeded. Returns 1 when a point failed.
 proc ::reliq::qa::main {kitname args} {
@@ -1456,7 +1484,7 @@ proc ::reliq::qa::main {kitname args} {
         file rename -force $temporary $csv
     } elseif {[catch {
         ::reliq::report::write $kitname $temporary $report [dict get $ctx out] \
-            [dict create changes [dict get $run changes] csv $csv {*}$others]
+            [dict create changes [dict get $run changes] csv $csv findings [three_state_findings $ctx] {*}$others]
     } message options]} {
         file delete -force $temporary
         return -options $options $message

@@ -351,6 +351,30 @@ proc ::reliq::report::Tag {point} {
     lmap name {net arc state input_edge slew_ps pin quantity} {dict get $point $name}
 }
 
+# The section on three-state outputs: for each, the shipped capacitance against the one measured
+# with the driver off. outputs is a list of {cell pin shipped rise fall} in farads, shipped being
+# the shipped capacitance attribute.
+proc ::reliq::report::three_state_section {outputs} {
+    if {[llength $outputs] == 0} {
+        return {}
+    }
+    set out [list "## Three-state outputs" "" \
+        "OpenSTA adds a three-state output's own capacitance to the load of every arc of that output,\
+        so a shipped value that differs from the transistor pin shifts every such arc by the difference.\
+        The measured value is charge over swing with the driver off (the enable input in its off state),\
+        100 ns after the edge, the mean over the states of the function's inputs." "" \
+        "| cell | pin | shipped (fF) | measured rise (fF) | measured fall (fF) | shipped against measured mean (%) |" \
+        "|---|---|---|---|---|---|"]
+    foreach output $outputs {
+        lassign $output cell pin shipped rise fall
+        set mean [expr {($rise + $fall) / 2.0}]
+        lappend out "| [Cell $cell] | $pin | [format %.4g [expr {$shipped * 1e15}]] | [format %.4g [expr {$rise * 1e15}]] |\
+            [format %.4g [expr {$fall * 1e15}]] | [figure [expr {100.0 * ($shipped - $mean) / $mean}] +] |"
+    }
+    lappend out ""
+    return $out
+}
+
 # The side-by-side table of the kits: for each kit and output edge its cells, points, verdict
 # counts, and the worst and median delay and slew errors, then the run of each kit's rows.
 # sweeps is a dict kit -> {run RUN points ROWS}.
@@ -409,7 +433,7 @@ proc ::reliq::report::replace_kits_section {file text section} {
 }
 
 # the Markdown text of the report
-proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
+proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}} {findings {}}} {
     variable verdictTitles
     variable partTitles
     variable parts
@@ -475,6 +499,11 @@ proc ::reliq::report::markdown {kit points run {changes {}} {sweeps {}}} {
         lappend out "| [Cell $cell] | [join [lmap net $nets {Cell $net}] {, }] |"
     }
     lappend out ""
+
+    # findings that are no rows, such as a three-state pin's own capacitance
+    if {[llength $findings] > 0} {
+        lappend out {*}$findings
+    }
 
     # put the kits side by side
     if {[dict size $sweeps] > 0} {
@@ -707,7 +736,7 @@ proc ::reliq::report::draw {kit quantity edge values folder terminal run} {
 # kits side by side then holds those and this one, and is put into the reports of the others
 # (option reports, kit -> file) as well.
 proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
-    set options [dict merge {changes {} csv {} kits {} reports {}} $options]
+    set options [dict merge {changes {} csv {} kits {} reports {} findings {}} $options]
     set sweep [read_sweep $csvFile]
     set run [dict get $sweep run]
     set points [dict get $sweep points]
@@ -745,7 +774,7 @@ proc ::reliq::report::write {kit csvFile mdFile pngFolder {options {}}} {
         set temporary $mdFile.[pid].tmp
         set channel [open $temporary w]
         fconfigure $channel -translation lf
-        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes] $sweeps]
+        puts -nonewline $channel [markdown $kit $points $run [dict get $options changes] $sweeps [dict get $options findings]]
         close $channel
         lappend renames $temporary $mdFile
 
