@@ -4,7 +4,7 @@ KIT ?= sky130hd
 TCLSH ?= tclsh
 export OMP_NUM_THREADS = 1
 
-.PHONY: all nets macro extract lib lib-sample arcs yparam macromodel proofs qa qa-sample test unit bench clean
+.PHONY: all nets macro extract lib lib-sample arcs three-state yparam macromodel proofs qa qa-sample test unit bench clean
 
 all: macro
 
@@ -17,6 +17,7 @@ tools_yparam = ngspice
 tools_macromodel = signoff ngspice
 tools_proofs = signoff ngspice
 tools_arcs = signoff ngspice
+tools_three-state = signoff ngspice
 tools_qa = signoff ngspice sta gnuplot
 tools_qa-sample = signoff ngspice sta gnuplot
 tools_unit = ngspice sta yosys signoff gnuplot
@@ -62,12 +63,18 @@ proofs: macro extract
 arcs: lib
 	signoff run signoff/$(KIT)_measured.toml --only liberty,logic,arcs
 
-# QA of the shipped tables on every case net, with reports/qa_$(KIT).md
-qa: arcs
+# the own check of the three-state tables between grid points, for the kits that have such cells
+THREE_STATE_KITS = sky130hd
+three-state: lib
+	$(TCLSH) bin/reliq three-state $(KIT)
+
+# QA of the shipped tables on every case net, with reports/qa_$(KIT).md; a three-state arc serves
+# as reference when the own check passed it
+qa: arcs $(if $(filter $(KIT),$(THREE_STATE_KITS)),three-state)
 	$(TCLSH) bin/reliq qa $(KIT)
 
 # the fixed QA sample that CI runs
-qa-sample: arcs
+qa-sample: arcs $(if $(filter $(KIT),$(THREE_STATE_KITS)),three-state)
 	$(TCLSH) bin/reliq qa $(KIT) --sample
 
 unit:

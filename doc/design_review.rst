@@ -47,8 +47,17 @@ Findings of the first review
    * - R4
      - sky130_fd_sc_hd__ebufn_4: OpenSTA adds C_Z to every Z arc's load.
      - high
-     - Not built yet.
-     - ``reliq:cell:sky130_fd_sc_hd_ebufn_4``
+     - Z tables are indexed by the external load plus C_Z (measured with the driver off, 7.756 fF
+       rise and 7.684 fF fall), and ngspice places the index less C_Z. Every lumped QA point
+       subtracts the driver's own C_Z from C_eff. signoff's arcs check places the index as the
+       external capacitor (``alter cload_z = 8.220243e-15`` in its deck), so its 12 Z delay and
+       slew items of ebufn_4 that miss stay open in two ``tool:`` rows, and ``reliq three-state``
+       stands in for them. The case nets of ebufn_4 count C_Z in their load.
+     - ``tests/threestate.test`` (arcs-ebufn, intervals-off-grid, lookup-check-point,
+       judge-past-limit, judge-floor, judge-worst-orders, judge-garbled); ``reliq three-state
+       sky130hd`` on 2026-12-20 at commit c696245 (40 of 40 items, ``doc/liberty.rst``); the
+       rows ``sky130hd_measured:arcs:sky130_fd_sc_hd__ebufn_4/ss_n40C_1v28/delay/*`` and
+       ``.../slew/*``.
    * - R5
      - Sink slews past the receivers' slew index would judge extrapolation.
      - medium
@@ -60,8 +69,14 @@ Findings of the first review
    * - R6
      - A disable arc of ebufn_4 never crosses on a capacitor.
      - high
-     - Not built yet.
-     - ``reliq:disable_arcs:sky130_fd_sc_hd_ebufn_4``
+     - Disable arcs are measured on a fixture of 200 kOhm from Z to the opposite rail, stated in
+       the library's header, to a move of Z by 10 % of the supply. The driver must hold Z within
+       10 % of its rail against it. ``reliq three-state`` checks the disable tables against a
+       second ngspice run of the same fixture off the grid in both axes and in the last interval,
+       and fails CI when an item misses.
+     - ``tests/threestate.test`` (disable-hand, disable-held, disable-never, disable-edges,
+       shipped-scalar); ``reliq three-state sky130hd`` on 2026-12-20 at commit c696245 (the 8
+       disable items pass, the worst at 0.240 of the bound).
    * - R7
      - A missed kit median would take the only corner out of the library and stop the proofs.
      - high

@@ -30,7 +30,8 @@ Cells and arcs
 --------------
 
 The cells are ``lib_cells`` of ``kits/KIT.tcl``: for sky130hd, sky130_fd_sc_hd__mux2i_1,
-sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, and for sg13g2,
+sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and
+sky130_fd_sc_hd__buf_1, and for sg13g2,
 sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. sky130's buffer is there because
 Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 serves the same end. From the
 kit's Liberty RELIQ reads only the pins, each output's function and the range of the timing
@@ -56,6 +57,82 @@ load. The cell has ``leakage_power`` in every input state and their mean as
 is written again from RELIQ's own parse of the kit's. The header takes the kit's units,
 thresholds, slew derate, nominal values and operating conditions, and states the input ramp as a
 ``normalized_driver_waveform``.
+
+Three-state cells
+-----------------
+
+A pin with a ``three_state`` attribute in the kit's Liberty is a three-state output. On sky130hd
+that is Z of sky130_fd_sc_hd__ebufn_4, whose function is A and which floats while TE_B is high.
+RELIQ writes ``three_state`` on Z and three arc types:
+
+=========================== ================= ===================================================
+timing_type                 from              how it is measured
+=========================== ================= ===================================================
+``combinational``           A, TE_B low       as any other arc, with no ``when``, because TE_B is
+                                              held in the one state that drives Z
+``three_state_enable``      TE_B falling      Z is held at the opposite rail by a conductance that
+                                              is switched off over the half of the start delay
+                                              before the input ramp, and then driven to A's level
+                                              (A high gives cell_rise, A low cell_fall)
+``three_state_disable``     TE_B rising       on the fixture below, to a move of Z by 10 % of the
+                                              supply; rise is 0 to Z and fall is 1 to Z, as
+                                              Liberty defines them
+=========================== ================= ===================================================
+
+A disabled output holds its charge, so a disable arc on a capacitor never crosses (design review
+finding R6). The disable fixture is a resistor from Z to the rail opposite its driven level, fed
+from a source of its own so that the supply's energy stays the cell's. Its value is
+``disable_resistance`` of the kit file, 200 kOhm for ebufn_4, and the library's header comment
+states it. The driver must hold Z within 10 % of its rail against the resistor, or the point
+fails. ebufn_4 holds Z at 7 mV and 1.234 V of 1.28 V. The delay runs from TE_B's threshold to a
+move of Z by 10 % of the supply from that level. At slow TE_B ramps the driver weakens before the
+threshold, so the fall table goes negative (as the kit's does at slews of 0.63 ns and above). The
+transition tables of a disable arc are the scalar 0, because Z has no edge of its own once it
+floats, and OpenSTA warns about a disable arc without them.
+
+Z's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are measured with the driver
+off. Z is driven by a ramp at the fourth grid slew with TE_B high, once per edge and level of A,
+and the charge over swing is read 100 ns after the edge. The far internal node of the off driver
+charges through a transistor in subthreshold, and about 1 nA still flows after 100 ns, but the
+charge then lies within 1 % of its value at 40 ns. Each edge's value is the mean over the levels
+of A.
+
+Load convention of three-state outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA adds a three-state output's own capacitance C_Z to the load of every arc of that output
+(10 fF on the net gives a ``total_output_net_capacitance`` of 14.661 fF with the shipped
+ebufn_4). The transistor Z node already carries C_Z. RELIQ therefore indexes every Z table by the
+external load plus C_Z, and places the index less C_Z (of the table's edge) as the capacitor in
+ngspice, so that OpenSTA gets the delay that ngspice gives (finding R4). The external loads run
+geometrically over the kit's index less the kit's own C_Z (0.5 fF to 91.56 fF), and the measured
+C_Z is added to them.
+
+signoff's arcs check uses the other convention. Its deck places the index as the external
+capacitor, as ``build/signoff/sky130hd_measured/models/sky130_fd_sc_hd__ebufn_4/ss_n40C_1v28/arcs1-0.sp``
+shows for the first index::
+
+    alter cload_z = 8.220243e-15
+
+The two conventions differ by C_Z, about 7.7 fF. On the measured ebufn_4 that put 12 of signoff's
+Z delay and slew items 6.7 % to 43.1 % away from the tables, the most at small loads. RELIQ keeps OpenSTA's convention, because OpenSTA is the tool
+whose delays the library serves. The Z delay and slew items of signoff's arcs check on ebufn_4 stay
+open in two rows of ``signoff/pending`` whose reason starts with ``tool:`` and quotes that deck
+line. CI accepts an open arcs item only where such a row names it.
+
+RELIQ's own check stands in for those items and for the disable arcs, which signoff does not
+simulate (it notes ``three_state_disable`` among the entry types that it leaves out)::
+
+    reliq three-state sky130hd      # or: make three-state
+
+It reads every table of each three-state output of the measured library and runs ngspice again
+with the same decks and fixtures at four points per table and edge: off the grid in both axes, the
+last slew interval with the first load interval, the first slew interval with the last load
+interval, and both last intervals, each at the geometric middle of its interval. Each capacitor is
+the point's load less the C_Z that the library states. The table's bilinear value must be within
+the larger of 5 % of the ngspice value and 2 ps. The command prints every item, exits non-zero when
+one misses, and writes the verdicts to ``build/lib/KIT/threestate.txt``, where QA reads which
+three-state arcs may serve as its reference.
 
 Simulation
 ----------
@@ -110,6 +187,7 @@ midpoints are dropped. This kept:
 cell              slews      loads
 ================= ========== =========
 mux2i_1           11         7
+ebufn_4           10         8
 inv_1             12         10
 nand2_1           11         8
 buf_1             8          7

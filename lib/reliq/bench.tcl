@@ -1019,12 +1019,44 @@ proc ::reliq::bench::points {ctx info} {
         foreach slew [dict get $ctx slews] {
             set ramp [expr {$slew * [dict get $ctx derate] / $span}]
             set start [expr {$ramp / 10.0}]
-            set stop [expr {$start + $ramp + $stop_factor * $rc}]
+
+            # A driver of two stages, such as ebufn_4, has an inner delay that no RC of its
+            # output shows, so the window also spans the delay and slew of its own shipped table.
+            set expected [expr {max($rc, [table_window $ctx $edge $slew $load])}]
+            set stop [expr {$start + $ramp + $stop_factor * $expected}]
             lappend list [dict create index [incr index] edge $edge input $input slew $slew \
                 ramp $ramp start $start stop $stop step [expr {$ramp / 50.0}]]
         }
     }
     return $list
+}
+
+# The delay plus slew that the driver's shipped table gives for an output edge at an input slew
+# and a load in SI units, both clamped into the table's index, in seconds. Only a window is
+# sized from it.
+proc ::reliq::bench::table_window {ctx edge slew load} {
+    set driver [dict get $ctx driver]
+    set files [dict get $ctx kit liberty]
+    set liberty [::reliq::liberty::header $files]
+    set timeUnit [dict get $liberty time_unit]
+    set capUnit [dict get $liberty cap_unit]
+    set found 0.0
+    foreach timing [dict get [::reliq::liberty::cell $files [dict get $driver cell]] timing] {
+        set type [expr {[dict exists $timing timing_type] ? [dict get $timing timing_type] : "combinational"}]
+        if {[dict get $timing related_pin] ne [dict get $driver input] || [dict get $timing pin] ne [dict get $driver output]
+                || $type ne "combinational" || ![dict exists $timing cell_$edge index_2] || ![dict exists $timing ${edge}_transition index_2]} {
+            continue
+        }
+        set value 0.0
+        foreach table [list cell_$edge ${edge}_transition] {
+            set data [dict get $timing $table]
+            set x [::reliq::characterize::clamp $data index_1 [expr {$slew / $timeUnit}]]
+            set y [::reliq::characterize::clamp $data index_2 [expr {$load / $capUnit}]]
+            set value [expr {$value + abs([::reliq::characterize::lookup $data $x $y])}]
+        }
+        set found [expr {max($found, $value * $timeUnit)}]
+    }
+    return $found
 }
 
 # text that names a point
