@@ -145,4 +145,86 @@ test library-cells "the three-state pins of a library are found, and only those"
     list [dict keys $found] [dict keys [dict get $found tbuf]] [dict get $found tbuf Z three_state] [dict get $found tbuf Z rise_capacitance]
 } -result {tbuf Z !EN 0.0071}
 
+puts "threestate: the own check's inputs"
+
+test main-no-library "the check of a library that does not exist fails naming it" -body {
+    ::reliq::threestate::main sky130hd -lib /nonexistent/reliq.lib -dir [file join [temporaryDirectory] main-none]
+} -returnCodes error -result {three-state check: no library /nonexistent/reliq.lib (run make lib)}
+
+test main-no-three-state "the check of a library without a three-state cell fails" -body {
+    set file [scratch plain.lib {library (plain) {
+    time_unit : "1ns";
+    cell (buf) {
+        pin (A) { direction : input; capacitance : 0.001; }
+        pin (Y) { direction : output; function : "A"; }
+    }
+}
+}]
+    ::reliq::threestate::main sky130hd -lib $file -dir [file join [temporaryDirectory] main-plain]
+} -returnCodes error -match glob -result {three-state check: */plain.lib holds no cell with a three-state output}
+
+test own-check-read "QA reads an arc's verdict from the check's file, a miss in any item failing the arc" -body {
+    set file [scratch threestate.txt "# reliq three-state\ncell A-Z pass\ncell A-Z pass\ncell TE_B-Z pass\ncell TE_B-Z miss\n"]
+    set ctx [dict create kitname sky130hd threestate_file $file]
+    list [::reliq::qa::own_check $ctx {cell A-Z}] [::reliq::qa::own_check $ctx {cell TE_B-Z}]
+} -result {1 0}
+
+test own-check-garbled "a garbled line of the check's file fails naming the line" -body {
+    set file [scratch garbled.txt "cell A-Z pass\ncell A-Z maybe\n"]
+    ::reliq::qa::own_check [dict create kitname sky130hd threestate_file $file] {cell A-Z}
+} -returnCodes error -match glob -result {qa: */garbled.txt:2: 'cell A-Z maybe' is not CELL ARC pass|miss}
+
+test own-check-missing "a missing check file or arc fails" -body {
+    set file [scratch other.txt "cell A-Z pass\n"]
+    list [catch {::reliq::qa::own_check [dict create kitname sky130hd threestate_file /nonexistent/threestate.txt] {cell A-Z}} message] $message \
+        [catch {::reliq::qa::own_check [dict create kitname sky130hd threestate_file $file] {cell TE_B-Z}} message] [string match "*holds no result of cell TE_B-Z" $message]
+} -result {1 {qa: no /nonexistent/threestate.txt; run reliq three-state sky130hd first} 1 1}
+
+puts "threestate: Z capacitance against a second ngspice run (runs ngspice)"
+
+# ngspice's own integral of Z's source current, 100 ns after a ramp with TE_B high, for each
+# level of A and each edge, against the committed library's values
+test z-capacitance-second-run "Z's capacitance in the committed library equals ngspice's own integral within 1 %" -body {
+    set kit [::reliq::kit::load sky130hd]
+    set header [::reliq::liberty::header [dict get $kit liberty]]
+    set netlist [::reliq::paths::file extracted sky130_fd_sc_hd__ebufn_4]
+    set lines [list "* Z capacitance of ebufn_4 with the driver off" [::reliq::kit::deck_header $kit $header] ".include $netlist" \
+        ".option method=gear reltol=1e-4 chgtol=1e-17" "Vsupply vdd 0 {vdd}" "Vhigh high 0 {vdd}"]
+    foreach a {0 1} {
+        foreach {edge from to} {r 0 1 f 1 0} {
+            lappend lines "Vz$a$edge z$a$edge 0 pwl(0 {$from*vdd} 1n {$from*vdd} 1.2n {$to*vdd})" \
+                "X$a$edge [expr {$a ? "high" : "0"}] high 0 0 vdd vdd z$a$edge sky130_fd_sc_hd__ebufn_4"
+        }
+    }
+    lappend lines .control "tran 5p 101.2n 0 1n"
+    foreach name {0r 1r 0f 1f} {
+        lappend lines "let q$name = integ(-i(vz$name))" "meas tran c$name find q$name at=101.2n"
+    }
+    lappend lines .endc .end
+    set folder [file join [temporaryDirectory] zcap]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [::reliq::kit::spiceinit $kit]
+    close $channel
+    set log [exec sh -c "cd [list $folder] && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"]
+    foreach name {0r 1r 0f 1f} {
+        if {![regexp -line "^c$name\\s*=\\s*(\\S+)" $log -> charge]} {
+            error "ngspice gave no c$name: $log"
+        }
+        set charges($name) $charge
+    }
+    set vdd [dict get $header nom_voltage]
+    set rise [expr {(abs($charges(0r)) + abs($charges(1r))) / 2.0 / $vdd}]
+    set fall [expr {(abs($charges(0f)) + abs($charges(1f))) / 2.0 / $vdd}]
+    set library [::reliq::liberty::file_cell [::reliq::paths::file committed_lib sky130hd] sky130_fd_sc_hd__ebufn_4]
+    set capUnit [dict get [::reliq::liberty::header [::reliq::paths::file committed_lib sky130hd]] cap_unit]
+    set z [dict get $library pins Z]
+    puts [format "threestate: Z with the driver off: ngspice integral %.4g fF rise, %.4g fF fall; library %.4g fF, %.4g fF" \
+        [expr {$rise * 1e15}] [expr {$fall * 1e15}] [expr {[dict get $z rise_capacitance] * $capUnit * 1e15}] [expr {[dict get $z fall_capacitance] * $capUnit * 1e15}]]
+    list [expr {abs([dict get $z rise_capacitance] * $capUnit / $rise - 1) < 0.01}] [expr {abs([dict get $z fall_capacitance] * $capUnit / $fall - 1) < 0.01}]
+} -result {1 1}
+
 finish

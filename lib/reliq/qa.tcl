@@ -928,7 +928,7 @@ proc ::reliq::qa::passed_arcs {ctx} {
 # Whether the own check of the three-state tables passed every item of an arc {cell pin-output},
 # from the result file that reliq three-state writes. A missing or garbled file is an error.
 proc ::reliq::qa::own_check {ctx key} {
-    set file [::reliq::threestate::result_file [dict get $ctx kitname]]
+    set file [expr {[dict exists $ctx threestate_file] ? [dict get $ctx threestate_file] : [::reliq::threestate::result_file [dict get $ctx kitname]]}]
     if {![file isfile $file]} {
         error "qa: no $file; run reliq three-state [dict get $ctx kitname] first"
     }
