@@ -80,9 +80,10 @@ Findings of the first review
    * - R7
      - A missed kit median would take the only corner out of the library and stop the proofs.
      - high
-     - The risk came true: the measured library misses the kit median (19.35 %). The measured
-       library (every characterized cell) is kept apart from the released one (cells not
-       withheld), and the proofs and the Yosys test read the measured one. Dropping the only
+     - The risk came true: the measured library misses the kit median (19.35 %, and 19.64 % with
+       ebufn_4 at commit c696245). The measured library (every characterized cell) is kept apart
+       from the released one (cells not withheld), and the proofs and the Yosys test read the
+       measured one. Dropping the only
        corner's lib was tried first: signoff stops every model check with "no [[corner]] has a
        lib", and with a lib of no cell it stops logic and arcs with "the check judged nothing".
        The configuration therefore names no lib and sets ``models.no_liberty`` (finding R38), and

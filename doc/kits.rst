@@ -50,6 +50,7 @@ withheld            cells left out of the released library, each with its reason
 qa_cells            cells whose shipped tables QA judges, the first driver first
 qa_drives           per QA cell, the driver whose case nets it drives (every net when absent)
 qa_sample_nets      the nets of the QA sample that CI runs
+disable_resistance  per three-state cell, the resistor of its disable fixture in ohms
 sta_warnings        per shipped Liberty file, the warnings that OpenSTA prints on reading it
 =================== ==========================================================================
 
@@ -153,6 +154,10 @@ drivers carry the driver's suffix (``line_long_a221oi``, ``line_long_buf8``), an
 instantiates the driver cell that its net was sized for. The wire values of ``setRC.tcl`` are in
 the units of the platform's Liberty (kOhm and pF per um for sky130 and IHP, kOhm and fF for
 ASAP7), and the generator prints its figures in the Liberty's time and capacitance units.
+On sky130hd, mux2i_1's nets keep their plain names and ebufn_4's end in ``_ebufn``. The load of a
+net whose driver has a three-state output also counts that output's own capacitance, because
+OpenSTA adds it to the net (4.661 fF in the shipped ebufn_4). Without it two_pin_ebufn (3.15 fF)
+would fall below the first load index of 5.161 fF.
 
 Metal1 of IHP and M1 of ASAP7 have a capacitance of 1e-10 in ``setRC.tcl``, a placeholder, so the
 resistive nets use Metal2 and M2.
@@ -166,7 +171,11 @@ driver             stronger edge load index     receivers' slew index most resis
 sg13g2_a221oi_1    7015 Ohm      1 to 300 fF    18.6 to 2507 ps       inline, 24.0 %     2.44 ns
 sg13g2_buf_8       476 Ohm       1 to 2400 fF   18.6 to 2507 ps       near_far, 122 %    0.160 ns
 BUFx4_ASAP7_75t_SL 857 Ohm       2.88 to 184 fF 5 to 320 ps           inline, 895 %      288 ps
+ebufn_4            5706 Ohm      5.16 to 96 fF  10 to 5000 ps         inline, 104 %      1.42 ns
 ================== ============= ============== ===================== ================== ==========================
+
+The ebufn_4 row comes from ``tclsh tools/gen_nets.tcl sky130hd`` on 2026-12-20 at commit c208090,
+which wrote its eleven nets and left mux2i_1's unchanged.
 
 The sink slew estimate follows each kit's slew thresholds (ln 4 of the Elmore delay for 20-80 %,
 ln 9 for 10-90 %). The slew rule refuses the cases of finding R5. In ``tests/kits.test``,

@@ -231,7 +231,7 @@ sky130hd
 ~~~~~~~~
 
 ``signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs -v`` on 2026-12-20 passed
-liberty (16 items), logic (4) and arcs (145) on the measured library. After the unconditional
+liberty (16 items), logic (4) and arcs (145) on the measured library of four cells. After the unconditional
 groups were split by sense (finding T7) it passed arcs with 153 items. The worst delay or transition
 of each cell against signoff's own ngspice runs was:
 
@@ -245,23 +245,49 @@ nand2_1           +1.31 %  B to Y, fall transition between points, slew 844 ps, 
 buf_1             -0.33 %  fall transition between points, slew 152 ps, load 0.81 fF
 ================= ======== ==================================================================
 
-``signoff run signoff/sky130hd_measured.toml --only reference -v`` on the same library gave a kit
-median of 19.35 % against 10 %, over 5,192 entries, with cell medians of 15.8 % (mux2i_1),
-33.3 % (inv_1), 26.3 % (nand2_1) and 10.7 % (buf_1). The measured tables agree with ngspice, so
-the shipped tables are at fault at those points. Read from that check's comparison file, the
-median signed error of the measured tables against the kit's was:
+With sky130_fd_sc_hd__ebufn_4 added, the same run on 2026-12-20 at commit c696245 passed liberty
+(19 items) and logic (5), and its arcs check passed 163 of 175 items. The 12 others are delay and
+slew items of ebufn_4's Z tables, which that check loads with the index as the external capacitor
+(above), and they stay open under the two ``tool:`` rows. The other cells' tables were those of the
+earlier run, unchanged to the last digit. ``reliq three-state sky130hd`` at the same commit passed
+40 of 40 items of ebufn_4:
 
-========= ========== ========== ================ ================
-cell      cell_rise  cell_fall  rise_transition  fall_transition
-========= ========== ========== ================ ================
-mux2i_1   -2.9 %     -22.2 %    +0.3 %           -29.9 %
-inv_1     +47.0 %    -24.5 %    +62.5 %          -31.1 %
-nand2_1   +23.0 %    -22.0 %    +31.1 %          -26.2 %
-buf_1     +0.3 %     +3.1 %     +14.9 %          -18.6 %
-========= ========== ========== ================ ================
+=========================== ===== ==================================================================
+tables                      items worst
+=========================== ===== ==================================================================
+A to Z                      16    0.149 of the bound, fall transition, slew 3859 ps, load 67.7 fF
+                                  (352.71 ps against 350.10 ps)
+TE_B to Z, enable           16    0.788 of the bound, fall transition, slew 3859 ps, load 8.56 fF
+                                  (76.30 ps against 73.41 ps)
+TE_B to Z, disable          8     0.240 of the bound, rise delay, slew 3859 ps, load 8.56 fF
+                                  (1692.39 ps against 1712.92 ps)
+=========================== ===== ==================================================================
 
-The kit's falls are slower than ngspice in every cell, and the rises of inv_1 and nand2_1 faster.
-Every cell is therefore withheld and the released library holds none.
+Z measured 7.756 fF on a rise and 7.684 fF on a fall with the driver off, where the kit ships
+4.661 fF.
+
+``signoff run signoff/sky130hd_measured.toml --only reference -v`` at commit c696245 gave a kit
+median of 19.64 % against 10 %, over 5,752 entries, with cell medians of 15.8 % (mux2i_1),
+26.2 % (ebufn_4, 560 entries of A to Z and the enable arcs), 33.3 % (inv_1), 26.3 % (nand2_1)
+and 10.7 % (buf_1). Before ebufn_4 was added, the kit median was 19.35 % over 5,192 entries. The
+measured tables agree with ngspice, so the shipped tables are at fault at those points. Read from
+that check's comparison file, the median signed error of the measured tables against the kit's
+was:
+
+================= ========== ========== ================ ================
+cell              cell_rise  cell_fall  rise_transition  fall_transition
+================= ========== ========== ================ ================
+mux2i_1           -2.9 %     -22.2 %    +0.3 %           -29.9 %
+ebufn_4, A to Z   -26.9 %    +4.1 %     -38.0 %          -6.1 %
+ebufn_4, enable   -23.2 %    +6.1 %     -38.2 %          -28.1 %
+inv_1             +47.0 %    -24.5 %    +62.5 %          -31.1 %
+nand2_1           +23.0 %    -22.0 %    +31.1 %          -26.2 %
+buf_1             +0.3 %     +3.1 %     +14.9 %          -18.6 %
+================= ========== ========== ================ ================
+
+The kit's falls are slower than ngspice in every cell but ebufn_4, and the rises of inv_1 and
+nand2_1 faster. The kit's ebufn_4 rises are slower. Every cell is therefore withheld and the
+released library holds none.
 
 The withheld corner is a finding about the shipped tables. The row
 ``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` in ``signoff/pending`` gives its kit median with
@@ -325,6 +351,13 @@ test                           what it checks
                                and a cell whose output is held low, which fails the run and
                                leaves both earlier libraries as they were
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
+``tests/threestate.test``      three-state arcs of ebufn_4 and of an active-high enable, the
+                               check's points off the grid, the bound just past and inside its
+                               limit, the worst item in both orders, garbled items, the disable
+                               delay by hand, a fixture that the driver cannot hold, and the
+                               shipped scalar disable tables
+``reliq three-state KIT``      the three-state tables against a second ngspice run between grid
+                               points (run by CI for sky130hd)
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,
                                gzipped and garbled gzip files, missing semicolons, kits of two
                                files (a cell in both or in none, headers that disagree)

@@ -24,9 +24,10 @@ and this guide use both words in exactly this sense, and the verdicts are counte
 ============== ==================================================================================
 part           source
 ============== ==================================================================================
-cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, inv_1 and nand2_1 of sky130hd, and
-               a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2)
-arcs, states   every sensitizing side state of each input, from the cell's function
+cells          ``qa_cells`` of ``kits/KIT.tcl`` (mux2i_1, ebufn_4, inv_1 and nand2_1 of sky130hd,
+               and a221oi_1, buf_8, inv_1 and nand2_1 of sg13g2)
+arcs, states   every sensitizing side state of each input, from the cell's function, and the
+               enable arcs of a three-state output (below)
 edges          both input edges, so both output edges
 nets           the nets of the committed SPEF files in ``tests/cases/KIT`` that the cell drives
 receivers      the cell that ``NET.v`` places at each sink, which must be one of the kit's
@@ -36,17 +37,38 @@ input slews    the first, the middle and the last entry of the kit's own slew in
                shipped table is read on its rows
 ============== ==================================================================================
 
-A kit without ``qa_drives`` has every cell drive every net, as sky130hd does. A kit with several
-drivers gives in ``qa_drives`` the driver whose nets each cell drives, and QA reads the driver of
-each net from its ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2,
-a221oi_1 drives its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load
-index of a221oi_1 (1 fF to 0.3 pF), so they drive the nets that were sized for that range. A point
+A kit without ``qa_drives`` has every cell drive every net. A kit with several drivers gives in
+``qa_drives`` the driver whose nets each cell drives, and QA reads the driver of each net from its
+``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2, a221oi_1 drives
+its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load index of a221oi_1
+(1 fF to 0.3 pF), so they drive the nets that were sized for that range. On sky130hd, mux2i_1,
+inv_1 and nand2_1 drive mux2i_1's eleven nets, and ebufn_4 drives its own eleven, whose names end
+in ``_ebufn`` and whose load counts the shipped Z capacitance, as OpenSTA does. A point
 whose C_eff leaves the measured load index is reported apart, as below. The report lists the nets
 of each cell.
 
 The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
-that the cell drives, with both edges: line_long and comb on sky130hd, and line_long_a221oi and
-comb_buf8 on sg13g2.
+that the cell drives, with both edges: line_long, comb and line_long_ebufn on sky130hd, and
+line_long_a221oi and comb_buf8 on sg13g2.
+
+Three-state drivers
+~~~~~~~~~~~~~~~~~~~
+
+A driver with a three-state output (ebufn_4) is timed on two kinds of arc. The function's arc (A
+to Z) runs with the enable input in the state that drives Z (TE_B low), held by case analysis,
+and it has no ``when``. The enable arc (TE_B falling to Z) runs in each state of A, and its
+ngspice runs hold Z at the opposite rail until the input ramp starts, as the characterization
+does. STA keeps the unconditional arc of the point's sense, which for TE_B is the enable arc,
+because the disable arc has the other sense. Disable arcs are not timed, because a floating net
+has no delay for STA to predict.
+
+OpenSTA adds the driver's own Z capacitance to the net, and the measured tables are indexed the
+same way. The lumped run therefore places C_eff less the measured C_Z of the edge. A three-state
+arc serves as reference where signoff's arcs check passed it, or, for the items that a ``tool:``
+row of ``signoff/pending`` leaves open, where ``reliq three-state`` passed every item of the arc
+(it writes ``build/lib/KIT/threestate.txt``, and ``make qa`` runs it first). The report's section
+"Three-state outputs" gives the shipped Z capacitance against the one measured with the driver
+off.
 
 Runs of a point
 ---------------
@@ -258,32 +280,35 @@ Results
 sky130hd
 ~~~~~~~~
 
-The figures below come from ``taskset -c 0,1,2 make qa`` with the run line ``reliq qa sky130hd,
-2026-12-20 05:05:25 UTC, commit 84237f8, case inputs 9e163ddec9ba``. ``taskset -c 3,4,5,6 make
-qa`` at commit d07b9be, after QA learned kits of several drivers and Liberty files, gave the same
-verdict and part counts (run line ``reliq qa sky130hd, 2026-12-20 07:06:35 UTC, commit d07b9be,
-case inputs 9e163ddec9ba``, now in ``reports/qa_sky130hd.md``). It took 5 min 39 s on 4 cores.
-The whole target took 5 min 10 s on 3 cores, of which the sweep took 2 min 30 s. It ran 594
-points (3,672 rows) in 1,782 ngspice runs at 0.168 s of ngspice time each, with 27 s of STA. No
-point failed and no point was reported apart.
+The figures of mux2i_1, inv_1 and nand2_1 below come from ``taskset -c 0,1,2 make qa`` with the
+run line ``reliq qa sky130hd, 2026-12-20 05:05:25 UTC, commit 84237f8, case inputs
+9e163ddec9ba``. It ran 594 points (3,672 rows) in 1,782 ngspice runs at 0.168 s of ngspice time
+each, with 27 s of STA. ``taskset -c 5,6,7 make qa`` at commit 63ec67c, with ebufn_4 added, gave
+the same verdict and part counts for those three cells (run line ``reliq qa sky130hd, 2026-12-20
+10:50:04 UTC, commit 63ec67c, case inputs 92ac0e1b92dc``, now in ``reports/qa_sky130hd.md``). That
+whole target took 8 min 40 s on 3 cores, of which the characterization took 192 s of wall time
+and the sweep 148 s of ngspice wall time and 35 s of STA. The sweep ran 726 points (4,488 rows) in
+2,178 ngspice runs at 0.203 s of ngspice time each. No point failed and no point was reported
+apart.
 
 =============== ======= ======= ============ ======= ============== ==============================
 run             agree   table   load_model   both    undetermined   commit of the run
 =============== ======= ======= ============ ======= ============== ==============================
 earlier release 211     2,442   72           921     26             a856c91 (the report at 66632ce)
-this release    168     2,454   46           978     26             84237f8
+three cells     168     2,454   46           978     26             84237f8
+with ebufn_4    251     2,915   54           1,242   26             63ec67c
 =============== ======= ======= ============ ======= ============== ==============================
 
 The parts were past the bound in these counts of rows:
 
-===================== ======
-part                  rows
-===================== ======
-driver table          3,432
-receiver capacitance  535
-net                   16
-receiver model        1,018
-===================== ======
+===================== ============= ============
+part                  three cells   ebufn_4
+===================== ============= ============
+driver table          3,432         725
+receiver capacitance  535           6
+net                   16            190
+receiver model        1,018         92
+===================== ============= ============
 
 The shipped driver tables are the main fault. Their falls are slower than ngspice, by a median
 of +31.5 % (inv_1), +40.3 % (mux2i_1) and +35.5 % (nand2_1) in delay and +48.5 % to +57.1 % in
@@ -305,6 +330,33 @@ tree_r2) and +3.1 % on rising delays (at most +10.4 %). Nets with many sinks sho
 
 The prima calculator gave the default calculator's values to the last printed digit on these NLDM
 libraries. The arnoldi calculator was up to 13.4 % away from them.
+
+ebufn_4 drives its own eleven nets, on its A to Z arc with TE_B low and on its enable arc from
+TE_B. Its findings per arc and output edge, as errors of the shipped STA against the full-net
+truth, are:
+
+============= ======= ============== ============== ========================================
+arc           output  delay median   slew median    verdicts (agree, table, load, both)
+============= ======= ============== ============== ========================================
+A to Z        fall    -5.34 %        +4.86 %        54, 115, 2, 33
+A to Z        rise    +29.7 %        +25.6 %        0, 120, 0, 84
+TE_B to Z     fall    -6.77 %        +26.3 %        0, 143, 4, 57
+TE_B to Z     rise    +26.8 %        +25.1 %        29, 83, 2, 90
+============= ======= ============== ============== ========================================
+
+The shipped rises are slower than ngspice by about 27 % to 30 % in delay and 25 % in slew, on both
+arcs, and the shipped enable falls have slews 26 % too slow. The driver table is past the bound in
+725 of 816 rows. The shipped Z capacitance is a fault of its own: 4.661 fF against 7.756 fF (rise)
+and 7.684 fF (fall) measured with the driver off, so OpenSTA puts 3 fF too little on every Z arc.
+On the smallest nets that is a quarter of the load.
+
+The net part of ebufn_4 is past the bound in 190 rows, 144 of them rising slews. With RELIQ's own
+tables, OpenSTA's default calculator gives ebufn_4's rising slews a median of 7.4 % (at most
+24.9 %) slower than the pin-capacitance truth, on every net. On two_pin_ebufn (574 Ohm of wire)
+the measured STA delay agrees with the truth to 0.1 ps at C_eff, while its slew of 397.5 ps is
+what the table gives at about 13 fF, not the 318 ps that it gives at C_eff (11.0 fF). The arnoldi
+calculator gives 394.7 ps there. The weak, two-stage rise of ebufn_4 is therefore a case where
+OpenSTA's slew through an RC net does not follow the cell's own table.
 
 sg13g2
 ~~~~~~

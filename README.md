@@ -15,16 +15,16 @@ RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`,
 
 | Kit | Cells | Worst against signoff's ngspice | Kit median against the shipped tables | Released |
 |---|---|---|---|---|
-| sky130hd | sky130_fd_sc_hd__mux2i_1, inv_1, nand2_1, buf_1 | 1.38 % | 19.35 % | no cell |
+| sky130hd | sky130_fd_sc_hd__mux2i_1, ebufn_4, inv_1, nand2_1, buf_1 | 1.38 % (ebufn_4's Z tables: 0.788 of the bound in RELIQ's own check) | 19.64 % | no cell |
 | sg13g2 | sg13g2_a221oi_1, buf_8, inv_1, nand2_1 | 4.30 % | 3.45 % | all four |
 
-The sky130hd figures come from the signoff runs on 2026-12-20 at commit e58d78d (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), and the reference check gave 19.346 % again at commit 9b0b020. The shipped sky130hd tables are at fault there, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library.
+The sky130hd figures come from the signoff runs on 2026-12-20 at commit c696245 (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`) and from `reliq three-state sky130hd` at the same commit. signoff's arcs check loads a three-state output with the table's index as the external capacitor, while OpenSTA and RELIQ's tables count the pin's own capacitance in the index, so the Z delay and slew items of ebufn_4 stay open in two `tool:` rows of `signoff/pending`, and RELIQ's own check of the Z tables between grid points stands in for them (40 of 40 items within the bound, `doc/liberty.rst`). The shipped sky130hd tables are at fault, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library.
 
 This release covers two kits. The kit settings are in `kits/KIT.tcl`, and wire resistance and capacitance come from the flow's `platforms/PLATFORM/setRC.tcl`.
 
 | Kit | Library and corner | Drivers and arcs of the benches | Receivers |
 |---|---|---|---|
-| sky130hd | `sky130_fd_sc_hd` at `ss_n40C_1v28` (1.28 V, -40 C) | `sky130_fd_sc_hd__mux2i_1`, A0 to Y with S=0 and A1=0 | `sky130_fd_sc_hd__inv_1` |
+| sky130hd | `sky130_fd_sc_hd` at `ss_n40C_1v28` (1.28 V, -40 C) | `sky130_fd_sc_hd__mux2i_1`, A0 to Y with S=0 and A1=0, and `sky130_fd_sc_hd__ebufn_4`, A to Z with TE_B=0 | `sky130_fd_sc_hd__inv_1` |
 | sg13g2 | `sg13g2_stdcell` at `slow_1p08V_125C` (1.08 V, 125 C) | `sg13g2_a221oi_1`, A1 to Y with A2=1 and B1, B2, C1 at 0, and `sg13g2_buf_8`, A to X | `sg13g2_inv_1` (and `sg13g2_nand2_1`, which no case net uses yet) |
 
 Each case net is driven by the driver that it was sized for, as its `NET.v` says. The kit ASAP7 has a kit file and case nets, but no measured library yet.
@@ -63,7 +63,7 @@ With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` t
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
-`make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd and sg13g2) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs the fixed QA sample (one arc of each cell on two nets, both edges) and prints the bench figures. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
+`make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd and sg13g2) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
 The whole `.ci/run` of a clean clone of commit b51c48c, run on 2026-12-20 as `taskset -c 3,4 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 871 s (14 min 31 s) on 2 cores, where the plan allows 45 minutes. It passed 1,091 tests and steps, with these step times:
 
@@ -142,8 +142,9 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | macromodel | `macro` and `extract`, then the transient bench |
 | proofs | `macro` and `extract`, then both benches |
 | arcs | `lib`, then signoff's liberty, logic and arcs checks of the measured library |
-| qa | `arcs`, then the QA sweep and `reports/qa_KIT.md` |
-| qa-sample | `arcs`, then the QA sample that CI runs |
+| three-state | `lib`, then `reliq three-state KIT`, the check of the three-state tables between grid points |
+| qa | `arcs` (and `three-state` for sky130hd), then the QA sweep and `reports/qa_KIT.md` |
+| qa-sample | `arcs` (and `three-state` for sky130hd), then the QA sample that CI runs |
 | unit | runs every `tests/*.test` file with `tests/all.tcl` |
 | test | the whole CI job, `tests/run_ci.tcl` |
 | bench | speed benchmark of moments and fit on the generator's 20,000-node tree (5 ports) and on a random 20,000-node tree with 8 sinks, and ngspice on a 2,000-node net against its macromodel |
@@ -155,7 +156,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 
 | Path | Contents |
 |---|---|
-| `tests/cases/KIT/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`, and sg13g2's nets carry the suffix of their driver, `_a221oi` or `_buf8`) |
+| `tests/cases/KIT/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`, sg13g2's nets carry the suffix of their driver, `_a221oi` or `_buf8`, and sky130hd's nets of ebufn_4 the suffix `_ebufn`) |
 | `tests/fixtures/KIT/lfsr_acc.spef`, `.v` | routed SPEF and netlist of the project's own design on each kit, made as `tests/fixtures/flow/README.md` says |
 | `build/KIT/macro/NET.sub` | the macromodel of each net, its file name made reversible by `%XX` for every character other than a letter, digit, `_` or `-` |
 | `build/KIT/macro/run.done` | the marker of the last run of `make macro` that modelled every net; a bench refuses a model of any other run |
@@ -165,6 +166,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 | `build/lib/KIT/sample/` | the libraries of the CI sample's cells alone |
 | `liberty/reliq_KIT_CORNER.lib` | the committed library, written by `make lib`: the measured library, which for sg13g2 is also the released one |
 | `build/KIT/runs/char/` | the run folders of the characterization |
+| `build/lib/KIT/threestate.txt` | the verdict of every item of the last `reliq three-state KIT`, which QA reads |
 | `build/qa/KIT/points.csv`, `hist_QUANTITY_EDGE.png` | every row of the last good `make qa` and its histograms per quantity and output edge |
 | `build/qa/KIT/reliq_receivers_KIT_CORNER.lib` | the measured receivers under the prefix `reliq_receiver_`, which QA links with the shipped driver |
 | `build/qa/KIT/failed/` | what a failed `make qa` measured and every failed point with its message |
