@@ -397,8 +397,15 @@ test kit-drivers-derived {the first of drivers gives driver and driver_arc} -bod
     list [dict get $kit driver] [dict get $kit driver_arc] [dict keys [::reliq::kit::drivers $kit]]
 } -result {c1 {from A to Y sense negative_unate side {}} {c1 c2}}
 test kit-drivers-single {a kit with driver and driver_arc alone gives them as its one driver} -body {
-    ::reliq::kit::drivers [::reliq::kit::load sky130hd]
-} -result {sky130_fd_sc_hd__mux2i_1 {from A0 to Y sense negative_unate side {S 0 A1 0}}}
+    ::reliq::kit::drivers [::reliq::kit::load_file nokit [kit_file single {
+        {dict set kit name nokit}
+        {dict set kit driver c1}
+        {dict set kit driver_arc {from A to Y sense negative_unate side {B 0}}}
+    }]]
+} -result {c1 {from A to Y sense negative_unate side {B 0}}}
+test kit-drivers-sky130hd {sky130hd's drivers are mux2i_1 and ebufn_4, the latter with TE_B low} -body {
+    dict get [::reliq::kit::drivers [::reliq::kit::load sky130hd]]
+} -result {sky130_fd_sc_hd__mux2i_1 {from A0 to Y sense negative_unate side {S 0 A1 0}} sky130_fd_sc_hd__ebufn_4 {from A to Z sense positive_unate side {TE_B 0}}}
 test kit-drivers-conflict {a driver that is not the first of drivers} -body {
     ::reliq::kit::load_file nokit [kit_file conflict {
         {dict set kit name nokit}

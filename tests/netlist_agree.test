@@ -68,7 +68,7 @@ test cases-agree "every committed case SPEF agrees with the NET.v beside it" -bo
         puts "netlist_agree: [file tail $spef] and [file rootname [file tail $spef]].v: [dict get $counts nets] nets, [dict get $counts pins] pins"
     }
     list [dict size $result] [dict get $result [file join $cases fork.spef]]
-} -result {10 {nets 1 pins 3 module fork}}
+} -result {20 {nets 1 pins 3 module fork}}
 
 puts "netlist_agree: a SPEF that the netlist does not hold is refused, naming both files"
 

@@ -101,7 +101,7 @@ proc folder {dir} {
 puts "nets: committed cases"
 test cases-list {every case net is committed} -body {
     set nets
-} -result {comb coupled_a coupled_b fork inline line_long line_short near_far tree_r1 tree_r2 two_pin}
+} -result {comb comb_ebufn coupled_a coupled_b coupled_a_ebufn coupled_b_ebufn fork fork_ebufn inline inline_ebufn line_long line_long_ebufn line_short line_short_ebufn near_far near_far_ebufn tree_r1 tree_r1_ebufn tree_r2 tree_r2_ebufn two_pin two_pin_ebufn}
 test cases-paths-nets {the project's net list is the *D_NET list} -body {
     ::reliq::paths::nets $kit_name
 } -result $nets
@@ -328,7 +328,7 @@ test generator-deterministic {two runs write equal files} -body {
     set a [folder $one]
     set b [folder $two]
     list [dict size $a] [expr {$a eq $b}]
-} -result {31 1}
+} -result {62 1}
 
 test generator-committed {committed cases match a fresh run, file for file} -body {
     set fresh [folder [file join $work one]]
@@ -794,7 +794,7 @@ proc pin_caps {sp} {
     set result {}
     set first 1
     foreach pin [dict get $sp pins] {
-        set cell [dict get $kit [expr {$first ? "driver" : "receiver"}]]
+        set cell [expr {$first ? [::reliq::paths::driver_of $kit_name [dict get $sp name]] : [dict get $kit receiver]}]
         dict set result $pin [liberty_pin $cell [lindex [split $pin :] 1]]
         set first 0
     }

@@ -145,6 +145,18 @@ test library-cells "the three-state pins of a library are found, and only those"
     list [dict keys $found] [dict keys [dict get $found tbuf]] [dict get $found tbuf Z three_state] [dict get $found tbuf Z rise_capacitance]
 } -result {tbuf Z !EN 0.0071}
 
+puts "threestate: QA points of a three-state driver"
+
+test qa-points "QA times ebufn_4's A to Z with TE_B held low and its enable arcs, and no disable arc" -body {
+    set kit [::reliq::kit::load sky130hd]
+    set ctx [dict create kit $kit liberty [::reliq::liberty::header [dict get $kit liberty]] options {-slews 1 -arcs all} \
+        cells sky130_fd_sc_hd__ebufn_4 cell_nets {sky130_fd_sc_hd__ebufn_4 two_pin_ebufn}]
+    lmap point [::reliq::qa::points $ctx] {
+        list [dict get $point pin] [dict get $point type] [::reliq::qa::held $point] [dict get $point when] \
+            [dict get $point sense] [dict get $point input] [dict get $point edge]
+    }
+} -result {{A combinational {TE_B 0} - positive_unate rise rise} {A combinational {TE_B 0} - positive_unate fall fall} {TE_B three_state_enable {A 0} - negative_unate fall fall} {TE_B three_state_enable {A 1} - negative_unate fall rise}}
+
 puts "threestate: the own check's inputs"
 
 test main-no-library "the check of a library that does not exist fails naming it" -body {

@@ -1035,6 +1035,9 @@ proc ::reliq::bench::points {ctx info} {
 # and a load in SI units, both clamped into the table's index, in seconds. Only a window is
 # sized from it.
 proc ::reliq::bench::table_window {ctx edge slew load} {
+    if {![dict exists $ctx kit liberty] || ![dict exists $ctx driver cell]} {
+        return 0.0
+    }
     set driver [dict get $ctx driver]
     set files [dict get $ctx kit liberty]
     set liberty [::reliq::liberty::header $files]

@@ -163,7 +163,13 @@ proc ::reliq::qa::context {kitname options} {
     }
     dict set ctx nets $nets
     dict set ctx net_files $files
-    dict set ctx cell_nets [cell_nets $kit [dict get $ctx cells] $nets $files]
+    # A case folder of its own (a crafted net) has every cell drive every net, because its NET.v
+    # need not instantiate one of the kit's drivers.
+    set driving $kit
+    if {[dict get $ctx cases] ne [file normalize [::reliq::paths::file cases $kitname]]} {
+        set driving [dict remove $kit qa_drives]
+    }
+    dict set ctx cell_nets [cell_nets $driving [dict get $ctx cells] $nets $files]
     ::reliq::netlist::agree_beside [lsort -unique [dict values $files]] [dict get $kit liberty]
 
     # read every net once, in file order
