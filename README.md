@@ -59,22 +59,25 @@ Then these commands, run from the project's root, do the main job of each kit an
     make qa KIT=sg13g2
     make test
 
-With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print).
+With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. With ebufn_4 added, `taskset -c 5,6,7 make qa` (3 cores) at commit 63ec67c took 8 min 40 s, of which the characterization of the five cells took 192 s of wall time and the QA sweep 148 s of ngspice wall time and 35 s of STA. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print).
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
 `make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd and sg13g2) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
-The whole `.ci/run` of a clean clone of commit b51c48c, run on 2026-12-20 as `taskset -c 3,4 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 871 s (14 min 31 s) on 2 cores, where the plan allows 45 minutes. It passed 1,091 tests and steps, with these step times:
+The whole `.ci/run` of a clean clone of commit 5fd6c8c, run on 2026-12-20 as `taskset -c 5,6 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 1,052 s (17 min 32 s) on 2 cores, where the plan allows 45 minutes. It passed 1,192 tests and steps, with these step times:
 
 | Step | sky130hd | sg13g2 |
 |---|---|---|
-| `make lib-sample` | 202 s | 100 s |
-| unit tests (both kits) | 371 s | |
-| `make macro` | 4 s | 12 s |
-| `signoff run signoff/KIT.toml` | 47 s | 67 s |
-| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 8 s | 14 s |
-| QA sample | 25 s | 14 s |
+| `make lib-sample` | 190 s | 104 s |
+| unit tests (both kits) | 404 s | |
+| `make macro` | 11 s | 11 s |
+| `signoff run signoff/KIT.toml` | 130 s | 113 s |
+| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 14 s | 15 s |
+| `reliq three-state KIT` | 6 s | |
+| QA sample | 38 s | 16 s |
+
+The sky130hd sign-off run grew from 47 s at commit b51c48c, because its macromodel bench now also drives ebufn_4's eleven nets (176 points in all).
 
 ## Sign-off
 
