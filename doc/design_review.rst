@@ -54,7 +54,9 @@ Findings of the first review
        slew items of ebufn_4 that miss stay open in two ``tool:`` rows, and ``reliq three-state``
        stands in for them. The case nets of ebufn_4 count C_Z in their load.
      - ``tests/threestate.test`` (arcs-ebufn, intervals-off-grid, lookup-check-point,
-       judge-past-limit, judge-floor, judge-worst-orders, judge-garbled); ``reliq three-state
+       judge-past-limit, judge-floor, judge-worst-orders, judge-garbled, main-planted-table,
+       z-capacitance-second-run, qa-points); ``tests/qa.test`` (ceff-three-state,
+       ceff-three-state-below); ``reliq three-state
        sky130hd`` on 2026-12-20 at commit c696245 (40 of 40 items, ``doc/liberty.rst``); the
        rows ``sky130hd_measured:arcs:sky130_fd_sc_hd__ebufn_4/ss_n40C_1v28/delay/*`` and
        ``.../slew/*``.

@@ -75,7 +75,7 @@ timing_type                 from              how it is measured
                                               before the input ramp, and then driven to A's level
                                               (A high gives cell_rise, A low cell_fall)
 ``three_state_disable``     TE_B rising       on the fixture below, to a move of Z by 10 % of the
-                                              supply; rise is 0 to Z and fall is 1 to Z, as
+                                              supply. Rise is 0 to Z and fall is 1 to Z, as
                                               Liberty defines them
 =========================== ================= ===================================================
 
@@ -354,8 +354,10 @@ test                           what it checks
 ``tests/threestate.test``      three-state arcs of ebufn_4 and of an active-high enable, the
                                check's points off the grid, the bound just past and inside its
                                limit, the worst item in both orders, garbled items, the disable
-                               delay by hand, a fixture that the driver cannot hold, and the
-                               shipped scalar disable tables
+                               delay by hand, a fixture that the driver cannot hold, the
+                               shipped scalar disable tables, the committed library with A to Z
+                               cell_rise 6 % slow (which fails the check) and unchanged (which
+                               passes), and Z's capacitance against ngspice's own integral
 ``reliq three-state KIT``      the three-state tables against a second ngspice run between grid
                                points (run by CI for sky130hd)
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,

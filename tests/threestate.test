@@ -192,6 +192,31 @@ test own-check-missing "a missing check file or arc fails" -body {
         [catch {::reliq::qa::own_check [dict create kitname sky130hd threestate_file $file] {cell TE_B-Z}} message] [string match "*holds no result of cell TE_B-Z" $message]
 } -result {1 {qa: no /nonexistent/threestate.txt; run reliq three-state sky130hd first} 1 1}
 
+puts "threestate: the check on a library with a wrong table (runs ngspice)"
+
+# The committed library with ebufn_4's A to Z cell_rise 6 % slow everywhere must fail the check,
+# and the same library unchanged must pass it.
+test main-planted-table "a Z table 6 % off fails the check and names its items, the committed one passes" -body {
+    set committed [::reliq::paths::file committed_lib sky130hd]
+    set text [::reliq::util::read_file $committed]
+    set start [::reliq::liberty::find_cell $text sky130_fd_sc_hd__ebufn_4]
+    set at [string first {cell_rise ("delay_sky130_fd_sc_hd__ebufn_4")} $text $start]
+    set open [string first "values (" $text $at]
+    set close [string first ");" $text $open]
+    set values [string range $text $open $close]
+    set scaled [regsub -all {[0-9]+\.[0-9]+(?:e[-+]?[0-9]+)?} $values {[format %.7g [expr {\0 * 1.06}]]}]
+    set text [string replace $text $open $close [subst -nobackslashes -novariables $scaled]]
+    set planted [scratch planted.lib $text]
+    set results {}
+    foreach {name file} [list planted $planted committed $committed] {
+        set code [::reliq::threestate::main sky130hd -lib $file -dir [file join [temporaryDirectory] check-$name] \
+            -result [file join [temporaryDirectory] $name.txt]]
+        set misses [regexp -all -line {^\S+ A-Z miss$} [::reliq::util::read_file [file join [temporaryDirectory] $name.txt]]]
+        lappend results $code $misses
+    }
+    set results
+} -result {1 4 0 0}
+
 puts "threestate: Z capacitance against a second ngspice run (runs ngspice)"
 
 # ngspice's own integral of Z's source current, 100 ns after a ramp with TE_B high, for each

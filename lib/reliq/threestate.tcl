@@ -99,12 +99,18 @@ proc ::reliq::threestate::arc_of {plan timing edge} {
 # the output's own capacitance that the library states. Returns 0 when every item passes.
 proc ::reliq::threestate::main {kitname args} {
     set options [dict merge [dict create -lib [::reliq::paths::file measured_lib $kitname] \
-        -dir [file join [::reliq::paths::file run_dir $kitname threestate]]] $args]
+        -dir [file join [::reliq::paths::file run_dir $kitname threestate]] -result [result_file $kitname]] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-lib -dir -result}} {
+            error "three-state check: unknown option $key (known: -lib -dir -result)"
+        }
+    }
     set file [dict get $options -lib]
     if {![file isfile $file]} {
         error "three-state check: no library $file (run make lib)"
     }
-    file delete -force [result_file $kitname]
+    set target [dict get $options -result]
+    file delete -force $target
     set ctx [::reliq::characterize::context $kitname [list -dir [dict get $options -dir]]]
     set timeUnit [dict get $ctx liberty time_unit]
     set capUnit [dict get $ctx liberty cap_unit]
@@ -206,7 +212,6 @@ proc ::reliq::threestate::main {kitname args} {
     foreach item $items arc $arcs {
         lappend lines [list {*}$arc [expr {[dict get [dict get $result ratios] [lindex $item 0]] <= 1.0 ? "pass" : "miss"}]]
     }
-    set target [result_file $kitname]
     file mkdir [file dirname $target]
     ::reliq::util::write_atomic $target [join $lines \n]\n
     puts "three-state: wrote [::reliq::macromodel::relative $target]"
