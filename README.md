@@ -122,6 +122,7 @@ The make targets call `bin/reliq`, which you can also run directly, for example 
 | `reliq lib KIT --sample` | characterizes the kit's `lib_sample` cells, compares them with the committed library, and lays them over a copy of it as the measured and released libraries of the build | ngspice |
 | `reliq bench yparam KIT ?OPTION VALUE ...?` | the y-parameter proof bench; the options are `-nets`, `-dir`, `-macro_dir` and `-spice_dir` | ngspice |
 | `reliq bench macromodel KIT ?OPTION VALUE ...?` | the transient proof bench, with the same options | ngspice |
+| `reliq three-state KIT ?--lib FILE?` | checks every table of the three-state outputs of the measured library (or FILE) against a second ngspice run between grid points, and exits non-zero when an item misses | ngspice |
 | `reliq qa KIT ?--sample?` | the QA of the shipped tables, or the fixed sample that CI runs | ngspice, sta, gnuplot |
 | `reliq benchmark ?NODES? ?SPICE_NODES?` | the speed benchmark of `make bench` | ngspice |
 | `reliq check KIT ?TOOL ...?` | checks the kit and the named tools, as every make target does first | the named ones |
