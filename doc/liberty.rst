@@ -30,11 +30,11 @@ Cells and arcs
 --------------
 
 The cells are ``lib_cells`` of ``kits/KIT.tcl``: for sky130hd, sky130_fd_sc_hd__mux2i_1,
-sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1, for sg13g2,
-sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1, and for ASAP7,
-BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL and NAND2xp5_ASAP7_75t_SL. sky130's buffer is there because
-Yosys's ``abc`` stops on a library without one, and sg13g2's buf_8 and ASAP7's BUFx4 serve the
-same end. From the
+sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and
+sky130_fd_sc_hd__buf_1, for sg13g2, sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and
+sg13g2_nand2_1, and for ASAP7, BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL and NAND2xp5_ASAP7_75t_SL.
+sky130's buffer is there because Yosys's ``abc`` stops on a library without one, and sg13g2's
+buf_8 and ASAP7's BUFx4 serve the same end. From the
 kit's Liberty RELIQ reads only the pins, each output's function and the range of the timing
 indices. The arcs come from the function: for every input and every state of the other inputs,
 the output follows the input if its two values differ, with a positive or negative sense.
@@ -63,6 +63,82 @@ ASAP7's shipped tables were characterized with the driver waveform ``PreDriver20
 input pin names in ``driver_waveform_rise`` and ``driver_waveform_fall``. RELIQ's ASAP7 library
 takes the kit's units (ps and fF) and slew thresholds (10 % and 90 %), and states its own
 straight ramp over the kit's slew index (5 ps to 320 ps). Its input pins name no waveform.
+
+Three-state cells
+-----------------
+
+A pin with a ``three_state`` attribute in the kit's Liberty is a three-state output. On sky130hd
+that is Z of sky130_fd_sc_hd__ebufn_4, whose function is A and which floats while TE_B is high.
+RELIQ writes ``three_state`` on Z and three arc types:
+
+=========================== ================= ===================================================
+timing_type                 from              how it is measured
+=========================== ================= ===================================================
+``combinational``           A, TE_B low       as any other arc, with no ``when``, because TE_B is
+                                              held in the one state that drives Z
+``three_state_enable``      TE_B falling      Z is held at the opposite rail by a conductance that
+                                              is switched off over the half of the start delay
+                                              before the input ramp, and then driven to A's level
+                                              (A high gives cell_rise, A low cell_fall)
+``three_state_disable``     TE_B rising       on the fixture below, to a move of Z by 10 % of the
+                                              supply. Rise is 0 to Z and fall is 1 to Z, as
+                                              Liberty defines them
+=========================== ================= ===================================================
+
+A disabled output holds its charge, so a disable arc on a capacitor never crosses (design review
+finding R6). The disable fixture is a resistor from Z to the rail opposite its driven level, fed
+from a source of its own so that the supply's energy stays the cell's. Its value is
+``disable_resistance`` of the kit file, 200 kOhm for ebufn_4, and the library's header comment
+states it. The driver must hold Z within 10 % of its rail against the resistor, or the point
+fails. ebufn_4 holds Z at 7 mV and 1.234 V of 1.28 V. The delay runs from TE_B's threshold to a
+move of Z by 10 % of the supply from that level. At slow TE_B ramps the driver weakens before the
+threshold, so the fall table goes negative (as the kit's does at slews of 0.63 ns and above). The
+transition tables of a disable arc are the scalar 0, because Z has no edge of its own once it
+floats, and OpenSTA warns about a disable arc without them.
+
+Z's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are measured with the driver
+off. Z is driven by a ramp at the fourth grid slew with TE_B high, once per edge and level of A,
+and the charge over swing is read 100 ns after the edge. The far internal node of the off driver
+charges through a transistor in subthreshold, and about 1 nA still flows after 100 ns, but the
+charge then lies within 1 % of its value at 40 ns. Each edge's value is the mean over the levels
+of A.
+
+Load convention of three-state outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA adds a three-state output's own capacitance C_Z to the load of every arc of that output
+(10 fF on the net gives a ``total_output_net_capacitance`` of 14.661 fF with the shipped
+ebufn_4). The transistor Z node already carries C_Z. RELIQ therefore indexes every Z table by the
+external load plus C_Z, and places the index less C_Z (of the table's edge) as the capacitor in
+ngspice, so that OpenSTA gets the delay that ngspice gives (finding R4). The external loads run
+geometrically over the kit's index less the kit's own C_Z (0.5 fF to 91.56 fF), and the measured
+C_Z is added to them.
+
+signoff's arcs check uses the other convention. Its deck places the index as the external
+capacitor, as ``build/signoff/sky130hd_measured/models/sky130_fd_sc_hd__ebufn_4/ss_n40C_1v28/arcs1-0.sp``
+shows for the first index::
+
+    alter cload_z = 8.220243e-15
+
+The two conventions differ by C_Z, about 7.7 fF. On the measured ebufn_4 that put 12 of signoff's
+Z delay and slew items 6.7 % to 43.1 % away from the tables, the most at small loads. RELIQ keeps OpenSTA's convention, because OpenSTA is the tool
+whose delays the library serves. The Z delay and slew items of signoff's arcs check on ebufn_4 stay
+open in two rows of ``signoff/pending`` whose reason starts with ``tool:`` and quotes that deck
+line. CI accepts an open arcs item only where such a row names it.
+
+RELIQ's own check stands in for those items and for the disable arcs, which signoff does not
+simulate (it notes ``three_state_disable`` among the entry types that it leaves out)::
+
+    reliq three-state sky130hd      # or: make three-state
+
+It reads every table of each three-state output of the measured library and runs ngspice again
+with the same decks and fixtures at four points per table and edge: off the grid in both axes, the
+last slew interval with the first load interval, the first slew interval with the last load
+interval, and both last intervals, each at the geometric middle of its interval. Each capacitor is
+the point's load less the C_Z that the library states. The table's bilinear value must be within
+the larger of 5 % of the ngspice value and 2 ps. The command prints every item, exits non-zero when
+one misses, and writes the verdicts to ``build/lib/KIT/threestate.txt``, where QA reads which
+three-state arcs may serve as its reference.
 
 Simulation
 ----------
@@ -117,6 +193,7 @@ midpoints are dropped. This kept:
 cell              slews      loads
 ================= ========== =========
 mux2i_1           11         7
+ebufn_4           10         8
 inv_1             12         10
 nand2_1           11         8
 buf_1             8          7
@@ -168,7 +245,7 @@ sky130hd
 ~~~~~~~~
 
 ``signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs -v`` on 2026-12-20 passed
-liberty (16 items), logic (4) and arcs (145) on the measured library. After the unconditional
+liberty (16 items), logic (4) and arcs (145) on the measured library of four cells. After the unconditional
 groups were split by sense (finding T7) it passed arcs with 153 items. The worst delay or transition
 of each cell against signoff's own ngspice runs was:
 
@@ -182,23 +259,49 @@ nand2_1           +1.31 %  B to Y, fall transition between points, slew 844 ps, 
 buf_1             -0.33 %  fall transition between points, slew 152 ps, load 0.81 fF
 ================= ======== ==================================================================
 
-``signoff run signoff/sky130hd_measured.toml --only reference -v`` on the same library gave a kit
-median of 19.35 % against 10 %, over 5,192 entries, with cell medians of 15.8 % (mux2i_1),
-33.3 % (inv_1), 26.3 % (nand2_1) and 10.7 % (buf_1). The measured tables agree with ngspice, so
-the shipped tables are at fault at those points. Read from that check's comparison file, the
-median signed error of the measured tables against the kit's was:
+With sky130_fd_sc_hd__ebufn_4 added, the same run on 2026-12-20 at commit c696245 passed liberty
+(19 items) and logic (5), and its arcs check passed 163 of 175 items. The 12 others are delay and
+slew items of ebufn_4's Z tables, which that check loads with the index as the external capacitor
+(above), and they stay open under the two ``tool:`` rows. The other cells' tables were those of the
+earlier run, unchanged to the last digit. ``reliq three-state sky130hd`` at the same commit passed
+40 of 40 items of ebufn_4:
 
-========= ========== ========== ================ ================
-cell      cell_rise  cell_fall  rise_transition  fall_transition
-========= ========== ========== ================ ================
-mux2i_1   -2.9 %     -22.2 %    +0.3 %           -29.9 %
-inv_1     +47.0 %    -24.5 %    +62.5 %          -31.1 %
-nand2_1   +23.0 %    -22.0 %    +31.1 %          -26.2 %
-buf_1     +0.3 %     +3.1 %     +14.9 %          -18.6 %
-========= ========== ========== ================ ================
+=========================== ===== ==================================================================
+tables                      items worst
+=========================== ===== ==================================================================
+A to Z                      16    0.149 of the bound, fall transition, slew 3859 ps, load 67.7 fF
+                                  (352.71 ps against 350.10 ps)
+TE_B to Z, enable           16    0.788 of the bound, fall transition, slew 3859 ps, load 8.56 fF
+                                  (76.30 ps against 73.41 ps)
+TE_B to Z, disable          8     0.240 of the bound, rise delay, slew 3859 ps, load 8.56 fF
+                                  (1692.39 ps against 1712.92 ps)
+=========================== ===== ==================================================================
 
-The kit's falls are slower than ngspice in every cell, and the rises of inv_1 and nand2_1 faster.
-Every cell is therefore withheld and the released library holds none.
+Z measured 7.756 fF on a rise and 7.684 fF on a fall with the driver off, where the kit ships
+4.661 fF.
+
+``signoff run signoff/sky130hd_measured.toml --only reference -v`` at commit c696245 gave a kit
+median of 19.64 % against 10 %, over 5,752 entries, with cell medians of 15.8 % (mux2i_1),
+26.2 % (ebufn_4, 560 entries of A to Z and the enable arcs), 33.3 % (inv_1), 26.3 % (nand2_1)
+and 10.7 % (buf_1). Before ebufn_4 was added, the kit median was 19.35 % over 5,192 entries. The
+measured tables agree with ngspice, so the shipped tables are at fault at those points. Read from
+that check's comparison file, the median signed error of the measured tables against the kit's
+was:
+
+================= ========== ========== ================ ================
+cell              cell_rise  cell_fall  rise_transition  fall_transition
+================= ========== ========== ================ ================
+mux2i_1           -2.9 %     -22.2 %    +0.3 %           -29.9 %
+ebufn_4, A to Z   -26.9 %    +4.1 %     -38.0 %          -6.1 %
+ebufn_4, enable   -23.2 %    +6.1 %     -38.2 %          -28.1 %
+inv_1             +47.0 %    -24.5 %    +62.5 %          -31.1 %
+nand2_1           +23.0 %    -22.0 %    +31.1 %          -26.2 %
+buf_1             +0.3 %     +3.1 %     +14.9 %          -18.6 %
+================= ========== ========== ================ ================
+
+The kit's falls are slower than ngspice in every cell but ebufn_4, and the rises of inv_1 and
+nand2_1 faster. The kit's ebufn_4 rises are slower. Every cell is therefore withheld and the
+released library holds none.
 
 The withheld corner is a finding about the shipped tables. The row
 ``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` in ``signoff/pending`` gives its kit median with
@@ -292,6 +395,15 @@ test                           what it checks
                                and a cell whose output is held low, which fails the run and
                                leaves both earlier libraries as they were
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
+``tests/threestate.test``      three-state arcs of ebufn_4 and of an active-high enable, the
+                               check's points off the grid, the bound just past and inside its
+                               limit, the worst item in both orders, garbled items, the disable
+                               delay by hand, a fixture that the driver cannot hold, the
+                               shipped scalar disable tables, the committed library with A to Z
+                               cell_rise 6 % slow (which fails the check) and unchanged (which
+                               passes), and Z's capacitance against ngspice's own integral
+``reliq three-state KIT``      the three-state tables against a second ngspice run between grid
+                               points (run by CI for sky130hd)
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,
                                gzipped and garbled gzip files, missing semicolons, kits of two
                                files (a cell in both or in none, headers that disagree), and

@@ -234,7 +234,7 @@ proc ::reliq::liberty::file_cell {file name} {
                 error "$file:$at: input pin ($arguments) of $name has no capacitance"
             }
         }
-        foreach attribute {function driver_waveform driver_waveform_rise driver_waveform_fall} {
+        foreach attribute {function three_state driver_waveform driver_waveform_rise driver_waveform_fall} {
             set found [find $inner $attribute simple]
             if {$found ne {}} {
                 dict set pin $attribute [lindex $found 2]
