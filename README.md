@@ -65,19 +65,19 @@ With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` t
 
 `make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd and sg13g2) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
-The whole `.ci/run` of a clean clone of commit 5fd6c8c, run on 2026-12-20 as `taskset -c 5,6 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 1,052 s (17 min 32 s) on 2 cores, where the plan allows 45 minutes. It passed 1,192 tests and steps, with these step times:
+The whole `.ci/run` of a clean clone of commit b4c7f09, run on 2026-12-20 as `taskset -c 5,6 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 1,096 s (18 min 16 s) on 2 cores, where the plan allows 45 minutes. It passed 1,193 tests and steps, with these step times:
 
 | Step | sky130hd | sg13g2 |
 |---|---|---|
-| `make lib-sample` | 190 s | 104 s |
-| unit tests (both kits) | 404 s | |
-| `make macro` | 11 s | 11 s |
-| `signoff run signoff/KIT.toml` | 130 s | 113 s |
-| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 14 s | 15 s |
+| `make lib-sample` | 242 s | 96 s |
+| unit tests (both kits) | 416 s | |
+| `make macro` | 11 s | 12 s |
+| `signoff run signoff/KIT.toml` | 126 s | 110 s |
+| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 12 s | 15 s |
 | `reliq three-state KIT` | 6 s | |
-| QA sample | 38 s | 16 s |
+| QA sample | 35 s | 15 s |
 
-The sky130hd sign-off run grew from 47 s at commit b51c48c, because its macromodel bench now also drives ebufn_4's eleven nets (176 points in all).
+The sky130hd sign-off run grew from 47 s at commit b51c48c, because its macromodel bench now also drives ebufn_4's eleven nets (176 points in all). The same run at commit 5fd6c8c took 1,052 s, with 190 s for the sky130hd sample.
 
 ## Sign-off
 
