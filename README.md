@@ -68,18 +68,7 @@ With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` t
 
 `make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
-The whole `.ci/run` of a clean clone of commit eb5ecc6, run on 2026-12-20 as `taskset -c 2,3 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, took 944 s (15 min 44 s) on 2 cores, where the plan allows 45 minutes. `tests/run_ci.tcl` printed a total of 939 s. It passed 1,140 tests and steps, and the sign-off runs of all three kits ended in `SIGNOFF PASS`. The commits after eb5ecc6 change only documents. The step times were:
-
-| Step | sky130hd | sg13g2 | asap7 |
-|---|---|---|---|
-| `make lib-sample` | 174 s | 83 s | 58 s |
-| unit tests (all kits) | 374 s | | |
-| `make macro` | 4 s | 8 s | 5 s |
-| `signoff run signoff/KIT.toml` | 51 s | 66 s | 28 s |
-| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 9 s | 14 s | 3 s |
-| QA sample | 30 s | 16 s | 17 s |
-
-The earlier run of two kits, the `.ci/run` of a clean clone of commit b51c48c with `taskset -c 3,4`, took 871 s.
+The whole `.ci/run` of a clean clone is run as `taskset -c 0,1 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, on 2 cores, where the plan allows 45 minutes. Before ASAP7 and ebufn_4 were merged, each was run on its own on 2026-12-20. The clone of commit eb5ecc6 (three kits, without ebufn_4) took 944 s and passed 1,140 tests and steps. The clone of commit b4c7f09 (sky130hd with ebufn_4, and sg13g2) took 1,096 s and passed 1,193. The sky130hd sign-off run grew from 47 s to 126 s there, because its macromodel bench also drives ebufn_4's eleven nets. The earlier run of two kits, the clone of commit b51c48c, took 871 s.
 
 ## Sign-off
 
