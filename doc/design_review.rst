@@ -531,8 +531,11 @@ QA findings of the later review
      - high
      - The unconditional arc is disabled whenever an arc whose ``when`` holds is kept.
      - ``tests/qa.test`` (r29-one-arc, whose unconditional arc gives 3.328253 ns and is not kept;
-       r40-unconditional-shipped, where the shipped mux2i_1 keeps its only, unconditional, arc).
-       The sg13g2 case waits for the sg13g2 QA (``reliq:qa:shipped_tables_sg13g2``).
+       r40-unconditional-shipped, where the shipped mux2i_1 keeps its only, unconditional, arc;
+       r40-a221oi-shipped, where the shipped sg13g2_a221oi_1 A1 fall with A2 = 1 gives Y a slew
+       of 0.880061 ns, the driver-waveform slew of the ``(A2 * !B1 * !B2 * !C1)`` arc, whose
+       table gives 0.879013 ns by ``report_dcalc`` and 0.879017 ns by hand, while the
+       unconditional arc's table gives 1.073548 ns there).
    * - R42
      - The shipped inv_1 A capacitance (1.955 fF rise, 1.832 fF fall) against the measured
        2.084 fF moved a 4-sink fall on comb by about 20 ps, all booked against the driver's

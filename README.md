@@ -176,7 +176,7 @@ Everything under `build/` is written by the make targets and by `signoff`, and i
 
 What this release does not build yet is listed on `signoff/pending`, one row per item with its reason. Rows whose key begins with `reliq:` are items of the project plan, such as the SDF and the timed paths. `signoff` reads only the rows that name the configuration it runs.
 
-A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. A cell left out of the released library is listed by name with its measured error and the run that measured it, and `make test` fails on a withheld row whose figure names no commit. signoff would list such a cell as `NAME:liberty:CELL/CORNER/present`. While `models.no_liberty` is set, the row is the project's own `reliq:withheld:CELL`.
+A row must never leave an accuracy check open. `make test` fails on a row whose check is `arcs` or `reference`, or on a `spec` row of a macromodel (`macro_*`) or path (`path_*`) figure. The one exception is a row on named items of an arcs check whose reason starts with `tool:`, which says that signoff itself cannot judge those items. The two rows of ebufn_4's Z tables are of this kind, because signoff's arcs check loads a three-state output by another convention than OpenSTA's (`doc/liberty.rst`), and `reliq three-state` stands in for them and fails CI when an item misses. CI still fails every arcs item that no such row names. A cell left out of the released library is listed by name with its measured error and the run that measured it, and `make test` fails on a withheld row whose figure names no commit. signoff would list such a cell as `NAME:liberty:CELL/CORNER/present`. While `models.no_liberty` is set, the row is the project's own `reliq:withheld:CELL`.
 
 | Row kind | Meaning |
 |---|---|
