@@ -50,6 +50,10 @@ dict set kit receivers {
     sg13g2_nand2_1 {in A out Y side {B 1}}
 }
 
+# receivers that the sinks of comb_mixed take in turn, on a221oi_1's nets only
+dict set kit mixed_receivers {sg13g2_inv_1 sg13g2_nand2_1}
+dict set kit mixed_drivers {sg13g2_a221oi_1}
+
 # order of the macromodels
 dict set kit q_max 4
 

@@ -33,8 +33,18 @@ dict set kit drivers {
 dict set kit net_sizes {
     sky130_fd_sc_hd__ebufn_4 {suffix ebufn signal 1.0 resistive 1.0}
 }
+
+# receiver at every sink of the case nets, and every receiver of the kit
 dict set kit receiver sky130_fd_sc_hd__inv_1
 dict set kit receiver_pins {in A out Y}
+dict set kit receivers {
+    sky130_fd_sc_hd__inv_1 {in A out Y side {}}
+    sky130_fd_sc_hd__nand2_1 {in A out Y side {B 1}}
+}
+
+# receivers that the sinks of comb_mixed take in turn, on mux2i_1's nets only
+dict set kit mixed_receivers {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
+dict set kit mixed_drivers {sky130_fd_sc_hd__mux2i_1}
 
 # order of the macromodels
 dict set kit q_max 4

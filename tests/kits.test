@@ -103,7 +103,9 @@ foreach name $kits {
         dict for {net spef} $files {
             set driver [::reliq::paths::driver_of $name $net]
             set limits [dict get [kit_limits $name] $driver]
-            set figures [::gen_nets::figures [::reliq::netlist::read_sp [::reliq::paths::file spice $name $net]] $limits 0]
+            set shape [expr {[string match comb_mixed* $net] ? "comb_mixed" : $net}]
+            set figures [::gen_nets::figures [::reliq::netlist::read_sp [::reliq::paths::file spice $name $net]] \
+                [::gen_nets::shape_limits $limits $shape] 0]
             foreach message [dict get $figures broken] {
                 lappend problems "$net: $message"
             }
@@ -175,11 +177,40 @@ test limits-not-a-driver {limits of a cell that is not one of the kit's drivers}
     ::gen_nets::limits [::reliq::kit::load sg13g2] sg13g2_inv_1
 } -returnCodes error -result {kit sg13g2: sg13g2_inv_1 is not one of its drivers}
 
-test limits-mixed {comb_mixed of ASAP7 takes INVx1 and NAND2xp5 in turn, B of NAND2xp5 tied high; the other kits mix none} -body {
+test limits-mixed {comb_mixed of ASAP7 takes INVx1 and NAND2xp5 in turn, B of NAND2xp5 tied high} -body {
     set a [dict get [kit_limits asap7] BUFx4_ASAP7_75t_SL]
-    set s [dict get [kit_limits sg13g2] sg13g2_buf_8]
-    list [dict get $a mixed_receivers] [dict get $a receiver_ties] [dict get $s mixed_receivers] [dict get $s receiver_ties]
-} -result {{INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL} {NAND2xp5_ASAP7_75t_SL {B 1}} sg13g2_inv_1 {}}
+    list [dict get $a mixed] [dict get $a mixed_receivers] [dict get $a receiver_ties]
+} -result {1 {INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL} {NAND2xp5_ASAP7_75t_SL {B 1}}}
+test limits-mixed-drivers {on sg13g2 only a221oi_1's nets mix inv_1 and nand2_1, and buf_8's keep inv_1} -body {
+    set a [dict get [kit_limits sg13g2] sg13g2_a221oi_1]
+    set b [dict get [kit_limits sg13g2] sg13g2_buf_8]
+    list [dict get $a mixed] [dict get $a mixed_receivers] [dict get $a receiver_ties] \
+        [dict get $b mixed] [dict get $b mixed_receivers] [dict get $b receiver_ties]
+} -result {1 {sg13g2_inv_1 sg13g2_nand2_1} {sg13g2_nand2_1 {B 1}} 0 sg13g2_inv_1 {}}
+test limits-mixed-sky130hd {on sky130hd only mux2i_1's nets mix inv_1 and nand2_1, and ebufn_4's keep inv_1} -body {
+    set kit [::reliq::kit::load sky130hd]
+    set m [::gen_nets::limits $kit sky130_fd_sc_hd__mux2i_1]
+    set e [::gen_nets::limits $kit sky130_fd_sc_hd__ebufn_4]
+    list [dict get $m mixed] [dict get $m mixed_receivers] [dict get $m receiver_ties] \
+        [dict get $e mixed] [dict get $e mixed_receivers] [dict get $e receiver_ties]
+} -result {1 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {sky130_fd_sc_hd__nand2_1 {B 1}} 0 sky130_fd_sc_hd__inv_1 {}}
+test limits-mixed-pin-cap {comb_mixed counts the larger pin of nand2_1 on sky130hd and of INVx1 on ASAP7, and other shapes keep the receiver's} -body {
+    set kit [::reliq::kit::load sky130hd]
+    set m [::gen_nets::limits $kit sky130_fd_sc_hd__mux2i_1]
+    set a [dict get [kit_limits asap7] BUFx4_ASAP7_75t_SL]
+    lmap value [list [dict get $m pin_cap] [dict get [::gen_nets::shape_limits $m comb_mixed] pin_cap] \
+        [dict get [::gen_nets::shape_limits $m comb] pin_cap] [dict get [::gen_nets::shape_limits $a comb_mixed] pin_cap]] {
+        format %.6g [expr {$value * 1e15}]
+    }
+} -result {1.955 1.967 1.955 0.618235}
+test limits-mixed-unknown-driver {a mixed driver that is not one of the kit's drivers} -body {
+    set kit [dict replace [::reliq::kit::load sg13g2] mixed_drivers {sg13g2_a221oi_1 sg13g2_inv_1}]
+    ::gen_nets::limits $kit sg13g2_buf_8
+} -returnCodes error -result {kit sg13g2: mixed driver sg13g2_inv_1 is not one of its drivers}
+test limits-mixed-drivers-alone {mixed drivers without mixed receivers} -body {
+    set kit [dict remove [::reliq::kit::load sg13g2] mixed_receivers]
+    ::gen_nets::limits $kit
+} -returnCodes error -result {kit sg13g2: mixed_drivers without mixed_receivers}
 test limits-mixed-unknown {a mixed receiver that is not one of the kit's receivers} -body {
     set kit [dict replace [::reliq::kit::load asap7] mixed_receivers {INVx1_ASAP7_75t_SL INVx2_ASAP7_75t_SL}]
     ::gen_nets::limits $kit

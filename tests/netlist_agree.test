@@ -243,6 +243,15 @@ test tie-committed "the committed comb_mixed of ASAP7 ties B of each NAND2xp5 hi
     lmap instance {u1 u2 u3 u4} {list [dict get $instances $instance cell] [dict get $instances $instance ties]}
 } -result {{INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}} {INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}}}
 
+test tie-committed-kits "the committed comb_mixed of sky130hd and comb_mixed_a221oi of sg13g2 tie B of each nand2_1 high" -body {
+    set found {}
+    foreach {kit net} {sky130hd comb_mixed sg13g2 comb_mixed_a221oi} {
+        set instances [dict get [::reliq::netlist::read_verilog [::reliq::paths::file verilog $kit $net]] modules $net instances]
+        lappend found [lmap instance {u0 u1 u2 u3 u4} {list [dict get $instances $instance cell] [dict get $instances $instance ties]}]
+    }
+    set found
+} -result {{{sky130_fd_sc_hd__mux2i_1 {}} {sky130_fd_sc_hd__inv_1 {}} {sky130_fd_sc_hd__nand2_1 {B 1}} {sky130_fd_sc_hd__inv_1 {}} {sky130_fd_sc_hd__nand2_1 {B 1}}} {{sg13g2_a221oi_1 {}} {sg13g2_inv_1 {}} {sg13g2_nand2_1 {B 1}} {sg13g2_inv_1 {}} {sg13g2_nand2_1 {B 1}}}}
+
 # garbled netlists, each refused on its line with the SPEF named
 foreach {name edits message} {
     semicolon {"u1_Y));\n  sky130_fd_sc_hd__inv_1 u2" "u1_Y))\n  sky130_fd_sc_hd__inv_1 u2"}

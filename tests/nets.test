@@ -101,7 +101,7 @@ proc folder {dir} {
 puts "nets: committed cases"
 test cases-list {every case net is committed} -body {
     set nets
-} -result {comb comb_ebufn coupled_a coupled_b coupled_a_ebufn coupled_b_ebufn fork fork_ebufn inline inline_ebufn line_long line_long_ebufn line_short line_short_ebufn near_far near_far_ebufn tree_r1 tree_r1_ebufn tree_r2 tree_r2_ebufn two_pin two_pin_ebufn}
+} -result {comb comb_ebufn comb_mixed coupled_a coupled_b coupled_a_ebufn coupled_b_ebufn fork fork_ebufn inline inline_ebufn line_long line_long_ebufn line_short line_short_ebufn near_far near_far_ebufn tree_r1 tree_r1_ebufn tree_r2 tree_r2_ebufn two_pin two_pin_ebufn}
 test cases-paths-nets {the project's net list is the *D_NET list} -body {
     ::reliq::paths::nets $kit_name
 } -result $nets

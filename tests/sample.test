@@ -93,6 +93,17 @@ test cell-nets-sg13g2 {every sg13g2 net is driven by a QA cell, inv_1 and nand2_
         [lsort -unique [lmap net [dict get $cellNets sg13g2_buf_8] {string match *_buf8 $net}]]
 } -result {1 1 11 1}
 
+test cell-nets-mixed {comb_mixed_a221oi on sg13g2 and comb_mixed on sky130hd are driven by the cells of their driver's nets} -body {
+    set sky130hd [::reliq::kit::load sky130hd]
+    set skyFiles [::reliq::paths::net_files sky130hd]
+    set found {}
+    foreach {kit kitFiles net} [list $sg13g2 $files comb_mixed_a221oi $sky130hd $skyFiles comb_mixed] {
+        set cellNets [::reliq::qa::cell_nets $kit [dict get $kit qa_cells] [dict keys $kitFiles] $kitFiles]
+        lappend found [lmap cell [dict get $kit qa_cells] {expr {$net in [dict get $cellNets $cell] ? $cell : [continue]}}]
+    }
+    set found
+} -result {{sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1} {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}}
+
 test cell-nets-all {a kit without qa_drives has every cell drive every net} -body {
     set cellNets [::reliq::qa::cell_nets [dict remove $sg13g2 qa_drives] {sg13g2_inv_1 sg13g2_buf_8} $nets $files]
     list [expr {[dict get $cellNets sg13g2_inv_1] eq $nets}] [expr {[dict get $cellNets sg13g2_buf_8] eq $nets}]
@@ -129,6 +140,21 @@ test net-cells-mixed {the sinks of ASAP7's comb_mixed are INVx1 and NAND2xp5 in 
     set cells [::reliq::bench::net_cells $ctx $info]
     list [dict get $cells driver] [lmap receiver [dict get $cells receivers] {list [dict get $receiver cell] [dict get $receiver side]}]
 } -result {BUFx4_ASAP7_75t_SL {{INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}} {INVx1_ASAP7_75t_SL {}} {NAND2xp5_ASAP7_75t_SL {B 1}}}}
+
+test net-cells-mixed-kits {the sinks of sky130hd's comb_mixed and sg13g2's comb_mixed_a221oi are inv_1 and nand2_1 in turn} -body {
+    set found {}
+    foreach {kit net driver inv nand} {
+        sky130hd comb_mixed sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+        sg13g2 comb_mixed_a221oi sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1
+    } {
+        set ctx [dict create bench test kitname $kit drivers [dict create $driver [dict create cell $driver]] \
+            receivers [dict create $inv [dict create cell $inv input A side {}] $nand [dict create cell $nand input A side {B 1}]]]
+        set info [dict create name $net desc [::reliq::netlist::read_sp [::reliq::paths::file spice $kit $net]]]
+        set cells [::reliq::bench::net_cells $ctx $info]
+        lappend found [dict get $cells driver] [lmap receiver [dict get $cells receivers] {list [dict get $receiver cell] [dict get $receiver side]}]
+    }
+    set found
+} -result {sky130_fd_sc_hd__mux2i_1 {{sky130_fd_sc_hd__inv_1 {}} {sky130_fd_sc_hd__nand2_1 {B 1}} {sky130_fd_sc_hd__inv_1 {}} {sky130_fd_sc_hd__nand2_1 {B 1}}} sg13g2_a221oi_1 {{sg13g2_inv_1 {}} {sg13g2_nand2_1 {B 1}} {sg13g2_inv_1 {}} {sg13g2_nand2_1 {B 1}}}}
 
 test net-cells-not-receiver {a sink whose cell is no receiver of the kit is an error} -body {
     set ctx [dict create bench test kitname sg13g2 drivers {sg13g2_buf_8 {cell sg13g2_buf_8}} \

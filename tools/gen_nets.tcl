@@ -233,7 +233,7 @@ proc ::gen_nets::random_tree {sinks layer low high} {
 }
 
 # wires of every case net, each length times the factor of its layer in sizes
-proc ::gen_nets::cases {kit {sizes {signal 1.0 resistive 1.0}}} {
+proc ::gen_nets::cases {kit {sizes {signal 1.0 resistive 1.0}} {mixed 0}} {
     set signal [dict get $kit signal_layer]
     set resistive [dict get $kit resistive_layer]
     set nets {}
@@ -262,8 +262,8 @@ proc ::gen_nets::cases {kit {sizes {signal 1.0 resistive 1.0}}} {
     set far [expr {round($near * sqrt(10.0))}]
     dict set nets inline [list 2 [list [list drv s1 $resistive $near] [list s1 s2 $resistive $far]]]
 
-    # a kit with mixed receivers gets comb again, its sinks taking those receivers in turn
-    if {[dict exists $kit mixed_receivers]} {
+    # a driver of mixed nets gets comb again, its sinks taking the mixed receivers in turn
+    if {$mixed} {
         dict set nets comb_mixed [dict get $nets comb]
     }
 
@@ -580,6 +580,9 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
     # ties its side inputs to the state that the kit file gives it.
     set mixed [list [dict get $kit receiver]]
     set ties {}
+    if {[dict exists $kit mixed_drivers] && ![dict exists $kit mixed_receivers]} {
+        error "kit [dict get $kit name]: mixed_drivers without mixed_receivers"
+    }
     if {[dict exists $kit mixed_receivers]} {
         set mixed [dict get $kit mixed_receivers]
         foreach name $mixed {
@@ -592,6 +595,32 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
             }
             if {[dict exists $pins side] && [dict size [dict get $pins side]] > 0} {
                 dict set ties $name [dict get $pins side]
+            }
+        }
+    }
+
+    # A kit without mixed_drivers mixes the nets of every driver.
+    set mixes [dict exists $kit mixed_receivers]
+    if {$mixes && [dict exists $kit mixed_drivers]} {
+        foreach name [dict get $kit mixed_drivers] {
+            if {![dict exists $drivers $name]} {
+                error "kit [dict get $kit name]: mixed driver $name is not one of its drivers"
+            }
+        }
+        set mixes [expr {$driver_cell in [dict get $kit mixed_drivers]}]
+    }
+    if {!$mixes} {
+        set mixed [list [dict get $kit receiver]]
+        set ties {}
+    }
+
+    # take the largest input pin capacitance of the mixed receivers
+    set mixed_pin_cap 0.0
+    foreach name $mixed {
+        set pin [dict get [::reliq::liberty::cell $files $name] pins $in]
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            if {[dict exists $pin $attribute]} {
+                set mixed_pin_cap [expr {max($mixed_pin_cap, [dict get $pin $attribute])}]
             }
         }
     }
@@ -623,7 +652,17 @@ proc ::gen_nets::limits {kit {driver_cell {}}} {
         r_rise $r_rise r_fall $r_fall pin_cap [expr {$pin_cap * $cap_unit}] \
         slew_first [expr {$slew_first * $time_unit}] slew_last [expr {$slew_last * $time_unit}] \
         factor $factor lower $lower upper $upper driver_inputs [lsort $inputs] \
-        receiver_output $out mixed_receivers $mixed receiver_ties $ties driver_cap $driver_cap]
+        receiver_output $out mixed $mixes mixed_receivers $mixed receiver_ties $ties \
+        mixed_pin_cap [expr {$mixed_pin_cap * $cap_unit}] driver_cap $driver_cap]
+}
+
+# The limits that judge one shape. comb_mixed counts the largest pin capacitance of its mixed
+# receivers, which may exceed that of the kit's receiver.
+proc ::gen_nets::shape_limits {limits shape} {
+    if {$shape eq "comb_mixed" && [dict get $limits mixed]} {
+        dict set limits pin_cap [expr {max([dict get $limits pin_cap], [dict get $limits mixed_pin_cap])}]
+    }
+    return $limits
 }
 
 # figures of one net and the rules they break
@@ -731,6 +770,13 @@ proc ::gen_nets::print_limits {limits} {
         [dict get $limits factor] [dict get $limits factor] [dict get $limits lower] [dict get $limits upper] \
         [dict get $header slew_derate_from_library]]
     puts "total C counts the receivers' largest input pin capacitance; wire R is the largest driver-to-sink path resistance"
+    if {[dict get $limits mixed]} {
+        set tied [lmap {cell side} [dict get $limits receiver_ties] {
+            string cat "$cell " [join [lmap {pin level} $side {string cat "$pin = 1'b$level"}] {, }]
+        }]
+        puts "comb_mixed: sinks take [join [dict get $limits mixed_receivers] {, }] in turn[expr {$tied eq {} ? {} : ", side inputs tied: [join $tied {; }]"}];\
+            its total C counts their largest input pin capacitance, [shown [dict get $limits mixed_pin_cap] [dict get $limits cap]]"
+    }
     if {[dict exists $limits driver_cap] && [dict get $limits driver_cap] > 0} {
         puts "total C also counts the driver's three-state output, [shown [dict get $limits driver_cap] $cap], which OpenSTA adds to the net"
     }
@@ -790,12 +836,12 @@ proc ::gen_nets::main_cases {kit_name dir} {
 
         set output [dict get $limits driver_output]
         set input [dict get $limits receiver_input]
-        dict for {shape wires} [cases $kit $sizes] {
+        dict for {shape wires} [cases $kit $sizes [dict get $limits mixed]] {
             lassign $wires sinks wires
             set name $shape$suffix
             set net [build $name $sinks $wires $layers u $output $input]
             set resistive [expr {$shape in {line_long inline}}]
-            set figures [figures $net $limits $resistive]
+            set figures [figures $net [shape_limits $limits $shape] $resistive]
             print_row $net $figures $limits [expr {$resistive ? "abc" : "ab"}]
             if {[dict get $figures broken] ne {}} {
                 foreach message [dict get $figures broken] {
