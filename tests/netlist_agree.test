@@ -67,8 +67,8 @@ test cases-agree "every committed case SPEF agrees with the NET.v beside it" -bo
     dict for {spef counts} $result {
         puts "netlist_agree: [file tail $spef] and [file rootname [file tail $spef]].v: [dict get $counts nets] nets, [dict get $counts pins] pins"
     }
-    list [dict size $result] [dict get $result [file join $cases fork.spef]]
-} -result {20 {nets 1 pins 3 module fork}}
+    list [dict size $result] [dict get $result [file join $cases fork.spef]] [dict get $result [file join $cases comb_mixed.spef]]
+} -result {21 {nets 1 pins 3 module fork} {nets 1 pins 5 module comb_mixed}}
 
 puts "netlist_agree: a SPEF that the netlist does not hold is refused, naming both files"
 

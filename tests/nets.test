@@ -328,7 +328,7 @@ test generator-deterministic {two runs write equal files} -body {
     set a [folder $one]
     set b [folder $two]
     list [dict size $a] [expr {$a eq $b}]
-} -result {62 1}
+} -result {65 1}
 
 test generator-committed {committed cases match a fresh run, file for file} -body {
     set fresh [folder [file join $work one]]
@@ -787,16 +787,15 @@ proc liberty_pin {cell pin} {
     return [dict get $liberty_pins $cell $pin]
 }
 
-# rise and fall Liberty capacitance of every pin of a NET.sp description
+# rise and fall Liberty capacitance of every pin of a NET.sp description, each of the cell
+# that the net's NET.v places there
 proc pin_caps {sp} {
     global kit_name
-    set kit [::reliq::kit::load $kit_name]
+    set cellOf [::reliq::qa::case_cells [::reliq::paths::file verilog $kit_name [dict get $sp name]]]
     set result {}
-    set first 1
     foreach pin [dict get $sp pins] {
-        set cell [expr {$first ? [::reliq::paths::driver_of $kit_name [dict get $sp name]] : [dict get $kit receiver]}]
-        dict set result $pin [liberty_pin $cell [lindex [split $pin :] 1]]
-        set first 0
+        lassign [split $pin :] instance name
+        dict set result $pin [liberty_pin [dict get $cellOf $instance] $name]
     }
     return $result
 }
