@@ -43,7 +43,8 @@ driver, driver_arc  the first of ``drivers``, for callers that take one driver
 net_sizes           per driver, the factors on the wire lengths and the suffix of its net names
 receiver            the cell at every sink of the case nets, with ``receiver_pins``
 receivers           every receiver of the kit with its pins and side inputs
-mixed_receivers     the receivers that the sinks of ``comb_mixed`` take in turn (ASAP7 only)
+mixed_receivers     the receivers that the sinks of ``comb_mixed`` take in turn
+mixed_drivers       the drivers whose case nets include ``comb_mixed`` (every driver when absent)
 lib_cells           the cells of the measured library
 lib_sample          the cells that CI characterizes again, the cheapest brief cell and one
                     receiver
@@ -163,16 +164,29 @@ would fall below the first load index of 5.161 fF.
 Metal1 of IHP and M1 of ASAP7 have a capacitance of 1e-10 in ``setRC.tcl``, a placeholder, so the
 resistive nets use Metal2 and M2.
 
-A kit with ``mixed_receivers`` gets one more net, ``comb_mixed``. It has the wires of ``comb``,
-and its four sinks take the mixed receivers in turn. On ASAP7 these are INVx1_ASAP7_75t_SL at
-``u1`` and ``u3`` and NAND2xp5_ASAP7_75t_SL at ``u2`` and ``u4``, so NAND2xp5 is a receiver of a
-case net as well. Each mixed receiver must have the input and output pin names of ``receiver``.
-Its side inputs are tied in ``NET.v`` to the levels that ``receivers`` gives them (``.B(1'b1)``
-on NAND2xp5), and the benches and QA hold them at the same levels in ngspice. RELIQ's Verilog
-reader takes a tie to ``1'b0`` or ``1'b1`` as no net. Any other constant is refused, and so is a
-tie on a pin that the SPEF lists, naming both lines. The nets of sky130hd and sg13g2 are not
-changed by this. ``tests/nets.test`` (sky130hd) and ``tests/kits.test`` (sg13g2 and ASAP7) check
-that a fresh run of the generator writes every committed file of the kit unchanged.
+A kit with ``mixed_receivers`` gets one more net for each driver in ``mixed_drivers``, or for
+every driver when the key is absent. The net is ``comb_mixed`` with the driver's suffix. It has the
+wires of ``comb``, and its four sinks take the mixed receivers in turn, so that the kit's NAND2
+receiver is used by a case net as well:
+
+======== ================= ================== ================== ============================
+kit      net               driver             sinks u1 and u3    sinks u2 and u4, B tied high
+======== ================= ================== ================== ============================
+sky130hd comb_mixed        mux2i_1            inv_1              nand2_1
+sg13g2   comb_mixed_a221oi a221oi_1           inv_1              nand2_1
+asap7    comb_mixed        BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL
+======== ================= ================== ================== ============================
+
+ebufn_4 and buf_8 get no mixed net. Each mixed receiver must have the input and output pin names
+of ``receiver``. Its side inputs are tied in ``NET.v`` to the levels that ``receivers`` gives them
+(``.B(1'b1)`` on the NAND2 cells), and the benches and QA hold them at the same levels in ngspice.
+RELIQ's Verilog reader takes a tie to ``1'b0`` or ``1'b1`` as no net. Any other constant is
+refused, and so is a tie on a pin that the SPEF lists, naming both lines. The load of
+``comb_mixed`` counts the largest input pin capacitance of its mixed receivers, where the other
+nets count that of ``receiver``. This is nand2_1's 1.967 fF on sky130hd (inv_1 has 1.955 fF) and
+2.775 fF on sg13g2, and INVx1's 0.618 fF on ASAP7. Adding the mixed nets changed no other committed
+file. ``tests/nets.test`` (sky130hd) and ``tests/kits.test`` (sg13g2 and ASAP7) check that a fresh
+run of the generator writes every committed file of the kit unchanged.
 
 The generator checks three rules for each net and writes no net that breaks one. These figures
 come from ``tclsh tools/gen_nets.tcl KIT`` on 2026-12-20 at commit 4b62ff0:
@@ -188,6 +202,16 @@ ebufn_4            5706 Ohm      5.16 to 96 fF  10 to 5000 ps         inline, 10
 
 The ebufn_4 row comes from ``tclsh tools/gen_nets.tcl sky130hd`` on 2026-12-20 at commit c208090,
 which wrote its eleven nets and left mux2i_1's unchanged.
+
+``tclsh tools/gen_nets.tcl sky130hd`` and ``tclsh tools/gen_nets.tcl sg13g2`` on 2026-12-20 at
+commit f1ba236 printed these figures of the mixed nets, and both nets keep rules (a) and (b):
+
+================= ======== =============== ============== ================== =====================
+net               total C  load index      largest Elmore sink slew estimate receivers' slew index
+================= ======== =============== ============== ================== =====================
+comb_mixed        18.21 fF 0.5 to 25.19 fF 0.386 ps       0.522 to 2.884 ns  10 to 5000 ps
+comb_mixed_a221oi 52.64 fF 1 to 300 fF     9.95 ps        0.541 to 1.295 ns  18.6 to 2507 ps
+================= ======== =============== ============== ================== =====================
 
 The sink slew estimate follows each kit's slew thresholds (ln 4 of the Elmore delay for 20-80 %,
 ln 9 for 10-90 %). The slew rule refuses the cases of finding R5. In ``tests/kits.test``,

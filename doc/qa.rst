@@ -41,10 +41,21 @@ input slews    the first, the middle and the last entry of the kit's own slew in
 A kit without ``qa_drives`` has every cell drive every net, as ASAP7 does. A kit with several drivers gives in
 ``qa_drives`` the driver whose nets each cell drives, and QA reads the driver of each net from its
 ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2, a221oi_1 drives
-its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load index of a221oi_1
-(1 fF to 0.3 pF), so they drive the nets that were sized for that range. On sky130hd, mux2i_1,
-inv_1 and nand2_1 drive mux2i_1's eleven nets, and ebufn_4 drives its own eleven, whose names end
-in ``_ebufn`` and whose load counts the shipped Z capacitance, as OpenSTA does. A point
+its own twelve nets and buf_8 its own eleven. inv_1 and nand2_1 share the load index of a221oi_1
+(1 fF to 0.3 pF), so they drive the nets that were sized for that range, comb_mixed_a221oi
+included. On sky130hd, mux2i_1, inv_1 and nand2_1 drive mux2i_1's twelve nets, comb_mixed
+included, and ebufn_4 drives its own eleven, whose names end in ``_ebufn`` and whose load counts
+the shipped Z capacitance, as OpenSTA does. The sinks u2 and u4 of each comb_mixed net are nand2_1
+with B tied high, so nand2_1 is also timed as a receiver there:
+
+======== ================= ======================================================
+kit      net               cells that drive it
+======== ================= ======================================================
+sky130hd comb_mixed        mux2i_1, inv_1, nand2_1
+sg13g2   comb_mixed_a221oi a221oi_1, inv_1, nand2_1
+asap7    comb_mixed        BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL
+======== ================= ======================================================
+ A point
 whose C_eff leaves the measured load index is reported apart, as below. The report lists the nets
 of each cell.
 
@@ -293,6 +304,9 @@ Results
 sky130hd
 ~~~~~~~~
 
+The runs below were made before comb_mixed was added to sky130hd, so none of their figures
+includes it.
+
 The figures of mux2i_1, inv_1 and nand2_1 below come from ``taskset -c 0,1,2 make qa`` with the
 run line ``reliq qa sky130hd, 2026-12-20 05:05:25 UTC, commit 84237f8, case inputs
 9e163ddec9ba``. It ran 594 points (3,672 rows) in 1,782 ngspice runs at 0.168 s of ngspice time
@@ -374,6 +388,7 @@ OpenSTA's slew through an RC net does not follow the cell's own table.
 sg13g2
 ~~~~~~
 
+The run below was made before comb_mixed_a221oi was added, so its figures do not include it.
 The figures below come from ``taskset -c 3,4,5,6 tclsh bin/reliq qa sg13g2``, run after
 ``make qa KIT=sg13g2`` at commit d07b9be had built the library and run the arcs check, with the run
 line ``reliq qa sg13g2, 2026-12-20 07:25:51 UTC, commit 01da938, case inputs 10de48cfeb3d``

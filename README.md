@@ -25,8 +25,8 @@ This release covers three kits. The kit settings are in `kits/KIT.tcl`, and wire
 
 | Kit | Library and corner | Drivers and arcs of the benches | Receivers |
 |---|---|---|---|
-| sky130hd | `sky130_fd_sc_hd` at `ss_n40C_1v28` (1.28 V, -40 C) | `sky130_fd_sc_hd__mux2i_1`, A0 to Y with S=0 and A1=0, and `sky130_fd_sc_hd__ebufn_4`, A to Z with TE_B=0 | `sky130_fd_sc_hd__inv_1` |
-| sg13g2 | `sg13g2_stdcell` at `slow_1p08V_125C` (1.08 V, 125 C) | `sg13g2_a221oi_1`, A1 to Y with A2=1 and B1, B2, C1 at 0, and `sg13g2_buf_8`, A to X | `sg13g2_inv_1` (and `sg13g2_nand2_1`, which no case net uses yet) |
+| sky130hd | `sky130_fd_sc_hd` at `ss_n40C_1v28` (1.28 V, -40 C) | `sky130_fd_sc_hd__mux2i_1`, A0 to Y with S=0 and A1=0, and `sky130_fd_sc_hd__ebufn_4`, A to Z with TE_B=0 | `sky130_fd_sc_hd__inv_1`, and on `comb_mixed` also `sky130_fd_sc_hd__nand2_1` with B tied high |
+| sg13g2 | `sg13g2_stdcell` at `slow_1p08V_125C` (1.08 V, 125 C) | `sg13g2_a221oi_1`, A1 to Y with A2=1 and B1, B2, C1 at 0, and `sg13g2_buf_8`, A to X | `sg13g2_inv_1`, and on `comb_mixed_a221oi` also `sg13g2_nand2_1` with B tied high |
 | asap7 | ASAP7 SLVT (`asap7sc7p5t`) at `ss_0p63V_100C` (0.63 V, 100 C) | `BUFx4_ASAP7_75t_SL`, A to Y | `INVx1_ASAP7_75t_SL`, and on `comb_mixed` also `NAND2xp5_ASAP7_75t_SL` with B tied high |
 
 Each case net is driven by the driver that it was sized for, as its `NET.v` says. ASAP7's Liberty is two gzipped files, its units are ps and fF and its slew thresholds 10 % and 90 %, and its cells are simulated from the kit's plain netlist, prepared as `signoff` prepares it (`doc/kits.rst`).
@@ -163,7 +163,7 @@ The kit defaults to sky130hd and can be set with `KIT=NAME`.
 
 | Path | Contents |
 |---|---|
-| `tests/cases/KIT/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`, sg13g2's nets carry the suffix of their driver, `_a221oi` or `_buf8`, ASAP7's `comb_mixed` has INVx1 and NAND2xp5 receivers in turn, and sky130hd's nets of ebufn_4 carry the suffix `_ebufn`) |
+| `tests/cases/KIT/NET.sp`, `NET.spef`, `NET.v` | the committed case nets, written by `make nets` from one description each (`coupled.spef` and `coupled.v` hold the two nets `coupled_a` and `coupled_b`, sg13g2's nets carry the suffix of their driver, `_a221oi` or `_buf8`, and sky130hd's nets of ebufn_4 carry the suffix `_ebufn`; the mixed nets `comb_mixed` of sky130hd and ASAP7 and `comb_mixed_a221oi` of sg13g2 have the inverter and the NAND2 receiver in turn, with B tied high) |
 | `tests/fixtures/KIT/lfsr_acc.spef`, `.v` | routed SPEF and netlist of the project's own design on each kit, made as `tests/fixtures/flow/README.md` says |
 | `build/KIT/macro/NET.sub` | the macromodel of each net, its file name made reversible by `%XX` for every character other than a letter, digit, `_` or `-` |
 | `build/KIT/macro/run.done` | the marker of the last run of `make macro` that modelled every net; a bench refuses a model of any other run |
