@@ -416,6 +416,27 @@ and 2). inline splits into two pieces of q = 4 at its sink u1_A. Note that the t
 comparison ends every sink in the pin capacitance of the kit's receiver, INVx1 (0.618 fF), the
 NAND2xp5 sinks of comb_mixed included, while the transient bench places each sink's own cell.
 
+sky130hd's comb_mixed and sg13g2's comb_mixed_a221oi place nand2_1 with B tied high at u2_A and
+u4_A and inv_1 at the other two sinks. ``taskset -c 2,3,4 signoff run signoff/sky130hd.toml`` and
+``taskset -c 2,3,4 signoff run signoff/sg13g2.toml`` on 2026-12-20 at commit f1ba236 ended in
+SIGNOFF PASS with the worst figures of the sky130hd and sg13g2 tables above unchanged, and printed
+for the two nets:
+
+========================== =========== ========== ========== ============= ============
+net                        delay ratio wire ratio slew ratio y-parameter % terminated %
+========================== =========== ========== ========== ============= ============
+comb_mixed (sky130hd)      0.0003331   1.473e-06  0.0001542  5.493e-05     0.000797
+comb_mixed_a221oi (sg13g2) 5.323e-05   4.854e-06  4.13e-06   0.0001821     0.002012
+========================== =========== ========== ========== ============= ============
+
+As on ASAP7, the terminated comparison ends the nand2_1 sinks in inv_1's pin capacitance. Each net
+adds 8 transient points to its kit's bench (184 in all). In the spec check the ngspice runs of
+the two nets took 8.1 s and 9.0 s of ngspice time, read from the ``ngspice.time`` file of each run
+folder, which is about 3 s of wall time at the benches' three jobs. The two planted faults of
+sky130hd add 0.75 s of ngspice time on comb_mixed. The whole runs took 119.9 s and 80.6 s, where
+the same runs at commit 92ab1ff, before the nets were added, took 114.0 s and 85.6 s, so the added
+time is smaller than the spread between runs.
+
 Routed nets
 -----------
 
