@@ -182,7 +182,14 @@ proc ::reliq::qa::context {kitname options} {
     dict set ctx descriptions $descriptions
 
     # take each sink's receiver from the case Verilog, which must name one of the kit's
-    set receivers [expr {[dict exists $kit receivers] ? [dict get $kit receivers] : [list [dict get $kit receiver]]}]
+    set receivers [list [dict get $kit receiver]]
+    if {[dict exists $kit receivers]} {
+        foreach cell [dict keys [dict get $kit receivers]] {
+            if {$cell ni $receivers} {
+                lappend receivers $cell
+            }
+        }
+    }
     dict set ctx receivers $receivers
     set inputs $spefs
     set sinks {}
