@@ -53,12 +53,7 @@ proc ::gen_nets::uniform {low high} {
 # resistance units are those of the kit's Liberty header. The wires of set_wire_rc become the
 # layers signal and clock, either with their own values or as the layer that they name.
 proc ::gen_nets::layers {file {cap_unit 1e-12} {res_unit 1e3}} {
-    if {![file readable $file]} {
-        error "$file: cannot read the wire RC file"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [::reliq::util::read_lines $file "the wire RC file"]
     set result {}
     set aliases {}
     set line 0

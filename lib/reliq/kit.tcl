@@ -291,12 +291,7 @@ proc ::reliq::kit::prepared_line {file number line} {
 # subcircuits of a netlist: lower-case name -> {name line lines}, each line {number text} with
 # continuations joined
 proc ::reliq::kit::read_subckts {file} {
-    if {![::file readable $file]} {
-        error "$file: cannot read the netlist"
-    }
-    set channel [open $file r]
-    set raw [split [read $channel] \n]
-    close $channel
+    set raw [::reliq::util::read_lines $file "the netlist"]
 
     # join continuation lines
     set joined {}

@@ -268,12 +268,7 @@ proc ::reliq::netlist::spice_number {text} {
 
 # read NET.sp back into a description
 proc ::reliq::netlist::read_sp {file} {
-    if {![::file readable $file]} {
-        error "$file: cannot read the netlist"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [::reliq::util::read_lines $file "the netlist"]
 
     set name {}
     set ports {}

@@ -36,12 +36,7 @@ proc ::reliq::sta::expected {kit files} {
 # OpenSTA writes a warning about a file as "Warning N: FILE line L, TEXT". A warning that names
 # no file, or names a file or text that is not expected, fails like an error.
 proc ::reliq::sta::check_log {log expected} {
-    if {![file readable $log]} {
-        error "$log: cannot read the sta log"
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [::reliq::util::read_lines $log "the sta log"]
 
     # index the expected warnings
     set wanted {}

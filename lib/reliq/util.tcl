@@ -206,6 +206,14 @@ proc ::reliq::util::read_file {file} {
     return $text
 }
 
+# the lines of a file, refused with its name when it cannot be read
+proc ::reliq::util::read_lines {file what} {
+    if {![file readable $file]} {
+        error "$file: cannot read $what"
+    }
+    split [read_file $file] \n
+}
+
 # write a whole file under a temporary name in its folder, then rename it
 proc ::reliq::util::write_atomic {file text} {
     write_files [list $file $text]
