@@ -58,14 +58,22 @@ kit cells and receivers          sky130_fd_sc_hd__buf_1 as well, for Yosys's ``a
 released library judged by       on sky130hd every cell of the only corner is withheld because the
 signoff                          corner misses the kit median, so ``signoff/sky130hd.toml`` names no
                                  lib and sets ``models.no_liberty``, as signoff asks for a lib with
-                                 nothing to simulate (findings R7 and R38). On sg13g2 every cell is
-                                 released and ``signoff/sg13g2.toml`` judges them with every check.
-                                 Each kit's ``signoff/KIT_measured.toml`` judges the measured library
-                                 with liberty, logic and arcs
+                                 nothing to simulate (findings R7 and R38). On sg13g2 and ASAP7
+                                 every cell is released and ``signoff/KIT.toml`` judges them with
+                                 every check. Each kit's ``signoff/KIT_measured.toml`` judges the
+                                 measured library with liberty, logic and arcs
+a three-state table indexed by   as planned, but signoff's arcs check places the index itself as the
+external load plus C_Z, judged   external capacitor, so its Z items of ebufn_4 stay open under two
+by signoff's arcs check          ``tool:`` rows, and ``reliq three-state`` checks the Z tables and the
+                                 disable tables between grid points instead and fails CI when an
+                                 item misses (findings R4 and R6)
+disable arcs measured on a       as planned, with 200 kOhm for ebufn_4. Their transition tables are
+fixture                          the scalar 0, as the kit's are, because a floating Z has no edge
 the whole measured library in    ``liberty/reliq_KIT_CORNER.lib`` is both, one file per kit, because
 ``liberty/`` and the released    the released library differs from the measured one only by the
-sample                           withheld cells (all of sky130hd's, none of sg13g2's), and ``make lib-sample``
-                                 derives the released library from it (finding R43)
+sample                           withheld cells (all of sky130hd's, none of sg13g2's or ASAP7's), and
+                                 ``make lib-sample`` derives the released library from it (finding
+                                 R43)
 ================================ ====================================================================
 
 Changes in the proof benches
@@ -74,8 +82,15 @@ Changes in the proof benches
 The plan's benches run one driver cell with one receiver at every sink. As built, each net is
 driven by the driver that its ``NET.v`` instantiates, on that driver's arc and side state from the
 kit's ``drivers``, with its own drive run and terminations, and each sink gets the receiver that
-``NET.v`` places there. sky130hd has one driver and one receiver, so its benches give the same
-figures as before.
+``NET.v`` places there. sky130hd has two drivers (mux2i_1 and ebufn_4) and sg13g2 two
+(a221oi_1 and buf_8). The nets ``comb_mixed`` (sky130hd and ASAP7) and ``comb_mixed_a221oi``
+(sg13g2) place the kit's inverter and two-input NAND at their sinks in turn, with the NAND's
+other input tied high. The terminated AC comparison places the pin capacitance of the kit's
+first receiver at every sink, the NAND sinks included. Both netlists get the same terminations,
+so the comparison of model and net still holds, although a termination can differ from the
+real NAND pin by a quarter (in the measured ASAP7 library, 0.487 fF at A of NAND2xp5 against
+0.613 fF at A of INVx1, and on sg13g2 3.189 fF at A of nand2_1 against 2.976 fF at A of
+inv_1).
 
 Changes in the QA step
 ----------------------
