@@ -1,6 +1,6 @@
 # QA of the shipped asap7 tables on RC nets
 
-The rows come from the run `reliq qa asap7, 2026-12-20 10:53:10 UTC, commit 5c0091d, case inputs f5f7eb5f10a7`.
+The rows come from the run `reliq qa asap7, 2026-12-20 12:55:15 UTC, commit 6d70ddc, case inputs f5f7eb5f10a7`.
 
 A point is one simulated case: a cell, arc, side state, input edge, net and input slew. A row is one line of points.csv, the delay or the slew at one pin of a point. Every error is STA minus ngspice: OpenSTA with the shipped Liberty against ngspice with the transistor cell into the full net and transistor receivers, in % of the ngspice value. A worst is the error of largest magnitude with its sign, and a median is signed. Worsts, medians and histograms are taken per output edge. A point reported apart is counted only in the apart column and listed at the end, and its rows enter no worst, median or histogram.
 
@@ -53,14 +53,11 @@ Each kit's figures come from the last full run of that kit, named below the tabl
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | asap7 | fall | 3 | 144 | 936 | 635 | 96 | 49 | 6 | 48 | 102 | +28.2 | -1.04 | -24.3 | -1.15 |
 | asap7 | rise | 3 | 144 | 936 | 662 | 53 | 48 | 1 | 14 | 158 | +22.0 | +0.174 | -26.0 | -0.663 |
-| sg13g2 | fall | 4 | 825 | 5100 | 2822 | 1958 | 190 | 90 | 40 | 0 | +15.9 | +3.43 | -20.9 | -1.21 |
-| sg13g2 | rise | 4 | 825 | 5100 | 3476 | 1335 | 199 | 75 | 15 | 0 | -21.1 | +2.42 | -30.9 | -4.30 |
-| sky130hd | fall | 3 | 297 | 1836 | 75 | 987 | 40 | 718 | 16 | 0 | +79.1 | +36.0 | +67.8 | +53.9 |
-| sky130hd | rise | 3 | 297 | 1836 | 93 | 1467 | 6 | 260 | 10 | 0 | +41.7 | -6.72 | -45.0 | -13.5 |
+| sg13g2 | fall | 4 | 897 | 5820 | 3192 | 2248 | 250 | 90 | 40 | 0 | +15.9 | +3.37 | -20.9 | -1.27 |
+| sg13g2 | rise | 4 | 897 | 5820 | 3975 | 1523 | 222 | 85 | 15 | 0 | -21.1 | +2.45 | -30.9 | -5.37 |
 
-- asap7: `reliq qa asap7, 2026-12-20 10:53:10 UTC, commit 5c0091d, case inputs f5f7eb5f10a7`
-- sg13g2: `reliq qa sg13g2, 2026-12-20 10:44:40 UTC, commit 5c0091d, case inputs 10de48cfeb3d`
-- sky130hd: `reliq qa sky130hd, 2026-12-20 10:38:42 UTC, commit 62c93fc, case inputs 9e163ddec9ba`
+- asap7: `reliq qa asap7, 2026-12-20 12:55:15 UTC, commit 6d70ddc, case inputs f5f7eb5f10a7`
+- sg13g2: `reliq qa sg13g2, 2026-12-20 12:46:55 UTC, commit 6d70ddc, case inputs 6a1a395a834e`
 
 ## Worst rows
 
