@@ -44,7 +44,7 @@ dict set kit bench_slews {0.0793701 0.629961}
 
 # Cells of the measured library: the kit's cells built so far, the receivers, and buf_1,
 # without which Yosys's abc stops on the library (it maps through a buffer).
-dict set kit lib_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
+dict set kit lib_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
 
 # Resistor of the disable fixture of each three-state cell, to the rail opposite Z. The driver
 # must hold Z within 10 % of its rail against it; ebufn_4 holds 7 mV and 1.234 V at 1.28 V.
@@ -65,19 +65,22 @@ dict set kit pg_pins {
 dict set kit withheld {
     sky130_fd_sc_hd__mux2i_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_mux2i_1)}
     sky130_fd_sc_hd__ebufn_4 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_ebufn_4)}
+    sky130_fd_sc_hd__fa_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_fa_1)}
     sky130_fd_sc_hd__inv_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_inv_1)}
     sky130_fd_sc_hd__nand2_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_nand2_1)}
     sky130_fd_sc_hd__buf_1 {the shipped ss_n40C_1v28 tables miss the corner's kit median (reliq:withheld:sky130_fd_sc_hd_buf_1)}
 }
 
 # cells whose shipped tables QA judges on the case nets, the benches' driver first
-dict set kit qa_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
+dict set kit qa_cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
 
-# The driver whose case nets each QA cell drives. inv_1 and nand2_1 share mux2i_1's nets;
-# ebufn_4 drives its own, whose load counts its Z capacitance.
+# The driver whose case nets each QA cell drives. fa_1, inv_1 and nand2_1 share mux2i_1's nets,
+# fa_1 from SUM and from COUT in turn; ebufn_4 drives its own, whose load counts its Z
+# capacitance.
 dict set kit qa_drives {
     sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_1
     sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__ebufn_4
+    sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__mux2i_1
     sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1
     sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2i_1
 }

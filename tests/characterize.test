@@ -219,6 +219,30 @@ test output-edges "a sense maps an input edge to an output edge, and only unate 
         [catch {::reliq::characterize::output_edge non_unate rise}]
 } -result {fall fall 1}
 
+puts "characterize: a cell of two outputs"
+
+set adderPlan [dict create cell sky130_fd_sc_hd__fa_1 ports {A B CIN VGND VNB VPB VPWR COUT SUM} outputs {COUT SUM}]
+set adderCtx [dict create kit [dict create supplies {VPWR vdd VPB vdd VGND 0 VNB 0}]]
+
+test instance-other-output "the output that a run does not time gets an unloaded node named after the instance" -body {
+    list [::reliq::characterize::instance $adderCtx $adderPlan Xcell {A in COUT out} {B 0 CIN 1}] \
+        [::reliq::characterize::instance $adderCtx $adderPlan X_B_rise {B in_B_rise SUM out_B_rise} {A 1 CIN 1}]
+} -result {{Xcell in 0 high 0 0 vdd vdd out xcell_sum sky130_fd_sc_hd__fa_1} {X_B_rise high in_B_rise high 0 0 vdd vdd x_b_rise_cout out_B_rise sky130_fd_sc_hd__fa_1}}
+
+test instance-unconnected-input "an input that neither a node nor the side state names fails" -body {
+    ::reliq::characterize::instance $adderCtx $adderPlan Xcell {A in COUT out} {B 0}
+} -returnCodes error -result {characterize: port CIN of sky130_fd_sc_hd__fa_1 has no connection}
+
+test adder-arcs "fa_1 has six arcs to COUT, each positive, and twelve to SUM, half of each sense" -body {
+    set ctx [::reliq::characterize::context sky130hd [list -dir [file join $scratch adder] -cells sky130_fd_sc_hd__fa_1]]
+    set arcs [dict get [::reliq::characterize::plan $ctx sky130_fd_sc_hd__fa_1] arcs]
+    set counts {}
+    foreach arc $arcs {
+        dict incr counts [dict get $arc output]/[dict get $arc sense]
+    }
+    lsort -stride 2 $counts
+} -result {COUT/positive_unate 6 SUM/negative_unate 6 SUM/positive_unate 6}
+
 puts "characterize: hand calculations through ngspice"
 
 test charge-capacitor "charge over swing of a plain 10 fF capacitor, by the characterizer's own code, is 10 fF" -body {
@@ -321,6 +345,6 @@ test withheld-reason-figure "a reason that gives a percentage is refused, naming
 
 test withheld-reason-kit "the kit file's own reasons hold no figure" -body {
     dict size [::reliq::libwriter::withheld_reasons [::reliq::kit::load sky130hd]]
-} -result 5
+} -result 6
 
 finish

@@ -308,13 +308,16 @@ proc ::reliq::characterize::output_cap {ctx plan output edge} {
     return [dict get $plan output_caps $output $edge]
 }
 
-# instance line of a cell with the given signal nodes; side inputs go to `high` or 0
+# Instance line of a cell with the given signal nodes; side inputs go to `high` or 0. An
+# output that the run does not time gets an unloaded node of its own, named after the instance.
 proc ::reliq::characterize::instance {ctx plan name nodes state {fixed {}}} {
     set state [dict merge $fixed $state]
     set line [list $name]
     foreach port [dict get $plan ports] {
         if {[dict exists $nodes $port]} {
             lappend line [dict get $nodes $port]
+        } elseif {[dict exists $plan outputs] && $port in [dict get $plan outputs]} {
+            lappend line [string tolower ${name}_$port]
         } elseif {[dict exists $state $port]} {
             lappend line [expr {[dict get $state $port] ? "high" : "0"}]
         } elseif {[dict exists $ctx kit supplies $port]} {

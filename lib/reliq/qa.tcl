@@ -371,7 +371,13 @@ proc ::reliq::qa::points {ctx} {
             }
         }
         if {[dict get $ctx options -arcs] eq "first"} {
-            set arcs [lrange $arcs 0 0]
+            set firsts {}
+            foreach arc $arcs {
+                if {![dict exists $firsts [lindex $arc 1]]} {
+                    dict set firsts [lindex $arc 1] $arc
+                }
+            }
+            set arcs [dict values $firsts]
         }
 
         # take the input slews from the kit's own index
@@ -421,23 +427,33 @@ proc ::reliq::qa::point_text {point} {
         [dict get $point net] [Ps [dict get $point slew]]
 }
 
-# The Verilog of one SPEF file for one driver cell: every net of the file driven by an instance of
-# the cell named as the net's driver pin, each sink the receiver that the case Verilog places
-# there, its cell name behind the prefix. Returns the file and, per net, the driver instance and
-# its sinks in STA's pin names.
-proc ::reliq::qa::verilog {ctx cell spef {prefix ""}} {
+# The Verilog of one SPEF file for one driver cell and output: every net of the file driven by
+# an instance of the cell from that output (the first output by default), each sink the receiver
+# that the case Verilog places there, its cell name behind the prefix. The cell's other outputs
+# go to ports of their own. Returns the file, the SPEF that STA reads and, per net, the driver
+# instance, its sinks in STA's pin names and its terminals in STA's SPEF.
+proc ::reliq::qa::verilog {ctx cell spef {prefix ""} {output ""}} {
     lassign [::reliq::liberty::pin_directions [::reliq::liberty::cell [dict get $ctx kit liberty] $cell]] inputs outputs
-    set output [lindex $outputs 0]
+    if {$output eq ""} {
+        set output [lindex $outputs 0]
+    } elseif {$output ni $outputs} {
+        error "qa: $cell has no output $output"
+    }
     set module qa_[::reliq::util::node_name [file rootname [file tail $spef]]]
     set ports [dict create]
     set body {}
     set nets {}
+    set renames {}
     foreach name [dict keys [dict filter [dict get $ctx net_files] value $spef]] {
         set net [dict get $ctx descriptions $name]
         set terminals [dict get $net terminals]
         lassign [split_pin [lindex $terminals 0]] instance driverPin
         if {$driverPin ne $output} {
-            error "qa: $spef: the driver pin [lindex $terminals 0] of net $name is not $cell's output $output"
+            if {[llength $outputs] < 2} {
+                error "qa: $spef: the driver pin [lindex $terminals 0] of net $name is not $cell's output $output"
+            }
+            dict set renames $instance [list $driverPin $output]
+            lset terminals 0 $instance:$output
         }
         set wire [::reliq::netlist::verilog_name $name]
         set connections {}
@@ -446,6 +462,12 @@ proc ::reliq::qa::verilog {ctx cell spef {prefix ""}} {
             lappend connections ".$input\(${instance}_$input\)"
         }
         lappend connections ".$output\($wire\)"
+        foreach other $outputs {
+            if {$other ne $output} {
+                dict set ports ${instance}_$other output
+                lappend connections ".$other\(${instance}_$other\)"
+            }
+        }
         lappend body "  wire $wire;" "  $cell $instance ([join $connections {, }]);"
 
         # place each sink's receiver, its other pins on ports
@@ -470,18 +492,62 @@ proc ::reliq::qa::verilog {ctx cell spef {prefix ""}} {
         dict set nets $name [dict create instance $instance driver $instance/$output sinks $sinks \
             terminals $terminals inputs $inputs]
     }
+    set directory [file join [dict get $ctx root] verilog]
+    file mkdir $directory
+    set staSpef $spef
+    if {[dict size $renames] > 0} {
+        set staSpef [file join $directory [::reliq::util::file_name $cell.$output.[file tail $spef]]]
+        ::reliq::util::write_atomic $staSpef [rename_driver_pins $spef $renames]
+    }
     set lines [list "// $module: written by lib/reliq/qa.tcl for $cell from [file tail $spef]" \
         "module $module ([join [dict keys $ports] {, }]);"]
     dict for {port direction} $ports {
         lappend lines "  $direction $port;"
     }
     lappend lines {*}$body endmodule
-    set directory [file join [dict get $ctx root] verilog]
-    file mkdir $directory
     set tag [expr {$prefix eq "" ? "" : ".renamed"}]
-    set file [file join $directory [::reliq::util::file_name $cell.[file rootname [file tail $spef]]]$tag.v]
+    set stem $cell.[expr {$output eq [lindex $outputs 0] ? "" : "$output."}][file rootname [file tail $spef]]
+    set file [file join $directory [::reliq::util::file_name $stem]$tag.v]
     ::reliq::util::write_atomic $file [join $lines \n]\n
-    return [dict create file $file module $module nets $nets]
+    return [dict create file $file module $module nets $nets spef $staSpef]
+}
+
+# The text of a SPEF file with driver pins renamed: renames maps an instance to {PIN NEW}, and
+# every pin token INSTANCE:PIN becomes INSTANCE:NEW, the instance written as the file writes it
+# (by name or through its *NAME_MAP index). Every rename must be found, or the file is refused.
+proc ::reliq::qa::rename_driver_pins {spef renames} {
+    set text [::reliq::util::read_file $spef]
+    set delimiter :
+    if {[regexp -line {^\s*\*DELIMITER\s+(\S)} $text -> found]} {
+        set delimiter $found
+    }
+    set mapped {}
+    foreach {-> index name} [regexp -all -inline -line {^\s*(\*[0-9]+)\s+(\S+)\s*$} $text] {
+        dict set mapped $index $name
+    }
+
+    # replace whole tokens, keeping the spacing
+    set count [dict create]
+    set pieces {}
+    foreach piece [regexp -all -inline {\s+|[^\s]+} $text] {
+        set cut [string last $delimiter $piece]
+        if {$cut > 0 && ![string is space $piece]} {
+            set owner [string range $piece 0 [expr {$cut - 1}]]
+            set pin [string range $piece [expr {$cut + 1}] end]
+            set instance [expr {[dict exists $mapped $owner] ? [dict get $mapped $owner] : $owner}]
+            if {[dict exists $renames $instance] && [lindex [dict get $renames $instance] 0] eq $pin} {
+                set piece $owner$delimiter[lindex [dict get $renames $instance] 1]
+                dict incr count $instance
+            }
+        }
+        lappend pieces $piece
+    }
+    dict for {instance pair} $renames {
+        if {![dict exists $count $instance]} {
+            error "qa: $spef: no pin [lindex $pair 0] of instance $instance to rename to [lindex $pair 1]"
+        }
+    }
+    return [join $pieces ""]
 }
 
 # the offset of the brace that closes the group opened at `open`, past strings and comments
@@ -572,7 +638,8 @@ proc ::reliq::qa::sta_job {ctx variant libraries calculator cell spef design poi
     foreach library $libraries {
         lappend lines [list read_liberty $library]
     }
-    lappend lines [list read_verilog [dict get $design file]] [list link_design [dict get $design module]] [list read_spef $spef]
+    set staSpef [expr {[dict exists $design spef] ? [dict get $design spef] : $spef}]
+    lappend lines [list read_verilog [dict get $design file]] [list link_design [dict get $design module]] [list read_spef $staSpef]
     if {$calculator ne "dmp"} {
         lappend lines [list set_delay_calculator $calculator]
     }
@@ -681,7 +748,8 @@ proc ::reliq::qa::cell_plan {ctx cell} {
         error "qa: no netlist $netlist of $cell (run make extract)"
     }
     lassign [::reliq::bench::subckt_ports $netlist $cell] ports
-    return [dict create cell $cell netlist $netlist ports $ports]
+    lassign [::reliq::liberty::pin_directions [::reliq::liberty::cell [dict get $ctx kit liberty] $cell]] inputs outputs
+    return [dict create cell $cell netlist $netlist ports $ports outputs $outputs]
 }
 
 # Write the ngspice job of one cell, arc, state and input edge into a load. The load is the full
@@ -762,7 +830,7 @@ proc ::reliq::qa::spice_job {ctx first runs mode {net ""}} {
         @HEADER@ [dict get $ctx header] @INCLUDES@ [join $includes \n] \
         @IN_FROM@ [expr {$input eq "rise" ? 0 : 1}] @IN_TO@ [expr {$input eq "rise" ? 1 : 0}] \
         @INSTANCES@ [join $instances \n] @POINTS@ [join $lines \n]]]
-    set name spice.$cell.[dict get $first pin].[string map {& _ ! n} [state_text [dict get $first state]]].$input.[expr {$mode eq "lumped" ? "lumped" : "$mode-[::reliq::util::file_name $net]"}]
+    set name spice.$cell.[dict get $first pin].[dict get $first output].[string map {& _ ! n} [state_text [dict get $first state]]].$input.[expr {$mode eq "lumped" ? "lumped" : "$mode-[::reliq::util::file_name $net]"}]
     if {[dict exists $first type] && [dict get $first type] ne "combinational"} {
         append name .[dict get $first type]
     }
@@ -828,7 +896,7 @@ proc ::reliq::qa::spice_measure {ctx job run point} {
 proc ::reliq::qa::ceff {tables point delay} {
     set when [expr {[dict exists $point when] ? [dict get $point when] : [state_text [dict get $point state]]}]
     set type [expr {[dict exists $point type] ? [dict get $point type] : "combinational"}]
-    set key [list [dict get $point cell] [dict get $point pin] $when [dict get $point edge] $type]
+    set key [list [dict get $point cell] [dict get $point pin] [dict get $point output] $when [dict get $point edge] $type]
     if {![dict exists $tables $key]} {
         error "qa: the measured library has no table for [join $key { }]"
     }
@@ -862,7 +930,7 @@ proc ::reliq::qa::ceff {tables point delay} {
         [expr {[::reliq::characterize::lookup $slewTable $slew $load] * $timeUnit}]]
 }
 
-# The measured library's tables: {cell pin when edge type} -> {delay slew timeUnit capUnit own},
+# The measured library's tables: {cell pin output when edge type} -> {delay slew timeUnit capUnit own},
 # where own is the driver pin's capacitance for the edge that OpenSTA adds to the load (that of
 # a three-state output, else 0). Disable arcs are left out, because QA does not time them.
 proc ::reliq::qa::measured_tables {ctx} {
@@ -887,7 +955,7 @@ proc ::reliq::qa::measured_tables {ctx} {
                         }
                         set own [dict get $pin ${edge}_capacitance]
                     }
-                    dict set result [list $cell [dict get $timing related_pin] $when $edge $type] [list \
+                    dict set result [list $cell [dict get $timing related_pin] [dict get $timing pin] $when $edge $type] [list \
                         [dict get $timing cell_$edge] [dict get $timing ${edge}_transition] \
                         [dict get $header time_unit] [dict get $header cap_unit] $own]
                 }
@@ -1017,15 +1085,16 @@ proc ::reliq::qa::run {ctx} {
     }
     set failures {}
 
-    # write the receiver library and the two designs of each cell and SPEF file
+    # write the receiver library and the two designs of each cell, SPEF file and output
     dict set ctx receiver_lib [receiver_library $ctx]
     set designs {}
     foreach point $points {
         set spef [dict get $ctx net_files [dict get $point net]]
-        set key [list [dict get $point cell] $spef]
+        set key [design_key $ctx $point]
         if {![dict exists $designs $key]} {
-            dict set designs $key [dict create plain [verilog $ctx [dict get $point cell] $spef] \
-                renamed [verilog $ctx [dict get $point cell] $spef $receiver_prefix]]
+            set output [dict get $point output]
+            dict set designs $key [dict create plain [verilog $ctx [dict get $point cell] $spef "" $output] \
+                renamed [verilog $ctx [dict get $point cell] $spef $receiver_prefix $output]]
         }
     }
 
@@ -1040,7 +1109,7 @@ proc ::reliq::qa::run {ctx} {
     set staJobs {}
     dict for {key design} $designs {
         lassign $key cell spef
-        set mine [lmap point $points {expr {[dict get $point cell] eq $cell && [dict get $ctx net_files [dict get $point net]] eq $spef ? $point : [continue]}}]
+        set mine [lmap point $points {expr {[design_key $ctx $point] eq $key ? $point : [continue]}}]
         foreach {variant libraries calculator which} $variants {
             lappend staJobs [list $variant [sta_job $ctx $variant $libraries $calculator $cell $spef [dict get $design $which] $mine]]
         }
@@ -1076,7 +1145,7 @@ proc ::reliq::qa::run {ctx} {
         if {[dict exists $failures $id]} {
             continue
         }
-        set design [dict get $designs [list [dict get $point cell] [dict get $ctx net_files [dict get $point net]]] plain]
+        set design [dict get $designs [design_key $ctx $point] plain]
         set net [dict get $design nets [dict get $point net]]
         if {[catch {
             set expected 0.0
@@ -1095,7 +1164,7 @@ proc ::reliq::qa::run {ctx} {
             continue
         }
         set window [window $ctx $point $expected $edge]
-        set group [list [dict get $point cell] [dict get $point pin] [dict get $point state] [dict get $point input]]
+        set group [list [dict get $point cell] [dict get $point pin] [dict get $point output] [dict get $point state] [dict get $point input]]
         dict lappend netRuns [linsert $group end [dict get $point net]] [dict merge $window [dict create id $id]]
         dict set byId $id ceff $found
         if {$found ne ""} {
@@ -1158,10 +1227,10 @@ proc ::reliq::qa::run {ctx} {
             continue
         }
         set point [dict get $byId $id]
-        set design [dict get $designs [list [dict get $point cell] [dict get $ctx net_files [dict get $point net]]] plain]
+        set design [dict get $designs [design_key $ctx $point] plain]
         set net [dict get $design nets [dict get $point net]]
         set terminals [dict get $net terminals]
-        set nodes [::reliq::util::pin_nodes [dict create name [dict get $point net]] $terminals]
+        set nodes [::reliq::util::pin_nodes [dict create name [dict get $point net]] [dict get $ctx descriptions [dict get $point net] terminals]]
         set ceff [dict get $point ceff]
         set arcKey [list [dict get $point cell] [dict get $point pin]-[dict get $point output]]
         set arcPassed [expr {[dict exists $passed $arcKey] && [dict get $passed $arcKey]}]
@@ -1226,6 +1295,11 @@ proc ::reliq::qa::run {ctx} {
     set cost [dict create points [llength $points] rows [llength $rows] runs $count seconds $seconds \
         spice_wall $spiceWall sta_wall $staSeconds]
     return [dict create rows $rows failures $failed cost $cost]
+}
+
+# the design of a point: its cell, SPEF file and output
+proc ::reliq::qa::design_key {ctx point} {
+    list [dict get $point cell] [dict get $ctx net_files [dict get $point net]] [dict get $point output]
 }
 
 # record the first failure of a point with the log of its job
