@@ -30,8 +30,8 @@ Cells and arcs
 --------------
 
 The cells are ``lib_cells`` of ``kits/KIT.tcl``: for sky130hd, sky130_fd_sc_hd__mux2i_1,
-sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and
-sky130_fd_sc_hd__buf_1, for sg13g2, sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and
+sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1
+and sky130_fd_sc_hd__buf_1, for sg13g2, sg13g2_a221oi_1, sg13g2_buf_8, sg13g2_inv_1 and
 sg13g2_nand2_1, and for ASAP7, BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL and NAND2xp5_ASAP7_75t_SL.
 sky130's buffer is there because Yosys's ``abc`` stops on a library without one, and sg13g2's
 buf_8 and ASAP7's BUFx4 serve the same end. From the
@@ -63,6 +63,28 @@ ASAP7's shipped tables were characterized with the driver waveform ``PreDriver20
 input pin names in ``driver_waveform_rise`` and ``driver_waveform_fall``. RELIQ's ASAP7 library
 takes the kit's units (ps and fF) and slew thresholds (10 % and 90 %), and states its own
 straight ramp over the kit's slew index (5 ps to 320 ps). Its input pins name no waveform.
+
+Cells of two outputs
+~~~~~~~~~~~~~~~~~~~~
+
+sky130_fd_sc_hd__fa_1 has the inputs A, B and CIN and the outputs SUM and COUT. Each output gets
+its arcs from its own function, so fa_1 has 18 arcs, each with its side state:
+
+====== ====== ========================== ======================================================
+output arcs   side states of each input  sense
+====== ====== ========================== ======================================================
+COUT   6      the two states in which    positive in both
+              the other inputs differ
+SUM    12     all four states of the     positive where the other inputs are equal, negative
+              other inputs               where they differ
+====== ====== ========================== ======================================================
+
+Each SUM input is therefore written as two unconditional groups, one ``positive_unate`` and one
+``negative_unate``, each holding the slower of its two states point by point, and four groups
+with ``when``. Each COUT input has one unconditional group and two with ``when``. The output that
+a run does not time is left on a node of its own with no load, so every table of an output is
+measured with the other output unloaded. The input capacitance of each pin is measured in its
+first arc, which for fa_1 is the pin's first arc to COUT.
 
 Three-state cells
 -----------------

@@ -43,13 +43,20 @@ A kit without ``qa_drives`` has every cell drive every net, as ASAP7 does. A kit
 ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2, a221oi_1 drives
 its own eleven nets and buf_8 its own eleven. inv_1 and nand2_1 share the load index of a221oi_1
 (1 fF to 0.3 pF), so they drive the nets that were sized for that range. On sky130hd, mux2i_1,
-inv_1 and nand2_1 drive mux2i_1's eleven nets, and ebufn_4 drives its own eleven, whose names end
+fa_1, inv_1 and nand2_1 drive mux2i_1's eleven nets, and ebufn_4 drives its own eleven, whose names end
 in ``_ebufn`` and whose load counts the shipped Z capacitance, as OpenSTA does. A point
 whose C_eff leaves the measured load index is reported apart, as below. The report lists the nets
 of each cell.
 
-The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
-that the cell drives, with both edges: line_long, comb and line_long_ebufn on sky130hd,
+A cell of two outputs (fa_1) drives each net from one output at a time, and its other output
+goes to a port of its own with no load. The case net names the output of its own driver
+(mux2i_1's Y), so QA writes a copy of the SPEF into its run folder in which the driver pin is
+renamed to the output being timed (``u0:Y`` becomes ``u0:SUM``, through ``*NAME_MAP`` where the
+file uses one), and OpenSTA reads that copy. ngspice reads the case net's own ``NET.sp``, which
+names no cell.
+
+The sample that CI runs takes the first arc and state of each output of each cell on the nets
+``qa_sample_nets`` that the cell drives, with both edges: line_long, comb and line_long_ebufn on sky130hd,
 line_long_a221oi and comb_buf8 on sg13g2, and line_long and comb_mixed on ASAP7.
 
 Three-state drivers
