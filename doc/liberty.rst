@@ -216,6 +216,7 @@ cell              slews      loads
 ================= ========== =========
 mux2i_1           11         7
 ebufn_4           10         8
+fa_1              7          7
 inv_1             12         10
 nand2_1           11         8
 buf_1             8          7
@@ -227,6 +228,13 @@ BUFx4             7          7
 INVx1             7          7
 NAND2xp5          7          7
 ================= ========== =========
+
+The sky130hd rows come from ``taskset -c 5,6,7 make lib`` on 2026-12-20, run from the sources of
+commit d4bcfce. That run took 10,478 points in 74 ngspice runs, 6,115 s of ngspice time and
+2,041 s of wall time on 3 cores. fa_1 alone took 6,084 points in 38 runs and 5,514 s of ngspice
+time (0.906 s a point, read from the time files of its runs), because each of its 18 side states
+gets two runs of 169 points and its internal nodes make every point slow. No midpoint of fa_1 was
+kept. The other five cells came out equal to the committed library to the last digit.
 
 The sg13g2 rows come from ``make lib KIT=sg13g2``, run by ``taskset -c 3,4,5,6 make qa KIT=sg13g2``
 on 2026-12-20 at commit d07b9be. That run took 8,450 points in 58 ngspice runs, 1,746 s of ngspice
@@ -302,8 +310,22 @@ TE_B to Z, disable          8     0.240 of the bound, rise delay, slew 3859 ps, 
 Z measured 7.756 fF on a rise and 7.684 fF on a fall with the driver off, where the kit ships
 4.661 fF.
 
-``signoff run signoff/sky130hd_measured.toml --only reference -v`` at commit c696245 gave a kit
-median of 19.64 % against 10 %, over 5,752 entries, with cell medians of 15.8 % (mux2i_1),
+With sky130_fd_sc_hd__fa_1 added, ``signoff run signoff/sky130hd_measured.toml --only
+liberty,logic,arcs -v`` on 2026-12-20 at commit 4a9e19a passed liberty (22 items) and logic (7),
+and its arcs check passed 388 of 400 items. All 225 items of fa_1 passed, and the 12 open items are
+those of ebufn_4 above. The worst delay or transition of fa_1 against signoff's own ngspice runs
+was +3.51 %, CIN to SUM with A and not B, rise delay between points, slew 151.5 ps, load 28.87 fF
+(4891 ps against 4725 ps). An unconditional table lay at most 3.42 % past the range of its side
+states' ngspice values (CIN to SUM, negative, rise delay between points, 5054 ps against 4692 ps
+to 4887 ps). fa_1's pin capacitances measured 6.855 fF (A), 5.828 fF (B) and 4.425 fF
+(CIN), where the kit ships 5.717 fF, 5.279 fF and 4.028 fF. The run took 18 s.
+
+The same command with ``--only reference -v`` at commit 4a9e19a gave a kit median of 20.135 %
+over 11,044 entries. fa_1's own median was 20.5 % over its 5,292 entries, 19.2 % for COUT and
+22.6 % for SUM. The other cells' medians were those of the earlier run below.
+
+``signoff run signoff/sky130hd_measured.toml --only reference -v`` at commit c696245, before fa_1,
+gave a kit median of 19.64 % against 10 %, over 5,752 entries, with cell medians of 15.8 % (mux2i_1),
 26.2 % (ebufn_4, 560 entries of A to Z and the enable arcs), 33.3 % (inv_1), 26.3 % (nand2_1)
 and 10.7 % (buf_1). Before ebufn_4 was added, the kit median was 19.35 % over 5,192 entries. The
 measured tables agree with ngspice, so the shipped tables are at fault at those points. Read from
@@ -316,14 +338,17 @@ cell              cell_rise  cell_fall  rise_transition  fall_transition
 mux2i_1           -2.9 %     -22.2 %    +0.3 %           -29.9 %
 ebufn_4, A to Z   -26.9 %    +4.1 %     -38.0 %          -6.1 %
 ebufn_4, enable   -23.2 %    +6.1 %     -38.2 %          -28.1 %
+fa_1, COUT        +6.2 %     -19.6 %    +34.8 %          -16.5 %
+fa_1, SUM         -0.4 %     -23.0 %    +33.4 %          -18.5 %
 inv_1             +47.0 %    -24.5 %    +62.5 %          -31.1 %
 nand2_1           +23.0 %    -22.0 %    +31.1 %          -26.2 %
 buf_1             +0.3 %     +3.1 %     +14.9 %          -18.6 %
 ================= ========== ========== ================ ================
 
 The kit's falls are slower than ngspice in every cell but ebufn_4, and the rises of inv_1 and
-nand2_1 faster. The kit's ebufn_4 rises are slower. Every cell is therefore withheld and the
-released library holds none.
+nand2_1 faster. The kit's ebufn_4 rises are slower. The fa_1 rows come from the run at commit
+4a9e19a, the others from the run at commit c696245, which gave the same cell medians as the later
+run. Every cell is therefore withheld and the released library holds none.
 
 The withheld corner is a finding about the shipped tables. The row
 ``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` in ``signoff/pending`` gives its kit median with

@@ -15,11 +15,11 @@ RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`,
 
 | Kit | Cells | Worst against signoff's ngspice | Kit median against the shipped tables | Released |
 |---|---|---|---|---|
-| sky130hd | sky130_fd_sc_hd__mux2i_1, ebufn_4, inv_1, nand2_1, buf_1 | 1.38 % (ebufn_4's Z tables: 0.788 of the bound in RELIQ's own check) | 19.64 % | no cell |
+| sky130hd | sky130_fd_sc_hd__mux2i_1, ebufn_4, fa_1, inv_1, nand2_1, buf_1 | 3.51 % (fa_1; ebufn_4's Z tables: 0.788 of the bound in RELIQ's own check) | 20.14 % | no cell |
 | sg13g2 | sg13g2_a221oi_1, buf_8, inv_1, nand2_1 | 4.30 % | 3.45 % | all four |
 | asap7 | BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL | 1.91 % | 2.83 % | all three |
 
-The sky130hd figures come from the signoff runs on 2026-12-20 at commit c696245 (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`) and from `reliq three-state sky130hd` at the same commit. signoff's arcs check loads a three-state output with the table's index as the external capacitor, while OpenSTA and RELIQ's tables count the pin's own capacitance in the index, so the Z delay and slew items of ebufn_4 stay open in two `tool:` rows of `signoff/pending`, and RELIQ's own check of the Z tables between grid points stands in for them (40 of 40 items within the bound, `doc/liberty.rst`). The shipped sky130hd tables are at fault, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library. The asap7 figures come from `signoff run signoff/asap7.toml -v` on 2026-12-20 at commit 5c0091d, which ended in `SIGNOFF PASS` with the released library of all three cells judged by every Liberty check. `liberty/reliq_asap7_ss_0p63V_100C.lib` is that library.
+The sky130hd figures come from the signoff runs on 2026-12-20 at commit 4a9e19a (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), where fa_1's own median was 20.5 %, and from `reliq three-state sky130hd` at the same commit. signoff's arcs check loads a three-state output with the table's index as the external capacitor, while OpenSTA and RELIQ's tables count the pin's own capacitance in the index, so the Z delay and slew items of ebufn_4 stay open in two `tool:` rows of `signoff/pending`, and RELIQ's own check of the Z tables between grid points stands in for them (40 of 40 items within the bound, `doc/liberty.rst`). The shipped sky130hd tables are at fault, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library. The asap7 figures come from `signoff run signoff/asap7.toml -v` on 2026-12-20 at commit 5c0091d, which ended in `SIGNOFF PASS` with the released library of all three cells judged by every Liberty check. `liberty/reliq_asap7_ss_0p63V_100C.lib` is that library.
 
 This release covers three kits. The kit settings are in `kits/KIT.tcl`, and wire resistance and capacitance come from the flow's `platforms/PLATFORM/setRC.tcl`.
 
