@@ -439,8 +439,9 @@ test                           what it checks
 ``tests/characterize.test``    lookup, grid, refinement, slowest state, point measurements, a
                                10 fF capacitor's charge over swing, C V² from the supply, one
                                inv_1 point at two step ceilings (641.342 against 641.646 ps),
-                               and a cell whose output is held low, which fails the run and
-                               leaves both earlier libraries as they were
+                               a cell whose output is held low, which fails the run and
+                               leaves both earlier libraries as they were, the unloaded node of
+                               an output that a run does not time, and fa_1's 18 arcs
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
 ``tests/threestate.test``      three-state arcs of ebufn_4 and of an active-high enable, the
                                check's points off the grid, the bound just past and inside its

@@ -534,8 +534,11 @@ receiver library and its linking in OpenSTA, the one-arc rule (the R29 point aga
 or a condition reads a foreign pin), the pin-capacitance deck of each edge, a lumped net whose net
 and receiver-model parts stay within a fifth of the bound, 1 fF planted on a receiver's capacitor
 against the measured table's slope, the shipped receiver capacitance scaled by 1.1 against the
-shipped table's slope, a run with one failing point, C_eff by inverse lookup, and one full-net
-delay at a quarter of the step ceiling. The crafted C2 net (20 kOhm to 50 fF) is not a QA net. It
+shipped table's slope, a run with one failing point, C_eff by inverse lookup, one full-net
+delay at a quarter of the step ceiling, and fa_1 on the nets of mux2i_1 (the driver pin renamed
+in a SPEF of plain names and through a name map, a pin that the file lacks, the Verilog with
+COUT on a port, the first arc of each output, and OpenSTA annotating the renamed copy in full
+while it warns on the case SPEF itself). The crafted C2 net (20 kOhm to 50 fF) is not a QA net. It
 stays in the same file as a listed miss (``reliq:miss:qa_c2_slew_table``), because OpenSTA's
 default calculator misses its full-net sink delay by 5 % to 8 % even with RELIQ's own library.
 ``tests/report.test`` holds the report's picks per output edge, bins, parts and refusals.

@@ -62,13 +62,15 @@ Then these commands, run from the project's root, do the main job of each kit an
     make qa KIT=asap7
     make test
 
-With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print). With ebufn_4 added, `taskset -c 5,6,7 make qa` (3 cores) at commit 63ec67c took 8 min 40 s, of which the characterization of the five cells took 192 s of wall time and the QA sweep 148 s of ngspice wall time and 35 s of STA. With `taskset -c 2,3,4` (3 cores) at commit 5c0091d, `make qa KIT=asap7` took 144 s, of which the characterization took 58 s.
+With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print). With ebufn_4 added, `taskset -c 5,6,7 make qa` (3 cores) at commit 63ec67c took 8 min 40 s, of which the characterization of the five cells took 192 s of wall time and the QA sweep 148 s of ngspice wall time and 35 s of STA. With `taskset -c 2,3,4` (3 cores) at commit 5c0091d, `make qa KIT=asap7` took 144 s, of which the characterization took 58 s. With fa_1 added, `taskset -c 5,6,7 make lib` on the sources of commit d4bcfce took 2,041 s of wall time and 6,115 s of ngspice time, 5,514 s of it fa_1's. The full `make qa` of sky130hd has not been run with fa_1.
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. ASAP7's shipped tables were characterized with the driver waveform `PreDriver20.5` rather than a ramp, so its report names that waveform, as the shipped Liberty gives it, beside each finding, and it lists the OpenSTA warnings that the kit file expects of the shipped files. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
-`make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
+`make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each output of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
 The whole `.ci/run` of a clean clone is run as `taskset -c 0,1 env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run`, on 2 cores, where the plan allows 45 minutes. Before ASAP7 and ebufn_4 were merged, each was run on its own on 2026-12-20. The clone of commit eb5ecc6 (three kits, without ebufn_4) took 944 s and passed 1,140 tests and steps. The clone of commit b4c7f09 (sky130hd with ebufn_4, and sg13g2) took 1,096 s and passed 1,193. The sky130hd sign-off run grew from 47 s to 126 s there, because its macromodel bench also drives ebufn_4's eleven nets. The earlier run of two kits, the clone of commit b51c48c, took 871 s.
+
+The whole `.ci/run` has not been run with fa_1. Its sky130hd steps were timed one by one on 3 cores (`taskset -c 5,6,7`) on 2026-12-20. At commit 07fbeb2, `signoff run signoff/sky130hd.toml` passed in 94 s, and fa_1 adds nothing to it, because its benches extract only their own cells. The measured-library run (`--only liberty,logic,arcs`) took 12 s, against 6 s for the same checks on the library without fa_1. At commit 3ce43b7 the sky130hd QA sample took 44 s of wall time, and fa_1 had 24 of its 66 points and 39.8 s of its 63.8 s of ngspice time. The characterization sample of CI is unchanged, because fa_1 is not in `lib_sample`.
 
 ## Sign-off
 
