@@ -232,9 +232,9 @@ NAND2xp5          7          7
 The sky130hd rows come from ``taskset -c 5,6,7 make lib`` on 2026-12-20, run from the sources of
 commit d4bcfce. That run took 10,478 points in 74 ngspice runs, 6,115 s of ngspice time and
 2,041 s of wall time on 3 cores. fa_1 alone took 6,084 points in 38 runs and 5,514 s of ngspice
-time (0.906 s a point, read from the time files of its runs), because each of its 18 side states
-gets two runs of 169 points and its internal nodes make every point slow. No midpoint of fa_1 was
-kept. The other five cells came out equal to the committed library to the last digit.
+time (0.906 s a point, read from the time files of its runs, against 0.04 s to 0.23 s for the
+other cells), because each of its 18 side states gets two runs of 169 points. No midpoint of fa_1
+was kept. The other five cells came out equal to the committed library to the last digit.
 
 The sg13g2 rows come from ``make lib KIT=sg13g2``, run by ``taskset -c 3,4,5,6 make qa KIT=sg13g2``
 on 2026-12-20 at commit d07b9be. That run took 8,450 points in 58 ngspice runs, 1,746 s of ngspice
