@@ -43,7 +43,7 @@ A kit without ``qa_drives`` has every cell drive every net, as ASAP7 does. A kit
 ``NET.v``. Every net of the kit must be driven by at least one cell. On sg13g2, a221oi_1 drives
 its own twelve nets and buf_8 its own eleven. inv_1 and nand2_1 share the load index of a221oi_1
 (1 fF to 0.3 pF), so they drive the nets that were sized for that range, comb_mixed_a221oi
-included. On sky130hd, mux2i_1, inv_1 and nand2_1 drive mux2i_1's twelve nets, comb_mixed
+included. On sky130hd, mux2i_1, fa_1, inv_1 and nand2_1 drive mux2i_1's twelve nets, comb_mixed
 included, and ebufn_4 drives its own eleven, whose names end in ``_ebufn`` and whose load counts
 the shipped Z capacitance, as OpenSTA does. The sinks u2 and u4 of each comb_mixed net are nand2_1
 with B tied high, so nand2_1 is also timed as a receiver there:
@@ -51,16 +51,24 @@ with B tied high, so nand2_1 is also timed as a receiver there:
 ======== ================= ======================================================
 kit      net               cells that drive it
 ======== ================= ======================================================
-sky130hd comb_mixed        mux2i_1, inv_1, nand2_1
+sky130hd comb_mixed        mux2i_1, fa_1, inv_1, nand2_1
 sg13g2   comb_mixed_a221oi a221oi_1, inv_1, nand2_1
 asap7    comb_mixed        BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL
 ======== ================= ======================================================
- A point
+
+A point
 whose C_eff leaves the measured load index is reported apart, as below. The report lists the nets
 of each cell.
 
-The sample that CI runs takes the first arc and state of each cell on the nets ``qa_sample_nets``
-that the cell drives, with both edges: line_long, comb and line_long_ebufn on sky130hd,
+A cell of two outputs (fa_1) drives each net from one output at a time, and its other output
+goes to a port of its own with no load. The case net names the output of its own driver
+(mux2i_1's Y), so QA writes a copy of the SPEF into its run folder in which the driver pin is
+renamed to the output being timed (``u0:Y`` becomes ``u0:SUM``, through ``*NAME_MAP`` where the
+file uses one), and OpenSTA reads that copy. ngspice reads the case net's own ``NET.sp``, which
+names no cell.
+
+The sample that CI runs takes the first arc and state of each output of each cell on the nets
+``qa_sample_nets`` that the cell drives, with both edges: line_long, comb and line_long_ebufn on sky130hd,
 line_long_a221oi and comb_buf8 on sg13g2, and line_long and comb_mixed on ASAP7.
 
 Three-state drivers
@@ -542,8 +550,11 @@ receiver library and its linking in OpenSTA, the one-arc rule (the R29 point aga
 or a condition reads a foreign pin), the pin-capacitance deck of each edge, a lumped net whose net
 and receiver-model parts stay within a fifth of the bound, 1 fF planted on a receiver's capacitor
 against the measured table's slope, the shipped receiver capacitance scaled by 1.1 against the
-shipped table's slope, a run with one failing point, C_eff by inverse lookup, and one full-net
-delay at a quarter of the step ceiling. The crafted C2 net (20 kOhm to 50 fF) is not a QA net. It
+shipped table's slope, a run with one failing point, C_eff by inverse lookup, one full-net
+delay at a quarter of the step ceiling, and fa_1 on the nets of mux2i_1 (the driver pin renamed
+in a SPEF of plain names and through a name map, a pin that the file lacks, the Verilog with
+COUT on a port, the first arc of each output, and OpenSTA annotating the renamed copy in full
+while it warns on the case SPEF itself). The crafted C2 net (20 kOhm to 50 fF) is not a QA net. It
 stays in the same file as a listed miss (``reliq:miss:qa_c2_slew_table``), because OpenSTA's
 default calculator misses its full-net sink delay by 5 % to 8 % even with RELIQ's own library.
 ``tests/report.test`` holds the report's picks per output edge, bins, parts and refusals.
