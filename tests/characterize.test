@@ -208,6 +208,18 @@ test point-missing "a missing data file fails naming it" -body {
     ::reliq::characterize::measure_point $point_ctx $job $point [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*none.txt: no such file}
 
+test job-waveforms "a job's measured waveforms are deleted and a failed point's waveform stays, named in its message" -body {
+    set folder [file join $scratch job-waveforms]
+    file mkdir $folder
+    point_file job-waveforms/point0.txt {{0 0 1 0} {100e-12 1 1 -1e-3} {200e-12 1 0.5 -1e-3} {300e-12 1 0 0} {1e-9 1 0 0}}
+    point_file job-waveforms/point1.txt {{0 0 1 0} {100e-12 1 0.9 0} {1e-9 1 0.6 0}}
+    point_file job-waveforms/point2.txt {{0 0 1 0} {100e-12 1 1 -1e-3} {200e-12 1 0.5 -1e-3} {300e-12 1 0 0} {1e-9 1 0 0}}
+    set twoJob [dict merge $job [dict create folder $folder points [list $point $point $point]]]
+    lassign [::reliq::characterize::measure_job $point_ctx $twoJob "test arc"] values failures
+    list [llength $values] [llength $failures] [string match "test arc: *point1.txt: *never crosses*(log *ngspice.log)" [lindex $failures 0]] \
+        [lsort [lmap file [glob -directory $folder point*.txt] {file tail $file}]]
+} -result {2 1 1 point1.txt}
+
 test leak-garbled "a leakage file without a current fails naming it" -body {
     set folder [file join $scratch leak]
     write_file leak/leak0.txt "no current here\n"

@@ -877,6 +877,27 @@ proc ::reliq::characterize::leak_read {ctx job} {
     return $result
 }
 
+# Measure every point of one arc job from its waveform file point<k>.txt. Returns the values of
+# the points measured and a message per point that failed. A measured point's waveform is
+# deleted at once, because a whole library's waveforms fill gigabytes, and a failed point's
+# waveform stays beside its log.
+proc ::reliq::characterize::measure_job {ctx job what} {
+    set values {}
+    set failures {}
+    set k 0
+    foreach point [dict get $job points] {
+        set waveform [file join [dict get $job folder] point$k.txt]
+        if {[catch {measure_point $ctx $job $point $waveform} value]} {
+            lappend failures "$what: $value (log [file join [dict get $job folder] ngspice.log])"
+        } else {
+            lappend values $value
+            file delete $waveform
+        }
+        incr k
+    }
+    return [list $values $failures]
+}
+
 # Characterize every cell of a run. Returns a dict cell -> result, where a result holds the
 # plan and either `failures` (a list of messages, each naming its job's log) or the measured
 # tables.
@@ -931,16 +952,8 @@ proc ::reliq::characterize::run {ctx} {
                 lappend failures $message
                 continue
             }
-            set values {}
-            set k 0
-            foreach point [dict get $job points] {
-                if {[catch {measure_point $ctx $job $point [file join [dict get $job folder] point$k.txt]} value]} {
-                    lappend failures "$what: $value (log [file join [dict get $job folder] ngspice.log])"
-                } else {
-                    lappend values $value
-                }
-                incr k
-            }
+            lassign [measure_job $ctx $job $what] values missed
+            lappend failures {*}$missed
             if {[llength $values] == [llength [dict get $job points]]} {
                 set batch [dict create arc $arc input [dict get $job input] output [dict get $job output]]
                 foreach key {delay slew energy} {
