@@ -859,7 +859,8 @@ proc ::reliq::qa::window {ctx point expected edge} {
 }
 
 # Measure one run: delay from the input's threshold to every port's, and every port's slew, in
-# seconds. A crossing that does not happen is an error naming the point and the node.
+# seconds. A crossing that does not happen is an error naming the point and the node, and the
+# waveform of such a point stays beside its log.
 proc ::reliq::qa::spice_measure {ctx job run point} {
     set ports [dict get $job ports]
     set file [file join [dict get $job folder] point[dict get $run id].txt]
@@ -895,6 +896,9 @@ proc ::reliq::qa::spice_measure {ctx job run point} {
         dict set result $port [list [expr {$t - $tIn}] [expr {$slew / [dict get $ctx derate]}]]
         incr k
     }
+
+    # drop the measured waveform, because a whole sweep's fill hundreds of megabytes
+    file delete $file
     return $result
 }
 
