@@ -126,6 +126,14 @@ peer point, paths and a design sample that are not built yet, so those rows cost
 ``tests/run_ci.tcl`` prints the time of every step and the total, and ``README.md`` gives the
 measured total on 2 cores.
 
+The plan lets no waveform outlive its point. The characterization and the QA sweep delete each
+point's waveform as soon as it is measured, and keep the waveform of a failed point beside its
+log. Every job of a run still finishes before the first point is measured, so the waveforms of a
+whole run are on disk at once. Before the deletion was added, ``make qa KIT=sg13g2`` at commit
+6d70ddc left 1.0 GB of characterization waveforms and 375 MB of QA waveforms in ``build/``. The
+transient proof bench still keeps its waveforms (at most 184 points per kit in CI), which no
+change has removed yet.
+
 Rules for the timed paths
 -------------------------
 
