@@ -55,9 +55,12 @@ Each kit's figures come from the last full run of that kit, named below the tabl
 | asap7 | rise | 3 | 144 | 936 | 662 | 53 | 48 | 1 | 14 | 158 | +22.0 | +0.174 | -26.0 | -0.663 |
 | sg13g2 | fall | 4 | 897 | 5820 | 3192 | 2248 | 250 | 90 | 40 | 0 | +15.9 | +3.37 | -20.9 | -1.27 |
 | sg13g2 | rise | 4 | 897 | 5820 | 3975 | 1523 | 222 | 85 | 15 | 0 | -21.1 | +2.45 | -30.9 | -5.37 |
+| sky130hd | fall | 5 | 1038 | 6726 | 139 | 4504 | 46 | 1976 | 61 | 0 | +139 | +29.6 | +83.8 | +23.9 |
+| sky130hd | rise | 5 | 1038 | 6726 | 856 | 5015 | 14 | 831 | 10 | 0 | +41.7 | -1.30 | -45.0 | -28.2 |
 
 - asap7: `reliq qa asap7, 2026-12-20 12:55:15 UTC, commit 6d70ddc, case inputs f5f7eb5f10a7`
 - sg13g2: `reliq qa sg13g2, 2026-12-20 12:46:55 UTC, commit 6d70ddc, case inputs 6a1a395a834e`
+- sky130hd: `reliq qa sky130hd, 2026-12-20 13:25:07 UTC, commit fc45577, case inputs f156e343be67`
 
 ## Worst rows
 
