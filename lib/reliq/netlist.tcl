@@ -948,6 +948,32 @@ proc ::reliq::netlist::Expect {file punct what} {
     }
 }
 
+# Read the net on one pin of an instance into the caller's pins: a name with an optional bit,
+# or nothing for an open pin. kind, text and where are those of the pin's first token.
+proc ::reliq::netlist::Connection {file instance pin kind text where} {
+    upvar 1 tokens tokens index index pins pins
+    set net {}
+    if {![Peek )]} {
+        if {$kind eq "constant" || $kind eq "number"} {
+            error "$file:$where: pin $pin of instance $instance is tied to the constant $text, which is not read (only 1'b0 and 1'b1 are)"
+        }
+        set net [Name $file "a net on pin $pin of instance $instance"]
+        set bit {}
+        if {[Peek \[]} {
+            incr index
+            lassign [Next $file "a bit number"] kind bit where
+            if {$kind ne "number"} {
+                error "$file:$where: expected a bit number on pin $pin of instance $instance, found '$bit'"
+            }
+            set bit [scan $bit %d]
+            Expect $file \] "after the bit of $net on pin $pin of instance $instance"
+        }
+        set net [list $net $bit]
+    }
+    Expect $file ) "after the net on pin $pin of instance $instance"
+    dict set pins $pin [list $net $where]
+}
+
 # whether the next token is a punctuation mark
 proc ::reliq::netlist::Peek {punct} {
     upvar 1 tokens tokens index index
@@ -1113,40 +1139,14 @@ proc ::reliq::netlist::ReadModule {file line} {
                     error "$file:$where: pin $pin of instance $instance is connected twice"
                 }
                 Expect $file ( "after pin $pin of instance $instance"
-                set net {}
                 lassign [lindex $tokens $index] kind text where
                 if {$kind eq "constant" && [regexp {^1'[bB]([01])$} $text -> value]} {
                     incr index
                     Expect $file ) "after the constant on pin $pin of instance $instance"
                     dict set ties $pin $value
-                    lassign [Next $file "the end of the connections of instance $instance"] kind punct where
-                    if {$kind eq "punct" && $punct eq ")"} {
-                        break
-                    }
-                    if {$kind ne "punct" || $punct ne ","} {
-                        error "$file:$where: expected ',' or ')' in the connections of instance $instance, found '$punct'"
-                    }
-                    continue
+                } else {
+                    Connection $file $instance $pin $kind $text $where
                 }
-                if {![Peek )]} {
-                    if {$kind eq "constant" || $kind eq "number"} {
-                        error "$file:$where: pin $pin of instance $instance is tied to the constant $text, which is not read (only 1'b0 and 1'b1 are)"
-                    }
-                    set net [Name $file "a net on pin $pin of instance $instance"]
-                    set bit {}
-                    if {[Peek \[]} {
-                        incr index
-                        lassign [Next $file "a bit number"] kind bit where
-                        if {$kind ne "number"} {
-                            error "$file:$where: expected a bit number on pin $pin of instance $instance, found '$bit'"
-                        }
-                        set bit [scan $bit %d]
-                        Expect $file \] "after the bit of $net on pin $pin of instance $instance"
-                    }
-                    set net [list $net $bit]
-                }
-                Expect $file ) "after the net on pin $pin of instance $instance"
-                dict set pins $pin [list $net $where]
                 lassign [Next $file "the end of the connections of instance $instance"] kind punct where
                 if {$kind eq "punct" && $punct eq ")"} {
                     break
