@@ -312,15 +312,50 @@ Results
 sky130hd
 ~~~~~~~~
 
-The runs below were made before comb_mixed was added to sky130hd, so none of their figures
-includes it.
+The newest run, which wrote ``reports/qa_sky130hd.md``, is ``taskset -c 0-7 make qa`` with the
+run line ``reliq qa sky130hd, 2026-12-20 13:25:07 UTC, commit fc45577, case inputs
+f156e343be67``. It is the first with fa_1 and comb_mixed. The characterization of the six cells
+took 10,478 points and 6,244 s of ngspice time (846 s of wall time on 8 cores), and the whole
+target about 34 minutes. The sweep ran 2,076 points (13,452 rows) in 6,228 ngspice runs at
+0.403 s of ngspice time each (317 s of wall time), with 22 s of STA. No point failed and no point
+was reported apart.
+
+========= ====== ===== ===== ========== ===== ============ ====== =========== === ========
+cell      points agree table load_model both  undetermined driver receiver    net receiver
+                                                           table  capacitance     model
+========= ====== ===== ===== ========== ===== ============ ====== =========== === ========
+mux2i_1   432    139   1,832 27         810   0            2,642  478         12  833
+ebufn_4   132    83    461   8          264   0            725    6           190 92
+fa_1      1,296  729   6,334 6          1,310 45           7,644  0           85  1,284
+inv_1     72     18    304   3          136   7            440    66          4   137
+nand2_1   144    26    588   16         287   19           875    161         0   303
+all cells 2,076  995   9,519 60         2,807 71           12,326 711         291 2,649
+========= ====== ===== ===== ========== ===== ============ ====== =========== === ========
+
+The last four columns count the rows in which each part is past the bound. The figures of
+ebufn_4 are those of the earlier run at commit 63ec67c to the last digit, because its nets did
+not change.
+
+fa_1 drives mux2i_1's twelve nets from COUT and from SUM in turn. The shipped fa_1 has no
+``when`` on any arc, only one table per input, output and sense, so every side state is compared
+with the same table. Its falls are slow in the shipped tables, by driver delay medians of +20.5 %
+to +51.2 % in most states, and far more where both other inputs are high: A to SUM with B and CIN
+high has a median of +94.0 % (worst +104 %), B to SUM with A and CIN high +102 % (worst +114 %),
+and CIN to SUM with A and B high +120 %. The worst row of the run is that last arc on two_pin,
++139 % (4.59 ns in the shipped STA against 1.92 ns in ngspice, almost all of it in the driver
+table part). Its rising slews are fast, by driver slew medians between -27.8 % and -29.3 % on every arc,
+while its rising delay medians lie between -11.0 % and +13.6 %. The driver table is past the bound in 7,644 of 8,424 rows, and the receiver capacitance
+in none, because fa_1's nets are mux2i_1's.
+
+The runs below were made before fa_1 and comb_mixed were added to sky130hd, so none of their
+figures includes them.
 
 The figures of mux2i_1, inv_1 and nand2_1 below come from ``taskset -c 0,1,2 make qa`` with the
 run line ``reliq qa sky130hd, 2026-12-20 05:05:25 UTC, commit 84237f8, case inputs
 9e163ddec9ba``. It ran 594 points (3,672 rows) in 1,782 ngspice runs at 0.168 s of ngspice time
 each, with 27 s of STA. ``taskset -c 5,6,7 make qa`` at commit 63ec67c, with ebufn_4 added, gave
 the same verdict and part counts for those three cells (run line ``reliq qa sky130hd, 2026-12-20
-10:50:04 UTC, commit 63ec67c, case inputs 92ac0e1b92dc``, now in ``reports/qa_sky130hd.md``). That
+10:50:04 UTC, commit 63ec67c, case inputs 92ac0e1b92dc``). That
 whole target took 8 min 40 s on 3 cores, of which the characterization took 192 s of wall time
 and the sweep 148 s of ngspice wall time and 35 s of STA. The sweep ran 726 points (4,488 rows) in
 2,178 ngspice runs at 0.203 s of ngspice time each. No point failed and no point was reported
@@ -396,7 +431,26 @@ OpenSTA's slew through an RC net does not follow the cell's own table.
 sg13g2
 ~~~~~~
 
-The run below was made before comb_mixed_a221oi was added, so its figures do not include it.
+The newest run, which wrote ``reports/qa_sg13g2.md``, is ``taskset -c 0,1,2 make qa KIT=sg13g2``
+with the run line ``reliq qa sg13g2, 2026-12-20 12:46:55 UTC, commit 6d70ddc, case inputs
+6a1a395a834e``, the first with comb_mixed_a221oi. The characterization took 8,450 points and
+549 s of wall time. The sweep ran 1,794 points (11,640 rows) in 5,382 ngspice runs at 0.201 s of
+ngspice time each (363 s of wall time on 3 cores), with 19 s of STA. No point failed.
+
+========= ====== ===== ===== ========== ==== ============ ====== =========== === ========
+cell      points agree table load_model both undetermined driver receiver    net receiver
+                                                          table  capacitance     model
+========= ====== ===== ===== ========== ==== ============ ====== =========== === ========
+a221oi_1  1,512  6,290 3,022 357        105  54           3,127  0           0   462
+buf_8     66     119   235   15         38   1            273    0           40  13
+inv_1     72     226   191   36         15   0            206    0           1   50
+nand2_1   144    532   323   64         17   0            340    0           0   81
+all cells 1,794  7,167 3,771 472        175  55           3,946  0           41  606
+========= ====== ===== ===== ========== ==== ============ ====== =========== === ========
+
+The findings below come from the run before it, made before comb_mixed_a221oi was added, so its
+figures do not include that net. The worst delay and slew of each output edge (fall +15.9 % and
+-20.9 %, rise -21.1 % and -30.9 %) are the same in both runs.
 The figures below come from ``taskset -c 3,4,5,6 tclsh bin/reliq qa sg13g2``, run after
 ``make qa KIT=sg13g2`` at commit d07b9be had built the library and run the arcs check, with the run
 line ``reliq qa sg13g2, 2026-12-20 07:25:51 UTC, commit 01da938, case inputs 10de48cfeb3d``
@@ -468,8 +522,10 @@ ASAP7
 ~~~~~
 
 The figures below come from ``taskset -c 2,3,4 make qa KIT=asap7`` with the run line ``reliq qa
-asap7, 2026-12-20 10:53:10 UTC, commit 5c0091d, case inputs f5f7eb5f10a7``
-(``reports/qa_asap7.md``). The whole target took 144 s on 3 cores, of which the characterization
+asap7, 2026-12-20 10:53:10 UTC, commit 5c0091d, case inputs f5f7eb5f10a7``.
+``taskset -c 0,1,2 make qa KIT=asap7`` at commit 6d70ddc (run line ``reliq qa asap7, 2026-12-20
+12:55:15 UTC, commit 6d70ddc, case inputs f5f7eb5f10a7``), which wrote ``reports/qa_asap7.md``,
+gave the same verdict and part counts. The whole target took 144 s on 3 cores, of which the characterization
 took 58 s. The sweep ran 288 points (1,872 rows) on the 12 case nets in 854 ngspice runs at
 0.110 s of ngspice time each (32 s of wall time), with 15 s of STA. No point failed.
 
