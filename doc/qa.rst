@@ -316,7 +316,7 @@ The newest run, which wrote ``reports/qa_sky130hd.md``, is ``taskset -c 0-7 make
 run line ``reliq qa sky130hd, 2026-12-20 13:25:07 UTC, commit fc45577, case inputs
 f156e343be67``. It is the first with fa_1 and comb_mixed. The characterization of the six cells
 took 10,478 points and 6,244 s of ngspice time (846 s of wall time on 8 cores), and the whole
-target about 34 minutes. The sweep ran 2,076 points (13,452 rows) in 6,228 ngspice runs at
+target about 33 minutes. The sweep ran 2,076 points (13,452 rows) in 6,228 ngspice runs at
 0.403 s of ngspice time each (317 s of wall time), with 22 s of STA. No point failed and no point
 was reported apart.
 

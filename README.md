@@ -62,7 +62,7 @@ Then these commands, run from the project's root, do the main job of each kit an
     make qa KIT=asap7
     make test
 
-With `taskset -c 3,4,5,6` (4 cores) on 2026-12-20 at commit d07b9be, `make qa` took 5 min 39 s and `make qa KIT=sg13g2` took 16 min 0 s. Of the latter, the characterization took 450 s of wall time and the QA sweep 271 s of ngspice wall time and 14 s of STA (the figures that both steps print). With ebufn_4 added, `taskset -c 5,6,7 make qa` (3 cores) at commit 63ec67c took 8 min 40 s, of which the characterization of the five cells took 192 s of wall time and the QA sweep 148 s of ngspice wall time and 35 s of STA. With `taskset -c 2,3,4` (3 cores) at commit 5c0091d, `make qa KIT=asap7` took 144 s, of which the characterization took 58 s. With fa_1 added, `taskset -c 5,6,7 make lib` on the sources of commit d4bcfce took 2,041 s of wall time and 6,115 s of ngspice time, 5,514 s of it fa_1's. The full `make qa` of sky130hd has not been run with fa_1.
+`make qa` characterizes the kit's whole library first, so its time grows with the cells. With fa_1 added, `taskset -c 0-7 make qa` (8 cores) on 2026-12-20 at commit fc45577 took about 33 minutes (13:02 to 13:36 UTC), of which the characterization of the six cells took 846 s of ngspice wall time (6,244 s of ngspice time, 5,514 s of it for fa_1) and the measurement of its points most of the rest, and the QA sweep 317 s of ngspice wall time and 22 s of STA. `taskset -c 0,1,2 make qa KIT=sg13g2` (3 cores) at commit 6d70ddc took about 18 minutes (characterization 549 s of wall time, sweep 363 s), and `taskset -c 0,1,2 make qa KIT=asap7` at the same commit about 2 minutes (characterization 40 s, sweep 24 s). Earlier runs, before fa_1 and the mixed nets, are given in `doc/qa.rst`.
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. ASAP7's shipped tables were characterized with the driver waveform `PreDriver20.5` rather than a ramp, so its report names that waveform, as the shipped Liberty gives it, beside each finding, and it lists the OpenSTA warnings that the kit file expects of the shipped files. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
