@@ -102,7 +102,7 @@ test cell-nets-mixed {comb_mixed_a221oi on sg13g2 and comb_mixed on sky130hd are
         lappend found [lmap cell [dict get $kit qa_cells] {expr {$net in [dict get $cellNets $cell] ? $cell : [continue]}}]
     }
     set found
-} -result {{sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1} {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}}
+} -result {{sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1} {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}}
 
 test cell-nets-all {a kit without qa_drives has every cell drive every net} -body {
     set cellNets [::reliq::qa::cell_nets [dict remove $sg13g2 qa_drives] {sg13g2_inv_1 sg13g2_buf_8} $nets $files]
