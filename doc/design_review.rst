@@ -773,7 +773,9 @@ same day.
        overlay-missing, without-cells, without-all); ``tests/liberty_read.test`` (the measured
        and released libraries of both kits); ``tests/yosys.test`` (both kits); the whole
        ``.ci/run`` on 2 cores, 871 s against the 45 minutes of the budget, of which the two
-       samples took 302 s.
+       samples took 302 s. With ASAP7, ebufn_4, fa_1 and the mixed nets, the ``.ci/run`` of a
+       clean clone of commit 5e8930f with ``taskset -c 0,1`` took 1,131 s, of which the three
+       samples took 337 s.
 
 Findings not yet built
 ----------------------
