@@ -6,7 +6,7 @@
 
 * Gear integration under a tight truncation-error tolerance, so an output edge that is short
 * against the input ramp is resolved by ngspice's step control rather than by the step ceiling
-.option method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16
+.option method=gear trtol=0.15 reltol=1e-4 chgtol=1e-16
 
 * supply, side inputs and input ramp; the ramp and the load are set for each point by alterparam
 .param in_start=1e-11 in_ramp=1e-10 c_load=1e-15
