@@ -129,26 +129,118 @@ test slowest-none "no batch is refused" -body {
     ::reliq::characterize::slowest {}
 } -returnCodes error -result {characterize: no batch to take the slowest state of}
 
-puts "characterize: which midpoints the tables keep"
+puts "characterize: which middles the written grid keeps"
 
-# a plan of three slews and three loads whose middle row misses interpolation by `share` of
-# the bound; values are in seconds and well above 40 ps, so the bound is 5 %
-proc refine_case {share} {
-    set plan [dict create slews {1.0 2.0 3.0} loads {1.0 2.0 3.0}]
-    set mid [expr {1e-9 * (1.0 + $share * 0.05)}]
-    set matrix [list {1e-9 1e-9 1e-9} [list $mid 1e-9 $mid] {1e-9 1e-9 1e-9}]
-    set batch [dict create delay $matrix slew {{1e-9 1e-9 1e-9} {1e-9 1e-9 1e-9} {1e-9 1e-9 1e-9}} energy $matrix]
-    lassign [::reliq::characterize::refine $plan [list $batch]] plan cut
-    list [dict get $plan slews] [dict get $plan loads]
+# One batch on a grid of slews and loads: delay(slew, load) from a script of x and y, in
+# seconds, with the slew 10 % of the delay. The arc is a plain positive one unless given.
+proc grid_batch {slews loads script {arc {}} {output rise}} {
+    if {$arc eq ""} {
+        set arc [dict create pin A output Y state {} sense positive_unate type combinational]
+    }
+    set values {}
+    foreach x $slews {
+        foreach y $loads {
+            set delay [apply [list {x y} $script] $x $y]
+            dict set values [list $x $y] [dict create delay $delay slew [expr {0.1 * $delay}] energy 0.0]
+        }
+    }
+    dict create job [dict create arc $arc input rise output $output] values $values
 }
 
-test refine-inside "a midpoint row missed by 0.39 of the bound is dropped" -body {
-    refine_case 0.39
-} -result {{1.0 3.0} {1.0 3.0}}
+# a grid simulated at slews and loads, written at the given ones
+proc grid_of {slews loads writtenSlews writtenLoads} {
+    dict create slews $slews loads $loads written_slews $writtenSlews written_loads $writtenLoads
+}
 
-test refine-past "a midpoint row missed by 0.42 of the bound is kept" -body {
-    refine_case 0.42
-} -result {{1.0 2.0 3.0} {1.0 3.0}}
+# a flat delay of 1 ns whose middle row at slew 2 lies `share` of the bound above it
+proc middle_row {share} {
+    return [list x y "expr {\$x == 2.0 ? 1e-9 * (1.0 + $share * 0.05) : 1e-9}"]
+}
+
+set plain [dict create cell test]
+
+test refine-inside "a middle row missed by 0.39 of the bound is dropped, and nothing more is wanted" -body {
+    set batch [grid_batch {1.0 2.0 3.0} {1.0 2.0 3.0} [lindex [middle_row 0.39] 2]]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 2.0 3.0} {1.0 3.0} {1.0 3.0}] [list $batch]] grid wanted
+    list [dict get $grid written_slews] [dict get $grid written_loads] $wanted
+} -result {{1.0 3.0} {1.0 3.0} {slews {} loads {}}}
+
+test refine-past "a middle row missed by 0.42 of the bound is kept, and both halves want their middles" -body {
+    set batch [grid_batch {1.0 2.0 3.0} {1.0 2.0 3.0} [lindex [middle_row 0.42] 2]]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 2.0 3.0} {1.0 3.0} {1.0 3.0}] [list $batch]] grid wanted
+    list [dict get $grid written_slews] [dict get $grid written_loads] [lmap value [dict get $wanted slews] {format %.6f $value}] [dict get $wanted loads]
+} -result {{1.0 2.0 3.0} {1.0 3.0} {1.414214 2.449490} {}}
+
+test refine-half "the middle of a half beside a kept middle is judged too, and kept where it misses" -body {
+    # the delay bends at 2.5: flat before it and rising by 10 % a unit after it
+    set slews [list 1.0 [expr {sqrt(2.0)}] 2.0 [expr {sqrt(6.0)}] 3.0]
+    set batch [grid_batch $slews {1.0 2.0 3.0} {expr {1e-9 * (1.0 + 0.1 * max(0.0, $x - 2.0) * max(0.0, $x - 2.0) * 4)}}]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of $slews {1.0 2.0 3.0} {1.0 2.0 3.0} {1.0 3.0}] [list $batch]] grid wanted
+    list [lmap value [dict get $grid written_slews] {format %.4f $value}] [lmap value [dict get $wanted slews] {format %.4f $value}]
+} -result {{1.0000 2.0000 2.4495 3.0000} {2.2134 2.7108}}
+
+test refine-load-lines "a slew interval is judged along every written load, a kept middle load too" -body {
+    # the middle row misses only at load 2, which is written
+    set batch [grid_batch {1.0 2.0 3.0} {1.0 2.0 3.0} {expr {$x == 2.0 && $y == 2.0 ? 1.05e-9 : 1e-9}}]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 2.0 3.0} {1.0 3.0} {1.0 2.0 3.0}] [list $batch]] grid wanted
+    dict get $grid written_slews
+} -result {1.0 2.0 3.0}
+
+# two states of one group that are linear in slew, falling and rising, so that the slowest of
+# them bends at the middle
+set falling {expr {1e-9 * (1.1 - 0.05 * $x)}}
+set rising {expr {1e-9 * (0.9 + 0.05 * $x)}}
+
+test refine-group-first "the slowest of a group's states is judged, with the falling state first" -body {
+    set states [list [grid_batch {1.0 2.0 3.0} {1.0 3.0} $falling [dict create pin A output Y state {B 0} sense positive_unate type combinational]] \
+        [grid_batch {1.0 2.0 3.0} {1.0 3.0} $rising [dict create pin A output Y state {B 1} sense positive_unate type combinational]]]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 3.0} {1.0 3.0} {1.0 3.0}] $states] grid wanted
+    dict get $grid written_slews
+} -result {1.0 2.0 3.0}
+
+test refine-group-last "the same with the rising state first" -body {
+    set states [list [grid_batch {1.0 2.0 3.0} {1.0 3.0} $rising [dict create pin A output Y state {B 1} sense positive_unate type combinational]] \
+        [grid_batch {1.0 2.0 3.0} {1.0 3.0} $falling [dict create pin A output Y state {B 0} sense positive_unate type combinational]]]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 3.0} {1.0 3.0} {1.0 3.0}] $states] grid wanted
+    dict get $grid written_slews
+} -result {1.0 2.0 3.0}
+
+test refine-group-apart "states of different senses form no group, so each alone is linear and the middle is dropped" -body {
+    set states [list [grid_batch {1.0 2.0 3.0} {1.0 3.0} $rising [dict create pin A output Y state {B 1} sense positive_unate type combinational]] \
+        [grid_batch {1.0 2.0 3.0} {1.0 3.0} $falling [dict create pin A output Y state {B 0} sense negative_unate type combinational]]]
+    lassign [::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 3.0} {1.0 3.0} {1.0 3.0}] $states] grid wanted
+    dict get $grid written_slews
+} -result {1.0 3.0}
+
+test slowest-series-orders "the slowest of two unequal states at a point is the same in both orders" -body {
+    set a [grid_batch {1.0} {1.0} {expr {2e-9}} [dict create pin A output Y state {B 0} sense positive_unate type combinational]]
+    set b [grid_batch {1.0} {1.0} {expr {3e-9}} [dict create pin A output Y state {B 1} sense positive_unate type combinational]]
+    list [lindex [::reliq::characterize::judged_series [list $a $b]] end] [lindex [::reliq::characterize::judged_series [list $b $a]] end]
+} -result {{{1.0 1.0} {delay 3e-9 slew 3e-10 energy 0.0}} {{1.0 1.0} {delay 3e-9 slew 3e-10 energy 0.0}}}
+
+test refine-missing-point "a batch without a value at a point that the grid names fails, naming the point" -body {
+    set batch [grid_batch {1.0 2.0 3.0} {1.0 3.0} {expr {1e-9}}]
+    dict unset batch values {2.0 3.0}
+    ::reliq::characterize::judge_grid $plain [grid_of {1.0 2.0 3.0} {1.0 3.0} {1.0 3.0} {1.0 3.0}] [list $batch]
+} -returnCodes error -result {characterize: test was not simulated at slew 2.0, load 3.0}
+
+test refine-two-inside "two simulated slews inside one written interval are refused" -body {
+    set batch [grid_batch {1.0 1.5 2.0 3.0} {1.0 3.0} {expr {1e-9}}]
+    ::reliq::characterize::judge_grid $plain [grid_of {1.0 1.5 2.0 3.0} {1.0 3.0} {1.0 3.0} {1.0 3.0}] [list $batch]
+} -returnCodes error -result {characterize: test has 2 simulated slews between the written 1.0 and 3.0}
+
+test middle-three-state "a load middle of a three-state output is geometric over the external load" -body {
+    set plan [dict create loads {8.0 17.0} external {1.0 10.0}]
+    list [format %.6f [::reliq::characterize::middle $plan loads 8.0 17.0]] [format %.6f [::reliq::characterize::middle $plan slews 1.0 4.0]]
+} -result {10.162278 2.000000}
+
+test cut-written "the batches are cut to the written grid, and a three-state plan keeps its external loads" -body {
+    set batch [grid_batch {1.0 2.0 3.0} {8.0 10.0 17.0} {expr {$x * 1e-9 + $y * 1e-12}}]
+    set plan [dict create slews {1.0 2.0 3.0} loads {8.0 10.0 17.0} external {1.0 3.0 10.0}]
+    lassign [::reliq::characterize::cut $plan [grid_of {1.0 2.0 3.0} {8.0 10.0 17.0} {1.0 3.0} {8.0 17.0}] [list $batch]] plan measured
+    list [dict get $plan slews] [dict get $plan loads] [dict get $plan external] [dict get $plan simulated] \
+        [lmap row [dict get [lindex $measured 0] delay] {lmap value $row {format %.4g $value}}]
+} -result {{1.0 3.0} {8.0 17.0} {1.0 10.0} {3 3} {{1.008e-09 1.017e-09} {3.008e-09 3.017e-09}}}
 
 test refine-floor "below 40 ps the bound is 2 ps, so a 0.9 ps miss is 0.45 of it and a 0.7 ps miss 0.35" -body {
     lmap value [list [::reliq::characterize::miss 1.0 2.0 3.0 10e-12 10.9e-12 10e-12] \
@@ -344,6 +436,23 @@ test failed-cell-fails-run "an inv_1 whose output is held low fails the run, nam
     set kept [lmap file $files {::reliq::util::read_file $file}]
     list $code [regexp {^lib: \d+ of the characterization's jobs and points failed, the first: sky130_fd_sc_hd__inv_1 A to Y \(no side input\), input \w+: \S+point0\.txt: point \(0,0\).*never crosses.*\(log \S+/ngspice\.log\)} $message] $kept
 } -result [list 1 1 [list "measured library of an earlier run\n" "released library of an earlier run\n"]] -match glob -output {*lib: FAILED: sky130_fd_sc_hd__inv_1 A to Y*never crosses*}
+
+puts "characterize: a grid that runs out of refinement rounds (runs ngspice)"
+
+test rounds-exhausted "a 4-point series with no round of middles left fails the run, naming the cell and its wanted middles" -body {
+    set libraries [file join $scratch rounds-lib]
+    set file [file join $libraries measured [::reliq::paths::library_name sky130hd].lib]
+    write_file [string range $file [string length $scratch/] end] "library of an earlier run\n"
+    set saved [list $::reliq::characterize::grid_size $::reliq::characterize::refine_rounds]
+    set ::reliq::characterize::grid_size 4
+    set ::reliq::characterize::refine_rounds 0
+    set code [catch {::reliq::libwriter::build sky130hd -cells sky130_fd_sc_hd__inv_1 \
+        -dir [file join $scratch rounds-run] -lib_dir $libraries} message]
+    lassign $saved ::reliq::characterize::grid_size ::reliq::characterize::refine_rounds
+    puts "characterize: [string range $message 0 300]"
+    list $code [regexp {the first: sky130_fd_sc_hd__inv_1: after 0 rounds of refinement the written grid still has intervals whose middles were not simulated \(slews [0-9.e-]+} $message] \
+        [::reliq::util::read_file $file]
+} -result [list 1 1 "library of an earlier run\n"] -match glob -output {*lib: FAILED: sky130_fd_sc_hd__inv_1: after 0 rounds*}
 
 puts "characterize: withheld reasons hold no figure"
 

@@ -26,27 +26,41 @@ test arcs-unknown-input "a three_state that reads a pin the cell lacks fails nam
 
 puts "threestate: points of the check between grid points"
 
-test intervals-off-grid "the check's points lie off the grid in both axes, with the last interval of each axis" -body {
+test intervals-off-grid "the check has a point inside every slew and every load interval, off the grid in both axes, with all four corner intervals" -body {
     set rows {0.01 0.03 0.1 0.3 1.0}
     set columns {0.008 0.01 0.02 0.05 0.1 0.2}
-    set points {}
-    foreach pair [::reliq::threestate::intervals [llength $rows] [llength $columns]] {
+    set pairs [::reliq::threestate::intervals [llength $rows] [llength $columns]]
+    set slewIntervals [lsort -unique -integer [lmap pair $pairs {lindex $pair 0}]]
+    set loadIntervals [lsort -unique -integer [lmap pair $pairs {lindex $pair 1}]]
+    set offGrid 1
+    foreach pair $pairs {
         lassign $pair i j
         set x [::reliq::threestate::between $rows $i]
         set y [::reliq::threestate::between $columns $j]
-        lappend points [list $i $j [expr {$x > [lindex $rows $i] && $x < [lindex $rows $i+1]}] \
-            [expr {$y > [lindex $columns $j] && $y < [lindex $columns $j+1]}]]
+        if {!($x > [lindex $rows $i] && $x < [lindex $rows $i+1] && $y > [lindex $columns $j] && $y < [lindex $columns $j+1])} {
+            set offGrid 0
+        }
     }
-    set points
-} -result {{1 2 1 1} {0 4 1 1} {3 0 1 1} {3 4 1 1}}
+    set corners [lmap corner {{0 0} {0 4} {3 0} {3 4}} {expr {$corner in $pairs}}]
+    list $slewIntervals $loadIntervals $offGrid $corners [llength $pairs]
+} -result {{0 1 2 3} {0 1 2 3 4} 1 {1 1 1 1} 9}
+
+test intervals-more-slews "a table of more slew than load intervals still meets every interval of both" -body {
+    set pairs [::reliq::threestate::intervals 12 4]
+    list [lsort -unique -integer [lmap pair $pairs {lindex $pair 0}]] [lsort -unique -integer [lmap pair $pairs {lindex $pair 1}]]
+} -result {{0 1 2 3 4 5 6 7 8 9 10} {0 1 2}}
+
+test intervals-one "a table of two values in each axis has one point" -body {
+    ::reliq::threestate::intervals 2 2
+} -result {{0 0}}
 
 test between-geometric "a point between two index values is their geometric mean" -body {
     format %.6g [::reliq::threestate::between {0.01 0.04 1.0} 0]
 } -result 0.02
 
-test intervals-small "a table of two loads has no point between its points to spare" -body {
-    ::reliq::threestate::intervals 7 2
-} -returnCodes error -result {a table of 7 slews and 2 loads is too small for a check between its points}
+test intervals-small "a table of one load has no interval to check" -body {
+    ::reliq::threestate::intervals 7 1
+} -returnCodes error -result {a table of 7 slews and 1 loads has no interval in both axes to check}
 
 test lookup-check-point "the table value at a check point is bilinear on a table whose corners all differ" -body {
     set table {index_1 {1.0 2.0 4.0} index_2 {10.0 20.0 40.0} values {{1.0 2.0 5.0} {3.0 7.0 11.0} {13.0 17.0 29.0}}}
@@ -196,7 +210,7 @@ puts "threestate: the check on a library with a wrong table (runs ngspice)"
 
 # The committed library with ebufn_4's A to Z cell_rise 6 % slow everywhere must fail the check,
 # and the same library unchanged must pass it.
-test main-planted-table "a Z table 6 % off fails the check and names its items, the committed one passes" -body {
+test main-planted-table "a Z table 6 % off fails the check at each of its points, the committed one passes" -body {
     set committed [::reliq::paths::file committed_lib sky130hd]
     set text [::reliq::util::read_file $committed]
     set start [::reliq::liberty::find_cell $text sky130_fd_sc_hd__ebufn_4]
@@ -214,8 +228,15 @@ test main-planted-table "a Z table 6 % off fails the check and names its items, 
         set misses [regexp -all -line {^\S+ A-Z miss$} [::reliq::util::read_file [file join [temporaryDirectory] $name.txt]]]
         lappend results $code $misses
     }
-    set results
-} -result {1 4 0 0}
+    foreach timing [dict get [::reliq::liberty::file_cell $committed sky130_fd_sc_hd__ebufn_4] timing] {
+        if {[dict get $timing related_pin] eq "A"} {
+            set table [dict get $timing cell_rise]
+        }
+    }
+    set points [llength [::reliq::threestate::intervals [llength [dict get $table index_1]] [llength [dict get $table index_2]]]]
+    puts "threestate: the planted table missed at [lindex $results 1] of its $points points"
+    list [lindex $results 0] [expr {[lindex $results 1] == $points}] {*}[lrange $results 2 3]
+} -result {1 1 0 0}
 
 puts "threestate: Z capacitance against a second ngspice run (runs ngspice)"
 

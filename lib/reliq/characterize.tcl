@@ -25,14 +25,24 @@ namespace eval ::reliq::characterize {
     # A disable arc is timed to this share of the supply moved by Z on the fixture.
     variable disable_move 0.1
 
+    # Step ceiling of a disable point: this share of its input ramp or of the fixture's RC,
+    # whichever is longer. At slow enable ramps the disable delay crosses zero, where the bound
+    # is 2 ps, and a fiftieth of the ramp or a hundredth of the RC left ebufn_4's entry 2.3 ps
+    # from a run with a 1 ps ceiling; these shares left it 0.22 ps away.
+    variable disable_ramp_share 200
+    variable disable_rc_share 1000
+
     # With the driver on, the fixture resistor may hold Z at most this share of the supply
     # away from its rail, or the driver is too weak for the resistor named in the kit.
     variable disable_hold 0.1
 
-    # A midpoint row or column is kept in the table when linear interpolation between its
-    # neighbours misses it by more than this share of the arc bound (the larger of 5 % and
-    # 2 ps), so the halved intervals beside it stay well inside the bound.
+    # An interval of the written grid is split at its middle when linear interpolation between
+    # its ends misses the middle by more than this share of the arc bound (the larger of 5 %
+    # and 2 ps).
     variable keep_share 0.4
+
+    # rounds of middles simulated after the first, each halving the intervals that were split
+    variable refine_rounds 4
 }
 
 # geometric series of count values from first to last
@@ -368,12 +378,15 @@ proc ::reliq::characterize::clamp {table key value} {
 }
 
 # Points of one batch: every grid slew and load, with its ramp, start, end and step ceiling.
-# Indices count from 0; slews and loads are in SI units. The load of a point is the capacitor
-# placed in ngspice, the index less the output's own capacitance on a three-state output.
+# Indices count from 0, x and y are the slew and load in the library's units, and the other
+# values are in SI units. The load of a point is the capacitor placed in ngspice, the index less
+# the output's own capacitance on a three-state output.
 proc ::reliq::characterize::points {ctx plan arc inputEdge outputEdge {slews {}} {loads {}}} {
     variable stop_factor
     variable ceiling_share
     variable disable_move
+    variable disable_ramp_share
+    variable disable_rc_share
     if {$slews eq {}} {
         set slews [dict get $plan slews]
     }
@@ -410,17 +423,18 @@ proc ::reliq::characterize::points {ctx plan arc inputEdge outputEdge {slews {}}
                 set edge [expr {max($edge, $transition)}]
             }
 
+            set ramp [expr {$slew * $timeUnit * [dict get $ctx derate] / $span}]
+            set ceiling [expr {max($ramp / $ceiling_share, $edge * $timeUnit / (2 * $ceiling_share))}]
+
             # a disable arc moves Z through the fixture's RC
             if {$type eq "three_state_disable"} {
                 set rc [expr {[fixture_resistance $ctx $plan] * $load * $capUnit}]
                 set expected [expr {$expected + $rc * -log(1.0 - $disable_move) / $timeUnit}]
-                set edge [expr {$rc / $timeUnit}]
+                set ceiling [expr {max($ramp / $disable_ramp_share, $rc / $disable_rc_share)}]
             }
-            set ramp [expr {$slew * $timeUnit * [dict get $ctx derate] / $span}]
             set start [expr {$ramp / 10.0}]
             set stop [expr {$start + $ramp + $stop_factor * $expected * $timeUnit}]
-            set ceiling [expr {max($ramp / $ceiling_share, $edge * $timeUnit / (2 * $ceiling_share))}]
-            lappend list [dict create i $i j $j slew [expr {$slew * $timeUnit}] load $capacitor index $load \
+            lappend list [dict create i $i j $j x $slew y $load slew [expr {$slew * $timeUnit}] load $capacitor index $load \
                 ramp $ramp start $start stop $stop ceiling $ceiling]
             incr j
         }
@@ -901,116 +915,198 @@ proc ::reliq::characterize::measure_job {ctx job what} {
 # Characterize every cell of a run. Returns a dict cell -> result, where a result holds the
 # plan and either `failures` (a list of messages, each naming its job's log) or the measured
 # tables.
+#
+# The first round simulates the series of both axes with the middle of every interval, and each
+# cell's pin and leakage runs. Each later round simulates the middles of the intervals that the
+# written grid gained, until every interval of it meets the bound at its middle.
 proc ::reliq::characterize::run {ctx} {
+    variable refine_rounds
     set plans {}
-    set jobs {}
-    set folders {}
     foreach cell [dict get $ctx cells] {
         dict set plans $cell [plan $ctx $cell]
     }
     set plans [measure_outputs $ctx $plans]
+
+    # write the first round
+    set cells {}
+    set folders {}
     foreach cell [dict get $ctx cells] {
         set plan [dict get $plans $cell]
         set batches {}
         foreach arc [dict get $plan arcs] {
             foreach edge [input_edges $arc] {
                 set job [arc_job $ctx $plan $arc $edge]
-                lappend batches $job
+                lappend batches [dict create job $job values {}]
                 lappend folders [dict get $job folder]
             }
         }
         set pinJob [pin_job $ctx $plan]
         set leakJob [leak_job $ctx $plan]
         lappend folders [dict get $pinJob folder] [dict get $leakJob folder]
-        dict set jobs $cell [dict create arcs $batches pins $pinJob leak $leakJob]
+        set grid [dict create slews [dict get $plan slews] loads [dict get $plan loads] \
+            written_slews [evens [dict get $plan slews]] written_loads [evens [dict get $plan loads]]]
+        dict set cells $cell [dict create plan $plan grid $grid batches $batches failures {} extra {} \
+            pins $pinJob leak $leakJob]
     }
 
-    # run everything through one job list
-    set started [clock milliseconds]
-    ::reliq::bench::run_jobs $ctx jobs.txt $folders
-    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    # measure every cell
-    set results {}
+    # run each round through one job list
+    set runs 0
     set count 0
     set seconds 0.0
-    foreach cell [dict get $ctx cells] {
-        set plan [dict get $plans $cell]
-        set cellJobs [dict get $jobs $cell]
-        set failures {}
-        set measured {}
-        foreach job [dict get $cellJobs arcs] {
-            set arc [dict get $job arc]
-            set files {}
-            for {set k 0} {$k < [llength [dict get $job points]]} {incr k} {
-                lappend files point$k.txt
-            }
-            set what "$cell [dict get $arc pin] to [dict get $arc output] ([state_text [dict get $arc state]]), input [dict get $job input]"
-            incr count [llength [dict get $job points]]
-            set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
-            if {[catch {::reliq::bench::check_job $ctx [dict get $job folder] $what $files} message]} {
-                lappend failures $message
-                continue
-            }
-            lassign [measure_job $ctx $job $what] values missed
-            lappend failures {*}$missed
-            if {[llength $values] == [llength [dict get $job points]]} {
-                set batch [dict create arc $arc input [dict get $job input] output [dict get $job output]]
-                foreach key {delay slew energy} {
-                    if {[dict exists [lindex $values 0] $key]} {
-                        dict set batch $key [Matrix $plan $values $key]
-                    }
+    set wall 0.0
+    for {set round 0} {$round <= $refine_rounds} {incr round} {
+        if {$round > 0} {
+            set folders {}
+            dict for {cell data} $cells {
+                if {[llength [dict get $data failures]] > 0} {
+                    continue
                 }
-                lappend measured $batch
+                lassign [judge_grid [dict get $data plan] [dict get $data grid] [dict get $data batches]] grid wanted
+                dict set data grid $grid
+                dict set data wanted $wanted
+                if {[llength [dict get $wanted slews]] + [llength [dict get $wanted loads]] > 0} {
+                    set batches {}
+                    foreach batch [dict get $data batches] {
+                        set job [dict get $batch job]
+                        set points [round_points $ctx [dict get $data plan] [dict get $job arc] [dict get $job input] \
+                            [dict get $job output] $grid $wanted]
+                        set job [arc_job $ctx [dict get $data plan] [dict get $job arc] [dict get $job input] $points .r$round]
+                        dict set batch job $job
+                        lappend batches $batch
+                        lappend folders [dict get $job folder]
+                    }
+                    dict set data batches $batches
+                    dict set grid slews [lsort -real [concat [dict get $grid slews] [dict get $wanted slews]]]
+                    dict set grid loads [lsort -real [concat [dict get $grid loads] [dict get $wanted loads]]]
+                    dict set data grid $grid
+                    dict set data round $round
+                }
+                dict set cells $cell $data
+            }
+            if {[llength $folders] == 0} {
+                break
             }
         }
-        set extra {}
-        foreach kind {pins leak} {
-            set job [dict get $cellJobs $kind]
-            set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
-            set files [expr {$kind eq "pins" ? "pins.txt" : {}}]
-            if {[catch {::reliq::bench::check_job $ctx [dict get $job folder] "$cell $kind" $files} message]} {
-                lappend failures $message
+        set started [clock milliseconds]
+        incr runs [llength $folders]
+        ::reliq::bench::run_jobs $ctx jobs.txt $folders
+        set wall [expr {$wall + ([clock milliseconds] - $started) / 1000.0}]
+
+        # measure every point of the round
+        dict for {cell data} $cells {
+            if {[llength [dict get $data failures]] > 0 || ($round > 0 && (![dict exists $data round] || [dict get $data round] != $round))} {
                 continue
             }
-            set read [expr {$kind eq "pins" ? [list pin_read $ctx $plan $job] : [list leak_read $ctx $job]}]
-            if {[catch $read value]} {
-                lappend failures "$cell $kind: $value (log [file join [dict get $job folder] ngspice.log])"
-                continue
+            set failures {}
+            set batches {}
+            foreach batch [dict get $data batches] {
+                set job [dict get $batch job]
+                set arc [dict get $job arc]
+                set files [lmap k [::reliq::util::count [llength [dict get $job points]]] {string cat point$k.txt}]
+                set what "$cell [dict get $arc pin] to [dict get $arc output] ([state_text [dict get $arc state]]), input [dict get $job input]"
+                incr count [llength [dict get $job points]]
+                set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
+                if {[catch {::reliq::bench::check_job $ctx [dict get $job folder] $what $files} message]} {
+                    lappend failures $message
+                    continue
+                }
+                lassign [measure_job $ctx $job $what] values missed
+                lappend failures {*}$missed
+                if {[llength $missed] == 0} {
+                    foreach point [dict get $job points] value $values {
+                        dict set batch values [list [dict get $point x] [dict get $point y]] $value
+                    }
+                }
+                lappend batches $batch
             }
-            dict set extra $kind $value
+            dict set data batches $batches
+            if {$round == 0} {
+                foreach kind {pins leak} {
+                    set job [dict get $data $kind]
+                    set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
+                    set files [expr {$kind eq "pins" ? "pins.txt" : {}}]
+                    if {[catch {::reliq::bench::check_job $ctx [dict get $job folder] "$cell $kind" $files} message]} {
+                        lappend failures $message
+                        continue
+                    }
+                    set read [expr {$kind eq "pins" ? [list pin_read $ctx [dict get $data plan] $job] : [list leak_read $ctx $job]}]
+                    if {[catch $read value]} {
+                        lappend failures "$cell $kind: $value (log [file join [dict get $job folder] ngspice.log])"
+                        continue
+                    }
+                    dict set data extra $kind $value
+                }
+            }
+            dict set data failures $failures
+            dict set cells $cell $data
+        }
+    }
+
+    # cut each cell's tables to its written grid, which must need no middle more
+    set results {}
+    dict for {cell data} $cells {
+        set plan [dict get $data plan]
+        set failures [dict get $data failures]
+        if {[llength $failures] == 0} {
+            lassign [judge_grid $plan [dict get $data grid] [dict get $data batches]] grid wanted
+            if {[llength [dict get $wanted slews]] + [llength [dict get $wanted loads]] > 0} {
+                lappend failures "$cell: after $refine_rounds rounds of refinement the written grid still has intervals\
+                    whose middles were not simulated (slews [join [dict get $wanted slews] {, }]; loads [join [dict get $wanted loads] {, }])"
+            }
         }
         set result [dict create plan $plan failures $failures]
         if {[llength $failures] == 0} {
-            lassign [refine $plan $measured] plan measured
+            lassign [cut $plan $grid [dict get $data batches]] plan measured
             dict set result plan $plan
             dict set result arcs $measured
-            dict set result pins [dict get $extra pins]
-            dict set result leakage [dict get $extra leak]
+            dict set result pins [dict get $data extra pins]
+            dict set result leakage [dict get $data extra leak]
         }
         dict set results $cell $result
     }
     if {$count > 0} {
         puts [format "characterize: %d ngspice points in %d runs, %.1f s of ngspice time (%.1f s wall), %.3f s per point" \
-            $count [llength $folders] $seconds $wall [expr {$seconds / $count}]]
+            $count $runs $seconds $wall [expr {$seconds / $count}]]
     }
     dict set results {} [dict create points $count seconds $seconds wall $wall]
     return $results
 }
 
-# rows over slews, columns over loads, of one measured quantity
-proc ::reliq::characterize::Matrix {plan values key} {
-    set columns [llength [dict get $plan loads]]
-    set rows {}
-    set row {}
-    foreach value $values {
-        lappend row [dict get $value $key]
-        if {[llength $row] == $columns} {
-            lappend rows $row
-            set row {}
-        }
+# the values at even places of a list, the series without its middles
+proc ::reliq::characterize::evens {values} {
+    set result {}
+    foreach {value middle} $values {
+        lappend result $value
     }
-    return $rows
+    return $result
+}
+
+# the middle of an interval of an axis: geometric, over the external load on a three-state output
+proc ::reliq::characterize::middle {plan axis low high} {
+    set offset 0.0
+    if {$axis eq "loads" && [dict exists $plan external]} {
+        set offset [expr {[lindex [dict get $plan loads] 0] - [lindex [dict get $plan external] 0]}]
+    }
+    expr {$offset + sqrt(($low - $offset) * ($high - $offset))}
+}
+
+# Points of a refinement round of one batch: the new slews at every load, and every earlier
+# slew at the new loads. Indices name each point's place in the grid after the round.
+proc ::reliq::characterize::round_points {ctx plan arc inputEdge outputEdge grid wanted} {
+    set newSlews [dict get $wanted slews]
+    set newLoads [dict get $wanted loads]
+    set allSlews [lsort -real [concat [dict get $grid slews] $newSlews]]
+    set allLoads [lsort -real [concat [dict get $grid loads] $newLoads]]
+    set list {}
+    if {[llength $newSlews] > 0} {
+        lappend list {*}[points $ctx $plan $arc $inputEdge $outputEdge $newSlews $allLoads]
+    }
+    if {[llength $newLoads] > 0} {
+        lappend list {*}[points $ctx $plan $arc $inputEdge $outputEdge [dict get $grid slews] $newLoads]
+    }
+    lmap point $list {
+        dict replace $point i [lsearch -exact -real $allSlews [dict get $point x]] j [lsearch -exact -real $allLoads [dict get $point y]]
+    }
 }
 
 # Error of a midpoint value against linear interpolation between its neighbours, over the bound.
@@ -1019,67 +1115,133 @@ proc ::reliq::characterize::miss {x0 x x1 f0 f f1} {
     expr {abs($f - $line) / [::reliq::bench::bound $f]}
 }
 
-# Keep the base grid (even indices) and each midpoint row or column that interpolation between
-# its neighbours misses, judged on delay and slew of every batch along the base points of the
-# other axis. Returns the plan and the batches cut to the kept grid.
-proc ::reliq::characterize::refine {plan measured} {
-    set slews [dict get $plan slews]
-    set loads [dict get $plan loads]
-    set keptRows [Kept rows $slews [llength $loads] $measured]
-    set keptColumns [Kept columns $loads [llength $slews] $measured]
-
-    # cut every matrix to the kept grid
-    set cut {}
-    foreach batch $measured {
-        foreach key {delay slew energy} {
-            if {![dict exists $batch $key]} {
-                continue
-            }
-            set matrix [dict get $batch $key]
-            dict set batch $key [lmap i $keptRows {lmap j $keptColumns {lindex $matrix $i $j}}]
-        }
-        lappend cut $batch
+# The values that the refinement judges, each as a dict {slew load} -> {delay d ?slew s?}: every
+# batch, and the group that the library writes from several batches of one pin, output, arc
+# type, sense and output edge, which holds the slowest of them at each point.
+proc ::reliq::characterize::judged_series {batches} {
+    set series {}
+    set groups {}
+    foreach batch $batches {
+        set job [dict get $batch job]
+        set arc [dict get $job arc]
+        lappend series [dict get $batch values]
+        dict lappend groups [list [dict get $arc pin] [dict get $arc output] [arc_type $arc] \
+            [expr {[arc_type $arc] eq "combinational" ? [dict get $arc sense] : ""}] [dict get $job output]] [dict get $batch values]
     }
-    dict set plan slews [lmap i $keptRows {lindex $slews $i}]
-    dict set plan loads [lmap j $keptColumns {lindex $loads $j}]
-    if {[dict exists $plan external]} {
-        dict set plan external [lmap j $keptColumns {lindex [dict get $plan external] $j}]
-    }
-    dict set plan simulated [list [llength $slews] [llength $loads]]
-    return [list $plan $cut]
-}
-
-# the indices of one axis to keep: every even one, and each odd one that interpolation misses
-proc ::reliq::characterize::Kept {axis values others measured} {
-    variable keep_share
-    set kept {}
-    for {set k 0} {$k < [llength $values]} {incr k} {
-        if {$k % 2 == 0} {
-            lappend kept $k
+    dict for {key members} $groups {
+        if {[llength $members] < 2} {
             continue
         }
-        set worst 0.0
-        foreach batch $measured {
-            foreach key {delay slew} {
-                if {![dict exists $batch $key]} {
-                    continue
+        set slowest {}
+        dict for {place value} [lindex $members 0] {
+            set best $value
+            foreach member [lrange $members 1 end] {
+                if {![dict exists $member $place]} {
+                    error "characterize: the batches of one group were not simulated at the same points"
                 }
-                set matrix [dict get $batch $key]
-                for {set o 0} {$o < $others} {incr o 2} {
-                    if {$axis eq "rows"} {
-                        set three [list [lindex $matrix $k-1 $o] [lindex $matrix $k $o] [lindex $matrix $k+1 $o]]
-                    } else {
-                        set three [list [lindex $matrix $o $k-1] [lindex $matrix $o $k] [lindex $matrix $o $k+1]]
-                    }
-                    set worst [expr {max($worst, [miss {*}[lrange $values $k-1 $k+1] {*}$three])}]
+                set other [dict get $member $place]
+                if {[dict get $other delay] > [dict get $best delay]} {
+                    set best $other
                 }
             }
+            dict set slowest $place $best
         }
-        if {$worst > $keep_share} {
-            lappend kept $k
+        lappend series $slowest
+    }
+    return $series
+}
+
+# Judge every interval of a cell's written grid at its middle, along every written value of the
+# other axis, on the delay and transition of every judged series. A middle that linear
+# interpolation misses by more than keep_share of the bound joins the written grid, until no
+# interval changes. Returns the grid and the middles not simulated yet, {slews {...} loads {...}}.
+proc ::reliq::characterize::judge_grid {plan grid batches} {
+    variable keep_share
+    set series [judged_series $batches]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach axis {slews loads} other {loads slews} {
+            set mine [dict get $grid written_$axis]
+            set lines [dict get $grid written_$other]
+            set added {}
+            foreach low [lrange $mine 0 end-1] high [lrange $mine 1 end] {
+                set inside [lmap value [dict get $grid $axis] {expr {$value > $low && $value < $high ? $value : [continue]}}]
+                if {[llength $inside] == 0} {
+                    continue
+                }
+                if {[llength $inside] > 1} {
+                    error "characterize: [dict get $plan cell] has [llength $inside] simulated $axis between the written $low and $high"
+                }
+                set mid [lindex $inside 0]
+                set worst 0.0
+                foreach values $series {
+                    foreach line $lines {
+                        set three {}
+                        foreach at [list $low $mid $high] {
+                            set place [expr {$axis eq "slews" ? [list $at $line] : [list $line $at]}]
+                            if {![dict exists $values $place]} {
+                                error "characterize: [dict get $plan cell] was not simulated at slew [lindex $place 0], load [lindex $place 1]"
+                            }
+                            lappend three [dict get $values $place]
+                        }
+                        foreach quantity {delay slew} {
+                            if {[dict exists [lindex $three 0] $quantity]} {
+                                set worst [expr {max($worst, [miss $low $mid $high {*}[lmap value $three {dict get $value $quantity}]])}]
+                            }
+                        }
+                    }
+                }
+                if {$worst > $keep_share} {
+                    lappend added $mid
+                }
+            }
+            if {[llength $added] > 0} {
+                dict set grid written_$axis [lsort -real [concat $mine $added]]
+                set changed 1
+            }
         }
     }
-    return $kept
+
+    # the middles that the written intervals still need
+    set wanted {slews {} loads {}}
+    foreach axis {slews loads} {
+        set mine [dict get $grid written_$axis]
+        foreach low [lrange $mine 0 end-1] high [lrange $mine 1 end] {
+            set inside [lmap value [dict get $grid $axis] {expr {$value > $low && $value < $high ? $value : [continue]}}]
+            if {[llength $inside] == 0} {
+                dict lappend wanted $axis [middle $plan $axis $low $high]
+            }
+        }
+    }
+    return [list $grid $wanted]
+}
+
+# Cut every batch to the written grid. Returns the plan, with the written slews and loads and
+# the counts simulated, and the batches as matrices of rows over slews and columns over loads.
+proc ::reliq::characterize::cut {plan grid batches} {
+    set slews [dict get $grid written_slews]
+    set loads [dict get $grid written_loads]
+    set measured {}
+    foreach batch $batches {
+        set job [dict get $batch job]
+        set values [dict get $batch values]
+        set result [dict create arc [dict get $job arc] input [dict get $job input] output [dict get $job output]]
+        foreach key {delay slew energy} {
+            if {[dict exists [lindex [dict values $values] 0] $key]} {
+                dict set result $key [lmap x $slews {lmap y $loads {dict get $values [list $x $y] $key}}]
+            }
+        }
+        lappend measured $result
+    }
+    if {[dict exists $plan external]} {
+        set offset [expr {[lindex [dict get $plan loads] 0] - [lindex [dict get $plan external] 0]}]
+        dict set plan external [lmap y $loads {expr {$y - $offset}}]
+    }
+    dict set plan slews $slews
+    dict set plan loads $loads
+    dict set plan simulated [list [llength [dict get $grid slews]] [llength [dict get $grid loads]]]
+    return [list $plan $measured]
 }
 
 # The slowest state point by point of a set of measured batches of one output edge: delay,

@@ -430,11 +430,11 @@ proc ::reliq::libwriter::build {kitname args} {
             so [join [lmap file $files {::reliq::macromodel::relative $file}] { and }] stay as they were"
     }
 
-    # report the kept grid of each cell
+    # report the written grid of each cell
     foreach cell [dict get $ctx cells] {
         set plan [dict get $results $cell plan]
         lassign [dict get $plan simulated] rows columns
-        puts "lib: $cell: [llength [dict get $plan slews]] of $rows slews and [llength [dict get $plan loads]] of $columns loads kept"
+        puts "lib: $cell: [llength [dict get $plan slews]] slews and [llength [dict get $plan loads]] loads written, of $rows and $columns simulated"
     }
     set measured [dict get $ctx cells]
     set released [lmap cell $measured {expr {[dict exists $withheld $cell] ? [continue] : $cell}}]
