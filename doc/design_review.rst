@@ -378,8 +378,8 @@ Found by trial runs of the measured Liberty
      - On the 7-point geometric grid, signoff's arcs check failed two points between grid points
        (transitions 6.5 % off near the knee where the input ramp starts to set the output edge).
      - high
-     - RELIQ simulates the midpoint of every interval in both axes and keeps a midpoint row or
-       column where linear interpolation misses it by more than 0.4 of the arc bound.
+     - RELIQ simulates the middle of every interval in both axes and writes a middle where
+       linear interpolation misses it by more than 0.4 of the arc bound (extended by T8).
      - ``tests/characterize.test`` (refine-inside, refine-past, refine-floor); the arcs check on
        the measured library passed 145 of 145.
    * - T2
@@ -395,8 +395,8 @@ Found by trial runs of the measured Liberty
      - Under ngspice's trapezoidal default, a fast output edge after a slow input ramp was taken
        in 59 ps steps, and its transition came out 15 % long on grid (mux2i_1 S to Y).
      - high
-     - Gear integration with ``trtol=0.15``, ``reltol=1e-3`` and ``chgtol=1e-16`` in the
-       characterization decks. Entries moved by up to 3.9 % against the trapezoidal runs.
+     - Gear integration with ``trtol=0.15`` and ``chgtol=1e-16`` in the characterization decks.
+       Entries moved by up to 3.9 % against the trapezoidal runs.
      - The arcs check on the measured library (145 of 145).
    * - T4
      - Yosys's ``abc -liberty`` default script crashed (ABC status B, in ``&nf``) on a library
@@ -405,6 +405,13 @@ Found by trial runs of the measured Liberty
      - sky130_fd_sc_hd__buf_1 is characterized with the other cells. The mapping test proves the
        mapped netlist equal to the source, which catches the dropped inversions.
      - ``tests/yosys.test`` (map-default-script, map-proof, planted-no-inverter).
+   * - T8
+     - Halves beside a kept middle went unjudged: ebufn_4's disable fall missed by 2.7 bounds,
+       buf_1's fall transition by 1.07.
+     - high
+     - Written intervals split while their simulated middles miss; finer disable ceiling,
+       ``reltol=1e-4``.
+     - ``tests/interval.test``; ``tests/characterize.test`` (refine-*).
 
 QA attribution
 --------------

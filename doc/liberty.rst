@@ -154,13 +154,14 @@ simulate (it notes ``three_state_disable`` among the entry types that it leaves 
     reliq three-state sky130hd      # or: make three-state
 
 It reads every table of each three-state output of the measured library and runs ngspice again
-with the same decks and fixtures at four points per table and edge: off the grid in both axes, the
-last slew interval with the first load interval, the first slew interval with the last load
-interval, and both last intervals, each at the geometric middle of its interval. Each capacitor is
-the point's load less the C_Z that the library states. The table's bilinear value must be within
-the larger of 5 % of the ngspice value and 2 ps. The command prints every item, exits non-zero when
-one misses, and writes the verdicts to ``build/lib/KIT/threestate.txt``, where QA reads which
-three-state arcs may serve as its reference.
+with the same decks and fixtures, at a quarter of the characterization's step ceiling. Each table
+and edge gets a point inside every slew interval and every load interval, placed along both
+diagonals of the table at the geometric middle of its intervals, so that the first and last
+interval of each axis meet both ends of the other. Each capacitor is the point's load less the C_Z
+that the library states. The table's bilinear value must be within the larger of 5 % of the
+ngspice value and 2 ps. The command prints every item, exits non-zero when one misses, and writes
+the verdicts to ``build/lib/KIT/threestate.txt``, where QA reads which three-state arcs may serve
+as its reference.
 
 Simulation
 ----------
@@ -180,8 +181,10 @@ input                           a straight ramp whose full swing lasts the slew 
 end time                        start + ramp + 6 times the delay plus transition that the kit's
                                 table gives there; only the window comes from the kit
 step ceiling                    a fiftieth of the ramp or a hundredth of the expected output
-                                edge, whichever is longer
-integration                     Gear, ``trtol=0.15``, ``reltol=1e-3``, ``chgtol=1e-16``
+                                edge, whichever is longer; on a disable point, a two-hundredth
+                                of the ramp or a thousandth of the fixture's RC, whichever is
+                                longer
+integration                     Gear, ``trtol=0.15``, ``reltol=1e-4``, ``chgtol=1e-16``
 delay, transition               threshold crossings of the waveforms that ngspice writes,
                                 measured in Tcl; a transition is divided by the slew derate
 internal energy                 the supply's energy over the run, less the mean of the first and
@@ -191,7 +194,10 @@ internal energy                 the supply's energy over the run, less the mean 
 With the trapezoidal default and the ceiling alone, a fast output edge after a slow input ramp was
 taken in 59 ps steps and its transition came out 15 % long, which signoff's arcs check caught
 (finding T3 of the design review). A ceiling of a fiftieth of the ramp alone made a 17 ps ramp into
-the largest load cost 23,000 time points (finding T2).
+the largest load cost 23,000 time points (finding T2). At ``reltol=1e-3``, buf_1's fall
+transitions after slow ramps came out 0.25 to 0.5 ps long, and at the disable arcs' first
+ceiling ebufn_4's disable fall at 3,989 ps and 99.3 fF came out 2.3 ps from a run with a 1 ps
+ceiling, where the entry crosses zero and the bound is 2 ps (finding T8).
 
 A point whose run stops early, whose output never crosses its delay threshold or never completes
 its transition is an error for that point, never a default. So is an ngspice job that exits
@@ -205,46 +211,44 @@ Grid
 ----
 
 The slews and loads run geometrically from the smallest to the largest index value of the kit's
-tables for that cell. RELIQ simulates 13 slews and 13 loads, the 7-point series and the geometric
-midpoint of each interval. A midpoint row or column stays in the tables only where linear
-interpolation between its neighbours, on the 7-point grid of the other axis, misses the delay or
-transition of any state by more than 0.4 of the arc bound (the larger of 5 % and 2 ps). The other
-midpoints are dropped. This kept:
+tables for that cell. The first round simulates 13 slews and 13 loads, the 7-point series and the
+geometric middle of each of its intervals, and the written grid starts as the 7-point series.
+Every interval of the written grid is then judged at its middle, along every written value of the
+other axis, on the delay and transition of every side state and of every group that the library
+writes from several states (the unconditional groups, and the enable and disable groups). Where
+linear interpolation between the ends of an interval misses the middle by more than 0.4 of the
+arc bound (the larger of 5 % and 2 ps), the middle joins the written grid, and the next round
+simulates the middles of the two halves beside it at every load or slew simulated so far. The
+rounds stop when no written interval needs a middle, and a cell that still needs one after four
+rounds fails the run. Every interval of the written grid therefore meets 0.4 of the bound at its
+middle. The grids of the committed libraries are:
 
-================= ========== =========
-cell              slews      loads
-================= ========== =========
-mux2i_1           11         7
-ebufn_4           10         8
-fa_1              7          7
-inv_1             12         10
-nand2_1           11         8
-buf_1             8          7
-a221oi_1          12         10
-buf_8             11         9
-sg13g2 inv_1      12         11
-sg13g2 nand2_1    12         11
-BUFx4             7          7
-INVx1             7          7
-NAND2xp5          7          7
-================= ========== =========
+================= ============== ============== ============== ============ ==============
+cell              written slews  written loads  simulated      points       ngspice time
+================= ============== ============== ============== ============ ==============
+mux2i_1           11             7              21 x 13        3,276        322 s
+ebufn_4           21             14             41 x 27        6,642        1,232 s
+fa_1              7              7              13 x 13        6,084        4,759 s
+inv_1             12             11             23 x 21        966          34 s
+nand2_1           11             9              21 x 17        1,428        67 s
+buf_1             9              7              17 x 13        442          22 s
+a221oi_1          12             10             23 x 19        18,354       2,811 s
+buf_8             11             9              21 x 17        714          208 s
+sg13g2 inv_1      12             11             23 x 21        966          35 s
+sg13g2 nand2_1    12             11             23 x 21        1,932        119 s
+BUFx4             7              7              13 x 13        338          53 s
+INVx1             7              7              13 x 13        338          14 s
+NAND2xp5          7              7              13 x 13        676          36 s
+================= ============== ============== ============== ============ ==============
 
-The sky130hd rows come from ``taskset -c 5,6,7 make lib`` on 2026-12-20, run from the sources of
-commit d4bcfce. That run took 10,478 points in 74 ngspice runs, 6,115 s of ngspice time and
-2,041 s of wall time on 3 cores. fa_1 alone took 6,084 points in 38 runs and 5,514 s of ngspice
-time (0.906 s a point, read from the time files of its runs, against 0.04 s to 0.23 s for the
-other cells), because each of its 18 side states gets two runs of 169 points. No midpoint of fa_1
-was kept. The other five cells came out equal to the committed library to the last digit.
-
-The sg13g2 rows come from ``make lib KIT=sg13g2``, run by ``taskset -c 3,4,5,6 make qa KIT=sg13g2``
-on 2026-12-20 at commit d07b9be. That run took 8,450 points in 58 ngspice runs, 1,746 s of ngspice
-time (0.207 s a point) and 450 s of wall time on 4 cores. a221oi_1 alone took 7,098 points,
-because each of its 21 side states gets its own runs.
-
-The ASAP7 rows come from ``taskset -c 2,3,4 make lib KIT=asap7`` on 2026-12-20 at commit aa6f6c3.
-No midpoint of the ASAP7 cells was kept, so linear interpolation between the 7 points of each
-axis missed no midpoint by more than 0.4 of the bound. The run took 1,352 points in
-14 ngspice runs, 153 s of ngspice time (0.113 s a point) and 52 s of wall time on 3 cores.
+The rows come from ``taskset -c 0-5 make lib`` of each kit on 2026-12-20, run from the sources of
+commit 7a43c7e. The points count every side state and input edge, and the ngspice time of a cell
+adds the time files of its runs, its pin and leakage runs included. The whole run of sky130hd took
+18,838 points in 114 ngspice runs and 1,111 s of ngspice wall time on 6 cores, that of sg13g2
+21,966 points in 108 runs and 563 s, and that of ASAP7 1,352 points in 14 runs and 28 s. fa_1 and
+a221oi_1 cost the most, because each of their side states gets its own runs (18 and 21), and
+ebufn_4's disable tables, which bend where the driver weakens during a slow TE_B ramp and cross
+zero where the bound is 2 ps, took four rounds of middles.
 
 Netlists
 --------
@@ -274,81 +278,67 @@ Results and release
 sky130hd
 ~~~~~~~~
 
-``signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs -v`` on 2026-12-20 passed
-liberty (16 items), logic (4) and arcs (145) on the measured library of four cells. After the unconditional
-groups were split by sense (finding T7) it passed arcs with 153 items. The worst delay or transition
-of each cell against signoff's own ngspice runs was:
+``signoff run signoff/sky130hd_measured.toml --only liberty,logic,arcs -v`` on 2026-12-20 at commit
+4a7061f passed liberty (22 items) and logic (7), and its arcs check passed 389 of 400 items. The
+11 others are delay and slew items of ebufn_4's Z tables, which that check loads with the index as
+the external capacitor (above), and they stay open under the two ``tool:`` rows. The worst delay
+or transition of each other cell against signoff's own ngspice runs was:
 
 ================= ======== ==================================================================
 cell              worst    where
 ================= ======== ==================================================================
-mux2i_1           +1.38 %  A0 to Y with A1 and not S, rise transition between points, slew
-                           3989 ps, load 5.18 fF
-inv_1             +0.96 %  fall transition between points, slew 2377 ps, load 97.8 fF
-nand2_1           +1.31 %  B to Y, fall transition between points, slew 844 ps, load 28.0 fF
-buf_1             -0.33 %  fall transition between points, slew 152 ps, load 0.81 fF
+mux2i_1           -1.49 %  A1 to Y with A0 and S, fall transition between points, slew
+                           2377 ps, load 19.15 fF
+fa_1              +3.50 %  CIN to SUM with A and not B, rise delay between points, slew
+                           151.5 ps, load 28.87 fF (4890 ps against 4725 ps)
+inv_1             +0.87 %  rise transition between points, slew 2377 ps, load 9.98 fF
+nand2_1           +1.18 %  B to Y, fall transition between points, slew 844 ps, load 28.0 fF
+buf_1             -0.57 %  fall transition, slew 10 ps, load 5.76 fF
 ================= ======== ==================================================================
 
-With sky130_fd_sc_hd__ebufn_4 added, the same run on 2026-12-20 at commit c696245 passed liberty
-(19 items) and logic (5), and its arcs check passed 163 of 175 items. The 12 others are delay and
-slew items of ebufn_4's Z tables, which that check loads with the index as the external capacitor
-(above), and they stay open under the two ``tool:`` rows. The other cells' tables were those of the
-earlier run, unchanged to the last digit. ``reliq three-state sky130hd`` at the same commit passed
-40 of 40 items of ebufn_4:
+An unconditional table lay at most 3.39 % past the range of its side states' ngspice values (fa_1
+CIN to SUM, negative, rise delay between points, 5053 ps against 4692 ps to 4887 ps).
+
+``reliq three-state sky130hd`` at the same commit passed 390 of 390 items of ebufn_4:
 
 =========================== ===== ==================================================================
 tables                      items worst
 =========================== ===== ==================================================================
-A to Z                      16    0.149 of the bound, fall transition, slew 3859 ps, load 67.7 fF
-                                  (352.71 ps against 350.10 ps)
-TE_B to Z, enable           16    0.788 of the bound, fall transition, slew 3859 ps, load 8.56 fF
-                                  (76.30 ps against 73.41 ps)
-TE_B to Z, disable          8     0.240 of the bound, rise delay, slew 3859 ps, load 8.56 fF
-                                  (1692.39 ps against 1712.92 ps)
+A to Z                      156   0.079 of the bound, fall transition, slew 4393 ps, load 8.56 fF
+                                  (141.97 ps against 141.41 ps)
+TE_B to Z, enable           156   0.114 of the bound, rise transition, slew 2617 ps, load 12.37 fF
+                                  (392.25 ps against 390.03 ps)
+TE_B to Z, disable          78    0.580 of the bound, fall delay, slew 519 ps, load 20.81 fF
+                                  (379.95 ps against 369.24 ps)
 =========================== ===== ==================================================================
 
 Z measured 7.756 fF on a rise and 7.684 fF on a fall with the driver off, where the kit ships
-4.661 fF.
+4.661 fF. fa_1's pin capacitances measured 6.855 fF (A), 5.828 fF (B) and 4.425 fF (CIN), where
+the kit ships 5.717 fF, 5.279 fF and 4.028 fF.
 
-With sky130_fd_sc_hd__fa_1 added, ``signoff run signoff/sky130hd_measured.toml --only
-liberty,logic,arcs -v`` on 2026-12-20 at commit 4a9e19a passed liberty (22 items) and logic (7),
-and its arcs check passed 388 of 400 items. All 225 items of fa_1 passed, and the 12 open items are
-those of ebufn_4 above. The worst delay or transition of fa_1 against signoff's own ngspice runs
-was +3.51 %, CIN to SUM with A and not B, rise delay between points, slew 151.5 ps, load 28.87 fF
-(4891 ps against 4725 ps). An unconditional table lay at most 3.42 % past the range of its side
-states' ngspice values (CIN to SUM, negative, rise delay between points, 5054 ps against 4692 ps
-to 4887 ps). fa_1's pin capacitances measured 6.855 fF (A), 5.828 fF (B) and 4.425 fF
-(CIN), where the kit ships 5.717 fF, 5.279 fF and 4.028 fF. The run took 18 s.
-
-The same command with ``--only reference -v`` at commit 4a9e19a gave a kit median of 20.135 %
-over 11,044 entries. fa_1's own median was 20.5 % over its 5,292 entries, 19.2 % for COUT and
-22.6 % for SUM. The other cells' medians were those of the earlier run below.
-
-``signoff run signoff/sky130hd_measured.toml --only reference -v`` at commit c696245, before fa_1,
-gave a kit median of 19.64 % against 10 %, over 5,752 entries, with cell medians of 15.8 % (mux2i_1),
-26.2 % (ebufn_4, 560 entries of A to Z and the enable arcs), 33.3 % (inv_1), 26.3 % (nand2_1)
-and 10.7 % (buf_1). Before ebufn_4 was added, the kit median was 19.35 % over 5,192 entries. The
-measured tables agree with ngspice, so the shipped tables are at fault at those points. Read from
-that check's comparison file, the median signed error of the measured tables against the kit's
-was:
+The same command with ``--only reference -v`` at commit 4a7061f gave a kit median of 20.918 %
+over 12,920 entries, where the specification allows 10 %. The cell medians were 15.9 % (mux2i_1),
+24.9 % (ebufn_4, 2,184 entries of A to Z and the enable arcs), 20.5 % (fa_1, 19.2 % for COUT and
+22.6 % for SUM), 33.0 % (inv_1), 27.3 % (nand2_1) and 11.0 % (buf_1). The measured tables agree
+with ngspice, so the shipped tables are at fault at those points. Read from that check's
+comparison file, the median signed error of the measured tables against the kit's was:
 
 ================= ========== ========== ================ ================
 cell              cell_rise  cell_fall  rise_transition  fall_transition
 ================= ========== ========== ================ ================
-mux2i_1           -2.9 %     -22.2 %    +0.3 %           -29.9 %
-ebufn_4, A to Z   -26.9 %    +4.1 %     -38.0 %          -6.1 %
-ebufn_4, enable   -23.2 %    +6.1 %     -38.2 %          -28.1 %
-fa_1, COUT        +6.2 %     -19.6 %    +34.8 %          -16.5 %
-fa_1, SUM         -0.4 %     -23.0 %    +33.4 %          -18.5 %
-inv_1             +47.0 %    -24.5 %    +62.5 %          -31.1 %
-nand2_1           +23.0 %    -22.0 %    +31.1 %          -26.2 %
-buf_1             +0.3 %     +3.1 %     +14.9 %          -18.6 %
+mux2i_1           -2.9 %     -22.2 %    +0.2 %           -30.0 %
+ebufn_4, A to Z   -25.1 %    +3.9 %     -31.7 %          -11.8 %
+ebufn_4, enable   -22.3 %    +5.1 %     -32.1 %          -28.9 %
+fa_1, COUT        +6.2 %     -19.6 %    +34.8 %          -16.6 %
+fa_1, SUM         -0.4 %     -23.0 %    +33.4 %          -18.6 %
+inv_1             +45.2 %    -23.8 %    +62.6 %          -30.8 %
+nand2_1           +23.7 %    -22.6 %    +30.5 %          -28.3 %
+buf_1             -0.4 %     +3.2 %     +14.9 %          -18.7 %
 ================= ========== ========== ================ ================
 
-The kit's falls are slower than ngspice in every cell but ebufn_4, and the rises of inv_1 and
-nand2_1 faster. The kit's ebufn_4 rises are slower. The fa_1 rows come from the run at commit
-4a9e19a, the others from the run at commit c696245, which gave the same cell medians as the later
-run. Every cell is therefore withheld and the released library holds none.
+The kit's falls are slower than ngspice in every cell but ebufn_4 and buf_1, and the rises of
+inv_1 and nand2_1 faster. The kit's ebufn_4 rises are slower. Every cell is therefore withheld and
+the released library holds none.
 
 The withheld corner is a finding about the shipped tables. The row
 ``reliq:withheld_corner:sky130hd_ss_n40c_1v28`` in ``signoff/pending`` gives its kit median with
@@ -365,12 +355,12 @@ checks to pass.
 sg13g2
 ~~~~~~
 
-``signoff run signoff/sg13g2.toml`` judges the released library of all four cells at
-slow_1p08V_125C with every Liberty check. In the run of ``taskset -c 3,4,5,6 make test`` on 2026-12-20 at commit cc25a1f it passed liberty (16 items), logic (4),
-arcs (282) and reference, and ended in ``SIGNOFF PASS``. The kit median against the shipped tables
-was 3.45 % (3.4512 %, over 15,516 entries) where the specification allows 10 %, and inv_1 was the
-furthest cell at 5.05 %. No cell is withheld, so sg13g2 has RELIQ's first released library,
-committed as ``liberty/reliq_sg13g2_slow_1p08V_125C.lib``.
+``signoff run signoff/sg13g2.toml -v`` judges the released library of all four cells at
+slow_1p08V_125C with every Liberty check. On 2026-12-20 at commit 4a7061f it passed liberty (16
+items), logic (4), arcs (282) and reference, and ended in ``SIGNOFF PASS``. The kit median against
+the shipped tables was 3.45 % (3.4475 %, over 15,516 entries) where the specification allows 10 %,
+and buf_8 was the furthest cell at 5.12 %. No cell is withheld, so the committed
+``liberty/reliq_sg13g2_slow_1p08V_125C.lib`` is the released library.
 
 The worst error of each cell's delay and transition tables against signoff's own ngspice runs,
 read from the arcs items of that run's ``report.json``, was:
@@ -378,25 +368,26 @@ read from the arcs items of that run's ``report.json``, was:
 ================= ======== ==================================================================
 cell              worst    where
 ================= ======== ==================================================================
-a221oi_1          +4.30 %  C1 to Y, unconditional rise delay, slew 216 ps, load 17.3 fF
-buf_8             -1.16 %  A to X, rise delay between points
-inv_1             -1.18 %  A to Y, rise delay between points
-nand2_1           -1.34 %  A to Y with B, rise delay between points
+a221oi_1          +4.31 %  C1 to Y, unconditional rise delay, slew 216 ps, load 17.3 fF
+buf_8             -1.60 %  A to X, rise transition between points, slew 1387 ps, load 31.2 fF
+inv_1             -1.14 %  A to Y, rise delay between points, slew 79.4 ps, load 1.79 fF
+nand2_1           -1.38 %  B to Y with A, rise transition between points, slew 1387 ps, load
+                           14.0 fF
 ================= ======== ==================================================================
 
 An unconditional table must give the slowest side state that its arc allows. The worst of
-a221oi_1 is such a table: it holds the slowest of C1's nine states point by point, 426.8 ps,
+a221oi_1 is such a table: it holds the slowest of C1's nine states point by point, 426.9 ps,
 against 409.2 ps for the slowest state that the arcs check simulated there. Every conditional
-table of a221oi_1 was within 2.3 % of its own state.
+table of a221oi_1 was within 2.1 % of its own state.
 
 ASAP7
 ~~~~~
 
-``signoff run signoff/asap7.toml -v`` on 2026-12-20 at commit 5c0091d judged the released library
+``signoff run signoff/asap7.toml -v`` on 2026-12-20 at commit 4a7061f judged the released library
 of all three cells at ss_0p63V_100C with every Liberty check. It passed liberty (13 items), logic
 (3), arcs (65) and reference, and ended in ``SIGNOFF PASS``. The kit median against the shipped
-tables was 2.83 % (2.8306 %, over 1,176 entries) where the specification allows 25 % for cells
-simulated from the plain netlist, and NAND2xp5 was the furthest cell at 3.08 %. No cell is
+tables was 2.83 % (2.8254 %, over 1,176 entries) where the specification allows 25 % for cells
+simulated from the plain netlist, and NAND2xp5 was the furthest cell at 3.06 %. No cell is
 withheld, and the committed file ``liberty/reliq_asap7_ss_0p63V_100C.lib`` is the released library.
 
 The worst error of each cell's delay and transition tables against signoff's own ngspice runs,
@@ -405,9 +396,9 @@ read from the arcs items of that run, was:
 ================= ======== ==================================================================
 cell              worst    where
 ================= ======== ==================================================================
-BUFx4             -0.86 %  A to Y, rise delay between points, slew 240 ps, load 34.6 fF
-INVx1             -0.79 %  A to Y, fall transition, slew 80 ps, load 0.72 fF
-NAND2xp5          -1.91 %  B to Y, rise delay between points, slew 240 ps, load 1.08 fF
+BUFx4             -0.97 %  A to Y, rise delay between points, slew 240 ps, load 34.6 fF
+INVx1             -1.06 %  A to Y, fall transition, slew 80 ps, load 0.72 fF
+NAND2xp5          -1.87 %  B to Y, rise delay between points, slew 240 ps, load 1.08 fF
 ================= ======== ==================================================================
 
 signoff's arcs check drives its inputs with a straight ramp, as RELIQ's library states, so
@@ -436,20 +427,32 @@ test                           what it checks
                                value 1.01 % away, both orders, another grid, another word, a
                                missing cell), the overlay, and the released text without the
                                withheld cells
-``tests/characterize.test``    lookup, grid, refinement, slowest state, point measurements, a
-                               10 fF capacitor's charge over swing, C V² from the supply, one
-                               inv_1 point at two step ceilings (641.342 against 641.646 ps),
-                               a cell whose output is held low, which fails the run and
-                               leaves both earlier libraries as they were, the unloaded node of
-                               an output that a run does not time, and fa_1's 18 arcs
+``tests/characterize.test``    lookup, grid, refinement (a middle missed by 0.39 and 0.42 of
+                               the bound, a half whose own middle misses, a miss on a written
+                               middle load, the slowest of two states in both orders, a missing
+                               point, two points inside one interval, a three-state load
+                               middle, the cut to the written grid), slowest state, point
+                               measurements, a 10 fF capacitor's charge over swing, C V² from
+                               the supply, one inv_1 point at two step ceilings, a cell whose
+                               output is held low and a grid that runs out of rounds, each of
+                               which fails the run and leaves the earlier libraries as they
+                               were, the unloaded node of an output that a run does not time,
+                               and fa_1's 18 arcs
+``tests/interval.test``        the committed sky130hd library against ngspice at six points
+                               inside kept intervals: ebufn_4's disable fall at 3,989 ps and the
+                               last load index, at 261.5, 300 and 736.8 ps and the first, and at
+                               486.2 ps and 8.56 fF, and buf_1's fall transition at 2,377 ps and
+                               0.5 fF
 ``tests/logic.test``           function parsing, arcs, side states, ``when`` and ``sdf_cond``
 ``tests/threestate.test``      three-state arcs of ebufn_4 and of an active-high enable, the
-                               check's points off the grid, the bound just past and inside its
+                               check's points off the grid in every interval of both axes, the
+                               bound just past and inside its
                                limit, the worst item in both orders, garbled items, the disable
                                delay by hand, a fixture that the driver cannot hold, the
                                shipped scalar disable tables, the committed library with A to Z
-                               cell_rise 6 % slow (which fails the check) and unchanged (which
-                               passes), and Z's capacitance against ngspice's own integral
+                               cell_rise 6 % slow (which fails the check at every point of that
+                               table) and unchanged (which passes), and Z's capacitance against
+                               ngspice's own integral
 ``reliq three-state KIT``      the three-state tables against a second ngspice run between grid
                                points (run by CI for sky130hd)
 ``tests/liberty.test``         every header attribute missing in turn, unknown units, nokit,

@@ -48,12 +48,16 @@ Changes in the Liberty step
 ================================ ====================================================================
 plan                             as built
 ================================ ====================================================================
-7 slews and 7 loads, more where  13 of each simulated, and a midpoint row or column kept only where
-the check needs them             interpolation misses it by more than 0.4 of the arc bound
-                                 (finding T1)
+7 slews and 7 loads, more where  the 7-point series and the middle of each interval are simulated
+the check needs them             first, and every interval of the written grid is split at its
+                                 middle while interpolation misses that middle by more than 0.4 of
+                                 the arc bound, the middles of the halves simulated in the next
+                                 round (findings T1 and T8)
 step ceiling of a fiftieth of    the longer of a fiftieth of the ramp and a hundredth of the output
 the ramp                         edge that the kit's table expects, with Gear integration at
-                                 ``trtol=0.15`` (findings T2 and T3)
+                                 ``trtol=0.15`` and ``reltol=1e-4`` (findings T2, T3 and T8). A
+                                 disable point takes the longer of a two-hundredth of the ramp and
+                                 a thousandth of the fixture's RC
 kit cells and receivers          sky130_fd_sc_hd__buf_1 as well, for Yosys's ``abc`` (finding T4)
 released library judged by       on sky130hd every cell of the only corner is withheld because the
 signoff                          corner misses the kit median, so ``signoff/sky130hd.toml`` names no

@@ -15,11 +15,11 @@ RELIQ also measures its own Liberty of the kit's cells with ngspice (`make lib`,
 
 | Kit | Cells | Worst against signoff's ngspice | Kit median against the shipped tables | Released |
 |---|---|---|---|---|
-| sky130hd | sky130_fd_sc_hd__mux2i_1, ebufn_4, fa_1, inv_1, nand2_1, buf_1 | 3.51 % (fa_1; ebufn_4's Z tables: 0.788 of the bound in RELIQ's own check) | 20.14 % | no cell |
-| sg13g2 | sg13g2_a221oi_1, buf_8, inv_1, nand2_1 | 4.30 % | 3.45 % | all four |
-| asap7 | BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL | 1.91 % | 2.83 % | all three |
+| sky130hd | sky130_fd_sc_hd__mux2i_1, ebufn_4, fa_1, inv_1, nand2_1, buf_1 | 3.50 % (fa_1; ebufn_4's Z tables: 0.580 of the bound in RELIQ's own check) | 20.92 % | no cell |
+| sg13g2 | sg13g2_a221oi_1, buf_8, inv_1, nand2_1 | 4.31 % | 3.45 % | all four |
+| asap7 | BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL | 1.87 % | 2.83 % | all three |
 
-The sky130hd figures come from the signoff runs on 2026-12-20 at commit 4a9e19a (`signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`), where fa_1's own median was 20.5 %, and from `reliq three-state sky130hd` at the same commit. signoff's arcs check loads a three-state output with the table's index as the external capacitor, while OpenSTA and RELIQ's tables count the pin's own capacitance in the index, so the Z delay and slew items of ebufn_4 stay open in two `tool:` rows of `signoff/pending`, and RELIQ's own check of the Z tables between grid points stands in for them (40 of 40 items within the bound, `doc/liberty.rst`). The shipped sky130hd tables are at fault, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. The sg13g2 figures come from `signoff run signoff/sg13g2.toml` in `taskset -c 3,4,5,6 make test` on 2026-12-20 at commit cc25a1f, which ended in `SIGNOFF PASS` with the released library of all four cells judged by every Liberty check. `liberty/reliq_sg13g2_slow_1p08V_125C.lib` is that library. The asap7 figures come from `signoff run signoff/asap7.toml -v` on 2026-12-20 at commit 5c0091d, which ended in `SIGNOFF PASS` with the released library of all three cells judged by every Liberty check. `liberty/reliq_asap7_ss_0p63V_100C.lib` is that library.
+The figures come from the libraries committed at commit 4a7061f, judged at that commit on 2026-12-20 by `signoff run signoff/sg13g2.toml -v` and `signoff run signoff/asap7.toml -v` (both `SIGNOFF PASS`), and for sky130hd by `signoff run signoff/sky130hd_measured.toml` with `--only liberty,logic,arcs -v` and with `--only reference -v`, and by `reliq three-state sky130hd` (390 of 390 items within the bound). `doc/liberty.rst` gives each cell's worst point. signoff's arcs check loads a three-state output with the table's index as the external capacitor, while OpenSTA and RELIQ's tables count the pin's own capacitance in the index, so the Z delay and slew items of ebufn_4 stay open in two `tool:` rows of `signoff/pending`, and RELIQ's own check of the Z tables between grid points stands in for them. The shipped sky130hd tables are at fault, so no sky130hd cell is released and `liberty/reliq_sky130hd_ss_n40C_1v28.lib` is the measured library. For sg13g2 and asap7 the committed library is the released one.
 
 This release covers three kits. The kit settings are in `kits/KIT.tcl`, and wire resistance and capacitance come from the flow's `platforms/PLATFORM/setRC.tcl`.
 
@@ -62,7 +62,7 @@ Then these commands, run from the project's root, do the main job of each kit an
     make qa KIT=asap7
     make test
 
-`make qa` characterizes the kit's whole library first, so its time grows with the cells. With fa_1 added, `taskset -c 0-7 make qa` (8 cores) on 2026-12-20 at commit fc45577 took about 33 minutes (13:02 to 13:36 UTC), of which the characterization of the six cells took 846 s of ngspice wall time (6,244 s of ngspice time, 5,514 s of it for fa_1) and the measurement of its points most of the rest, and the QA sweep 317 s of ngspice wall time and 22 s of STA. `taskset -c 0,1,2 make qa KIT=sg13g2` (3 cores) at commit 6d70ddc took about 18 minutes (characterization 549 s of wall time, sweep 363 s), and `taskset -c 0,1,2 make qa KIT=asap7` at the same commit about 2 minutes (characterization 40 s, sweep 24 s). Earlier runs, before fa_1 and the mixed nets, are given in `doc/qa.rst`.
+`make qa` runs `make lib` first, so its time grows with the cells. `taskset -c 0-5 make lib` on 2026-12-20 from the sources of commit 7a43c7e took 1,650 s for sky130hd (6 cores), 777 s for sg13g2 and 38 s for asap7, and `doc/liberty.rst` gives each cell's share. The QA sweep that follows took 317 s of ngspice wall time and 22 s of STA for sky130hd in `taskset -c 0-7 make qa` at commit fc45577, and 363 s and 24 s of wall time for sg13g2 and asap7 in `taskset -c 0,1,2 make qa KIT=...` at commit 6d70ddc.
 
 `make qa` runs the main job on the built-in sample: the QA of the shipped tables of the kit (sky130hd unless `KIT=` names another) on every committed net (`doc/qa.rst`). It builds the measured Liberty, runs signoff's arcs check on it, times every cell, arc, side state, edge, net and input slew in OpenSTA with the shipped Liberty, the measured Liberty, and the shipped driver with the measured receivers, simulates the transistor cell into the full net with ngspice, with transistor receivers and with receivers of their measured pin capacitance, and says for the delay and slew at every pin whether the table or the load model is at fault. It names the parts past the bound (driver table, receiver capacitance, net, receiver model) and writes `reports/qa_KIT.md`, `build/qa/KIT/points.csv` and a PNG histogram per quantity and output edge, all with one run line that names the commit and a digest of the case nets read. Each report also puts the kits side by side, from the last full run of each kit, and `make qa` writes that table into the other kits' reports too. ASAP7's shipped tables were characterized with the driver waveform `PreDriver20.5` rather than a ramp, so its report names that waveform, as the shipped Liberty gives it, beside each finding, and it lists the OpenSTA warnings that the kit file expects of the shipped files. A run in which any point failed keeps the last good outputs, lists the failed points under `build/qa/KIT/failed/` and exits non-zero. `make proofs` runs the two proof benches of the macromodels.
 
