@@ -580,6 +580,12 @@ QA findings of the later review
        and log under ``build/qa/KIT/failed/``, prints the first failure, and exits non-zero.
      - ``tests/qa.test`` (failed-point-keeps-report, with an ngspice that garbles one point's
        data); ``tests/report.test`` (report-gnuplot-error keeps the last report).
+   * - R50
+     - Report and QA guide said a wrong C_Z shifts every Z arc; it cancels from ebufn_4's own
+       arcs. An off ebufn_4's load depends on A.
+     - low
+     - Both say what C_Z moves; the timed-paths row lists that failing path.
+     - ``reports/qa_sky130hd.md``; ``doc/liberty.rst``.
 
 Failed runs and first use
 -------------------------

@@ -125,6 +125,10 @@ charges through a transistor in subthreshold, and about 1 nA still flows after 1
 charge then lies within 1 % of its value at 40 ns. Each edge's value is the mean over the levels
 of A.
 
+The load that an off ebufn_4's Z puts on a net depends on A's level as well as on the edge, and
+Liberty gives one value per edge. A path through a net that holds it can therefore miss the
+specification's 10 % with either library. This case is failing.
+
 Load convention of three-state outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -417,8 +417,8 @@ TE_B to Z     rise    +26.8 %        +25.1 %        29, 83, 2, 90
 The shipped rises are slower than ngspice by about 27 % to 30 % in delay and 25 % in slew, on both
 arcs, and the shipped enable falls have slews 26 % too slow. The driver table is past the bound in
 725 of 816 rows. The shipped Z capacitance is a fault of its own: 4.661 fF against 7.756 fF (rise)
-and 7.684 fF (fall) measured with the driver off, so OpenSTA puts 3 fF too little on every Z arc.
-On the smallest nets that is a quarter of the load.
+and 7.684 fF (fall) measured with the driver off. It does not move ebufn_4's own Z arcs, because
+both libraries index them by the external load plus this capacitance.
 
 The net part of ebufn_4 is past the bound in 190 rows, 144 of them rising slews. With RELIQ's own
 tables, OpenSTA's default calculator gives ebufn_4's rising slews a median of 7.4 % (at most

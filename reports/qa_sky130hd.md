@@ -34,7 +34,7 @@ The verdict of a row says whether the table, the load model, both or neither are
 
 ## Three-state outputs
 
-OpenSTA adds a three-state output's own capacitance to the load of every arc of that output, so a shipped value that differs from the transistor pin shifts every such arc by the difference. The measured value is charge over swing with the driver off (the enable input in its off state), 100 ns after the edge, the mean over the states of the function's inputs.
+OpenSTA adds a three-state output's own capacitance to the load of every arc of that output. Both libraries index the Z tables by the external load plus this capacitance, so it does not move ebufn_4's own arcs. It is the load that an off ebufn_4 puts on a net that another cell drives. The measured value is charge over swing with the driver off (the enable input in its off state), 100 ns after the edge, the mean over the states of the function's inputs.
 
 | cell | pin | shipped (fF) | measured rise (fF) | measured fall (fF) | shipped against measured mean (%) |
 |---|---|---|---|---|---|
