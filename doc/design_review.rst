@@ -57,7 +57,7 @@ Findings of the first review
        judge-past-limit, judge-floor, judge-worst-orders, judge-garbled, main-planted-table,
        z-capacitance-second-run, qa-points); ``tests/qa.test`` (ceff-three-state,
        ceff-three-state-below); ``reliq three-state
-       sky130hd`` on 2026-12-20 at commit c696245 (40 of 40 items, ``doc/liberty.rst``); the
+       sky130hd`` on 2026-12-20 at commit 4a7061f (390 of 390 items, ``doc/liberty.rst``); the
        rows ``sky130hd_measured:arcs:sky130_fd_sc_hd__ebufn_4/ss_n40C_1v28/delay/*`` and
        ``.../slew/*``.
    * - R5

@@ -483,18 +483,15 @@ cell, and ``[[rebuilt]]`` compares the committed library with the one that the s
 ======== ========================================== ===================================
 kit      sample                                     points
 ======== ========================================== ===================================
-sky130hd sky130_fd_sc_hd__mux2i_1, inv_1            2,366 (321 s of ngspice time)
-sg13g2   sg13g2_buf_8, inv_1                        676 (169 s of ngspice time)
-asap7    BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL     676 (92 s of ngspice time)
+sky130hd sky130_fd_sc_hd__mux2i_1, inv_1            4,242 (270 s of ngspice time)
+sg13g2   sg13g2_buf_8, inv_1                        1,680 (200 s of ngspice time)
+asap7    BUFx4_ASAP7_75t_SL, INVx1_ASAP7_75t_SL     676 (58 s of ngspice time)
 ======== ========================================== ===================================
 
-The points and times of sky130hd and sg13g2 come from ``make lib-sample`` of each kit in
-``taskset -c 3,4,5,6 make test`` on 2026-12-20 at commit cc25a1f, where both samples agreed with
-the committed cells to the last printed digit. The asap7 row comes from the ``.ci/run`` of a clean
-clone of commit eb5ecc6 with ``taskset -c 2,3``, where the ASAP7 sample agreed with the committed
-cells to the last printed digit as well. After a change to the characterization, ``make lib`` must be run for every kit
-and its library committed, because the sample of CI will otherwise differ from the committed
-cells.
+The points and times come from the ``.ci/run`` of a clean clone of commit 48ba91c with
+``taskset -c 0,1`` on 2026-12-20, where every sample cell agreed with the committed one to the last
+printed digit. After a change to the characterization, ``make lib`` must be run for every kit and
+its library committed, because the sample of CI will otherwise differ from the committed cells.
 
 Neither OpenSTA 3.1.0 nor Yosys 0.69 reports an attribute that Liberty does not define, so the
 read check cannot catch one. That case is a listed miss

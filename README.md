@@ -68,21 +68,17 @@ Then these commands, run from the project's root, do the main job of each kit an
 
 `make test` is the whole CI job, `tests/run_ci.tcl`. For every kit with a configuration of its measured library (sky130hd, sg13g2 and asap7) it characterizes the kit's fixed sample of cells and lays it over a copy of the committed library (`make lib-sample`). It then runs the unit tests, and for each kit writes every macromodel afresh, runs `signoff run signoff/KIT.toml` as a whole (this takes minutes), runs `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` on the measured library, runs `reliq three-state KIT` for a kit with three-state cells (sky130hd), runs the fixed QA sample (the first arc of each output of each cell on the sample nets that it drives, both edges) and prints the bench figures. The arcs check of the measured library may leave items open only where a `tool:` row of `signoff/pending` names them. Last it checks the list of open items. It prints the time of each step and the total, ends with a line `N passed, N failed` and exits non-zero when any step failed.
 
-The whole `.ci/run` of a clean clone is run as `env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME taskset -c 0,1 bash .ci/run`, on 2 cores, where the plan allows 45 minutes. On 2026-12-20 the clone of commit 5e8930f (three kits, with ebufn_4, fa_1 and the mixed nets) took 1,131 s (18 min 51 s) and passed 1,270 tests and steps, and the sign-off runs of all three kits ended in `SIGNOFF PASS`:
+The whole `.ci/run` of a clean clone is run as `env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME taskset -c 0,1 bash .ci/run`, on 2 cores, where the plan allows 45 minutes. On 2026-12-20 the clone of commit 48ba91c took 1,043 s (17 min 23 s) and passed 1,289 tests and steps, and the sign-off runs of all three kits ended in `SIGNOFF PASS`:
 
 | Step | sky130hd | sg13g2 | asap7 |
 |---|---|---|---|
-| `make lib-sample` | 185 s | 88 s | 64 s |
-| unit tests (all kits) | 371 s | | |
-| `make macro` | 9 s | 7 s | 4 s |
-| `signoff run signoff/KIT.toml` | 111 s | 95 s | 41 s |
-| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 23 s | 15 s | 3 s |
-| `reliq three-state KIT` | 5 s | | |
-| QA sample | 76 s | 16 s | 14 s |
-
-Before ASAP7 and ebufn_4 were merged, each was run on its own on 2026-12-20. The clone of commit eb5ecc6 (three kits, without ebufn_4) took 944 s and passed 1,140 tests and steps. The clone of commit b4c7f09 (sky130hd with ebufn_4, and sg13g2) took 1,096 s and passed 1,193. The sky130hd sign-off run grew from 47 s to 126 s there, because its macromodel bench also drives ebufn_4's eleven nets. The earlier run of two kits, the clone of commit b51c48c, took 871 s.
-
-The whole `.ci/run` has not been run with fa_1. Its sky130hd steps were timed one by one on 3 cores (`taskset -c 5,6,7`) on 2026-12-20. At commit 07fbeb2, `signoff run signoff/sky130hd.toml` passed in 94 s, and fa_1 adds nothing to it, because its benches extract only their own cells. The measured-library run (`--only liberty,logic,arcs`) took 12 s, against 6 s for the same checks on the library without fa_1. At commit 3ce43b7 the sky130hd QA sample took 44 s of wall time, and fa_1 had 24 of its 66 points and 39.8 s of its 63.8 s of ngspice time. The characterization sample of CI is unchanged, because fa_1 is not in `lib_sample`.
+| `make lib-sample` | 180 s | 115 s | 37 s |
+| unit tests (all kits) | 360 s | | |
+| `make macro` | 8 s | 8 s | 4 s |
+| `signoff run signoff/KIT.toml` | 84 s | 70 s | 27 s |
+| `signoff run signoff/KIT_measured.toml --only liberty,logic,arcs` | 16 s | 10 s | 1 s |
+| `reliq three-state KIT` | 62 s | | |
+| QA sample | 39 s | 12 s | 10 s |
 
 ## Sign-off
 
