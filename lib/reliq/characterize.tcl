@@ -949,39 +949,40 @@ proc ::reliq::characterize::run {ctx} {
             pins $pinJob leak $leakJob]
     }
 
-    # run each round through one job list
+    # run each round through one job list, and measure the cells that it simulated
     set runs 0
     set count 0
     set seconds 0.0
     set wall 0.0
+    set active [dict keys $cells]
     for {set round 0} {$round <= $refine_rounds} {incr round} {
         if {$round > 0} {
             set folders {}
+            set active {}
             dict for {cell data} $cells {
                 if {[llength [dict get $data failures]] > 0} {
                     continue
                 }
                 lassign [judge_grid [dict get $data plan] [dict get $data grid] [dict get $data batches]] grid wanted
-                dict set data grid $grid
-                dict set data wanted $wanted
-                if {[llength [dict get $wanted slews]] + [llength [dict get $wanted loads]] > 0} {
-                    set batches {}
-                    foreach batch [dict get $data batches] {
-                        set job [dict get $batch job]
-                        set points [round_points $ctx [dict get $data plan] [dict get $job arc] [dict get $job input] \
-                            [dict get $job output] $grid $wanted]
-                        set job [arc_job $ctx [dict get $data plan] [dict get $job arc] [dict get $job input] $points .r$round]
-                        dict set batch job $job
-                        lappend batches $batch
-                        lappend folders [dict get $job folder]
-                    }
-                    dict set data batches $batches
-                    dict set grid slews [lsort -real [concat [dict get $grid slews] [dict get $wanted slews]]]
-                    dict set grid loads [lsort -real [concat [dict get $grid loads] [dict get $wanted loads]]]
-                    dict set data grid $grid
-                    dict set data round $round
+                if {[llength [dict get $wanted slews]] + [llength [dict get $wanted loads]] == 0} {
+                    dict set cells $cell grid $grid
+                    continue
                 }
-                dict set cells $cell $data
+                set batches {}
+                foreach batch [dict get $data batches] {
+                    set job [dict get $batch job]
+                    set points [round_points $ctx [dict get $data plan] [dict get $job arc] [dict get $job input] \
+                        [dict get $job output] $grid $wanted]
+                    set job [arc_job $ctx [dict get $data plan] [dict get $job arc] [dict get $job input] $points .r$round]
+                    lappend batches [dict replace $batch job $job]
+                    lappend folders [dict get $job folder]
+                }
+                foreach axis {slews loads} {
+                    dict set grid $axis [lsort -real [concat [dict get $grid $axis] [dict get $wanted $axis]]]
+                }
+                dict set cells $cell grid $grid
+                dict set cells $cell batches $batches
+                lappend active $cell
             }
             if {[llength $folders] == 0} {
                 break
@@ -993,10 +994,8 @@ proc ::reliq::characterize::run {ctx} {
         set wall [expr {$wall + ([clock milliseconds] - $started) / 1000.0}]
 
         # measure every point of the round
-        dict for {cell data} $cells {
-            if {[llength [dict get $data failures]] > 0 || ($round > 0 && (![dict exists $data round] || [dict get $data round] != $round))} {
-                continue
-            }
+        foreach cell $active {
+            set data [dict get $cells $cell]
             set failures {}
             set batches {}
             foreach batch [dict get $data batches] {
@@ -1008,13 +1007,13 @@ proc ::reliq::characterize::run {ctx} {
                 set seconds [expr {$seconds + [::reliq::bench::job_seconds [dict get $job folder]]}]
                 if {[catch {::reliq::bench::check_job $ctx [dict get $job folder] $what $files} message]} {
                     lappend failures $message
-                    continue
-                }
-                lassign [measure_job $ctx $job $what] values missed
-                lappend failures {*}$missed
-                if {[llength $missed] == 0} {
-                    foreach point [dict get $job points] value $values {
-                        dict set batch values [list [dict get $point x] [dict get $point y]] $value
+                } else {
+                    lassign [measure_job $ctx $job $what] values missed
+                    lappend failures {*}$missed
+                    if {[llength $missed] == 0} {
+                        foreach point [dict get $job points] value $values {
+                            dict set batch values [list [dict get $point x] [dict get $point y]] $value
+                        }
                     }
                 }
                 lappend batches $batch
