@@ -1114,6 +1114,11 @@ proc ::reliq::characterize::miss {x0 x x1 f0 f f1} {
     expr {abs($f - $line) / [::reliq::bench::bound $f]}
 }
 
+# the values of a list that lie strictly between low and high
+proc ::reliq::characterize::between {values low high} {
+    lmap value $values {expr {$value > $low && $value < $high ? $value : [continue]}}
+}
+
 # The values that the refinement judges, each as a dict {slew load} -> {delay d ?slew s?}: every
 # batch, and the group that the library writes from several batches of one pin, output, arc
 # type, sense and output edge, which holds the slowest of them at each point.
@@ -1165,7 +1170,7 @@ proc ::reliq::characterize::judge_grid {plan grid batches} {
             set lines [dict get $grid written_$other]
             set added {}
             foreach low [lrange $mine 0 end-1] high [lrange $mine 1 end] {
-                set inside [lmap value [dict get $grid $axis] {expr {$value > $low && $value < $high ? $value : [continue]}}]
+                set inside [between [dict get $grid $axis] $low $high]
                 if {[llength $inside] == 0} {
                     continue
                 }
@@ -1207,7 +1212,7 @@ proc ::reliq::characterize::judge_grid {plan grid batches} {
     foreach axis {slews loads} {
         set mine [dict get $grid written_$axis]
         foreach low [lrange $mine 0 end-1] high [lrange $mine 1 end] {
-            set inside [lmap value [dict get $grid $axis] {expr {$value > $low && $value < $high ? $value : [continue]}}]
+            set inside [between [dict get $grid $axis] $low $high]
             if {[llength $inside] == 0} {
                 dict lappend wanted $axis [middle $plan $axis $low $high]
             }

@@ -140,7 +140,7 @@ proc ::reliq::threestate::library_plan {ctx file cell} {
             dict set plan output_caps $pin $edge [expr {[dict get $values ${edge}_capacitance] * $capUnit}]
         }
     }
-    return [list $plan $library]
+    return $plan
 }
 
 # Decks of check points. A request is {cell timing edge slew load}: a timing group of the
@@ -156,7 +156,7 @@ proc ::reliq::threestate::check_jobs {ctx file requests} {
         }
         lassign $request cell timing edge x y
         if {![dict exists $plans $cell]} {
-            dict set plans $cell [lindex [library_plan $ctx $file $cell] 0]
+            dict set plans $cell [library_plan $ctx $file $cell]
         }
         dict lappend groups [list $cell $timing $edge] [list $x $y]
     }
@@ -170,7 +170,7 @@ proc ::reliq::threestate::check_jobs {ctx file requests} {
         foreach place $places {
             lassign $place x y
             set point [lindex [::reliq::characterize::points $ctx $plan $arc $inputEdge $edge [list $x] [list $y]] 0]
-            lappend points [dict replace $point x $x y $y ceiling [expr {[dict get $point ceiling] / $ceiling_cut}]]
+            lappend points [dict replace $point ceiling [expr {[dict get $point ceiling] / $ceiling_cut}]]
         }
         set job [::reliq::characterize::arc_job $ctx $plan $arc $inputEdge $points .check$k]
         lappend jobs [dict merge $job [dict create cell $cell timing $timing edge $edge]]
